@@ -1,0 +1,2 @@
+pub mod red;
+pub mod subckt;

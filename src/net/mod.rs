@@ -1,0 +1,5 @@
+pub mod generate;
+pub mod network;
+pub mod spef;
+
+pub use network::{Capacitor, Coupling, Inductor, Net, NetError, Port, Resistor, Role};

@@ -1,0 +1,145 @@
+// Net type
+
+use std::fmt;
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Role {
+    Driver,
+    Load,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Port {
+    pub name: String,
+    pub node: usize,
+    pub role: Role,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Resistor {
+    pub a: usize,
+    pub b: usize,
+    pub ohms: f64,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Capacitor {
+    pub node: usize,
+    pub farads: f64,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Coupling {
+    pub node: usize,
+    pub other: String,
+    pub farads: f64,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Inductor {
+    pub a: usize,
+    pub b: usize,
+    pub henries: f64,
+}
+
+/// One extracted net in SI units. The first port drives, the others load.
+#[derive(Debug, Clone, Default, PartialEq)]
+pub struct Net {
+    pub name: String,
+    pub nodes: Vec<String>,
+    pub resistors: Vec<Resistor>,
+    pub capacitors: Vec<Capacitor>,
+    pub couplings: Vec<Coupling>,
+    pub inductors: Vec<Inductor>,
+    pub ports: Vec<Port>,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct NetError(pub String);
+
+impl fmt::Display for NetError {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        f.write_str(&self.0)
+    }
+}
+
+impl std::error::Error for NetError {}
+
+impl Net {
+    pub fn node_index(&self, name: &str) -> Option<usize> {
+        self.nodes.iter().position(|n| n == name)
+    }
+
+    /// Index of a node, added when new.
+    pub fn intern(&mut self, name: &str) -> usize {
+        match self.node_index(name) {
+            Some(i) => i,
+            None => {
+                self.nodes.push(name.to_string());
+                self.nodes.len() - 1
+            }
+        }
+    }
+
+    pub fn driver(&self) -> &Port {
+        &self.ports[0]
+    }
+
+    pub fn loads(&self) -> &[Port] {
+        &self.ports[1..]
+    }
+
+    /// Grounded plus coupling capacitance, in farads.
+    pub fn total_capacitance(&self) -> f64 {
+        self.capacitors.iter().map(|c| c.farads).sum::<f64>()
+            + self.couplings.iter().map(|c| c.farads).sum::<f64>()
+    }
+
+    pub fn total_resistance(&self) -> f64 {
+        self.resistors.iter().map(|r| r.ohms).sum()
+    }
+
+    /// Refuses a net whose ports are not one driver followed by loads, or
+    /// with a node that has no resistive path to a port.
+    pub fn validate(&self) -> Result<(), NetError> {
+        if self.ports.is_empty() {
+            return Err(NetError(format!("net {}: no ports", self.name)));
+        }
+        if self.ports[0].role != Role::Driver {
+            return Err(NetError(format!("net {}: the first port {} does not drive", self.name, self.ports[0].name)));
+        }
+        if let Some(p) = self.ports[1..].iter().find(|p| p.role != Role::Load) {
+            return Err(NetError(format!("net {}: port {} drives too, so the net has two drivers", self.name, p.name)));
+        }
+        if self.ports.len() < 2 {
+            return Err(NetError(format!("net {}: no load port", self.name)));
+        }
+
+        // walk resistors and inductors from every port
+        let n = self.nodes.len();
+        let mut adjacent = vec![Vec::new(); n];
+        for r in &self.resistors {
+            adjacent[r.a].push(r.b);
+            adjacent[r.b].push(r.a);
+        }
+        for l in &self.inductors {
+            adjacent[l.a].push(l.b);
+            adjacent[l.b].push(l.a);
+        }
+        let mut seen = vec![false; n];
+        let mut stack: Vec<usize> = self.ports.iter().map(|p| p.node).collect();
+        while let Some(i) = stack.pop() {
+            if !seen[i] {
+                seen[i] = true;
+                stack.extend(adjacent[i].iter().copied());
+            }
+        }
+        if let Some(i) = seen.iter().position(|s| !s) {
+            return Err(NetError(format!(
+                "net {}: node {} has no resistive path to a port",
+                self.name, self.nodes[i]
+            )));
+        }
+        Ok(())
+    }
+}

@@ -1,0 +1,4 @@
+pub mod mna;
+pub mod moments;
+pub mod passivity;
+pub mod prima;
