@@ -1,0 +1,282 @@
+// Playback decks
+
+use std::fmt::Write;
+
+use crate::model::subckt::spice_number;
+
+pub const PLAYBACK_TEMPLATE: &str = include_str!("../../decks/playback.sp");
+
+/// Largest transient step. Halving it moves no delay of the playback decks by
+/// more than 0.1 ps, which a test checks at one point.
+pub const MAX_STEP: f64 = 1e-12;
+
+/// The held-out grid: 20 to 80% input slews and the load at every load pin.
+pub const HELD_OUT_SLEWS: [f64; 4] = [15e-12, 60e-12, 250e-12, 900e-12];
+pub const HELD_OUT_LOADS: [f64; 3] = [1e-15, 7e-15, 33e-15];
+
+/// Liberty's measurement thresholds of one library, in percent of the supply.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Thresholds {
+    pub input_rise: f64,
+    pub input_fall: f64,
+    pub output_rise: f64,
+    pub output_fall: f64,
+    pub slew_lower_rise: f64,
+    pub slew_upper_rise: f64,
+    pub slew_lower_fall: f64,
+    pub slew_upper_fall: f64,
+    pub slew_derate: f64,
+}
+
+/// A driver cell and how its pins are tied in the deck.
+#[derive(Debug, Clone)]
+pub struct Driver {
+    /// Short label used in figure names (hd, hdll).
+    pub label: String,
+    pub cell: String,
+    /// Subcircuit pins in the netlist's order.
+    pub pins: Vec<String>,
+    pub input: String,
+    pub output: String,
+    /// Side inputs and the level that makes the output follow the input.
+    pub side: Vec<(String, bool)>,
+    pub inverting: bool,
+    pub thresholds: Thresholds,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Edge {
+    Rise,
+    Fall,
+}
+
+impl Edge {
+    pub fn name(self) -> &'static str {
+        match self {
+            Edge::Rise => "rise",
+            Edge::Fall => "fall",
+        }
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Figure {
+    Stage,
+    Wire,
+    Slew,
+}
+
+impl Figure {
+    pub const ALL: [Figure; 3] = [Figure::Stage, Figure::Wire, Figure::Slew];
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Figure::Stage => "stage",
+            Figure::Wire => "wire",
+            Figure::Slew => "slew",
+        }
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Instance {
+    Full,
+    Reduced,
+}
+
+impl Instance {
+    pub fn name(self) -> &'static str {
+        match self {
+            Instance::Full => "full",
+            Instance::Reduced => "red",
+        }
+    }
+}
+
+/// Everything a playback deck is filled from.
+#[derive(Debug, Clone)]
+pub struct Playback {
+    pub net: String,
+    /// Subcircuits named `full` and `reduced`, pins in port order.
+    pub full_subckt: String,
+    pub reduced_subckt: String,
+    pub loads: Vec<String>,
+    pub drivers: Vec<Driver>,
+    pub slews: Vec<f64>,
+    pub cloads: Vec<f64>,
+}
+
+/// Name under which a deck prints one measured figure.
+pub fn figure_name(driver: &str, instance: Instance, load: &str, edge: Edge, figure: Figure, point: usize) -> String {
+    format!("{}_{}_{}_{}_{}_p{}", driver, instance.name(), load, edge.name(), figure.name(), point)
+}
+
+/// Output edges in the order the deck produces them: the input rises first.
+pub fn output_edges(inverting: bool) -> [Edge; 2] {
+    if inverting { [Edge::Fall, Edge::Rise] } else { [Edge::Rise, Edge::Fall] }
+}
+
+/// Time the output is given to settle after each input edge.
+pub fn settle_time(slews: &[f64]) -> f64 {
+    let slowest = slews.iter().cloned().fold(0.0, f64::max);
+    3e-9 + 2.0 * slowest / 0.6
+}
+
+pub fn stop_time(slew: f64, settle: f64) -> f64 {
+    let ramp = slew / 0.6;
+    100e-12 + 2.0 * (ramp + settle)
+}
+
+fn node(kind: &str, driver: &str, instance: Instance, pin: &str) -> String {
+    format!("{}_{}_{}_{}", kind, driver, instance.name(), pin)
+}
+
+impl Playback {
+    /// The deck's title and body, without models, cells, temperature, the
+    /// supply parameter or `.end`, as a `signoff` bench wants it.
+    pub fn render(&self) -> String {
+        let settle = settle_time(&self.slews);
+        let cells: Vec<&str> = self.drivers.iter().map(|d| d.cell.as_str()).collect();
+
+        // nets
+        let mut nets = String::new();
+        nets.push_str(&self.full_subckt);
+        nets.push_str(&self.reduced_subckt);
+
+        // drivers, nets and load capacitors
+        let mut instances = String::new();
+        for driver in &self.drivers {
+            for instance in [Instance::Full, Instance::Reduced] {
+                let out = node("o", &driver.label, instance, "drv");
+                let pins: Vec<String> = driver
+                    .pins
+                    .iter()
+                    .map(|pin| self.pin_node(driver, pin, &out))
+                    .collect();
+                let _ = writeln!(instances, "Xd_{}_{} {} {}", driver.label, instance.name(), pins.join(" "), driver.cell);
+                let mut ports = vec![out.clone()];
+                for load in &self.loads {
+                    ports.push(node("l", &driver.label, instance, load));
+                }
+                let subckt = match instance {
+                    Instance::Full => "full",
+                    Instance::Reduced => "reduced",
+                };
+                let _ = writeln!(instances, "Xn_{}_{} {} {}", driver.label, instance.name(), ports.join(" "), subckt);
+                for load in &self.loads {
+                    let pin = node("l", &driver.label, instance, load);
+                    let _ = writeln!(instances, "Cl_{}_{}_{} {} 0 {{cload}}", driver.label, instance.name(), load, pin);
+                }
+            }
+        }
+
+        // constants the measure step reads back
+        let mut constants = String::new();
+        for driver in &self.drivers {
+            let _ = writeln!(constants, "echo \"derate_{} = {}\"", driver.label, driver.thresholds.slew_derate);
+        }
+        for (point, (slew, cload)) in self.points().into_iter().enumerate() {
+            let _ = writeln!(constants, "echo \"grid_slew_p{} = {}\"", point, spice_number(slew));
+            let _ = writeln!(constants, "echo \"grid_load_p{} = {}\"", point, spice_number(cload));
+        }
+
+        // one transient for each grid point
+        let mut points = String::new();
+        for (point, (slew, cload)) in self.points().into_iter().enumerate() {
+            let _ = writeln!(points, "* point {}: slew {} ps, load {} fF", point, slew * 1e12, cload * 1e15);
+            let _ = writeln!(points, "alterparam slew={}", spice_number(slew));
+            let _ = writeln!(points, "alterparam cload={}", spice_number(cload));
+            let _ = writeln!(points, "reset");
+            let _ = writeln!(points, "tran {} {} 0 {}", spice_number(MAX_STEP), spice_number(stop_time(slew, settle)), spice_number(MAX_STEP));
+            let _ = writeln!(points, "let supply = v(vdd)[0]");
+            for driver in &self.drivers {
+                self.measures(&mut points, driver, point);
+            }
+        }
+
+        PLAYBACK_TEMPLATE
+            .replace("{{NET}}", &self.net)
+            .replace("{{CELLS}}", &cells.join(" and "))
+            .replace("{{SETTLE}}", &spice_number(settle))
+            .replace("{{NETS}}", nets.trim_end())
+            .replace("{{INSTANCES}}", instances.trim_end())
+            .replace("{{CONSTANTS}}", constants.trim_end())
+            .replace("{{POINTS}}", points.trim_end())
+    }
+
+    pub fn points(&self) -> Vec<(f64, f64)> {
+        let mut out = Vec::new();
+        for &slew in &self.slews {
+            for &cload in &self.cloads {
+                out.push((slew, cload));
+            }
+        }
+        out
+    }
+
+    fn pin_node(&self, driver: &Driver, pin: &str, out: &str) -> String {
+        if pin == driver.input {
+            return "in".to_string();
+        }
+        if pin == driver.output {
+            return out.to_string();
+        }
+        if let Some((_, high)) = driver.side.iter().find(|(name, _)| name == pin) {
+            return if *high { "vdd".to_string() } else { "0".to_string() };
+        }
+        match pin {
+            "VGND" | "VNB" => "0".to_string(),
+            _ => "vdd".to_string(),
+        }
+    }
+
+    fn measures(&self, text: &mut String, driver: &Driver, point: usize) {
+        let t = &driver.thresholds;
+        let [first, second] = output_edges(driver.inverting);
+        for instance in [Instance::Full, Instance::Reduced] {
+            let out = node("o", &driver.label, instance, "drv");
+            for load in &self.loads {
+                let pin = node("l", &driver.label, instance, load);
+                for (index, edge) in [first, second].into_iter().enumerate() {
+                    // input edge, its threshold and the output's
+                    let (input_sense, input_pct) = if index == 0 { ("rise", t.input_rise) } else { ("fall", t.input_fall) };
+                    let (output_pct, lower, upper) = match edge {
+                        Edge::Rise => (t.output_rise, t.slew_lower_rise, t.slew_upper_rise),
+                        Edge::Fall => (t.output_fall, t.slew_lower_fall, t.slew_upper_fall),
+                    };
+                    let sense = edge.name();
+                    let names: Vec<String> = Figure::ALL
+                        .iter()
+                        .map(|&f| figure_name(&driver.label, instance, load, edge, f, point))
+                        .collect();
+                    let _ = writeln!(text, "let vin = supply*{}", input_pct / 100.0);
+                    let _ = writeln!(text, "let vout = supply*{}", output_pct / 100.0);
+                    let (from, to) = match edge {
+                        Edge::Rise => (lower, upper),
+                        Edge::Fall => (upper, lower),
+                    };
+                    let _ = writeln!(text, "let vfrom = supply*{}", from / 100.0);
+                    let _ = writeln!(text, "let vto = supply*{}", to / 100.0);
+                    let _ = writeln!(
+                        text,
+                        "meas tran {} trig v(in) val=$&vin {}=1 targ v({}) val=$&vout {}=1",
+                        names[0], input_sense, pin, sense
+                    );
+                    let _ = writeln!(
+                        text,
+                        "meas tran {} trig v({}) val=$&vout {}=1 targ v({}) val=$&vout {}=1",
+                        names[1], out, sense, pin, sense
+                    );
+                    let _ = writeln!(
+                        text,
+                        "meas tran {} trig v({}) val=$&vfrom {}=1 targ v({}) val=$&vto {}=1",
+                        names[2], pin, sense, pin, sense
+                    );
+                    for name in &names {
+                        let _ = writeln!(text, "echo \"{} = $&{}\"", name, name);
+                    }
+                }
+            }
+        }
+    }
+}

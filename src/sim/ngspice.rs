@@ -1,0 +1,240 @@
+// ngspice runs, run folders and the result cache
+
+use std::fmt;
+use std::fs;
+use std::io;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Stdio};
+use std::sync::OnceLock;
+use std::time::{SystemTime, UNIX_EPOCH};
+
+use sha2::{Digest, Sha256};
+
+#[derive(Debug)]
+pub struct SimError(pub String);
+
+impl fmt::Display for SimError {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        f.write_str(&self.0)
+    }
+}
+
+impl std::error::Error for SimError {}
+
+impl From<io::Error> for SimError {
+    fn from(error: io::Error) -> Self {
+        SimError(error.to_string())
+    }
+}
+
+/// Start-up lines for every run: one thread, and the same compatibility mode
+/// that the sign-off runs use, because hsa mode changes how the hdll CDL
+/// instance parameters are read.
+pub const SPICEINIT: &str = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n";
+
+/// What is put ahead of a deck's body for a run of odrin's own.
+#[derive(Debug, Clone)]
+pub struct Header {
+    pub model_library: PathBuf,
+    pub section: String,
+    pub temperature: f64,
+    pub vdd: f64,
+    /// The driver cells' subcircuits.
+    pub cells: String,
+}
+
+impl Header {
+    pub fn text(&self) -> String {
+        format!(
+            ".lib {} {}\n.option seed=1\n.temp {}\n.param vdd={}\n.include cells.spice\n",
+            self.model_library.display(),
+            self.section,
+            self.temperature,
+            self.vdd
+        )
+    }
+}
+
+/// The folder of one odrin process, with one subfolder for each rayon worker.
+/// It lies under $SIGNOFF_DIR inside a sign-off bench, else under build/runs.
+#[derive(Debug)]
+pub struct RunFolder {
+    pub root: PathBuf,
+}
+
+impl RunFolder {
+    pub fn new() -> io::Result<RunFolder> {
+        let base = match std::env::var_os("SIGNOFF_DIR") {
+            Some(dir) => PathBuf::from(dir).join("odrin-runs"),
+            None => PathBuf::from("build/runs"),
+        };
+        let stamp = SystemTime::now().duration_since(UNIX_EPOCH).map(|d| d.as_nanos()).unwrap_or(0);
+        let root = base.join(format!("{}-{}", std::process::id(), stamp));
+        fs::create_dir_all(&root)?;
+        Ok(RunFolder { root })
+    }
+
+    pub fn worker(&self) -> io::Result<PathBuf> {
+        let index = rayon::current_thread_index().map(|i| i + 1).unwrap_or(0);
+        let folder = self.root.join(format!("w{}", index));
+        fs::create_dir_all(&folder)?;
+        Ok(folder)
+    }
+}
+
+pub fn ngspice_version() -> Result<String, SimError> {
+    static VERSION: OnceLock<Result<String, String>> = OnceLock::new();
+    VERSION
+        .get_or_init(|| {
+            let output = Command::new("ngspice")
+                .arg("--version")
+                .stdin(Stdio::null())
+                .output()
+                .map_err(|e| format!("cannot run ngspice: {}", e))?;
+            let text = String::from_utf8_lossy(&output.stdout).to_string();
+            if !output.status.success() || !text.contains("ngspice") {
+                return Err(format!("ngspice --version gave no version: {}", text.trim()));
+            }
+            Ok(text)
+        })
+        .clone()
+        .map_err(SimError)
+}
+
+/// Lines of an ngspice log that make its results worthless.
+pub fn log_errors(log: &str) -> Vec<String> {
+    log.lines()
+        .filter(|line| {
+            let l = line.trim_start();
+            let lower = l.to_ascii_lowercase();
+            (lower.starts_with("error") && !lower.contains("error: measure"))
+                || lower.starts_with("fatal")
+                || l.contains("Timestep too small")
+                || lower.contains("singular matrix")
+                || lower.contains("simulation(s) aborted")
+                || lower.contains("no such command")
+                || lower.contains("unable to open input file")
+        })
+        .filter(|line| !line.contains("no such variable") && !line.contains("RHS \"\" invalid"))
+        .map(|line| line.trim().to_string())
+        .collect()
+}
+
+#[derive(Debug, Clone)]
+pub struct Outcome {
+    /// The log text, or for a cached result its `name = value` lines.
+    pub log: String,
+    pub cached: bool,
+    /// A cache entry could not be read, was deleted and the run repeated.
+    pub repaired: bool,
+}
+
+#[derive(Debug, Clone)]
+pub struct Simulator {
+    pub header: Header,
+    pub cache: Option<PathBuf>,
+}
+
+fn value_lines(log: &str) -> String {
+    let mut out = String::new();
+    for line in log.lines() {
+        if let Some((name, _)) = line.split_once('=') {
+            let name = name.trim();
+            if !name.is_empty() && name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+                out.push_str(line.trim());
+                out.push('\n');
+            }
+        }
+    }
+    out
+}
+
+/// Writes a file under a temporary name and renames it, so that no reader
+/// sees half of it.
+pub fn write_atomic(path: &Path, text: &str) -> io::Result<()> {
+    let stamp = SystemTime::now().duration_since(UNIX_EPOCH).map(|d| d.as_nanos()).unwrap_or(0);
+    let name = path.file_name().map(|n| n.to_string_lossy().to_string()).unwrap_or_default();
+    let temporary = path.with_file_name(format!(".{}.{}.{}.tmp", name, std::process::id(), stamp));
+    if let Some(parent) = path.parent() {
+        if !parent.as_os_str().is_empty() {
+            fs::create_dir_all(parent)?;
+        }
+    }
+    fs::write(&temporary, text)?;
+    fs::rename(&temporary, path)
+}
+
+const CACHE_MAGIC: &str = "odrin-cache 1";
+
+impl Simulator {
+    /// The whole deck of a run: title, header, body and `.end`.
+    pub fn deck(&self, body: &str) -> String {
+        let (title, rest) = body.split_once('\n').unwrap_or((body, ""));
+        format!("{}\n{}{}\n.end\n", title, self.header.text(), rest.trim_end())
+    }
+
+    pub fn cache_key(&self, body: &str) -> Result<String, SimError> {
+        let mut hash = Sha256::new();
+        hash.update(self.deck(body).as_bytes());
+        hash.update(b"\0cells\0");
+        hash.update(self.header.cells.as_bytes());
+        hash.update(b"\0spiceinit\0");
+        hash.update(SPICEINIT.as_bytes());
+        hash.update(b"\0ngspice\0");
+        hash.update(ngspice_version()?.as_bytes());
+        Ok(hash.finalize().iter().map(|b| format!("{:02x}", b)).collect())
+    }
+
+    /// Runs a deck in the worker's folder, or takes its result from the cache.
+    pub fn run(&self, folder: &RunFolder, body: &str) -> Result<Outcome, SimError> {
+        let key = self.cache_key(body)?;
+        let mut repaired = false;
+        if let Some(cache) = &self.cache {
+            let entry = cache.join(format!("{}.txt", key));
+            if let Ok(text) = fs::read_to_string(&entry) {
+                match text.strip_prefix(CACHE_MAGIC).and_then(|rest| rest.strip_prefix(&format!(" {}\n", key))) {
+                    Some(lines) if !lines.is_empty() => {
+                        return Ok(Outcome { log: lines.to_string(), cached: true, repaired: false });
+                    }
+                    _ => {
+                        fs::remove_file(&entry)?;
+                        repaired = true;
+                    }
+                }
+            }
+        }
+
+        // run in the worker's own folder
+        let work = folder.worker()?;
+        fs::write(work.join(".spiceinit"), SPICEINIT)?;
+        fs::write(work.join("cells.spice"), &self.header.cells)?;
+        fs::write(work.join("run.sp"), self.deck(body))?;
+        let output = Command::new("ngspice")
+            .args(["-b", "run.sp"])
+            .current_dir(&work)
+            .env("SPICE_USERINIT_DIR", &work)
+            .stdin(Stdio::null())
+            .output()
+            .map_err(|e| SimError(format!("cannot run ngspice: {}", e)))?;
+        let mut log = String::from_utf8_lossy(&output.stdout).to_string();
+        log.push_str(&String::from_utf8_lossy(&output.stderr));
+        fs::write(work.join("run.log"), &log)?;
+        let errors = log_errors(&log);
+        if !output.status.success() || !errors.is_empty() {
+            let shown: Vec<&str> = errors.iter().take(3).map(|s| s.as_str()).collect();
+            return Err(SimError(format!(
+                "ngspice failed (exit {}): {}; see {}",
+                output.status.code().map(|c| c.to_string()).unwrap_or_else(|| "signal".into()),
+                if shown.is_empty() { "no error line".to_string() } else { shown.join(" | ") },
+                work.join("run.log").display()
+            )));
+        }
+
+        // keep the printed figures
+        let lines = value_lines(&log);
+        if let Some(cache) = &self.cache {
+            write_atomic(&cache.join(format!("{}.txt", key)), &format!("{} {}\n{}", CACHE_MAGIC, key, lines))?;
+        }
+        Ok(Outcome { log: lines, cached: false, repaired })
+    }
+}
