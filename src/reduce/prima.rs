@@ -1,0 +1,185 @@
+// PRIMA block Arnoldi and congruence
+
+use nalgebra::{DMatrix, DVector};
+
+use super::mna::{System, factor};
+use super::{ReduceError, dense_limit};
+
+/// A vector is dropped when orthogonalization leaves less than this fraction of its norm.
+pub const DEFLATION_TOLERANCE: f64 = 1e-10;
+
+/// The basis and the congruence of one PRIMA run, in the units of the system it was given.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Projection {
+    /// Orthonormal columns, one block after another.
+    pub x: DMatrix<f64>,
+    pub g: DMatrix<f64>,
+    pub c: DMatrix<f64>,
+    pub b: DMatrix<f64>,
+    /// Vectors dropped as dependent, including those of a block that deflated completely.
+    pub deflated: usize,
+    /// Blocks that kept at least one vector.
+    pub blocks: usize,
+}
+
+impl Projection {
+    pub fn model(&self) -> System {
+        System { g: self.g.clone(), c: self.c.clone(), b: self.b.clone() }
+    }
+}
+
+/// PRIMA on (G, C, B) with L = B and q blocks, as in "PRIMA: passive
+/// reduced-order interconnect macromodeling", section "The algorithm". The
+/// first block is G^-1 B. With s0 other than 0 (in the units of the system),
+/// the later blocks are (G + s0 C)^-1 (-C X_{k-1}), so the model keeps the DC
+/// moment and gains accuracy near s0.
+pub fn prima(system: &System, q: usize, s0: f64) -> Result<Projection, ReduceError> {
+    let n = system.unknowns();
+    dense_limit("PRIMA", n)?;
+    check_shapes(system)?;
+    if q == 0 {
+        return Err(ReduceError::Order("PRIMA: q must be at least 1".to_string()));
+    }
+    if !s0.is_finite() {
+        return Err(ReduceError::Input(format!("PRIMA: s0 = {s0} is not finite")));
+    }
+
+    // L1: one LU of G, p solves
+    let lu = factor(&system.g, "G")?;
+    let r = lu.solve(&system.b).ok_or_else(|| ReduceError::Singular("G is singular".to_string()))?;
+
+    // L2: orthonormal basis of R
+    let mut basis: Vec<DVector<f64>> = Vec::new();
+    let mut deflated = orthonormalize(&r, &mut basis);
+    if basis.is_empty() {
+        return Err(ReduceError::Input("PRIMA: G^-1 B has no nonzero column".to_string()));
+    }
+    let mut blocks = 1;
+    let mut block_start = 0;
+
+    // factor G + s0 C for the later blocks
+    let shifted = if s0 != 0.0 && q > 1 {
+        Some(factor(&(&system.g + &system.c * s0), "G + s0 C")?)
+    } else {
+        None
+    };
+    let later = shifted.as_ref().unwrap_or(&lu);
+
+    // L3
+    for _ in 1..q {
+        // L4: next block of A
+        let previous = DMatrix::from_columns(&basis[block_start..]);
+        let v = later
+            .solve(&(-(&system.c * previous)))
+            .ok_or_else(|| ReduceError::Singular("G + s0 C is singular".to_string()))?;
+
+        // L5, L6: orthogonalize against all earlier vectors, drop dependent ones
+        let before = basis.len();
+        deflated += orthonormalize(&v, &mut basis);
+        if basis.len() == before {
+            break;
+        }
+        blocks += 1;
+        block_start = before;
+    }
+
+    // L7
+    let x = DMatrix::from_columns(&basis);
+
+    // L8: congruence
+    let xt = x.transpose();
+    let g = &xt * (&system.g * &x);
+    let c = &xt * (&system.c * &x);
+    let b = &xt * &system.b;
+    Ok(Projection { x, g, c, b, deflated, blocks })
+}
+
+/// Modified Gram-Schmidt, run twice, of each column against every vector of
+/// the basis, including those that earlier columns added. A column whose
+/// norm falls below 1e-10 of its norm before projection is dropped. Returns
+/// the number dropped.
+pub fn orthonormalize(block: &DMatrix<f64>, basis: &mut Vec<DVector<f64>>) -> usize {
+    let mut dropped = 0;
+    for column in block.column_iter() {
+        let mut v = column.clone_owned();
+        let first = v.norm();
+        if !(first > 0.0) {
+            dropped += 1;
+            continue;
+        }
+        for _ in 0..2 {
+            for x in basis.iter() {
+                let h = x.dot(&v);
+                v.axpy(-h, x, 1.0);
+            }
+        }
+        let norm = v.norm();
+        if norm < DEFLATION_TOLERANCE * first {
+            dropped += 1;
+        } else {
+            basis.push(v / norm);
+        }
+    }
+    dropped
+}
+
+fn check_shapes(system: &System) -> Result<(), ReduceError> {
+    let n = system.unknowns();
+    if !system.g.is_square() || system.c.shape() != (n, n) || system.b.nrows() != n || system.b.ncols() == 0 {
+        return Err(ReduceError::Input(format!(
+            "PRIMA: G is {:?}, C is {:?} and B is {:?}, they must be n by n, n by n and n by p",
+            system.g.shape(),
+            system.c.shape(),
+            system.b.shape()
+        )));
+    }
+    if system.c.iter().chain(system.b.iter()).any(|v| !v.is_finite()) {
+        return Err(ReduceError::Input("PRIMA: C or B holds a value that is not finite".to_string()));
+    }
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn deflation_limit_sits_at_1e_10() {
+        println!("orthogonalize e1 + 1.1e-10 e2 and e1 + 0.9e-10 e2 against e1");
+        let mut basis = vec![DVector::from_row_slice(&[1.0, 0.0, 0.0])];
+        let kept = DMatrix::from_column_slice(3, 1, &[1.0, 1.1e-10, 0.0]);
+        assert_eq!(orthonormalize(&kept, &mut basis), 0);
+        assert_eq!(basis.len(), 2);
+        assert!((basis[1][1] - 1.0).abs() < 1e-12);
+
+        let mut basis = vec![DVector::from_row_slice(&[1.0, 0.0, 0.0])];
+        let dropped = DMatrix::from_column_slice(3, 1, &[1.0, 0.9e-10, 0.0]);
+        assert_eq!(orthonormalize(&dropped, &mut basis), 1);
+        assert_eq!(basis.len(), 1);
+    }
+
+    #[test]
+    fn deflation_within_one_block() {
+        println!("a block whose second column repeats the first, and a zero column");
+        let mut basis = Vec::new();
+        let block = DMatrix::from_column_slice(3, 3, &[1.0, 2.0, 2.0, 2.0, 4.0, 4.0, 0.0, 0.0, 0.0]);
+        assert_eq!(orthonormalize(&block, &mut basis), 2);
+        assert_eq!(basis.len(), 1);
+        assert!((basis[0].norm() - 1.0).abs() < 1e-15);
+    }
+
+    #[test]
+    fn refuses_bad_shapes_and_q_0() {
+        println!("PRIMA on mismatched shapes, q = 0, a NaN s0 and a singular G");
+        let good = System { g: DMatrix::identity(2, 2), c: DMatrix::identity(2, 2), b: DMatrix::from_element(2, 1, 1.0) };
+        assert!(prima(&good, 1, 0.0).is_ok());
+        assert!(prima(&good, 0, 0.0).is_err());
+        assert!(prima(&good, 1, f64::NAN).is_err());
+        let bad = System { c: DMatrix::identity(3, 3), ..good.clone() };
+        assert!(prima(&bad, 1, 0.0).unwrap_err().to_string().contains("must be n by n"));
+        let singular = System { g: DMatrix::from_element(2, 2, 1.0), ..good.clone() };
+        assert!(prima(&singular, 1, 0.0).unwrap_err().to_string().contains("singular"));
+        let zero = System { b: DMatrix::zeros(2, 1), ..good };
+        assert!(prima(&zero, 1, 0.0).unwrap_err().to_string().contains("no nonzero column"));
+    }
+}
