@@ -1,5 +1,8 @@
+pub mod benches;
 pub mod kit;
 pub mod model;
 pub mod net;
+pub mod pending;
+pub mod playback;
 pub mod reduce;
 pub mod sim;

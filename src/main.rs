@@ -1,1 +1,342 @@
-fn main() {}
+// odrin command line
+
+use std::path::{Path, PathBuf};
+use std::process::ExitCode;
+
+use clap::{Args, Parser, Subcommand};
+
+use odrin::benches;
+use odrin::kit;
+use odrin::model::red::{self, OrderRequest, RedFile};
+use odrin::net::{Net, generate, spef};
+use odrin::pending;
+use odrin::playback;
+use odrin::sim::deck::Figure;
+use odrin::sim::measure;
+use odrin::sim::ngspice::write_atomic;
+
+/// The net that `odrin check` plays back when it is given no model.
+const DEFAULT_NET: &str = include_str!("../tests/cases/net_branch3.spef");
+const DEFAULT_CELL: &str = "sky130_fd_sc_hd__buf_4";
+const DEFAULT_CORNER: &str = "tt_025C_1v80";
+
+#[derive(Parser)]
+#[command(name = "odrin", version, about = "PRIMA models of port nets, played back in ngspice against the full net")]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Reduce one net of a SPEF file with PRIMA and write the .red model
+    Reduce(ReduceArgs),
+    /// Play a model back against its full net with one driver cell in ngspice
+    Check(CheckArgs),
+    /// Write a generated RC net as SPEF
+    #[command(subcommand)]
+    Gen(GenCommand),
+    /// Write the sign-off bench files, decks and models
+    SignoffBenches(BenchArgs),
+    /// Error ratios of a playback log, as `name = value` lines
+    Measure(MeasureArgs),
+    /// Check the open list against the rules of the sign-off
+    PendingCheck(PendingArgs),
+}
+
+#[derive(Args)]
+struct NetChoice {
+    /// Net of the SPEF file (needed when the file holds several)
+    #[arg(long)]
+    net: Option<String>,
+    /// SPEF nodes of the ports, the driver first
+    #[arg(long, value_delimiter = ',')]
+    ports: Option<Vec<String>>,
+}
+
+#[derive(Args)]
+struct ReduceArgs {
+    spef: PathBuf,
+    #[command(flatten)]
+    choice: NetChoice,
+    /// Number of Krylov blocks, 2 to 8, or auto
+    #[arg(long, default_value = "auto")]
+    q: String,
+    /// Expansion point of the blocks after the first, in rad/s
+    #[arg(long, default_value_t = 0.0)]
+    s0: f64,
+    /// Slew the order choice is fitted at, in ps
+    #[arg(long, default_value_t = 20.0)]
+    fit_slew: f64,
+    #[arg(short, long)]
+    output: PathBuf,
+}
+
+#[derive(Args)]
+struct CheckArgs {
+    /// The model; without it, the embedded net_branch3 is reduced and played back
+    red: Option<PathBuf>,
+    /// The full net the model was made from
+    #[arg(long)]
+    against: Option<PathBuf>,
+    #[command(flatten)]
+    choice: NetChoice,
+    #[arg(long, default_value = DEFAULT_CELL)]
+    cell: String,
+    #[arg(long, default_value = DEFAULT_CORNER)]
+    corner: String,
+    /// Run ngspice even when the cache holds the result
+    #[arg(long)]
+    no_cache: bool,
+}
+
+#[derive(Subcommand)]
+enum GenCommand {
+    /// An RC ladder from drv to ld0
+    Ladder(LadderArgs),
+    /// A branched RC tree with two or three loads
+    Tree(TreeArgs),
+}
+
+#[derive(Args)]
+struct LadderArgs {
+    #[arg(long)]
+    name: String,
+    #[arg(long)]
+    sections: usize,
+    /// Resistance of one section, in ohms
+    #[arg(long)]
+    ohms: f64,
+    /// Capacitance of one section, in fF
+    #[arg(long)]
+    ff: f64,
+    #[arg(long, default_value_t = 1)]
+    seed: u64,
+    #[arg(short, long)]
+    output: PathBuf,
+}
+
+#[derive(Args)]
+struct TreeArgs {
+    #[arg(long)]
+    name: String,
+    #[arg(long)]
+    loads: usize,
+    /// Sections of the trunk and of each branch
+    #[arg(long)]
+    trunk_sections: usize,
+    #[arg(long)]
+    branch_sections: usize,
+    /// Resistance and capacitance of one section, in ohms and fF
+    #[arg(long)]
+    ohms: f64,
+    #[arg(long)]
+    ff: f64,
+    #[arg(long, default_value_t = 1)]
+    seed: u64,
+    #[arg(short, long)]
+    output: PathBuf,
+}
+
+#[derive(Args)]
+struct BenchArgs {
+    /// Folder of the decks and models
+    #[arg(long, default_value = "build/benches")]
+    folder: PathBuf,
+}
+
+#[derive(Args)]
+struct MeasureArgs {
+    /// The ngspice log; with --signoff, $SIGNOFF_DIR/run.log
+    log: Option<PathBuf>,
+    #[arg(long)]
+    signoff: bool,
+}
+
+#[derive(Args)]
+struct PendingArgs {
+    #[arg(default_value = "signoff/pending")]
+    file: PathBuf,
+}
+
+fn main() -> ExitCode {
+    let cli = Cli::parse();
+    let result = match cli.command {
+        Command::Reduce(args) => reduce(args),
+        Command::Check(args) => check(args),
+        Command::Gen(command) => gen_net(command),
+        Command::SignoffBenches(args) => benches::write_all(&args.folder).map_err(|e| e.to_string()),
+        Command::Measure(args) => measure_log(args),
+        Command::PendingCheck(args) => pending::check_file(&args.file).map(|summary| println!("{}", summary)),
+    };
+    match result {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(message) => {
+            eprintln!("odrin: {}", message);
+            ExitCode::FAILURE
+        }
+    }
+}
+
+fn load_net(text: &str, origin: &str, choice: &NetChoice) -> Result<Net, String> {
+    let file = spef::parse(text, origin).map_err(|e| e.to_string())?;
+    let net = match &choice.net {
+        Some(name) => file.net(name).ok_or_else(|| format!("{}: no net {}", origin, name))?,
+        None if file.nets.len() == 1 => &file.nets[0],
+        None => return Err(format!("{}: {} nets, so --net must name one", origin, file.nets.len())),
+    };
+    net.to_net(choice.ports.as_deref()).map_err(|e| format!("{}: {}", origin, e))
+}
+
+fn read_net(path: &Path, choice: &NetChoice) -> Result<Net, String> {
+    let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {}", path.display(), e))?;
+    load_net(&text, &path.display().to_string(), choice)
+}
+
+fn order_request(text: &str) -> Result<OrderRequest, String> {
+    if text == "auto" {
+        return Ok(OrderRequest::Auto);
+    }
+    text.parse().map(OrderRequest::Given).map_err(|_| format!("--q {}: give a whole number or auto", text))
+}
+
+fn reduce(args: ReduceArgs) -> Result<(), String> {
+    let net = read_net(&args.spef, &args.choice)?;
+    let model = red::build(&net, &args.spef.display().to_string(), order_request(&args.q)?, args.s0, args.fit_slew * 1e-12)
+        .map_err(|e| e.to_string())?;
+    model.write(&args.output).map_err(|e| e.to_string())?;
+    print_model(&model);
+    println!("wrote {}", args.output.display());
+    Ok(())
+}
+
+fn print_model(model: &RedFile) {
+    println!("net {}: {} ports, q = {} ({}), order {}", model.net, model.ports.len(), model.q, model.q_criterion, model.order);
+    if model.full_order {
+        println!("  q times the port count reaches the unknowns, so the net is written unreduced (full order)");
+    }
+    if model.deflated > 0 {
+        println!("  {} vectors deflated", model.deflated);
+    }
+    println!("  total capacitance {:.3} fF", model.total_capacitance * 1e15);
+    for entry in &model.elmore {
+        println!("  Elmore delay to {} {:.3} ps (no load)", entry.load, entry.seconds * 1e12);
+    }
+}
+
+fn check(args: CheckArgs) -> Result<(), String> {
+    // model and net
+    let (model, net) = match (&args.red, &args.against) {
+        (Some(path), Some(spef_path)) => {
+            let model = RedFile::read(path).map_err(|e| e.to_string())?;
+            let net = read_net(spef_path, &args.choice)?;
+            (model, net)
+        }
+        (None, None) => {
+            println!("no model given: reducing the embedded net_branch3 (q auto)");
+            let net = load_net(DEFAULT_NET, "net_branch3.spef", &args.choice)?;
+            let model = red::build(&net, "net_branch3.spef", OrderRequest::Auto, 0.0, 20e-12).map_err(|e| e.to_string())?;
+            (model, net)
+        }
+        _ => return Err("give both a model and --against NET.spef, or neither".into()),
+    };
+    print_model(&model);
+
+    // playback
+    let corner = kit::corner(&args.corner).map_err(|e| e.to_string())?;
+    println!("playing back with {} at {} (12 points, both edges)", args.cell, corner.name);
+    let checked = playback::check(&model, &net, &args.cell, &corner, !args.no_cache).map_err(|e| e.to_string())?;
+    if checked.repaired {
+        println!("a cache entry could not be read; it was deleted and the run repeated");
+    }
+    if checked.cached {
+        println!("result taken from build/cache");
+    }
+    report(&checked.comparisons);
+    Ok(())
+}
+
+fn report(comparisons: &[measure::Comparison]) {
+    println!("\n{:<6} {:<5} {:>6} {:>6}  {:>10} {:>10} {:>10} {:>10} {:>10} {:>10}", "load", "edge", "slew", "load", "stage", "ratio", "wire", "ratio", "slew", "ratio");
+    println!("{:<6} {:<5} {:>6} {:>6}  {:>10} {:>10} {:>10} {:>10} {:>10} {:>10}", "", "", "ps", "fF", "full ps", "", "full ps", "", "full ps", "");
+    let rows: Vec<&measure::Comparison> = comparisons.iter().filter(|c| c.figure == Figure::Stage).collect();
+    for row in rows {
+        let find = |figure: Figure| {
+            comparisons
+                .iter()
+                .find(|c| c.figure == figure && c.driver == row.driver && c.load == row.load && c.edge == row.edge && c.point == row.point)
+        };
+        let (Some(wire), Some(slew)) = (find(Figure::Wire), find(Figure::Slew)) else { continue };
+        println!(
+            "{:<6} {:<5} {:>6.0} {:>6.0}  {:>10.2} {:>10.3} {:>10.2} {:>10.3} {:>10.2} {:>10.3}",
+            row.load,
+            row.edge.name(),
+            row.slew * 1e12,
+            row.cload * 1e15,
+            row.full * 1e12,
+            row.ratio,
+            wire.full * 1e12,
+            wire.ratio,
+            slew.full * 1e12,
+            slew.ratio
+        );
+    }
+    println!();
+    for figure in Figure::ALL {
+        if let Some(worst) = measure::worst(comparisons, figure) {
+            println!(
+                "worst {} error ratio {:.3} at {} {} slew {:.0} ps load {:.0} fF (full {:.2} ps, reduced {:.2} ps)",
+                figure.name(),
+                worst.ratio,
+                worst.load,
+                worst.edge.name(),
+                worst.slew * 1e12,
+                worst.cload * 1e15,
+                worst.full * 1e12,
+                worst.reduced * 1e12
+            );
+        }
+    }
+    let ratios: Vec<f64> = comparisons.iter().map(|c| c.ratio).collect();
+    println!("\nerror ratio histogram ({} figures; above 1 is a miss)\n{}", ratios.len(), measure::histogram(&ratios));
+    let misses = ratios.iter().filter(|&&r| r > 1.0).count();
+    if misses > 0 {
+        println!("{} of {} figures miss the bound of max(2 ps, 5%)", misses, ratios.len());
+    } else {
+        println!("every figure is within max(2 ps, 5%)");
+    }
+}
+
+fn gen_net(command: GenCommand) -> Result<(), String> {
+    let (net, output) = match command {
+        GenCommand::Ladder(a) => (generate::ladder(&a.name, a.sections, a.ohms, a.ff * 1e-15, a.seed), a.output),
+        GenCommand::Tree(a) => {
+            let params = generate::TreeParams {
+                loads: a.loads,
+                trunk_sections: a.trunk_sections,
+                branch_sections: a.branch_sections,
+                ohms_per_section: a.ohms,
+                farads_per_section: a.ff * 1e-15,
+            };
+            (generate::tree(&a.name, &params, a.seed).map_err(|e| e.to_string())?, a.output)
+        }
+    };
+    let text = spef::write(std::slice::from_ref(&net), &net.name);
+    write_atomic(&output, &text).map_err(|e| format!("{}: {}", output.display(), e))?;
+    println!("wrote {} ({} nodes, {:.1} ohm, {:.2} fF)", output.display(), net.nodes.len(), net.total_resistance(), net.total_capacitance() * 1e15);
+    Ok(())
+}
+
+fn measure_log(args: MeasureArgs) -> Result<(), String> {
+    let path = match (args.log, args.signoff) {
+        (Some(path), false) => path,
+        (None, true) => PathBuf::from(std::env::var_os("SIGNOFF_DIR").ok_or("--signoff needs $SIGNOFF_DIR")?).join("run.log"),
+        _ => return Err("give a log, or --signoff".into()),
+    };
+    let text = std::fs::read_to_string(&path).map_err(|e| format!("{}: {}", path.display(), e))?;
+    let comparisons = measure::compare_log(&text).map_err(|e| format!("{}: {}", path.display(), e))?;
+    for c in &comparisons {
+        println!("{}_ratio = {:.6}", c.figure.name(), c.ratio);
+    }
+    Ok(())
+}

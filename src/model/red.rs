@@ -6,6 +6,8 @@ use std::path::Path;
 use nalgebra::DMatrix;
 use serde::{Deserialize, Serialize};
 
+use crate::net::{Net, Role};
+use crate::reduce::{self, ReduceError, moments};
 use crate::sim::ngspice::write_atomic;
 
 pub const FORMAT: u32 = 1;
@@ -124,4 +126,69 @@ impl RedFile {
         let text = serde_json::to_string_pretty(self).map_err(|e| RedError(e.to_string()))?;
         write_atomic(path, &(text + "\n")).map_err(|e| RedError(format!("{}: {}", path.display(), e)))
     }
+}
+
+/// How the order of a model is chosen.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum OrderRequest {
+    Given(usize),
+    Auto,
+}
+
+/// Reduces a net and gathers what the .red file holds: the model, the block
+/// moments of net and model, the Elmore delays and the order choice.
+pub fn build(net: &Net, source: &str, order: OrderRequest, s0: f64, fit_slew: f64) -> Result<RedFile, RedError> {
+    let context = |e: ReduceError| RedError(format!("net {}: {}", net.name, e));
+    let (q, criterion, frequencies) = match order {
+        OrderRequest::Given(q) => (q, "given".to_string(), Vec::new()),
+        OrderRequest::Auto => {
+            let choice = reduce::choose_order(net, fit_slew).map_err(context)?;
+            (choice.q, choice.criterion, choice.frequencies_rad_per_s)
+        }
+    };
+    let reduction = reduce::reduce_net(net, q, s0).map_err(context)?;
+
+    // moments of the net and of the model
+    let count = 2 * q + 1;
+    let full = moments::net_moments(net, count).map_err(context)?;
+    let model = moments::block_moments(&reduction.g, &reduction.c, &reduction.b, count).map_err(context)?;
+    let elmore = moments::elmore(net, 0.0).map_err(context)?;
+
+    Ok(RedFile {
+        format: FORMAT,
+        source: source.to_string(),
+        net: net.name.clone(),
+        ports: net
+            .ports
+            .iter()
+            .map(|p| RedPort {
+                name: p.name.clone(),
+                role: match p.role {
+                    Role::Driver => "driver".into(),
+                    Role::Load => "load".into(),
+                },
+                node: net.nodes[p.node].clone(),
+            })
+            .collect(),
+        q,
+        q_criterion: criterion,
+        s0,
+        order: reduction.order,
+        deflated: reduction.deflated,
+        full_order: reduction.full_order,
+        g: rows(&reduction.g),
+        c: rows(&reduction.c),
+        b: rows(&reduction.b),
+        moments_full: full.iter().map(rows).collect(),
+        moments_model: model.iter().map(rows).collect(),
+        elmore: net
+            .loads()
+            .iter()
+            .zip(elmore)
+            .map(|(p, seconds)| Elmore { load: p.name.clone(), seconds })
+            .collect(),
+        total_capacitance: net.total_capacitance(),
+        fit_slew,
+        order_frequencies: frequencies,
+    })
 }

@@ -1,0 +1,179 @@
+// Playback of a reduced model against its net
+
+use std::fmt;
+
+use crate::kit::{self, Corner, Library, liberty};
+use crate::model::red::RedFile;
+use crate::model::subckt;
+use crate::net::Net;
+use crate::reduce::passivity;
+use crate::sim::deck::{Driver, HELD_OUT_LOADS, HELD_OUT_SLEWS, Playback, Thresholds};
+use crate::sim::measure::{self, Comparison};
+use crate::sim::ngspice::{Header, RunFolder, Simulator};
+
+#[derive(Debug)]
+pub struct PlaybackError(pub String);
+
+impl fmt::Display for PlaybackError {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        f.write_str(&self.0)
+    }
+}
+
+impl std::error::Error for PlaybackError {}
+
+fn fail<E: fmt::Display>(context: &str) -> impl Fn(E) -> PlaybackError + '_ {
+    move |error| PlaybackError(format!("{}: {}", context, error))
+}
+
+/// Short label of a cell's library, used in figure names.
+pub fn label(cell: &str) -> Result<&'static str, PlaybackError> {
+    match Library::of_cell(cell).map_err(fail(cell))? {
+        Library::Hd => Ok("hd"),
+        Library::Hdll => Ok("hdll"),
+    }
+}
+
+fn thresholds(header: &liberty::Header) -> Thresholds {
+    Thresholds {
+        input_rise: header.input_threshold_pct_rise,
+        input_fall: header.input_threshold_pct_fall,
+        output_rise: header.output_threshold_pct_rise,
+        output_fall: header.output_threshold_pct_fall,
+        slew_lower_rise: header.slew_lower_threshold_pct_rise,
+        slew_upper_rise: header.slew_upper_threshold_pct_rise,
+        slew_lower_fall: header.slew_lower_threshold_pct_fall,
+        slew_upper_fall: header.slew_upper_threshold_pct_fall,
+        slew_derate: header.slew_derate_from_library,
+    }
+}
+
+/// Whether a one-input Liberty function is that input or its inverse.
+pub fn follows(function: &str, input: &str) -> Option<bool> {
+    let compact: String = function.chars().filter(|c| !c.is_whitespace() && *c != '"').collect();
+    let mut text = compact.as_str();
+    while text.starts_with('(') && text.ends_with(')') {
+        text = &text[1..text.len() - 1];
+    }
+    if text == input {
+        return Some(false);
+    }
+    let inner = text.strip_prefix('!').map(|t| t.trim_matches(|c| c == '(' || c == ')'));
+    let postfix = text.strip_suffix('\'');
+    if inner == Some(input) || postfix == Some(input) {
+        return Some(true);
+    }
+    None
+}
+
+/// A driver cell of the playback deck at one corner: its netlist pins, its
+/// Liberty thresholds and the sense of its arc. Cells with side inputs or a
+/// three-state enable are refused here, because the arc rule that holds
+/// them is not built yet.
+pub fn driver(cell: &str, corner: &Corner) -> Result<(Driver, String), PlaybackError> {
+    let netlist = kit::netlist(cell).map_err(fail(cell))?;
+    let path = kit::liberty_for(cell, corner).map_err(fail(cell))?;
+    let library = kit::read_liberty(&path).map_err(fail(cell))?;
+    let header = library.header().map_err(fail(cell))?;
+    let pins = library.cell(cell).map_err(fail(cell))?;
+    let inputs: Vec<&liberty::Pin> = pins.pins.iter().filter(|p| p.direction == liberty::Direction::Input).collect();
+    let outputs: Vec<&liberty::Pin> = pins.pins.iter().filter(|p| p.direction == liberty::Direction::Output).collect();
+    if inputs.len() != 1 || outputs.len() != 1 {
+        return Err(PlaybackError(format!(
+            "{}: {} inputs and {} outputs; only one-input cells play back until the arc rule for side inputs is built",
+            cell,
+            inputs.len(),
+            outputs.len()
+        )));
+    }
+    let input = inputs[0].name.clone();
+    let output = outputs[0].name.clone();
+
+    // sense of the arc from the output's function
+    let group = library.cell_group(cell).map_err(fail(cell))?;
+    let function = group
+        .groups_of("pin")
+        .find(|g| g.args.iter().any(|a| a.text == output))
+        .and_then(|g| g.attribute("function"))
+        .and_then(|a| a.values.first())
+        .map(|v| v.text.clone())
+        .ok_or_else(|| PlaybackError(format!("{}: output {} has no function in {}", cell, output, path.display())))?;
+    let inverting = follows(&function, &input)
+        .ok_or_else(|| PlaybackError(format!("{}: function {} of {} is not {} or its inverse", cell, function, output, input)))?;
+
+    for pin in [&input, &output] {
+        if !netlist.ports.contains(pin) {
+            return Err(PlaybackError(format!("{}: pin {} is not a port of its netlist", cell, pin)));
+        }
+    }
+    let driver = Driver {
+        label: label(cell)?.to_string(),
+        cell: cell.to_string(),
+        pins: netlist.ports.clone(),
+        input,
+        output,
+        side: Vec::new(),
+        inverting,
+        thresholds: thresholds(&header),
+    };
+    Ok((driver, netlist.text))
+}
+
+/// The deck of a net and its model with the given drivers, on the held-out grid.
+pub fn playback_deck(red: &RedFile, net: &Net, drivers: Vec<Driver>) -> Result<Playback, PlaybackError> {
+    let names: Vec<&str> = net.ports.iter().map(|p| p.name.as_str()).collect();
+    let red_names: Vec<&str> = red.ports.iter().map(|p| p.name.as_str()).collect();
+    if names != red_names {
+        return Err(PlaybackError(format!(
+            "the model's ports ({}) are not the net's ({})",
+            red_names.join(", "),
+            names.join(", ")
+        )));
+    }
+    if HELD_OUT_SLEWS.iter().any(|&s| (s - red.fit_slew).abs() <= 1e-3 * s) {
+        return Err(PlaybackError(format!(
+            "the held-out grid contains the fit slew {} ps of the model",
+            red.fit_slew * 1e12
+        )));
+    }
+    let g = red.g_matrix().map_err(fail("model"))?;
+    let c = red.c_matrix().map_err(fail("model"))?;
+    let b = red.b_matrix().map_err(fail("model"))?;
+    passivity::check(&g, &c, &b, true).map_err(fail("passivity check"))?;
+
+    Ok(Playback {
+        net: net.name.clone(),
+        full_subckt: subckt::full_net(net, "full"),
+        reduced_subckt: subckt::reduced(&g, &c, &b, "reduced"),
+        loads: net.loads().iter().map(|p| p.name.clone()).collect(),
+        drivers,
+        slews: HELD_OUT_SLEWS.to_vec(),
+        cloads: HELD_OUT_LOADS.to_vec(),
+    })
+}
+
+pub struct Checked {
+    pub comparisons: Vec<Comparison>,
+    pub cached: bool,
+    pub repaired: bool,
+}
+
+/// Plays a model back against its net with one cell at one corner.
+pub fn check(red: &RedFile, net: &Net, cell: &str, corner: &Corner, cache: bool) -> Result<Checked, PlaybackError> {
+    let (driver, cells) = driver(cell, corner)?;
+    let deck = playback_deck(red, net, vec![driver])?;
+    let simulator = Simulator {
+        header: Header {
+            model_library: kit::model_library(),
+            section: corner.model_section().to_string(),
+            temperature: corner.temp,
+            vdd: corner.vdd,
+            cells,
+        },
+        cache: cache.then(|| "build/cache".into()),
+    };
+    let folder = RunFolder::new().map_err(fail("run folder"))?;
+    let outcome = simulator.run(&folder, &deck.render()).map_err(fail("ngspice"))?;
+    let comparisons = measure::compare_log(&outcome.log).map_err(fail("measure"))?;
+    Ok(Checked { comparisons, cached: outcome.cached, repaired: outcome.repaired })
+}
