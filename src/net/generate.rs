@@ -1,0 +1,155 @@
+// Generated RC ladders and trees
+
+use super::network::{Capacitor, Net, NetError, Port, Resistor, Role};
+
+/// splitmix64, kept here so that a seed gives the same net on every
+/// platform and with every dependency version.
+struct SplitMix64(u64);
+
+impl SplitMix64 {
+    fn next(&mut self) -> u64 {
+        self.0 = self.0.wrapping_add(0x9e37_79b9_7f4a_7c15);
+        let mut z = self.0;
+        z = (z ^ (z >> 30)).wrapping_mul(0xbf58_476d_1ce4_e5b9);
+        z = (z ^ (z >> 27)).wrapping_mul(0x94d0_49bb_1331_11eb);
+        z ^ (z >> 31)
+    }
+
+    /// A factor between 0.9 and 1.1.
+    fn jitter(&mut self) -> f64 {
+        let unit = (self.next() >> 11) as f64 / (1u64 << 53) as f64;
+        0.9 + 0.2 * unit
+    }
+}
+
+/// Sections, trunk first, for `tree`. Branch i ends at load `ld<i>`.
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct TreeShape {
+    pub trunk: usize,
+    pub branches: Vec<usize>,
+}
+
+struct Builder {
+    net: Net,
+    random: SplitMix64,
+    ohms: f64,
+    farads: f64,
+    internal: usize,
+}
+
+impl Builder {
+    fn new(name: &str, ohms: f64, farads: f64, seed: u64) -> Result<Builder, NetError> {
+        if !(ohms.is_finite() && ohms > 0.0) {
+            return Err(NetError(format!("net {name}: ohms per section must be positive, not {ohms}")));
+        }
+        if !(farads.is_finite() && farads > 0.0) {
+            return Err(NetError(format!("net {name}: farads per section must be positive, not {farads}")));
+        }
+        let net = Net { name: name.to_string(), ..Net::default() };
+        Ok(Builder { net, random: SplitMix64(seed), ohms, farads, internal: 0 })
+    }
+
+    fn port(&mut self, name: &str, role: Role) -> usize {
+        self.net.nodes.push(name.to_string());
+        let node = self.net.nodes.len() - 1;
+        self.net.ports.push(Port { name: name.to_string(), node, role });
+        node
+    }
+
+    fn internal(&mut self) -> usize {
+        self.internal += 1;
+        self.net.nodes.push(format!("n{}", self.internal));
+        self.net.nodes.len() - 1
+    }
+
+    /// One resistor from `from` to `to` and a capacitor at `to`.
+    fn section(&mut self, from: usize, to: usize) {
+        let ohms = self.ohms * self.random.jitter();
+        let farads = self.farads * self.random.jitter();
+        self.net.resistors.push(Resistor { a: from, b: to, ohms });
+        self.net.capacitors.push(Capacitor { node: to, farads });
+    }
+
+    /// A chain of `sections` from `start`, ending at a load port.
+    fn chain(&mut self, start: usize, sections: usize, load: &str) {
+        let mut node = start;
+        for _ in 1..sections {
+            let next = self.internal();
+            self.section(node, next);
+            node = next;
+        }
+        let end = self.port(load, Role::Load);
+        self.section(node, end);
+    }
+
+    fn finish(self) -> Result<Net, NetError> {
+        self.net.validate()?;
+        Ok(self.net)
+    }
+}
+
+/// An RC ladder from `drv` to `ld0`, each section's R and C jittered by up
+/// to 10% from `seed`.
+pub fn ladder(
+    name: &str,
+    sections: usize,
+    ohms_per_section: f64,
+    farads_per_section: f64,
+    seed: u64,
+) -> Result<Net, NetError> {
+    if sections == 0 {
+        return Err(NetError(format!("net {name}: a ladder needs at least one section")));
+    }
+    let mut builder = Builder::new(name, ohms_per_section, farads_per_section, seed)?;
+    let driver = builder.port("drv", Role::Driver);
+    builder.chain(driver, sections, "ld0");
+    builder.finish()
+}
+
+/// A branched RC tree: a trunk from `drv` to the branch point, then one
+/// branch to each load, jittered like `ladder`.
+pub fn tree(
+    name: &str,
+    shape: &TreeShape,
+    ohms_per_section: f64,
+    farads_per_section: f64,
+    seed: u64,
+) -> Result<Net, NetError> {
+    if shape.trunk == 0 {
+        return Err(NetError(format!("net {name}: a tree needs at least one trunk section")));
+    }
+    if shape.branches.len() < 2 {
+        return Err(NetError(format!("net {name}: a tree needs at least two branches, not {}", shape.branches.len())));
+    }
+    if let Some(i) = shape.branches.iter().position(|&sections| sections == 0) {
+        return Err(NetError(format!("net {name}: branch {i} needs at least one section")));
+    }
+    let mut builder = Builder::new(name, ohms_per_section, farads_per_section, seed)?;
+
+    // trunk
+    let mut node = builder.port("drv", Role::Driver);
+    for _ in 0..shape.trunk {
+        let next = builder.internal();
+        builder.section(node, next);
+        node = next;
+    }
+
+    // branches
+    for (i, &sections) in shape.branches.iter().enumerate() {
+        builder.chain(node, sections, &format!("ld{i}"));
+    }
+    builder.finish()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn splitmix64_matches_the_reference_sequence() {
+        let mut random = SplitMix64(0);
+        let first: Vec<u64> = (0..3).map(|_| random.next()).collect();
+        println!("seed 0: {first:x?}");
+        assert_eq!(first, vec![0xe220_a839_7b1d_cdaf, 0x6e78_9e6a_a1b9_65f4, 0x06c4_5d18_8009_454f]);
+    }
+}

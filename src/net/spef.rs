@@ -1,0 +1,1304 @@
+// SPEF reader and writer
+
+use std::collections::hash_map::Entry;
+use std::collections::{HashMap, HashSet};
+use std::fmt;
+use std::path::Path;
+
+use super::network::{Capacitor, Coupling, Inductor, Net, NetError, Port, Resistor, Role};
+
+/// A refusal, printed as `path:line: message`.
+#[derive(Debug, Clone, PartialEq)]
+pub struct SpefError {
+    pub origin: String,
+    pub line: Option<usize>,
+    pub message: String,
+}
+
+impl fmt::Display for SpefError {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        match self.line {
+            Some(line) => write!(f, "{}:{}: {}", self.origin, line, self.message),
+            None => write!(f, "{}: {}", self.origin, self.message),
+        }
+    }
+}
+
+impl std::error::Error for SpefError {}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Direction {
+    Input,
+    Output,
+    Bidirectional,
+}
+
+impl Direction {
+    fn parse(token: &str) -> Option<Direction> {
+        match token {
+            "I" => Some(Direction::Input),
+            "O" => Some(Direction::Output),
+            "B" => Some(Direction::Bidirectional),
+            _ => None,
+        }
+    }
+
+    pub fn letter(self) -> char {
+        match self {
+            Direction::Input => 'I',
+            Direction::Output => 'O',
+            Direction::Bidirectional => 'B',
+        }
+    }
+}
+
+/// `*P` (a design port) or `*I` (an instance pin).
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum ConnKind {
+    Port,
+    Pin,
+}
+
+/// Optional `*C`, `*L`, `*S` and `*D` attributes, in SI units.
+#[derive(Debug, Clone, Default, PartialEq)]
+pub struct Attributes {
+    pub coordinates: Option<[f64; 2]>,
+    pub load: Option<f64>,
+    pub slew: Option<[f64; 2]>,
+    pub cell: Option<String>,
+}
+
+/// One `*P` or `*I` entry of a net's `*CONN` section.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Connection {
+    pub kind: ConnKind,
+    pub name: String,
+    pub direction: Direction,
+    pub attributes: Attributes,
+    pub line: usize,
+}
+
+impl Connection {
+    /// Whether the entry drives its net, or None for a bidirectional entry.
+    /// A design port is seen from outside the design, so an input port
+    /// drives its net and an output port loads it.
+    pub fn drives(&self) -> Option<bool> {
+        match (self.kind, self.direction) {
+            (_, Direction::Bidirectional) => None,
+            (ConnKind::Pin, Direction::Output) | (ConnKind::Port, Direction::Input) => Some(true),
+            (ConnKind::Pin, Direction::Input) | (ConnKind::Port, Direction::Output) => Some(false),
+        }
+    }
+}
+
+impl fmt::Display for Connection {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        let kind = match self.kind {
+            ConnKind::Port => "*P",
+            ConnKind::Pin => "*I",
+        };
+        write!(f, "{} {} {}", kind, self.name, self.direction.letter())
+    }
+}
+
+/// One entry of the `*PORTS` section.
+#[derive(Debug, Clone, PartialEq)]
+pub struct SpefPort {
+    pub name: String,
+    pub direction: Direction,
+    pub attributes: Attributes,
+    pub line: usize,
+}
+
+/// The far node of a coupling capacitor and the net that owns it.
+#[derive(Debug, Clone, PartialEq)]
+pub struct CoupledNode {
+    pub node: String,
+    pub net: String,
+}
+
+/// A `*CAP` entry. `node` is always the node of this net.
+#[derive(Debug, Clone, PartialEq)]
+pub struct SpefCapacitor {
+    pub node: String,
+    pub coupled: Option<CoupledNode>,
+    pub farads: f64,
+    pub line: usize,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct SpefResistor {
+    pub a: String,
+    pub b: String,
+    pub ohms: f64,
+    pub line: usize,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct SpefInductor {
+    pub a: String,
+    pub b: String,
+    pub henries: f64,
+    pub line: usize,
+}
+
+/// One `*D_NET`, with names after the name map and values in SI units.
+#[derive(Debug, Clone, PartialEq)]
+pub struct SpefNet {
+    pub name: String,
+    pub total_capacitance: f64,
+    pub line: usize,
+    pub connections: Vec<Connection>,
+    pub node_coordinates: Vec<(String, [f64; 2])>,
+    pub capacitors: Vec<SpefCapacitor>,
+    pub resistors: Vec<SpefResistor>,
+    pub inductors: Vec<SpefInductor>,
+}
+
+/// SI value of one unit of the file, for each unit line that was present.
+#[derive(Debug, Clone, Copy, Default, PartialEq)]
+pub struct Units {
+    pub time: Option<f64>,
+    pub capacitance: Option<f64>,
+    pub resistance: Option<f64>,
+    pub inductance: Option<f64>,
+}
+
+#[derive(Debug, Clone)]
+pub struct Spef {
+    pub origin: String,
+    pub design: String,
+    /// Header keywords other than the units, with their raw values.
+    pub header: Vec<(String, String)>,
+    pub divider: char,
+    pub delimiter: char,
+    pub bus_delimiter: String,
+    pub units: Units,
+    pub power_nets: Vec<String>,
+    pub ground_nets: Vec<String>,
+    pub ports: Vec<SpefPort>,
+    pub nets: Vec<SpefNet>,
+    name_map: HashMap<u64, String>,
+    index: HashMap<String, usize>,
+}
+
+impl Spef {
+    /// A net by its name after the name map, or by its `*N` index.
+    pub fn net(&self, name: &str) -> Option<&SpefNet> {
+        if let Some(&i) = self.index.get(name) {
+            return Some(&self.nets[i]);
+        }
+        let mapped = name.strip_prefix('*')?.parse::<u64>().ok()?;
+        let i = *self.index.get(self.name_map.get(&mapped)?)?;
+        Some(&self.nets[i])
+    }
+}
+
+pub fn read(path: &Path) -> Result<Spef, SpefError> {
+    let origin = path.display().to_string();
+    let refuse = |message: String| SpefError { origin: origin.clone(), line: None, message };
+    let bytes = std::fs::read(path).map_err(|e| refuse(format!("cannot read the file: {e}")))?;
+    let text = String::from_utf8(bytes).map_err(|_| refuse("the file is not UTF-8 text".to_string()))?;
+    parse(&text, &origin)
+}
+
+pub fn parse(text: &str, origin: &str) -> Result<Spef, SpefError> {
+    let mut reader = Reader::new(origin);
+    let mut tokens = Vec::new();
+    for (index, raw) in text.lines().enumerate() {
+        reader.line = index + 1;
+        let content = strip_comment(raw);
+        tokens.clear();
+        tokens.extend(content.split_ascii_whitespace());
+        if !tokens.is_empty() {
+            reader.take(content, &tokens)?;
+        }
+    }
+    reader.finish()
+}
+
+// Numbers and names
+
+/// A unit line as a decimal shift and a factor. With a multiplier of 1 the
+/// power of ten is folded into the exponent before the text is converted,
+/// so a value reads to the nearest double of its exact SI value and a
+/// written file reads back bit for bit.
+#[derive(Debug, Clone, Copy)]
+struct Scale {
+    shift: i32,
+    factor: f64,
+}
+
+impl Scale {
+    fn parse(multiplier: &str, unit: &str, table: &[(&str, i32)]) -> Option<Scale> {
+        let upper = unit.to_ascii_uppercase();
+        let shift = table.iter().find(|(name, _)| *name == upper)?.1;
+        let factor = decimal_value(multiplier, 0).filter(|m| *m > 0.0)?;
+        Some(Scale { shift, factor })
+    }
+
+    fn si(&self) -> f64 {
+        self.factor * 10f64.powi(self.shift)
+    }
+
+    fn apply(&self, token: &str) -> Option<f64> {
+        let value = decimal_value(token, self.shift)?;
+        if self.factor == 1.0 { Some(value) } else { Some(value * self.factor) }
+    }
+}
+
+const TIME_UNITS: &[(&str, i32)] = &[("S", 0), ("MS", -3), ("US", -6), ("NS", -9), ("PS", -12), ("FS", -15)];
+const CAPACITANCE_UNITS: &[(&str, i32)] = &[("F", 0), ("MF", -3), ("UF", -6), ("NF", -9), ("PF", -12), ("FF", -15)];
+const RESISTANCE_UNITS: &[(&str, i32)] = &[("OHM", 0), ("KOHM", 3), ("MEGOHM", 6)];
+const INDUCTANCE_UNITS: &[(&str, i32)] = &[("HENRY", 0), ("H", 0), ("MH", -3), ("UH", -6), ("NH", -9), ("PH", -12)];
+
+/// A decimal number times ten to the power `shift`, rounded once.
+fn decimal_value(token: &str, shift: i32) -> Option<f64> {
+    let (mantissa, exponent) = match token.find(['e', 'E']) {
+        Some(at) => (&token[..at], token[at + 1..].parse::<i32>().ok()?),
+        None => (token, 0),
+    };
+    let body = mantissa.strip_prefix(['+', '-']).unwrap_or(mantissa);
+    let digits = body.bytes().filter(u8::is_ascii_digit).count();
+    let points = body.bytes().filter(|b| *b == b'.').count();
+    if digits == 0 || points > 1 || digits + points != body.len() {
+        return None;
+    }
+    let value = if shift == 0 && exponent == 0 {
+        mantissa.parse::<f64>().ok()?
+    } else {
+        format!("{mantissa}e{}", exponent.checked_add(shift)?).parse::<f64>().ok()?
+    };
+    value.is_finite().then_some(value)
+}
+
+/// The shortest text that reads back to `value`, divided by ten to the
+/// power `shift`, in plain notation where that stays short.
+fn decimal_text(value: f64, shift: i32) -> String {
+    if value == 0.0 {
+        return "0".to_string();
+    }
+    let scientific = format!("{value:e}");
+    let (mantissa, exponent) = scientific.split_once('e').expect("scientific notation");
+    let exponent = exponent.parse::<i32>().expect("exponent") - shift;
+    let (sign, mantissa) = match mantissa.strip_prefix('-') {
+        Some(rest) => ("-", rest),
+        None => ("", mantissa),
+    };
+    let digits: String = mantissa.chars().filter(|c| *c != '.').collect();
+    let count = digits.len() as i32;
+    if !(-7..16).contains(&exponent) {
+        let (lead, rest) = digits.split_at(1);
+        let point = if rest.is_empty() { "" } else { "." };
+        return format!("{sign}{lead}{point}{rest}e{exponent}");
+    }
+    let before = exponent + 1;
+    if before <= 0 {
+        format!("{sign}0.{}{digits}", "0".repeat((-before) as usize))
+    } else if before >= count {
+        format!("{sign}{digits}{}", "0".repeat((before - count) as usize))
+    } else {
+        let (whole, fraction) = digits.split_at(before as usize);
+        format!("{sign}{whole}.{fraction}")
+    }
+}
+
+/// Drops a `//` comment that starts a line or follows white space.
+fn strip_comment(line: &str) -> &str {
+    let bytes = line.as_bytes();
+    let mut from = 0;
+    while let Some(at) = line[from..].find("//") {
+        let at = from + at;
+        if at == 0 || bytes[at - 1].is_ascii_whitespace() {
+            return &line[..at];
+        }
+        from = at + 2;
+    }
+    line
+}
+
+fn unescape(text: &str) -> String {
+    let mut out = String::with_capacity(text.len());
+    let mut chars = text.chars();
+    while let Some(c) = chars.next() {
+        if c == '\\' {
+            if let Some(next) = chars.next() {
+                out.push(next);
+            }
+        } else {
+            out.push(c);
+        }
+    }
+    out
+}
+
+fn escape(name: &str) -> String {
+    let mut out = String::with_capacity(name.len());
+    for c in name.chars() {
+        if !(c.is_ascii_alphanumeric() || matches!(c, '_' | '[' | ']' | '/')) {
+            out.push('\\');
+        }
+        out.push(c);
+    }
+    out
+}
+
+/// Splits a name at its first delimiter that is not escaped.
+fn split_delimiter(token: &str, delimiter: char) -> (&str, Option<&str>) {
+    let mut escaped = false;
+    for (at, c) in token.char_indices() {
+        if escaped {
+            escaped = false;
+        } else if c == '\\' {
+            escaped = true;
+        } else if c == delimiter {
+            return (&token[..at], Some(&token[at + c.len_utf8()..]));
+        }
+    }
+    (token, None)
+}
+
+fn is_keyword(token: &str) -> bool {
+    let bytes = token.as_bytes();
+    bytes.len() > 1 && bytes[0] == b'*' && (bytes[1].is_ascii_alphabetic() || bytes[1] == b'_')
+}
+
+fn is_internal_node(node: &str, net: &str, delimiter: char) -> bool {
+    node.strip_prefix(net).is_some_and(|rest| rest.starts_with(delimiter))
+}
+
+// Reader
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+enum Block {
+    Header,
+    NameMap,
+    Ports,
+    Nets,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+enum Part {
+    Opened,
+    Conn,
+    Cap,
+    Res,
+    Induc,
+}
+
+struct OpenNet {
+    net: SpefNet,
+    part: Part,
+    seen: Vec<Part>,
+}
+
+struct Reader<'a> {
+    origin: &'a str,
+    line: usize,
+    started: bool,
+    block: Block,
+    seen_blocks: Vec<Block>,
+    seen_header: HashSet<String>,
+    time: Option<Scale>,
+    capacitance: Option<Scale>,
+    resistance: Option<Scale>,
+    inductance: Option<Scale>,
+    open: Option<OpenNet>,
+    spef: Spef,
+}
+
+impl<'a> Reader<'a> {
+    fn new(origin: &'a str) -> Reader<'a> {
+        Reader {
+            origin,
+            line: 0,
+            started: false,
+            block: Block::Header,
+            seen_blocks: Vec::new(),
+            seen_header: HashSet::new(),
+            time: None,
+            capacitance: None,
+            resistance: None,
+            inductance: None,
+            open: None,
+            spef: Spef {
+                origin: origin.to_string(),
+                design: String::new(),
+                header: Vec::new(),
+                divider: '/',
+                delimiter: ':',
+                bus_delimiter: "[]".to_string(),
+                units: Units::default(),
+                power_nets: Vec::new(),
+                ground_nets: Vec::new(),
+                ports: Vec::new(),
+                nets: Vec::new(),
+                name_map: HashMap::new(),
+                index: HashMap::new(),
+            },
+        }
+    }
+
+    fn fail(&self, message: impl Into<String>) -> SpefError {
+        SpefError { origin: self.origin.to_string(), line: Some(self.line), message: message.into() }
+    }
+
+    fn fail_at(&self, line: usize, message: impl Into<String>) -> SpefError {
+        SpefError { origin: self.origin.to_string(), line: Some(line), message: message.into() }
+    }
+
+    fn take(&mut self, content: &str, tokens: &[&str]) -> Result<(), SpefError> {
+        let first = tokens[0];
+        if !self.started {
+            if first != "*SPEF" {
+                return Err(self.fail(format!("not a SPEF file: expected *SPEF, found '{first}'")));
+            }
+            self.started = true;
+            self.spef.header.push(("*SPEF".to_string(), rest_of_line(content, first)));
+            return Ok(());
+        }
+        if is_keyword(first) { self.keyword(content, tokens) } else { self.entry(tokens) }
+    }
+
+    fn keyword(&mut self, content: &str, tokens: &[&str]) -> Result<(), SpefError> {
+        let first = tokens[0];
+        match first {
+            "*DESIGN" | "*DATE" | "*VENDOR" | "*PROGRAM" | "*VERSION" | "*DESIGN_FLOW" | "*DIVIDER" | "*DELIMITER"
+            | "*BUS_DELIMITER" | "*T_UNIT" | "*C_UNIT" | "*R_UNIT" | "*L_UNIT" | "*POWER_NETS" | "*GROUND_NETS" => {
+                self.header(content, tokens)
+            }
+            "*NAME_MAP" => self.begin_block(Block::NameMap, tokens),
+            "*PORTS" => self.begin_block(Block::Ports, tokens),
+            "*D_NET" => self.open_net(tokens),
+            "*CONN" => self.begin_part(Part::Conn, tokens),
+            "*CAP" => self.begin_part(Part::Cap, tokens),
+            "*RES" => self.begin_part(Part::Res, tokens),
+            "*INDUC" => self.begin_part(Part::Induc, tokens),
+            "*END" => self.close_net(tokens),
+            "*P" | "*I" | "*N" => self.connection(tokens),
+            "*SPEF" => Err(self.fail("a second *SPEF line")),
+            "*R_NET" | "*D_PNET" | "*R_PNET" | "*DEFINE" | "*PDEFINE" | "*PHYSICAL_PORTS" | "*VARIATION_PARAMETERS" => {
+                Err(self.fail(format!("{first} is not supported")))
+            }
+            _ => Err(self.fail(format!("unknown keyword {first}"))),
+        }
+    }
+
+    fn header(&mut self, content: &str, tokens: &[&str]) -> Result<(), SpefError> {
+        let keyword = tokens[0];
+        if self.block == Block::Nets {
+            return Err(self.fail(format!("{keyword} after the first *D_NET")));
+        }
+        if !self.seen_header.insert(keyword.to_string()) {
+            return Err(self.fail(format!("a second {keyword} line")));
+        }
+        let value = rest_of_line(content, keyword);
+        let bad = |reader: &Self| reader.fail(format!("bad {keyword} line: '{}'", value));
+        match keyword {
+            "*DESIGN" => self.spef.design = unquote(&value),
+            "*DIVIDER" | "*DELIMITER" => {
+                let mut chars = value.chars();
+                let (Some(c), None) = (chars.next(), chars.next()) else { return Err(bad(self)) };
+                if keyword == "*DIVIDER" {
+                    self.spef.divider = c;
+                } else {
+                    self.spef.delimiter = c;
+                }
+            }
+            "*BUS_DELIMITER" => {
+                let compact: String = value.chars().filter(|c| !c.is_whitespace()).collect();
+                if compact.is_empty() || compact.chars().count() > 2 {
+                    return Err(bad(self));
+                }
+                self.spef.bus_delimiter = compact;
+            }
+            "*T_UNIT" | "*C_UNIT" | "*R_UNIT" | "*L_UNIT" => {
+                let table = match keyword {
+                    "*T_UNIT" => TIME_UNITS,
+                    "*C_UNIT" => CAPACITANCE_UNITS,
+                    "*R_UNIT" => RESISTANCE_UNITS,
+                    _ => INDUCTANCE_UNITS,
+                };
+                let scale = match tokens {
+                    [_, multiplier, unit] => Scale::parse(multiplier, unit, table),
+                    _ => None,
+                };
+                let Some(scale) = scale else { return Err(bad(self)) };
+                let (slot, si) = match keyword {
+                    "*T_UNIT" => (&mut self.time, &mut self.spef.units.time),
+                    "*C_UNIT" => (&mut self.capacitance, &mut self.spef.units.capacitance),
+                    "*R_UNIT" => (&mut self.resistance, &mut self.spef.units.resistance),
+                    _ => (&mut self.inductance, &mut self.spef.units.inductance),
+                };
+                *slot = Some(scale);
+                *si = Some(scale.si());
+                return Ok(());
+            }
+            "*POWER_NETS" | "*GROUND_NETS" => {
+                let mut names = Vec::new();
+                for token in &tokens[1..] {
+                    names.push(self.name(token)?);
+                }
+                if keyword == "*POWER_NETS" {
+                    self.spef.power_nets = names;
+                } else {
+                    self.spef.ground_nets = names;
+                }
+                return Ok(());
+            }
+            _ => {}
+        }
+        self.spef.header.push((keyword.to_string(), value));
+        Ok(())
+    }
+
+    fn begin_block(&mut self, block: Block, tokens: &[&str]) -> Result<(), SpefError> {
+        if tokens.len() > 1 {
+            return Err(self.fail(format!("unexpected '{}' after {}", tokens[1], tokens[0])));
+        }
+        if self.block == Block::Nets {
+            return Err(self.fail(format!("{} after the first *D_NET", tokens[0])));
+        }
+        if self.seen_blocks.contains(&block) {
+            return Err(self.fail(format!("a second {} section", tokens[0])));
+        }
+        if block == Block::NameMap && self.seen_blocks.contains(&Block::Ports) {
+            return Err(self.fail("*NAME_MAP after *PORTS"));
+        }
+        self.seen_blocks.push(block);
+        self.block = block;
+        Ok(())
+    }
+
+    fn entry(&mut self, tokens: &[&str]) -> Result<(), SpefError> {
+        match self.block {
+            Block::NameMap => self.name_map_entry(tokens),
+            Block::Ports => self.port_entry(tokens),
+            Block::Header => Err(self.fail(format!("unexpected '{}' in the header", tokens[0]))),
+            Block::Nets => {
+                let Some(open) = &self.open else {
+                    return Err(self.fail(format!("unexpected '{}' between nets", tokens[0])));
+                };
+                match open.part {
+                    Part::Opened => Err(self.fail(format!("unexpected '{}' before *CONN, *CAP or *RES", tokens[0]))),
+                    Part::Conn => Err(self.fail(format!("expected *P, *I or *N in *CONN, found '{}'", tokens[0]))),
+                    Part::Cap => self.capacitor(tokens),
+                    Part::Res | Part::Induc => self.branch(tokens),
+                }
+            }
+        }
+    }
+
+    fn name_map_entry(&mut self, tokens: &[&str]) -> Result<(), SpefError> {
+        let index = tokens[0].strip_prefix('*').and_then(|digits| digits.parse::<u64>().ok());
+        let (Some(index), [_, name]) = (index, tokens) else {
+            return Err(self.fail(format!("bad *NAME_MAP entry '{}', expected '*INDEX NAME'", tokens.join(" "))));
+        };
+        let name = unescape(name);
+        if self.spef.name_map.insert(index, name).is_some() {
+            return Err(self.fail(format!("*{index} is mapped twice")));
+        }
+        Ok(())
+    }
+
+    fn port_entry(&mut self, tokens: &[&str]) -> Result<(), SpefError> {
+        let [name, direction, rest @ ..] = tokens else {
+            return Err(self.fail(format!("bad *PORTS entry '{}', expected 'NAME DIRECTION'", tokens.join(" "))));
+        };
+        let name = self.name(name)?;
+        let direction = self.direction(direction)?;
+        let attributes = self.attributes(rest)?;
+        self.spef.ports.push(SpefPort { name, direction, attributes, line: self.line });
+        Ok(())
+    }
+
+    fn direction(&self, token: &str) -> Result<Direction, SpefError> {
+        Direction::parse(token).ok_or_else(|| self.fail(format!("bad direction '{token}', expected I, O or B")))
+    }
+
+    /// Applies the name map to each side of the delimiter and removes escapes.
+    fn name(&self, token: &str) -> Result<String, SpefError> {
+        let (head, tail) = split_delimiter(token, self.spef.delimiter);
+        let mut name = self.mapped(head)?;
+        if let Some(tail) = tail {
+            name.push(self.spef.delimiter);
+            name.push_str(&self.mapped(tail)?);
+        }
+        Ok(name)
+    }
+
+    fn mapped(&self, part: &str) -> Result<String, SpefError> {
+        let Some(rest) = part.strip_prefix('*') else { return Ok(unescape(part)) };
+        let digits = rest.bytes().take_while(u8::is_ascii_digit).count();
+        let index = rest[..digits].parse::<u64>().map_err(|_| self.fail(format!("bad name '{part}'")))?;
+        let Some(mapped) = self.spef.name_map.get(&index) else {
+            return Err(self.fail(format!("*{index} is not in the *NAME_MAP")));
+        };
+        let mut name = mapped.clone();
+        name.push_str(&unescape(&rest[digits..]));
+        Ok(name)
+    }
+
+    fn value(&self, token: &str, scale: Option<Scale>, unit: &str) -> Result<f64, SpefError> {
+        let Some(scale) = scale else {
+            return Err(self.fail(format!("a value in {unit} before the {unit} line")));
+        };
+        if token.contains(':') {
+            return Err(self.fail(format!("min:typ:max triplet '{token}' is not supported")));
+        }
+        scale.apply(token).ok_or_else(|| self.fail(format!("bad number '{token}'")))
+    }
+
+    fn plain(&self, token: &str) -> Result<f64, SpefError> {
+        decimal_value(token, 0).ok_or_else(|| self.fail(format!("bad number '{token}'")))
+    }
+
+    fn attributes(&self, tokens: &[&str]) -> Result<Attributes, SpefError> {
+        let mut attributes = Attributes::default();
+        let mut at = 0;
+        while at < tokens.len() {
+            let keyword = tokens[at];
+            let arguments: Vec<&str> = tokens[at + 1..].iter().copied().take_while(|t| !is_keyword(t)).collect();
+            let repeated = match keyword {
+                "*C" => {
+                    let [x, y] = arguments[..] else { return Err(self.fail("*C needs two coordinates")) };
+                    attributes.coordinates.replace([self.plain(x)?, self.plain(y)?]).is_some()
+                }
+                "*L" => {
+                    let [load] = arguments[..] else { return Err(self.fail("*L needs one value")) };
+                    attributes.load.replace(self.value(load, self.capacitance, "*C_UNIT")?).is_some()
+                }
+                "*S" => {
+                    let (rise, fall) = match arguments[..] {
+                        [rise, fall] => (rise, fall),
+                        [rise, fall, low, high] => {
+                            self.plain(low)?;
+                            self.plain(high)?;
+                            (rise, fall)
+                        }
+                        _ => return Err(self.fail("*S needs two slews and optionally two thresholds")),
+                    };
+                    let slew = [self.value(rise, self.time, "*T_UNIT")?, self.value(fall, self.time, "*T_UNIT")?];
+                    attributes.slew.replace(slew).is_some()
+                }
+                "*D" => {
+                    let [cell] = arguments[..] else { return Err(self.fail("*D needs one cell name")) };
+                    attributes.cell.replace(unescape(cell)).is_some()
+                }
+                _ => return Err(self.fail(format!("unknown attribute '{keyword}'"))),
+            };
+            if repeated {
+                return Err(self.fail(format!("{keyword} given twice")));
+            }
+            at += 1 + arguments.len();
+        }
+        Ok(attributes)
+    }
+
+    fn open_net(&mut self, tokens: &[&str]) -> Result<(), SpefError> {
+        if let Some(open) = &self.open {
+            return Err(self.fail(format!("*D_NET before the *END of net {} (line {})", open.net.name, open.net.line)));
+        }
+        let [_, name, total] = tokens else {
+            return Err(self.fail("bad *D_NET line, expected '*D_NET NAME TOTAL_CAP'"));
+        };
+        let net = SpefNet {
+            name: self.name(name)?,
+            total_capacitance: self.value(total, self.capacitance, "*C_UNIT")?,
+            line: self.line,
+            connections: Vec::new(),
+            node_coordinates: Vec::new(),
+            capacitors: Vec::new(),
+            resistors: Vec::new(),
+            inductors: Vec::new(),
+        };
+        if let Some(&earlier) = self.spef.index.get(&net.name) {
+            let first = self.spef.nets[earlier].line;
+            return Err(self.fail(format!("net {} is given twice (first at line {first})", net.name)));
+        }
+        self.block = Block::Nets;
+        self.open = Some(OpenNet { net, part: Part::Opened, seen: Vec::new() });
+        Ok(())
+    }
+
+    fn begin_part(&mut self, part: Part, tokens: &[&str]) -> Result<(), SpefError> {
+        let keyword = tokens[0];
+        let Some(open) = &self.open else {
+            return Err(self.fail(format!("{keyword} outside a *D_NET")));
+        };
+        if tokens.len() > 1 {
+            return Err(self.fail(format!("unexpected '{}' after {keyword}", tokens[1])));
+        }
+        if open.seen.contains(&part) {
+            return Err(self.fail(format!("a second {keyword} section in net {}", open.net.name)));
+        }
+        if part == Part::Conn && !open.seen.is_empty() {
+            return Err(self.fail(format!("*CONN after *CAP, *RES or *INDUC in net {}", open.net.name)));
+        }
+        let open = self.open.as_mut().expect("open net");
+        open.seen.push(part);
+        open.part = part;
+        Ok(())
+    }
+
+    fn connection(&mut self, tokens: &[&str]) -> Result<(), SpefError> {
+        if self.open.as_ref().map(|open| open.part) != Some(Part::Conn) {
+            return Err(self.fail(format!("{} outside a *CONN section", tokens[0])));
+        }
+        if tokens[0] == "*N" {
+            let [_, name, "*C", x, y] = tokens else {
+                return Err(self.fail("bad *N entry, expected '*N NAME *C X Y'"));
+            };
+            let entry = (self.name(name)?, [self.plain(x)?, self.plain(y)?]);
+            self.open.as_mut().expect("open net").net.node_coordinates.push(entry);
+            return Ok(());
+        }
+        let [kind, name, direction, rest @ ..] = tokens else {
+            return Err(self.fail(format!("bad {} entry, expected '{} NAME DIRECTION'", tokens[0], tokens[0])));
+        };
+        let connection = Connection {
+            kind: if *kind == "*P" { ConnKind::Port } else { ConnKind::Pin },
+            name: self.name(name)?,
+            direction: self.direction(direction)?,
+            attributes: self.attributes(rest)?,
+            line: self.line,
+        };
+        self.open.as_mut().expect("open net").net.connections.push(connection);
+        Ok(())
+    }
+
+    fn element_id(&self, token: &str) -> Result<(), SpefError> {
+        if token.is_empty() || !token.bytes().all(|b| b.is_ascii_digit()) {
+            return Err(self.fail(format!("bad element id '{token}'")));
+        }
+        Ok(())
+    }
+
+    fn capacitor(&mut self, tokens: &[&str]) -> Result<(), SpefError> {
+        let (id, node, other, value) = match tokens {
+            [id, node, value] => (id, node, None, value),
+            [id, node, other, value] => (id, node, Some(other), value),
+            _ => return Err(self.fail("bad *CAP entry, expected 'ID NODE VALUE' or 'ID NODE NODE VALUE'")),
+        };
+        self.element_id(id)?;
+        let farads = self.value(value, self.capacitance, "*C_UNIT")?;
+        if farads < 0.0 {
+            return Err(self.fail(format!("negative capacitance '{value}'")));
+        }
+        let coupled = match other {
+            Some(other) => Some(CoupledNode { node: self.name(other)?, net: String::new() }),
+            None => None,
+        };
+        let capacitor = SpefCapacitor { node: self.name(node)?, coupled, farads, line: self.line };
+        self.open.as_mut().expect("open net").net.capacitors.push(capacitor);
+        Ok(())
+    }
+
+    fn branch(&mut self, tokens: &[&str]) -> Result<(), SpefError> {
+        let inductor = self.open.as_ref().is_some_and(|open| open.part == Part::Induc);
+        let [id, a, b, value] = tokens else {
+            let section = if inductor { "*INDUC" } else { "*RES" };
+            return Err(self.fail(format!("bad {section} entry, expected 'ID NODE NODE VALUE'")));
+        };
+        self.element_id(id)?;
+        let (a, b, line) = (self.name(a)?, self.name(b)?, self.line);
+        if inductor {
+            let henries = self.value(value, self.inductance, "*L_UNIT")?;
+            if henries < 0.0 {
+                return Err(self.fail(format!("negative inductance '{value}'")));
+            }
+            self.open.as_mut().expect("open net").net.inductors.push(SpefInductor { a, b, henries, line });
+        } else {
+            let ohms = self.value(value, self.resistance, "*R_UNIT")?;
+            if ohms < 0.0 {
+                return Err(self.fail(format!("negative resistance '{value}'")));
+            }
+            self.open.as_mut().expect("open net").net.resistors.push(SpefResistor { a, b, ohms, line });
+        }
+        Ok(())
+    }
+
+    fn close_net(&mut self, tokens: &[&str]) -> Result<(), SpefError> {
+        let Some(open) = self.open.take() else {
+            return Err(self.fail("*END outside a *D_NET"));
+        };
+        if tokens.len() > 1 {
+            return Err(self.fail(format!("unexpected '{}' after *END", tokens[1])));
+        }
+        let mut net = open.net;
+        check_net(&mut net, self.spef.delimiter).map_err(|(line, message)| self.fail_at(line, message))?;
+        self.spef.index.insert(net.name.clone(), self.spef.nets.len());
+        self.spef.nets.push(net);
+        Ok(())
+    }
+
+    fn finish(mut self) -> Result<Spef, SpefError> {
+        if !self.started {
+            return Err(SpefError {
+                origin: self.origin.to_string(),
+                line: None,
+                message: "not a SPEF file: no *SPEF line".to_string(),
+            });
+        }
+        if let Some(open) = &self.open {
+            return Err(self.fail(format!(
+                "the file ends inside net {} (line {}), which has no *END",
+                open.net.name, open.net.line
+            )));
+        }
+        if self.spef.nets.is_empty() {
+            return Err(self.fail("the file holds no *D_NET"));
+        }
+        resolve_couplings(&mut self.spef.nets, self.spef.delimiter)
+            .map_err(|(line, message)| self.fail_at(line, message))?;
+        Ok(self.spef)
+    }
+}
+
+fn rest_of_line(content: &str, keyword: &str) -> String {
+    let trimmed = content.trim_start();
+    trimmed[keyword.len()..].trim().to_string()
+}
+
+fn unquote(value: &str) -> String {
+    let inner = value.strip_prefix('"').and_then(|v| v.strip_suffix('"')).unwrap_or(value);
+    unescape(inner)
+}
+
+#[derive(Default)]
+struct NodeUse {
+    branches: u32,
+    pin: bool,
+    capacitor: bool,
+}
+
+/// Orients every coupling capacitor so that `node` is this net's own and
+/// refuses nodes that nothing connects.
+fn check_net(net: &mut SpefNet, delimiter: char) -> Result<(), (usize, String)> {
+    let mut swaps = Vec::new();
+    {
+        let mut uses: HashMap<&str, NodeUse> = HashMap::new();
+        for connection in &net.connections {
+            uses.entry(&connection.name).or_default().pin = true;
+        }
+        let branches = net.resistors.iter().map(|r| (&r.a, &r.b, r.line, "resistor"));
+        let inductors = net.inductors.iter().map(|l| (&l.a, &l.b, l.line, "inductor"));
+        for (a, b, line, what) in branches.clone().chain(inductors.clone()) {
+            if a == b {
+                return Err((line, format!("{what} from node {a} to itself in net {}", net.name)));
+            }
+            uses.entry(a).or_default().branches += 1;
+            uses.entry(b).or_default().branches += 1;
+        }
+
+        // classify capacitors
+        for (i, capacitor) in net.capacitors.iter().enumerate() {
+            let node = capacitor.node.as_str();
+            let member = uses.contains_key(node);
+            let dangling = |name: &str| {
+                (
+                    capacitor.line,
+                    format!("node {name} of net {} has a capacitor but no resistor or *CONN entry", net.name),
+                )
+            };
+            let own = match &capacitor.coupled {
+                None if member => node,
+                None => return Err(dangling(node)),
+                Some(other) => {
+                    let far = other.node.as_str();
+                    let far_member = uses.contains_key(far);
+                    for (name, known) in [(node, member), (far, far_member)] {
+                        if !known && is_internal_node(name, &net.name, delimiter) {
+                            return Err(dangling(name));
+                        }
+                    }
+                    match (member, far_member) {
+                        (true, true) => {
+                            return Err((
+                                capacitor.line,
+                                format!(
+                                    "capacitor between nodes {node} and {far}, both of net {}, is not supported",
+                                    net.name
+                                ),
+                            ));
+                        }
+                        (true, false) => node,
+                        (false, true) => {
+                            swaps.push(i);
+                            far
+                        }
+                        (false, false) => {
+                            return Err((
+                                capacitor.line,
+                                format!(
+                                    "neither {node} nor {far} is connected in net {}, so the capacitor dangles",
+                                    net.name
+                                ),
+                            ));
+                        }
+                    }
+                }
+            };
+            uses.get_mut(own).expect("member node").capacitor = true;
+        }
+
+        // refuse stubs that only one branch reaches
+        for (a, b, line, what) in branches.chain(inductors) {
+            for node in [a, b] {
+                let usage = &uses[node.as_str()];
+                if usage.branches == 1 && !usage.pin && !usage.capacitor {
+                    return Err((
+                        line,
+                        format!(
+                            "node {node} of net {} is reached by this {what} only and has no capacitor or *CONN entry",
+                            net.name
+                        ),
+                    ));
+                }
+            }
+        }
+    }
+    for i in swaps {
+        let capacitor = &mut net.capacitors[i];
+        let other = capacitor.coupled.as_mut().expect("coupling");
+        std::mem::swap(&mut capacitor.node, &mut other.node);
+    }
+    Ok(())
+}
+
+/// Names the net on the far side of every coupling capacitor. A node that
+/// no net of the file claims is taken as an internal node `NET:INDEX` of a
+/// net outside the file, or else as the net's own name.
+fn resolve_couplings(nets: &mut [SpefNet], delimiter: char) -> Result<(), (usize, String)> {
+    let mut names = Vec::new();
+    {
+        let mut owner: HashMap<&str, usize> = HashMap::new();
+        for (j, net) in nets.iter().enumerate() {
+            let pins = net.connections.iter().map(|c| (&c.name, c.line));
+            let resistors = net.resistors.iter().flat_map(|r| [(&r.a, r.line), (&r.b, r.line)]);
+            let inductors = net.inductors.iter().flat_map(|l| [(&l.a, l.line), (&l.b, l.line)]);
+            for (node, line) in pins.chain(resistors).chain(inductors) {
+                match owner.entry(node) {
+                    Entry::Vacant(slot) => {
+                        slot.insert(j);
+                    }
+                    Entry::Occupied(slot) if *slot.get() != j => {
+                        let first = &nets[*slot.get()];
+                        return Err((
+                            line,
+                            format!(
+                                "node {node} of net {} already belongs to net {} (line {})",
+                                net.name, first.name, first.line
+                            ),
+                        ));
+                    }
+                    Entry::Occupied(_) => {}
+                }
+            }
+        }
+        for (j, net) in nets.iter().enumerate() {
+            for (i, capacitor) in net.capacitors.iter().enumerate() {
+                let Some(other) = &capacitor.coupled else { continue };
+                let name = match owner.get(other.node.as_str()) {
+                    Some(&k) => nets[k].name.clone(),
+                    None => match split_delimiter(&other.node, delimiter) {
+                        (head, Some(tail)) if !tail.is_empty() && tail.bytes().all(|b| b.is_ascii_digit()) => {
+                            head.to_string()
+                        }
+                        _ => other.node.clone(),
+                    },
+                };
+                names.push((j, i, name));
+            }
+        }
+    }
+    for (j, i, name) in names {
+        nets[j].capacitors[i].coupled.as_mut().expect("coupling").net = name;
+    }
+    Ok(())
+}
+
+// Conversion to a Net
+
+#[derive(Default)]
+struct NodeTable {
+    nodes: Vec<String>,
+    index: HashMap<String, usize>,
+}
+
+impl NodeTable {
+    fn intern(&mut self, name: &str) -> usize {
+        if let Some(&i) = self.index.get(name) {
+            return i;
+        }
+        self.nodes.push(name.to_string());
+        self.index.insert(name.to_string(), self.nodes.len() - 1);
+        self.nodes.len() - 1
+    }
+}
+
+impl SpefNet {
+    /// Builds the net with the driver as its first port and the loads
+    /// after it. `ports` names nodes of the net, driver first; without it
+    /// the `*CONN` directions decide.
+    pub fn to_net(&self, ports: Option<&[String]>) -> Result<Net, NetError> {
+        let refuse = |message: String| NetError(format!("net {}: {message}", self.name));
+
+        // number the nodes, pins first
+        let mut table = NodeTable::default();
+        for connection in &self.connections {
+            table.intern(&connection.name);
+        }
+        let mut resistors = Vec::with_capacity(self.resistors.len());
+        for r in &self.resistors {
+            resistors.push(Resistor { a: table.intern(&r.a), b: table.intern(&r.b), ohms: r.ohms });
+        }
+        let mut inductors = Vec::with_capacity(self.inductors.len());
+        for l in &self.inductors {
+            inductors.push(Inductor { a: table.intern(&l.a), b: table.intern(&l.b), henries: l.henries });
+        }
+        let mut capacitors = Vec::new();
+        let mut couplings = Vec::new();
+        for c in &self.capacitors {
+            let node = table.intern(&c.node);
+            match &c.coupled {
+                Some(other) => couplings.push(Coupling { node, other: other.net.clone(), farads: c.farads }),
+                None => capacitors.push(Capacitor { node, farads: c.farads }),
+            }
+        }
+
+        // pick driver and loads
+        let chosen: Vec<(String, Role)> = match ports {
+            Some(names) => {
+                let mut seen = HashSet::new();
+                for name in names {
+                    if !table.index.contains_key(name.as_str()) {
+                        return Err(refuse(format!("no node named {name}")));
+                    }
+                    if !seen.insert(name.as_str()) {
+                        return Err(refuse(format!("port {name} is named twice")));
+                    }
+                }
+                names
+                    .iter()
+                    .enumerate()
+                    .map(|(i, name)| (name.clone(), if i == 0 { Role::Driver } else { Role::Load }))
+                    .collect()
+            }
+            None => {
+                let listed = |entries: &[&Connection]| {
+                    if entries.is_empty() {
+                        "none".to_string()
+                    } else {
+                        entries.iter().map(|c| c.to_string()).collect::<Vec<_>>().join(", ")
+                    }
+                };
+                let all: Vec<&Connection> = self.connections.iter().collect();
+                let bidirectional: Vec<&Connection> =
+                    self.connections.iter().filter(|c| c.drives().is_none()).collect();
+                if !bidirectional.is_empty() {
+                    return Err(refuse(format!(
+                        "bidirectional entry {}, so the ports must be given with --ports",
+                        listed(&bidirectional)
+                    )));
+                }
+                let drivers: Vec<&Connection> = self.connections.iter().filter(|c| c.drives() == Some(true)).collect();
+                match drivers.len() {
+                    1 => {}
+                    0 => {
+                        return Err(refuse(format!(
+                            "no driver among the *CONN entries ({}), so the ports must be given with --ports",
+                            listed(&all)
+                        )));
+                    }
+                    count => {
+                        return Err(refuse(format!(
+                            "{count} drivers ({}), so the ports must be given with --ports",
+                            listed(&drivers)
+                        )));
+                    }
+                }
+                let loads = self.connections.iter().filter(|c| c.drives() == Some(false));
+                std::iter::once((drivers[0].name.clone(), Role::Driver))
+                    .chain(loads.map(|c| (c.name.clone(), Role::Load)))
+                    .collect()
+            }
+        };
+        let ports =
+            chosen.into_iter().map(|(name, role)| Port { node: table.index[name.as_str()], name, role }).collect();
+
+        let net =
+            Net { name: self.name.clone(), nodes: table.nodes, resistors, capacitors, couplings, inductors, ports };
+        net.validate()?;
+        Ok(net)
+    }
+}
+
+// Writer
+
+/// Writes the nets as one SPEF file in picoseconds, femtofarads, ohms and
+/// henries. Every port becomes a design port (the driver an input, the
+/// loads outputs), so port names must differ between the nets. Internal
+/// nodes are renamed `NET:INDEX`, because OpenSTA takes a node that is
+/// neither a port nor an instance pin only in that form.
+pub fn write(nets: &[Net], design: &str) -> String {
+    let mut out = String::new();
+
+    // header
+    out.push_str("*SPEF \"IEEE 1481-1998\"\n");
+    out.push_str(&format!("*DESIGN \"{design}\"\n"));
+    out.push_str("*DATE \"\"\n");
+    out.push_str("*VENDOR \"odrin\"\n");
+    out.push_str("*PROGRAM \"odrin\"\n");
+    out.push_str(&format!("*VERSION \"{}\"\n", env!("CARGO_PKG_VERSION")));
+    out.push_str("*DESIGN_FLOW \"NETLIST_TYPE_VERILOG\"\n");
+    out.push_str("*DIVIDER /\n*DELIMITER :\n*BUS_DELIMITER [ ]\n");
+    out.push_str("*T_UNIT 1 PS\n*C_UNIT 1 FF\n*R_UNIT 1 OHM\n*L_UNIT 1 HENRY\n");
+
+    // design ports
+    out.push_str("\n*PORTS\n");
+    for net in nets {
+        for port in &net.ports {
+            out.push_str(&format!("{} {}\n", escape(&port.name), port_direction(port.role)));
+        }
+    }
+
+    for net in nets {
+        write_net(&mut out, net);
+    }
+    out
+}
+
+fn port_direction(role: Role) -> char {
+    match role {
+        Role::Driver => 'I',
+        Role::Load => 'O',
+    }
+}
+
+const FEMTO: i32 = -15;
+
+fn write_net(out: &mut String, net: &Net) {
+    let names = written_names(net);
+    let net_name = escape(&net.name);
+    out.push_str(&format!("\n*D_NET {net_name} {}\n", decimal_text(net.total_capacitance(), FEMTO)));
+
+    out.push_str("*CONN\n");
+    for port in &net.ports {
+        out.push_str(&format!("*P {} {}\n", names[port.node], port_direction(port.role)));
+    }
+
+    if !net.capacitors.is_empty() || !net.couplings.is_empty() {
+        out.push_str("*CAP\n");
+        let mut id = 0;
+        for c in &net.capacitors {
+            id += 1;
+            out.push_str(&format!("{id} {} {}\n", names[c.node], decimal_text(c.farads, FEMTO)));
+        }
+        for c in &net.couplings {
+            id += 1;
+            out.push_str(&format!("{id} {} {} {}\n", names[c.node], escape(&c.other), decimal_text(c.farads, FEMTO)));
+        }
+    }
+
+    if !net.resistors.is_empty() {
+        out.push_str("*RES\n");
+        for (i, r) in net.resistors.iter().enumerate() {
+            out.push_str(&format!("{} {} {} {}\n", i + 1, names[r.a], names[r.b], decimal_text(r.ohms, 0)));
+        }
+    }
+
+    if !net.inductors.is_empty() {
+        out.push_str("*INDUC\n");
+        for (i, l) in net.inductors.iter().enumerate() {
+            out.push_str(&format!("{} {} {} {}\n", i + 1, names[l.a], names[l.b], decimal_text(l.henries, 0)));
+        }
+    }
+    out.push_str("*END\n");
+}
+
+/// Port nodes take the port's name. Other nodes keep a name of the form
+/// `NET:INDEX` and the rest are numbered after the highest such index.
+fn written_names(net: &Net) -> Vec<String> {
+    let net_name = escape(&net.name);
+    let mut names: Vec<Option<String>> = vec![None; net.nodes.len()];
+    for port in &net.ports {
+        names[port.node].get_or_insert_with(|| escape(&port.name));
+    }
+
+    // keep canonical internal names
+    let prefix = format!("{}:", net.name);
+    let mut taken = HashSet::new();
+    for (i, node) in net.nodes.iter().enumerate() {
+        if names[i].is_some() {
+            continue;
+        }
+        let index = node
+            .strip_prefix(&prefix)
+            .filter(|digits| {
+                !digits.is_empty() && !digits.starts_with('0') && digits.bytes().all(|b| b.is_ascii_digit())
+            })
+            .and_then(|digits| digits.parse::<u64>().ok());
+        if let Some(index) = index
+            && taken.insert(index)
+        {
+            names[i] = Some(format!("{net_name}:{index}"));
+        }
+    }
+
+    // number the rest
+    let mut next = 1;
+    names
+        .into_iter()
+        .map(|name| {
+            name.unwrap_or_else(|| {
+                while taken.contains(&next) {
+                    next += 1;
+                }
+                taken.insert(next);
+                format!("{net_name}:{next}")
+            })
+        })
+        .collect()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn decimal_text_reads_back_exactly() {
+        let values =
+            [2.2e-14, 1.0e-15, 123.456e-15, 5e-12, 3.3e-20, 0.1, 1e300, 7.0, 1234.5678e3, 9.999999999999999e-16];
+        for &value in &values {
+            for shift in [FEMTO, 0] {
+                let text = decimal_text(value, shift);
+                let back = decimal_value(&text, shift).expect("number");
+                println!("{value:e} at shift {shift}: '{text}'");
+                assert_eq!(back.to_bits(), value.to_bits(), "{text}");
+            }
+        }
+        assert_eq!(decimal_text(2.2e-14, FEMTO), "22");
+        assert_eq!(decimal_text(1.5e-18, FEMTO), "0.0015");
+        assert_eq!(decimal_text(-500.0, 0), "-500");
+    }
+
+    #[test]
+    fn decimal_value_refuses_garbage() {
+        for token in ["", "-", ".", "1.2.3", "1e", "e5", "abc", "1x", "inf", "NaN", "1e999", "0x10", "1,5"] {
+            println!("'{token}' refused");
+            assert_eq!(decimal_value(token, FEMTO), None, "{token}");
+        }
+        assert_eq!(decimal_value("+1.5E3", 0), Some(1500.0));
+    }
+
+    #[test]
+    fn comments_and_escapes() {
+        assert_eq!(strip_comment("1 a 0.5 // note"), "1 a 0.5 ");
+        assert_eq!(strip_comment("// all"), "");
+        assert_eq!(strip_comment("top//x 1"), "top//x 1");
+        assert_eq!(unescape(r"a\[3\]\.b"), "a[3].b");
+        assert_eq!(escape("a.b[3]"), r"a\.b[3]");
+        assert_eq!(split_delimiter(r"a\:b:c", ':'), (r"a\:b", Some("c")));
+    }
+}

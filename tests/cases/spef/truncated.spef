@@ -1,0 +1,29 @@
+*SPEF "ieee 1481-1999"
+*DESIGN "gcd"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER []
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*D_NET net1 0.003
+*CONN
+*I u1:X O
+*I u2:A I
+*CAP
+1 u1:X 0.001
+2 net1:1 0.001
+3 u2:A 0.001
+*RES
+1 u1:X net1:1 10.0
+2 net1:1 u2:A 10.0
+*END
+
+*D_NET net2 0.002
+*CONN
+*I u3:X O
+*I u4:A I
+*CAP
+1 u3:X 0.001

@@ -1,0 +1,504 @@
+// SPEF reader and writer tests
+
+use std::path::{Path, PathBuf};
+use std::time::Instant;
+
+use odrin::net::generate::{self, TreeShape};
+use odrin::net::spef::{self, ConnKind, Direction, Spef};
+use odrin::net::{Coupling, Inductor, Net, Role};
+
+fn case(name: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/spef").join(name)
+}
+
+/// A header in picoseconds, femtofarads, ohms and henries, then `body`.
+/// The header takes lines 1 to 10, so the body starts on line 11.
+fn with_header(body: &str) -> String {
+    let header = "*SPEF \"IEEE 1481-1998\"\n*DESIGN \"unit\"\n*DIVIDER /\n*DELIMITER :\n*BUS_DELIMITER [ ]\n\
+                  *T_UNIT 1 PS\n*C_UNIT 1 FF\n*R_UNIT 1 OHM\n*L_UNIT 1 HENRY\n\n";
+    format!("{header}{body}")
+}
+
+fn parse(body: &str) -> Spef {
+    spef::parse(&with_header(body), "unit.spef").unwrap_or_else(|e| panic!("{e}"))
+}
+
+fn parse_error(body: &str) -> String {
+    match spef::parse(&with_header(body), "unit.spef") {
+        Ok(_) => panic!("the SPEF was accepted:\n{body}"),
+        Err(e) => {
+            println!("refused: {e}");
+            e.to_string()
+        }
+    }
+}
+
+fn net_error(spef: &Spef, net: &str, ports: Option<&[String]>) -> String {
+    match spef.net(net).expect("net").to_net(ports) {
+        Ok(_) => panic!("net {net} was accepted"),
+        Err(e) => {
+            println!("refused: {e}");
+            e.to_string()
+        }
+    }
+}
+
+fn port_list(net: &Net) -> Vec<(String, Role)> {
+    net.ports.iter().map(|p| (p.name.clone(), p.role)).collect()
+}
+
+fn names(list: &[&str]) -> Vec<String> {
+    list.iter().map(|s| s.to_string()).collect()
+}
+
+/// A net with one entry per line of `conns` and every pin joined to `hub`.
+fn star_net(name: &str, conns: &[&str]) -> String {
+    let mut text = format!("*D_NET {name} 0\n*CONN\n");
+    for conn in conns {
+        text.push_str(conn);
+        text.push('\n');
+    }
+    text.push_str(&format!("*CAP\n1 {name}:1 1.0\n*RES\n"));
+    for (i, conn) in conns.iter().enumerate() {
+        let pin = conn.split_whitespace().nth(1).expect("pin");
+        text.push_str(&format!("{} {name}:1 {pin} 10\n", i + 1));
+    }
+    text.push_str("*END\n");
+    text
+}
+
+// Driver rule
+
+#[test]
+fn input_port_drives_its_net() {
+    let spef = parse(&star_net("clk", &["*P clk I", "*I u1:A I"]));
+    let net = spef.net("clk").unwrap().to_net(None).unwrap();
+    println!("clk: {:?}", port_list(&net));
+    assert_eq!(port_list(&net), vec![("clk".into(), Role::Driver), ("u1:A".into(), Role::Load)]);
+}
+
+#[test]
+fn output_port_loads_its_net() {
+    let spef = parse(&star_net("out", &["*P out O", "*I u2:X O"]));
+    let net = spef.net("out").unwrap().to_net(None).unwrap();
+    println!("out: {:?}", port_list(&net));
+    assert_eq!(port_list(&net), vec![("u2:X".into(), Role::Driver), ("out".into(), Role::Load)]);
+}
+
+#[test]
+fn port_nets_of_a_flow_style_file() {
+    let spef = spef::read(&case("port_nets.spef")).unwrap_or_else(|e| panic!("{e}"));
+    println!("read {} nets of design {}", spef.nets.len(), spef.design);
+    assert_eq!(spef.design, "gcd");
+    assert_eq!(spef.nets.len(), 3);
+
+    // input port net, mapped from *120
+    let clk = spef.net("clk").unwrap();
+    assert_eq!(clk.connections[0].kind, ConnKind::Port);
+    assert_eq!(clk.connections[1].name, "_0979_:A");
+    assert_eq!(clk.connections[1].attributes.cell.as_deref(), Some("sky130_fd_sc_hd__clkbuf_4"));
+    assert_eq!(clk.connections[1].attributes.load, Some(1.76e-15));
+    assert_eq!(clk.connections[1].attributes.coordinates, Some([20.1, 10.5]));
+    assert_eq!(clk.node_coordinates, vec![("clk:2".to_string(), [10.0, 10.5])]);
+    let net = clk.to_net(None).unwrap();
+    assert_eq!(port_list(&net), vec![("clk".into(), Role::Driver), ("_0979_:A".into(), Role::Load)]);
+
+    // output port net, mapped from *175
+    let net = spef.net("*175").unwrap().to_net(None).unwrap();
+    println!("{}: {:?}", net.name, port_list(&net));
+    assert_eq!(net.name, "resp_msg[6]");
+    assert_eq!(port_list(&net), vec![("_0895_:X".into(), Role::Driver), ("resp_msg[6]".into(), Role::Load)]);
+
+    // internal net with an escaped name, loads in file order
+    let net = spef.net("ctrl.state[1]").unwrap().to_net(None).unwrap();
+    println!("{}: {:?}", net.name, port_list(&net));
+    assert_eq!(
+        port_list(&net),
+        vec![("_0900_:X".into(), Role::Driver), ("_0901_:A".into(), Role::Load), ("_0902_:B".into(), Role::Load)]
+    );
+
+    // design ports
+    let ports: Vec<(&str, Direction)> = spef.ports.iter().map(|p| (p.name.as_str(), p.direction)).collect();
+    assert_eq!(ports, vec![("clk", Direction::Input), ("resp_msg[6]", Direction::Output)]);
+}
+
+#[test]
+fn coupling_capacitors_keep_the_other_net() {
+    let spef = spef::read(&case("port_nets.spef")).unwrap_or_else(|e| panic!("{e}"));
+
+    // written with this net's node first
+    let clk = spef.net("clk").unwrap().to_net(None).unwrap();
+    let node = clk.node_index("clk:2").unwrap();
+    println!("clk couplings: {:?}", clk.couplings);
+    assert_eq!(clk.couplings, vec![Coupling { node, other: "ctrl.state[1]".into(), farads: 6e-16 }]);
+
+    // written with the other net's node first
+    let state = spef.net("ctrl.state[1]").unwrap();
+    let coupled = state.capacitors[0].coupled.as_ref().unwrap();
+    assert_eq!(state.capacitors[0].node, "ctrl.state[1]:3");
+    assert_eq!((coupled.node.as_str(), coupled.net.as_str()), ("clk:2", "clk"));
+    let net = state.to_net(None).unwrap();
+    println!("ctrl.state[1] couplings: {:?}", net.couplings);
+    assert_eq!(net.couplings.len(), 1);
+    assert_eq!(net.nodes[net.couplings[0].node], "ctrl.state[1]:3");
+    assert_eq!(net.couplings[0].other, "clk");
+    assert_eq!(net.capacitors.len(), 4);
+    assert!((net.total_capacitance() - 5.1e-15).abs() < 1e-27);
+}
+
+#[test]
+fn bidirectional_entry_needs_ports() {
+    let spef = parse(&star_net("bus", &["*I u3:Z B", "*I u4:A I"]));
+    let message = net_error(&spef, "bus", None);
+    assert!(message.contains("*I u3:Z B") && message.contains("--ports"), "{message}");
+
+    let net = spef.net("bus").unwrap().to_net(Some(&names(&["u3:Z", "u4:A"]))).unwrap();
+    assert_eq!(port_list(&net), vec![("u3:Z".into(), Role::Driver), ("u4:A".into(), Role::Load)]);
+}
+
+#[test]
+fn two_drivers_refused() {
+    let spef = parse(&star_net("n", &["*I u1:X O", "*I u3:A I", "*I u2:X O"]));
+    let message = net_error(&spef, "n", None);
+    assert!(message.contains("2 drivers (*I u1:X O, *I u2:X O)") && message.contains("--ports"), "{message}");
+
+    // an input port and an instance output drive together
+    let spef = parse(&star_net("m", &["*P in I", "*I u2:X O", "*I u3:A I"]));
+    let message = net_error(&spef, "m", None);
+    assert!(message.contains("*P in I, *I u2:X O"), "{message}");
+}
+
+#[test]
+fn no_driver_refused() {
+    let spef = parse(&star_net("n", &["*I u1:A I", "*P out O"]));
+    let message = net_error(&spef, "n", None);
+    assert!(message.contains("no driver") && message.contains("*I u1:A I, *P out O"), "{message}");
+    assert!(message.contains("--ports"), "{message}");
+}
+
+#[test]
+fn given_ports_are_taken_in_order() {
+    let spef = parse(&star_net("n", &["*I u1:X O", "*I u2:A I", "*I u3:A I"]));
+    let net = spef.net("n").unwrap();
+
+    let flipped = net.to_net(Some(&names(&["u3:A", "u1:X"]))).unwrap();
+    println!("flipped: {:?}", port_list(&flipped));
+    assert_eq!(port_list(&flipped), vec![("u3:A".into(), Role::Driver), ("u1:X".into(), Role::Load)]);
+
+    // an internal node may be a port too
+    let inner = net.to_net(Some(&names(&["u1:X", "n:1"]))).unwrap();
+    assert_eq!(port_list(&inner), vec![("u1:X".into(), Role::Driver), ("n:1".into(), Role::Load)]);
+}
+
+#[test]
+fn unknown_or_repeated_port_refused() {
+    let spef = parse(&star_net("n", &["*I u1:X O", "*I u2:A I"]));
+    let message = net_error(&spef, "n", Some(&names(&["u1:X", "u9:Z"])));
+    assert!(message.contains("no node named u9:Z"), "{message}");
+    let message = net_error(&spef, "n", Some(&names(&["u1:X", "u2:A", "u1:X"])));
+    assert!(message.contains("port u1:X is named twice"), "{message}");
+    let message = net_error(&spef, "n", Some(&names(&["u1:X"])));
+    assert!(message.contains("no load port"), "{message}");
+}
+
+#[test]
+fn node_without_resistive_path_refused() {
+    // u2:A and n:2 form an island with their own resistor
+    let body = "*D_NET n 3\n*CONN\n*I u1:X O\n*I u2:A I\n*CAP\n1 n:1 1\n2 n:2 1\n3 u2:A 1\n\
+                *RES\n1 u1:X n:1 10\n2 n:2 u2:A 10\n*END\n";
+    let spef = parse(body);
+    let message = net_error(&spef, "n", Some(&names(&["u1:X", "n:1"])));
+    assert!(message.contains("node u2:A has no resistive path to a port"), "{message}");
+}
+
+// Refusals with file and line
+
+#[test]
+fn dangling_capacitor_node_refused() {
+    let body = "*D_NET n 2\n*CONN\n*I u1:X O\n*I u2:A I\n*CAP\n1 u1:X 1\n2 n:7 1\n*RES\n1 u1:X u2:A 10\n*END\n";
+    let message = parse_error(body);
+    assert!(message.starts_with("unit.spef:17: node n:7 of net n has a capacitor"), "{message}");
+
+    // an own internal node with only a coupling capacitor
+    let body = "*D_NET n 2\n*CONN\n*I u1:X O\n*I u2:A I\n*CAP\n1 n:7 m:1 1\n*RES\n1 u1:X u2:A 10\n*END\n";
+    let message = parse_error(body);
+    assert!(message.starts_with("unit.spef:16: node n:7 of net n"), "{message}");
+
+    // neither side of a coupling capacitor in the net
+    let body = "*D_NET n 2\n*CONN\n*I u1:X O\n*I u2:A I\n*CAP\n1 p:7 m:1 1\n*RES\n1 u1:X u2:A 10\n*END\n";
+    let message = parse_error(body);
+    assert!(message.starts_with("unit.spef:16: neither p:7 nor m:1"), "{message}");
+}
+
+#[test]
+fn resistor_to_a_node_of_nothing_refused() {
+    let body = "*D_NET n 2\n*CONN\n*I u1:X O\n*I u2:A I\n*CAP\n1 u1:X 1\n*RES\n1 u1:X u2:A 10\n2 u2:A n:9 5\n*END\n";
+    let message = parse_error(body);
+    assert!(message.starts_with("unit.spef:19: node n:9 of net n is reached by this resistor only"), "{message}");
+
+    // a resistor that closes on itself
+    let body = "*D_NET n 2\n*CONN\n*I u1:X O\n*I u2:A I\n*RES\n1 u1:X u2:A 10\n2 u2:A u2:A 5\n*END\n";
+    let message = parse_error(body);
+    assert!(message.starts_with("unit.spef:17: resistor from node u2:A to itself"), "{message}");
+}
+
+#[test]
+fn node_in_two_nets_refused() {
+    let body = format!("{}{}", star_net("a", &["*I u1:X O", "*I u2:A I"]), star_net("b", &["*I u3:X O", "*I u2:A I"]));
+    let message = parse_error(&body);
+    assert!(message.contains("node u2:A of net b already belongs to net a (line 11)"), "{message}");
+}
+
+#[test]
+fn unknown_section_refused_with_file_and_line() {
+    let path = case("unknown_section.spef");
+    let message = spef::read(&path).unwrap_err().to_string();
+    println!("refused: {message}");
+    assert_eq!(message, format!("{}:20: unknown keyword *SHORTS", path.display()));
+}
+
+#[test]
+fn unsupported_and_misplaced_keywords_refused() {
+    let message = parse_error("*R_NET n 2\n");
+    assert_eq!(message, "unit.spef:11: *R_NET is not supported");
+    let net = star_net("n", &["*I u1:X O", "*I u2:A I"]);
+    let message = parse_error(&format!("{net}*C_UNIT 1 PF\n"));
+    assert!(message.starts_with("unit.spef:21: *C_UNIT after the first *D_NET"), "{message}");
+    let message = parse_error("*D_NET n 2\n*CONN\n*I u1:X O Z\n*END\n");
+    assert!(message.starts_with("unit.spef:13: unknown attribute 'Z'"), "{message}");
+    let message = parse_error("*D_NET n 2\n*CONN\n*I u1:X Q\n*END\n");
+    assert!(message.starts_with("unit.spef:13: bad direction 'Q'"), "{message}");
+    let message = parse_error("*D_NET n 2\n*CONN\n*I u1:X O\n*CAP\n1 u1:X 1\n*CONN\n*END\n");
+    assert!(message.starts_with("unit.spef:16: a second *CONN section in net n"), "{message}");
+    let message = parse_error("*D_NET n 2\n*CAP\n1 u1:X 1\n*CONN\n*END\n");
+    assert!(message.starts_with("unit.spef:14: *CONN after *CAP"), "{message}");
+    let message = parse_error("*D_NET *4 2\n*END\n");
+    assert!(message.starts_with("unit.spef:11: *4 is not in the *NAME_MAP"), "{message}");
+    let message = parse_error(&format!("{net}{net}"));
+    assert!(message.starts_with("unit.spef:21: net n is given twice (first at line 11)"), "{message}");
+}
+
+#[test]
+fn bad_number_refused_with_line() {
+    let net = star_net("n", &["*I u1:X O", "*I u2:A I"]);
+    let message = parse_error(&net.replace("1 n:1 1.0", "1 n:1 1.0x"));
+    assert_eq!(message, "unit.spef:16: bad number '1.0x'");
+    let message = parse_error(&net.replace("2 n:1 u2:A 10", "2 n:1 u2:A 1e"));
+    assert_eq!(message, "unit.spef:19: bad number '1e'");
+    let message = parse_error(&net.replace("*D_NET n 0", "*D_NET n 0.1:0.2:0.3"));
+    assert_eq!(message, "unit.spef:11: min:typ:max triplet '0.1:0.2:0.3' is not supported");
+    let message = parse_error(&net.replace("2 n:1 u2:A 10", "2 n:1 u2:A -10"));
+    assert_eq!(message, "unit.spef:19: negative resistance '-10'");
+    let message = parse_error(&net.replace("2 n:1 u2:A 10", "2 n:1 u2:A"));
+    assert!(message.starts_with("unit.spef:19: bad *RES entry"), "{message}");
+}
+
+#[test]
+fn missing_file_refused() {
+    let path = case("does_not_exist.spef");
+    let message = spef::read(&path).unwrap_err().to_string();
+    println!("refused: {message}");
+    assert!(message.starts_with(&format!("{}: cannot read the file", path.display())), "{message}");
+}
+
+#[test]
+fn truncated_file_refused() {
+    let path = case("truncated.spef");
+    let message = spef::read(&path).unwrap_err().to_string();
+    println!("refused: {message}");
+    assert_eq!(message, format!("{}:29: the file ends inside net net2 (line 24), which has no *END", path.display()));
+
+    // a net that lacks *END before the next one
+    let net = star_net("b", &["*I u3:X O", "*I u4:A I"]);
+    let message = parse_error(&format!("*D_NET a 1\n*CONN\n*I u1:X O\n{net}"));
+    assert_eq!(message, "unit.spef:14: *D_NET before the *END of net a (line 11)");
+}
+
+#[test]
+fn not_a_spef_file_refused() {
+    for (text, expected) in [
+        ("", "empty.spef: not a SPEF file: no *SPEF line"),
+        ("* SPICE deck\n", "empty.spef:1: not a SPEF file: expected *SPEF, found '*'"),
+        ("*SPEF \"IEEE 1481-1998\"\n*C_UNIT 1 FF\n", "empty.spef:2: the file holds no *D_NET"),
+    ] {
+        let message = spef::parse(text, "empty.spef").unwrap_err().to_string();
+        println!("refused: {message}");
+        assert_eq!(message, expected);
+    }
+}
+
+// Units
+
+#[test]
+fn units_convert_to_si() {
+    let text = "*SPEF \"IEEE 1481-1998\"\n*DESIGN \"u\"\n*DIVIDER /\n*DELIMITER :\n*BUS_DELIMITER [ ]\n\
+                *T_UNIT 1 NS\n*C_UNIT 1 PF\n*R_UNIT 1 KOHM\n*L_UNIT 1 UH\n\
+                *D_NET n 0.003\n*CONN\n*I u1:X O *S 0.015 0.025\n*I u2:A I *L 0.0017\n\
+                *CAP\n1 n:1 0.002\n2 u2:A 0.001\n*RES\n1 u1:X n:1 0.25\n*INDUC\n1 n:1 u2:A 3.5\n*END\n";
+    let spef = spef::parse(text, "units.spef").unwrap_or_else(|e| panic!("{e}"));
+    let net = spef.net("n").unwrap();
+    println!("NS, PF, KOHM, UH: {:?} {:?} {:?}", spef.units, net.connections[0].attributes, net.resistors);
+    assert_eq!(net.connections[0].attributes.slew, Some([1.5e-11, 2.5e-11]));
+    assert_eq!(net.connections[1].attributes.load, Some(1.7e-15));
+    assert_eq!(net.total_capacitance, 3e-15);
+    assert_eq!(net.capacitors[0].farads, 2e-15);
+    assert_eq!(net.resistors[0].ohms, 250.0);
+    assert_eq!(net.inductors[0].henries, 3.5e-6);
+    assert_eq!(spef.units.time, Some(1e-9));
+    assert_eq!(spef.units.resistance, Some(1e3));
+
+    // the inductor joins u2:A to the rest of the net
+    let full = net.to_net(None).unwrap();
+    assert_eq!(full.inductors, vec![Inductor { a: full.node_index("n:1").unwrap(), b: 1, henries: 3.5e-6 }]);
+
+    // the other unit names and a multiplier other than 1
+    let other = text
+        .replace("*T_UNIT 1 NS", "*T_UNIT 1 PS")
+        .replace("*C_UNIT 1 PF", "*C_UNIT 10 FF")
+        .replace("*R_UNIT 1 KOHM", "*R_UNIT 1 OHM")
+        .replace("*L_UNIT 1 UH", "*L_UNIT 1 HENRY");
+    let spef = spef::parse(&other, "units.spef").unwrap_or_else(|e| panic!("{e}"));
+    let net = spef.net("n").unwrap();
+    println!("PS, 10 FF, OHM, HENRY: {:?}", spef.units);
+    assert_eq!(net.connections[0].attributes.slew, Some([1.5e-14, 2.5e-14]));
+    assert!((net.capacitors[0].farads - 2e-17).abs() < 1e-32);
+    assert_eq!(net.resistors[0].ohms, 0.25);
+    assert_eq!(net.inductors[0].henries, 3.5);
+
+    // a bad unit and a value before its unit
+    let message = spef::parse(&text.replace("*R_UNIT 1 KOHM", "*R_UNIT 1 KILO"), "units.spef").unwrap_err().to_string();
+    assert_eq!(message, "units.spef:8: bad *R_UNIT line: '1 KILO'");
+    let message = spef::parse(&text.replace("*L_UNIT 1 UH\n", ""), "units.spef").unwrap_err().to_string();
+    println!("refused: {message}");
+    assert_eq!(message, "units.spef:19: a value in *L_UNIT before the *L_UNIT line");
+}
+
+// Writer
+
+/// The name that `write` gives a generated node: ports keep theirs, `nK`
+/// becomes `NET:K` because the generators number internal nodes in order.
+fn written_name(net: &Net, node: usize) -> String {
+    let name = &net.nodes[node];
+    match name.strip_prefix('n') {
+        Some(index) if index.bytes().all(|b| b.is_ascii_digit()) => format!("{}:{index}", net.name),
+        _ => name.clone(),
+    }
+}
+
+fn assert_same_values(original: &Net, read: &Net) {
+    let ours = |node: usize| written_name(original, node);
+    let theirs = |node: usize| read.nodes[node].clone();
+    assert_eq!(port_list(original), port_list(read));
+    assert_eq!(original.nodes.len(), read.nodes.len());
+    let resistors = |net: &Net, name: &dyn Fn(usize) -> String| {
+        net.resistors.iter().map(|r| (name(r.a), name(r.b), r.ohms.to_bits())).collect::<Vec<_>>()
+    };
+    assert_eq!(resistors(original, &ours), resistors(read, &theirs));
+    let capacitors = |net: &Net, name: &dyn Fn(usize) -> String| {
+        net.capacitors.iter().map(|c| (name(c.node), c.farads.to_bits())).collect::<Vec<_>>()
+    };
+    assert_eq!(capacitors(original, &ours), capacitors(read, &theirs));
+    let couplings = |net: &Net, name: &dyn Fn(usize) -> String| {
+        net.couplings.iter().map(|c| (name(c.node), c.other.clone(), c.farads.to_bits())).collect::<Vec<_>>()
+    };
+    assert_eq!(couplings(original, &ours), couplings(read, &theirs));
+    let inductors = |net: &Net, name: &dyn Fn(usize) -> String| {
+        net.inductors.iter().map(|l| (name(l.a), name(l.b), l.henries.to_bits())).collect::<Vec<_>>()
+    };
+    assert_eq!(inductors(original, &ours), inductors(read, &theirs));
+}
+
+fn round_trip(nets: &[Net], design: &str) {
+    let text = spef::write(nets, design);
+    println!("wrote {} bytes for {} nets", text.len(), nets.len());
+    let spef = spef::parse(&text, "roundtrip.spef").unwrap_or_else(|e| panic!("{e}\n{text}"));
+    assert_eq!(spef.design, design);
+    assert_eq!(spef.nets.len(), nets.len());
+
+    let mut back = Vec::new();
+    for original in nets {
+        let read = spef.net(&original.name).unwrap();
+        assert_eq!(read.total_capacitance.to_bits(), original.total_capacitance().to_bits());
+        let net = read.to_net(None).unwrap_or_else(|e| panic!("{e}"));
+        println!(
+            "{}: {} nodes, {} resistors, ports {:?}",
+            net.name,
+            net.nodes.len(),
+            net.resistors.len(),
+            port_list(&net)
+        );
+        assert_same_values(original, &net);
+        back.push(net);
+    }
+
+    // a second pass writes the same bytes
+    assert_eq!(spef::write(&back, design), text);
+}
+
+fn rename_port(net: &mut Net, index: usize, name: &str) {
+    net.ports[index].name = name.to_string();
+    net.nodes[net.ports[index].node] = name.to_string();
+}
+
+#[test]
+fn write_reads_back_to_the_same_values() {
+    let ladder = generate::ladder("ladder10", 10, 500.0, 22e-15, 11).unwrap();
+    let shape = TreeShape { trunk: 3, branches: vec![2, 4, 1] };
+    let tree = generate::tree("tree3", &shape, 120.0, 3.3e-15, 12).unwrap();
+    round_trip(std::slice::from_ref(&ladder), "ladder");
+    round_trip(std::slice::from_ref(&tree), "tree");
+
+    // several nets in one file, with escaped names, couplings and an inductor
+    let mut tree = tree;
+    rename_port(&mut tree, 0, "tree_in");
+    rename_port(&mut tree, 1, "ld0.pin[2]");
+    rename_port(&mut tree, 2, "tree_ld1");
+    rename_port(&mut tree, 3, "tree_ld2");
+    tree.couplings.push(Coupling { node: 2, other: "aggressor".into(), farads: 1.25e-16 });
+    tree.couplings.push(Coupling { node: 5, other: "victim_b".into(), farads: 7.1e-17 });
+    let mut line = generate::ladder("line", 3, 80.0, 5e-15, 13).unwrap();
+    rename_port(&mut line, 0, "line_in");
+    rename_port(&mut line, 1, "line_out");
+    line.inductors.push(Inductor { a: 1, b: 2, henries: 2.5e-10 });
+    round_trip(&[ladder, tree, line], "several");
+}
+
+#[test]
+fn write_is_readable_in_opensta_form() {
+    let net = generate::ladder("lad", 2, 100.0, 1e-15, 1).unwrap();
+    let text = spef::write(&[net], "top");
+    println!("{text}");
+    for line in [
+        "*T_UNIT 1 PS",
+        "*C_UNIT 1 FF",
+        "*R_UNIT 1 OHM",
+        "*L_UNIT 1 HENRY",
+        "*PORTS\ndrv I\nld0 O\n",
+        "*CONN\n*P drv I\n*P ld0 O\n",
+        "1 drv lad:1 ",
+        "2 lad:1 ld0 ",
+    ] {
+        assert!(text.contains(line), "missing '{line}'");
+    }
+    assert!(!text.contains("n1"), "an internal node kept its generator name");
+}
+
+#[test]
+fn reads_a_large_file_in_linear_time() {
+    let sections = 130_000;
+    let net = generate::ladder("big", sections, 2.0, 1e-16, 5).unwrap();
+    let text = spef::write(&[net], "big");
+    let megabytes = text.len() as f64 / 1e6;
+
+    let start = Instant::now();
+    let spef = spef::parse(&text, "big.spef").unwrap_or_else(|e| panic!("{e}"));
+    let parsed = start.elapsed();
+    let net = spef.net("big").unwrap().to_net(None).unwrap();
+    let total = start.elapsed();
+    println!("{megabytes:.1} MB: parsed in {parsed:?}, net built in {total:?}");
+    assert!(megabytes > 10.0, "the file is only {megabytes:.1} MB");
+    assert_eq!(net.resistors.len(), sections);
+
+    // a quadratic node lookup would take minutes at this size
+    assert!(total.as_secs_f64() < 20.0, "reading took {total:?}");
+}
