@@ -309,16 +309,12 @@ fn report(comparisons: &[measure::Comparison]) {
 
 fn gen_net(command: GenCommand) -> Result<(), String> {
     let (net, output) = match command {
-        GenCommand::Ladder(a) => (generate::ladder(&a.name, a.sections, a.ohms, a.ff * 1e-15, a.seed), a.output),
+        GenCommand::Ladder(a) => {
+            (generate::ladder(&a.name, a.sections, a.ohms, a.ff * 1e-15, a.seed).map_err(|e| e.to_string())?, a.output)
+        }
         GenCommand::Tree(a) => {
-            let params = generate::TreeParams {
-                loads: a.loads,
-                trunk_sections: a.trunk_sections,
-                branch_sections: a.branch_sections,
-                ohms_per_section: a.ohms,
-                farads_per_section: a.ff * 1e-15,
-            };
-            (generate::tree(&a.name, &params, a.seed).map_err(|e| e.to_string())?, a.output)
+            let shape = generate::TreeShape { trunk: a.trunk_sections, branches: vec![a.branch_sections; a.loads] };
+            (generate::tree(&a.name, &shape, a.ohms, a.ff * 1e-15, a.seed).map_err(|e| e.to_string())?, a.output)
         }
     };
     let text = spef::write(std::slice::from_ref(&net), &net.name);
