@@ -56,7 +56,7 @@ fn ladder_runs_from_drv_to_ld0() {
     assert_eq!((net.resistors.len(), net.capacitors.len()), (10, 10));
     assert_eq!(depths(&net)[net.loads()[0].node], 10);
 
-    // a capacitor at the far end of every section, none at the driver
+    // find a capacitor at the far end of every section, none at the driver
     let mut at: Vec<usize> = net.capacitors.iter().map(|c| c.node).collect();
     at.sort();
     assert_eq!(at, (1..=10).collect::<Vec<_>>());
@@ -94,12 +94,12 @@ fn tree_branches_to_every_load() {
     assert_eq!(net.nodes.len(), 1 + 3 + 2 + 5 + 1);
     assert_eq!(net.resistors.len(), 3 + 2 + 5 + 1);
 
-    // every load sits at trunk plus its own branch
+    // count trunk plus own branch to every load
     let depth = depths(&net);
     let loads: Vec<usize> = net.loads().iter().map(|p| depth[p.node]).collect();
     assert_eq!(loads, vec![5, 8, 4]);
 
-    // the branch point is n3 and joins three branches and the trunk
+    // join three branches and the trunk at n3
     let branch = net.node_index("n3").unwrap();
     let touching = net.resistors.iter().filter(|r| r.a == branch || r.b == branch).count();
     assert_eq!(touching, 4);
@@ -141,7 +141,7 @@ fn values_stay_within_ten_percent() {
     }
     println!("factors over 20 seeds: {low:.4} to {high:.4}");
 
-    // the jitter uses the whole band, not a sliver of it
+    // check that the jitter spans the whole band
     assert!(low < 0.91 && high > 1.09, "factors {low} to {high}");
 }
 
@@ -159,7 +159,7 @@ fn same_seed_same_spef() {
     assert_ne!(tree(7), tree(8));
     println!("seed 8 gives other text");
 
-    // the seed moves values, never the shape
+    // check that the seed moves values, never the shape
     let a = generate::ladder("ladder10", 10, 500.0, 22e-15, 7).unwrap();
     let b = generate::ladder("ladder10", 10, 500.0, 22e-15, 8).unwrap();
     assert_eq!(a.nodes, b.nodes);

@@ -92,7 +92,7 @@ fn port_nets_of_a_flow_style_file() {
     assert_eq!(spef.design, "gcd");
     assert_eq!(spef.nets.len(), 3);
 
-    // input port net, mapped from *120
+    // read the input port net, mapped from *120
     let clk = spef.net("clk").unwrap();
     assert_eq!(clk.connections[0].kind, ConnKind::Port);
     assert_eq!(clk.connections[1].name, "_0979_:A");
@@ -103,13 +103,13 @@ fn port_nets_of_a_flow_style_file() {
     let net = clk.to_net(None).unwrap();
     assert_eq!(port_list(&net), vec![("clk".into(), Role::Driver), ("_0979_:A".into(), Role::Load)]);
 
-    // output port net, mapped from *175
+    // read the output port net by its index *175
     let net = spef.net("*175").unwrap().to_net(None).unwrap();
     println!("{}: {:?}", net.name, port_list(&net));
     assert_eq!(net.name, "resp_msg[6]");
     assert_eq!(port_list(&net), vec![("_0895_:X".into(), Role::Driver), ("resp_msg[6]".into(), Role::Load)]);
 
-    // internal net with an escaped name, loads in file order
+    // read the internal net, loads in file order
     let net = spef.net("ctrl.state[1]").unwrap().to_net(None).unwrap();
     println!("{}: {:?}", net.name, port_list(&net));
     assert_eq!(
@@ -117,7 +117,7 @@ fn port_nets_of_a_flow_style_file() {
         vec![("_0900_:X".into(), Role::Driver), ("_0901_:A".into(), Role::Load), ("_0902_:B".into(), Role::Load)]
     );
 
-    // design ports
+    // check the *PORTS section
     let ports: Vec<(&str, Direction)> = spef.ports.iter().map(|p| (p.name.as_str(), p.direction)).collect();
     assert_eq!(ports, vec![("clk", Direction::Input), ("resp_msg[6]", Direction::Output)]);
 }
@@ -126,13 +126,13 @@ fn port_nets_of_a_flow_style_file() {
 fn coupling_capacitors_keep_the_other_net() {
     let spef = spef::read(&case("port_nets.spef")).unwrap_or_else(|e| panic!("{e}"));
 
-    // written with this net's node first
+    // take a coupling written with this net's node first
     let clk = spef.net("clk").unwrap().to_net(None).unwrap();
     let node = clk.node_index("clk:2").unwrap();
     println!("clk couplings: {:?}", clk.couplings);
     assert_eq!(clk.couplings, vec![Coupling { node, other: "ctrl.state[1]".into(), farads: 6e-16 }]);
 
-    // written with the other net's node first
+    // take one written with the other net's node first
     let state = spef.net("ctrl.state[1]").unwrap();
     let coupled = state.capacitors[0].coupled.as_ref().unwrap();
     assert_eq!(state.capacitors[0].node, "ctrl.state[1]:3");
@@ -162,7 +162,7 @@ fn two_drivers_refused() {
     let message = net_error(&spef, "n", None);
     assert!(message.contains("2 drivers (*I u1:X O, *I u2:X O)") && message.contains("--ports"), "{message}");
 
-    // an input port and an instance output drive together
+    // refuse an input port and an instance output together
     let spef = parse(&star_net("m", &["*P in I", "*I u2:X O", "*I u3:A I"]));
     let message = net_error(&spef, "m", None);
     assert!(message.contains("*P in I, *I u2:X O"), "{message}");
@@ -185,7 +185,7 @@ fn given_ports_are_taken_in_order() {
     println!("flipped: {:?}", port_list(&flipped));
     assert_eq!(port_list(&flipped), vec![("u3:A".into(), Role::Driver), ("u1:X".into(), Role::Load)]);
 
-    // an internal node may be a port too
+    // accept an internal node as a port
     let inner = net.to_net(Some(&names(&["u1:X", "n:1"]))).unwrap();
     assert_eq!(port_list(&inner), vec![("u1:X".into(), Role::Driver), ("n:1".into(), Role::Load)]);
 }
@@ -203,7 +203,7 @@ fn unknown_or_repeated_port_refused() {
 
 #[test]
 fn node_without_resistive_path_refused() {
-    // u2:A and n:2 form an island with their own resistor
+    // leave u2:A and n:2 as an island with their own resistor
     let body = "*D_NET n 3\n*CONN\n*I u1:X O\n*I u2:A I\n*CAP\n1 n:1 1\n2 n:2 1\n3 u2:A 1\n\
                 *RES\n1 u1:X n:1 10\n2 n:2 u2:A 10\n*END\n";
     let spef = parse(body);
@@ -219,12 +219,12 @@ fn dangling_capacitor_node_refused() {
     let message = parse_error(body);
     assert!(message.starts_with("unit.spef:17: node n:7 of net n has a capacitor"), "{message}");
 
-    // an own internal node with only a coupling capacitor
+    // refuse an own internal node with only a coupling capacitor
     let body = "*D_NET n 2\n*CONN\n*I u1:X O\n*I u2:A I\n*CAP\n1 n:7 m:1 1\n*RES\n1 u1:X u2:A 10\n*END\n";
     let message = parse_error(body);
     assert!(message.starts_with("unit.spef:16: node n:7 of net n"), "{message}");
 
-    // neither side of a coupling capacitor in the net
+    // refuse a coupling capacitor with neither side in the net
     let body = "*D_NET n 2\n*CONN\n*I u1:X O\n*I u2:A I\n*CAP\n1 p:7 m:1 1\n*RES\n1 u1:X u2:A 10\n*END\n";
     let message = parse_error(body);
     assert!(message.starts_with("unit.spef:16: neither p:7 nor m:1"), "{message}");
@@ -236,7 +236,7 @@ fn resistor_to_a_node_of_nothing_refused() {
     let message = parse_error(body);
     assert!(message.starts_with("unit.spef:19: node n:9 of net n is reached by this resistor only"), "{message}");
 
-    // a resistor that closes on itself
+    // refuse a resistor that closes on itself
     let body = "*D_NET n 2\n*CONN\n*I u1:X O\n*I u2:A I\n*RES\n1 u1:X u2:A 10\n2 u2:A u2:A 5\n*END\n";
     let message = parse_error(body);
     assert!(message.starts_with("unit.spef:17: resistor from node u2:A to itself"), "{message}");
@@ -308,7 +308,7 @@ fn truncated_file_refused() {
     println!("refused: {message}");
     assert_eq!(message, format!("{}:29: the file ends inside net net2 (line 24), which has no *END", path.display()));
 
-    // a net that lacks *END before the next one
+    // refuse a net that lacks *END before the next one
     let net = star_net("b", &["*I u3:X O", "*I u4:A I"]);
     let message = parse_error(&format!("*D_NET a 1\n*CONN\n*I u1:X O\n{net}"));
     assert_eq!(message, "unit.spef:14: *D_NET before the *END of net a (line 11)");
@@ -347,11 +347,11 @@ fn units_convert_to_si() {
     assert_eq!(spef.units.time, Some(1e-9));
     assert_eq!(spef.units.resistance, Some(1e3));
 
-    // the inductor joins u2:A to the rest of the net
+    // join u2:A to the rest of the net by the inductor
     let full = net.to_net(None).unwrap();
     assert_eq!(full.inductors, vec![Inductor { a: full.node_index("n:1").unwrap(), b: 1, henries: 3.5e-6 }]);
 
-    // the other unit names and a multiplier other than 1
+    // read the other unit names and a multiplier other than 1
     let other = text
         .replace("*T_UNIT 1 NS", "*T_UNIT 1 PS")
         .replace("*C_UNIT 1 PF", "*C_UNIT 10 FF")
@@ -365,7 +365,7 @@ fn units_convert_to_si() {
     assert_eq!(net.resistors[0].ohms, 0.25);
     assert_eq!(net.inductors[0].henries, 3.5);
 
-    // a bad unit and a value before its unit
+    // refuse a bad unit and a value before its unit
     let message = spef::parse(&text.replace("*R_UNIT 1 KOHM", "*R_UNIT 1 KILO"), "units.spef").unwrap_err().to_string();
     assert_eq!(message, "units.spef:8: bad *R_UNIT line: '1 KILO'");
     let message = spef::parse(&text.replace("*L_UNIT 1 UH\n", ""), "units.spef").unwrap_err().to_string();
@@ -431,7 +431,7 @@ fn round_trip(nets: &[Net], design: &str) {
         back.push(net);
     }
 
-    // a second pass writes the same bytes
+    // write the read nets again, byte for byte
     assert_eq!(spef::write(&back, design), text);
 }
 
@@ -448,7 +448,7 @@ fn write_reads_back_to_the_same_values() {
     round_trip(std::slice::from_ref(&ladder), "ladder");
     round_trip(std::slice::from_ref(&tree), "tree");
 
-    // several nets in one file, with escaped names, couplings and an inductor
+    // write several nets with escaped names, couplings and an inductor
     let mut tree = tree;
     rename_port(&mut tree, 0, "tree_in");
     rename_port(&mut tree, 1, "ld0.pin[2]");
@@ -461,6 +461,21 @@ fn write_reads_back_to_the_same_values() {
     rename_port(&mut line, 1, "line_out");
     line.inductors.push(Inductor { a: 1, b: 2, henries: 2.5e-10 });
     round_trip(&[ladder, tree, line], "several");
+}
+
+#[test]
+fn written_names_never_merge_nodes() {
+    // name a port like the first internal node and quote the design name
+    let mut net = generate::ladder("lad", 3, 100.0, 1e-15, 2).unwrap();
+    rename_port(&mut net, 1, "lad:1");
+    let text = spef::write(std::slice::from_ref(&net), "top \"q\"");
+    let spef = spef::parse(&text, "names.spef").unwrap_or_else(|e| panic!("{e}\n{text}"));
+    let back = spef.net("lad").unwrap().to_net(None).unwrap();
+    println!("design {:?}, nodes {:?}", spef.design, back.nodes);
+    assert_eq!(spef.design, "top \"q\"");
+    assert_eq!(back.nodes.len(), net.nodes.len());
+    assert_eq!(port_list(&back), port_list(&net));
+    assert!(back.nodes.contains(&"lad:2".to_string()) && !back.nodes.contains(&"n1".to_string()));
 }
 
 #[test]
@@ -499,6 +514,6 @@ fn reads_a_large_file_in_linear_time() {
     assert!(megabytes > 10.0, "the file is only {megabytes:.1} MB");
     assert_eq!(net.resistors.len(), sections);
 
-    // a quadratic node lookup would take minutes at this size
+    // bound the time loosely, since a quadratic node lookup takes minutes here
     assert!(total.as_secs_f64() < 20.0, "reading took {total:?}");
 }

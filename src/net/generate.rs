@@ -126,7 +126,7 @@ pub fn tree(
     }
     let mut builder = Builder::new(name, ohms_per_section, farads_per_section, seed)?;
 
-    // trunk
+    // lay the trunk
     let mut node = builder.port("drv", Role::Driver);
     for _ in 0..shape.trunk {
         let next = builder.internal();
@@ -134,7 +134,7 @@ pub fn tree(
         node = next;
     }
 
-    // branches
+    // add one branch per load
     for (i, &sections) in shape.branches.iter().enumerate() {
         builder.chain(node, sections, &format!("ld{i}"));
     }

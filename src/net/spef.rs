@@ -238,7 +238,7 @@ impl Scale {
     }
 
     fn si(&self) -> f64 {
-        self.factor * 10f64.powi(self.shift)
+        self.factor * format!("1e{}", self.shift).parse::<f64>().expect("power of ten")
     }
 
     fn apply(&self, token: &str) -> Option<f64> {
@@ -248,8 +248,8 @@ impl Scale {
 }
 
 const TIME_UNITS: &[(&str, i32)] = &[("S", 0), ("MS", -3), ("US", -6), ("NS", -9), ("PS", -12), ("FS", -15)];
-const CAPACITANCE_UNITS: &[(&str, i32)] = &[("F", 0), ("MF", -3), ("UF", -6), ("NF", -9), ("PF", -12), ("FF", -15)];
-const RESISTANCE_UNITS: &[(&str, i32)] = &[("OHM", 0), ("KOHM", 3), ("MEGOHM", 6)];
+const CAPACITANCE_UNITS: &[(&str, i32)] = &[("F", 0), ("UF", -6), ("NF", -9), ("PF", -12), ("FF", -15)];
+const RESISTANCE_UNITS: &[(&str, i32)] = &[("OHM", 0), ("KOHM", 3)];
 const INDUCTANCE_UNITS: &[(&str, i32)] = &[("HENRY", 0), ("H", 0), ("MH", -3), ("UH", -6), ("NH", -9), ("PH", -12)];
 
 /// A decimal number times ten to the power `shift`, rounded once.
@@ -1144,9 +1144,9 @@ impl SpefNet {
 pub fn write(nets: &[Net], design: &str) -> String {
     let mut out = String::new();
 
-    // header
+    // write the header
     out.push_str("*SPEF \"IEEE 1481-1998\"\n");
-    out.push_str(&format!("*DESIGN \"{design}\"\n"));
+    out.push_str(&format!("*DESIGN \"{}\"\n", design.replace('\\', "\\\\").replace('"', "\\\"")));
     out.push_str("*DATE \"\"\n");
     out.push_str("*VENDOR \"odrin\"\n");
     out.push_str("*PROGRAM \"odrin\"\n");
@@ -1155,7 +1155,7 @@ pub fn write(nets: &[Net], design: &str) -> String {
     out.push_str("*DIVIDER /\n*DELIMITER :\n*BUS_DELIMITER [ ]\n");
     out.push_str("*T_UNIT 1 PS\n*C_UNIT 1 FF\n*R_UNIT 1 OHM\n*L_UNIT 1 HENRY\n");
 
-    // design ports
+    // list the design ports
     out.push_str("\n*PORTS\n");
     for net in nets {
         for port in &net.ports {
@@ -1228,18 +1228,19 @@ fn written_names(net: &Net) -> Vec<String> {
 
     // keep canonical internal names
     let prefix = format!("{}:", net.name);
-    let mut taken = HashSet::new();
+    let canonical = |name: &str| {
+        name.strip_prefix(&prefix)
+            .filter(|digits| {
+                !digits.is_empty() && !digits.starts_with('0') && digits.bytes().all(|b| b.is_ascii_digit())
+            })
+            .and_then(|digits| digits.parse::<u64>().ok())
+    };
+    let mut taken: HashSet<u64> = net.ports.iter().filter_map(|port| canonical(&port.name)).collect();
     for (i, node) in net.nodes.iter().enumerate() {
         if names[i].is_some() {
             continue;
         }
-        let index = node
-            .strip_prefix(&prefix)
-            .filter(|digits| {
-                !digits.is_empty() && !digits.starts_with('0') && digits.bytes().all(|b| b.is_ascii_digit())
-            })
-            .and_then(|digits| digits.parse::<u64>().ok());
-        if let Some(index) = index
+        if let Some(index) = canonical(node)
             && taken.insert(index)
         {
             names[i] = Some(format!("{net_name}:{index}"));
@@ -1294,6 +1295,7 @@ mod tests {
 
     #[test]
     fn comments_and_escapes() {
+        println!("comments stripped, escapes removed and added, delimiter split");
         assert_eq!(strip_comment("1 a 0.5 // note"), "1 a 0.5 ");
         assert_eq!(strip_comment("// all"), "");
         assert_eq!(strip_comment("top//x 1"), "top//x 1");
