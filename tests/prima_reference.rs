@@ -112,13 +112,7 @@ fn rc_ladder() -> (Exact, Exact, Exact) {
 /// and branches of resistor r and inductor 1 from node 0 to 1 and 1 to 2.
 /// Unknowns: three node voltages, two branch currents.
 fn rlc_ladder(g0: i64, r: i64) -> (Exact, Exact, Exact) {
-    let g = exact(&[
-        &[g0, 0, 0, 1, 0],
-        &[0, 0, 0, -1, 1],
-        &[0, 0, 0, 0, -1],
-        &[-1, 1, 0, r, 0],
-        &[0, -1, 1, 0, r],
-    ]);
+    let g = exact(&[&[g0, 0, 0, 1, 0], &[0, 0, 0, -1, 1], &[0, 0, 0, 0, -1], &[-1, 1, 0, r, 0], &[0, -1, 1, 0, r]]);
     let c = exact(&[&[1, 0, 0, 0, 0], &[0, 1, 0, 0, 0], &[0, 0, 1, 0, 0], &[0, 0, 0, 1, 0], &[0, 0, 0, 0, 1]]);
     let b = exact(&[&[1], &[0], &[0], &[0], &[0]]);
     (g, c, b)
@@ -185,9 +179,11 @@ fn rc_ladder_reduced_moments_are_exact() {
         let model = prima(&system(&g, &c, &b), q, 0.0).unwrap().model();
         assert_moments(&model, &expected, &format!("PRIMA at q = {q}"));
         for s in [fraction(1, 2), rational(1), rational(3)] {
-            let shifted: Exact = gh.iter().zip(&ch).map(|(rg, rc)| rg.iter().zip(rc).map(|(x, y)| x + y * &s).collect()).collect();
+            let shifted: Exact =
+                gh.iter().zip(&ch).map(|(rg, rc)| rg.iter().zip(rc).map(|(x, y)| x + y * &s).collect()).collect();
             let h = product(&transpose(&bh), &solve(&shifted, &bh))[0][0].to_f64().unwrap();
-            let found = moments::transfer(&model.g, &model.c, &model.b, Complex::new(s.to_f64().unwrap(), 0.0)).unwrap();
+            let found =
+                moments::transfer(&model.g, &model.c, &model.b, Complex::new(s.to_f64().unwrap(), 0.0)).unwrap();
             assert!((found[(0, 0)].re - h).abs() <= 1e-12 * h.abs() && found[(0, 0)].im == 0.0, "q = {q}, s = {s}");
         }
     }

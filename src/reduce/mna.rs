@@ -182,7 +182,10 @@ pub fn check_net(net: &Net) -> Result<(), ReduceError> {
     // check ports
     for (k, port) in net.ports.iter().enumerate() {
         if port.node >= nodes {
-            return Err(ReduceError::Net(format!("net {name}: port {} names node {} of {nodes}", port.name, port.node)));
+            return Err(ReduceError::Net(format!(
+                "net {name}: port {} names node {} of {nodes}",
+                port.name, port.node
+            )));
         }
         if let Some(other) = net.ports[..k].iter().find(|p| p.node == port.node) {
             return Err(ReduceError::Net(format!(
@@ -236,6 +239,8 @@ pub fn factor(m: &DMatrix<f64>, what: &str) -> Result<LU<f64, nalgebra::Dyn, nal
     let pivots = lu.lu_internal().diagonal().abs();
     let largest = pivots.max();
     let smallest = pivots.min();
+
+    // refuse small pivots, and NaN ones through the negated test
     if !(smallest > PIVOT_LIMIT * largest) {
         return Err(ReduceError::Singular(format!(
             "{what} is singular: smallest LU pivot {smallest:.3e} against largest {largest:.3e}"

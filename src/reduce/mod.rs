@@ -43,7 +43,7 @@ pub enum ReduceError {
     /// A matrix that must be factored is singular.
     Singular(String),
     /// G-hat of the reduced model is singular or nearly so.
-    SingularReduced { q: usize, condition: f64 },
+    SingularReduced { net: String, q: usize, condition: f64 },
     /// The requested order is refused.
     Order(String),
     /// The reduced model fails the passivity check.
@@ -61,9 +61,9 @@ impl fmt::Display for ReduceError {
                 f,
                 "{what}: {unknowns} unknowns is above the dense limit of {DENSE_LIMIT}, and the sparse path is not built yet"
             ),
-            ReduceError::SingularReduced { q, condition } => write!(
+            ReduceError::SingularReduced { net, q, condition } => write!(
                 f,
-                "G-hat is singular at q = {q}: its condition number {condition:.3e} is above {REDUCED_CONDITION_LIMIT:e}"
+                "net {net}: G-hat is singular at q = {q}: its condition number {condition:.3e} is above {REDUCED_CONDITION_LIMIT:e}"
             ),
             ReduceError::NotPassive(message) => write!(f, "the reduced model is not passive: {message}"),
         }
@@ -82,6 +82,9 @@ pub fn dense_limit(what: &str, unknowns: usize) -> Result<(), ReduceError> {
 
 /// A reduced net in SI units: G-hat in siemens, C-hat in farads, B-hat in
 /// siemens per state unit, with L-hat = B-hat. Ports are in the net's order.
+/// A full-order model is the scaled admittance form converted back like any
+/// other model, so its states are the node voltages in volts and the port
+/// currents in milliamperes.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Reduction {
     pub g: DMatrix<f64>,
@@ -165,10 +168,14 @@ fn reduce_scaled(net: &Net, scaled: &System, q: usize, s0_rad_per_s: f64) -> Res
     }
 
     // project and test G-hat
-    let projection = prima::prima(scaled, q, s0_rad_per_s * mna::SECONDS_PER_TIME_UNIT)?;
+    let projection =
+        prima::prima(scaled, q, s0_rad_per_s * mna::SECONDS_PER_TIME_UNIT).map_err(|error| match error {
+            ReduceError::Singular(message) => ReduceError::Singular(format!("net {}: {message}", net.name)),
+            other => other,
+        })?;
     let condition = condition_number(&projection.g);
     if !(condition <= REDUCED_CONDITION_LIMIT) {
-        return Err(ReduceError::SingularReduced { q, condition });
+        return Err(ReduceError::SingularReduced { net: net.name.clone(), q, condition });
     }
 
     let si = projection.model().scaled_to_si();
@@ -219,16 +226,20 @@ pub struct OrderChoice {
 pub fn order_frequencies(fit_slew_s: f64) -> Vec<f64> {
     let low = 1.0 / (100.0 * fit_slew_s);
     let last = (ORDER_CHOICE_FREQUENCIES - 1) as f64;
-    (0..ORDER_CHOICE_FREQUENCIES)
-        .map(|i| low * 100f64.powf(i as f64 / last))
-        .collect()
+    (0..ORDER_CHOICE_FREQUENCIES).map(|i| low * 100f64.powf(i as f64 / last)).collect()
 }
 
 /// max |Y-hat_ij - Y_ij| divided by max |Y_ij|.
 pub fn misfit(model: &DMatrix<Complex<f64>>, full: &DMatrix<Complex<f64>>) -> f64 {
     let scale = full.iter().map(|v| v.norm()).fold(0.0, f64::max);
     let error = model.iter().zip(full.iter()).map(|(a, b)| (a - b).norm()).fold(0.0, f64::max);
-    if scale > 0.0 { error / scale } else if error == 0.0 { 0.0 } else { f64::INFINITY }
+    if scale > 0.0 {
+        error / scale
+    } else if error == 0.0 {
+        0.0
+    } else {
+        f64::INFINITY
+    }
 }
 
 /// Runs the trials from q = 2 upward and stops at the first whose misfit is
@@ -275,21 +286,14 @@ pub fn choose_order(net: &Net, fit_slew_s: f64) -> Result<OrderChoice, ReduceErr
     let frequencies = order_frequencies(fit_slew_s);
 
     // evaluate the full net once per frequency
-    let points: Vec<Complex<f64>> = frequencies
-        .iter()
-        .map(|w| Complex::new(0.0, w * mna::SECONDS_PER_TIME_UNIT))
-        .collect();
-    let full = points
-        .iter()
-        .map(|&s| moments::transfer(&scaled.g, &scaled.c, &scaled.b, s))
-        .collect::<Result<Vec<_>, _>>()?;
+    let points: Vec<Complex<f64>> =
+        frequencies.iter().map(|w| Complex::new(0.0, w * mna::SECONDS_PER_TIME_UNIT)).collect();
+    let full =
+        points.iter().map(|&s| moments::transfer(&scaled.g, &scaled.c, &scaled.b, s)).collect::<Result<Vec<_>, _>>()?;
 
     // try each order in turn
     let (q, tried) = first_fitting(|q| {
-        let reduction = reduce_scaled(net, &scaled, q, 0.0).map_err(|error| match error {
-            ReduceError::SingularReduced { .. } => ReduceError::Order(format!("order choice of net {}: {error}", net.name)),
-            other => other,
-        })?;
+        let reduction = reduce_scaled(net, &scaled, q, 0.0)?;
         let model = if reduction.full_order { scaled.clone() } else { to_scaled_model(&reduction) };
         points
             .iter()

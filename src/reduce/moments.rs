@@ -85,11 +85,8 @@ pub fn poles(g: &DMatrix<f64>, c: &DMatrix<f64>) -> Result<Vec<Complex<f64>>, Re
         .ok_or_else(|| ReduceError::Singular("poles: the Schur iteration of G^-1 C did not converge".to_string()))?;
     let mu = schur.complex_eigenvalues();
     let largest = mu.iter().map(|v| v.norm()).fold(0.0, f64::max);
-    let mut out: Vec<Complex<f64>> = mu
-        .iter()
-        .filter(|v| v.norm() > ZERO_EIGENVALUE * largest)
-        .map(|v| -v.inv())
-        .collect();
+    let mut out: Vec<Complex<f64>> =
+        mu.iter().filter(|v| v.norm() > ZERO_EIGENVALUE * largest).map(|v| -v.inv()).collect();
     out.sort_by(|a, b| b.re.total_cmp(&a.re).then(a.im.total_cmp(&b.im)));
     Ok(out)
 }
@@ -155,13 +152,10 @@ pub fn elmore(net: &Net, load_cap_f: f64) -> Result<Vec<f64>, ReduceError> {
     }
 
     // solve N_ii d = Q 1, so d = -m1
-    let delay = if inner == 0 {
-        DVector::zeros(0)
-    } else {
-        let lu = factor(&n, &format!("Elmore delay of net {}: N_ii", net.name))?;
-        lu.solve(&charge)
-            .ok_or_else(|| ReduceError::Singular(format!("Elmore delay of net {}: N_ii is singular", net.name)))?
-    };
+    let lu = factor(&n, &format!("Elmore delay of net {}: N_ii", net.name))?;
+    let delay = lu
+        .solve(&charge)
+        .ok_or_else(|| ReduceError::Singular(format!("Elmore delay of net {}: N_ii is singular", net.name)))?;
     Ok(net.loads().iter().map(|p| delay[index[p.node].expect("a load is not the driver node")]).collect())
 }
 

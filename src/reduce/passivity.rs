@@ -86,7 +86,9 @@ pub fn check(
         });
     }
     if g.iter().chain(c.iter()).chain(b.iter()).any(|v| !v.is_finite()) {
-        return Err(PassivityError { failures: vec!["values: G-hat, C-hat or B-hat holds a value that is not finite".to_string()] });
+        return Err(PassivityError {
+            failures: vec!["values: G-hat, C-hat or B-hat holds a value that is not finite".to_string()],
+        });
     }
     let mut failures = Vec::new();
 
@@ -248,7 +250,9 @@ fn dc_checks(g: &DMatrix<f64>, b: &DMatrix<f64>) -> Result<(f64, f64, usize), St
     let lu = y_ll.clone().lu();
     let pivots = lu.lu_internal().diagonal().abs();
     if !(pivots.min() > super::mna::PIVOT_LIMIT * pivots.max()) {
-        return Err("DC gain: the load block of Y-hat(0) is singular, so a load has no DC path to the driver".to_string());
+        return Err(
+            "DC gain: the load block of Y-hat(0) is singular, so a load has no DC path to the driver".to_string()
+        );
     }
     let gains = lu.solve(&(-y_l0)).ok_or_else(|| "DC gain: the load block of Y-hat(0) is singular".to_string())?;
     let (worst_load, worst) = gains
@@ -299,10 +303,22 @@ mod tests {
             4,
             4,
             &[
-                1.0 + driver_leak, -1.0, -1.0, 0.0, //
-                -1.0, 1.0 + load_leak, 0.0, -1.0, //
-                1.0, 0.0, 0.0, 0.0, //
-                0.0, 1.0, 0.0, 0.0,
+                1.0 + driver_leak,
+                -1.0,
+                -1.0,
+                0.0, //
+                -1.0,
+                1.0 + load_leak,
+                0.0,
+                -1.0, //
+                1.0,
+                0.0,
+                0.0,
+                0.0, //
+                0.0,
+                1.0,
+                0.0,
+                0.0,
             ],
         );
         let c = diagonal(&[1.0, 2.0, 0.0, 0.0]);
@@ -389,7 +405,8 @@ mod tests {
     #[test]
     fn hermitian_limit_sits_at_minus_1e_9() {
         println!("Hermitian parts with smallest eigenvalue -0.9e-9 and -1.1e-9, in both orders");
-        let complex = |values: &[f64]| DMatrix::from_diagonal(&DVector::from_row_slice(values)).map(|v| Complex::new(v, 0.0));
+        let complex =
+            |values: &[f64]| DMatrix::from_diagonal(&DVector::from_row_slice(values)).map(|v| Complex::new(v, 0.0));
         for x in [0.9e-9, 1.1e-9] {
             for h in [complex(&[1.0, -x]), complex(&[-x, 1.0])] {
                 let margin = hermitian_margin(&h);
@@ -399,10 +416,11 @@ mod tests {
         }
 
         // a skew part leaves the Hermitian part alone
-        let h = DMatrix::from_row_slice(2, 2, &[
-            Complex::new(2.0, 1.0), Complex::new(0.0, 3.0),
-            Complex::new(0.0, 3.0), Complex::new(1.0, -1.0),
-        ]);
+        let h = DMatrix::from_row_slice(
+            2,
+            2,
+            &[Complex::new(2.0, 1.0), Complex::new(0.0, 3.0), Complex::new(0.0, 3.0), Complex::new(1.0, -1.0)],
+        );
         let expected = 1.0 / h.iter().map(|v| v.norm()).fold(0.0, f64::max);
         assert!((hermitian_margin(&h) - expected).abs() < 1e-12);
     }
@@ -418,11 +436,13 @@ mod tests {
 
     #[test]
     fn common_mode_limit_sits_at_1e_9() {
-        println!("two-port with a driver leak of 0.9e-9 and 1.1e-9 of the wire conductance");
-        let (g, c, b) = two_port(0.9e-9, 0.0);
-        let report = check(&g, &c, &b, true).unwrap();
-        assert!(report.dc_common_mode.unwrap() < DC_LIMIT);
-        assert!(report.dc_gain_error.unwrap() < 1e-15);
+        println!("two-port with a leak of 0.9e-9 of the wire conductance at either port, then 1.1e-9 at the driver");
+        for (driver_leak, load_leak) in [(0.9e-9, 0.0), (0.0, 0.9e-9)] {
+            let (g, c, b) = two_port(driver_leak, load_leak);
+            let report = check(&g, &c, &b, true).unwrap();
+            let common = report.dc_common_mode.unwrap();
+            assert!((common - 0.9e-9).abs() < 1e-15, "{common:e}");
+        }
         let (g, c, b) = two_port(1.1e-9, 0.0);
         let found = failures(check(&g, &c, &b, true));
         assert_eq!(found.len(), 1, "{found:?}");
@@ -439,7 +459,10 @@ mod tests {
             if passes {
                 assert!(found.is_empty(), "{found:?}");
             } else {
-                assert!(found.iter().any(|f| f.contains("DC gain from the driver to load port 1 is off 1 by 1.100e-9")), "{found:?}");
+                assert!(
+                    found.iter().any(|f| f.contains("DC gain from the driver to load port 1 is off 1 by 1.100e-9")),
+                    "{found:?}"
+                );
             }
         }
     }
@@ -484,7 +507,8 @@ mod tests {
         for name in ["drv", "a", "b", "c", "d", "e", "f", "g"] {
             net.intern(name);
         }
-        let edges = [(0, 1, 120.0), (1, 2, 80.0), (2, 3, 200.0), (1, 4, 60.0), (4, 5, 150.0), (5, 6, 90.0), (6, 7, 40.0)];
+        let edges =
+            [(0, 1, 120.0), (1, 2, 80.0), (2, 3, 200.0), (1, 4, 60.0), (4, 5, 150.0), (5, 6, 90.0), (6, 7, 40.0)];
         for (a, b, ohms) in edges {
             net.resistors.push(Resistor { a, b, ohms });
         }
@@ -506,7 +530,8 @@ mod tests {
         let xt = right.transpose();
 
         // the congruence itself passes
-        let good = mna::System { g: &xt * &system.g * &right, c: &xt * &system.c * &right, b: &xt * &system.b }.scaled_to_si();
+        let good =
+            mna::System { g: &xt * &system.g * &right, c: &xt * &system.c * &right, b: &xt * &system.b }.scaled_to_si();
         assert!(check(&good.g, &good.c, &good.b, true).is_ok());
 
         // left bases: the basis of G^T, and a tilted copy of X

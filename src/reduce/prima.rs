@@ -58,11 +58,7 @@ pub fn prima(system: &System, q: usize, s0: f64) -> Result<Projection, ReduceErr
     let mut block_start = 0;
 
     // factor G + s0 C for the later blocks
-    let shifted = if s0 != 0.0 && q > 1 {
-        Some(factor(&(&system.g + &system.c * s0), "G + s0 C")?)
-    } else {
-        None
-    };
+    let shifted = if s0 != 0.0 && q > 1 { Some(factor(&(&system.g + &system.c * s0), "G + s0 C")?) } else { None };
     let later = shifted.as_ref().unwrap_or(&lu);
 
     // L3
@@ -171,7 +167,8 @@ mod tests {
     #[test]
     fn refuses_bad_shapes_and_q_0() {
         println!("PRIMA on mismatched shapes, q = 0, a NaN s0 and a singular G");
-        let good = System { g: DMatrix::identity(2, 2), c: DMatrix::identity(2, 2), b: DMatrix::from_element(2, 1, 1.0) };
+        let good =
+            System { g: DMatrix::identity(2, 2), c: DMatrix::identity(2, 2), b: DMatrix::from_element(2, 1, 1.0) };
         assert!(prima(&good, 1, 0.0).is_ok());
         assert!(prima(&good, 0, 0.0).is_err());
         assert!(prima(&good, 1, f64::NAN).is_err());
