@@ -1,13 +1,14 @@
 // Playback of a reduced model against its net
 
 use std::fmt;
+use std::path::PathBuf;
 
 use crate::kit::{self, Corner, Library, liberty};
 use crate::model::red::RedFile;
 use crate::model::subckt;
 use crate::net::Net;
 use crate::reduce::passivity;
-use crate::sim::deck::{Driver, HELD_OUT_LOADS, HELD_OUT_SLEWS, Playback, Thresholds};
+use crate::sim::deck::{Driver, HELD_OUT_LOADS, HELD_OUT_SLEWS, MAX_STEP, Playback, Thresholds};
 use crate::sim::measure::{self, Comparison};
 use crate::sim::ngspice::{Header, RunFolder, Simulator};
 
@@ -149,6 +150,7 @@ pub fn playback_deck(red: &RedFile, net: &Net, drivers: Vec<Driver>) -> Result<P
         drivers,
         slews: HELD_OUT_SLEWS.to_vec(),
         cloads: HELD_OUT_LOADS.to_vec(),
+        max_step: MAX_STEP,
     })
 }
 
@@ -158,11 +160,9 @@ pub struct Checked {
     pub repaired: bool,
 }
 
-/// Plays a model back against its net with one cell at one corner.
-pub fn check(red: &RedFile, net: &Net, cell: &str, corner: &Corner, cache: bool) -> Result<Checked, PlaybackError> {
-    let (driver, cells) = driver(cell, corner)?;
-    let deck = playback_deck(red, net, vec![driver])?;
-    let simulator = Simulator {
+/// The simulator of odrin's own runs at a corner, with the driver cells' netlists.
+pub fn simulator(corner: &Corner, cells: String, cache: Option<PathBuf>) -> Simulator {
+    Simulator {
         header: Header {
             model_library: kit::model_library(),
             section: corner.model_section().to_string(),
@@ -170,10 +170,22 @@ pub fn check(red: &RedFile, net: &Net, cell: &str, corner: &Corner, cache: bool)
             vdd: corner.vdd,
             cells,
         },
-        cache: cache.then(|| "build/cache".into()),
-    };
+        cache,
+    }
+}
+
+/// Runs a playback deck (or takes it from the cache) and compares its figures.
+pub fn run(simulator: &Simulator, deck: &Playback) -> Result<Checked, PlaybackError> {
     let folder = RunFolder::new().map_err(fail("run folder"))?;
     let outcome = simulator.run(&folder, &deck.render()).map_err(fail("ngspice"))?;
     let comparisons = measure::compare_log(&outcome.log).map_err(fail("measure"))?;
     Ok(Checked { comparisons, cached: outcome.cached, repaired: outcome.repaired })
+}
+
+/// Plays a model back against its net with one cell at one corner.
+pub fn check(red: &RedFile, net: &Net, cell: &str, corner: &Corner, cache: bool) -> Result<Checked, PlaybackError> {
+    let (driver, cells) = driver(cell, corner)?;
+    let deck = playback_deck(red, net, vec![driver])?;
+    let simulator = simulator(corner, cells, cache.then(|| PathBuf::from("build/cache")));
+    run(&simulator, &deck)
 }

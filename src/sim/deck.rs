@@ -104,6 +104,8 @@ pub struct Playback {
     pub drivers: Vec<Driver>,
     pub slews: Vec<f64>,
     pub cloads: Vec<f64>,
+    /// Largest transient step, MAX_STEP unless a test halves it.
+    pub max_step: f64,
 }
 
 /// Name under which a deck prints one measured figure.
@@ -187,7 +189,7 @@ impl Playback {
             let _ = writeln!(points, "alterparam slew={}", spice_number(slew));
             let _ = writeln!(points, "alterparam cload={}", spice_number(cload));
             let _ = writeln!(points, "reset");
-            let _ = writeln!(points, "tran {} {} 0 {}", spice_number(MAX_STEP), spice_number(stop_time(slew, settle)), spice_number(MAX_STEP));
+            let _ = writeln!(points, "tran {} {} 0 {}", spice_number(self.max_step), spice_number(stop_time(slew, settle)), spice_number(self.max_step));
             let _ = writeln!(points, "let supply = v(vdd)[0]");
             for driver in &self.drivers {
                 self.measures(&mut points, driver, point);

@@ -1,0 +1,118 @@
+// Playback decks against a hand-written deck, the step size and concurrent runs
+
+use std::path::PathBuf;
+use std::process::Command;
+
+use odrin::kit;
+use odrin::model::red::{self, OrderRequest};
+use odrin::net::{Capacitor, Net, Port, Resistor, Role};
+use odrin::playback;
+use odrin::sim::deck::{Edge, Figure, MAX_STEP, Playback};
+use odrin::sim::measure::Comparison;
+
+/// Three sections of 100 ohm and 10 fF from drv to ld0, as in the hand-written deck.
+fn ladder3() -> Net {
+    let mut net = Net { name: "hand_ladder".into(), ..Net::default() };
+    for name in ["drv", "a", "b", "ld0"] {
+        net.intern(name);
+    }
+    for (a, b) in [(0, 1), (1, 2), (2, 3)] {
+        net.resistors.push(Resistor { a, b, ohms: 100.0 });
+        net.capacitors.push(Capacitor { node: b, farads: 10e-15 });
+    }
+    net.ports.push(Port { name: "drv".into(), node: 0, role: Role::Driver });
+    net.ports.push(Port { name: "ld0".into(), node: 3, role: Role::Load });
+    net
+}
+
+/// One point (60 ps, 7 fF) of the playback deck of the ladder with the hd buf_4 at tt.
+fn one_point(max_step: f64) -> (Playback, odrin::sim::ngspice::Simulator) {
+    let net = ladder3();
+    let model = red::build(&net, "test", OrderRequest::Given(2), 0.0, 20e-12).unwrap();
+    let corner = kit::corner("tt_025C_1v80").unwrap();
+    let (driver, cells) = playback::driver("sky130_fd_sc_hd__buf_4", &corner).unwrap();
+    let mut deck = playback::playback_deck(&model, &net, vec![driver]).unwrap();
+    deck.slews = vec![60e-12];
+    deck.cloads = vec![7e-15];
+    deck.max_step = max_step;
+    (deck, playback::simulator(&corner, cells, None))
+}
+
+fn figure(comparisons: &[Comparison], figure: Figure, edge: Edge) -> f64 {
+    comparisons.iter().find(|c| c.figure == figure && c.edge == edge).unwrap().full
+}
+
+#[test]
+fn one_point_agrees_with_a_hand_written_deck() {
+    println!("playback deck against tests/cases/decks/hand_point.sp, hd buf_4 at tt");
+    let (deck, simulator) = one_point(MAX_STEP);
+    let checked = playback::run(&simulator, &deck).unwrap();
+
+    // the hand-written deck, with the same models and cell
+    let body = std::fs::read_to_string("tests/cases/decks/hand_point.sp").unwrap();
+    let folder = odrin::sim::ngspice::RunFolder::new().unwrap();
+    let hand = simulator.run(&folder, &body).unwrap();
+    let values = odrin::sim::measure::printed_values(&hand.log);
+    let value = |name: &str| values.get(name).copied().flatten().unwrap_or_else(|| panic!("{} not measured", name));
+
+    for (name, ours) in [
+        ("hand_stage_rise", figure(&checked.comparisons, Figure::Stage, Edge::Rise)),
+        ("hand_wire_rise", figure(&checked.comparisons, Figure::Wire, Edge::Rise)),
+        ("hand_slew_rise", figure(&checked.comparisons, Figure::Slew, Edge::Rise)),
+        ("hand_stage_fall", figure(&checked.comparisons, Figure::Stage, Edge::Fall)),
+        ("hand_slew_fall", figure(&checked.comparisons, Figure::Slew, Edge::Fall)),
+    ] {
+        let theirs = value(name);
+        println!("  {}: deck {:.3} ps, hand {:.3} ps", name, ours * 1e12, theirs * 1e12);
+        assert!((ours - theirs).abs() < 0.1e-12, "{}: {} against {}", name, ours, theirs);
+    }
+}
+
+#[test]
+fn halving_the_step_moves_no_delay_by_more_than_a_tenth_of_a_ps() {
+    println!("one point at the largest step and at half of it");
+    let (deck, simulator) = one_point(MAX_STEP);
+    let coarse = playback::run(&simulator, &deck).unwrap().comparisons;
+    let (deck, simulator) = one_point(MAX_STEP / 2.0);
+    let fine = playback::run(&simulator, &deck).unwrap().comparisons;
+    assert_eq!(coarse.len(), fine.len());
+    let mut largest: f64 = 0.0;
+    for (a, b) in coarse.iter().zip(&fine) {
+        assert_eq!((a.figure, a.edge), (b.figure, b.edge));
+        if a.figure != Figure::Slew {
+            largest = largest.max((a.full - b.full).abs()).max((a.reduced - b.reduced).abs());
+        }
+    }
+    println!("  largest delay change {:.4} ps", largest * 1e12);
+    assert!(largest <= 0.1e-12, "{}", largest);
+}
+
+#[test]
+fn two_processes_at_two_corners_keep_their_own_results() {
+    println!("odrin check at tt and ss at once, sharing one cache, then each alone without it");
+    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(format!("concurrent-{}", std::process::id()));
+    std::fs::create_dir_all(&folder).unwrap();
+    let binary = env!("CARGO_BIN_EXE_odrin");
+    let start = |corner: &str, extra: &[&str]| {
+        Command::new(binary).arg("check").args(["--corner", corner]).args(extra).current_dir(&folder).output().unwrap()
+    };
+    let worst_lines = |output: &std::process::Output| -> Vec<String> {
+        assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+        String::from_utf8_lossy(&output.stdout).lines().filter(|l| l.starts_with("worst") || l.starts_with("ld")).map(String::from).collect()
+    };
+
+    // both at once
+    let together = std::thread::scope(|scope| {
+        let tt = scope.spawn(|| start("tt_025C_1v80", &[]));
+        let ss = scope.spawn(|| start("ss_n40C_1v44", &[]));
+        (tt.join().unwrap(), ss.join().unwrap())
+    });
+
+    // each alone, cache bypassed, and again from the cache
+    let tt_alone = start("tt_025C_1v80", &["--no-cache"]);
+    let ss_cached = start("ss_n40C_1v44", &[]);
+    assert!(String::from_utf8_lossy(&ss_cached.stdout).contains("result taken from build/cache"));
+    assert_eq!(worst_lines(&together.0), worst_lines(&tt_alone));
+    assert_eq!(worst_lines(&together.1), worst_lines(&ss_cached));
+    assert_ne!(worst_lines(&together.0), worst_lines(&together.1));
+}
