@@ -4,6 +4,7 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use clap::{Args, Parser, Subcommand};
+use rayon::prelude::*;
 
 use odrin::benches;
 use odrin::kit;
@@ -83,6 +84,7 @@ struct CheckArgs {
     choice: NetChoice,
     #[arg(long, default_value = DEFAULT_CELL)]
     cell: String,
+    /// Shipped corners, separated by commas, or all
     #[arg(long, default_value = DEFAULT_CORNER)]
     corner: String,
     /// Run ngspice even when the cache holds the result
@@ -242,17 +244,41 @@ fn check(args: CheckArgs) -> Result<(), String> {
     };
     print_model(&model);
 
-    // playback
-    let corner = kit::corner(&args.corner).map_err(|e| e.to_string())?;
-    println!("playing back with {} at {} (12 points, both edges)", args.cell, corner.name);
-    let checked = playback::check(&model, &net, &args.cell, &corner, !args.no_cache).map_err(|e| e.to_string())?;
-    if checked.repaired {
-        println!("a cache entry could not be read; it was deleted and the run repeated");
+    // playback at each corner, in parallel
+    let corners = if args.corner == "all" {
+        kit::shipped().map_err(|e| e.to_string())?
+    } else {
+        args.corner.split(',').map(|name| kit::corner(name.trim())).collect::<Result<Vec<_>, _>>().map_err(|e| e.to_string())?
+    };
+    let names: Vec<&str> = corners.iter().map(|c| c.name.as_str()).collect();
+    println!("playing back with {} at {} (12 points, both edges, about 40 s a corner)", args.cell, names.join(", "));
+    let results: Vec<Result<playback::Checked, String>> = corners
+        .par_iter()
+        .map(|corner| {
+            let result = playback::check(&model, &net, &args.cell, corner, !args.no_cache).map_err(|e| format!("{}: {}", corner.name, e));
+            println!("  {} {}", corner.name, if result.is_ok() { "done" } else { "failed" });
+            result
+        })
+        .collect();
+    let mut failed = Vec::new();
+    for (corner, result) in corners.iter().zip(results) {
+        match result {
+            Ok(checked) => {
+                println!("\n== {} at {}", args.cell, corner.name);
+                if checked.repaired {
+                    println!("a cache entry could not be read; it was deleted and the run repeated");
+                }
+                if checked.cached {
+                    println!("result taken from build/cache");
+                }
+                report(&checked.comparisons);
+            }
+            Err(message) => failed.push(message),
+        }
     }
-    if checked.cached {
-        println!("result taken from build/cache");
+    if !failed.is_empty() {
+        return Err(failed.join("\n"));
     }
-    report(&checked.comparisons);
     Ok(())
 }
 

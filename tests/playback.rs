@@ -116,3 +116,31 @@ fn two_processes_at_two_corners_keep_their_own_results() {
     assert_eq!(worst_lines(&together.1), worst_lines(&ss_cached));
     assert_ne!(worst_lines(&together.0), worst_lines(&together.1));
 }
+
+#[test]
+fn a_full_order_model_plays_back_like_its_net() {
+    println!("a three-port net written unreduced, played back at one point");
+    let mut net = Net { name: "small_tree".into(), ..Net::default() };
+    for name in ["drv", "mid", "ld0", "ld1"] {
+        net.intern(name);
+    }
+    for (a, b, ohms, farads) in [(0, 1, 150.0, 8e-15), (1, 2, 120.0, 6e-15), (1, 3, 90.0, 5e-15)] {
+        net.resistors.push(Resistor { a, b, ohms });
+        net.capacitors.push(Capacitor { node: b, farads });
+    }
+    net.ports.push(Port { name: "drv".into(), node: 0, role: Role::Driver });
+    net.ports.push(Port { name: "ld0".into(), node: 2, role: Role::Load });
+    net.ports.push(Port { name: "ld1".into(), node: 3, role: Role::Load });
+
+    let model = red::build(&net, "test", OrderRequest::Given(3), 0.0, 20e-12).unwrap();
+    assert!(model.full_order);
+    let corner = kit::corner("tt_025C_1v80").unwrap();
+    let (driver, cells) = playback::driver("sky130_fd_sc_hd__buf_4", &corner).unwrap();
+    let mut deck = playback::playback_deck(&model, &net, vec![driver]).unwrap();
+    deck.slews = vec![60e-12];
+    deck.cloads = vec![7e-15];
+    let checked = playback::run(&playback::simulator(&corner, cells, None), &deck).unwrap();
+    let worst = checked.comparisons.iter().map(|c| (c.full - c.reduced).abs()).fold(0.0, f64::max);
+    println!("  largest difference {:.4} ps over {} figures", worst * 1e12, checked.comparisons.len());
+    assert!(worst < 0.05e-12, "{}", worst);
+}

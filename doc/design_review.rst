@@ -1,0 +1,81 @@
+Design review
+=============
+
+The plan was reviewed before the design work, and again by reading it against the specification. Each row gives the failing case, its severity, the fix and the test or run that covers it. A row whose covering part is not built yet says so, and the part stands on ``signoff/pending`` under the key given.
+
+Rows R1 to R10 come from the first review. Rows S1 and S2 come from the second, which read the plan and simulated nothing. Row N1 was found while the reduction was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 24 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Port directions of ``*P`` entries read as instance pins. An input-port net (``*P clk I`` with ``*I u1:A I``) is refused for having no driver, and an output-port net (``*P out O`` with ``*I u2:X O``) for having two.
+     - high
+     - An ``*I`` of direction O and a ``*P`` of direction I drive. An ``*I`` of direction I and a ``*P`` of direction O load. A B entry, or no single driver, needs ``--ports``.
+     - ``tests/spef.rs``: ``input_port_drives_its_net``, ``output_port_loads_its_net``, ``port_nets_of_a_flow_style_file`` (nets written in the form of the gcd SPEF), ``bidirectional_entry_needs_ports``, ``two_drivers_refused``, ``no_driver_refused``. The gcd SPEF itself is not in tests/fixtures yet (``unbuilt:net_gcd``).
+   * - R2
+     - G-hat of a floating net is singular at q = 1 in the admittance form, and an expansion point applied to the first block breaks DC.
+     - high
+     - Nets are reduced with q of 2 or more and ``--q 1`` is refused with the reason. With ``--s0`` the first block stays G^-1 B. The passivity check asks for Y-hat(0) times the all-ones vector to be 0 and the DC gain to every load to be 1.
+     - ``tests/reduce_theorems.rs``: ``q1_is_singular_for_a_floating_net`` (the condition number is infinite, where the first review gave about 1e14), ``s0_model_keeps_dc_gain_1`` (DC gain 1 of a 10-section ladder of 500 ohm and 22 fF a section at two expansion points, and a failed DC check when the first block is shifted too). The first review's admittance figures (22.6 mS and 0.166 mS) were not reproduced, so the tests pin the behaviour and not those numbers.
+   * - R3
+     - Elmore optimism judged from a bare-net Elmore delay against a loaded, driver-referenced delay, with sub-picosecond noise deciding the sign.
+     - high
+     - The Elmore delay is computed with the grid point's load at every load pin, the wire delay runs from the driver's output pin, a flag needs more than max(2 ps, 5%), and the step is small enough that halving it moves no delay by 0.1 ps.
+     - ``tests/reduce_theorems.rs``: ``elmore_of_a_three_node_ladder_by_hand`` (3.1 ps unloaded, 9.1 ps with 10 fF), ``elmore_of_a_tree_with_two_loads``, ``elmore_of_a_mesh_matches_the_admittance_moments``. ``tests/playback.rs``: ``halving_the_step_moves_no_delay_by_more_than_a_tenth_of_a_ps``. The report with flagged and unflagged rows is not built yet (``unbuilt:report``, ``unbuilt:loaded-elmore-report``).
+   * - R4
+     - The whole sign-off matrix does not fit in CI.
+     - high
+     - CI signs off a fixed sample, and ``-D set=full`` takes every net and pair.
+     - ``.ci/run`` prints the time of every step and the whole. The sample holds net_branch3 with the buf_4 twins until the other nets and pairs are built (``unbuilt:net_m2_400u``, ``unbuilt:pair-*``).
+   * - R5
+     - The Krylov basis and the reduced matrices of the worked examples are irrational, so exact rationals cannot hold them.
+     - medium
+     - Moments and the reduced transfer function are exact, computed in the unnormalized Krylov basis. X, G-hat, C-hat, B-hat and the poles are compared in floating point to their printed digits.
+     - ``tests/prima_reference.rs``: ``rc_ladder_moments_are_exact``, ``rc_ladder_reduced_moments_are_exact``, ``rc_ladder_basis_and_poles_match_the_printed_digits``, ``rlc_ladder_moments_are_exact``, ``rlc_ladder_poles_match_the_printed_digits``, ``lc_ladder_gives_a_singular_reduced_g``.
+   * - R6
+     - Run folders named by worker collide between processes, and a result of one corner is cached under the key of another.
+     - medium
+     - Each process makes its own run folder (under ``$SIGNOFF_DIR`` in a bench), with a subfolder for each worker, and cache entries are written under a temporary name and renamed.
+     - ``tests/playback.rs``: ``two_processes_at_two_corners_keep_their_own_results`` runs ``odrin check`` at tt and ss at once on one cache and compares each with a run of its own.
+   * - R7
+     - Misses keyed by cell and corner, while the model under judgement is a net's.
+     - medium
+     - A miss is keyed ``miss:NET`` with the worst ratio and where it occurred. A miss of a net of the fixed sample cannot be listed and fails CI.
+     - ``src/pending.rs`` tests ``a_miss_outside_the_sample_may_stand`` and ``a_miss_of_a_sample_net_fails``, run by ``odrin pending-check`` in ``.ci/run``. Leaving a missed net out of the full configuration and the findings comes with the report (``unbuilt:report``).
+   * - R8
+     - A stage-delay bound cannot catch a wrong wire model.
+     - high
+     - Stage delay, wire delay and load-pin slew are all gated at max(2 ps, 5%), and a lumped capacitor at the driver is planted as a fault.
+     - The ``lumped_driver`` fault of ``signoff/odrin.toml``, caught by the ``branch3_buf_4_wire`` row (wire ratios from 11.2 to 20 over the three corners, the worst at tt, in the sign-off run of 2026-12-20). On net_branch3 the wire delay is 23 to 51 ps of a 170 to 600 ps stage delay, so no change of the net's values was needed.
+   * - R9
+     - On a net with many pins, q times p exceeds the net, and the model is larger than the net.
+     - high
+     - When q times p reaches the unknowns, the net is written unreduced as the full-order model, and the .red file and the output say so.
+     - ``tests/reduce_theorems.rs``: ``full_order_rule_starts_where_q_p_reaches_the_unknowns``, ``a_net_with_many_pins_comes_out_full_order``. ``tests/playback.rs``: ``a_full_order_model_plays_back_like_its_net`` (no figure differs by 0.05 ps in ngspice). The gcd net is not in tests/fixtures yet (``unbuilt:net_gcd``).
+   * - R10
+     - No factorization for the order choice above 2,000 unknowns, and no fill-reducing ordering.
+     - medium
+     - Above 2,000 unknowns the order is chosen from the change between q and q + 1, and the sparse path uses faer.
+     - Not built yet (``unbuilt:sparse-path``). Every entry point refuses more than 2,000 unknowns with that reason (``dense_path_stops_above_2000_unknowns``).
+   * - S1
+     - The timed-path gate is in no bench file, so a path 15% off still ends in SIGNOFF PASS.
+     - high
+     - The path benches and their 10% rows go into both bench sets, with a fixed sample in CI, and their time into the CI budget.
+     - Not built yet (``unbuilt:path``). The case holds for the bench files as they are: they hold only playback rows.
+   * - S2
+     - ``sta`` times a different arc from the one the deck simulates, because nothing holds the side inputs.
+     - high
+     - ``set_case_analysis`` holds every side input and enable at the deck's value, and arrival and slew are read from the simulated input for each output edge. OpenSTA 3.1.0 still merges the slews of arcs that it disables by a constant into the output pin, so ``set_disable_timing`` must also cut the held inputs' arcs before the slew is read.
+     - Not built yet (``unbuilt:sta-case-analysis``). A run of OpenSTA 3.1.0 on one mux2_4 at tt with a small SPEF showed the case: without case analysis the worst arrival at X starts at S (0.216 ns rising, against 0.157 ns from A0), and ``sta`` printed no warning. With S and A1 held at 0 the A0 arrival was 0.157 ns, and the slew read 0.0540 ns until the S and A1 arcs were disabled (0.0537 ns). a21oi_2 (worst from A2) and ebufn_2 (slew 0 from the disabled enable arc) show the same.
+   * - N1
+     - With the first block kept as G^-1 B, an expansion point does not remove the singular G-hat of the reference's LC example at q = 2, although the plan names ``--s0`` as its remedy.
+     - low
+     - None is needed for nets, which are RC. The LC case is pinned at q = 2 (singular for every s0) and at q = 3 with s0 = 1 (invertible).
+     - ``tests/prima_reference.rs``: ``lc_ladder_gives_a_singular_reduced_g``.

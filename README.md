@@ -1,0 +1,75 @@
+# odrin
+
+odrin checks the wire model behind a port's timing. It reduces the extracted RC network of a port's net with PRIMA, plays the reduced model back in ngspice against the full net with the same transistor-level driver, and reports the error of the stage delay, the wire delay and the load-pin slew. The drivers are twins that exist in both sky130_fd_sc_hd and sky130_fd_sc_hdll, and every net is run at the corners that both libraries ship (tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95). Every number comes from the project's own ngspice runs.
+
+The reduction follows "PRIMA: passive reduced-order interconnect macromodeling" (section "The algorithm"). A net is reduced in its admittance form, with the ports as voltage sources, so the model is passive and can be placed in any deck.
+
+## Running it
+
+You need Rust, ngspice 45 and the sky130A kit with sky130_fd_sc_hdll under `$PDK_ROOT` (default `/opt/pdk`).
+
+The main job, on the net that is built in (`tests/cases/net_branch3.spef`, reduced with the order chosen automatically and played back with sky130_fd_sc_hd__buf_4 at tt):
+
+    cargo run --release -- check
+
+The tests:
+
+    cargo test --release --locked
+
+A playback runs 12 transients (four input slews of 15, 60, 250 and 900 ps, each with 1, 7 and 33 fF at every load pin) in one ngspice session of about 40 s. Results are cached in `build/cache` under the SHA-256 of the deck, the header, the cell netlists and the ngspice version, so a repeated run takes no time. `--no-cache` runs ngspice again.
+
+## Commands
+
+| Command | Reads | Writes |
+|---|---|---|
+| `odrin reduce NET.spef [--net NAME] [--ports drv,ld0,ld1] [--q auto\|N] [--s0 RAD_PER_S] [--fit-slew PS] -o NAME.red` | one net of a SPEF file | the reduced model with its block moments, the Elmore delay of every load and the order choice |
+| `odrin check [NAME.red --against NET.spef] [--cell CELL] [--corner CORNER] [--no-cache]` | the model and the full net, the cell's netlist and Liberty header | a table of the three figures at every load pin, edge and grid point, the worst error ratios and a histogram |
+| `odrin gen ladder ...` and `odrin gen tree ...` | sections, ohms and fF per section, a seed | a generated RC net as SPEF |
+| `odrin signoff-benches` | tests/cases and the kit | `signoff/benches.sample.toml`, `signoff/benches.full.toml`, and the decks and models in `build/benches` |
+| `odrin measure LOG` | a playback log | one `NAME_ratio = VALUE` line for every figure, used by the sign-off benches |
+| `odrin pending-check` | `signoff/pending` | nothing; it fails when the open list breaks its rules |
+
+The error ratio of a figure is |reduced - full| / max(2 ps, 5% of |full|), so a ratio above 1 is a miss. A measure that finds no crossing fails the run and gives no number. Slews are in library units: the time between the slew thresholds divided by the library's `slew_derate_from_library` (1.0 for hd and 0.75 for hdll). The thresholds come from each cell's own Liberty header.
+
+The ports of a net are its `*CONN` entries. An instance pin (`*I`) of direction O drives and one of direction I loads, and a design port (`*P`) is the other way round. A net with a bidirectional entry or without a single driver needs `--ports`. Every output is written under a temporary name and renamed, so a failed command leaves no partial file.
+
+The order `--q auto` is the smallest q from 2 to 8 for which the model's port admittance agrees with the net's within 0.5% at seven frequencies from 1/(100 t) to 1/t, with t the fit slew (20 ps). A q of 1 is refused, because the reduced conductance matrix of a net with no path to ground is singular there. When q times the port count reaches the number of unknowns, the net is written unreduced. Nets above 2,000 unknowns are refused until the sparse path is built.
+
+## Sign-off
+
+The project is signed off by `signoff`, the sign-off tool that this project needs. Only a run whose last line reads SIGNOFF PASS is signed off.
+
+    target/release/odrin signoff-benches
+    signoff run signoff/odrin.toml              # the fixed sample, as CI runs it
+    signoff run signoff/odrin.toml -D set=full  # every net and pair
+
+Each playback bench has three spec rows (stage delay, wire delay and slew error ratio, at most 1), judged at the three corners on decks that `signoff` runs itself with the kit's netlists. Two planted faults must be caught: a projection with a different left basis (`tests/faults/left_basis.patch`) must be refused by the passivity check, and a lumped capacitor at the driver in place of the model (`tests/faults/lumped_driver.patch`) must fail the wire-delay row. What is not met or not built yet stands in `signoff/pending`, which CI prints. CI runs `.ci/run`.
+
+## Dependencies
+
+| Crate | Why |
+|---|---|
+| nalgebra | dense LU, QR and eigenvalues for PRIMA, the moments, the poles and the passivity check |
+| clap (derive) | the command line |
+| rayon | one worker per run folder for parallel runs |
+| serde, serde_json | the .red file |
+| sha2 | the cache key |
+| flate2 | hdll's gzipped Liberty files |
+| num-rational, num-bigint, num-traits (tests only) | exact moments of the reference's worked examples |
+
+ngspice 45, the sky130A kit and `signoff` are used where they are installed. The SPEF and Liberty readers are the project's own, because the crates for them are AGPL or unlicensed. They are limited to what odrin needs and refuse the rest with the file and line.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `src/net` | the Net type, the SPEF reader and writer, the generators |
+| `src/reduce` | MNA, PRIMA, moments, Elmore delay, poles, the order choice and the passivity check |
+| `src/model` | the .red file and the ngspice subcircuits of the net and the model |
+| `src/kit` | the Liberty reader, the cell netlists and the shipped corners |
+| `src/sim` | the playback deck, ngspice runs and cache, and the measurement |
+| `decks/playback.sp` | the deck template |
+| `tests/cases` | inputs that the project writes, with `generate.sh` for the nets |
+| `tests/faults` | the planted faults |
+| `signoff` | the configuration, the locked limits, the generated bench files and `pending` |
+| `doc/design_review.rst` | the design review table |
