@@ -5,4 +5,5 @@ pub mod net;
 pub mod pending;
 pub mod playback;
 pub mod reduce;
+pub mod seeded;
 pub mod sim;

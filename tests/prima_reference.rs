@@ -1,79 +1,15 @@
 // Worked examples of the PRIMA reference
 
-use nalgebra::{Complex, DMatrix, DVector};
-use num_bigint::BigInt;
-use num_rational::BigRational;
-use num_traits::{ToPrimitive, Zero};
+mod common;
 
+use nalgebra::{Complex, DVector};
+use num_traits::ToPrimitive;
+
+use common::{Exact, Rational, exact_moments, float_system, negate, product, rational, solve, transpose};
 use odrin::reduce::{System, condition_number, moments, prima};
 
-type Rational = BigRational;
-type Exact = Vec<Vec<Rational>>;
-
-fn rational(n: i64) -> Rational {
-    Rational::from_integer(BigInt::from(n))
-}
-
-fn fraction(n: i64, d: i64) -> Rational {
-    Rational::new(BigInt::from(n), BigInt::from(d))
-}
-
 fn exact(rows: &[&[i64]]) -> Exact {
-    rows.iter().map(|row| row.iter().map(|&v| rational(v)).collect()).collect()
-}
-
-fn to_float(m: &Exact) -> DMatrix<f64> {
-    DMatrix::from_fn(m.len(), m[0].len(), |i, j| m[i][j].to_f64().unwrap())
-}
-
-fn transpose(m: &Exact) -> Exact {
-    (0..m[0].len()).map(|j| m.iter().map(|row| row[j].clone()).collect()).collect()
-}
-
-fn product(a: &Exact, b: &Exact) -> Exact {
-    a.iter()
-        .map(|row| {
-            (0..b[0].len())
-                .map(|j| row.iter().zip(b).fold(Rational::zero(), |sum, (x, brow)| sum + x * &brow[j]))
-                .collect()
-        })
-        .collect()
-}
-
-fn negate(m: &Exact) -> Exact {
-    m.iter().map(|row| row.iter().map(|v| -v).collect()).collect()
-}
-
-/// Gauss-Jordan on [A | B], exact.
-fn solve(a: &Exact, b: &Exact) -> Exact {
-    let n = a.len();
-    let mut m: Exact = a.iter().zip(b).map(|(ra, rb)| ra.iter().chain(rb).cloned().collect()).collect();
-    for col in 0..n {
-        let pivot = (col..n).find(|&r| !m[r][col].is_zero()).expect("singular exact matrix");
-        m.swap(col, pivot);
-        let head = m[col].clone();
-        for r in 0..n {
-            if r != col && !m[r][col].is_zero() {
-                let f = &m[r][col] / &head[col];
-                for (x, y) in m[r].iter_mut().zip(&head) {
-                    *x -= &f * y;
-                }
-            }
-        }
-    }
-    (0..n).map(|i| m[i][n..].iter().map(|v| v / &m[i][i]).collect()).collect()
-}
-
-/// M_k = B^T (-G^-1 C)^k G^-1 B, exact.
-fn exact_moments(g: &Exact, c: &Exact, b: &Exact, count: usize) -> Vec<Exact> {
-    let bt = transpose(b);
-    let mut x = solve(g, b);
-    let mut out = Vec::new();
-    for _ in 0..count {
-        out.push(product(&bt, &x));
-        x = solve(g, &negate(&product(c, &x)));
-    }
-    out
+    rows.iter().map(|row| row.iter().map(|&v| rational(v, 1)).collect()).collect()
 }
 
 /// Unnormalized Krylov basis [R, A R, ..., A^(q-1) R] of a one-port system.
@@ -97,10 +33,6 @@ fn scalars(moments: &[Exact]) -> Vec<Rational> {
     moments.iter().map(|m| m[0][0].clone()).collect()
 }
 
-fn system(g: &Exact, c: &Exact, b: &Exact) -> System {
-    System { g: to_float(g), c: to_float(c), b: to_float(b) }
-}
-
 fn rc_ladder() -> (Exact, Exact, Exact) {
     let g = exact(&[&[2, -1, 0], &[-1, 2, -1], &[0, -1, 1]]);
     let c = exact(&[&[1, 0, 0], &[0, 2, 0], &[0, 0, 1]]);
@@ -119,7 +51,7 @@ fn rlc_ladder(g0: i64, r: i64) -> (Exact, Exact, Exact) {
 }
 
 fn integers(values: &[i64]) -> Vec<Rational> {
-    values.iter().map(|&v| rational(v)).collect()
+    values.iter().map(|&v| rational(v, 1)).collect()
 }
 
 fn assert_close(found: f64, printed: f64, half_unit: f64, what: &str) {
@@ -150,7 +82,7 @@ fn rc_ladder_moments_are_exact() {
     assert_eq!(scalars(&exact_moments(&g, &c, &b, 6)), expected);
 
     // floating moments of the circuit
-    assert_moments(&system(&g, &c, &b), &expected, "circuit");
+    assert_moments(&float_system(&g, &c, &b), &expected, "circuit");
 }
 
 #[test]
@@ -160,7 +92,7 @@ fn rc_ladder_reduced_moments_are_exact() {
     let circuit = scalars(&exact_moments(&g, &c, &b, 7));
     let cases: [(usize, Vec<Rational>); 3] = [
         (1, integers(&[1, -4, 16])),
-        (2, vec![rational(1), rational(-4), rational(26), rational(-178), fraction(6118, 5)]),
+        (2, vec![rational(1, 1), rational(-4, 1), rational(26, 1), rational(-178, 1), rational(6118, 5)]),
         (3, integers(&[1, -4, 26, -178, 1224, -8420])),
     ];
     for (q, expected) in cases {
@@ -176,9 +108,9 @@ fn rc_ladder_reduced_moments_are_exact() {
         }
 
         // PRIMA in floating point gives the same model
-        let model = prima(&system(&g, &c, &b), q, 0.0).unwrap().model();
+        let model = prima(&float_system(&g, &c, &b), q, 0.0).unwrap().model();
         assert_moments(&model, &expected, &format!("PRIMA at q = {q}"));
-        for s in [fraction(1, 2), rational(1), rational(3)] {
+        for s in [rational(1, 2), rational(1, 1), rational(3, 1)] {
             let shifted: Exact =
                 gh.iter().zip(&ch).map(|(rg, rc)| rg.iter().zip(rc).map(|(x, y)| x + y * &s).collect()).collect();
             let h = product(&transpose(&bh), &solve(&shifted, &bh))[0][0].to_f64().unwrap();
@@ -194,7 +126,7 @@ fn rc_ladder_reduced_moments_are_exact() {
 fn rc_ladder_basis_and_poles_match_the_printed_digits() {
     println!("RC ladder: X, G-hat, C-hat, B-hat and poles in floating point");
     let (g, c, b) = rc_ladder();
-    let full = system(&g, &c, &b);
+    let full = float_system(&g, &c, &b);
 
     // q = 1
     let one = prima(&full, 1, 0.0).unwrap();
@@ -236,13 +168,13 @@ fn rlc_ladder_moments_are_exact() {
     let (g, c, b) = rlc_ladder(1, 1);
     let circuit = integers(&[1, -3, 14, -65, 297, -1352]);
     assert_eq!(scalars(&exact_moments(&g, &c, &b, 6)), circuit);
-    assert_moments(&system(&g, &c, &b), &circuit, "RLC circuit");
+    assert_moments(&float_system(&g, &c, &b), &circuit, "RLC circuit");
 
     // q = 2
     let (gh, ch, bh) = exact_reduction(&g, &c, &b, 2);
     let expected = integers(&[1, -3, 14, -75]);
     assert_eq!(scalars(&exact_moments(&gh, &ch, &bh, 4)), expected);
-    assert_moments(&prima(&system(&g, &c, &b), 2, 0.0).unwrap().model(), &expected, "RLC at q = 2");
+    assert_moments(&prima(&float_system(&g, &c, &b), 2, 0.0).unwrap().model(), &expected, "RLC at q = 2");
 
     // q = 3 agrees up to -65
     let (gh, ch, bh) = exact_reduction(&g, &c, &b, 3);
@@ -256,7 +188,7 @@ fn rlc_ladder_moments_are_exact() {
 fn rlc_ladder_poles_match_the_printed_digits() {
     println!("RLC ladder: poles of the circuit and of the models at q = 2 and 3");
     let (g, c, b) = rlc_ladder(1, 1);
-    let full = system(&g, &c, &b);
+    let full = float_system(&g, &c, &b);
 
     let poles = real_poles(&prima(&full, 2, 0.0).unwrap().model());
     assert_close(poles[0], -0.18, 0.5e-2, "slow pole at q = 2");
@@ -294,7 +226,7 @@ fn lc_ladder_gives_a_singular_reduced_g() {
     assert_eq!(column(1), integers(&[-3, -3, -3, 2, 1]));
 
     // floating basis and G-hat
-    let full = system(&g, &c, &b);
+    let full = float_system(&g, &c, &b);
     assert!(condition_number(&full.g).is_finite());
     let model = prima(&full, 2, 0.0).unwrap();
     let (s3, s5) = (1.0 / 3f64.sqrt(), 1.0 / 5f64.sqrt());

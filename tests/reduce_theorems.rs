@@ -1,87 +1,21 @@
 // PRIMA theorems, net reduction, Elmore and limits
 
-use nalgebra::{Complex, DMatrix, DVector};
-use num_bigint::BigInt;
-use num_rational::BigRational;
-use num_traits::{ToPrimitive, Zero};
+mod common;
 
+use nalgebra::{Complex, DMatrix, DVector};
+use num_traits::Zero;
+
+use common::{Exact, Rational, exact_moments, float_system, rational, to_float};
 use odrin::net::{Capacitor, Coupling, Inductor, Net, Port, Resistor, Role};
 use odrin::reduce::{
     self, ReduceError, System, choose_order, condition_number, mna, moments, passivity, prima, reduce_net,
 };
+use odrin::seeded::SplitMix64;
 
 // helpers
 
-struct SplitMix64(u64);
-
-impl SplitMix64 {
-    fn next(&mut self) -> u64 {
-        self.0 = self.0.wrapping_add(0x9e37_79b9_7f4a_7c15);
-        let mut z = self.0;
-        z = (z ^ (z >> 30)).wrapping_mul(0xbf58_476d_1ce4_e5b9);
-        z = (z ^ (z >> 27)).wrapping_mul(0x94d0_49bb_1331_11eb);
-        z ^ (z >> 31)
-    }
-
-    /// Uniform integer in low..=high.
-    fn int(&mut self, low: i64, high: i64) -> i64 {
-        low + (self.next() % (high - low + 1) as u64) as i64
-    }
-}
-
-type Rational = BigRational;
-type Exact = Vec<Vec<Rational>>;
-
-fn rational(n: i64, d: i64) -> Rational {
-    Rational::new(BigInt::from(n), BigInt::from(d))
-}
-
 fn zeros(rows: usize, columns: usize) -> Exact {
     vec![vec![Rational::zero(); columns]; rows]
-}
-
-fn to_float(m: &Exact) -> DMatrix<f64> {
-    DMatrix::from_fn(m.len(), m[0].len(), |i, j| m[i][j].to_f64().unwrap())
-}
-
-fn solve(a: &Exact, b: &Exact) -> Exact {
-    let n = a.len();
-    let mut m: Exact = a.iter().zip(b).map(|(ra, rb)| ra.iter().chain(rb).cloned().collect()).collect();
-    for col in 0..n {
-        let pivot = (col..n).find(|&r| !m[r][col].is_zero()).expect("singular exact matrix");
-        m.swap(col, pivot);
-        let head = m[col].clone();
-        for r in 0..n {
-            if r != col && !m[r][col].is_zero() {
-                let f = &m[r][col] / &head[col];
-                for (x, y) in m[r].iter_mut().zip(&head) {
-                    *x -= &f * y;
-                }
-            }
-        }
-    }
-    (0..n).map(|i| m[i][n..].iter().map(|v| v / &m[i][i]).collect()).collect()
-}
-
-fn product(a: &Exact, b: &Exact) -> Exact {
-    a.iter()
-        .map(|row| {
-            (0..b[0].len()).map(|j| row.iter().zip(b).fold(Rational::zero(), |s, (x, r)| s + x * &r[j])).collect()
-        })
-        .collect()
-}
-
-/// M_k = B^T (-G^-1 C)^k G^-1 B, exact.
-fn exact_moments(g: &Exact, c: &Exact, b: &Exact, count: usize) -> Vec<DMatrix<f64>> {
-    let bt: Exact = (0..b[0].len()).map(|j| b.iter().map(|row| row[j].clone()).collect()).collect();
-    let mut x = solve(g, b);
-    let mut out = Vec::new();
-    for _ in 0..count {
-        out.push(to_float(&product(&bt, &x)));
-        let cx = product(c, &x);
-        x = solve(g, &cx.iter().map(|row| row.iter().map(|v| -v).collect()).collect());
-    }
-    out
 }
 
 /// Nodal G and C of an RC tree with a resistor from node 0 to ground, ports injecting at the given nodes.
@@ -130,10 +64,6 @@ fn rlc_ladder(rng: &mut SplitMix64, n: usize, ports: &[usize]) -> (Exact, Exact,
         b[node][j] = rational(1, 1);
     }
     (g, c, b)
-}
-
-fn float_system(g: &Exact, c: &Exact, b: &Exact) -> System {
-    System { g: to_float(g), c: to_float(c), b: to_float(b) }
 }
 
 /// max |a - b| over max |b|.
@@ -226,7 +156,7 @@ fn jw(w: f64) -> Complex<f64> {
 #[test]
 fn basis_is_orthonormal_and_spans_the_krylov_space() {
     println!("Theorem 1: X^T X = I to 1e-12 and A^k R in span(X), RC trees, RLC ladders and nets");
-    let mut rng = SplitMix64(11);
+    let mut rng = SplitMix64::new(11);
     let mut systems = Vec::new();
     for n in [5, 7, 9] {
         let (g, c, b) = rc_tree(&mut rng, n, &[0, n - 1]);
@@ -259,7 +189,7 @@ fn basis_is_orthonormal_and_spans_the_krylov_space() {
 #[test]
 fn deflation_stops_at_the_invariant_subspace() {
     println!("deflation: two ports on one node, and q p above n");
-    let mut rng = SplitMix64(3);
+    let mut rng = SplitMix64::new(3);
     let (g, c, b) = rc_tree(&mut rng, 6, &[2, 2]);
     let projection = prima(&float_system(&g, &c, &b), 1, 0.0).unwrap();
     assert_eq!((projection.x.ncols(), projection.deflated, projection.blocks), (1, 1, 1));
@@ -281,12 +211,12 @@ fn deflation_stops_at_the_invariant_subspace() {
 #[test]
 fn symmetric_rc_trees_match_2q_moments() {
     println!("Theorem 3: RC trees with one and two ports match 2q block moments, exact circuit moments");
-    let mut rng = SplitMix64(1);
+    let mut rng = SplitMix64::new(1);
     let mut unmatched = 0;
     for n in 4..=8 {
         for ports in [vec![0], vec![0, n - 1]] {
             let (g, c, b) = rc_tree(&mut rng, n, &ports);
-            let exact = exact_moments(&g, &c, &b, 2 * n);
+            let exact: Vec<DMatrix<f64>> = exact_moments(&g, &c, &b, 2 * n).iter().map(to_float).collect();
             for q in 1..n / ports.len() {
                 let model = prima(&float_system(&g, &c, &b), q, 0.0).unwrap().model();
                 let found = moments::block_moments(&model.g, &model.c, &model.b, 2 * q + 1).unwrap();
@@ -307,11 +237,11 @@ fn symmetric_rc_trees_match_2q_moments() {
 #[test]
 fn rlc_ladders_match_q_moments() {
     println!("Theorem 2: RLC ladders with one and two ports match q block moments");
-    let mut rng = SplitMix64(2);
+    let mut rng = SplitMix64::new(2);
     for n in 3..=6 {
         for ports in [vec![0], vec![0, n - 1]] {
             let (g, c, b) = rlc_ladder(&mut rng, n, &ports);
-            let exact = exact_moments(&g, &c, &b, 2 * n);
+            let exact: Vec<DMatrix<f64>> = exact_moments(&g, &c, &b, 2 * n).iter().map(to_float).collect();
             for q in 1..(2 * n - 1) / ports.len() {
                 let projection = prima(&float_system(&g, &c, &b), q, 0.0).unwrap();
                 assert_eq!(projection.x.ncols(), q * ports.len());
@@ -364,7 +294,7 @@ fn net_moments_carry_si_units() {
 #[test]
 fn full_order_equals_the_circuit() {
     println!("Theorem 4: q = n on RC trees gives H-hat = H");
-    let mut rng = SplitMix64(4);
+    let mut rng = SplitMix64::new(4);
     for n in 3..=7 {
         let (g, c, b) = rc_tree(&mut rng, n, &[0]);
         let system = float_system(&g, &c, &b);
@@ -450,7 +380,7 @@ fn a_net_with_many_pins_comes_out_full_order() {
 #[test]
 fn models_are_positive_real_at_seeded_points() {
     println!("Theorem 5: PRIMA models of RLC ladders and nets pass the passivity check");
-    let mut rng = SplitMix64(6);
+    let mut rng = SplitMix64::new(6);
     for n in [3, 4, 5] {
         let (g, c, b) = rlc_ladder(&mut rng, n, &[0, n - 1]);
         let system = float_system(&g, &c, &b);
@@ -487,7 +417,7 @@ fn models_are_positive_real_at_seeded_points() {
 #[test]
 fn poles_lie_in_the_left_half_plane() {
     println!("Theorem 6: poles of reduced RC trees are real and negative, of RLC ladders in the left half-plane");
-    let mut rng = SplitMix64(5);
+    let mut rng = SplitMix64::new(5);
     for trial in 0..20 {
         let n = 3 + trial % 4;
         let (g, c, b) = if trial % 2 == 0 { rc_tree(&mut rng, n, &[0]) } else { rlc_ladder(&mut rng, n, &[0]) };

@@ -1,26 +1,7 @@
 // Generated RC ladders and trees
 
 use super::network::{Capacitor, Net, NetError, Port, Resistor, Role};
-
-/// splitmix64, kept here so that a seed gives the same net on every
-/// platform and with every dependency version.
-struct SplitMix64(u64);
-
-impl SplitMix64 {
-    fn next(&mut self) -> u64 {
-        self.0 = self.0.wrapping_add(0x9e37_79b9_7f4a_7c15);
-        let mut z = self.0;
-        z = (z ^ (z >> 30)).wrapping_mul(0xbf58_476d_1ce4_e5b9);
-        z = (z ^ (z >> 27)).wrapping_mul(0x94d0_49bb_1331_11eb);
-        z ^ (z >> 31)
-    }
-
-    /// A factor between 0.9 and 1.1.
-    fn jitter(&mut self) -> f64 {
-        let unit = (self.next() >> 11) as f64 / (1u64 << 53) as f64;
-        0.9 + 0.2 * unit
-    }
-}
+use crate::seeded::SplitMix64;
 
 /// Sections, trunk first, for `tree`. Branch i ends at load `ld<i>`.
 #[derive(Debug, Clone, PartialEq, Eq)]
@@ -46,7 +27,7 @@ impl Builder {
             return Err(NetError(format!("net {name}: farads per section must be positive, not {farads}")));
         }
         let net = Net { name: name.to_string(), ..Net::default() };
-        Ok(Builder { net, random: SplitMix64(seed), ohms, farads, internal: 0 })
+        Ok(Builder { net, random: SplitMix64::new(seed), ohms, farads, internal: 0 })
     }
 
     fn port(&mut self, name: &str, role: Role) -> usize {
@@ -62,10 +43,15 @@ impl Builder {
         self.net.nodes.len() - 1
     }
 
+    /// A factor between 0.9 and 1.1.
+    fn jitter(&mut self) -> f64 {
+        0.9 + 0.2 * self.random.unit()
+    }
+
     /// One resistor from `from` to `to` and a capacitor at `to`.
     fn section(&mut self, from: usize, to: usize) {
-        let ohms = self.ohms * self.random.jitter();
-        let farads = self.farads * self.random.jitter();
+        let ohms = self.ohms * self.jitter();
+        let farads = self.farads * self.jitter();
         self.net.resistors.push(Resistor { a: from, b: to, ohms });
         self.net.capacitors.push(Capacitor { node: to, farads });
     }
@@ -139,17 +125,4 @@ pub fn tree(
         builder.chain(node, sections, &format!("ld{i}"));
     }
     builder.finish()
-}
-
-#[cfg(test)]
-mod tests {
-    use super::*;
-
-    #[test]
-    fn splitmix64_matches_the_reference_sequence() {
-        let mut random = SplitMix64(0);
-        let first: Vec<u64> = (0..3).map(|_| random.next()).collect();
-        println!("seed 0: {first:x?}");
-        assert_eq!(first, vec![0xe220_a839_7b1d_cdaf, 0x6e78_9e6a_a1b9_65f4, 0x06c4_5d18_8009_454f]);
-    }
 }

@@ -6,6 +6,7 @@ use std::fmt;
 use nalgebra::{Complex, DMatrix};
 
 use super::moments::transfer;
+use crate::seeded::SplitMix64;
 
 pub const G_LIMIT: f64 = 1e-9;
 pub const C_SYMMETRY_LIMIT: f64 = 1e-12;
@@ -218,7 +219,7 @@ pub fn hermitian_margin(h: &DMatrix<Complex<f64>>) -> f64 {
 
 /// The fixed sample points of the right half-plane for a time scale tau in seconds.
 pub fn sample_points(tau: f64) -> Vec<Complex<f64>> {
-    let mut generator = SplitMix64(SEED);
+    let mut generator = SplitMix64::new(SEED);
     (0..POINTS)
         .map(|_| {
             let magnitude = 10f64.powf(-4.0 + 6.0 * generator.open_unit()) / tau;
@@ -261,23 +262,6 @@ fn dc_checks(g: &DMatrix<f64>, b: &DMatrix<f64>) -> Result<(f64, f64, usize), St
         .map(|(i, u)| (i + 1, (u - 1.0).abs()))
         .fold((0, 0.0), |best, item| if !(item.1 <= best.1) { item } else { best });
     Ok((common, worst, worst_load))
-}
-
-struct SplitMix64(u64);
-
-impl SplitMix64 {
-    fn next(&mut self) -> u64 {
-        self.0 = self.0.wrapping_add(0x9e37_79b9_7f4a_7c15);
-        let mut z = self.0;
-        z = (z ^ (z >> 30)).wrapping_mul(0xbf58_476d_1ce4_e5b9);
-        z = (z ^ (z >> 27)).wrapping_mul(0x94d0_49bb_1331_11eb);
-        z ^ (z >> 31)
-    }
-
-    /// Uniform in (0, 1).
-    fn open_unit(&mut self) -> f64 {
-        ((self.next() >> 11) as f64 + 0.5) / (1u64 << 53) as f64
-    }
 }
 
 #[cfg(test)]

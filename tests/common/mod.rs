@@ -1,0 +1,73 @@
+// Exact rational matrices for the reduction tests
+
+use nalgebra::DMatrix;
+use num_bigint::BigInt;
+use num_rational::BigRational;
+use num_traits::{ToPrimitive, Zero};
+
+use odrin::reduce::System;
+
+pub type Rational = BigRational;
+pub type Exact = Vec<Vec<Rational>>;
+
+pub fn rational(n: i64, d: i64) -> Rational {
+    Rational::new(BigInt::from(n), BigInt::from(d))
+}
+
+pub fn to_float(m: &Exact) -> DMatrix<f64> {
+    DMatrix::from_fn(m.len(), m[0].len(), |i, j| m[i][j].to_f64().unwrap())
+}
+
+pub fn float_system(g: &Exact, c: &Exact, b: &Exact) -> System {
+    System { g: to_float(g), c: to_float(c), b: to_float(b) }
+}
+
+pub fn transpose(m: &Exact) -> Exact {
+    (0..m[0].len()).map(|j| m.iter().map(|row| row[j].clone()).collect()).collect()
+}
+
+pub fn product(a: &Exact, b: &Exact) -> Exact {
+    a.iter()
+        .map(|row| {
+            (0..b[0].len())
+                .map(|j| row.iter().zip(b).fold(Rational::zero(), |sum, (x, brow)| sum + x * &brow[j]))
+                .collect()
+        })
+        .collect()
+}
+
+pub fn negate(m: &Exact) -> Exact {
+    m.iter().map(|row| row.iter().map(|v| -v).collect()).collect()
+}
+
+/// Gauss-Jordan on [A | B], exact.
+pub fn solve(a: &Exact, b: &Exact) -> Exact {
+    let n = a.len();
+    let mut m: Exact = a.iter().zip(b).map(|(ra, rb)| ra.iter().chain(rb).cloned().collect()).collect();
+    for col in 0..n {
+        let pivot = (col..n).find(|&r| !m[r][col].is_zero()).expect("singular exact matrix");
+        m.swap(col, pivot);
+        let head = m[col].clone();
+        for r in 0..n {
+            if r != col && !m[r][col].is_zero() {
+                let f = &m[r][col] / &head[col];
+                for (x, y) in m[r].iter_mut().zip(&head) {
+                    *x -= &f * y;
+                }
+            }
+        }
+    }
+    (0..n).map(|i| m[i][n..].iter().map(|v| v / &m[i][i]).collect()).collect()
+}
+
+/// M_k = B^T (-G^-1 C)^k G^-1 B, exact.
+pub fn exact_moments(g: &Exact, c: &Exact, b: &Exact, count: usize) -> Vec<Exact> {
+    let bt = transpose(b);
+    let mut x = solve(g, b);
+    let mut out = Vec::new();
+    for _ in 0..count {
+        out.push(product(&bt, &x));
+        x = solve(g, &negate(&product(c, &x)));
+    }
+    out
+}
