@@ -178,7 +178,11 @@ pub fn simulator(corner: &Corner, cells: String, cache: Option<PathBuf>) -> Simu
 pub fn run(simulator: &Simulator, deck: &Playback) -> Result<Checked, PlaybackError> {
     let folder = RunFolder::new().map_err(fail("run folder"))?;
     let outcome = simulator.run(&folder, &deck.render()).map_err(fail("ngspice"))?;
-    let comparisons = measure::compare_log(&outcome.log).map_err(fail("measure"))?;
+    let context = format!("measure (run folder {})", folder.root.display());
+    let comparisons = measure::compare_log(&outcome.log).map_err(fail(&context))?;
+
+    // keep the run folder only when something failed
+    let _ = std::fs::remove_dir_all(&folder.root);
     Ok(Checked { comparisons, cached: outcome.cached, repaired: outcome.repaired })
 }
 
