@@ -86,6 +86,9 @@ fn a_failed_measure_fails_the_log() {
     assert!(compare_log(&good.replace("grid_load_p0 = 7e-15\n", "")).is_err());
     assert!(compare_log(&good.replace("derate_hdll = 0.75\n", "")).is_err());
     assert!(compare_log(&good.replace("derate_hdll = 0.75", "derate_hdll = 1.5")).is_err());
+    assert!(compare_log(&good.replace("derate_hdll = 0.75", "derate_hdll = 1.000001")).is_err());
+    assert!(compare_log(&good.replace("derate_hdll = 0.75", "derate_hdll = 1")).is_ok());
+    assert!(compare_log(&good.replace("derate_hdll = 0.75", "derate_hdll = 0")).is_err());
     assert!(compare_log(&good.replace("= 2.1e-11", "= 2.1e-11x")).is_err());
     assert!(compare_log("").is_err());
 }
