@@ -1,5 +1,6 @@
 pub mod benches;
 pub mod kit;
+pub mod kit_tables;
 pub mod model;
 pub mod net;
 pub mod pending;

@@ -8,6 +8,7 @@ use rayon::prelude::*;
 
 use odrin::benches;
 use odrin::kit;
+use odrin::kit_tables;
 use odrin::model::red::{self, OrderRequest, RedFile};
 use odrin::net::{Net, generate, spef};
 use odrin::pending;
@@ -43,6 +44,24 @@ enum Command {
     Measure(MeasureArgs),
     /// Check the open list against the rules of the sign-off
     PendingCheck(PendingArgs),
+    /// Simulate every twin into lumped loads at its own tables' index points and compare
+    KitTables(KitTableArgs),
+}
+
+#[derive(Args)]
+struct KitTableArgs {
+    /// The list of twin pairs
+    #[arg(long, default_value = "tests/cases/cells.txt")]
+    cells: PathBuf,
+    /// Index positions of each axis, from 1, separated by commas, or all
+    #[arg(long, default_value = "1,3,5,7")]
+    points: String,
+    /// Shipped corner, or all
+    #[arg(long, default_value = DEFAULT_CORNER)]
+    corner: String,
+    /// Inside a sign-off bench: cells, models and corner from $SIGNOFF_NETLIST, $SIGNOFF_HEADER and $SIGNOFF_CORNER
+    #[arg(long)]
+    signoff: bool,
 }
 
 #[derive(Args)]
@@ -170,6 +189,7 @@ fn main() -> ExitCode {
         Command::SignoffBenches(args) => benches::write_all(&args.folder).map_err(|e| e.to_string()),
         Command::Measure(args) => measure_log(args),
         Command::PendingCheck(args) => pending::check_file(&args.file).map(|summary| println!("{}", summary)),
+        Command::KitTables(args) => kit_tables(args),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,
@@ -359,6 +379,58 @@ fn measure_log(args: MeasureArgs) -> Result<(), String> {
     let comparisons = measure::compare_log(&text).map_err(|e| format!("{}: {}", path.display(), e))?;
     for c in &comparisons {
         println!("{}_ratio = {:.6}", c.figure.name(), c.ratio);
+    }
+    Ok(())
+}
+
+fn kit_tables(args: KitTableArgs) -> Result<(), String> {
+    let pairs = kit::pairs::read(&args.cells).map_err(|e| e.to_string())?;
+    let positions: Option<Vec<usize>> = if args.points == "all" {
+        None
+    } else {
+        Some(args.points.split(',').map(|p| p.trim().parse().map_err(|_| format!("--points {}: give positions such as 1,3,5,7, or all", args.points))).collect::<Result<_, _>>()?)
+    };
+    let env = |name: &str| std::env::var_os(name).map(PathBuf::from).ok_or_else(|| format!("--signoff needs ${}", name));
+
+    // the corners and where their cells come from
+    let (sources, folder) = if args.signoff {
+        let corner = kit::corner(&env("SIGNOFF_CORNER")?.to_string_lossy()).map_err(|e| e.to_string())?;
+        let source = kit_tables::Source::Signoff { corner, header: env("SIGNOFF_HEADER")?, netlist: env("SIGNOFF_NETLIST")? };
+        (vec![source], env("SIGNOFF_DIR")?)
+    } else {
+        let corners = if args.corner == "all" {
+            kit::shipped().map_err(|e| e.to_string())?
+        } else {
+            args.corner.split(',').map(|name| kit::corner(name.trim())).collect::<Result<Vec<_>, _>>().map_err(|e| e.to_string())?
+        };
+        (corners.into_iter().map(kit_tables::Source::Kit).collect(), PathBuf::from("build"))
+    };
+    let count = match &positions {
+        Some(list) => list.len() * list.len(),
+        None => 49,
+    };
+    eprintln!("kit tables: {} cells, {} index points each, both edges, at {} corner(s)", 2 * pairs.len(), count, sources.len());
+
+    // one ngspice session a corner, in parallel
+    let results: Vec<Result<kit_tables::Outcome, String>> = sources
+        .par_iter()
+        .map(|source| {
+            let name = match source {
+                kit_tables::Source::Kit(c) | kit_tables::Source::Signoff { corner: c, .. } => c.name.clone(),
+            };
+            let result = kit_tables::run(&pairs, source, positions.as_deref(), &folder).map_err(|e| format!("{}: {}", name, e));
+            eprintln!("  {} {}", name, if result.is_ok() { "done" } else { "failed" });
+            result
+        })
+        .collect();
+    for result in results {
+        let outcome = result?;
+        if !args.signoff {
+            println!("\n== {}", outcome.csv.display());
+        }
+        for (name, value) in &outcome.medians {
+            println!("{} = {:.4}", name, value);
+        }
     }
     Ok(())
 }

@@ -35,7 +35,7 @@ pub fn label(cell: &str) -> Result<&'static str, PlaybackError> {
     }
 }
 
-fn thresholds(header: &liberty::Header) -> Thresholds {
+pub fn thresholds(header: &liberty::Header) -> Thresholds {
     Thresholds {
         input_rise: header.input_threshold_pct_rise,
         input_fall: header.input_threshold_pct_fall,
@@ -163,13 +163,7 @@ pub struct Checked {
 /// The simulator of odrin's own runs at a corner, with the driver cells' netlists.
 pub fn simulator(corner: &Corner, cells: String, cache: Option<PathBuf>) -> Simulator {
     Simulator {
-        header: Header {
-            model_library: kit::model_library(),
-            section: corner.model_section().to_string(),
-            temperature: corner.temp,
-            vdd: corner.vdd,
-            cells,
-        },
+        header: Header::kit(&kit::model_library(), corner.model_section(), corner.temp, corner.vdd, cells),
         cache,
     }
 }

@@ -3,6 +3,7 @@
 pub mod cells;
 pub mod corners;
 pub mod liberty;
+pub mod pairs;
 
 use std::env;
 use std::fmt;

@@ -32,26 +32,36 @@ impl From<io::Error> for SimError {
 /// instance parameters are read.
 pub const SPICEINIT: &str = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n";
 
-/// What is put ahead of a deck's body for a run of odrin's own.
+/// What is put ahead of a deck's body: models, seed, temperature and the
+/// supply parameter, then the cells' subcircuits (written to cells.spice).
 #[derive(Debug, Clone)]
 pub struct Header {
-    pub model_library: PathBuf,
-    pub section: String,
-    pub temperature: f64,
-    pub vdd: f64,
-    /// The driver cells' subcircuits.
+    pub preamble: String,
     pub cells: String,
 }
 
 impl Header {
+    /// The header of odrin's own runs: one section of the kit's model library.
+    pub fn kit(model_library: &Path, section: &str, temperature: f64, vdd: f64, cells: String) -> Header {
+        Header {
+            preamble: format!(
+                ".lib {} {}\n.option seed=1\n.temp {}\n.param vdd={}\n",
+                model_library.display(),
+                section,
+                temperature,
+                vdd
+            ),
+            cells,
+        }
+    }
+
+    /// The header of a run inside a sign-off bench, which supplies both files.
+    pub fn signoff(header: &Path, cells: String) -> Header {
+        Header { preamble: format!(".include {}\n", header.display()), cells }
+    }
+
     pub fn text(&self) -> String {
-        format!(
-            ".lib {} {}\n.option seed=1\n.temp {}\n.param vdd={}\n.include cells.spice\n",
-            self.model_library.display(),
-            self.section,
-            self.temperature,
-            self.vdd
-        )
+        format!("{}.include cells.spice\n", self.preamble)
     }
 }
 

@@ -1,0 +1,420 @@
+// Kit tables against SPICE
+
+use std::collections::BTreeMap;
+use std::fmt::Write;
+use std::path::{Path, PathBuf};
+
+use crate::kit::arcs;
+use crate::kit::liberty::{self, Table, Timing};
+use crate::kit::pairs::Pair;
+use crate::kit::{self, Corner, Library};
+use crate::model::subckt::spice_number;
+use crate::sim::deck::{Edge, MAX_STEP, Thresholds};
+use crate::sim::measure::{self, printed_values};
+use crate::sim::ngspice::{Header, RunFolder, Simulator};
+
+pub const TEMPLATE: &str = include_str!("../decks/lumped.sp");
+
+/// Index positions (1-based) of the sample set on each axis.
+pub const SAMPLE_POSITIONS: [usize; 4] = [1, 3, 5, 7];
+
+/// The bound of the kit-table gate on plain netlists, in percent.
+pub const PLAIN_MEDIAN_PCT: f64 = 25.0;
+
+/// One cell's arc and its four tables, in SI units.
+#[derive(Debug, Clone)]
+pub struct TableArc {
+    pub cell: String,
+    pub pair: String,
+    pub label: &'static str,
+    pub pins: Vec<String>,
+    pub input: String,
+    pub output: String,
+    pub side: Vec<(String, bool)>,
+    pub inverting: bool,
+    pub thresholds: Thresholds,
+    /// Input transitions (library definition, seconds) and loads (farads) of the tables' axes.
+    pub transitions: Vec<f64>,
+    pub loads: Vec<f64>,
+    /// cell_rise, cell_fall, rise_transition, fall_transition, in seconds, [transition][load].
+    pub tables: [Vec<Vec<f64>>; 4],
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Kind {
+    Delay,
+    Transition,
+}
+
+impl Kind {
+    pub fn name(self) -> &'static str {
+        match self {
+            Kind::Delay => "delay",
+            Kind::Transition => "transition",
+        }
+    }
+}
+
+/// One table entry against its simulation.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Entry {
+    pub cell: String,
+    pub pair: String,
+    pub label: &'static str,
+    pub edge: Edge,
+    pub kind: Kind,
+    pub position: (usize, usize),
+    pub transition: f64,
+    pub load: f64,
+    pub table: f64,
+    pub simulated: f64,
+    pub error_pct: f64,
+}
+
+/// The median of the values; the mean of the two middle ones for an even count.
+pub fn median(values: &[f64]) -> Option<f64> {
+    if values.is_empty() || values.iter().any(|v| v.is_nan()) {
+        return None;
+    }
+    let mut sorted = values.to_vec();
+    sorted.sort_by(|a, b| a.total_cmp(b));
+    let middle = sorted.len() / 2;
+    Some(if sorted.len() % 2 == 1 { sorted[middle] } else { 0.5 * (sorted[middle - 1] + sorted[middle]) })
+}
+
+/// Ports of a subcircuit in a netlist text.
+pub fn subckt_ports(netlist: &str, cell: &str) -> Option<Vec<String>> {
+    netlist.lines().find_map(|line| {
+        let mut words = line.split_whitespace();
+        let first = words.next()?;
+        if !first.eq_ignore_ascii_case(".subckt") {
+            return None;
+        }
+        let name = words.next()?;
+        name.eq_ignore_ascii_case(cell).then(|| words.take_while(|w| !w.contains('=')).map(String::from).collect())
+    })
+}
+
+fn table_si(table: &Table, time_unit: f64) -> Vec<Vec<f64>> {
+    table.values.iter().map(|row| row.iter().map(|v| v * time_unit).collect()).collect()
+}
+
+/// The timing group of the arc, one whose `when` the side inputs satisfy
+/// when there are several.
+fn timing_of<'a>(pin: &'a liberty::Pin, arc: &arcs::Arc) -> Result<&'a Timing, String> {
+    let candidates: Vec<&Timing> = pin
+        .timing
+        .iter()
+        .filter(|t| t.related_pins().contains(&arc.input.as_str()))
+        .filter(|t| t.timing_type.as_deref().map(|k| k == "combinational").unwrap_or(true))
+        .collect();
+    let values = |name: &str| arc.side.iter().find(|(n, _)| n == name).map(|(_, v)| *v);
+    let mut chosen = Vec::new();
+    for timing in &candidates {
+        match &timing.when {
+            None => chosen.push(*timing),
+            Some(when) => {
+                let function = arcs::parse_function(when)?;
+                let holds = [false, true].iter().all(|&input| {
+                    function.eval(&|name| if name == arc.input { Some(input) } else { values(name) }).unwrap_or(false)
+                });
+                if holds {
+                    chosen.push(*timing);
+                }
+            }
+        }
+    }
+    match chosen[..] {
+        [one] => Ok(one),
+        [] => Err(format!("{}: no combinational timing group from {} to {}", arc.cell, arc.input, arc.output)),
+        _ => Err(format!("{}: several timing groups from {} to {} fit the side inputs", arc.cell, arc.input, arc.output)),
+    }
+}
+
+/// Reads a cell's arc and tables from its Liberty file.
+pub fn table_arc(cell: &str, pair: &str, corner: &Corner, pins: Vec<String>) -> Result<TableArc, String> {
+    let library = Library::of_cell(cell).map_err(|e| e.to_string())?;
+    let path = corner.liberty(library);
+    let parsed = liberty::read_liberty(path).map_err(|e| e.to_string())?;
+    let header = parsed.header().map_err(|e| e.to_string())?;
+    let arc = arcs::arc(&parsed, cell).map_err(|e| e.to_string())?;
+    let description = parsed.cell(cell).map_err(|e| e.to_string())?;
+    let output = description.pin(&arc.output).ok_or_else(|| format!("{}: no pin {}", cell, arc.output))?;
+    let timing = timing_of(output, &arc)?;
+    let tables = [&timing.cell_rise, &timing.cell_fall, &timing.rise_transition, &timing.fall_transition];
+    let mut found = Vec::new();
+    for (name, table) in ["cell_rise", "cell_fall", "rise_transition", "fall_transition"].iter().zip(tables) {
+        let table = table.as_ref().ok_or_else(|| format!("{}: the arc {} to {} has no {}", cell, arc.input, arc.output, name))?;
+        if table.variable_1 != "input_net_transition" || table.variable_2.as_deref() != Some("total_output_net_capacitance") {
+            return Err(format!("{}: {} is not indexed by input transition, then load", cell, name));
+        }
+        found.push(table);
+    }
+    if found.iter().any(|t| t.index_1 != found[0].index_1 || t.index_2 != found[0].index_2) {
+        return Err(format!("{}: the four tables of {} to {} have different indices", cell, arc.input, arc.output));
+    }
+    for pin in [&arc.input, &arc.output] {
+        if !pins.contains(pin) {
+            return Err(format!("{}: pin {} is not a port of its netlist", cell, pin));
+        }
+    }
+    Ok(TableArc {
+        cell: cell.to_string(),
+        pair: pair.to_string(),
+        label: if library == Library::Hd { "hd" } else { "hdll" },
+        pins,
+        input: arc.input,
+        output: arc.output,
+        side: arc.side,
+        inverting: arc.inverting,
+        thresholds: crate::playback::thresholds(&header),
+        transitions: found[0].index_1.iter().map(|v| v * header.time_unit).collect(),
+        loads: found[0].index_2.iter().map(|v| v * header.capacitive_load_unit).collect(),
+        tables: [
+            table_si(found[0], header.time_unit),
+            table_si(found[1], header.time_unit),
+            table_si(found[2], header.time_unit),
+            table_si(found[3], header.time_unit),
+        ],
+    })
+}
+
+/// Index pairs (0-based) of the chosen positions, which must exist on both axes of every arc.
+pub fn points(arcs: &[TableArc], positions: Option<&[usize]>) -> Result<Vec<(usize, usize)>, String> {
+    let first = arcs.first().ok_or("no cell to characterise")?;
+    let (n1, n2) = (first.transitions.len(), first.loads.len());
+    if arcs.iter().any(|a| a.transitions.len() != n1 || a.loads.len() != n2) {
+        return Err("the cells' tables differ in size, so one set of index positions cannot serve them".into());
+    }
+    let (first_axis, second_axis): (Vec<usize>, Vec<usize>) = match positions {
+        None => ((0..n1).collect(), (0..n2).collect()),
+        Some(list) => {
+            if let Some(bad) = list.iter().find(|&&p| p == 0 || p > n1.min(n2)) {
+                return Err(format!("index position {} is outside the tables' 1 to {}", bad, n1.min(n2)));
+            }
+            (list.iter().map(|p| p - 1).collect(), list.iter().map(|p| p - 1).collect())
+        }
+    };
+    Ok(first_axis.iter().flat_map(|&i| second_axis.iter().map(move |&j| (i, j))).collect())
+}
+
+/// Physical 0 to 100% ramp time of a library transition.
+fn ramp(arc: &TableArc, transition: f64, edge_rise: bool) -> f64 {
+    let t = &arc.thresholds;
+    let span = if edge_rise { t.slew_upper_rise - t.slew_lower_rise } else { t.slew_upper_fall - t.slew_lower_fall };
+    transition * t.slew_derate / (span / 100.0)
+}
+
+fn figure_name(index: usize, edge: Edge, kind: Kind, point: usize) -> String {
+    format!("k{}_{}_{}_p{}", index, edge.name(), kind.name(), point)
+}
+
+/// The deck of every cell at every point, without models or cells.
+pub fn deck(arcs: &[TableArc], points: &[(usize, usize)]) -> String {
+    let mut params = String::new();
+    let mut instances = String::new();
+    for (k, arc) in arcs.iter().enumerate() {
+        let _ = writeln!(params, ".param rr{k}=100p rf{k}=100p cl{k}=1f");
+        let _ = writeln!(instances, "Vin{k} in{k} 0 pwl(0 0 {{t0}} 0 {{t0+rr{k}}} {{vdd}} {{t1}} {{vdd}} {{t1+rf{k}}} 0)");
+        let pins: Vec<String> = arc
+            .pins
+            .iter()
+            .map(|pin| {
+                if *pin == arc.input {
+                    format!("in{k}")
+                } else if *pin == arc.output {
+                    format!("out{k}")
+                } else if let Some((_, high)) = arc.side.iter().find(|(name, _)| name == pin) {
+                    if *high { "vdd".into() } else { "0".into() }
+                } else if pin == "VGND" || pin == "VNB" {
+                    "0".into()
+                } else {
+                    "vdd".into()
+                }
+            })
+            .collect();
+        let _ = writeln!(instances, "X{k} {} {}", pins.join(" "), arc.cell);
+        let _ = writeln!(instances, "Cl{k} out{k} 0 {{cl{k}}}");
+    }
+
+    let mut text = String::new();
+    for (point, &(i, j)) in points.iter().enumerate() {
+        // ramps and loads of this point, and time for the slowest cell to settle
+        let mut longest_ramp: f64 = 0.0;
+        let mut slowest: f64 = 0.0;
+        let _ = writeln!(text, "* point {}: index ({}, {})", point, i + 1, j + 1);
+        for (k, arc) in arcs.iter().enumerate() {
+            let rise = ramp(arc, arc.transitions[i], true);
+            let fall = ramp(arc, arc.transitions[i], false);
+            longest_ramp = longest_ramp.max(rise).max(fall);
+            for table in &arc.tables {
+                slowest = slowest.max(table[i][j]);
+            }
+            let _ = writeln!(text, "alterparam rr{k}={}", spice_number(rise));
+            let _ = writeln!(text, "alterparam rf{k}={}", spice_number(fall));
+            let _ = writeln!(text, "alterparam cl{k}={}", spice_number(arc.loads[j]));
+        }
+        let settle = 4.0 * slowest + 1e-9;
+        let t1 = 100e-12 + longest_ramp + settle;
+        let _ = writeln!(text, "alterparam t1={}", spice_number(t1));
+        let _ = writeln!(text, "reset");
+        let _ = writeln!(text, "tran {} {} 0 {}", spice_number(MAX_STEP), spice_number(t1 + longest_ramp + settle), spice_number(MAX_STEP));
+        let _ = writeln!(text, "let supply = v(vdd)[0]");
+
+        // delay and transition of both output edges of every cell
+        for (k, arc) in arcs.iter().enumerate() {
+            let t = &arc.thresholds;
+            let edges = crate::sim::deck::output_edges(arc.inverting);
+            for (index, edge) in edges.into_iter().enumerate() {
+                let (input_sense, input_pct) = if index == 0 { ("rise", t.input_rise) } else { ("fall", t.input_fall) };
+                let (output_pct, from, to) = match edge {
+                    Edge::Rise => (t.output_rise, t.slew_lower_rise, t.slew_upper_rise),
+                    Edge::Fall => (t.output_fall, t.slew_upper_fall, t.slew_lower_fall),
+                };
+                let sense = edge.name();
+                let delay = figure_name(k, edge, Kind::Delay, point);
+                let transition = figure_name(k, edge, Kind::Transition, point);
+                let _ = writeln!(text, "let vin = supply*{}", input_pct / 100.0);
+                let _ = writeln!(text, "let vout = supply*{}", output_pct / 100.0);
+                let _ = writeln!(text, "let vfrom = supply*{}", from / 100.0);
+                let _ = writeln!(text, "let vto = supply*{}", to / 100.0);
+                let _ = writeln!(text, "meas tran {delay} trig v(in{k}) val=$&vin {input_sense}=1 targ v(out{k}) val=$&vout {sense}=1");
+                let _ = writeln!(text, "meas tran {transition} trig v(out{k}) val=$&vfrom {sense}=1 targ v(out{k}) val=$&vto {sense}=1");
+                let _ = writeln!(text, "echo \"{delay} = $&{delay}\"");
+                let _ = writeln!(text, "echo \"{transition} = $&{transition}\"");
+            }
+        }
+    }
+    let cells: Vec<&str> = arcs.iter().map(|a| a.cell.as_str()).collect();
+    TEMPLATE
+        .replace("{{CELLS}}", &format!("{} cells ({})", cells.len(), cells.join(", ")))
+        .replace("{{PARAMS}}", params.trim_end())
+        .replace("{{INSTANCES}}", instances.trim_end())
+        .replace("{{POINTS}}", text.trim_end())
+}
+
+/// Pairs the simulated figures with the tables. A figure with no number fails.
+pub fn compare(log: &str, arcs: &[TableArc], points: &[(usize, usize)]) -> Result<Vec<Entry>, String> {
+    let values = printed_values(log);
+    let mut entries = Vec::new();
+    let mut failed = Vec::new();
+    for (point, &(i, j)) in points.iter().enumerate() {
+        for (k, arc) in arcs.iter().enumerate() {
+            for edge in [Edge::Rise, Edge::Fall] {
+                for kind in [Kind::Delay, Kind::Transition] {
+                    let name = figure_name(k, edge, kind, point);
+                    let Some(Some(mut simulated)) = values.get(&name).copied() else {
+                        failed.push(format!("{} ({} {} {})", name, arc.cell, edge.name(), kind.name()));
+                        continue;
+                    };
+                    if kind == Kind::Transition {
+                        simulated = measure::library_transition(simulated, arc.thresholds.slew_derate);
+                    }
+                    let table = match (kind, edge) {
+                        (Kind::Delay, Edge::Rise) => &arc.tables[0],
+                        (Kind::Delay, Edge::Fall) => &arc.tables[1],
+                        (Kind::Transition, Edge::Rise) => &arc.tables[2],
+                        (Kind::Transition, Edge::Fall) => &arc.tables[3],
+                    }[i][j];
+                    entries.push(Entry {
+                        cell: arc.cell.clone(),
+                        pair: arc.pair.clone(),
+                        label: arc.label,
+                        edge,
+                        kind,
+                        position: (i + 1, j + 1),
+                        transition: arc.transitions[i],
+                        load: arc.loads[j],
+                        table,
+                        simulated,
+                        error_pct: 100.0 * (simulated - table) / table,
+                    });
+                }
+            }
+        }
+    }
+    if !failed.is_empty() {
+        return Err(format!("{} measures found no crossing, so the run failed: {}", failed.len(), failed.iter().take(4).cloned().collect::<Vec<_>>().join(", ")));
+    }
+    Ok(entries)
+}
+
+/// Medians of |error| by library and figure, and by cell.
+pub fn medians(entries: &[Entry]) -> BTreeMap<String, f64> {
+    let mut groups: BTreeMap<String, Vec<f64>> = BTreeMap::new();
+    for entry in entries {
+        let error = entry.error_pct.abs();
+        groups.entry(format!("{}_{}_median_pct", entry.label, entry.kind.name())).or_default().push(error);
+        groups.entry(format!("{}_{}_{}_median_pct", entry.pair, entry.label, entry.kind.name())).or_default().push(error);
+    }
+    groups.into_iter().filter_map(|(name, values)| median(&values).map(|m| (name, m))).collect()
+}
+
+/// Where the cells and the simulator come from: the kit, or a sign-off bench.
+pub enum Source {
+    Kit(Corner),
+    Signoff { corner: Corner, header: PathBuf, netlist: PathBuf },
+}
+
+pub struct Outcome {
+    pub entries: Vec<Entry>,
+    pub medians: BTreeMap<String, f64>,
+    pub csv: PathBuf,
+}
+
+/// Simulates every cell of the pairs into lumped loads at the chosen index
+/// positions, both edges, and compares with the cell's own tables.
+pub fn run(pairs: &[Pair], source: &Source, positions: Option<&[usize]>, folder: &Path) -> Result<Outcome, String> {
+    let corner = match source {
+        Source::Kit(corner) | Source::Signoff { corner, .. } => corner,
+    };
+
+    // cells and their netlists
+    let mut netlists = String::new();
+    let mut arcs = Vec::new();
+    let given = match source {
+        Source::Signoff { netlist, .. } => Some(std::fs::read_to_string(netlist).map_err(|e| format!("{}: {}", netlist.display(), e))?),
+        Source::Kit(_) => None,
+    };
+    for pair in pairs {
+        for cell in pair.cells() {
+            let ports = match &given {
+                Some(text) => subckt_ports(text, cell).ok_or_else(|| format!("the bench's netlist has no subcircuit {}", cell))?,
+                None => {
+                    let netlist = kit::netlist(cell).map_err(|e| e.to_string())?;
+                    netlists.push_str(&netlist.text);
+                    netlist.ports
+                }
+            };
+            arcs.push(table_arc(cell, pair.name(), corner, ports)?);
+        }
+    }
+    let header = match source {
+        Source::Kit(corner) => Header::kit(&kit::model_library(), corner.model_section(), corner.temp, corner.vdd, netlists),
+        Source::Signoff { header, .. } => Header::signoff(header, given.clone().unwrap_or_default()),
+    };
+    let points = points(&arcs, positions)?;
+
+    // one session for all cells
+    let body = deck(&arcs, &points);
+    let simulator = Simulator { header, cache: None };
+    let runs = RunFolder::new().map_err(|e| e.to_string())?;
+    let outcome = simulator.run(&runs, &body).map_err(|e| e.to_string())?;
+    let entries = compare(&outcome.log, &arcs, &points)?;
+    let medians = medians(&entries);
+
+    // every point, for histograms
+    let csv = folder.join(format!("kit_tables.{}.csv", corner.name));
+    let mut text = String::from("cell,library,edge,figure,index_1,index_2,transition_ps,load_ff,table_ps,spice_ps,error_pct\n");
+    for e in &entries {
+        let _ = writeln!(
+            text,
+            "{},{},{},{},{},{},{:.4},{:.4},{:.4},{:.4},{:.3}",
+            e.cell, e.label, e.edge.name(), e.kind.name(), e.position.0, e.position.1,
+            e.transition * 1e12, e.load * 1e15, e.table * 1e12, e.simulated * 1e12, e.error_pct
+        );
+    }
+    crate::sim::ngspice::write_atomic(&csv, &text).map_err(|e| format!("{}: {}", csv.display(), e))?;
+    let _ = std::fs::remove_dir_all(&runs.root);
+    Ok(Outcome { entries, medians, csv })
+}
