@@ -1,5 +1,6 @@
 // sky130 kit
 
+pub mod arcs;
 pub mod cells;
 pub mod corners;
 pub mod liberty;
