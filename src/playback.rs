@@ -3,7 +3,7 @@
 use std::fmt;
 use std::path::PathBuf;
 
-use crate::kit::{self, Corner, Library, liberty};
+use crate::kit::{self, Corner, Library, arcs, liberty};
 use crate::model::red::RedFile;
 use crate::model::subckt;
 use crate::net::Net;
@@ -49,60 +49,16 @@ pub fn thresholds(header: &liberty::Header) -> Thresholds {
     }
 }
 
-/// Whether a one-input Liberty function is that input or its inverse.
-pub fn follows(function: &str, input: &str) -> Option<bool> {
-    let compact: String = function.chars().filter(|c| !c.is_whitespace() && *c != '"').collect();
-    let mut text = compact.as_str();
-    while text.starts_with('(') && text.ends_with(')') {
-        text = &text[1..text.len() - 1];
-    }
-    if text == input {
-        return Some(false);
-    }
-    let inner = text.strip_prefix('!').map(|t| t.trim_matches(|c| c == '(' || c == ')'));
-    let postfix = text.strip_suffix('\'');
-    if inner == Some(input) || postfix == Some(input) {
-        return Some(true);
-    }
-    None
-}
-
 /// A driver cell of the playback deck at one corner: its netlist pins, its
-/// Liberty thresholds and the sense of its arc. Cells with side inputs or a
-/// three-state enable are refused here, because the arc rule that holds
-/// them is not built yet.
+/// Liberty thresholds and its arc, with the side inputs held at the values
+/// that make the output follow the input.
 pub fn driver(cell: &str, corner: &Corner) -> Result<(Driver, String), PlaybackError> {
     let netlist = kit::netlist(cell).map_err(fail(cell))?;
     let path = kit::liberty_for(cell, corner).map_err(fail(cell))?;
     let library = kit::read_liberty(&path).map_err(fail(cell))?;
     let header = library.header().map_err(fail(cell))?;
-    let pins = library.cell(cell).map_err(fail(cell))?;
-    let inputs: Vec<&liberty::Pin> = pins.pins.iter().filter(|p| p.direction == liberty::Direction::Input).collect();
-    let outputs: Vec<&liberty::Pin> = pins.pins.iter().filter(|p| p.direction == liberty::Direction::Output).collect();
-    if inputs.len() != 1 || outputs.len() != 1 {
-        return Err(PlaybackError(format!(
-            "{}: {} inputs and {} outputs; only one-input cells play back until the arc rule for side inputs is built",
-            cell,
-            inputs.len(),
-            outputs.len()
-        )));
-    }
-    let input = inputs[0].name.clone();
-    let output = outputs[0].name.clone();
-
-    // sense of the arc from the output's function
-    let group = library.cell_group(cell).map_err(fail(cell))?;
-    let function = group
-        .groups_of("pin")
-        .find(|g| g.args.iter().any(|a| a.text == output))
-        .and_then(|g| g.attribute("function"))
-        .and_then(|a| a.values.first())
-        .map(|v| v.text.clone())
-        .ok_or_else(|| PlaybackError(format!("{}: output {} has no function in {}", cell, output, path.display())))?;
-    let inverting = follows(&function, &input)
-        .ok_or_else(|| PlaybackError(format!("{}: function {} of {} is not {} or its inverse", cell, function, output, input)))?;
-
-    for pin in [&input, &output] {
+    let arc = arcs::arc(&library, cell).map_err(fail(cell))?;
+    for pin in std::iter::once(&arc.input).chain(std::iter::once(&arc.output)).chain(arc.side.iter().map(|(p, _)| p)) {
         if !netlist.ports.contains(pin) {
             return Err(PlaybackError(format!("{}: pin {} is not a port of its netlist", cell, pin)));
         }
@@ -111,10 +67,10 @@ pub fn driver(cell: &str, corner: &Corner) -> Result<(Driver, String), PlaybackE
         label: label(cell)?.to_string(),
         cell: cell.to_string(),
         pins: netlist.ports.clone(),
-        input,
-        output,
-        side: Vec::new(),
-        inverting,
+        input: arc.input,
+        output: arc.output,
+        side: arc.side,
+        inverting: arc.inverting,
         thresholds: thresholds(&header),
     };
     Ok((driver, netlist.text))
