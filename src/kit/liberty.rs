@@ -46,6 +46,23 @@ pub enum LibertyErrorKind {
         cell: String,
         pin: String,
     },
+    UnknownTemplate {
+        table: String,
+        template: String,
+    },
+    TableSize {
+        table: String,
+        expected: String,
+        found: String,
+    },
+    NotIncreasing {
+        attribute: String,
+        found: String,
+    },
+    UnknownVariable {
+        template: String,
+        variable: String,
+    },
 }
 
 impl fmt::Display for LibertyError {
@@ -78,6 +95,25 @@ impl fmt::Display for LibertyError {
             LibertyErrorKind::NoMaxTransition { cell, pin } => write!(
                 f,
                 "pin {pin} of cell {cell} has no max_transition, and the library has no default_max_transition"
+            ),
+            LibertyErrorKind::UnknownTemplate { table, template } => write!(
+                f,
+                "{table} refers to template {template}, which is not an lu_table_template of the library"
+            ),
+            LibertyErrorKind::TableSize {
+                table,
+                expected,
+                found,
+            } => write!(f, "values of {table} has {found}, expected {expected}"),
+            LibertyErrorKind::NotIncreasing { attribute, found } => {
+                write!(
+                    f,
+                    "{attribute} must be strictly increasing, found '{found}'"
+                )
+            }
+            LibertyErrorKind::UnknownVariable { template, variable } => write!(
+                f,
+                "a table of template {template} varies with {variable}, but only input_net_transition and total_output_net_capacitance can be looked up"
             ),
         }
     }
@@ -1027,13 +1063,210 @@ pub enum Direction {
     Internal,
 }
 
+/// A signal pin. Numbers are in the library's own units.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Pin {
     pub name: String,
     pub direction: Direction,
-    /// In the library's time unit.
     pub max_transition: Option<f64>,
+    pub function: Option<String>,
+    pub three_state: Option<String>,
+    pub capacitance: Option<f64>,
+    pub timing: Vec<Timing>,
     pub line: usize,
+}
+
+/// One timing group of a pin, with the four NLDM tables it may hold.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Timing {
+    /// As written, so it can name several pins separated by spaces. An arc
+    /// from a bus gives its `related_bus_pins` here.
+    pub related_pin: String,
+    pub timing_sense: Option<String>,
+    pub timing_type: Option<String>,
+    pub when: Option<String>,
+    pub cell_rise: Option<Table>,
+    pub cell_fall: Option<Table>,
+    pub rise_transition: Option<Table>,
+    pub fall_transition: Option<Table>,
+    pub line: usize,
+}
+
+impl Timing {
+    pub fn related_pins(&self) -> Vec<&str> {
+        self.related_pin.split_whitespace().collect()
+    }
+}
+
+/// An NLDM table in library units. `values[i][j]` belongs to `index_1[i]`
+/// and `index_2[j]`. A table with one variable has one column, and a table
+/// of the predefined `scalar` template has an empty `variable_1`, no
+/// indices and a single value.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Table {
+    pub path: PathBuf,
+    pub template: String,
+    pub variable_1: String,
+    pub variable_2: Option<String>,
+    pub index_1: Vec<f64>,
+    pub index_2: Vec<f64>,
+    pub values: Vec<Vec<f64>>,
+    pub line: usize,
+}
+
+/// The lower and upper points of the axis interval used for x, and the
+/// position of x in it. Outside the axis the edge interval is used and the
+/// position falls below 0 or above 1, so the lookup extrapolates.
+fn locate(axis: &[f64], x: f64) -> (usize, usize, f64) {
+    if axis.len() < 2 {
+        return (0, 0, 0.0);
+    }
+    let lower = axis
+        .partition_point(|&point| point <= x)
+        .saturating_sub(1)
+        .min(axis.len() - 2);
+    let upper = lower + 1;
+    (
+        lower,
+        upper,
+        (x - axis[lower]) / (axis[upper] - axis[lower]),
+    )
+}
+
+impl Table {
+    /// The table value at `x1` on the first variable and `x2` on the second,
+    /// bilinear inside the grid and extrapolated linearly from the edge
+    /// interval outside it. An axis with one point or none is constant.
+    pub fn lookup(&self, x1: f64, x2: f64) -> f64 {
+        let (row_low, row_high, t) = locate(&self.index_1, x1);
+        let (column_low, column_high, u) = locate(&self.index_2, x2);
+        let values = &self.values;
+        (1.0 - t) * (1.0 - u) * values[row_low][column_low]
+            + t * (1.0 - u) * values[row_high][column_low]
+            + (1.0 - t) * u * values[row_low][column_high]
+            + t * u * values[row_high][column_high]
+    }
+
+    /// The table value at an input transition and an output load, both in
+    /// library units, whatever the order of the template's variables.
+    pub fn at(&self, transition: f64, load: f64) -> Result<f64, LibertyError> {
+        let fail = |kind| error(&self.path, Some(self.line), kind);
+        for (name, value) in [
+            ("input_net_transition", transition),
+            ("total_output_net_capacitance", load),
+        ] {
+            if !value.is_finite() {
+                return Err(fail(LibertyErrorKind::BadValue {
+                    attribute: name.to_string(),
+                    found: value.to_string(),
+                    expected: "a finite number".into(),
+                }));
+            }
+        }
+
+        // Map each variable to its axis
+        let pick = |variable: &str| match variable {
+            "" => Ok(0.0),
+            "input_net_transition" => Ok(transition),
+            "total_output_net_capacitance" => Ok(load),
+            other => Err(fail(LibertyErrorKind::UnknownVariable {
+                template: self.template.clone(),
+                variable: other.to_string(),
+            })),
+        };
+        let x1 = pick(&self.variable_1)?;
+        let x2 = match &self.variable_2 {
+            Some(variable) if *variable == self.variable_1 => {
+                return Err(fail(LibertyErrorKind::BadValue {
+                    attribute: "variable_2".into(),
+                    found: variable.clone(),
+                    expected: "a variable other than variable_1".into(),
+                }));
+            }
+            Some(variable) => pick(variable)?,
+            None => 0.0,
+        };
+        Ok(self.lookup(x1, x2))
+    }
+}
+
+/// The variables and default indices of an lu_table_template.
+struct Template {
+    variable_1: String,
+    variable_2: Option<String>,
+    index_1: Option<Vec<f64>>,
+    index_2: Option<Vec<f64>>,
+}
+
+/// Splits the strings of an index or a values row into numbers.
+fn read_numbers(
+    path: &Path,
+    attribute: &Attribute,
+    text: &str,
+    what: &str,
+) -> Result<Vec<f64>, LibertyError> {
+    text.split(|c: char| c == ',' || c.is_ascii_whitespace())
+        .filter(|piece| !piece.is_empty())
+        .map(|piece| {
+            parse_number(piece).ok_or_else(|| {
+                error(
+                    path,
+                    Some(attribute.line),
+                    LibertyErrorKind::BadNumber {
+                        attribute: what.to_string(),
+                        found: piece.to_string(),
+                    },
+                )
+            })
+        })
+        .collect()
+}
+
+/// Reads an index attribute, which must hold strictly increasing numbers.
+fn read_index(path: &Path, attribute: &Attribute, owner: &str) -> Result<Vec<f64>, LibertyError> {
+    let what = format!("{} of {owner}", attribute.name);
+    let mut index = Vec::new();
+    for value in &attribute.values {
+        index.extend(read_numbers(path, attribute, &value.text, &what)?);
+    }
+    let written = || {
+        let texts: Vec<&str> = attribute
+            .values
+            .iter()
+            .map(|value| value.text.as_str())
+            .collect();
+        texts.join(", ")
+    };
+    if index.is_empty() {
+        return Err(error(
+            path,
+            Some(attribute.line),
+            LibertyErrorKind::BadValue {
+                attribute: what,
+                found: written(),
+                expected: "at least one number".into(),
+            },
+        ));
+    }
+    if index.windows(2).any(|pair| pair[0] >= pair[1]) {
+        return Err(error(
+            path,
+            Some(attribute.line),
+            LibertyErrorKind::NotIncreasing {
+                attribute: what,
+                found: written(),
+            },
+        ));
+    }
+    Ok(index)
+}
+
+fn plural(count: usize, noun: &str) -> String {
+    if count == 1 {
+        format!("1 {noun}")
+    } else {
+        format!("{count} {noun}s")
+    }
 }
 
 /// One cell's signal pins, in the order of the file.
@@ -1100,10 +1333,24 @@ impl Liberty {
                     ));
                 }
             };
-            let max_transition = pin
-                .attribute("max_transition")
-                .map(|attribute| attribute.number(&self.path))
-                .transpose()?;
+            let number = |name: &str| {
+                pin.attribute(name)
+                    .map(|attribute| attribute.number(&self.path))
+                    .transpose()
+            };
+            let text = |name: &str| {
+                pin.attribute(name)
+                    .map(|attribute| attribute.single(&self.path).map(str::to_string))
+                    .transpose()
+            };
+            let max_transition = number("max_transition")?;
+            let capacitance = number("capacitance")?;
+            let function = text("function")?;
+            let three_state = text("three_state")?;
+            let timing = pin
+                .groups_of("timing")
+                .map(|group| self.timing(group))
+                .collect::<Result<Vec<_>, _>>()?;
 
             // Expand a group that names several pins at once
             for name in &pin.args {
@@ -1111,6 +1358,10 @@ impl Liberty {
                     name: name.text.clone(),
                     direction,
                     max_transition,
+                    function: function.clone(),
+                    three_state: three_state.clone(),
+                    capacitance,
+                    timing: timing.clone(),
                     line: pin.line,
                 });
             }
@@ -1119,6 +1370,242 @@ impl Liberty {
             name: name.to_string(),
             line: group.line,
             pins,
+        })
+    }
+
+    /// Reads a timing group and its delay and transition tables.
+    pub fn timing(&self, group: &Group) -> Result<Timing, LibertyError> {
+        let text = |name: &str| {
+            group
+                .attribute(name)
+                .map(|attribute| attribute.single(&self.path).map(str::to_string))
+                .transpose()
+        };
+
+        // Take related_bus_pins, which an arc from a bus has in place of related_pin
+        let related_pin = match text("related_pin")? {
+            Some(pins) => Some(pins),
+            None => text("related_bus_pins")?,
+        };
+        let related_pin = related_pin.ok_or_else(|| {
+            error(
+                &self.path,
+                Some(group.line),
+                LibertyErrorKind::Missing {
+                    attribute: "related_pin".into(),
+                    owner: "timing group".into(),
+                },
+            )
+        })?;
+        let table = |kind: &str| {
+            group
+                .groups_of(kind)
+                .next()
+                .map(|table| self.table(table))
+                .transpose()
+        };
+        Ok(Timing {
+            related_pin,
+            timing_sense: text("timing_sense")?,
+            timing_type: text("timing_type")?,
+            when: text("when")?,
+            cell_rise: table("cell_rise")?,
+            cell_fall: table("cell_fall")?,
+            rise_transition: table("rise_transition")?,
+            fall_transition: table("fall_transition")?,
+            line: group.line,
+        })
+    }
+
+    /// Reads the lu_table_template of that name.
+    fn template(&self, name: &str, table: &Group) -> Result<Template, LibertyError> {
+        let Some(group) = self.library.group("lu_table_template", name) else {
+            return Err(error(
+                &self.path,
+                Some(table.line),
+                LibertyErrorKind::UnknownTemplate {
+                    table: table.title(),
+                    template: name.to_string(),
+                },
+            ));
+        };
+        let owner = group.title();
+        let variable = |name: &str| {
+            group
+                .attribute(name)
+                .map(|attribute| attribute.single(&self.path).map(str::to_string))
+                .transpose()
+        };
+        if let Some(attribute) = group.attribute("variable_3") {
+            return Err(error(
+                &self.path,
+                Some(attribute.line),
+                LibertyErrorKind::Syntax(format!(
+                    "{owner} has a third variable, and only tables of one or two variables are read"
+                )),
+            ));
+        }
+        let variable_1 = variable("variable_1")?.ok_or_else(|| {
+            error(
+                &self.path,
+                Some(group.line),
+                LibertyErrorKind::Missing {
+                    attribute: "variable_1".into(),
+                    owner: owner.clone(),
+                },
+            )
+        })?;
+        let index = |name: &str| {
+            group
+                .attribute(name)
+                .map(|attribute| read_index(&self.path, attribute, &owner))
+                .transpose()
+        };
+        Ok(Template {
+            variable_1,
+            variable_2: variable("variable_2")?,
+            index_1: index("index_1")?,
+            index_2: index("index_2")?,
+        })
+    }
+
+    /// Reads a table group (`cell_rise (del_1_7_7) { ... }`) with the help of its template.
+    pub fn table(&self, group: &Group) -> Result<Table, LibertyError> {
+        let title = group.title();
+        let fail = |line: usize, kind| error(&self.path, Some(line), kind);
+        let template_name = group.name().unwrap_or_default().to_string();
+
+        // Take the predefined scalar template when the library does not define one
+        let scalar = template_name == "scalar"
+            && self.library.group("lu_table_template", "scalar").is_none();
+        let template = if scalar {
+            for name in ["index_1", "index_2"] {
+                if let Some(attribute) = group.attribute(name) {
+                    return Err(fail(
+                        attribute.line,
+                        LibertyErrorKind::Syntax(format!(
+                            "{title} is scalar and cannot have {name}"
+                        )),
+                    ));
+                }
+            }
+            Template {
+                variable_1: String::new(),
+                variable_2: None,
+                index_1: Some(Vec::new()),
+                index_2: Some(Vec::new()),
+            }
+        } else {
+            self.template(&template_name, group)?
+        };
+
+        // Let the table's own indices replace the template's
+        let index = |name: &str, default: Option<Vec<f64>>| -> Result<Vec<f64>, LibertyError> {
+            match group.attribute(name) {
+                Some(attribute) => read_index(&self.path, attribute, &title),
+                None => default.ok_or_else(|| {
+                    fail(
+                        group.line,
+                        LibertyErrorKind::Missing {
+                            attribute: name.to_string(),
+                            owner: format!("{title} and its template"),
+                        },
+                    )
+                }),
+            }
+        };
+        let index_1 = index("index_1", template.index_1)?;
+        let index_2 = match template.variable_2 {
+            Some(_) => index("index_2", template.index_2)?,
+            None => {
+                if let Some(attribute) = group.attribute("index_2") {
+                    return Err(fail(
+                        attribute.line,
+                        LibertyErrorKind::Syntax(format!(
+                            "{title} has index_2, but template {template_name} has no variable_2"
+                        )),
+                    ));
+                }
+                Vec::new()
+            }
+        };
+
+        // Read the values, one string per index_1 point in a two-variable table
+        let attribute = group.attribute("values").ok_or_else(|| {
+            fail(
+                group.line,
+                LibertyErrorKind::Missing {
+                    attribute: "values".into(),
+                    owner: title.clone(),
+                },
+            )
+        })?;
+        let rows = index_1.len().max(1);
+        let columns = index_2.len().max(1);
+        let size_error = |expected: String, found: String| {
+            fail(
+                attribute.line,
+                LibertyErrorKind::TableSize {
+                    table: title.clone(),
+                    expected,
+                    found,
+                },
+            )
+        };
+        let values = if template.variable_2.is_some() {
+            if attribute.values.len() != rows {
+                return Err(size_error(
+                    format!(
+                        "{} of {} (index_1 by index_2)",
+                        plural(rows, "row"),
+                        plural(columns, "number")
+                    ),
+                    plural(attribute.values.len(), "row"),
+                ));
+            }
+            let mut values = Vec::with_capacity(rows);
+            for (position, row) in attribute.values.iter().enumerate() {
+                let what = format!("values row {} of {title}", position + 1);
+                let row_values = read_numbers(&self.path, attribute, &row.text, &what)?;
+                if row_values.len() != columns {
+                    return Err(size_error(
+                        format!("{} in every row (index_2)", plural(columns, "number")),
+                        format!(
+                            "{} in row {}",
+                            plural(row_values.len(), "number"),
+                            position + 1
+                        ),
+                    ));
+                }
+                values.push(row_values);
+            }
+            values
+        } else {
+            let what = format!("values of {title}");
+            let mut all = Vec::with_capacity(rows);
+            for row in &attribute.values {
+                all.extend(read_numbers(&self.path, attribute, &row.text, &what)?);
+            }
+            if all.len() != rows {
+                let expected = if scalar {
+                    "1 number".to_string()
+                } else {
+                    format!("{} (index_1)", plural(rows, "number"))
+                };
+                return Err(size_error(expected, plural(all.len(), "number")));
+            }
+            all.into_iter().map(|value| vec![value]).collect()
+        };
+
+        Ok(Table {
+            path: self.path.clone(),
+            template: template_name,
+            variable_1: template.variable_1,
+            variable_2: template.variable_2,
+            index_1,
+            index_2,
+            values,
+            line: group.line,
         })
     }
 
