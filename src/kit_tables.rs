@@ -254,11 +254,16 @@ pub fn deck(arcs: &[TableArc], points: &[(usize, usize)]) -> String {
             let _ = writeln!(text, "alterparam rf{k}={}", spice_number(fall));
             let _ = writeln!(text, "alterparam cl{k}={}", spice_number(arc.loads[j]));
         }
-        let settle = 4.0 * slowest + 1e-9;
+        let settle = 2.0 * slowest + 0.5e-9;
         let t1 = 100e-12 + longest_ramp + settle;
+        let stop = t1 + longest_ramp + settle;
+
+        // The largest step grows with the run, because a 25% gate does not
+        // need the playback decks' 1 ps on a 20 ns transient.
+        let step = MAX_STEP.max(stop / 5000.0);
         let _ = writeln!(text, "alterparam t1={}", spice_number(t1));
         let _ = writeln!(text, "reset");
-        let _ = writeln!(text, "tran {} {} 0 {}", spice_number(MAX_STEP), spice_number(t1 + longest_ramp + settle), spice_number(MAX_STEP));
+        let _ = writeln!(text, "tran {} {} 0 {}", spice_number(step), spice_number(stop), spice_number(step));
         let _ = writeln!(text, "let supply = v(vdd)[0]");
 
         // delay and transition of both output edges of every cell
@@ -287,7 +292,7 @@ pub fn deck(arcs: &[TableArc], points: &[(usize, usize)]) -> String {
     }
     let cells: Vec<&str> = arcs.iter().map(|a| a.cell.as_str()).collect();
     TEMPLATE
-        .replace("{{CELLS}}", &format!("{} cells ({})", cells.len(), cells.join(", ")))
+        .replace("{{CELLS}}", &format!("{} cells", cells.len()))
         .replace("{{PARAMS}}", params.trim_end())
         .replace("{{INSTANCES}}", instances.trim_end())
         .replace("{{POINTS}}", text.trim_end())
