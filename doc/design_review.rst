@@ -79,3 +79,8 @@ Rows R1 to R10 come from the first review. Rows S1 and S2 come from the second, 
      - low
      - None is needed for nets, which are RC. The LC case is pinned at q = 2 (singular for every s0) and at q = 3 with s0 = 1 (invertible).
      - ``tests/prima_reference.rs``: ``lc_ladder_gives_a_singular_reduced_g``.
+   * - N2
+     - A settle time of 3 ns plus two input ramps, the same for every driver, is too short for the hd a21oi_2 at ss: with 33 fF at both load pins of net_branch3 its output rises through 50% 3.9 ns after the input, and the 80% crossing falls after the end of the run, so the slew measure finds nothing (sign-off run of 2026-12-20, before the fix).
+     - high
+     - The settle time is twice the slowest of the driver's four tables at the grid's slowest input and the net's whole capacitance with the largest loads, plus twice the loaded Elmore delay and 1 ns, at every corner that the deck serves, and never less than before.
+     - ``tests/playback.rs``: ``settle_time_follows_the_slowest_driver_and_corner``. The sample sign-off runs a21oi_2 and ebufn_2 at ss.

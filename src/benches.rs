@@ -140,7 +140,8 @@ pub fn write_all(folder: &Path) -> Result<(), String> {
         model.write(&folder.join(format!("{}.red", net_name))).map_err(|e| e.to_string())?;
         println!("{}: q = {}, order {}{}", net_name, model.q, model.order, if model.full_order { ", full order" } else { "" });
         for (pair, hd, hdll) in &drivers {
-            let deck = playback::playback_deck(&model, &net, vec![hd.clone(), hdll.clone()]).map_err(|e| e.to_string())?;
+            let mut deck = playback::playback_deck(&model, &net, vec![hd.clone(), hdll.clone()]).map_err(|e| e.to_string())?;
+            deck.settle = playback::settle(&[&pair.hd, &pair.hdll], &corners, &net).map_err(|e| e.to_string())?;
             let path = folder.join(format!("{}.sp", bench_name(net_name, &pair.hd)));
             write_atomic(&path, &deck.render()).map_err(|e| format!("{}: {}", path.display(), e))?;
             println!("  wrote {}", path.display());

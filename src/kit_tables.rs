@@ -38,6 +38,23 @@ pub struct TableArc {
     pub loads: Vec<f64>,
     /// cell_rise, cell_fall, rise_transition, fall_transition, in seconds, [transition][load].
     pub tables: [Vec<Vec<f64>>; 4],
+    /// The same tables in library units, for lookups between index points.
+    pub raw: [Table; 4],
+    pub time_unit: f64,
+    pub capacitance_unit: f64,
+}
+
+impl TableArc {
+    /// The largest of the four tables at a library transition (seconds) and a
+    /// load (farads), extrapolated beyond the grid as Liberty tools do.
+    pub fn slowest(&self, transition: f64, load: f64) -> Result<f64, String> {
+        let mut largest: f64 = 0.0;
+        for table in &self.raw {
+            let value = table.at(transition / self.time_unit, load / self.capacitance_unit).map_err(|e| e.to_string())?;
+            largest = largest.max(value * self.time_unit);
+        }
+        Ok(largest)
+    }
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
@@ -176,6 +193,9 @@ pub fn table_arc(cell: &str, pair: &str, corner: &Corner, pins: Vec<String>) -> 
             table_si(found[2], header.time_unit),
             table_si(found[3], header.time_unit),
         ],
+        raw: [found[0].clone(), found[1].clone(), found[2].clone(), found[3].clone()],
+        time_unit: header.time_unit,
+        capacitance_unit: header.capacitive_load_unit,
     })
 }
 

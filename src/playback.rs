@@ -7,7 +7,8 @@ use crate::kit::{self, Corner, Library, arcs, liberty};
 use crate::model::red::RedFile;
 use crate::model::subckt;
 use crate::net::Net;
-use crate::reduce::passivity;
+use crate::kit_tables;
+use crate::reduce::{moments, passivity};
 use crate::sim::deck::{Driver, HELD_OUT_LOADS, HELD_OUT_SLEWS, MAX_STEP, Playback, Thresholds};
 use crate::sim::measure::{self, Comparison};
 use crate::sim::ngspice::{Header, RunFolder, Simulator};
@@ -76,6 +77,27 @@ pub fn driver(cell: &str, corner: &Corner) -> Result<(Driver, String), PlaybackE
     Ok((driver, netlist.text))
 }
 
+/// Time for the slowest driver to settle on a net: twice the slowest table
+/// figure of each cell at the grid's slowest input and the net's whole
+/// capacitance with the largest load at every load pin, plus twice the
+/// loaded Elmore delay and 1 ns, at every given corner.
+pub fn settle(cells: &[&str], corners: &[Corner], net: &Net) -> Result<f64, PlaybackError> {
+    let largest_load = HELD_OUT_LOADS.iter().cloned().fold(0.0, f64::max);
+    let slowest_slew = HELD_OUT_SLEWS.iter().cloned().fold(0.0, f64::max);
+    let load = net.total_capacitance() + largest_load * net.loads().len() as f64;
+    let elmore = moments::elmore(net, largest_load).map_err(fail(&net.name))?.into_iter().fold(0.0, f64::max);
+    let mut slowest: f64 = 0.0;
+    for cell in cells {
+        let ports = kit::netlist(cell).map_err(fail(cell))?.ports;
+        for corner in corners {
+            let arc = kit_tables::table_arc(cell, "", corner, ports.clone()).map_err(fail(cell))?;
+            let transition = slowest_slew / arc.thresholds.slew_derate;
+            slowest = slowest.max(arc.slowest(transition, load).map_err(fail(cell))?);
+        }
+    }
+    Ok(2.0 * (slowest + elmore) + 1e-9)
+}
+
 /// The deck of a net and its model with the given drivers, on the held-out grid.
 pub fn playback_deck(red: &RedFile, net: &Net, drivers: Vec<Driver>) -> Result<Playback, PlaybackError> {
     let names: Vec<&str> = net.ports.iter().map(|p| p.name.as_str()).collect();
@@ -107,6 +129,7 @@ pub fn playback_deck(red: &RedFile, net: &Net, drivers: Vec<Driver>) -> Result<P
         slews: HELD_OUT_SLEWS.to_vec(),
         cloads: HELD_OUT_LOADS.to_vec(),
         max_step: MAX_STEP,
+        settle: 0.0,
     })
 }
 
@@ -139,7 +162,8 @@ pub fn run(simulator: &Simulator, deck: &Playback) -> Result<Checked, PlaybackEr
 /// Plays a model back against its net with one cell at one corner.
 pub fn check(red: &RedFile, net: &Net, cell: &str, corner: &Corner, cache: bool) -> Result<Checked, PlaybackError> {
     let (driver, cells) = driver(cell, corner)?;
-    let deck = playback_deck(red, net, vec![driver])?;
+    let mut deck = playback_deck(red, net, vec![driver])?;
+    deck.settle = settle(&[cell], std::slice::from_ref(corner), net)?;
     let simulator = simulator(corner, cells, cache.then(|| PathBuf::from("build/cache")));
     run(&simulator, &deck)
 }

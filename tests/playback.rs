@@ -144,3 +144,23 @@ fn a_full_order_model_plays_back_like_its_net() {
     println!("  largest difference {:.4} ps over {} figures", worst * 1e12, checked.comparisons.len());
     assert!(worst < 0.05e-12, "{}", worst);
 }
+
+#[test]
+fn settle_time_follows_the_slowest_driver_and_corner() {
+    println!("settle time of net_branch3 for a21oi_2 at ss and buf_4 at tt, in both orders");
+    let net = odrin::benches::read_case("net_branch3").unwrap();
+    let ss = kit::corner("ss_n40C_1v44").unwrap();
+    let tt = kit::corner("tt_025C_1v80").unwrap();
+    let slow = playback::settle(&["sky130_fd_sc_hd__a21oi_2"], std::slice::from_ref(&ss), &net).unwrap();
+    let fast = playback::settle(&["sky130_fd_sc_hd__buf_4"], std::slice::from_ref(&tt), &net).unwrap();
+    println!("  a21oi_2 at ss {:.2} ns, buf_4 at tt {:.2} ns", slow * 1e9, fast * 1e9);
+
+    // the hd a21oi_2 output rose 50% only 3.9 ns after its input at ss with 33 fF loads
+    assert!(slow > 2.0 * 3.9e-9, "{}", slow);
+    assert!(fast < slow);
+    let both = [tt.clone(), ss.clone()];
+    let one = playback::settle(&["sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__a21oi_2"], &both, &net).unwrap();
+    let other = playback::settle(&["sky130_fd_sc_hd__a21oi_2", "sky130_fd_sc_hd__buf_4"], &[ss, tt], &net).unwrap();
+    assert_eq!(one, other);
+    assert_eq!(one, slow);
+}

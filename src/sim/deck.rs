@@ -106,6 +106,9 @@ pub struct Playback {
     pub cloads: Vec<f64>,
     /// Largest transient step, MAX_STEP unless a test halves it.
     pub max_step: f64,
+    /// Time given to the slowest driver to settle after each input edge; at
+    /// least `settle_time` of the slews.
+    pub settle: f64,
 }
 
 /// Name under which a deck prints one measured figure.
@@ -118,7 +121,7 @@ pub fn output_edges(inverting: bool) -> [Edge; 2] {
     if inverting { [Edge::Fall, Edge::Rise] } else { [Edge::Rise, Edge::Fall] }
 }
 
-/// Time the output is given to settle after each input edge.
+/// The least time the output is given to settle after each input edge.
 pub fn settle_time(slews: &[f64]) -> f64 {
     let slowest = slews.iter().cloned().fold(0.0, f64::max);
     3e-9 + 2.0 * slowest / 0.6
@@ -137,7 +140,7 @@ impl Playback {
     /// The deck's title and body, without models, cells, temperature, the
     /// supply parameter or `.end`, as a `signoff` bench wants it.
     pub fn render(&self) -> String {
-        let settle = settle_time(&self.slews);
+        let settle = self.settle.max(settle_time(&self.slews));
         let cells: Vec<&str> = self.drivers.iter().map(|d| d.cell.as_str()).collect();
 
         // nets

@@ -26,10 +26,30 @@ A playback runs 12 transients (four input slews of 15, 60, 250 and 900 ps, each 
 | `odrin check [NAME.red --against NET.spef] [--cell CELL] [--corner CORNER] [--no-cache]` | the model and the full net, the cell's netlist and Liberty header | a table of the three figures at every load pin, edge and grid point, the worst error ratios and a histogram |
 | `odrin gen ladder ...` and `odrin gen tree ...` | sections, ohms and fF per section, a seed | a generated RC net as SPEF |
 | `odrin signoff-benches` | tests/cases and the kit | `signoff/benches.sample.toml`, `signoff/benches.full.toml`, and the decks and models in `build/benches` |
+| `odrin kit-tables [--corner CORNER\|all] [--points 1,3,5,7\|all] [--cells tests/cases/cells.txt]` | the twin pairs, their netlists and Liberty tables | the median error of delay and transition against each library's own tables, per library and per cell, and every point in `build/kit_tables.CORNER.csv` |
 | `odrin measure LOG` | a playback log | one `NAME_ratio = VALUE` line for every figure, used by the sign-off benches |
 | `odrin pending-check` | `signoff/pending` | nothing; it fails when the open list breaks its rules |
 
 The error ratio of a figure is |reduced - full| / max(2 ps, 5% of |full|), so a ratio above 1 is a miss. A measure that finds no crossing fails the run and gives no number. Slews are in library units: the time between the slew thresholds divided by the library's `slew_derate_from_library` (1.0 for hd and 0.75 for hdll). The thresholds come from each cell's own Liberty header.
+
+## Drivers and their arcs
+
+The drivers are the twins of `tests/cases/cells.txt`: inv_1, clkbuf_8, mux2_4, a21oi_2, ebufn_2 and buf_4, each of sky130_fd_sc_hd and sky130_fd_sc_hdll. A pair whose twin is missing from either library's netlist or Liberty is refused by name. The hd netlists are the kit's SPICE, and the hdll netlists are its CDL with the M cards rewritten as X cards of the sky130_fd_pr models.
+
+The arc of a cell runs from its first input, in Liberty's pin order, that has a timing arc to its output. The side inputs take the first values, counting up from all 0, under which the output follows that input, and a three-state output's enable is held active. An inverting cell's output falls when its input rises.
+
+| Pair | Arc | Side inputs |
+|---|---|---|
+| inv_1 | A to Y, inverting | |
+| clkbuf_8 | A to X | |
+| mux2_4 | A0 to X | A1 = 0, S = 0 |
+| a21oi_2 | A1 to Y, inverting | A2 = 1, B1 = 0 |
+| ebufn_2 | A to Z | TE_B = 0 |
+| buf_4 | A to X | |
+
+`odrin kit-tables` drives each twin into a lumped load at its own tables' index points, with an input ramp whose 20 to 80% time is the table's input transition times the library's derate, and compares the delay and transition of both output edges with `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition`. All twelve cells run in one ngspice session a corner, which takes about 75 s for 16 points.
+
+## Nets
 
 The ports of a net are its `*CONN` entries. An instance pin (`*I`) of direction O drives and one of direction I loads, and a design port (`*P`) is the other way round. A net with a bidirectional entry or without a single driver needs `--ports`. Every output is written under a temporary name and renamed, so a failed command leaves no partial file.
 
@@ -43,7 +63,7 @@ The project is signed off by `signoff`, the sign-off tool that this project need
     signoff run signoff/odrin.toml              # the fixed sample, as CI runs it
     signoff run signoff/odrin.toml -D set=full  # every net and pair
 
-Each playback bench has three spec rows (stage delay, wire delay and slew error ratio, at most 1), judged at the three corners on decks that `signoff` runs itself with the kit's netlists. Two planted faults must be caught: a projection with a different left basis (`tests/faults/left_basis.patch`) must be refused by the passivity check, and a lumped capacitor at the driver in place of the model (`tests/faults/lumped_driver.patch`) must fail the wire-delay row. What is not met or not built yet stands in `signoff/pending`, which CI prints. CI runs `.ci/run`.
+Each playback bench has three spec rows (stage delay, wire delay and slew error ratio, at most 1), judged at the three corners on decks that `signoff` runs itself with the kit's netlists. The sample set plays net_branch3 back with all six pairs, and the full set adds net_ladder10. The `kit_tables` bench prints the median error of delay and of transition for each library, each at most 25% on plain netlists, at index positions 1, 3, 5 and 7 of each axis in the sample set and at all 49 points in the full set. Two planted faults must be caught: a projection with a different left basis (`tests/faults/left_basis.patch`) must be refused by the passivity check, and a lumped capacitor at the driver in place of the model (`tests/faults/lumped_driver.patch`) must fail the wire-delay row. What is not met or not built yet stands in `signoff/pending`, which CI prints. CI runs `.ci/run`.
 
 ## Dependencies
 
