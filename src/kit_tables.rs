@@ -9,7 +9,7 @@ use crate::kit::liberty::{self, Table, Timing};
 use crate::kit::pairs::Pair;
 use crate::kit::{self, Corner, Library};
 use crate::model::subckt::spice_number;
-use crate::sim::deck::{Edge, MAX_STEP, Thresholds};
+use crate::sim::deck::{Driver, Edge, MAX_STEP};
 use crate::sim::measure::{self, printed_values};
 use crate::sim::ngspice::{Header, RunFolder, Simulator};
 
@@ -24,15 +24,8 @@ pub const PLAIN_MEDIAN_PCT: f64 = 25.0;
 /// One cell's arc and its four tables, in SI units.
 #[derive(Debug, Clone)]
 pub struct TableArc {
-    pub cell: String,
     pub pair: String,
-    pub label: &'static str,
-    pub pins: Vec<String>,
-    pub input: String,
-    pub output: String,
-    pub side: Vec<(String, bool)>,
-    pub inverting: bool,
-    pub thresholds: Thresholds,
+    pub driver: Driver,
     /// Input transitions (library definition, seconds) and loads (farads) of the tables' axes.
     pub transitions: Vec<f64>,
     pub loads: Vec<f64>,
@@ -77,7 +70,7 @@ impl Kind {
 pub struct Entry {
     pub cell: String,
     pub pair: String,
-    pub label: &'static str,
+    pub label: String,
     pub edge: Edge,
     pub kind: Kind,
     pub position: (usize, usize),
@@ -158,33 +151,23 @@ pub fn table_arc(cell: &str, pair: &str, corner: &Corner, pins: Vec<String>) -> 
     let description = parsed.cell(cell).map_err(|e| e.to_string())?;
     let output = description.pin(&arc.output).ok_or_else(|| format!("{}: no pin {}", cell, arc.output))?;
     let timing = timing_of(output, &arc)?;
+    let (input, output_name) = (arc.input.clone(), arc.output.clone());
     let tables = [&timing.cell_rise, &timing.cell_fall, &timing.rise_transition, &timing.fall_transition];
     let mut found = Vec::new();
     for (name, table) in ["cell_rise", "cell_fall", "rise_transition", "fall_transition"].iter().zip(tables) {
-        let table = table.as_ref().ok_or_else(|| format!("{}: the arc {} to {} has no {}", cell, arc.input, arc.output, name))?;
+        let table = table.as_ref().ok_or_else(|| format!("{}: the arc {} to {} has no {}", cell, input, output_name, name))?;
         if table.variable_1 != "input_net_transition" || table.variable_2.as_deref() != Some("total_output_net_capacitance") {
             return Err(format!("{}: {} is not indexed by input transition, then load", cell, name));
         }
         found.push(table);
     }
     if found.iter().any(|t| t.index_1 != found[0].index_1 || t.index_2 != found[0].index_2) {
-        return Err(format!("{}: the four tables of {} to {} have different indices", cell, arc.input, arc.output));
+        return Err(format!("{}: the four tables of {} to {} have different indices", cell, input, output_name));
     }
-    for pin in [&arc.input, &arc.output] {
-        if !pins.contains(pin) {
-            return Err(format!("{}: pin {} is not a port of its netlist", cell, pin));
-        }
-    }
+    let driver = crate::playback::driver_of(cell, pins, &header, arc).map_err(|e| e.to_string())?;
     Ok(TableArc {
-        cell: cell.to_string(),
         pair: pair.to_string(),
-        label: if library == Library::Hd { "hd" } else { "hdll" },
-        pins,
-        input: arc.input,
-        output: arc.output,
-        side: arc.side,
-        inverting: arc.inverting,
-        thresholds: crate::playback::thresholds(&header),
+        driver,
         transitions: found[0].index_1.iter().map(|v| v * header.time_unit).collect(),
         loads: found[0].index_2.iter().map(|v| v * header.capacitive_load_unit).collect(),
         tables: [
@@ -220,7 +203,7 @@ pub fn points(arcs: &[TableArc], positions: Option<&[usize]>) -> Result<Vec<(usi
 
 /// Physical 0 to 100% ramp time of a library transition.
 fn ramp(arc: &TableArc, transition: f64, edge_rise: bool) -> f64 {
-    let t = &arc.thresholds;
+    let t = &arc.driver.thresholds;
     let span = if edge_rise { t.slew_upper_rise - t.slew_lower_rise } else { t.slew_upper_fall - t.slew_lower_fall };
     transition * t.slew_derate / (span / 100.0)
 }
@@ -236,24 +219,8 @@ pub fn deck(arcs: &[TableArc], points: &[(usize, usize)]) -> String {
     for (k, arc) in arcs.iter().enumerate() {
         let _ = writeln!(params, ".param rr{k}=100p rf{k}=100p cl{k}=1f");
         let _ = writeln!(instances, "Vin{k} in{k} 0 pwl(0 0 {{t0}} 0 {{t0+rr{k}}} {{vdd}} {{t1}} {{vdd}} {{t1+rf{k}}} 0)");
-        let pins: Vec<String> = arc
-            .pins
-            .iter()
-            .map(|pin| {
-                if *pin == arc.input {
-                    format!("in{k}")
-                } else if *pin == arc.output {
-                    format!("out{k}")
-                } else if let Some((_, high)) = arc.side.iter().find(|(name, _)| name == pin) {
-                    if *high { "vdd".into() } else { "0".into() }
-                } else if pin == "VGND" || pin == "VNB" {
-                    "0".into()
-                } else {
-                    "vdd".into()
-                }
-            })
-            .collect();
-        let _ = writeln!(instances, "X{k} {} {}", pins.join(" "), arc.cell);
+        let pins = arc.driver.pin_nodes(&format!("in{k}"), &format!("out{k}"));
+        let _ = writeln!(instances, "X{k} {} {}", pins.join(" "), arc.driver.cell);
         let _ = writeln!(instances, "Cl{k} out{k} 0 {{cl{k}}}");
     }
 
@@ -288,8 +255,8 @@ pub fn deck(arcs: &[TableArc], points: &[(usize, usize)]) -> String {
 
         // delay and transition of both output edges of every cell
         for (k, arc) in arcs.iter().enumerate() {
-            let t = &arc.thresholds;
-            let edges = crate::sim::deck::output_edges(arc.inverting);
+            let t = &arc.driver.thresholds;
+            let edges = crate::sim::deck::output_edges(arc.driver.inverting);
             for (index, edge) in edges.into_iter().enumerate() {
                 let (input_sense, input_pct) = if index == 0 { ("rise", t.input_rise) } else { ("fall", t.input_fall) };
                 let (output_pct, from, to) = match edge {
@@ -310,7 +277,7 @@ pub fn deck(arcs: &[TableArc], points: &[(usize, usize)]) -> String {
             }
         }
     }
-    let cells: Vec<&str> = arcs.iter().map(|a| a.cell.as_str()).collect();
+    let cells: Vec<&str> = arcs.iter().map(|a| a.driver.cell.as_str()).collect();
     TEMPLATE
         .replace("{{CELLS}}", &format!("{} cells", cells.len()))
         .replace("{{PARAMS}}", params.trim_end())
@@ -329,11 +296,11 @@ pub fn compare(log: &str, arcs: &[TableArc], points: &[(usize, usize)]) -> Resul
                 for kind in [Kind::Delay, Kind::Transition] {
                     let name = figure_name(k, edge, kind, point);
                     let Some(Some(mut simulated)) = values.get(&name).copied() else {
-                        failed.push(format!("{} ({} {} {})", name, arc.cell, edge.name(), kind.name()));
+                        failed.push(format!("{} ({} {} {})", name, arc.driver.cell, edge.name(), kind.name()));
                         continue;
                     };
                     if kind == Kind::Transition {
-                        simulated = measure::library_transition(simulated, arc.thresholds.slew_derate);
+                        simulated = measure::library_transition(simulated, arc.driver.thresholds.slew_derate);
                     }
                     let table = match (kind, edge) {
                         (Kind::Delay, Edge::Rise) => &arc.tables[0],
@@ -342,9 +309,9 @@ pub fn compare(log: &str, arcs: &[TableArc], points: &[(usize, usize)]) -> Resul
                         (Kind::Transition, Edge::Fall) => &arc.tables[3],
                     }[i][j];
                     entries.push(Entry {
-                        cell: arc.cell.clone(),
+                        cell: arc.driver.cell.clone(),
                         pair: arc.pair.clone(),
-                        label: arc.label,
+                        label: arc.driver.label.clone(),
                         edge,
                         kind,
                         position: (i + 1, j + 1),

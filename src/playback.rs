@@ -59,22 +59,26 @@ pub fn driver(cell: &str, corner: &Corner) -> Result<(Driver, String), PlaybackE
     let library = kit::read_liberty(&path).map_err(fail(cell))?;
     let header = library.header().map_err(fail(cell))?;
     let arc = arcs::arc(&library, cell).map_err(fail(cell))?;
+    Ok((driver_of(cell, netlist.ports.clone(), &header, arc)?, netlist.text))
+}
+
+/// A driver from a cell's netlist pins, its Liberty header and its arc.
+pub fn driver_of(cell: &str, pins: Vec<String>, header: &liberty::Header, arc: arcs::Arc) -> Result<Driver, PlaybackError> {
     for pin in std::iter::once(&arc.input).chain(std::iter::once(&arc.output)).chain(arc.side.iter().map(|(p, _)| p)) {
-        if !netlist.ports.contains(pin) {
+        if !pins.contains(pin) {
             return Err(PlaybackError(format!("{}: pin {} is not a port of its netlist", cell, pin)));
         }
     }
-    let driver = Driver {
+    Ok(Driver {
         label: label(cell)?.to_string(),
         cell: cell.to_string(),
-        pins: netlist.ports.clone(),
+        pins,
         input: arc.input,
         output: arc.output,
         side: arc.side,
         inverting: arc.inverting,
-        thresholds: thresholds(&header),
-    };
-    Ok((driver, netlist.text))
+        thresholds: thresholds(header),
+    })
 }
 
 /// Time for the slowest driver to settle on a net: twice the slowest table
@@ -91,7 +95,7 @@ pub fn settle(cells: &[&str], corners: &[Corner], net: &Net) -> Result<f64, Play
         let ports = kit::netlist(cell).map_err(fail(cell))?.ports;
         for corner in corners {
             let arc = kit_tables::table_arc(cell, "", corner, ports.clone()).map_err(fail(cell))?;
-            let transition = slowest_slew / arc.thresholds.slew_derate;
+            let transition = slowest_slew / arc.driver.thresholds.slew_derate;
             slowest = slowest.max(arc.slowest(transition, load).map_err(fail(cell))?);
         }
     }

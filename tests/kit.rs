@@ -1,37 +1,25 @@
 // Kit tests
 
+mod kit_paths;
+
 use std::fs;
 use std::io::Write;
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 use std::sync::OnceLock;
 use std::time::Instant;
 
 use flate2::Compression;
 use flate2::write::GzEncoder;
 
+use kit_paths::{SIX, case, hd_tt, hdll_tt};
 use odrin::kit::cells::{netlist_under, rewrite_cdl_card};
 use odrin::kit::corners::{corner_under, model_library_under, shipped_under};
 use odrin::kit::liberty::{Direction, Edge, Liberty, LibertyErrorKind};
 use odrin::kit::{
-    KitError, Library, corner, liberty_for, model_library, netlist, pdk_root, read_header,
+    KitError, Library, corner, liberty_for, model_library, netlist, read_header,
     read_liberty, shipped, twin,
 };
 
-const SIX: [&str; 6] = ["inv_1", "clkbuf_8", "mux2_4", "a21oi_2", "ebufn_2", "buf_4"];
-
-fn hd_tt() -> PathBuf {
-    pdk_root().join("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
-}
-
-fn hdll_tt() -> PathBuf {
-    pdk_root().join("sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__tt_025C_1v80.lib.gz")
-}
-
-fn case(name: &str) -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR"))
-        .join("tests/cases/liberty")
-        .join(name)
-}
 
 /// The whole hd tt Liberty, parsed once for this test binary.
 fn hd_tt_library() -> &'static Liberty {

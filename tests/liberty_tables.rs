@@ -1,31 +1,19 @@
 // Liberty pins, timing groups and NLDM tables
 
+mod kit_paths;
+
 use std::fs;
 use std::io::Read;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 use std::sync::OnceLock;
 use std::time::Instant;
 
 use flate2::read::MultiGzDecoder;
 
+use kit_paths::{SIX, case, hd_tt, hdll_tt};
 use odrin::kit::liberty::{Direction, Liberty, LibertyError, LibertyErrorKind, Table, Timing};
-use odrin::kit::{Library, pdk_root, read_liberty, shipped};
+use odrin::kit::{Library, read_liberty, shipped};
 
-const SIX: [&str; 6] = ["inv_1", "clkbuf_8", "mux2_4", "a21oi_2", "ebufn_2", "buf_4"];
-
-fn hd_tt() -> PathBuf {
-    pdk_root().join("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
-}
-
-fn hdll_tt() -> PathBuf {
-    pdk_root().join("sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__tt_025C_1v80.lib.gz")
-}
-
-fn case(name: &str) -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR"))
-        .join("tests/cases/liberty")
-        .join(name)
-}
 
 fn read(path: &Path) -> Liberty {
     let start = Instant::now();

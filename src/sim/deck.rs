@@ -44,6 +44,29 @@ pub struct Driver {
     pub thresholds: Thresholds,
 }
 
+impl Driver {
+    /// The deck's node for each pin of the cell: the input and output nodes
+    /// given, side inputs at their held level, and the supplies.
+    pub fn pin_nodes(&self, input: &str, output: &str) -> Vec<String> {
+        self.pins
+            .iter()
+            .map(|pin| {
+                if *pin == self.input {
+                    input.to_string()
+                } else if *pin == self.output {
+                    output.to_string()
+                } else if let Some((_, high)) = self.side.iter().find(|(name, _)| name == pin) {
+                    if *high { "vdd".to_string() } else { "0".to_string() }
+                } else if pin == "VGND" || pin == "VNB" {
+                    "0".to_string()
+                } else {
+                    "vdd".to_string()
+                }
+            })
+            .collect()
+    }
+}
+
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Edge {
     Rise,
@@ -153,11 +176,7 @@ impl Playback {
         for driver in &self.drivers {
             for instance in [Instance::Full, Instance::Reduced] {
                 let out = node("o", &driver.label, instance, "drv");
-                let pins: Vec<String> = driver
-                    .pins
-                    .iter()
-                    .map(|pin| self.pin_node(driver, pin, &out))
-                    .collect();
+                let pins = driver.pin_nodes("in", &out);
                 let _ = writeln!(instances, "Xd_{}_{} {} {}", driver.label, instance.name(), pins.join(" "), driver.cell);
                 let mut ports = vec![out.clone()];
                 for load in &self.loads {
@@ -217,22 +236,6 @@ impl Playback {
             }
         }
         out
-    }
-
-    fn pin_node(&self, driver: &Driver, pin: &str, out: &str) -> String {
-        if pin == driver.input {
-            return "in".to_string();
-        }
-        if pin == driver.output {
-            return out.to_string();
-        }
-        if let Some((_, high)) = driver.side.iter().find(|(name, _)| name == pin) {
-            return if *high { "vdd".to_string() } else { "0".to_string() };
-        }
-        match pin {
-            "VGND" | "VNB" => "0".to_string(),
-            _ => "vdd".to_string(),
-        }
     }
 
     fn measures(&self, text: &mut String, driver: &Driver, point: usize) {

@@ -16,7 +16,7 @@ The tests:
 
     cargo test --release --locked
 
-A playback runs 12 transients (four input slews of 15, 60, 250 and 900 ps, each with 1, 7 and 33 fF at every load pin) in one ngspice session of about 40 s. Results are cached in `build/cache` under the SHA-256 of the deck, the header, the cell netlists and the ngspice version, so a repeated run takes no time. `--no-cache` runs ngspice again.
+A playback runs 12 transients (four input slews of 15, 60, 250 and 900 ps, each with 1, 7 and 33 fF at every load pin) in one ngspice session, which took 40 s with buf_4 at tt in a run of `odrin check` on 2026-12-20. Results are cached in `build/cache` under the SHA-256 of the deck, the header, the cell netlists and the ngspice version, so a repeated run takes no time. `--no-cache` runs ngspice again.
 
 ## Commands
 
@@ -47,7 +47,7 @@ The arc of a cell runs from its first input, in Liberty's pin order, that has a 
 | ebufn_2 | A to Z | TE_B = 0 |
 | buf_4 | A to X | |
 
-`odrin kit-tables` drives each twin into a lumped load at its own tables' index points, with an input ramp whose 20 to 80% time is the table's input transition times the library's derate, and compares the delay and transition of both output edges with `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition`. All twelve cells run in one ngspice session a corner, which takes about 75 s for 16 points.
+`odrin kit-tables` drives each twin into a lumped load at its own tables' index points, with an input ramp whose 20 to 80% time is the table's input transition times the library's derate, and compares the delay and transition of both output edges with `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition`. All twelve cells run in one ngspice session a corner, which took 75 s for 16 points at tt in a run of `odrin kit-tables` on 2026-12-20.
 
 ## Nets
 
