@@ -33,7 +33,7 @@ Rows R1 to R10 come from the first review. Rows S1 and S2 come from the second, 
      - The whole sign-off matrix does not fit in CI.
      - high
      - CI signs off a fixed sample, and ``-D set=full`` takes every net and pair.
-     - ``.ci/run`` prints the time of every step and the whole. The sample holds net_branch3 with the buf_4 twins until the other nets and pairs are built (``unbuilt:net_m2_400u``, ``unbuilt:pair-*``).
+     - ``.ci/run`` prints the time of every step and the whole. The sample holds net_branch3 with all six pairs at the three corners and the kit tables at index positions 1, 3, 5 and 7, until net_m2_400u and the 10-section ladder join it (``unbuilt:net_m2_400u``).
    * - R5
      - The Krylov basis and the reduced matrices of the worked examples are irrational, so exact rationals cannot hold them.
      - medium
