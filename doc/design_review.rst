@@ -84,3 +84,8 @@ Rows R1 to R10 come from the first review. Rows S1 and S2 come from the second, 
      - high
      - The settle time is twice the slowest of the driver's four tables at the grid's slowest input and the net's whole capacitance with the largest loads, plus twice the loaded Elmore delay and 1 ns, at every corner that the deck serves, and never less than before.
      - ``tests/playback.rs``: ``settle_time_follows_the_slowest_driver_and_corner``. The sample sign-off runs a21oi_2 and ebufn_2 at ss.
+   * - N3
+     - The kit-table gate on plain netlists, at most 25% median error, misses at ss for hdll transitions once all 49 index points are taken: every hdll cell's ngspice transition is faster than its table there, by signed medians from 12% to 44%. The 16 points of the sample set give 23.0%, so CI passes while the full set fails.
+     - medium
+     - Open. The gate is not eased and the row stays in the full set, which ends in SIGNOFF FAIL. The cause lies in the netlists or models against the kit's characterization at ss (hd misses by less, 21.6%), and the plan's remedy is characterization on the kit's extracted layouts, with the 10% bound.
+     - ``miss:kit_tables-sky130_fd_sc_hdll-ss_n40C_1v44`` on ``signoff/pending``, with the figures of the full sign-off run in ``doc/results.md``.
