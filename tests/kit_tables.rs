@@ -1,4 +1,4 @@
-// Kit tables against SPICE: the median, one point by hand, the pair list
+// Kit tables against SPICE: the median, one point against a hand-written deck and the table text, the pair list
 
 use std::path::{Path, PathBuf};
 
