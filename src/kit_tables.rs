@@ -348,6 +348,14 @@ pub enum Source {
     Signoff { corner: Corner, header: PathBuf, netlist: PathBuf },
 }
 
+impl Source {
+    pub fn corner(&self) -> &Corner {
+        match self {
+            Source::Kit(corner) | Source::Signoff { corner, .. } => corner,
+        }
+    }
+}
+
 pub struct Outcome {
     pub entries: Vec<Entry>,
     pub medians: BTreeMap<String, f64>,
@@ -357,9 +365,7 @@ pub struct Outcome {
 /// Simulates every cell of the pairs into lumped loads at the chosen index
 /// positions, both edges, and compares with the cell's own tables.
 pub fn run(pairs: &[Pair], source: &Source, positions: Option<&[usize]>, folder: &Path) -> Result<Outcome, String> {
-    let corner = match source {
-        Source::Kit(corner) | Source::Signoff { corner, .. } => corner,
-    };
+    let corner = source.corner();
 
     // cells and their netlists
     let mut netlists = String::new();

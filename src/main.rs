@@ -120,11 +120,9 @@ enum GenCommand {
 }
 
 #[derive(Args)]
-struct LadderArgs {
+struct SectionArgs {
     #[arg(long)]
     name: String,
-    #[arg(long)]
-    sections: usize,
     /// Resistance of one section, in ohms
     #[arg(long)]
     ohms: f64,
@@ -138,9 +136,15 @@ struct LadderArgs {
 }
 
 #[derive(Args)]
-struct TreeArgs {
+struct LadderArgs {
     #[arg(long)]
-    name: String,
+    sections: usize,
+    #[command(flatten)]
+    common: SectionArgs,
+}
+
+#[derive(Args)]
+struct TreeArgs {
     #[arg(long)]
     loads: usize,
     /// Sections of the trunk and of each branch
@@ -148,15 +152,8 @@ struct TreeArgs {
     trunk_sections: usize,
     #[arg(long)]
     branch_sections: usize,
-    /// Resistance and capacitance of one section, in ohms and fF
-    #[arg(long)]
-    ohms: f64,
-    #[arg(long)]
-    ff: f64,
-    #[arg(long, default_value_t = 1)]
-    seed: u64,
-    #[arg(short, long)]
-    output: PathBuf,
+    #[command(flatten)]
+    common: SectionArgs,
 }
 
 #[derive(Args)]
@@ -198,6 +195,14 @@ fn main() -> ExitCode {
             ExitCode::FAILURE
         }
     }
+}
+
+/// Shipped corners named by a comma list, or all of them.
+fn corners(names: &str) -> Result<Vec<kit::Corner>, String> {
+    if names == "all" {
+        return kit::shipped().map_err(|e| e.to_string());
+    }
+    names.split(',').map(|name| kit::corner(name.trim()).map_err(|e| e.to_string())).collect()
 }
 
 fn load_net(text: &str, origin: &str, choice: &NetChoice) -> Result<Net, String> {
@@ -265,11 +270,7 @@ fn check(args: CheckArgs) -> Result<(), String> {
     print_model(&model);
 
     // playback at each corner, in parallel
-    let corners = if args.corner == "all" {
-        kit::shipped().map_err(|e| e.to_string())?
-    } else {
-        args.corner.split(',').map(|name| kit::corner(name.trim())).collect::<Result<Vec<_>, _>>().map_err(|e| e.to_string())?
-    };
+    let corners = corners(&args.corner)?;
     let names: Vec<&str> = corners.iter().map(|c| c.name.as_str()).collect();
     println!("playing back with {} at {} (12 points, both edges, about 40 s a corner)", args.cell, names.join(", "));
     let results: Vec<Result<playback::Checked, String>> = corners
@@ -356,11 +357,13 @@ fn report(comparisons: &[measure::Comparison]) {
 fn gen_net(command: GenCommand) -> Result<(), String> {
     let (net, output) = match command {
         GenCommand::Ladder(a) => {
-            (generate::ladder(&a.name, a.sections, a.ohms, a.ff * 1e-15, a.seed).map_err(|e| e.to_string())?, a.output)
+            let c = a.common;
+            (generate::ladder(&c.name, a.sections, c.ohms, c.ff * 1e-15, c.seed).map_err(|e| e.to_string())?, c.output)
         }
         GenCommand::Tree(a) => {
+            let c = a.common;
             let shape = generate::TreeShape { trunk: a.trunk_sections, branches: vec![a.branch_sections; a.loads] };
-            (generate::tree(&a.name, &shape, a.ohms, a.ff * 1e-15, a.seed).map_err(|e| e.to_string())?, a.output)
+            (generate::tree(&c.name, &shape, c.ohms, c.ff * 1e-15, c.seed).map_err(|e| e.to_string())?, c.output)
         }
     };
     let text = spef::write(std::slice::from_ref(&net), &net.name);
@@ -398,16 +401,12 @@ fn kit_tables(args: KitTableArgs) -> Result<(), String> {
         let source = kit_tables::Source::Signoff { corner, header: env("SIGNOFF_HEADER")?, netlist: env("SIGNOFF_NETLIST")? };
         (vec![source], env("SIGNOFF_DIR")?)
     } else {
-        let corners = if args.corner == "all" {
-            kit::shipped().map_err(|e| e.to_string())?
-        } else {
-            args.corner.split(',').map(|name| kit::corner(name.trim())).collect::<Result<Vec<_>, _>>().map_err(|e| e.to_string())?
-        };
+        let corners = corners(&args.corner)?;
         (corners.into_iter().map(kit_tables::Source::Kit).collect(), PathBuf::from("build"))
     };
     let count = match &positions {
-        Some(list) => list.len() * list.len(),
-        None => 49,
+        Some(list) => (list.len() * list.len()).to_string(),
+        None => "all".to_string(),
     };
     eprintln!("kit tables: {} cells, {} index points each, both edges, at {} corner(s)", 2 * pairs.len(), count, sources.len());
 
@@ -415,9 +414,7 @@ fn kit_tables(args: KitTableArgs) -> Result<(), String> {
     let results: Vec<Result<kit_tables::Outcome, String>> = sources
         .par_iter()
         .map(|source| {
-            let name = match source {
-                kit_tables::Source::Kit(c) | kit_tables::Source::Signoff { corner: c, .. } => c.name.clone(),
-            };
+            let name = source.corner().name.clone();
             let result = kit_tables::run(&pairs, source, positions.as_deref(), &folder).map_err(|e| format!("{}: {}", name, e));
             eprintln!("  {} {}", name, if result.is_ok() { "done" } else { "failed" });
             result

@@ -30,17 +30,22 @@ pub fn library_transition(threshold_time: f64, slew_derate: f64) -> f64 {
     threshold_time / slew_derate
 }
 
+/// The name and value of a `name = value` line, whose name is one word.
+pub fn figure_line(line: &str) -> Option<(&str, &str)> {
+    let (name, value) = line.split_once('=')?;
+    let name = name.trim();
+    if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+        return None;
+    }
+    Some((name, value.trim()))
+}
+
 /// Every `name = value` line of an ngspice log. A name printed with no
 /// number (a failed measure) maps to None.
 pub fn printed_values(log: &str) -> BTreeMap<String, Option<f64>> {
     let mut values = BTreeMap::new();
     for line in log.lines() {
-        let Some((name, value)) = line.split_once('=') else { continue };
-        let name = name.trim();
-        if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
-            continue;
-        }
-        let value = value.trim();
+        let Some((name, value)) = figure_line(line) else { continue };
         let first = value.split_whitespace().next().unwrap_or("");
         values.insert(name.to_string(), first.parse::<f64>().ok().filter(|v| v.is_finite()));
     }

@@ -10,6 +10,8 @@ use std::time::{SystemTime, UNIX_EPOCH};
 
 use sha2::{Digest, Sha256};
 
+use super::measure::figure_line;
+
 #[derive(Debug)]
 pub struct SimError(pub String);
 
@@ -147,14 +149,9 @@ pub struct Simulator {
 
 fn value_lines(log: &str) -> String {
     let mut out = String::new();
-    for line in log.lines() {
-        if let Some((name, _)) = line.split_once('=') {
-            let name = name.trim();
-            if !name.is_empty() && name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
-                out.push_str(line.trim());
-                out.push('\n');
-            }
-        }
+    for line in log.lines().filter(|line| figure_line(line).is_some()) {
+        out.push_str(line.trim());
+        out.push('\n');
     }
     out
 }
