@@ -9,7 +9,7 @@ use crate::model::subckt;
 use crate::net::Net;
 use crate::kit_tables;
 use crate::reduce::{moments, passivity};
-use crate::sim::deck::{Driver, HELD_OUT_LOADS, HELD_OUT_SLEWS, MAX_STEP, Playback, Thresholds};
+use crate::sim::deck::{Driver, HELD_OUT_LOADS, HELD_OUT_SLEWS, MAX_STEP, Playback, Thresholds, load_key};
 use crate::sim::measure::{self, Comparison};
 use crate::sim::ngspice::{Header, RunFolder, Simulator};
 
@@ -156,11 +156,25 @@ pub fn run(simulator: &Simulator, deck: &Playback) -> Result<Checked, PlaybackEr
     let folder = RunFolder::new().map_err(fail("run folder"))?;
     let outcome = simulator.run(&folder, &deck.render()).map_err(fail("ngspice"))?;
     let context = format!("measure (run folder {})", folder.root.display());
-    let comparisons = measure::compare_log(&outcome.log).map_err(fail(&context))?;
+    let mut comparisons = measure::compare_log(&outcome.log).map_err(fail(&context))?;
+    name_loads(&mut comparisons, &deck.loads).map_err(fail(&context))?;
 
     // keep the run folder only when something failed
     let _ = std::fs::remove_dir_all(&folder.root);
     Ok(Checked { comparisons, cached: outcome.cached, repaired: outcome.repaired })
+}
+
+/// Puts the SPEF pin name of each load in place of the deck's own key.
+pub fn name_loads(comparisons: &mut [Comparison], loads: &[String]) -> Result<(), PlaybackError> {
+    let keys: Vec<String> = (0..loads.len()).map(load_key).collect();
+    for comparison in comparisons.iter_mut() {
+        let index = keys
+            .iter()
+            .position(|key| *key == comparison.load)
+            .ok_or_else(|| PlaybackError(format!("the log names a load {} that the deck does not have", comparison.load)))?;
+        comparison.load = loads[index].clone();
+    }
+    Ok(())
 }
 
 /// Plays a model back against its net with one cell at one corner.

@@ -164,3 +164,49 @@ fn settle_time_follows_the_slowest_driver_and_corner() {
     assert_eq!(one, other);
     assert_eq!(one, slow);
 }
+
+#[test]
+fn instance_pin_names_stay_out_of_the_deck() {
+    println!("a net whose ports are instance pins: deck names by index, figures named back by pin");
+    let mut net = Net { name: "_42_".into(), ..Net::default() };
+    for name in ["_12_:X", "mid", "_13_:A", "u1/d[3]:B"] {
+        net.intern(name);
+    }
+    for (a, b) in [(0, 1), (1, 2), (1, 3)] {
+        net.resistors.push(Resistor { a, b, ohms: 80.0 });
+        net.capacitors.push(Capacitor { node: b, farads: 4e-15 });
+    }
+    net.ports.push(Port { name: "_12_:X".into(), node: 0, role: Role::Driver });
+    net.ports.push(Port { name: "_13_:A".into(), node: 2, role: Role::Load });
+    net.ports.push(Port { name: "u1/d[3]:B".into(), node: 3, role: Role::Load });
+    let model = red::build(&net, "test", OrderRequest::Given(2), 0.0, 20e-12).unwrap();
+    let corner = kit::corner("tt_025C_1v80").unwrap();
+    let (driver, _) = playback::driver("sky130_fd_sc_hd__buf_4", &corner).unwrap();
+    let deck = playback::playback_deck(&model, &net, vec![driver]).unwrap();
+    let text = deck.render();
+    for line in text.lines().filter(|l| !l.starts_with('*')) {
+        for pin in ["_12_", "_13_", "u1/d"] {
+            assert!(!line.contains(pin), "a pin name reached the deck: {}", line);
+        }
+    }
+
+    // keys back to pin names, and a key the deck lacks
+    let mut comparisons = vec![Comparison {
+        driver: "hd".into(),
+        load: "l1".into(),
+        edge: Edge::Rise,
+        figure: Figure::Wire,
+        point: 0,
+        slew: 15e-12,
+        cload: 1e-15,
+        full: 10e-12,
+        reduced: 10e-12,
+        ratio: 0.0,
+    }];
+    playback::name_loads(&mut comparisons, &deck.loads).unwrap();
+    assert_eq!(comparisons[0].load, "u1/d[3]:B");
+    comparisons[0].load = "l2".into();
+    let error = playback::name_loads(&mut comparisons, &deck.loads).unwrap_err().to_string();
+    println!("  refused: {}", error);
+    assert!(error.contains("l2"));
+}

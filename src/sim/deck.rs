@@ -134,6 +134,13 @@ pub struct Playback {
     pub settle: f64,
 }
 
+/// The deck's own name of the load pin at `index`. SPEF pin names such as
+/// `_123_:A` or `u1/d[3]` cannot stand in node, instance or vector names,
+/// because ngspice ends a `$&name` reference at the first colon.
+pub fn load_key(index: usize) -> String {
+    format!("l{}", index)
+}
+
 /// Name under which a deck prints one measured figure.
 pub fn figure_name(driver: &str, instance: Instance, load: &str, edge: Edge, figure: Figure, point: usize) -> String {
     format!("{}_{}_{}_{}_{}_p{}", driver, instance.name(), load, edge.name(), figure.name(), point)
@@ -179,16 +186,17 @@ impl Playback {
                 let pins = driver.pin_nodes("in", &out);
                 let _ = writeln!(instances, "Xd_{}_{} {} {}", driver.label, instance.name(), pins.join(" "), driver.cell);
                 let mut ports = vec![out.clone()];
-                for load in &self.loads {
-                    ports.push(node("l", &driver.label, instance, load));
+                for index in 0..self.loads.len() {
+                    ports.push(node("l", &driver.label, instance, &load_key(index)));
                 }
                 let subckt = match instance {
                     Instance::Full => "full",
                     Instance::Reduced => "reduced",
                 };
                 let _ = writeln!(instances, "Xn_{}_{} {} {}", driver.label, instance.name(), ports.join(" "), subckt);
-                for load in &self.loads {
-                    let pin = node("l", &driver.label, instance, load);
+                for index in 0..self.loads.len() {
+                    let load = load_key(index);
+                    let pin = node("l", &driver.label, instance, &load);
                     let _ = writeln!(instances, "Cl_{}_{}_{} {} 0 {{cload}}", driver.label, instance.name(), load, pin);
                 }
             }
@@ -243,7 +251,8 @@ impl Playback {
         let [first, second] = output_edges(driver.inverting);
         for instance in [Instance::Full, Instance::Reduced] {
             let out = node("o", &driver.label, instance, "drv");
-            for load in &self.loads {
+            for index in 0..self.loads.len() {
+                let load = &load_key(index);
                 let pin = node("l", &driver.label, instance, load);
                 for (index, edge) in [first, second].into_iter().enumerate() {
                     // input edge, its threshold and the output's
