@@ -147,11 +147,12 @@ struct LadderArgs {
 struct TreeArgs {
     #[arg(long)]
     loads: usize,
-    /// Sections of the trunk and of each branch
+    /// Sections of the trunk
     #[arg(long)]
     trunk_sections: usize,
-    #[arg(long)]
-    branch_sections: usize,
+    /// Sections of every branch, or of each branch in load order (6,12)
+    #[arg(long, value_delimiter = ',', required = true)]
+    branch_sections: Vec<usize>,
     #[command(flatten)]
     common: SectionArgs,
 }
@@ -362,7 +363,12 @@ fn gen_net(command: GenCommand) -> Result<(), String> {
         }
         GenCommand::Tree(a) => {
             let c = a.common;
-            let shape = generate::TreeShape { trunk: a.trunk_sections, branches: vec![a.branch_sections; a.loads] };
+            let branches = match a.branch_sections.as_slice() {
+                [every] => vec![*every; a.loads],
+                each if each.len() == a.loads => each.to_vec(),
+                each => return Err(format!("--branch-sections gives {} branches for {} loads; give one number or one for each load", each.len(), a.loads)),
+            };
+            let shape = generate::TreeShape { trunk: a.trunk_sections, branches };
             (generate::tree(&c.name, &shape, c.ohms, c.ff * 1e-15, c.seed).map_err(|e| e.to_string())?, c.output)
         }
     };
