@@ -293,7 +293,7 @@ fn check(args: CheckArgs) -> Result<(), String> {
                 if checked.cached {
                     println!("result taken from build/cache");
                 }
-                report(&checked.comparisons);
+                report(&checked.comparisons, &net)?;
             }
             Err(message) => failed.push(message),
         }
@@ -304,9 +304,20 @@ fn check(args: CheckArgs) -> Result<(), String> {
     Ok(())
 }
 
-fn report(comparisons: &[measure::Comparison]) {
-    println!("\n{:<6} {:<5} {:>6} {:>6}  {:>10} {:>10} {:>10} {:>10} {:>10} {:>10}", "load", "edge", "slew", "load", "stage", "ratio", "wire", "ratio", "slew", "ratio");
-    println!("{:<6} {:<5} {:>6} {:>6}  {:>10} {:>10} {:>10} {:>10} {:>10} {:>10}", "", "", "ps", "fF", "full ps", "", "full ps", "", "full ps", "");
+fn report(comparisons: &[measure::Comparison], net: &Net) -> Result<(), String> {
+    // loaded Elmore delay at each grid load
+    let mut cloads: Vec<f64> = comparisons.iter().map(|c| c.cload).collect();
+    cloads.sort_by(f64::total_cmp);
+    cloads.dedup();
+    let elmore = playback::loaded_elmore(net, &cloads).map_err(|e| e.to_string())?;
+    let elmore_at = |load: &str, cload: f64| -> Option<f64> {
+        let index = net.loads().iter().position(|p| p.name == load)?;
+        elmore.iter().find(|(c, _)| *c == cload).map(|(_, delays)| delays[index])
+    };
+
+    let width = net.loads().iter().map(|p| p.name.len()).max().unwrap_or(4).max(6);
+    println!("\n{:<width$} {:<5} {:>6} {:>6}  {:>10} {:>10} {:>10} {:>10} {:>10} {:>10} {:>10}", "load", "edge", "slew", "load", "stage", "ratio", "wire", "ratio", "Elmore", "slew", "ratio");
+    println!("{:<width$} {:<5} {:>6} {:>6}  {:>10} {:>10} {:>10} {:>10} {:>10} {:>10} {:>10}", "", "", "ps", "fF", "full ps", "", "full ps", "", "ps", "full ps", "");
     let rows: Vec<&measure::Comparison> = comparisons.iter().filter(|c| c.figure == Figure::Stage).collect();
     for row in rows {
         let find = |figure: Figure| {
@@ -315,8 +326,9 @@ fn report(comparisons: &[measure::Comparison]) {
                 .find(|c| c.figure == figure && c.driver == row.driver && c.load == row.load && c.edge == row.edge && c.point == row.point)
         };
         let (Some(wire), Some(slew)) = (find(Figure::Wire), find(Figure::Slew)) else { continue };
+        let delay = elmore_at(&row.load, row.cload).ok_or_else(|| format!("load {} is not a load pin of net {}", row.load, net.name))?;
         println!(
-            "{:<6} {:<5} {:>6.0} {:>6.0}  {:>10.2} {:>10.3} {:>10.2} {:>10.3} {:>10.2} {:>10.3}",
+            "{:<width$} {:<5} {:>6.0} {:>6.0}  {:>10.2} {:>10.3} {:>10.2} {:>10.3} {:>10.2} {:>10.2} {:>10.3}",
             row.load,
             row.edge.name(),
             row.slew * 1e12,
@@ -325,6 +337,7 @@ fn report(comparisons: &[measure::Comparison]) {
             row.ratio,
             wire.full * 1e12,
             wire.ratio,
+            delay * 1e12,
             slew.full * 1e12,
             slew.ratio
         );
@@ -353,6 +366,8 @@ fn report(comparisons: &[measure::Comparison]) {
     } else {
         println!("every figure is within max(2 ps, 5%)");
     }
+    println!("The Elmore column is the first moment from the driver pin with the row's load at every load pin.");
+    Ok(())
 }
 
 fn gen_net(command: GenCommand) -> Result<(), String> {

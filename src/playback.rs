@@ -164,6 +164,15 @@ pub fn run(simulator: &Simulator, deck: &Playback) -> Result<Checked, PlaybackEr
     Ok(Checked { comparisons, cached: outcome.cached, repaired: outcome.repaired })
 }
 
+/// The Elmore delay from the driver to every load pin with the grid's load
+/// at every load pin, one row for each load of the grid, loads in port order.
+pub fn loaded_elmore(net: &Net, cloads: &[f64]) -> Result<Vec<(f64, Vec<f64>)>, PlaybackError> {
+    cloads
+        .iter()
+        .map(|&cload| Ok((cload, moments::elmore(net, cload).map_err(fail(&net.name))?)))
+        .collect()
+}
+
 /// Puts the SPEF pin name of each load in place of the deck's own key.
 pub fn name_loads(comparisons: &mut [Comparison], loads: &[String]) -> Result<(), PlaybackError> {
     let keys: Vec<String> = (0..loads.len()).map(load_key).collect();

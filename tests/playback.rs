@@ -210,3 +210,16 @@ fn instance_pin_names_stay_out_of_the_deck() {
     println!("  refused: {}", error);
     assert!(error.contains("l2"));
 }
+
+#[test]
+fn loaded_elmore_at_each_grid_load_by_hand() {
+    println!("Elmore of three sections of 100 ohm and 10 fF with 1, 7 and 33 fF at ld0");
+    // 100 ohm x (30 + 20 + 10) fF + 3 x 100 ohm x CL = 6 ps + 0.3 ps/fF x CL
+    let rows = playback::loaded_elmore(&ladder3(), &[1e-15, 7e-15, 33e-15]).unwrap();
+    for ((cload, delays), hand) in rows.iter().zip([6.3e-12, 8.1e-12, 15.9e-12]) {
+        println!("  {:.0} fF: {:.4} ps, by hand {:.4} ps", cload * 1e15, delays[0] * 1e12, hand * 1e12);
+        assert_eq!(delays.len(), 1);
+        assert!((delays[0] - hand).abs() < 1e-6 * hand, "{} against {}", delays[0], hand);
+    }
+    assert!(playback::loaded_elmore(&ladder3(), &[-1e-15]).is_err());
+}
