@@ -11,11 +11,35 @@ use crate::playback;
 use crate::sim::deck::Driver;
 use crate::sim::ngspice::write_atomic;
 
-/// Nets of the fixed sample that CI signs off whole.
-pub const SAMPLE_NETS: [&str; 1] = ["net_branch3"];
+/// A net with playback benches: its name, file and, for a file of many nets,
+/// the net's own name in it.
+#[derive(Debug, Clone, Copy)]
+pub struct Case {
+    pub name: &'static str,
+    pub file: &'static str,
+    pub net: Option<&'static str>,
+}
 
-/// Every net with a playback bench in the full set.
-pub const FULL_NETS: [&str; 2] = ["net_branch3", "net_ladder10"];
+const fn case(name: &'static str, file: &'static str) -> Case {
+    Case { name, file, net: None }
+}
+
+/// Every net with a playback bench in the full set, unless it stands on the
+/// open list as a miss.
+pub const CASES: [Case; 6] = [
+    case("net_branch3", "tests/cases/net_branch3.spef"),
+    case("net_ladder3", "tests/cases/net_ladder3.spef"),
+    case("net_ladder10", "tests/cases/net_ladder10.spef"),
+    case("net_ladder100", "tests/cases/net_ladder100.spef"),
+    case("net_tree2", "tests/cases/net_tree2.spef"),
+    case("net_tree3", "tests/cases/net_tree3.spef"),
+];
+
+/// Nets of the fixed sample that CI signs off whole.
+pub const SAMPLE_NETS: [&str; 2] = ["net_branch3", "net_ladder10"];
+
+/// The open list, whose `miss:` rows take nets out of the full set.
+pub const PENDING: &str = "signoff/pending";
 
 /// The list of twin pairs.
 pub const CELLS: &str = "tests/cases/cells.txt";
@@ -40,11 +64,42 @@ pub fn bench_name(net: &str, hd: &str) -> String {
     format!("pb_{}_{}", net_name(net), pair_name(hd))
 }
 
-pub fn read_case(net: &str) -> Result<Net, String> {
-    let path = format!("tests/cases/{}.spef", net);
-    let file = spef::read(Path::new(&path)).map_err(|e| e.to_string())?;
-    let entry = file.nets.first().ok_or_else(|| format!("{}: no net", path))?;
-    entry.to_net(None).map_err(|e| format!("{}: {}", path, e))
+pub fn find_case(name: &str) -> Result<&'static Case, String> {
+    CASES.iter().find(|c| c.name == name).ok_or_else(|| format!("{} is not a net of the bench cases", name))
+}
+
+pub fn read_case(name: &str) -> Result<Net, String> {
+    let case = find_case(name)?;
+    let file = spef::read(Path::new(case.file)).map_err(|e| e.to_string())?;
+    let entry = match case.net {
+        Some(net) => file.net(net).ok_or_else(|| format!("{}: no net {}", case.file, net))?,
+        None if file.nets.len() == 1 => &file.nets[0],
+        None => return Err(format!("{}: {} nets, and the case names none", case.file, file.nets.len())),
+    };
+    let mut net = entry.to_net(None).map_err(|e| format!("{}: {}", case.file, e))?;
+    net.name = case.name.to_string();
+    Ok(net)
+}
+
+/// Nets that stand on the open list as `miss:NET`.
+pub fn missed_nets(pending: &str) -> Vec<String> {
+    pending
+        .lines()
+        .filter_map(|line| line.trim().strip_prefix("miss:"))
+        .filter_map(|rest| rest.split_whitespace().next())
+        .filter(|name| CASES.iter().any(|c| c.name == *name))
+        .map(String::from)
+        .collect()
+}
+
+/// The nets of the full set: every case but the missed ones. A missed net of
+/// the sample is an error, because its miss must fail CI.
+pub fn full_nets(pending: &str) -> Result<Vec<&'static str>, String> {
+    let missed = missed_nets(pending);
+    if let Some(net) = missed.iter().find(|n| SAMPLE_NETS.contains(&n.as_str())) {
+        return Err(format!("{} stands on the open list as a miss, but it is a net of the fixed sample, whose miss must fail CI", net));
+    }
+    Ok(CASES.iter().map(|c| c.name).filter(|name| !missed.iter().any(|m| m == name)).collect())
 }
 
 /// A driver whose thresholds must be the same at every shipped corner,
@@ -133,9 +188,14 @@ pub fn write_all(folder: &Path) -> Result<(), String> {
     for pair in &pairs {
         drivers.push((pair, driver_at_all(&pair.hd, &corners)?, driver_at_all(&pair.hdll, &corners)?));
     }
-    for net_name in FULL_NETS {
+    let pending = std::fs::read_to_string(PENDING).map_err(|e| format!("{}: {}", PENDING, e))?;
+    let full = full_nets(&pending)?;
+    for missed in missed_nets(&pending) {
+        println!("{} stands on {} as a miss, so it is left out of the full set", missed, PENDING);
+    }
+    for net_name in full.iter().copied() {
         let net = read_case(net_name)?;
-        let model: RedFile = red::build(&net, &format!("tests/cases/{}.spef", net_name), OrderRequest::Auto, 0.0, FIT_SLEW)
+        let model: RedFile = red::build(&net, find_case(net_name)?.file, OrderRequest::Auto, 0.0, FIT_SLEW)
             .map_err(|e| e.to_string())?;
         model.write(&folder.join(format!("{}.red", net_name))).map_err(|e| e.to_string())?;
         println!("{}: q = {}, order {}{}", net_name, model.q, model.order, if model.full_order { ", full order" } else { "" });
@@ -147,10 +207,38 @@ pub fn write_all(folder: &Path) -> Result<(), String> {
             println!("  wrote {}", path.display());
         }
     }
-    for (set, nets, positions) in [("sample", &SAMPLE_NETS[..], SAMPLE_POSITIONS), ("full", &FULL_NETS[..], "all")] {
+    for (set, nets, positions) in [("sample", &SAMPLE_NETS[..], SAMPLE_POSITIONS), ("full", &full[..], "all")] {
         let path = format!("signoff/benches.{}.toml", set);
         write_atomic(Path::new(&path), &bench_file(set, nets, &pairs, positions)).map_err(|e| format!("{}: {}", path, e))?;
         println!("wrote {}", path);
     }
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn a_missed_net_leaves_the_full_set() {
+        println!("miss rows of a net outside the sample, of another part, and of a sample net");
+        let pending = "unbuilt:x one\nmiss:net_ladder100 worst wire ratio 1.3 with buf_4 at ff\nmiss:kit_tables-sky130_fd_sc_hdll-ss_n40C_1v44 26.7%\n";
+        let full = full_nets(pending).unwrap();
+        assert!(!full.contains(&"net_ladder100"));
+        assert_eq!(full.len(), CASES.len() - 1);
+        assert_eq!(missed_nets(pending), vec!["net_ladder100".to_string()]);
+
+        let error = full_nets("miss:net_branch3 worst stage ratio 1.2\n").unwrap_err();
+        assert!(error.contains("fixed sample"), "{}", error);
+        assert_eq!(full_nets("").unwrap().len(), CASES.len());
+    }
+
+    #[test]
+    fn every_sample_net_is_a_case() {
+        println!("sample nets among the cases, and an unknown case");
+        for name in SAMPLE_NETS {
+            assert!(find_case(name).is_ok(), "{}", name);
+        }
+        assert!(find_case("net_nowhere").is_err());
+    }
 }
