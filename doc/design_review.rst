@@ -18,7 +18,7 @@ Rows R1 to R10 come from the first review. Rows S1 and S2 come from the second, 
      - Port directions of ``*P`` entries read as instance pins. An input-port net (``*P clk I`` with ``*I u1:A I``) is refused for having no driver, and an output-port net (``*P out O`` with ``*I u2:X O``) for having two.
      - high
      - An ``*I`` of direction O and a ``*P`` of direction I drive. An ``*I`` of direction I and a ``*P`` of direction O load. A B entry, or no single driver, needs ``--ports``.
-     - ``tests/spef.rs``: ``input_port_drives_its_net``, ``output_port_loads_its_net``, ``port_nets_of_a_flow_style_file`` (nets written in the form of the gcd SPEF), ``bidirectional_entry_needs_ports``, ``two_drivers_refused``, ``no_driver_refused``. The gcd SPEF itself is not in tests/fixtures yet (``unbuilt:net_gcd``).
+     - ``tests/spef.rs``: ``input_port_drives_its_net``, ``output_port_loads_its_net``, ``port_nets_of_a_flow_style_file`` (nets written in the form of the gcd SPEF), ``bidirectional_entry_needs_ports``, ``two_drivers_refused``, ``no_driver_refused``. ``tests/gcd.rs`` on the flow's own SPEF of gcd (``tests/fixtures/gcd/6_final.spef``): ``every_gcd_net_is_read_and_sorted_by_the_driver_rule`` (all 504 nets become nets, 468 driven by an instance pin and 36 by an input port, and none is refused) and ``gcd_port_nets_follow_the_driver_rule`` (``clk`` and ``req_msg[9]`` are driven by their ports, and ``resp_msg[6]`` loads the net that ``output51:X`` drives).
    * - R2
      - G-hat of a floating net is singular at q = 1 in the admittance form, and an expansion point applied to the first block breaks DC.
      - high
@@ -58,7 +58,7 @@ Rows R1 to R10 come from the first review. Rows S1 and S2 come from the second, 
      - On a net with many pins, q times p exceeds the net, and the model is larger than the net.
      - high
      - When q times p reaches the unknowns, the net is written unreduced as the full-order model, and the .red file and the output say so.
-     - ``tests/reduce_theorems.rs``: ``full_order_rule_starts_where_q_p_reaches_the_unknowns``, ``a_net_with_many_pins_comes_out_full_order``. ``tests/playback.rs``: ``a_full_order_model_plays_back_like_its_net`` (no figure differs by 0.05 ps in ngspice). The gcd net is not in tests/fixtures yet (``unbuilt:net_gcd``).
+     - ``tests/reduce_theorems.rs``: ``full_order_rule_starts_where_q_p_reaches_the_unknowns``, ``a_net_with_many_pins_comes_out_full_order``. ``tests/playback.rs``: ``a_full_order_model_plays_back_like_its_net`` (no figure differs by 0.05 ps in ngspice). ``tests/gcd.rs``: ``largest_gcd_net_is_reduced_at_q_2_and_full_order_at_q_3``, ``full_order_model_of_the_largest_gcd_net_plays_back_exactly``. The gcd net with the most pins (``net_1``, 23 pins and 42 nodes, so 65 unknowns) is not full order at q = 2, the order that ``--q auto`` picks for it, because 2 times 23 is only 46. Its model there has 46 states, more than the net has nodes, so the failing case of this row still holds at q = 2. From q = 3 the net is written unreduced, and at one point (60 ps, 7 fF, the hd buf_4 at tt) none of the 132 figures differs between net and model in the six digits that ngspice prints.
    * - R10
      - No factorization for the order choice above 2,000 unknowns, and no fill-reducing ordering.
      - medium

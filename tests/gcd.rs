@@ -250,7 +250,7 @@ fn full_order_model_of_the_largest_gcd_net_plays_back_exactly() {
         .max_by(|a, b| a.0.total_cmp(&b.0))
         .unwrap();
     println!(
-        "  largest difference {:.4} ps ({} {:?} {:?}) over {} figures at {} load pins",
+        "  largest difference {:.2e} ps ({} {:?} {:?}) over {} figures at {} load pins",
         worst * 1e12,
         at.load,
         at.figure,

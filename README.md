@@ -90,6 +90,7 @@ ngspice 45, the sky130A kit and `signoff` are used where they are installed. The
 | `src/sim` | the playback deck, ngspice runs and cache, and the measurement |
 | `decks/playback.sp` | the deck template |
 | `tests/cases` | inputs that the project writes, with `generate.sh` for the nets |
+| `tests/fixtures` | files taken from elsewhere, such as the gcd design's SPEF from the OpenROAD flow, each with a README that says how it was made |
 | `tests/faults` | the planted faults |
 | `signoff` | the configuration, the locked limits, the generated bench files and `pending` |
 | `doc/design_review.rst` | the design review table |
