@@ -57,8 +57,8 @@ Rows R1 to R10 come from the first review. Rows S1 and S2 come from the second, 
    * - R9
      - On a net with many pins, q times p exceeds the net, and the model is larger than the net.
      - high
-     - When q times p reaches the unknowns, the net is written unreduced as the full-order model, and the .red file and the output say so.
-     - ``tests/reduce_theorems.rs``: ``full_order_rule_starts_where_q_p_reaches_the_unknowns``, ``a_net_with_many_pins_comes_out_full_order``. ``tests/playback.rs``: ``a_full_order_model_plays_back_like_its_net`` (no figure differs by 0.05 ps in ngspice). ``tests/gcd.rs``: ``largest_gcd_net_is_reduced_at_q_2_and_full_order_at_q_3``, ``full_order_model_of_the_largest_gcd_net_plays_back_exactly``. The gcd net with the most pins (``net_1``, 23 pins and 42 nodes, so 65 unknowns) is not full order at q = 2, the order that ``--q auto`` picks for it, because 2 times 23 is only 46. Its model there has 46 states, more than the net has nodes, so the failing case of this row still holds at q = 2. From q = 3 the net is written unreduced, and at one point (60 ps, 7 fF, the hd buf_4 at tt) none of the 132 figures differs between net and model in the six digits that ngspice prints.
+     - When q times p reaches the net's nodes (and inductor currents, for the RLC examples), the net is written unreduced as the full-order model, and the .red file and the output say so. The plan first counted the unknowns (nodes plus port rows), which left this row's own failing case standing: gcd's ``net_1`` has 23 pins, 42 nodes and 65 unknowns, so at q = 2 it was reduced to 46 dense states, more than the net has nodes.
+     - ``tests/reduce_theorems.rs``: ``full_order_rule_starts_where_q_p_reaches_the_nodes``, ``a_net_with_many_pins_comes_out_full_order``. ``tests/playback.rs``: ``a_full_order_model_plays_back_like_its_net`` (no figure differs by 0.05 ps in ngspice). ``tests/gcd.rs``: ``largest_gcd_net_comes_out_full_order`` (``net_1`` at q = 2, at q = 3 and with ``--q auto``) and ``full_order_model_of_the_largest_gcd_net_plays_back_exactly`` (at one point, 60 ps and 7 fF with the hd buf_4 at tt, no figure of the 132 at its 22 load pins differs by 0.05 ps, and the figures carry the SPEF pin names).
    * - R10
      - No factorization for the order choice above 2,000 unknowns, and no fill-reducing ordering.
      - medium

@@ -241,7 +241,7 @@ fn reduce(args: ReduceArgs) -> Result<(), String> {
 fn print_model(model: &RedFile) {
     println!("net {}: {} ports, q = {} ({}), order {}", model.net, model.ports.len(), model.q, model.q_criterion, model.order);
     if model.full_order {
-        println!("  q times the port count reaches the unknowns, so the net is written unreduced (full order)");
+        println!("  q times the port count reaches the net's nodes, so the net is written unreduced (full order)");
     }
     if model.deflated > 0 {
         println!("  {} vectors deflated", model.deflated);

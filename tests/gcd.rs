@@ -197,7 +197,7 @@ fn gcd_port_nets_follow_the_driver_rule() {
 }
 
 #[test]
-fn largest_gcd_net_is_reduced_at_q_2_and_full_order_at_q_3() {
+fn largest_gcd_net_comes_out_full_order() {
     println!("R9: the net of {FIXTURE} with the most pins, at q = 2, auto and 3");
     let file = gcd();
     let largest = file.nets.iter().max_by_key(|n| n.connections.len()).unwrap();
@@ -207,25 +207,20 @@ fn largest_gcd_net_is_reduced_at_q_2_and_full_order_at_q_3() {
     assert_eq!(net.name, "net_1");
     assert_eq!((net.ports.len(), net.nodes.len(), unknowns), (23, 42, 65));
 
-    // reduce at q = 2, below the unknowns
-    for request in [OrderRequest::Given(2), OrderRequest::Auto] {
+    // write the net whole, since 2 x 23 states already exceed its 42 nodes
+    for request in [OrderRequest::Given(2), OrderRequest::Auto, OrderRequest::Given(3)] {
         let model = red::build(&net, FIXTURE, request, 0.0, 20e-12).unwrap();
         println!("  {request:?}: q = {} ({}), order {}, full order {}", model.q, model.q_criterion, model.order, model.full_order);
-        assert_eq!((model.q, model.order, model.full_order), (2, 46, false));
+        assert_eq!((model.order, model.full_order), (65, true));
     }
-
-    // write the net whole at q = 3
-    let model = red::build(&net, FIXTURE, OrderRequest::Given(3), 0.0, 20e-12).unwrap();
-    println!("  Given(3): order {}, full order {}", model.order, model.full_order);
-    assert_eq!((model.order, model.full_order), (65, true));
 }
 
 #[test]
 fn full_order_model_of_the_largest_gcd_net_plays_back_exactly() {
-    println!("R9: net_1 written unreduced at q = 3, played back with the hd buf_4 at tt, one point");
+    println!("R9: net_1 written unreduced at q = 2, played back with the hd buf_4 at tt, one point");
     let file = gcd();
     let net = build(&file, "net_1");
-    let model = red::build(&net, FIXTURE, OrderRequest::Given(3), 0.0, 20e-12).unwrap();
+    let model = red::build(&net, FIXTURE, OrderRequest::Given(2), 0.0, 20e-12).unwrap();
     assert!(model.full_order);
 
     let corner = kit::corner("tt_025C_1v80").unwrap();
@@ -268,14 +263,14 @@ fn reduce_from_the_command_line_on_the_gcd_file() {
     let folder = scratch("reduce");
 
     // reduce the largest net, order chosen and given
-    for (q, order) in [("auto", "order 46"), ("3", "order 65")] {
+    for (q, order) in [("auto", "order 65"), ("3", "order 65")] {
         let output = folder.join(format!("net_1_q{q}.red"));
         let run = odrin(&["reduce", FIXTURE, "--net", "net_1", "--q", q, "-o", output.to_str().unwrap()]);
         let stdout = String::from_utf8_lossy(&run.stdout);
         println!("{stdout}");
         assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
         assert!(stdout.contains("net net_1: 23 ports") && stdout.contains(order), "{stdout}");
-        assert_eq!(stdout.contains("full order"), q == "3", "{stdout}");
+        assert!(stdout.contains("full order"), "{stdout}");
         let model = RedFile::read(&output).unwrap();
         assert_eq!((model.net.as_str(), model.ports.len()), ("net_1", 23));
         assert_eq!(model.ports[0].name, "_119__1:HI");

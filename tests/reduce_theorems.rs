@@ -263,8 +263,7 @@ fn multiport_nets_match_q_block_moments() {
         let full = moments::net_moments(net, 8).unwrap();
         for q in 2..=4 {
             let reduction = reduce_net(net, q, 0.0).unwrap();
-            let unknowns = net.nodes.len() + net.ports.len();
-            assert_eq!(reduction.full_order, q * net.ports.len() >= unknowns);
+            assert_eq!(reduction.full_order, q * net.ports.len() >= net.nodes.len());
             let found = moments::block_moments(&reduction.g, &reduction.c, &reduction.b, q).unwrap();
             for k in 0..q {
                 let error = relative(&found[k], &full[k]);
@@ -309,19 +308,19 @@ fn full_order_equals_the_circuit() {
 }
 
 #[test]
-fn full_order_rule_starts_where_q_p_reaches_the_unknowns() {
-    println!("full-order rule: q p = n - 1 is reduced, q p = n and q p > n are the net");
-    // 5 nodes + 2 ports = 7 unknowns: q = 3 gives 6, q = 4 gives 8
-    let seven = ladder(4, 100.0, 5e-15, &[4]);
-    let reduced = reduce_net(&seven, 3, 0.0).unwrap();
-    assert!(!reduced.full_order && reduced.order == 6);
-    let whole = reduce_net(&seven, 4, 0.0).unwrap();
+fn full_order_rule_starts_where_q_p_reaches_the_nodes() {
+    println!("full-order rule: q p one below the nodes is reduced, q p at and above the nodes is the net");
+    // 5 nodes and 2 ports: q = 2 gives 4 states, q = 3 gives 6
+    let five = ladder(4, 100.0, 5e-15, &[4]);
+    let reduced = reduce_net(&five, 2, 0.0).unwrap();
+    assert!(!reduced.full_order && reduced.order == 4);
+    let whole = reduce_net(&five, 3, 0.0).unwrap();
     assert!(whole.full_order && whole.order == 7 && whole.deflated == 0);
 
-    // 4 nodes + 2 ports = 6 unknowns: q = 3 gives exactly 6
-    let six = ladder(3, 100.0, 5e-15, &[3]);
+    // 6 nodes and 2 ports: q = 3 gives exactly 6
+    let six = ladder(5, 100.0, 5e-15, &[5]);
     let whole = reduce_net(&six, 3, 0.0).unwrap();
-    assert!(whole.full_order && whole.order == 6);
+    assert!(whole.full_order && whole.order == 8);
     let reduced = reduce_net(&six, 2, 0.0).unwrap();
     assert!(!reduced.full_order && reduced.order == 4);
 }
@@ -502,13 +501,13 @@ fn s0_model_keeps_dc_gain_1() {
 
 #[test]
 fn si_model_equals_the_scaled_model() {
-    println!("Y_SI(s) = 1e-3 Y_s(1e-12 s) for the net and for its model at q = 3");
+    println!("Y_SI(s) = 1e-3 Y_s(1e-12 s) for the net and for its model at q = 2");
     let net = tree3();
     let si = mna::admittance(&net).unwrap();
     let scaled = mna::admittance_scaled(&net).unwrap();
-    let projection = prima(&scaled, 3, 0.0).unwrap();
+    let projection = prima(&scaled, 2, 0.0).unwrap();
     let model_si = projection.model().scaled_to_si();
-    let reduction = reduce_net(&net, 3, 0.0).unwrap();
+    let reduction = reduce_net(&net, 2, 0.0).unwrap();
     assert_eq!(reduction.g, model_si.g);
     assert_eq!(reduction.c, model_si.c);
     assert_eq!(reduction.b, model_si.b);
@@ -552,7 +551,7 @@ fn inductor_net_matches_a_hand_admittance() {
 
 #[test]
 fn singular_g_and_g_hat_stop_the_reduction() {
-    println!("drv -L- a -L- b -L- c has a singular G; drv -R- a -L- b -L- c a singular G-hat at q = 2 and 3");
+    println!("drv -L- a -L- b -L- c has a singular G; drv -R- a -L- b -L- c a singular G-hat at q = 2, and is whole at q = 3");
     let chain = |first_is_resistor: bool| {
         let mut chain = net(
             if first_is_resistor { "rll" } else { "lll" },
@@ -573,11 +572,13 @@ fn singular_g_and_g_hat_stop_the_reduction() {
     let text = error_text(reduce_net(&chain(false), 2, 0.0));
     println!("{text}");
     assert!(text.contains("net lll: G is singular"), "{text}");
-    for q in [2, 3] {
-        let text = error_text(reduce_net(&chain(true), q, 0.0));
-        println!("{text}");
-        assert!(text.contains(&format!("net rll: G-hat is singular at q = {q}")), "{text}");
-    }
+    let text = error_text(reduce_net(&chain(true), 2, 0.0));
+    println!("{text}");
+    assert!(text.contains("net rll: G-hat is singular at q = 2"), "{text}");
+
+    // 4 nodes and 2 inductor currents: 3 x 2 states are the whole net
+    let whole = reduce_net(&chain(true), 3, 0.0).unwrap();
+    assert!(whole.full_order);
 }
 
 // Elmore

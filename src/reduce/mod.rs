@@ -114,9 +114,9 @@ impl Reduction {
 /// resistive path to ground is singular at q = 1: each column of G^-1 B
 /// carries port currents that sum to zero, so the common-mode vector [1; 0]
 /// lies in the span of the first block, and G [1; 0] = [0; 1] is orthogonal
-/// to that block. When q times the port count reaches the number of
-/// unknowns, the model is the net itself (Theorem 4 of "PRIMA: passive
-/// reduced-order interconnect macromodeling", section "Correctness"). Every
+/// to that block. When q times the port count reaches the number of nodes
+/// (and inductors), the model is the net itself, the full-order model of Theorem 4 of "PRIMA:
+/// passive reduced-order interconnect macromodeling" (section "Correctness"). Every
 /// model leaves here only after it passes the passivity check.
 pub fn reduce_net(net: &Net, q: usize, s0_rad_per_s: f64) -> Result<Reduction, ReduceError> {
     let scaled = mna::admittance_scaled(net)?;
@@ -150,8 +150,11 @@ fn reduce_scaled(net: &Net, scaled: &System, q: usize, s0_rad_per_s: f64) -> Res
     }
     let names = net.ports.iter().map(|p| p.name.clone()).collect();
 
-    // write the whole net when q p reaches the unknowns
-    if q.saturating_mul(ports) >= unknowns {
+    // write the whole net when q p reaches its nodes
+    // The rule counts nodes and inductor currents, not the port rows, because a
+    // model of q p states is no smaller than the net once q p reaches them:
+    // gcd's net_1 has 42 nodes and 23 pins, so q = 2 would give 46 dense states.
+    if q.saturating_mul(ports) >= net.nodes.len() + net.inductors.len() {
         mna::factor(&scaled.g, &format!("net {}: G", net.name))?;
         let si = scaled.scaled_to_si();
         return Ok(Reduction {

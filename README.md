@@ -53,7 +53,7 @@ The arc of a cell runs from its first input, in Liberty's pin order, that has a 
 
 The ports of a net are its `*CONN` entries. An instance pin (`*I`) of direction O drives and one of direction I loads, and a design port (`*P`) is the other way round. A net with a bidirectional entry or without a single driver needs `--ports`. Every output is written under a temporary name and renamed, so a failed command leaves no partial file.
 
-The order `--q auto` is the smallest q from 2 to 8 for which the model's port admittance agrees with the net's within 0.5% at seven frequencies from 1/(100 t) to 1/t, with t the fit slew (20 ps). A q of 1 is refused, because the reduced conductance matrix of a net with no path to ground is singular there. When q times the port count reaches the number of unknowns, the net is written unreduced. Nets above 2,000 unknowns are refused until the sparse path is built.
+The order `--q auto` is the smallest q from 2 to 8 for which the model's port admittance agrees with the net's within 0.5% at seven frequencies from 1/(100 t) to 1/t, with t the fit slew (20 ps). A q of 1 is refused, because the reduced conductance matrix of a net with no path to ground is singular there. When q times the port count reaches the number of nodes, a model would be no smaller than the net, so the net is written unreduced (the full-order model, exact by Theorem 4). Nets above 2,000 unknowns are refused until the sparse path is built.
 
 ## Sign-off
 
