@@ -10,7 +10,7 @@ use odrin::benches;
 use odrin::kit;
 use odrin::kit_tables;
 use odrin::model::red::{self, OrderRequest, RedFile};
-use odrin::net::{Net, generate, spef};
+use odrin::net::{Net, generate, magic, spef};
 use odrin::pending;
 use odrin::playback;
 use odrin::sim::deck::Figure;
@@ -38,6 +38,8 @@ enum Command {
     /// Write a generated RC net as SPEF
     #[command(subcommand)]
     Gen(GenCommand),
+    /// Write one net of a Magic RC netlist as SPEF
+    Import(ImportArgs),
     /// Write the sign-off bench files, decks and models
     SignoffBenches(BenchArgs),
     /// Error ratios of a playback log, as `name = value` lines
@@ -109,6 +111,23 @@ struct CheckArgs {
     /// Run ngspice even when the cache holds the result
     #[arg(long)]
     no_cache: bool,
+}
+
+#[derive(Args)]
+struct ImportArgs {
+    /// The netlist that ext2spice wrote with extresist on
+    netlist: PathBuf,
+    /// The net, as Magic names it
+    #[arg(long)]
+    net: String,
+    /// Nodes of the ports, the driver first
+    #[arg(long, value_delimiter = ',', required = true)]
+    ports: Vec<String>,
+    /// The node that Magic gives the substrate; capacitance to it, or to 0, is grounded
+    #[arg(long, default_value = magic::SUBSTRATE)]
+    substrate: String,
+    #[arg(short, long)]
+    output: PathBuf,
 }
 
 #[derive(Subcommand)]
@@ -183,6 +202,7 @@ fn main() -> ExitCode {
         Command::Reduce(args) => reduce(args),
         Command::Check(args) => check(args),
         Command::Gen(command) => gen_net(command),
+        Command::Import(args) => import(args),
         Command::SignoffBenches(args) => benches::write_all(&args.folder).map_err(|e| e.to_string()),
         Command::Measure(args) => measure_log(args),
         Command::PendingCheck(args) => pending::check_file(&args.file).map(|summary| println!("{}", summary)),
@@ -369,6 +389,22 @@ fn gen_net(command: GenCommand) -> Result<(), String> {
     let text = spef::write(std::slice::from_ref(&net), &net.name);
     write_atomic(&output, &text).map_err(|e| format!("{}: {}", output.display(), e))?;
     println!("wrote {} ({} nodes, {:.1} ohm, {:.2} fF)", output.display(), net.nodes.len(), net.total_resistance(), net.total_capacitance() * 1e15);
+    Ok(())
+}
+
+fn import(args: ImportArgs) -> Result<(), String> {
+    let netlist = magic::read(&args.netlist).map_err(|e| e.to_string())?;
+    let net = netlist.to_net(&args.net, &args.ports, &args.substrate).map_err(|e| e.to_string())?;
+    write_atomic(&args.output, &netlist.spef(&net)).map_err(|e| format!("{}: {}", args.output.display(), e))?;
+    println!(
+        "wrote {} ({} nodes, {} resistors, {:.3} ohm, {:.4} fF grounded, {:.4} fF coupled)",
+        args.output.display(),
+        net.nodes.len(),
+        net.resistors.len(),
+        net.total_resistance(),
+        net.capacitors.iter().map(|c| c.farads).sum::<f64>() * 1e15,
+        net.couplings.iter().map(|c| c.farads).sum::<f64>() * 1e15
+    );
     Ok(())
 }
 

@@ -1,4 +1,5 @@
 pub mod generate;
+pub mod magic;
 pub mod network;
 pub mod spef;
 

@@ -253,7 +253,7 @@ const RESISTANCE_UNITS: &[(&str, i32)] = &[("OHM", 0), ("KOHM", 3)];
 const INDUCTANCE_UNITS: &[(&str, i32)] = &[("HENRY", 0), ("H", 0), ("MH", -3), ("UH", -6), ("NH", -9), ("PH", -12)];
 
 /// A decimal number times ten to the power `shift`, rounded once.
-fn decimal_value(token: &str, shift: i32) -> Option<f64> {
+pub(super) fn decimal_value(token: &str, shift: i32) -> Option<f64> {
     let (mantissa, exponent) = match token.find(['e', 'E']) {
         Some(at) => (&token[..at], token[at + 1..].parse::<i32>().ok()?),
         None => (token, 0),
