@@ -25,6 +25,7 @@ A playback runs 12 transients (four input slews of 15, 60, 250 and 900 ps, each 
 | `odrin reduce NET.spef [--net NAME] [--ports drv,ld0,ld1] [--q auto\|N] [--s0 RAD_PER_S] [--fit-slew PS] -o NAME.red` | one net of a SPEF file | the reduced model with its block moments, the Elmore delay of every load and the order choice |
 | `odrin check [NAME.red --against NET.spef] [--cell CELL] [--corner CORNER] [--no-cache]` | the model and the full net, the cell's netlist and Liberty header | a table of the three figures at every load pin, edge and grid point, the worst error ratios and a histogram |
 | `odrin gen ladder ...` and `odrin gen tree ...` | sections, ohms and fF per section, a seed | a generated RC net as SPEF |
+| `odrin import NETLIST.spice --net NAME --ports drv,ld0[,ld1] [--substrate VSUBS] -o NAME.spef` | one net of an RC netlist that Magic's ext2spice wrote with extresist on | the net as SPEF, the first port driving and the others loading |
 | `odrin signoff-benches` | tests/cases and the kit | `signoff/benches.sample.toml`, `signoff/benches.full.toml`, and the decks and models in `build/benches` |
 | `odrin kit-tables [--corner CORNER\|all] [--points 1,3,5,7\|all] [--cells tests/cases/cells.txt]` | the twin pairs, their netlists and Liberty tables | the median error of delay and transition against each library's own tables, per library and per cell, and every point in `build/kit_tables.CORNER.csv` |
 | `odrin measure LOG` | a playback log | one `NAME_ratio = VALUE` line for every figure, used by the sign-off benches |
@@ -54,6 +55,39 @@ The arc of a cell runs from its first input, in Liberty's pin order, that has a 
 The ports of a net are its `*CONN` entries. An instance pin (`*I`) of direction O drives and one of direction I loads, and a design port (`*P`) is the other way round. A net with a bidirectional entry or without a single driver needs `--ports`. Every output is written under a temporary name and renamed, so a failed command leaves no partial file.
 
 The order `--q auto` is the smallest q from 2 to 8 for which the model's port admittance agrees with the net's within 0.5% at seven frequencies from 1/(100 t) to 1/t, with t the fit slew (20 ps). A q of 1 is refused, because the reduced conductance matrix of a net with no path to ground is singular there. When q times the port count reaches the number of unknowns, the net is written unreduced. Nets above 2,000 unknowns are refused until the sparse path is built.
+
+## Drawn nets
+
+Five nets are drawn in Magic by `layout/draw.tcl` between sky130_fd_sc_hd cells, so that `extresist` splits them into a resistor network. Every wire is 0.14 um wide and runs from the driver's output pin to each load's input pin, with mcon (and via1 for met2) stacks on the li1 pins. The ports are labelled `drv`, `ld0` and `ld1` on the wire ends.
+
+| Net | Wire | Driver | Loads |
+|---|---|---|---|
+| net_m1_100u | met1, 100 um | buf_4 (X) | inv_1 (A) |
+| net_m1_400u | met1, 400 um | buf_4 (X) | inv_1 (A) |
+| net_m2_100u | met2, 100 um | buf_4 (X) | inv_1 (A) |
+| net_m2_400u | met2, 400 um | buf_4 (X) | inv_1 (A) |
+| net_route_branch | met2 trunk of 150 um, via1, then met1 branches of 60 + 40 um to ld0 and 120 + 80 um to ld1 | buf_4 (X) | two inv_1 (A) |
+
+To draw, check (DRC) and extract them, and import the netlists:
+
+    layout/extract.sh build/magic                                     # writes build/magic/NAME.spice
+    tests/cases/magic/generate.sh target/release/odrin build/magic    # the same, then odrin import
+
+The extraction of all five took 6 s on 2026-12-20. Magic's own files stay in `build/magic/scratch`. The netlists and their imports are committed in `tests/cases/magic`, so the import tests do not need Magic, and one test extracts every net again and compares.
+
+`odrin import` takes the net NAME and the nodes that extresist splits it into (`NAME.n3`, `NAME.t0`), together with every node that their resistors reach, such as the port labels. Capacitance to the substrate (`VSUBS`, or `--substrate`) or to `0` stays grounded, and capacitance to a node of another net becomes a coupling to that net. The reader takes what ext2spice writes (its title line, X device cards, and R and C cards of one line each) and refuses anything else with the file and line.
+
+The nets came out of Magic 8.3.629 as follows. The wire resistance is the resistor between the driver's pad and the load pin, and it matches 0.125 ohm per square.
+
+| Net | Nodes | Wire (ohm) | C in the RC netlist (fF) | C of the net before extresist (fF) | Elmore delay (ps) |
+|---|---|---|---|---|---|
+| net_m1_100u | 21 | 89.16 | 1.209 | 8.52 | 0.049 |
+| net_m1_400u | 21 | 357.02 | 1.205 | 33.95 | 0.211 |
+| net_m2_100u | 21 | 89.14 | 1.178 | 8.00 | 0.048 |
+| net_m2_400u | 21 | 356.99 | 1.173 | 31.39 | 0.206 |
+| net_route_branch | 26 | 138.30, 89.08 to ld0, 178.36 to ld1 | 1.417 | 37.40 | 0.173 to ld0, 0.215 to ld1 |
+
+These nets are not used for playback, because their capacitance is wrong. extresist spreads only the net's coupling capacitance over the nodes that it splits off, and ext2spice drops the net's capacitance to the substrate together with the original node. A 400 um line therefore keeps about 1.2 fF of its 31 to 34 fF, and its Elmore delay is 0.2 ps where 0.5 R C gives about 6 ps. When the drawing is labelled so that the original node survives, the whole substrate capacitance stays on that one node instead, which is no better.
 
 ## Sign-off
 
@@ -89,7 +123,8 @@ ngspice 45, the sky130A kit and `signoff` are used where they are installed. The
 | `src/kit` | the Liberty reader, the cell netlists and the shipped corners |
 | `src/sim` | the playback deck, ngspice runs and cache, and the measurement |
 | `decks/playback.sp` | the deck template |
-| `tests/cases` | inputs that the project writes, with `generate.sh` for the nets |
+| `layout` | the Magic scripts that draw the nets and extract them |
+| `tests/cases` | inputs that the project writes, with `generate.sh` for the nets, and Magic's netlists with their imports in `magic` |
 | `tests/faults` | the planted faults |
 | `signoff` | the configuration, the locked limits, the generated bench files and `pending` |
 | `doc/design_review.rst` | the design review table |
