@@ -1,36 +1,16 @@
 // Magic RC netlist reader
 
 use std::collections::{HashMap, HashSet};
-use std::fmt;
 use std::path::Path;
 
 use super::network::{Capacitor, Coupling, Net, Port, Resistor, Role};
-use super::spef::{self, decimal_value};
+use super::spef::{self, FileError, decimal_value};
 
 /// The first line of every netlist that ext2spice writes in ngspice format.
 const TITLE: &str = "* NGSPICE file created from ";
 
 /// Where Magic's sky130A setup sends capacitance to the substrate.
 pub const SUBSTRATE: &str = "VSUBS";
-
-/// A refusal, printed as `path:line: message`.
-#[derive(Debug, Clone, PartialEq)]
-pub struct ImportError {
-    pub origin: String,
-    pub line: Option<usize>,
-    pub message: String,
-}
-
-impl fmt::Display for ImportError {
-    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
-        match self.line {
-            Some(line) => write!(f, "{}:{}: {}", self.origin, line, self.message),
-            None => write!(f, "{}: {}", self.origin, self.message),
-        }
-    }
-}
-
-impl std::error::Error for ImportError {}
 
 /// One R or C card, value in ohms or farads.
 #[derive(Debug, Clone, PartialEq)]
@@ -54,12 +34,9 @@ pub struct Netlist {
     pub devices: usize,
 }
 
-pub fn read(path: &Path) -> Result<Netlist, ImportError> {
-    let origin = path.display().to_string();
-    let refuse = |message: String| ImportError { origin: origin.clone(), line: None, message };
-    let bytes = std::fs::read(path).map_err(|e| refuse(format!("cannot read the file: {e}")))?;
-    let text = String::from_utf8(bytes).map_err(|_| refuse("the file is not UTF-8 text".to_string()))?;
-    parse(&text, &origin)
+pub fn read(path: &Path) -> Result<Netlist, FileError> {
+    let text = spef::read_text(path)?;
+    parse(&text, &path.display().to_string())
 }
 
 /// Reads exactly what Magic 8.3 writes with `ext2spice format ngspice` and
@@ -67,10 +44,10 @@ pub fn read(path: &Path) -> Result<Netlist, ImportError> {
 /// and R and C cards of one line each. A C card may end in `$ **FLOATING`,
 /// which Magic puts on capacitance to the substrate. Anything else is
 /// refused with its line.
-pub fn parse(text: &str, origin: &str) -> Result<Netlist, ImportError> {
-    let fail = |line: usize, message: String| ImportError { origin: origin.to_string(), line: Some(line), message };
+pub fn parse(text: &str, origin: &str) -> Result<Netlist, FileError> {
+    let fail = |line: usize, message: String| FileError { origin: origin.to_string(), line: Some(line), message };
     if text.trim().is_empty() {
-        return Err(ImportError { origin: origin.to_string(), line: None, message: "the file is empty".to_string() });
+        return Err(FileError { origin: origin.to_string(), line: None, message: "the file is empty".to_string() });
     }
 
     let mut netlist = Netlist {
@@ -191,8 +168,8 @@ fn belongs_by_name(node: &str, net: &str) -> bool {
 }
 
 impl Netlist {
-    fn refuse(&self, line: Option<usize>, message: String) -> ImportError {
-        ImportError { origin: self.origin.clone(), line, message }
+    fn refuse(&self, line: Option<usize>, message: String) -> FileError {
+        FileError { origin: self.origin.clone(), line, message }
     }
 
     /// The net `name` with `ports` as its driver and loads. The net holds
@@ -200,7 +177,7 @@ impl Netlist {
     /// resistors reach. A capacitor to ground (`0` or `substrate`) stays
     /// grounded, and one to a node of another net becomes a coupling to
     /// that net.
-    pub fn to_net(&self, name: &str, ports: &[String], substrate: &str) -> Result<Net, ImportError> {
+    pub fn to_net(&self, name: &str, ports: &[String], substrate: &str) -> Result<Net, FileError> {
         let ground = |node: &str| node == "0" || node == substrate;
 
         // the nodes named after the net

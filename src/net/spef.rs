@@ -7,15 +7,17 @@ use std::path::Path;
 
 use super::network::{Capacitor, Coupling, Inductor, Net, NetError, Port, Resistor, Role};
 
-/// A refusal, printed as `path:line: message`.
+/// A refusal of an input file, printed as `path:line: message`.
 #[derive(Debug, Clone, PartialEq)]
-pub struct SpefError {
+pub struct FileError {
     pub origin: String,
     pub line: Option<usize>,
     pub message: String,
 }
 
-impl fmt::Display for SpefError {
+pub type SpefError = FileError;
+
+impl fmt::Display for FileError {
     fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
         match self.line {
             Some(line) => write!(f, "{}:{}: {}", self.origin, line, self.message),
@@ -24,7 +26,7 @@ impl fmt::Display for SpefError {
     }
 }
 
-impl std::error::Error for SpefError {}
+impl std::error::Error for FileError {}
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Direction {
@@ -195,11 +197,15 @@ impl Spef {
 }
 
 pub fn read(path: &Path) -> Result<Spef, SpefError> {
-    let origin = path.display().to_string();
-    let refuse = |message: String| SpefError { origin: origin.clone(), line: None, message };
+    let text = read_text(path)?;
+    parse(&text, &path.display().to_string())
+}
+
+/// The whole of a UTF-8 text file.
+pub(super) fn read_text(path: &Path) -> Result<String, FileError> {
+    let refuse = |message: String| FileError { origin: path.display().to_string(), line: None, message };
     let bytes = std::fs::read(path).map_err(|e| refuse(format!("cannot read the file: {e}")))?;
-    let text = String::from_utf8(bytes).map_err(|_| refuse("the file is not UTF-8 text".to_string()))?;
-    parse(&text, &origin)
+    String::from_utf8(bytes).map_err(|_| refuse("the file is not UTF-8 text".to_string()))
 }
 
 pub fn parse(text: &str, origin: &str) -> Result<Spef, SpefError> {
