@@ -26,13 +26,15 @@ const fn case(name: &'static str, file: &'static str) -> Case {
 
 /// Every net with a playback bench in the full set, unless it stands on the
 /// open list as a miss.
-pub const CASES: [Case; 6] = [
+pub const CASES: [Case; 7] = [
     case("net_branch3", "tests/cases/net_branch3.spef"),
     case("net_ladder3", "tests/cases/net_ladder3.spef"),
     case("net_ladder10", "tests/cases/net_ladder10.spef"),
     case("net_ladder100", "tests/cases/net_ladder100.spef"),
     case("net_tree2", "tests/cases/net_tree2.spef"),
     case("net_tree3", "tests/cases/net_tree3.spef"),
+    // the routed net with the most pins, which comes out full order
+    Case { name: "net_gcd_net_1", file: "tests/fixtures/gcd/6_final.spef", net: Some("net_1") },
 ];
 
 /// Nets of the fixed sample that CI signs off whole.

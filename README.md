@@ -87,7 +87,7 @@ The nets came out of Magic 8.3.629 as follows. The wire resistance is the resist
 | net_m2_400u | 21 | 356.99 | 1.173 | 31.39 | 0.206 |
 | net_route_branch | 26 | 138.30, 89.08 to ld0, 178.36 to ld1 | 1.417 | 37.40 | 0.173 to ld0, 0.215 to ld1 |
 
-These nets are not used for playback, because their capacitance is wrong. extresist spreads only the net's coupling capacitance over the nodes that it splits off, and ext2spice drops the net's capacitance to the substrate together with the original node. A 400 um line therefore keeps about 1.2 fF of its 31 to 34 fF, and its Elmore delay is 0.2 ps where 0.5 R C gives about 6 ps. When the drawing is labelled so that the original node survives, the whole substrate capacitance stays on that one node instead, which is no better.
+These nets are not used for playback, because their capacitance is wrong. extresist spreads only the net's coupling capacitance over the nodes that it splits off, and ext2spice drops the net's capacitance to the substrate together with the original node. A 400 um line therefore keeps about 1.2 fF of its 31 to 34 fF, and its Elmore delay is 0.2 ps where 0.5 R C gives about 6 ps. When the drawing is labelled so that the original node survives, the whole substrate capacitance stays on that one node instead, which is no better. Magic's own recipe for full RC extraction (`extract do resistance` in a flattened cell, `ext2spice extresist on`, `hierarchy off`, `cthresh 0`) gave the same on net_m2_400u with one port label: 31.4 fF on the driver node and a wire of bare resistors. With both labels made ports, Magic stopped with a segmentation fault. Such a net is a lumped capacitor at the driver, the very fault that the wire-delay rows must catch, so the drawn nets stay on `signoff/pending` until Magic spreads the capacitance.
 
 ## Sign-off
 
