@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before the design work, and again by reading it against the specification. Each row gives the failing case, its severity, the fix and the test or run that covers it. A row whose covering part is not built yet says so, and the part stands on ``signoff/pending`` under the key given.
 
-Rows R1 to R10 come from the first review. Rows S1 and S2 come from the second, which read the plan and simulated nothing. Row N1 was found while the reduction was built.
+Rows R1 to R10 come from the first review. Rows S1 and S2 come from the second, which read the plan and simulated nothing. Rows N1 to N4 were found while the parts were built.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +28,7 @@ Rows R1 to R10 come from the first review. Rows S1 and S2 come from the second, 
      - Elmore optimism judged from a bare-net Elmore delay against a loaded, driver-referenced delay, with sub-picosecond noise deciding the sign.
      - high
      - The Elmore delay is computed with the grid point's load at every load pin, the wire delay runs from the driver's output pin, a flag needs more than max(2 ps, 5%), and the step is small enough that halving it moves no delay by 0.1 ps.
-     - ``tests/reduce_theorems.rs``: ``elmore_of_a_three_node_ladder_by_hand`` (3.1 ps unloaded, 9.1 ps with 10 fF), ``elmore_of_a_tree_with_two_loads``, ``elmore_of_a_mesh_matches_the_admittance_moments``. ``tests/playback.rs``: ``halving_the_step_moves_no_delay_by_more_than_a_tenth_of_a_ps``. The report with flagged and unflagged rows is not built yet (``unbuilt:report``, ``unbuilt:loaded-elmore-report``).
+     - ``tests/reduce_theorems.rs``: ``elmore_of_a_three_node_ladder_by_hand`` (3.1 ps unloaded, 9.1 ps with 10 fF), ``elmore_of_a_tree_with_two_loads``, ``elmore_of_a_mesh_matches_the_admittance_moments``. ``tests/playback.rs``: ``halving_the_step_moves_no_delay_by_more_than_a_tenth_of_a_ps``, ``loaded_elmore_at_each_grid_load_by_hand`` (6.3, 8.1 and 15.9 ps for three sections of 100 ohm and 10 fF with 1, 7 and 33 fF, as ``odrin check`` prints them beside the wire delay). The report with flagged and unflagged rows is not built yet (``unbuilt:report``, ``unbuilt:loaded-elmore-report``).
    * - R4
      - The whole sign-off matrix does not fit in CI.
      - high
@@ -89,3 +89,8 @@ Rows R1 to R10 come from the first review. Rows S1 and S2 come from the second, 
      - medium
      - Open. The gate is not eased and the row stays in the full set, which ends in SIGNOFF FAIL. The cause lies in the netlists or models against the kit's characterization at ss (hd misses by less, 21.6%), and the plan's remedy is characterization on the kit's extracted layouts, with the 10% bound.
      - ``miss:kit_tables-sky130_fd_sc_hdll-ss_n40C_1v44`` on ``signoff/pending``, with the figures of the full sign-off run in ``doc/results.md``.
+   * - N4
+     - Magic 8.3.629 does not give a drawn wire its capacitance as a distributed network. With ``extresist`` and ``ext2spice extresist on`` a 400 um met2 line between a buf_4 and an inv_1 keeps 357 ohm but only 1.2 fF of the 31.4 fF that the same extraction finds without resistance. With ``extract do resistance`` all 31.4 fF sit on the driver node. Two port labels on the net crash ``extresist``. The plan's drawn nets would thus be lumped capacitors at the driver, the case that the wire-delay rows exist to catch.
+     - high
+     - The drawings, their extraction by one command and ``odrin import`` are built and tested, and the five drawn nets stay on ``signoff/pending`` with a reason that starts with 'tool:'. They are not played back, and the sample set holds net_branch3 and net_ladder10, with the lumped-capacitor fault on net_branch3.
+     - ``tests/import.rs``: ``committed_netlists_import_to_the_committed_spef``, ``fresh_extraction_agrees_with_the_committed_spef`` (Magic run again, totals of R and C to 1e-6), ``garbled_netlists_are_refused_by_file_and_line``, ``limits_of_the_reader_and_a_case_past_each``. The capacitance figures are in the README's section on drawn nets.
