@@ -258,7 +258,7 @@ pub fn deck(arcs: &[TableArc], points: &[(usize, usize)]) -> String {
             let t = &arc.driver.thresholds;
             let edges = crate::sim::deck::output_edges(arc.driver.inverting);
             for (index, edge) in edges.into_iter().enumerate() {
-                let (input_sense, input_pct) = if index == 0 { ("rise", t.input_rise) } else { ("fall", t.input_fall) };
+                let (input_sense, input_pct) = crate::sim::deck::input_edge(t, index);
                 let (output_pct, from, to) = match edge {
                     Edge::Rise => (t.output_rise, t.slew_lower_rise, t.slew_upper_rise),
                     Edge::Fall => (t.output_fall, t.slew_upper_fall, t.slew_lower_fall),

@@ -162,8 +162,54 @@ pub fn stop_time(slew: f64, settle: f64) -> f64 {
     100e-12 + 2.0 * (ramp + settle)
 }
 
-fn node(kind: &str, driver: &str, instance: Instance, pin: &str) -> String {
+/// A deck node or instance suffix built from indices and labels only.
+pub fn node(kind: &str, driver: &str, instance: Instance, pin: &str) -> String {
     format!("{}_{}_{}_{}", kind, driver, instance.name(), pin)
+}
+
+/// Every grid point, slews outermost.
+pub fn grid_points(slews: &[f64], cloads: &[f64]) -> Vec<(f64, f64)> {
+    let mut out = Vec::new();
+    for &slew in slews {
+        for &cload in cloads {
+            out.push((slew, cload));
+        }
+    }
+    out
+}
+
+/// The grid lines that the measure step reads back.
+pub fn grid_constants(text: &mut String, points: &[(f64, f64)]) {
+    for (point, (slew, cload)) in points.iter().enumerate() {
+        let _ = writeln!(text, "echo \"grid_slew_p{} = {}\"", point, spice_number(*slew));
+        let _ = writeln!(text, "echo \"grid_load_p{} = {}\"", point, spice_number(*cload));
+    }
+}
+
+/// The transient of one grid point, up to the supply vector that the
+/// measures scale their thresholds by.
+pub fn transient(text: &mut String, point: usize, (slew, cload): (f64, f64), max_step: f64, settle: f64) {
+    let _ = writeln!(text, "* point {}: slew {} ps, load {} fF", point, slew * 1e12, cload * 1e15);
+    let _ = writeln!(text, "alterparam slew={}", spice_number(slew));
+    let _ = writeln!(text, "alterparam cload={}", spice_number(cload));
+    let _ = writeln!(text, "reset");
+    let _ = writeln!(text, "tran {} {} 0 {}", spice_number(max_step), spice_number(stop_time(slew, settle)), spice_number(max_step));
+    let _ = writeln!(text, "let supply = v(vdd)[0]");
+}
+
+/// Sense and threshold (percent) of the input edge that produces the output
+/// edge at `index` of `output_edges`: the input rises first.
+pub fn input_edge(thresholds: &Thresholds, index: usize) -> (&'static str, f64) {
+    if index == 0 { ("rise", thresholds.input_rise) } else { ("fall", thresholds.input_fall) }
+}
+
+/// A template with each `{{FIELD}}` replaced.
+pub fn fill(template: &str, fields: &[(&str, &str)]) -> String {
+    let mut text = template.to_string();
+    for (field, value) in fields {
+        text = text.replace(&format!("{{{{{}}}}}", field), value);
+    }
+    text
 }
 
 impl Playback {
@@ -207,43 +253,33 @@ impl Playback {
         for driver in &self.drivers {
             let _ = writeln!(constants, "echo \"derate_{} = {}\"", driver.label, driver.thresholds.slew_derate);
         }
-        for (point, (slew, cload)) in self.points().into_iter().enumerate() {
-            let _ = writeln!(constants, "echo \"grid_slew_p{} = {}\"", point, spice_number(slew));
-            let _ = writeln!(constants, "echo \"grid_load_p{} = {}\"", point, spice_number(cload));
-        }
+        grid_constants(&mut constants, &self.points());
 
         // one transient for each grid point
         let mut points = String::new();
-        for (point, (slew, cload)) in self.points().into_iter().enumerate() {
-            let _ = writeln!(points, "* point {}: slew {} ps, load {} fF", point, slew * 1e12, cload * 1e15);
-            let _ = writeln!(points, "alterparam slew={}", spice_number(slew));
-            let _ = writeln!(points, "alterparam cload={}", spice_number(cload));
-            let _ = writeln!(points, "reset");
-            let _ = writeln!(points, "tran {} {} 0 {}", spice_number(self.max_step), spice_number(stop_time(slew, settle)), spice_number(self.max_step));
-            let _ = writeln!(points, "let supply = v(vdd)[0]");
+        for (point, grid) in self.points().into_iter().enumerate() {
+            transient(&mut points, point, grid, self.max_step, settle);
             for driver in &self.drivers {
                 self.measures(&mut points, driver, point);
             }
         }
 
-        PLAYBACK_TEMPLATE
-            .replace("{{NET}}", &self.net)
-            .replace("{{CELLS}}", &cells.join(" and "))
-            .replace("{{SETTLE}}", &spice_number(settle))
-            .replace("{{NETS}}", nets.trim_end())
-            .replace("{{INSTANCES}}", instances.trim_end())
-            .replace("{{CONSTANTS}}", constants.trim_end())
-            .replace("{{POINTS}}", points.trim_end())
+        fill(
+            PLAYBACK_TEMPLATE,
+            &[
+                ("NET", &self.net),
+                ("CELLS", &cells.join(" and ")),
+                ("SETTLE", &spice_number(settle)),
+                ("NETS", nets.trim_end()),
+                ("INSTANCES", instances.trim_end()),
+                ("CONSTANTS", constants.trim_end()),
+                ("POINTS", points.trim_end()),
+            ],
+        )
     }
 
     pub fn points(&self) -> Vec<(f64, f64)> {
-        let mut out = Vec::new();
-        for &slew in &self.slews {
-            for &cload in &self.cloads {
-                out.push((slew, cload));
-            }
-        }
-        out
+        grid_points(&self.slews, &self.cloads)
     }
 
     fn measures(&self, text: &mut String, driver: &Driver, point: usize) {
@@ -256,7 +292,7 @@ impl Playback {
                 let pin = node("l", &driver.label, instance, load);
                 for (index, edge) in [first, second].into_iter().enumerate() {
                     // input edge, its threshold and the output's
-                    let (input_sense, input_pct) = if index == 0 { ("rise", t.input_rise) } else { ("fall", t.input_fall) };
+                    let (input_sense, input_pct) = input_edge(t, index);
                     let (output_pct, lower, upper) = match edge {
                         Edge::Rise => (t.output_rise, t.slew_lower_rise, t.slew_upper_rise),
                         Edge::Fall => (t.output_fall, t.slew_lower_fall, t.slew_upper_fall),
