@@ -40,7 +40,7 @@ enum Command {
     Gen(GenCommand),
     /// Write the sign-off bench files, decks and models
     SignoffBenches(BenchArgs),
-    /// Error ratios of a playback log, as `name = value` lines
+    /// Error ratios of a playback log, or the worst error of a path log, as `name = value` lines
     Measure(MeasureArgs),
     /// Check the open list against the rules of the sign-off
     PendingCheck(PendingArgs),
@@ -169,6 +169,9 @@ struct MeasureArgs {
     log: Option<PathBuf>,
     #[arg(long)]
     signoff: bool,
+    /// The log is of a path deck: print its worst path error in percent
+    #[arg(long)]
+    path: bool,
 }
 
 #[derive(Args)]
@@ -379,6 +382,21 @@ fn measure_log(args: MeasureArgs) -> Result<(), String> {
         _ => return Err("give a log, or --signoff".into()),
     };
     let text = std::fs::read_to_string(&path).map_err(|e| format!("{}: {}", path.display(), e))?;
+    if args.path {
+        let comparisons = measure::compare_path_log(&text).map_err(|e| format!("{}: {}", path.display(), e))?;
+        let worst = measure::worst_path(&comparisons).ok_or_else(|| format!("{}: no path delay", path.display()))?;
+        eprintln!(
+            "worst path error at {} {}, slew {:.0} ps, load {:.0} fF: full {:.2} ps, reduced {:.2} ps",
+            worst.driver,
+            worst.edge.name(),
+            worst.slew * 1e12,
+            worst.cload * 1e15,
+            worst.full * 1e12,
+            worst.reduced * 1e12
+        );
+        println!("path_error_pct = {:.4}", worst.error_pct);
+        return Ok(());
+    }
     let comparisons = measure::compare_log(&text).map_err(|e| format!("{}: {}", path.display(), e))?;
     for c in &comparisons {
         println!("{}_ratio = {:.6}", c.figure.name(), c.ratio);

@@ -9,8 +9,9 @@ use crate::model::subckt;
 use crate::net::Net;
 use crate::kit_tables;
 use crate::reduce::{moments, passivity};
-use crate::sim::deck::{Driver, HELD_OUT_LOADS, HELD_OUT_SLEWS, MAX_STEP, Playback, Thresholds, load_key};
-use crate::sim::measure::{self, Comparison};
+use crate::sim::deck::{Driver, HELD_OUT_LOADS, HELD_OUT_SLEWS, Instance, MAX_STEP, Playback, Thresholds, load_key};
+use crate::sim::measure::{self, Comparison, PathComparison};
+use crate::sim::path::{self, PathDeck, PathNet};
 use crate::sim::ngspice::{Header, RunFolder, Simulator};
 
 #[derive(Debug)]
@@ -27,6 +28,9 @@ impl std::error::Error for PlaybackError {}
 fn fail<E: fmt::Display>(context: &str) -> impl Fn(E) -> PlaybackError + '_ {
     move |error| PlaybackError(format!("{}: {}", context, error))
 }
+
+/// The receiver of every path deck, between net A and net B.
+pub const RECEIVER: &str = "sky130_fd_sc_hd__inv_1";
 
 /// Short label of a cell's library, used in figure names.
 pub fn label(cell: &str) -> Result<&'static str, PlaybackError> {
@@ -81,13 +85,11 @@ pub fn driver_of(cell: &str, pins: Vec<String>, header: &liberty::Header, arc: a
     })
 }
 
-/// Time for the slowest driver to settle on a net: twice the slowest table
-/// figure of each cell at the grid's slowest input and the net's whole
-/// capacitance with the largest load at every load pin, plus twice the
-/// loaded Elmore delay and 1 ns, at every given corner.
-pub fn settle(cells: &[&str], corners: &[Corner], net: &Net) -> Result<f64, PlaybackError> {
+/// The slowest of the four tables of each cell at a 20 to 80% input slew
+/// and the net's whole capacitance with the largest load at every load pin,
+/// at every given corner, and the net's largest Elmore delay with that load.
+fn slowest_stage(cells: &[&str], corners: &[Corner], net: &Net, slew: f64) -> Result<(f64, f64), PlaybackError> {
     let largest_load = HELD_OUT_LOADS.iter().cloned().fold(0.0, f64::max);
-    let slowest_slew = HELD_OUT_SLEWS.iter().cloned().fold(0.0, f64::max);
     let load = net.total_capacitance() + largest_load * net.loads().len() as f64;
     let elmore = moments::elmore(net, largest_load).map_err(fail(&net.name))?.into_iter().fold(0.0, f64::max);
     let mut slowest: f64 = 0.0;
@@ -95,15 +97,40 @@ pub fn settle(cells: &[&str], corners: &[Corner], net: &Net) -> Result<f64, Play
         let ports = kit::netlist(cell).map_err(fail(cell))?.ports;
         for corner in corners {
             let arc = kit_tables::table_arc(cell, "", corner, ports.clone()).map_err(fail(cell))?;
-            let transition = slowest_slew / arc.driver.thresholds.slew_derate;
+            let transition = slew / arc.driver.thresholds.slew_derate;
             slowest = slowest.max(arc.slowest(transition, load).map_err(fail(cell))?);
         }
     }
+    Ok((slowest, elmore))
+}
+
+/// Time for the slowest driver to settle on a net: twice the slowest table
+/// figure of each cell at the grid's slowest input and the net's whole
+/// capacitance with the largest load at every load pin, plus twice the
+/// loaded Elmore delay and 1 ns, at every given corner.
+pub fn settle(cells: &[&str], corners: &[Corner], net: &Net) -> Result<f64, PlaybackError> {
+    let slowest_slew = HELD_OUT_SLEWS.iter().cloned().fold(0.0, f64::max);
+    let (slowest, elmore) = slowest_stage(cells, corners, net, slowest_slew)?;
     Ok(2.0 * (slowest + elmore) + 1e-9)
 }
 
-/// The deck of a net and its model with the given drivers, on the held-out grid.
-pub fn playback_deck(red: &RedFile, net: &Net, drivers: Vec<Driver>) -> Result<Playback, PlaybackError> {
+/// Time for a path to settle: the drivers' settle time on net A, then the
+/// receiver's on net B. The receiver's input slew is taken as the drivers'
+/// slowest table figure plus twice net A's loaded Elmore delay, which bounds
+/// the 20 to 80% time at net A's load pins, because a library transition is
+/// that time divided by a derate of at most 1.
+pub fn path_settle(cells: &[&str], receiver: &str, corners: &[Corner], first: &Net, second: &Net) -> Result<f64, PlaybackError> {
+    let slowest_slew = HELD_OUT_SLEWS.iter().cloned().fold(0.0, f64::max);
+    let (slowest, elmore) = slowest_stage(cells, corners, first, slowest_slew)?;
+    let received = (slowest + 2.0 * elmore).max(slowest_slew);
+    let (receiver_slowest, receiver_elmore) = slowest_stage(&[receiver], corners, second, received)?;
+    Ok(2.0 * (slowest + elmore) + 1e-9 + 2.0 * (receiver_slowest + receiver_elmore) + 1e-9)
+}
+
+/// The full net and its model as subcircuits under the given names, after
+/// the checks of every playback: the model's ports are the net's, the grid
+/// holds no fit slew and the model is passive.
+fn realize(red: &RedFile, net: &Net, full: &str, reduced: &str) -> Result<(String, String), PlaybackError> {
     let names: Vec<&str> = net.ports.iter().map(|p| p.name.as_str()).collect();
     let red_names: Vec<&str> = red.ports.iter().map(|p| p.name.as_str()).collect();
     if names != red_names {
@@ -123,13 +150,49 @@ pub fn playback_deck(red: &RedFile, net: &Net, drivers: Vec<Driver>) -> Result<P
     let c = red.c_matrix().map_err(fail("model"))?;
     let b = red.b_matrix().map_err(fail("model"))?;
     passivity::check(&g, &c, &b, true).map_err(fail("passivity check"))?;
+    Ok((subckt::full_net(net, full), subckt::reduced(&g, &c, &b, reduced)))
+}
 
+/// The deck of a net and its model with the given drivers, on the held-out grid.
+pub fn playback_deck(red: &RedFile, net: &Net, drivers: Vec<Driver>) -> Result<Playback, PlaybackError> {
+    let (full_subckt, reduced_subckt) = realize(red, net, "full", "reduced")?;
     Ok(Playback {
         net: net.name.clone(),
-        full_subckt: subckt::full_net(net, "full"),
-        reduced_subckt: subckt::reduced(&g, &c, &b, "reduced"),
+        full_subckt,
+        reduced_subckt,
         loads: net.loads().iter().map(|p| p.name.clone()).collect(),
         drivers,
+        slews: HELD_OUT_SLEWS.to_vec(),
+        cloads: HELD_OUT_LOADS.to_vec(),
+        max_step: MAX_STEP,
+        settle: 0.0,
+    })
+}
+
+/// The path deck of two nets and their models with the given drivers and
+/// receiver, on the held-out grid. The receiver sits at net A's first load pin.
+pub fn path_deck(first: (&RedFile, &Net), second: (&RedFile, &Net), drivers: Vec<Driver>, receiver: Driver) -> Result<PathDeck, PlaybackError> {
+    let mut nets = Vec::new();
+    for (stage, (red, net)) in [first, second].into_iter().enumerate() {
+        if net.loads().is_empty() {
+            return Err(PlaybackError(format!("{}: a net of a path needs a load pin", net.name)));
+        }
+        let (full_subckt, reduced_subckt) =
+            realize(red, net, &path::subckt_name(stage, Instance::Full), &path::subckt_name(stage, Instance::Reduced))
+                .map_err(fail(&net.name))?;
+        nets.push(PathNet {
+            name: net.name.clone(),
+            full_subckt,
+            reduced_subckt,
+            loads: net.loads().iter().map(|p| p.name.clone()).collect(),
+        });
+    }
+    let second = nets.pop().expect("two nets");
+    let first = nets.pop().expect("two nets");
+    Ok(PathDeck {
+        nets: [first, second],
+        drivers,
+        receiver,
         slews: HELD_OUT_SLEWS.to_vec(),
         cloads: HELD_OUT_LOADS.to_vec(),
         max_step: MAX_STEP,
@@ -175,6 +238,18 @@ pub fn name_loads(comparisons: &mut [Comparison], loads: &[String]) -> Result<()
         comparison.load = loads[index].clone();
     }
     Ok(())
+}
+
+/// Runs a path deck (or takes it from the cache) and compares its path delays.
+pub fn run_path(simulator: &Simulator, deck: &PathDeck) -> Result<Vec<PathComparison>, PlaybackError> {
+    let folder = RunFolder::new().map_err(fail("run folder"))?;
+    let outcome = simulator.run(&folder, &deck.render()).map_err(fail("ngspice"))?;
+    let context = format!("measure (run folder {})", folder.root.display());
+    let comparisons = measure::compare_path_log(&outcome.log).map_err(fail(&context))?;
+
+    // keep the run folder only when something failed
+    let _ = std::fs::remove_dir_all(&folder.root);
+    Ok(comparisons)
 }
 
 /// Plays a model back against its net with one cell at one corner.

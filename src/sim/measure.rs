@@ -4,6 +4,7 @@ use std::collections::{BTreeMap, BTreeSet};
 use std::fmt;
 
 use crate::sim::deck::{Edge, Figure, Instance};
+use crate::sim::path::path_figure_name;
 
 /// Error ratios below this floor count as a hit: the larger of 2 ps and 5%.
 pub const FLOOR_SECONDS: f64 = 2e-12;
@@ -115,11 +116,10 @@ fn split_name(name: &str, drivers: &[String]) -> Option<Key> {
 /// log, because a failed measure is a failed run.
 pub fn compare_log(log: &str) -> Result<Vec<Comparison>, MeasureError> {
     let values = printed_values(log);
+    let grid = read_grid(&values)?;
 
-    // derates and grid
+    // derates
     let mut derates = BTreeMap::new();
-    let mut slews = BTreeMap::new();
-    let mut loads = BTreeMap::new();
     for (name, value) in &values {
         if let Some(label) = name.strip_prefix("derate_") {
             let v = value.ok_or_else(|| MeasureError(format!("{} has no number", name)))?;
@@ -127,17 +127,10 @@ pub fn compare_log(log: &str) -> Result<Vec<Comparison>, MeasureError> {
                 return Err(MeasureError(format!("{} = {} is not a derate in (0, 1]", name, v)));
             }
             derates.insert(label.to_string(), v);
-        } else if let Some(point) = name.strip_prefix("grid_slew_p") {
-            slews.insert(point.parse::<usize>().map_err(|_| MeasureError(format!("bad grid name {}", name)))?, value.ok_or_else(|| MeasureError(format!("{} has no number", name)))?);
-        } else if let Some(point) = name.strip_prefix("grid_load_p") {
-            loads.insert(point.parse::<usize>().map_err(|_| MeasureError(format!("bad grid name {}", name)))?, value.ok_or_else(|| MeasureError(format!("{} has no number", name)))?);
         }
     }
     if derates.is_empty() {
         return Err(MeasureError("the log names no driver (no derate_ line)".into()));
-    }
-    if slews.is_empty() || slews.keys().ne(loads.keys()) || slews.keys().enumerate().any(|(i, &p)| i != p) {
-        return Err(MeasureError("the log's grid lines are missing or do not pair up".into()));
     }
     let drivers: Vec<String> = derates.keys().cloned().collect();
 
@@ -146,7 +139,7 @@ pub fn compare_log(log: &str) -> Result<Vec<Comparison>, MeasureError> {
     let mut load_names = BTreeSet::new();
     for (name, value) in &values {
         let Some(key) = split_name(name, &drivers) else { continue };
-        if key.point >= slews.len() {
+        if key.point >= grid.len() {
             return Err(MeasureError(format!("{} lies outside the grid", name)));
         }
         load_names.insert(key.load.clone());
@@ -166,7 +159,7 @@ pub fn compare_log(log: &str) -> Result<Vec<Comparison>, MeasureError> {
         for load in &load_names {
             for edge in [Edge::Rise, Edge::Fall] {
                 for figure in Figure::ALL {
-                    for point in 0..slews.len() {
+                    for point in 0..grid.len() {
                         let key = (driver.clone(), load.clone(), edge.name(), figure.name(), point);
                         let slot = figures.get(&key).cloned().unwrap_or([None, None]);
                         let full = slot[0].flatten();
@@ -189,8 +182,8 @@ pub fn compare_log(log: &str) -> Result<Vec<Comparison>, MeasureError> {
                             edge,
                             figure,
                             point,
-                            slew: slews[&point],
-                            cload: loads[&point],
+                            slew: grid[point].0,
+                            cload: grid[point].1,
                             full,
                             reduced,
                             ratio: error_ratio(full, reduced),
@@ -200,16 +193,44 @@ pub fn compare_log(log: &str) -> Result<Vec<Comparison>, MeasureError> {
             }
         }
     }
-    if !failed.is_empty() {
-        let shown: Vec<&str> = failed.iter().take(6).map(|s| s.as_str()).collect();
-        return Err(MeasureError(format!(
-            "{} measures found no crossing or are missing, so the run failed: {}{}",
-            failed.len(),
-            shown.join(", "),
-            if failed.len() > 6 { ", ..." } else { "" }
-        )));
-    }
+    failed_measures(&failed)?;
     Ok(out)
+}
+
+/// Fails when any measure found no crossing, printed no number or is missing,
+/// naming the first few.
+fn failed_measures(failed: &[String]) -> Result<(), MeasureError> {
+    if failed.is_empty() {
+        return Ok(());
+    }
+    let shown: Vec<&str> = failed.iter().take(6).map(|s| s.as_str()).collect();
+    Err(MeasureError(format!(
+        "{} measures found no crossing, printed no number or are missing, so the run failed: {}{}",
+        failed.len(),
+        shown.join(", "),
+        if failed.len() > 6 { ", ..." } else { "" }
+    )))
+}
+
+/// The grid of a log: one slew and one load for each point, numbered from 0.
+fn read_grid(values: &BTreeMap<String, Option<f64>>) -> Result<Vec<(f64, f64)>, MeasureError> {
+    let mut slews = BTreeMap::new();
+    let mut loads = BTreeMap::new();
+    for (name, value) in values {
+        let (map, point) = if let Some(point) = name.strip_prefix("grid_slew_p") {
+            (&mut slews, point)
+        } else if let Some(point) = name.strip_prefix("grid_load_p") {
+            (&mut loads, point)
+        } else {
+            continue;
+        };
+        let point = point.parse::<usize>().map_err(|_| MeasureError(format!("bad grid name {}", name)))?;
+        map.insert(point, value.ok_or_else(|| MeasureError(format!("{} has no number", name)))?);
+    }
+    if slews.is_empty() || slews.keys().ne(loads.keys()) || slews.keys().enumerate().any(|(i, &p)| i != p) {
+        return Err(MeasureError("the log's grid lines are missing or do not pair up".into()));
+    }
+    Ok(slews.values().zip(loads.values()).map(|(&slew, &load)| (slew, load)).collect())
 }
 
 /// The comparison with the largest ratio of one figure, if any.
@@ -238,4 +259,116 @@ pub fn histogram(ratios: &[f64]) -> String {
         text.push_str(&format!("{}  {:5}  {}\n", label, count, bar));
     }
     text
+}
+
+/// One path delay, full nets against reduced models, at one edge of net B's
+/// first load pin and one grid point.
+#[derive(Debug, Clone, PartialEq)]
+pub struct PathComparison {
+    pub driver: String,
+    pub edge: Edge,
+    pub point: usize,
+    pub slew: f64,
+    pub cload: f64,
+    pub full: f64,
+    pub reduced: f64,
+    pub error_pct: f64,
+}
+
+/// |reduced - full| / |full|, in percent.
+pub fn path_error_pct(full: f64, reduced: f64) -> f64 {
+    100.0 * (reduced - full).abs() / full.abs()
+}
+
+/// Splits `hd_full_rise_p3`, the part after `path_`.
+fn split_path_name(rest: &str, drivers: &[String]) -> Option<(String, Instance, Edge, usize)> {
+    let (rest, point) = rest.rsplit_once("_p")?;
+    let point = point.parse().ok()?;
+    let (rest, edge) = rest.rsplit_once('_')?;
+    let edge = parse_edge(edge)?;
+    let (driver, instance) = rest.rsplit_once('_')?;
+    let instance = [Instance::Full, Instance::Reduced].into_iter().find(|i| i.name() == instance)?;
+    drivers.iter().any(|d| d == driver).then(|| (driver.to_string(), instance, edge, point))
+}
+
+/// Pairs the full and reduced path delays of a path log. A line that names
+/// a path figure but does not parse, a figure that is missing or has no
+/// number, and a delay that is not positive all fail the whole log.
+pub fn compare_path_log(log: &str) -> Result<Vec<PathComparison>, MeasureError> {
+    let values = printed_values(log);
+    let grid = read_grid(&values)?;
+
+    // drivers
+    let mut drivers = Vec::new();
+    for (name, value) in &values {
+        if let Some(label) = name.strip_prefix("driver_") {
+            value.ok_or_else(|| MeasureError(format!("{} has no number", name)))?;
+            drivers.push(label.to_string());
+        }
+    }
+    if drivers.is_empty() {
+        return Err(MeasureError("the log names no driver (no driver_ line)".into()));
+    }
+
+    // collect the delays
+    let mut delays: BTreeMap<(String, &'static str, usize), [Option<f64>; 2]> = BTreeMap::new();
+    for (name, value) in &values {
+        let Some(rest) = name.strip_prefix("path_") else { continue };
+        let (driver, instance, edge, point) =
+            split_path_name(rest, &drivers).ok_or_else(|| MeasureError(format!("{} is not a path figure of this log", name)))?;
+        if point >= grid.len() {
+            return Err(MeasureError(format!("{} lies outside the grid", name)));
+        }
+        let slot = delays.entry((driver, edge.name(), point)).or_insert([None, None]);
+        slot[matches!(instance, Instance::Reduced) as usize] = *value;
+    }
+
+    // every driver, edge and point, with two positive numbers
+    let mut out = Vec::new();
+    let mut failed = Vec::new();
+    for driver in &drivers {
+        for edge in [Edge::Rise, Edge::Fall] {
+            for (point, &(slew, cload)) in grid.iter().enumerate() {
+                let slot = delays.get(&(driver.clone(), edge.name(), point)).copied().unwrap_or([None, None]);
+                let (Some(full), Some(reduced)) = (slot[0], slot[1]) else {
+                    for (index, instance) in [Instance::Full, Instance::Reduced].into_iter().enumerate() {
+                        if slot[index].is_none() {
+                            failed.push(path_figure_name(driver, instance, edge, point));
+                        }
+                    }
+                    continue;
+                };
+                if full <= 0.0 || reduced <= 0.0 {
+                    return Err(MeasureError(format!(
+                        "{} {} at point {}: full {} ps and reduced {} ps, and a path delay must be positive",
+                        driver,
+                        edge.name(),
+                        point,
+                        full * 1e12,
+                        reduced * 1e12
+                    )));
+                }
+                out.push(PathComparison {
+                    driver: driver.clone(),
+                    edge,
+                    point,
+                    slew,
+                    cload,
+                    full,
+                    reduced,
+                    error_pct: path_error_pct(full, reduced),
+                });
+            }
+        }
+    }
+    failed_measures(&failed)?;
+    Ok(out)
+}
+
+/// The path comparison with the largest error; the first of equal ones.
+pub fn worst_path(comparisons: &[PathComparison]) -> Option<&PathComparison> {
+    comparisons.iter().fold(None, |best: Option<&PathComparison>, c| match best {
+        Some(b) if b.error_pct >= c.error_pct => Some(b),
+        _ => Some(c),
+    })
 }

@@ -1,3 +1,4 @@
 pub mod deck;
 pub mod measure;
 pub mod ngspice;
+pub mod path;
