@@ -24,6 +24,11 @@ pub const SAMPLE_PATHS: [(&str, &str); 1] = [("net_branch3", "net_ladder10")];
 /// Every two-stage path with a bench in the full set.
 pub const FULL_PATHS: [(&str, &str); 1] = [("net_branch3", "net_ladder10")];
 
+/// Every net that the fixed sample judges, alone or in a path.
+pub fn sample_nets() -> Vec<&'static str> {
+    once(SAMPLE_NETS.iter().copied().chain(SAMPLE_PATHS.iter().flat_map(|&(first, second)| [first, second])))
+}
+
 /// The bound of the path rows: worst path error in percent.
 pub const PATH_MAX_PCT: f64 = 10.0;
 
@@ -236,4 +241,46 @@ pub fn write_all(folder: &Path) -> Result<(), String> {
         println!("wrote {}", path);
     }
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn pair(name: &str) -> Pair {
+        Pair { hd: format!("sky130_fd_sc_hd__{}", name), hdll: format!("sky130_fd_sc_hdll__{}", name) }
+    }
+
+    #[test]
+    fn path_rows_for_every_path_and_pair() {
+        println!("bench file with two paths and two pairs");
+        let pairs = [pair("buf_4"), pair("clkbuf_8")];
+        let text = bench_file("sample", &["net_branch3"], &[("net_branch3", "net_ladder10"), ("net_ladder10", "net_branch3")], &pairs, "1");
+        for name in ["path_branch3_ladder10_buf_4", "path_branch3_ladder10_clkbuf_8", "path_ladder10_branch3_buf_4", "path_ladder10_branch3_clkbuf_8"] {
+            assert!(text.contains(&format!("[[bench]]\nname = \"{}\"\ndeck = \"build/benches/{}.sp\"\npost = \"{} measure --path --signoff\"", name, name, ODRIN)), "{}", name);
+            assert!(text.contains(&format!("[[spec]]\nname = \"{}\"\nfigure = \"{}.path_error_pct\"\nmax = 10\nunit = \"%\"\n", name, name)), "{}", name);
+        }
+        assert_eq!(text.matches("path_error_pct").count(), 4);
+
+        // the receiver joins the cells only when no pair holds it
+        let receivers = |text: &str| {
+            let cells = text.lines().find(|l| l.starts_with("cells = [")).unwrap().to_string();
+            cells.matches(&format!("\"{}\"", RECEIVER)).count()
+        };
+        assert_eq!(receivers(&text), 1);
+        let with_inverter = bench_file("sample", &["net_branch3"], &[("net_branch3", "net_ladder10")], &[pair("inv_1"), pair("buf_4")], "1");
+        assert_eq!(receivers(&with_inverter), 1);
+        let no_paths = bench_file("sample", &["net_branch3"], &[], &pairs, "1");
+        assert_eq!(receivers(&no_paths), 0);
+        assert!(!no_paths.contains("path_"));
+    }
+
+    #[test]
+    fn sample_nets_take_the_paths_in() {
+        println!("nets of the fixed sample, with those of its paths, once each");
+        let nets = sample_nets();
+        for net in SAMPLE_NETS.iter().chain(SAMPLE_PATHS.iter().flat_map(|(a, b)| [a, b])) {
+            assert_eq!(nets.iter().filter(|n| *n == net).count(), 1, "{}", net);
+        }
+    }
 }

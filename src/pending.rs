@@ -3,7 +3,7 @@
 use std::collections::BTreeSet;
 use std::path::Path;
 
-use crate::benches::SAMPLE_NETS;
+use crate::benches::sample_nets;
 
 /// Checks the rows of signoff/pending: every row is a key and a reason, no
 /// key repeats, no accuracy row of the sign-off (spec or goals) stands on
@@ -70,7 +70,7 @@ pub fn check(text: &str, sample_nets: &[&str]) -> Result<String, Vec<String>> {
 
 pub fn check_file(path: &Path) -> Result<String, String> {
     let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {}", path.display(), e))?;
-    check(&text, &SAMPLE_NETS).map_err(|problems| format!("{}:\n  {}", path.display(), problems.join("\n  ")))
+    check(&text, &sample_nets()).map_err(|problems| format!("{}:\n  {}", path.display(), problems.join("\n  ")))
 }
 
 #[cfg(test)]
