@@ -150,3 +150,20 @@ fn the_path_gate_catches_a_lost_capacitance_and_not_a_lumped_net() {
     let missed = worst_of("net B lumped", &lumped_b, &simulator);
     assert!(missed > honest && missed <= PATH_MAX_PCT, "{}", missed);
 }
+
+#[test]
+fn path_settle_time_covers_both_stages() {
+    println!("settle time of net_branch3 then net_ladder10 with the buf_4 twins, against each stage alone");
+    let (first, second) = (benches::read_case("net_branch3").unwrap(), benches::read_case("net_ladder10").unwrap());
+    let corners = kit::shipped().unwrap();
+    let cells = ["sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hdll__buf_4"];
+    let path = playback::path_settle(&cells, RECEIVER, &corners, &first, &second).unwrap();
+    let drivers = playback::settle(&cells, &corners, &first).unwrap();
+    let receiver = playback::settle(&[RECEIVER], &corners, &second).unwrap();
+    println!("  path {:.2} ns, drivers on net A {:.2} ns, receiver on net B {:.2} ns", path * 1e9, drivers * 1e9, receiver * 1e9);
+    assert!(path >= drivers + receiver, "{} {} {}", path, drivers, receiver);
+
+    // the same with cells and corners in the other order
+    let reversed: Vec<kit::Corner> = corners.iter().rev().cloned().collect();
+    assert_eq!(path, playback::path_settle(&[cells[1], cells[0]], RECEIVER, &reversed, &first, &second).unwrap());
+}
