@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before the design work, and again by reading it against the specification. Each row gives the failing case, its severity, the fix and the test or run that covers it. A row whose covering part is not built yet says so, and the part stands on ``signoff/pending`` under the key given.
 
-Rows R1 to R10 come from the first review. Rows S1 and S2 come from the second, which read the plan and simulated nothing. Row N1 was found while the reduction was built.
+Rows R1 to R10 come from the first review. Rows S1 and S2 come from the second, which read the plan and simulated nothing. Row N1 was found while the reduction was built, and row N4 while the path benches were built.
 
 .. list-table::
    :header-rows: 1
@@ -68,7 +68,7 @@ Rows R1 to R10 come from the first review. Rows S1 and S2 come from the second, 
      - The timed-path gate is in no bench file, so a path 15% off still ends in SIGNOFF PASS.
      - high
      - The path benches and their 10% rows go into both bench sets, with a fixed sample in CI, and their time into the CI budget.
-     - Not built yet (``unbuilt:path``). The case holds for the bench files as they are: they hold only playback rows.
+     - The path benches ``path_branch3_ladder10_PAIR`` of the six pairs, each with a 10% row, in both bench sets. ``tests/path.rs``: ``one_path_point_agrees_with_a_hand_written_deck`` (``tests/cases/decks/hand_path_point.sp``, both edges within 0.1 ps), ``the_path_gate_catches_a_lost_capacitance_and_not_a_lumped_net``, ``path_settle_time_covers_both_stages``. ``tests/measure.rs``: ``path_error_by_hand``, ``worst_path_picks_the_largest_in_either_order``, ``path_error_just_past_the_bound``, ``a_failed_or_garbled_path_log_fails``, ``measure_command_prints_the_worst_path_error``. The path sessions are not yet in the CI budget.
    * - S2
      - ``sta`` times a different arc from the one the deck simulates, because nothing holds the side inputs.
      - high
@@ -89,3 +89,8 @@ Rows R1 to R10 come from the first review. Rows S1 and S2 come from the second, 
      - medium
      - Open. The gate is not eased and the row stays in the full set, which ends in SIGNOFF FAIL. The cause lies in the netlists or models against the kit's characterization at ss (hd misses by less, 21.6%), and the plan's remedy is characterization on the kit's extracted layouts, with the 10% bound.
      - ``miss:kit_tables-sky130_fd_sc_hdll-ss_n40C_1v44`` on ``signoff/pending``, with the figures of the full sign-off run in ``doc/results.md``.
+   * - N4
+     - A model that keeps a net's total capacitance moves the path delay too little for the 10% path gate. With net_ladder10's model replaced by its total capacitance at the receiver output (every load pin tied to it), the path of net_branch3 then net_ladder10 with the hd buf_4 at tt moves by 2.1% at most, because the hd inv_1 into the ladder's 226 fF makes most of a path delay of 1.1 to 2.6 ns.
+     - low
+     - None in the path gate, which judges the models in a timed path. The wire itself is gated by the wire-delay rows of the playback benches at max(2 ps, 5%). The path gate does catch a model whose capacitance is wrong: net_ladder10's model with half its capacitance moves the same path by 42.8%.
+     - ``tests/path.rs``: ``the_path_gate_catches_a_lost_capacitance_and_not_a_lumped_net`` runs the models, the halved net B and the lumped net B at the 12 grid points and pins both sides of the 10% bound.

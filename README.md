@@ -28,6 +28,7 @@ A playback runs 12 transients (four input slews of 15, 60, 250 and 900 ps, each 
 | `odrin signoff-benches` | tests/cases and the kit | `signoff/benches.sample.toml`, `signoff/benches.full.toml`, and the decks and models in `build/benches` |
 | `odrin kit-tables [--corner CORNER\|all] [--points 1,3,5,7\|all] [--cells tests/cases/cells.txt]` | the twin pairs, their netlists and Liberty tables | the median error of delay and transition against each library's own tables, per library and per cell, and every point in `build/kit_tables.CORNER.csv` |
 | `odrin measure LOG` | a playback log | one `NAME_ratio = VALUE` line for every figure, used by the sign-off benches |
+| `odrin measure --path LOG` | a path log | one `path_error_pct = VALUE` line with the worst path error, used by the path benches |
 | `odrin pending-check` | `signoff/pending` | nothing; it fails when the open list breaks its rules |
 
 The error ratio of a figure is |reduced - full| / max(2 ps, 5% of |full|), so a ratio above 1 is a miss. A measure that finds no crossing fails the run and gives no number. Slews are in library units: the time between the slew thresholds divided by the library's `slew_derate_from_library` (1.0 for hd and 0.75 for hdll). The thresholds come from each cell's own Liberty header.
@@ -65,6 +66,14 @@ The project is signed off by `signoff`, the sign-off tool that this project need
 
 Each playback bench has three spec rows (stage delay, wire delay and slew error ratio, at most 1), judged at the three corners on decks that `signoff` runs itself with the kit's netlists. The sample set plays net_branch3 back with all six pairs, and the full set adds net_ladder10. The `kit_tables` bench prints the median error of delay and of transition for each library, each at most 25% on plain netlists, at index positions 1, 3, 5 and 7 of each axis in the sample set and at all 49 points in the full set. Two planted faults must be caught: a projection with a different left basis (`tests/faults/left_basis.patch`) must be refused by the passivity check, and a lumped capacitor at the driver in place of the model (`tests/faults/lumped_driver.patch`) must fail the wire-delay row. What is not met or not built yet stands in `signoff/pending`, which CI prints. CI runs `.ci/run`. The figures of the last full run are in `doc/results.md`.
 
+Each path bench (`path_A_B_PAIR`) drives net A from both twins of a pair, places sky130_fd_sc_hd__inv_1 at net A's first load pin as the receiver, and lets the receiver drive net B. The chain runs once with both full nets and once with both reduced models, on the held-out grid. The path delay runs from the input pin's crossing of the driver's input threshold to the crossing of the receiver's output threshold at net B's first load pin. The spec row bounds the worst |reduced - full| / |full| over both twins, both edges and the 12 points at 10%. Both sets hold net_branch3 then net_ladder10 with all six pairs, from the lists `SAMPLE_PATHS` and `FULL_PATHS` in `src/benches.rs`. The settle time must cover the receiver into net_ladder10 at ss, so a path session took from 2 minutes (inv_1) to 7 minutes (ebufn_2) a corner in a run of `signoff run signoff/odrin.toml --only spec -j 2` on 2026-12-20. Note that a model which keeps a net's total capacitance hardly moves the path delay, because the receiver's delay into that capacitance is most of the path, so the wire-delay rows and not the path rows are the gate for the wire itself.
+
+| Bench | Figure | Bound |
+|---|---|---|
+| `pb_NET_PAIR` | worst error ratio of stage delay, wire delay and slew | 1 |
+| `path_A_B_PAIR` | worst path error | 10% |
+| `kit_tables` | median error of delay and of transition for each library | 25% |
+
 ## Dependencies
 
 | Crate | Why |
@@ -87,8 +96,8 @@ ngspice 45, the sky130A kit and `signoff` are used where they are installed. The
 | `src/reduce` | MNA, PRIMA, moments, Elmore delay, poles, the order choice and the passivity check |
 | `src/model` | the .red file and the ngspice subcircuits of the net and the model |
 | `src/kit` | the Liberty reader, the cell netlists and the shipped corners |
-| `src/sim` | the playback deck, ngspice runs and cache, and the measurement |
-| `decks/playback.sp` | the deck template |
+| `src/sim` | the playback and path decks, ngspice runs and cache, and the measurement |
+| `decks` | the deck templates of the playback, the path and the kit tables |
 | `tests/cases` | inputs that the project writes, with `generate.sh` for the nets |
 | `tests/faults` | the planted faults |
 | `signoff` | the configuration, the locked limits, the generated bench files and `pending` |

@@ -29,6 +29,21 @@ Worst error ratio per pair and corner, over net_branch3 and net_ladder10. Every 
 
 Run: `signoff run signoff/odrin.toml -D set=full` on commit 687953d, 2026-12-20. The planted lumped capacitor at the driver raised the buf_4 wire-delay ratio on net_branch3 to between 11.2 and 20 in the same run.
 
+## Two-stage paths
+
+Worst path error |reduced - full| / |full| per pair and corner for net_branch3 then net_ladder10, with sky130_fd_sc_hd__inv_1 as the receiver, over both twins, both edges and the 12 points of the held-out grid. The bound is 10%. The full path delays run from 0.85 ns to 7.9 ns, and no reduced path delay differs from its full one by more than 0.02 ps, which is two units of the sixth significant digit that the deck prints. These errors are therefore at the resolution of the printed figures.
+
+| Pair | tt_025C_1v80 | ss_n40C_1v44 | ff_100C_1v95 |
+|---|---|---|---|
+| inv_1 | 0.0004% | 0.0003% | 0.0007% |
+| clkbuf_8 | 0.0010% | 0.0002% | 0.0013% |
+| mux2_4 | 0.0009% | 0.0001% | 0.0010% |
+| a21oi_2 | 0.0005% | 0.0005% | 0.0007% |
+| ebufn_2 | 0.0005% | 0.0002% | 0.0007% |
+| buf_4 | 0.0008% | 0.0005% | 0.0010% |
+
+Run: `signoff run signoff/odrin.toml --only spec -j 2` on commit e55b192, 2026-12-20, which took 54 minutes on two cores, 39 of them for the 18 path sessions.
+
 ## Kit tables against ngspice
 
 Median of |ngspice - table| / table over the twelve cells, both edges and the index points, on the kit's plain netlists. The bound is 25%.
