@@ -28,7 +28,7 @@ Rows R1 to R10 come from the first review. Rows S1 and S2 come from the second, 
      - Elmore optimism judged from a bare-net Elmore delay against a loaded, driver-referenced delay, with sub-picosecond noise deciding the sign.
      - high
      - The Elmore delay is computed with the grid point's load at every load pin, the wire delay runs from the driver's output pin, a flag needs more than max(2 ps, 5%), and the step is small enough that halving it moves no delay by 0.1 ps.
-     - ``tests/reduce_theorems.rs``: ``elmore_of_a_three_node_ladder_by_hand`` (3.1 ps unloaded, 9.1 ps with 10 fF), ``elmore_of_a_tree_with_two_loads``, ``elmore_of_a_mesh_matches_the_admittance_moments``. ``tests/playback.rs``: ``halving_the_step_moves_no_delay_by_more_than_a_tenth_of_a_ps``, ``loaded_elmore_at_each_grid_load_by_hand`` (6.3, 8.1 and 15.9 ps for three sections of 100 ohm and 10 fF with 1, 7 and 33 fF, as ``odrin check`` prints them beside the wire delay). The report with flagged and unflagged rows is not built yet (``unbuilt:report``, ``unbuilt:loaded-elmore-report``).
+     - ``tests/reduce_theorems.rs``: ``elmore_of_a_three_node_ladder_by_hand`` (3.1 ps unloaded, 9.1 ps with 10 fF), ``elmore_of_a_tree_with_two_loads``, ``elmore_of_a_mesh_matches_the_admittance_moments``. ``tests/playback.rs``: ``halving_the_step_moves_no_delay_by_more_than_a_tenth_of_a_ps`` (the largest step is 2 ps, and halving it moved no delay by more than 0.002 ps in a run of the test on 2026-12-20; 5 ps moved a slew by 0.2 ps against the hand-written deck, so the step stays at 2 ps), ``loaded_elmore_at_each_grid_load_by_hand`` (6.3, 8.1 and 15.9 ps for three sections of 100 ohm and 10 fF with 1, 7 and 33 fF, as ``odrin check`` prints them beside the wire delay). The report with flagged and unflagged rows is not built yet (``unbuilt:report``, ``unbuilt:loaded-elmore-report``).
    * - R4
      - The whole sign-off matrix does not fit in CI.
      - high

@@ -45,10 +45,10 @@ pub const SAMPLE_NETS: [&str; 2] = ["net_branch3", "net_ladder10"];
 pub const PENDING: &str = "signoff/pending";
 
 /// Two-stage paths of the fixed sample, as net A then net B.
-pub const SAMPLE_PATHS: [(&str, &str); 1] = [("net_branch3", "net_ladder10")];
+pub const SAMPLE_PATHS: [(&str, &str); 1] = [("net_branch3", "net_tree2")];
 
 /// Every two-stage path with a bench in the full set.
-pub const FULL_PATHS: [(&str, &str); 1] = [("net_branch3", "net_ladder10")];
+pub const FULL_PATHS: [(&str, &str); 3] = [("net_branch3", "net_tree2"), ("net_tree3", "net_ladder10"), ("net_ladder100", "net_branch3")];
 
 /// Every net that the fixed sample judges, alone or in a path.
 pub fn sample_nets() -> Vec<&'static str> {
@@ -273,7 +273,7 @@ pub fn write_all(folder: &Path) -> Result<(), String> {
         let (net, model) = &models[net_name];
         for (pair, hd, hdll) in &drivers {
             let mut deck = playback::playback_deck(model, net, vec![hd.clone(), hdll.clone()]).map_err(|e| e.to_string())?;
-            deck.settle = playback::settle(&[&pair.hd, &pair.hdll], &corners, net).map_err(|e| e.to_string())?;
+            deck.settle = playback::settle(&[&pair.hd, &pair.hdll], &corners, net, &deck.points()).map_err(|e| e.to_string())?;
             let path = folder.join(format!("{}.sp", bench_name(net_name, &pair.hd)));
             write_atomic(&path, &deck.render()).map_err(|e| format!("{}: {}", path.display(), e))?;
             println!("  wrote {}", path.display());
@@ -287,7 +287,7 @@ pub fn write_all(folder: &Path) -> Result<(), String> {
         for (pair, hd, hdll) in &drivers {
             let mut deck = playback::path_deck((model_a, net_a), (model_b, net_b), vec![hd.clone(), hdll.clone()], receiver.clone())
                 .map_err(|e| e.to_string())?;
-            deck.settle = playback::path_settle(&[&pair.hd, &pair.hdll], RECEIVER, &corners, net_a, net_b).map_err(|e| e.to_string())?;
+            deck.settle = playback::path_settle(&[&pair.hd, &pair.hdll], RECEIVER, &corners, net_a, net_b, &deck.points()).map_err(|e| e.to_string())?;
             let path = folder.join(format!("{}.sp", path_bench_name(first, second, &pair.hd)));
             write_atomic(&path, &deck.render()).map_err(|e| format!("{}: {}", path.display(), e))?;
             println!("  wrote {}", path.display());

@@ -85,46 +85,71 @@ pub fn driver_of(cell: &str, pins: Vec<String>, header: &liberty::Header, arc: a
     })
 }
 
-/// The slowest of the four tables of each cell at a 20 to 80% input slew
-/// and the net's whole capacitance with the largest load at every load pin,
-/// at every given corner, and the net's largest Elmore delay with that load.
-fn slowest_stage(cells: &[&str], corners: &[Corner], net: &Net, slew: f64) -> Result<(f64, f64), PlaybackError> {
-    let largest_load = HELD_OUT_LOADS.iter().cloned().fold(0.0, f64::max);
-    let load = net.total_capacitance() + largest_load * net.loads().len() as f64;
-    let elmore = moments::elmore(net, largest_load).map_err(fail(&net.name))?.into_iter().fold(0.0, f64::max);
-    let mut slowest: f64 = 0.0;
+/// The table arcs of each cell at every given corner.
+fn stage_arcs(cells: &[&str], corners: &[Corner]) -> Result<Vec<kit_tables::TableArc>, PlaybackError> {
+    let mut arcs = Vec::new();
     for cell in cells {
         let ports = kit::netlist(cell).map_err(fail(cell))?.ports;
         for corner in corners {
-            let arc = kit_tables::table_arc(cell, "", corner, ports.clone()).map_err(fail(cell))?;
-            let transition = slew / arc.driver.thresholds.slew_derate;
-            slowest = slowest.max(arc.slowest(transition, load).map_err(fail(cell))?);
+            arcs.push(kit_tables::table_arc(cell, "", corner, ports.clone()).map_err(fail(cell))?);
         }
+    }
+    Ok(arcs)
+}
+
+/// The slowest of the four tables of the arcs at a 20 to 80% input slew and
+/// the net's whole capacitance with `cload` at every load pin, and the net's
+/// largest Elmore delay with that load.
+fn slowest_stage(arcs: &[kit_tables::TableArc], net: &Net, slew: f64, cload: f64) -> Result<(f64, f64), PlaybackError> {
+    let load = net.total_capacitance() + cload * net.loads().len() as f64;
+    let elmore = moments::elmore(net, cload).map_err(fail(&net.name))?.into_iter().fold(0.0, f64::max);
+    let mut slowest: f64 = 0.0;
+    for arc in arcs {
+        let transition = slew / arc.driver.thresholds.slew_derate;
+        slowest = slowest.max(arc.slowest(transition, load).map_err(fail(&arc.driver.cell))?);
     }
     Ok((slowest, elmore))
 }
 
-/// Time for the slowest driver to settle on a net: twice the slowest table
-/// figure of each cell at the grid's slowest input and the net's whole
-/// capacitance with the largest load at every load pin, plus twice the
-/// loaded Elmore delay and 1 ns, at every given corner.
-pub fn settle(cells: &[&str], corners: &[Corner], net: &Net) -> Result<f64, PlaybackError> {
-    let slowest_slew = HELD_OUT_SLEWS.iter().cloned().fold(0.0, f64::max);
-    let (slowest, elmore) = slowest_stage(cells, corners, net, slowest_slew)?;
-    Ok(2.0 * (slowest + elmore) + 1e-9)
+/// Time for the slowest driver to settle on a net at each grid point (input
+/// slew, load at every load pin): twice the slowest table figure of each
+/// cell at that slew and the net's whole capacitance with that load, plus
+/// twice the loaded Elmore delay and 1 ns, at every given corner.
+pub fn settle(cells: &[&str], corners: &[Corner], net: &Net, points: &[(f64, f64)]) -> Result<Vec<f64>, PlaybackError> {
+    let arcs = stage_arcs(cells, corners)?;
+    points
+        .iter()
+        .map(|&(slew, cload)| {
+            let (slowest, elmore) = slowest_stage(&arcs, net, slew, cload)?;
+            Ok(2.0 * (slowest + elmore) + 1e-9)
+        })
+        .collect()
 }
 
-/// Time for a path to settle: the drivers' settle time on net A, then the
-/// receiver's on net B. The receiver's input slew is taken as the drivers'
-/// slowest table figure plus twice net A's loaded Elmore delay, which bounds
-/// the 20 to 80% time at net A's load pins, because a library transition is
-/// that time divided by a derate of at most 1.
-pub fn path_settle(cells: &[&str], receiver: &str, corners: &[Corner], first: &Net, second: &Net) -> Result<f64, PlaybackError> {
-    let slowest_slew = HELD_OUT_SLEWS.iter().cloned().fold(0.0, f64::max);
-    let (slowest, elmore) = slowest_stage(cells, corners, first, slowest_slew)?;
-    let received = (slowest + 2.0 * elmore).max(slowest_slew);
-    let (receiver_slowest, receiver_elmore) = slowest_stage(&[receiver], corners, second, received)?;
-    Ok(2.0 * (slowest + elmore) + 1e-9 + 2.0 * (receiver_slowest + receiver_elmore) + 1e-9)
+/// Time for a path to settle at each grid point: the drivers' settle time on
+/// net A, then the receiver's on net B. The receiver's input slew is taken as
+/// the drivers' slowest table figure plus twice net A's loaded Elmore delay,
+/// which bounds the 20 to 80% time at net A's load pins, because a library
+/// transition is that time divided by a derate of at most 1.
+pub fn path_settle(
+    cells: &[&str],
+    receiver: &str,
+    corners: &[Corner],
+    first: &Net,
+    second: &Net,
+    points: &[(f64, f64)],
+) -> Result<Vec<f64>, PlaybackError> {
+    let arcs = stage_arcs(cells, corners)?;
+    let receivers = stage_arcs(&[receiver], corners)?;
+    points
+        .iter()
+        .map(|&(slew, cload)| {
+            let (slowest, elmore) = slowest_stage(&arcs, first, slew, cload)?;
+            let received = (slowest + 2.0 * elmore).max(slew);
+            let (receiver_slowest, receiver_elmore) = slowest_stage(&receivers, second, received, cload)?;
+            Ok(2.0 * (slowest + elmore) + 1e-9 + 2.0 * (receiver_slowest + receiver_elmore) + 1e-9)
+        })
+        .collect()
 }
 
 /// The full net and its model as subcircuits under the given names, after
@@ -165,7 +190,7 @@ pub fn playback_deck(red: &RedFile, net: &Net, drivers: Vec<Driver>) -> Result<P
         slews: HELD_OUT_SLEWS.to_vec(),
         cloads: HELD_OUT_LOADS.to_vec(),
         max_step: MAX_STEP,
-        settle: 0.0,
+        settle: Vec::new(),
     })
 }
 
@@ -196,7 +221,7 @@ pub fn path_deck(first: (&RedFile, &Net), second: (&RedFile, &Net), drivers: Vec
         slews: HELD_OUT_SLEWS.to_vec(),
         cloads: HELD_OUT_LOADS.to_vec(),
         max_step: MAX_STEP,
-        settle: 0.0,
+        settle: Vec::new(),
     })
 }
 
@@ -265,7 +290,7 @@ pub fn run_path(simulator: &Simulator, deck: &PathDeck) -> Result<Vec<PathCompar
 pub fn check(red: &RedFile, net: &Net, cell: &str, corner: &Corner, cache: bool) -> Result<Checked, PlaybackError> {
     let (driver, cells) = driver(cell, corner)?;
     let mut deck = playback_deck(red, net, vec![driver])?;
-    deck.settle = settle(&[cell], std::slice::from_ref(corner), net)?;
+    deck.settle = settle(&[cell], std::slice::from_ref(corner), net, &deck.points())?;
     let simulator = simulator(corner, cells, cache.then(|| PathBuf::from("build/cache")));
     run(&simulator, &deck)
 }

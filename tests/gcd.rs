@@ -229,7 +229,7 @@ fn full_order_model_of_the_largest_gcd_net_plays_back_exactly() {
     let mut deck = playback::playback_deck(&model, &net, vec![driver]).unwrap();
     deck.slews = vec![60e-12];
     deck.cloads = vec![7e-15];
-    deck.settle = playback::settle(&[cell], std::slice::from_ref(&corner), &net).unwrap();
+    deck.settle = playback::settle(&[cell], std::slice::from_ref(&corner), &net, &deck.points()).unwrap();
     let checked = playback::run(&playback::simulator(&corner, cells, None), &deck).unwrap();
 
     // name every load pin as the SPEF does

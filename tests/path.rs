@@ -62,7 +62,7 @@ fn one_path_point_agrees_with_a_hand_written_deck() {
     let mut deck = playback::path_deck((&model_a, &first), (&model_b, &second), vec![driver], receiver).unwrap();
     deck.slews = vec![60e-12];
     deck.cloads = vec![7e-15];
-    deck.settle = playback::path_settle(&["sky130_fd_sc_hd__buf_4"], RECEIVER, &[corner], &first, &second).unwrap();
+    deck.settle = playback::path_settle(&["sky130_fd_sc_hd__buf_4"], RECEIVER, &[corner], &first, &second, &deck.points()).unwrap();
     let comparisons = playback::run_path(&simulator, &deck).unwrap();
 
     // the hand-written deck, with the same models and cells
@@ -130,7 +130,7 @@ fn the_path_gate_catches_a_lost_capacitance_and_not_a_lumped_net() {
     let model_b = red::build(&second, "net_ladder10", OrderRequest::Auto, 0.0, FIT_SLEW).unwrap();
     let (driver, receiver, simulator, corner) = buf_4_at_tt();
     let mut deck = playback::path_deck((&model_a, &first), (&model_b, &second), vec![driver], receiver).unwrap();
-    deck.settle = playback::path_settle(&["sky130_fd_sc_hd__buf_4"], RECEIVER, &[corner], &first, &second).unwrap();
+    deck.settle = playback::path_settle(&["sky130_fd_sc_hd__buf_4"], RECEIVER, &[corner], &first, &second, &deck.points()).unwrap();
     let honest = worst_of("models", &deck, &simulator);
     assert!(honest <= PATH_MAX_PCT, "{}", honest);
 
@@ -157,13 +157,23 @@ fn path_settle_time_covers_both_stages() {
     let (first, second) = (benches::read_case("net_branch3").unwrap(), benches::read_case("net_ladder10").unwrap());
     let corners = kit::shipped().unwrap();
     let cells = ["sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hdll__buf_4"];
-    let path = playback::path_settle(&cells, RECEIVER, &corners, &first, &second).unwrap();
-    let drivers = playback::settle(&cells, &corners, &first).unwrap();
-    let receiver = playback::settle(&[RECEIVER], &corners, &second).unwrap();
-    println!("  path {:.2} ns, drivers on net A {:.2} ns, receiver on net B {:.2} ns", path * 1e9, drivers * 1e9, receiver * 1e9);
-    assert!(path >= drivers + receiver, "{} {} {}", path, drivers, receiver);
+    let points = [(900e-12, 33e-15), (60e-12, 7e-15)];
+    let path = playback::path_settle(&cells, RECEIVER, &corners, &first, &second, &points).unwrap();
+    let drivers = playback::settle(&cells, &corners, &first, &points).unwrap();
+    let receiver = playback::settle(&[RECEIVER], &corners, &second, &points).unwrap();
+    for index in 0..points.len() {
+        println!(
+            "  {:.0} ps, {:.0} fF: path {:.2} ns, drivers on net A {:.2} ns, receiver on net B {:.2} ns",
+            points[index].0 * 1e12,
+            points[index].1 * 1e15,
+            path[index] * 1e9,
+            drivers[index] * 1e9,
+            receiver[index] * 1e9
+        );
+        assert!(path[index] >= drivers[index] + receiver[index], "{:?} {:?} {:?}", path, drivers, receiver);
+    }
 
     // the same with cells and corners in the other order
     let reversed: Vec<kit::Corner> = corners.iter().rev().cloned().collect();
-    assert_eq!(path, playback::path_settle(&[cells[1], cells[0]], RECEIVER, &reversed, &first, &second).unwrap());
+    assert_eq!(path, playback::path_settle(&[cells[1], cells[0]], RECEIVER, &reversed, &first, &second, &points).unwrap());
 }

@@ -147,20 +147,26 @@ fn a_full_order_model_plays_back_like_its_net() {
 
 #[test]
 fn settle_time_follows_the_slowest_driver_and_corner() {
-    println!("settle time of net_branch3 for a21oi_2 at ss and buf_4 at tt, in both orders");
+    println!("settle time of net_branch3 for a21oi_2 at ss and buf_4 at tt, in both orders, at the grid's corners");
     let net = odrin::benches::read_case("net_branch3").unwrap();
     let ss = kit::corner("ss_n40C_1v44").unwrap();
     let tt = kit::corner("tt_025C_1v80").unwrap();
-    let slow = playback::settle(&["sky130_fd_sc_hd__a21oi_2"], std::slice::from_ref(&ss), &net).unwrap();
-    let fast = playback::settle(&["sky130_fd_sc_hd__buf_4"], std::slice::from_ref(&tt), &net).unwrap();
-    println!("  a21oi_2 at ss {:.2} ns, buf_4 at tt {:.2} ns", slow * 1e9, fast * 1e9);
+    let points = [(900e-12, 33e-15), (15e-12, 1e-15), (900e-12, 1e-15), (15e-12, 33e-15)];
+    let slow = playback::settle(&["sky130_fd_sc_hd__a21oi_2"], std::slice::from_ref(&ss), &net, &points).unwrap();
+    let fast = playback::settle(&["sky130_fd_sc_hd__buf_4"], std::slice::from_ref(&tt), &net, &points).unwrap();
+    for (point, (s, f)) in points.iter().zip(slow.iter().zip(&fast)) {
+        println!("  {:.0} ps, {:.0} fF: a21oi_2 at ss {:.2} ns, buf_4 at tt {:.2} ns", point.0 * 1e12, point.1 * 1e15, s * 1e9, f * 1e9);
+    }
 
     // the hd a21oi_2 output rose 50% only 3.9 ns after its input at ss with 33 fF loads
-    assert!(slow > 2.0 * 3.9e-9, "{}", slow);
-    assert!(fast < slow);
+    assert!(slow[0] > 2.0 * 3.9e-9, "{}", slow[0]);
+    assert!(fast.iter().zip(&slow).all(|(f, s)| f < s));
+
+    // the slowest input and the largest load need the longest settle, each alone a shorter one
+    assert!(fast[1] < fast[2] && fast[2] < fast[0] && fast[1] < fast[3] && fast[3] < fast[0], "{:?}", fast);
     let both = [tt.clone(), ss.clone()];
-    let one = playback::settle(&["sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__a21oi_2"], &both, &net).unwrap();
-    let other = playback::settle(&["sky130_fd_sc_hd__a21oi_2", "sky130_fd_sc_hd__buf_4"], &[ss, tt], &net).unwrap();
+    let one = playback::settle(&["sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__a21oi_2"], &both, &net, &points).unwrap();
+    let other = playback::settle(&["sky130_fd_sc_hd__a21oi_2", "sky130_fd_sc_hd__buf_4"], &[ss, tt], &net, &points).unwrap();
     assert_eq!(one, other);
     assert_eq!(one, slow);
 }

@@ -8,7 +8,7 @@ pub const PLAYBACK_TEMPLATE: &str = include_str!("../../decks/playback.sp");
 
 /// Largest transient step. Halving it moves no delay of the playback decks by
 /// more than 0.1 ps, which a test checks at one point.
-pub const MAX_STEP: f64 = 1e-12;
+pub const MAX_STEP: f64 = 2e-12;
 
 /// The held-out grid: 20 to 80% input slews and the load at every load pin.
 pub const HELD_OUT_SLEWS: [f64; 4] = [15e-12, 60e-12, 250e-12, 900e-12];
@@ -129,9 +129,9 @@ pub struct Playback {
     pub cloads: Vec<f64>,
     /// Largest transient step, MAX_STEP unless a test halves it.
     pub max_step: f64,
-    /// Time given to the slowest driver to settle after each input edge; at
-    /// least `settle_time` of the slews.
-    pub settle: f64,
+    /// Time given to the slowest driver to settle after each input edge, one
+    /// figure for each grid point; never less than `settle_floor` of its slew.
+    pub settle: Vec<f64>,
 }
 
 /// The deck's own name of the load pin at `index`. SPEF pin names such as
@@ -151,10 +151,15 @@ pub fn output_edges(inverting: bool) -> [Edge; 2] {
     if inverting { [Edge::Fall, Edge::Rise] } else { [Edge::Rise, Edge::Fall] }
 }
 
-/// The least time the output is given to settle after each input edge.
-pub fn settle_time(slews: &[f64]) -> f64 {
-    let slowest = slews.iter().cloned().fold(0.0, f64::max);
-    3e-9 + 2.0 * slowest / 0.6
+/// The least time the output is given to settle after an input edge of this slew.
+pub fn settle_floor(slew: f64) -> f64 {
+    3e-9 + 2.0 * slew / 0.6
+}
+
+/// The settle time of one grid point: the deck's own figure for the point,
+/// never below the floor of its slew.
+pub fn settle_at(settle: &[f64], point: usize, slew: f64) -> f64 {
+    settle.get(point).copied().unwrap_or(0.0).max(settle_floor(slew))
 }
 
 pub fn stop_time(slew: f64, settle: f64) -> f64 {
@@ -186,12 +191,24 @@ pub fn grid_constants(text: &mut String, points: &[(f64, f64)]) {
     }
 }
 
+/// The vectors that the measures read, so that ngspice keeps no others.
+/// Keeping every node of every step ran a 23-pin net past ngspice's 5 GB
+/// data limit.
+pub fn save(text: &mut String, nodes: &[String]) {
+    let _ = writeln!(text, "save in vdd {}", nodes.join(" "));
+}
+
 /// The transient of one grid point, up to the supply vector that the
-/// measures scale their thresholds by.
+/// measures scale their thresholds by. The plot of the point before is
+/// dropped first, because its figures are printed.
 pub fn transient(text: &mut String, point: usize, (slew, cload): (f64, f64), max_step: f64, settle: f64) {
+    if point > 0 {
+        let _ = writeln!(text, "destroy all");
+    }
     let _ = writeln!(text, "* point {}: slew {} ps, load {} fF", point, slew * 1e12, cload * 1e15);
     let _ = writeln!(text, "alterparam slew={}", spice_number(slew));
     let _ = writeln!(text, "alterparam cload={}", spice_number(cload));
+    let _ = writeln!(text, "alterparam settle={}", spice_number(settle));
     let _ = writeln!(text, "reset");
     let _ = writeln!(text, "tran {} {} 0 {}", spice_number(max_step), spice_number(stop_time(slew, settle)), spice_number(max_step));
     let _ = writeln!(text, "let supply = v(vdd)[0]");
@@ -216,7 +233,7 @@ impl Playback {
     /// The deck's title and body, without models, cells, temperature, the
     /// supply parameter or `.end`, as a `signoff` bench wants it.
     pub fn render(&self) -> String {
-        let settle = self.settle.max(settle_time(&self.slews));
+        let points = self.points();
         let cells: Vec<&str> = self.drivers.iter().map(|d| d.cell.as_str()).collect();
 
         // nets
@@ -253,27 +270,36 @@ impl Playback {
         for driver in &self.drivers {
             let _ = writeln!(constants, "echo \"derate_{} = {}\"", driver.label, driver.thresholds.slew_derate);
         }
-        grid_constants(&mut constants, &self.points());
+        grid_constants(&mut constants, &points);
 
         // one transient for each grid point
-        let mut points = String::new();
-        for (point, grid) in self.points().into_iter().enumerate() {
-            transient(&mut points, point, grid, self.max_step, settle);
-            for driver in &self.drivers {
-                self.measures(&mut points, driver, point);
+        let mut text = String::new();
+        let mut kept = Vec::new();
+        for driver in &self.drivers {
+            for instance in [Instance::Full, Instance::Reduced] {
+                kept.push(node("o", &driver.label, instance, "drv"));
+                kept.extend((0..self.loads.len()).map(|index| node("l", &driver.label, instance, &load_key(index))));
             }
         }
+        save(&mut text, &kept);
+        for (point, &grid) in points.iter().enumerate() {
+            transient(&mut text, point, grid, self.max_step, settle_at(&self.settle, point, grid.0));
+            for driver in &self.drivers {
+                self.measures(&mut text, driver, point);
+            }
+        }
+        let first = settle_at(&self.settle, 0, points.first().map_or(0.0, |p| p.0));
 
         fill(
             PLAYBACK_TEMPLATE,
             &[
                 ("NET", &self.net),
                 ("CELLS", &cells.join(" and ")),
-                ("SETTLE", &spice_number(settle)),
+                ("SETTLE", &spice_number(first)),
                 ("NETS", nets.trim_end()),
                 ("INSTANCES", instances.trim_end()),
                 ("CONSTANTS", constants.trim_end()),
-                ("POINTS", points.trim_end()),
+                ("POINTS", text.trim_end()),
             ],
         )
     }

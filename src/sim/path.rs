@@ -4,7 +4,7 @@ use std::fmt::Write;
 
 use crate::model::subckt::spice_number;
 use crate::sim::deck::{
-    Driver, Edge, Instance, fill, grid_constants, grid_points, input_edge, load_key, node, output_edges, settle_time, transient,
+    Driver, Edge, Instance, fill, grid_constants, grid_points, input_edge, load_key, node, output_edges, save, settle_at, transient,
 };
 
 pub const PATH_TEMPLATE: &str = include_str!("../../decks/path.sp");
@@ -31,9 +31,9 @@ pub struct PathDeck {
     pub slews: Vec<f64>,
     pub cloads: Vec<f64>,
     pub max_step: f64,
-    /// Time from each input edge until net B has settled; at least
-    /// `settle_time` of the slews.
-    pub settle: f64,
+    /// Time from each input edge until net B has settled, one figure for
+    /// each grid point; never less than `settle_floor` of its slew.
+    pub settle: Vec<f64>,
 }
 
 const STAGES: [&str; 2] = ["a", "b"];
@@ -57,7 +57,7 @@ impl PathDeck {
     /// The deck's title and body, without models, cells, temperature, the
     /// supply parameter or `.end`, as a `signoff` bench wants it.
     pub fn render(&self) -> String {
-        let settle = self.settle.max(settle_time(&self.slews));
+        let grid = self.points();
         let cells: Vec<&str> = self.drivers.iter().map(|d| d.cell.as_str()).collect();
 
         // nets
@@ -89,12 +89,19 @@ impl PathDeck {
         for (index, driver) in self.drivers.iter().enumerate() {
             let _ = writeln!(constants, "echo \"driver_{} = {}\"", driver.label, index);
         }
-        grid_constants(&mut constants, &self.points());
+        grid_constants(&mut constants, &grid);
 
         // one transient for each grid point
         let mut points = String::new();
-        for (point, grid) in self.points().into_iter().enumerate() {
-            transient(&mut points, point, grid, self.max_step, settle);
+        let mut kept = Vec::new();
+        for driver in &self.drivers {
+            for instance in [Instance::Full, Instance::Reduced] {
+                kept.push(node(STAGES[1], &driver.label, instance, &load_key(0)));
+            }
+        }
+        save(&mut points, &kept);
+        for (point, &at) in grid.iter().enumerate() {
+            transient(&mut points, point, at, self.max_step, settle_at(&self.settle, point, at.0));
             for driver in &self.drivers {
                 self.measures(&mut points, driver, point);
             }
@@ -107,7 +114,7 @@ impl PathDeck {
                 ("NET_B", &self.nets[1].name),
                 ("CELLS", &cells.join(" and ")),
                 ("RECEIVER", &self.receiver.cell),
-                ("SETTLE", &spice_number(settle)),
+                ("SETTLE", &spice_number(settle_at(&self.settle, 0, grid.first().map_or(0.0, |p| p.0)))),
                 ("NETS", nets.trim_end()),
                 ("INSTANCES", instances.trim_end()),
                 ("CONSTANTS", constants.trim_end()),
