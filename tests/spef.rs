@@ -109,6 +109,11 @@ fn port_nets_of_a_flow_style_file() {
     assert_eq!(net.name, "resp_msg[6]");
     assert_eq!(port_list(&net), vec![("_0895_:X".into(), Role::Driver), ("resp_msg[6]".into(), Role::Load)]);
 
+    // read the same net by its name as the file escapes it, and miss an unknown one
+    assert_eq!(spef.net(r"resp_msg\[6\]").unwrap().name, "resp_msg[6]");
+    assert_eq!(spef.net(r"ctrl\.state\[1\]").unwrap().name, "ctrl.state[1]");
+    assert!(spef.net(r"resp_msg\[7\]").is_none());
+
     // read the internal net, loads in file order
     let net = spef.net("ctrl.state[1]").unwrap().to_net(None).unwrap();
     println!("{}: {:?}", net.name, port_list(&net));

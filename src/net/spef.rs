@@ -185,9 +185,10 @@ pub struct Spef {
 }
 
 impl Spef {
-    /// A net by its name after the name map, or by its `*N` index.
+    /// A net by its name after the name map, as written in the file with its
+    /// escapes (`resp_msg\[6\]`) or without them, or by its `*N` index.
     pub fn net(&self, name: &str) -> Option<&SpefNet> {
-        if let Some(&i) = self.index.get(name) {
+        if let Some(&i) = self.index.get(name).or_else(|| self.index.get(&unescape(name))) {
             return Some(&self.nets[i]);
         }
         let mapped = name.strip_prefix('*')?.parse::<u64>().ok()?;
