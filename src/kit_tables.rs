@@ -145,7 +145,7 @@ fn timing_of<'a>(pin: &'a liberty::Pin, arc: &arcs::Arc) -> Result<&'a Timing, S
 pub fn table_arc(cell: &str, pair: &str, corner: &Corner, pins: Vec<String>) -> Result<TableArc, String> {
     let library = Library::of_cell(cell).map_err(|e| e.to_string())?;
     let path = corner.liberty(library);
-    let parsed = liberty::read_liberty(path).map_err(|e| e.to_string())?;
+    let parsed = liberty::read_liberty_shared(path).map_err(|e| e.to_string())?;
     let header = parsed.header().map_err(|e| e.to_string())?;
     let arc = arcs::arc(&parsed, cell).map_err(|e| e.to_string())?;
     let description = parsed.cell(cell).map_err(|e| e.to_string())?;

@@ -60,7 +60,7 @@ pub fn thresholds(header: &liberty::Header) -> Thresholds {
 pub fn driver(cell: &str, corner: &Corner) -> Result<(Driver, String), PlaybackError> {
     let netlist = kit::netlist(cell).map_err(fail(cell))?;
     let path = kit::liberty_for(cell, corner).map_err(fail(cell))?;
-    let library = kit::read_liberty(&path).map_err(fail(cell))?;
+    let library = kit::read_liberty_shared(&path).map_err(fail(cell))?;
     let header = library.header().map_err(fail(cell))?;
     let arc = arcs::arc(&library, cell).map_err(fail(cell))?;
     Ok((driver_of(cell, netlist.ports.clone(), &header, arc)?, netlist.text))

@@ -1018,3 +1018,14 @@ fn made_up_roots_with_disagreeing_headers_are_refused() {
     println!("refused: {error}");
     assert!(matches!(error, KitError::Read { .. }));
 }
+
+#[test]
+fn a_shared_library_is_read_once() {
+    println!("the hdll tt Liberty read twice through the shared reader, and a missing file twice");
+    let first = odrin::kit::read_liberty_shared(&hdll_tt()).unwrap();
+    let second = odrin::kit::read_liberty_shared(&hdll_tt()).unwrap();
+    assert!(std::sync::Arc::ptr_eq(&first, &second));
+    let missing = case("no_such_library.lib");
+    assert!(odrin::kit::read_liberty_shared(&missing).is_err());
+    assert!(odrin::kit::read_liberty_shared(&missing).is_err());
+}

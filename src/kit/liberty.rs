@@ -752,6 +752,21 @@ pub fn read_liberty(path: &Path) -> Result<Liberty, LibertyError> {
     }
 }
 
+/// A library read once for the whole process and shared from then on,
+/// because the bench writer asks for the same few files hundreds of times.
+pub fn read_liberty_shared(path: &Path) -> Result<std::sync::Arc<Liberty>, LibertyError> {
+    use std::collections::HashMap;
+    use std::sync::{Arc, Mutex, OnceLock};
+    static READ: OnceLock<Mutex<HashMap<PathBuf, Arc<Liberty>>>> = OnceLock::new();
+    let cache = READ.get_or_init(|| Mutex::new(HashMap::new()));
+    if let Some(found) = cache.lock().unwrap_or_else(|e| e.into_inner()).get(path) {
+        return Ok(found.clone());
+    }
+    let library = Arc::new(read_liberty(path)?);
+    cache.lock().unwrap_or_else(|e| e.into_inner()).insert(path.to_path_buf(), library.clone());
+    Ok(library)
+}
+
 /// Reads the library header, parsing only as far as the first cell group.
 pub fn read_header(path: &Path) -> Result<Header, LibertyError> {
     let mut reader = open(path)?;

@@ -13,7 +13,7 @@ use std::path::{Path, PathBuf};
 
 pub use cells::{CellNetlist, netlist, twin};
 pub use corners::{Corner, corner, liberty_for, model_library, shipped};
-pub use liberty::{Header, LibertyError, read_header, read_liberty};
+pub use liberty::{Header, LibertyError, read_header, read_liberty, read_liberty_shared};
 
 /// The PDK root, `$PDK_ROOT` when it is set and not empty, else `/opt/pdk`.
 pub fn pdk_root() -> PathBuf {
