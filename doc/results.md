@@ -1,57 +1,61 @@
 # Measured results
 
-These figures come from the sign-off runs named under each table. The worst error ratio of a figure is |reduced - full| / max(2 ps, 5% of |full|) over both twins, every load pin, both edges and the 12 points of the held-out grid; a ratio above 1 would be a miss.
+These figures come from the sign-off runs named under each table. The error ratio of a figure is |reduced - full| / max(2 ps, 5% of |full|), taken over both twins, every load pin, both edges and the 12 points of the held-out grid, and a ratio above 1 would be a miss. The path error is |reduced - full| / |full| of the path delay, with a bound of 10%.
 
 ## Playback of the reduced models
 
-Worst error ratio per pair and corner, over net_branch3 and net_ladder10. Every ratio is below 0.01, so the models (q = 2 for net_branch3 and q = 3 for net_ladder10, chosen automatically) play back within a hundredth of the bound.
+Worst error ratio of each net over the six pairs and the three corners, with the pair and corner where it occurred. A worst ratio that rounds to 0.0000 names no place.
 
-| Pair | Corner | Stage delay | Wire delay | Slew |
+| Net | Model | Stage delay | Wire delay | Slew |
 |---|---|---|---|---|
-| inv_1 | tt_025C_1v80 | 0.0002 | 0.0001 | 0.0009 |
-| inv_1 | ss_n40C_1v44 | 0.0001 | 0.0001 | 0.0004 |
-| inv_1 | ff_100C_1v95 | 0.0002 | 0.0001 | 0.0010 |
-| clkbuf_8 | tt_025C_1v80 | 0.0014 | 0.0046 | 0.0076 |
-| clkbuf_8 | ss_n40C_1v44 | 0.0002 | 0.0009 | 0.0032 |
-| clkbuf_8 | ff_100C_1v95 | 0.0034 | 0.0095 | 0.0090 |
-| mux2_4 | tt_025C_1v80 | 0.0004 | 0.0013 | 0.0043 |
-| mux2_4 | ss_n40C_1v44 | 0.0000 | 0.0003 | 0.0014 |
-| mux2_4 | ff_100C_1v95 | 0.0010 | 0.0019 | 0.0048 |
-| a21oi_2 | tt_025C_1v80 | 0.0002 | 0.0006 | 0.0010 |
-| a21oi_2 | ss_n40C_1v44 | 0.0003 | 0.0001 | 0.0004 |
-| a21oi_2 | ff_100C_1v95 | 0.0003 | 0.0003 | 0.0010 |
-| ebufn_2 | tt_025C_1v80 | 0.0002 | 0.0002 | 0.0005 |
-| ebufn_2 | ss_n40C_1v44 | 0.0001 | 0.0001 | 0.0002 |
-| ebufn_2 | ff_100C_1v95 | 0.0004 | 0.0004 | 0.0006 |
-| buf_4 | tt_025C_1v80 | 0.0007 | 0.0026 | 0.0059 |
-| buf_4 | ss_n40C_1v44 | 0.0002 | 0.0008 | 0.0028 |
-| buf_4 | ff_100C_1v95 | 0.0015 | 0.0051 | 0.0067 |
+| net_branch3 | q = 2, order 6 | 0.0032 (clkbuf_8, ff) | 0.0095 (clkbuf_8, ff) | 0.0088 (clkbuf_8, ff) |
+| net_ladder3 | full order | 0.0001 (mux2_4, tt) | 0.0000 | 0.0000 |
+| net_ladder10 | q = 3, order 6 | 0.0001 (inv_1, ff) | 0.0004 (inv_1, ff) | 0.0003 (inv_1, ss) |
+| net_ladder100 | q = 3, order 6 | 0.0002 (ebufn_2, ss) | 0.0006 (clkbuf_8, ff) | 0.0003 (clkbuf_8, ff) |
+| net_tree2 | q = 2, order 6 | 0.0003 (clkbuf_8, tt) | 0.0006 (inv_1, ff) | 0.0014 (clkbuf_8, ff) |
+| net_tree3 | q = 2, order 8 | 0.0004 (clkbuf_8, ff) | 0.0010 (clkbuf_8, ff) | 0.0023 (clkbuf_8, ff) |
+| net_gcd_net_1 | full order (65 states, 23 pins) | 0.0001 (mux2_4, tt) | 0.0000 | 0.0000 |
 
-Run: `signoff run signoff/odrin.toml -D set=full` on commit 687953d, 2026-12-20. The planted lumped capacitor at the driver raised the buf_4 wire-delay ratio on net_branch3 to between 11.2 and 20 in the same run.
+No net misses, so none stands on `signoff/pending` as `miss:NET`. The models were chosen by `--q auto` at the fit slew of 20 ps. The strongest driver, clkbuf_8 at ff, gives the largest ratios, because its fast edges reach the highest frequencies of the net.
+
+The five drawn nets were not played back (`signoff/pending` says why).
 
 ## Two-stage paths
 
-Worst path error |reduced - full| / |full| per pair and corner for net_branch3 then net_ladder10, with sky130_fd_sc_hd__inv_1 as the receiver, over both twins, both edges and the 12 points of the held-out grid. The bound is 10%. The full path delays run from 0.85 ns to 7.9 ns, and no reduced path delay differs from its full one by more than 0.02 ps, which is two units of the sixth significant digit that the deck prints. These errors are therefore at the resolution of the printed figures.
+Worst path error of each path over the six pairs and the three corners, with sky130_fd_sc_hd__inv_1 as the receiver.
 
-| Pair | tt_025C_1v80 | ss_n40C_1v44 | ff_100C_1v95 |
-|---|---|---|---|
-| inv_1 | 0.0004% | 0.0003% | 0.0007% |
-| clkbuf_8 | 0.0010% | 0.0002% | 0.0013% |
-| mux2_4 | 0.0009% | 0.0001% | 0.0010% |
-| a21oi_2 | 0.0005% | 0.0005% | 0.0007% |
-| ebufn_2 | 0.0005% | 0.0002% | 0.0007% |
-| buf_4 | 0.0008% | 0.0005% | 0.0010% |
+| Net A | Net B | Worst path error |
+|---|---|---|
+| net_branch3 | net_tree2 | 0.0057% (clkbuf_8, ff) |
+| net_tree3 | net_ladder10 | 0.0010% (mux2_4, ff) |
+| net_ladder100 | net_branch3 | 0.0010% (mux2_4, tt) |
 
-Run: `signoff run signoff/odrin.toml --only spec -j 2` on commit e55b192, 2026-12-20, which took 54 minutes on two cores, 39 of them for the 18 path sessions.
+A path error this small is at the resolution of the six digits that the deck prints. A path gate of 10% does not catch a net lumped into its total capacitance (2.1% on net_branch3 then net_ladder10 in `tests/path.rs`), which is why the wire-delay rows gate the wire itself.
 
 ## Kit tables against ngspice
 
-Median of |ngspice - table| / table over the twelve cells, both edges and the index points, on the kit's plain netlists. The bound is 25%.
+Median of |ngspice - table| / table over the twelve cells, both edges and all 49 index points, on the kit's plain netlists. The bound is 25%.
 
-| Corner | Points | hd delay | hd transition | hdll delay | hdll transition |
-|---|---|---|---|---|---|
-| tt_025C_1v80 | 49 | 9.87% | 11.05% | 12.53% | 17.35% |
-| ss_n40C_1v44 | 49 | 21.48% | 21.63% | 22.80% | 26.71% (miss) |
-| ff_100C_1v95 | 49 | 7.13% | 9.98% | 7.07% | 12.79% |
+| Corner | hd delay | hd transition | hdll delay | hdll transition |
+|---|---|---|---|---|
+| tt_025C_1v80 | 9.87% | 11.01% | 12.53% | 17.30% |
+| ss_n40C_1v44 | 21.48% | 21.59% | 22.80% | 26.71% (miss) |
+| ff_100C_1v95 | 7.13% | 9.79% | 7.07% | 12.72% |
 
-Run: the same full sign-off, which ends in SIGNOFF FAIL on the hdll transition median at ss. The errors there are one-sided: ngspice is faster than the table for every hdll cell, most of all for clkbuf_8 (a median of 41% on its own). The sample set's 16 points give 23.04% for the same figure, which CI signs off. The miss stands on `signoff/pending`.
+The hdll transition median at ss misses, as in the first full run. ngspice is faster than the table there for every hdll cell. The row stands on `signoff/pending` as `miss:kit_tables-sky130_fd_sc_hdll-ss_n40C_1v44`.
+
+## Planted faults
+
+| Fault | Caught by | Figure |
+|---|---|---|
+| `left_basis` | the passivity check of `odrin reduce` | refused with "not passive" |
+| `lumped_driver` | `branch3_buf_4_wire` | wire ratio 11.2 to 20, the worst at tt |
+
+## Runs
+
+| Run | Commit | Machine | Time | Verdict |
+|---|---|---|---|---|
+| `signoff run signoff/odrin.toml -D set=full -j 6` | d521208 | 6 cores | 40.6 min | SIGNOFF FAIL: 147 of 148 spec rows pass, the one miss is the hdll transition median at ss |
+| `.ci/run` on a clean clone, empty HOME | d521208 | 2 cores (taskset) | 2,091 s, of which 1,620 s sign-off | SIGNOFF PASS on the sample set (46 rows, two faults) |
+
+All figures above come from the full run, except the faults, which both runs caught with the same figures. The commits after d521208 change no deck (`odrin signoff-benches` writes the same bench files).
