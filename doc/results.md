@@ -58,4 +58,4 @@ The hdll transition median at ss misses, as in the first full run. ngspice is fa
 | `signoff run signoff/odrin.toml -D set=full -j 6` | d521208 | 6 cores | 40.6 min | SIGNOFF FAIL: 147 of 148 spec rows pass, the one miss is the hdll transition median at ss |
 | `.ci/run` on a clean clone, empty HOME | d521208 | 2 cores (taskset) | 2,091 s, of which 1,620 s sign-off | SIGNOFF PASS on the sample set (46 rows, two faults) |
 
-All figures above come from the full run, except the faults, which both runs caught with the same figures. The commits after d521208 change no deck (`odrin signoff-benches` writes the same bench files).
+All figures above come from the full run, except the faults, which both runs caught with the same figures. The commits after d521208 change no deck: `odrin signoff-benches` on the final commit writes the same decks and bench files, compared file by file.
