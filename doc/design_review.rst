@@ -33,7 +33,7 @@ Rows R1 to R10 come from the first review. Rows S1 and S2 come from the second, 
      - The whole sign-off matrix does not fit in CI.
      - high
      - CI signs off a fixed sample, and ``-D set=full`` takes every net and pair.
-     - ``.ci/run`` prints the time of every step and the whole. The sample holds net_branch3 with all six pairs at the three corners and the kit tables at index positions 1, 3, 5 and 7, until net_m2_400u and the 10-section ladder join it (``unbuilt:net_m2_400u``).
+     - ``.ci/run`` prints the time of every step and the whole. The sample holds net_branch3 and net_ladder10 with all six pairs at the three corners, the path of net_branch3 then net_tree2 with all six pairs, the kit tables at index positions 1, 3, 5 and 7 and the two faults. net_m2_400u cannot join it yet (row N4, ``unbuilt:net_m2_400u``). ``.ci/run`` on a clean clone pinned to two cores took 2,091 s, 1,620 s of it for the sign-off, on commit d521208. One deck serves every corner, so its settle time covers the slowest driver at ss; the decks were brought within the budget by a settle time for each grid point, by keeping only the measured vectors and by a largest step of 2 ps (the path session of a21oi_2 at ss went from 7 minutes to 81 s).
    * - R5
      - The Krylov basis and the reduced matrices of the worked examples are irrational, so exact rationals cannot hold them.
      - medium
@@ -68,7 +68,7 @@ Rows R1 to R10 come from the first review. Rows S1 and S2 come from the second, 
      - The timed-path gate is in no bench file, so a path 15% off still ends in SIGNOFF PASS.
      - high
      - The path benches and their 10% rows go into both bench sets, with a fixed sample in CI, and their time into the CI budget.
-     - The path benches ``path_branch3_ladder10_PAIR`` of the six pairs, each with a 10% row, in both bench sets. ``tests/path.rs``: ``one_path_point_agrees_with_a_hand_written_deck`` (``tests/cases/decks/hand_path_point.sp``, both edges within 0.1 ps), ``the_path_gate_catches_a_lost_capacitance_and_not_a_lumped_net``, ``path_settle_time_covers_both_stages``. ``tests/measure.rs``: ``path_error_by_hand``, ``worst_path_picks_the_largest_in_either_order``, ``path_error_just_past_the_bound``, ``a_failed_or_garbled_path_log_fails``, ``measure_command_prints_the_worst_path_error``. The path sessions are not yet in the CI budget.
+     - The path benches ``path_branch3_tree2_PAIR`` of the six pairs, each with a 10% row, in both bench sets, and in the full set also ``path_tree3_ladder10_PAIR`` and ``path_ladder100_branch3_PAIR``. The worst path error of the full run of d521208 was 0.0057%. ``tests/path.rs``: ``one_path_point_agrees_with_a_hand_written_deck`` (``tests/cases/decks/hand_path_point.sp``, both edges within 0.1 ps), ``the_path_gate_catches_a_lost_capacitance_and_not_a_lumped_net``, ``path_settle_time_covers_both_stages``. ``tests/measure.rs``: ``path_error_by_hand``, ``worst_path_picks_the_largest_in_either_order``, ``path_error_just_past_the_bound``, ``a_failed_or_garbled_path_log_fails``, ``measure_command_prints_the_worst_path_error``. The path sessions are in the CI time of row R4.
    * - S2
      - ``sta`` times a different arc from the one the deck simulates, because nothing holds the side inputs.
      - high
