@@ -296,7 +296,7 @@ fn check(args: CheckArgs) -> Result<(), String> {
     // playback at each corner, in parallel
     let corners = corners(&args.corner)?;
     let names: Vec<&str> = corners.iter().map(|c| c.name.as_str()).collect();
-    println!("playing back with {} at {} (12 points, both edges, about 40 s a corner)", args.cell, names.join(", "));
+    println!("playing back with {} at {} (12 points, both edges, 10 s to a few minutes a corner)", args.cell, names.join(", "));
     let results: Vec<Result<playback::Checked, String>> = corners
         .par_iter()
         .map(|corner| {

@@ -16,7 +16,7 @@ The tests:
 
     cargo test --release --locked
 
-A playback runs 12 transients (four input slews of 15, 60, 250 and 900 ps, each with 1, 7 and 33 fF at every load pin) in one ngspice session, which took 40 s with buf_4 at tt in a run of `odrin check` on 2026-12-20. Results are cached in `build/cache` under the SHA-256 of the deck, the header, the cell netlists and the ngspice version, so a repeated run takes no time. `--no-cache` runs ngspice again.
+A playback runs 12 transients (four input slews of 15, 60, 250 and 900 ps, each with 1, 7 and 33 fF at every load pin) in one ngspice session, which took 13 s with buf_4 at tt on net_branch3 in a run of `odrin check --no-cache` on 2026-12-20. Results are cached in `build/cache` under the SHA-256 of the deck, the header, the cell netlists and the ngspice version, so a repeated run takes no time. `--no-cache` runs ngspice again.
 
 ## Commands
 
