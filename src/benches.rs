@@ -123,6 +123,12 @@ pub fn full_nets(pending: &str) -> Result<Vec<&'static str>, String> {
     Ok(CASES.iter().map(|c| c.name).filter(|name| !missed.iter().any(|m| m == name)).collect())
 }
 
+/// The paths of the full set whose two nets are both in it, so that a missed
+/// net takes its paths out too.
+pub fn paths_of(full: &[&str]) -> Vec<(&'static str, &'static str)> {
+    FULL_PATHS.iter().copied().filter(|(a, b)| full.contains(a) && full.contains(b)).collect()
+}
+
 /// A driver whose thresholds must be the same at every shipped corner,
 /// because one deck serves all of them.
 fn driver_at_all(cell: &str, corners: &[Corner]) -> Result<Driver, String> {
@@ -255,7 +261,7 @@ pub fn write_all(folder: &Path) -> Result<(), String> {
     let receiver = driver_at_all(RECEIVER, &corners)?;
 
     // every net once, with its model
-    let full_paths: Vec<(&str, &str)> = FULL_PATHS.iter().copied().filter(|(a, b)| full.contains(a) && full.contains(b)).collect();
+    let full_paths = paths_of(&full);
     let paths: Vec<(&str, &str)> = once(full_paths.iter().chain(&SAMPLE_PATHS).copied());
     let all = once(full.iter().copied().chain(paths.iter().flat_map(|&(a, b)| [a, b])));
     let mut models = BTreeMap::new();
@@ -324,9 +330,19 @@ mod tests {
     }
 
     #[test]
+    fn a_missed_net_takes_its_paths_out() {
+        println!("full paths with net_ladder100 missed, and with nothing missed");
+        let full = full_nets("miss:net_ladder100 worst wire ratio 1.3 with buf_4 at ff\n").unwrap();
+        let paths = paths_of(&full);
+        assert!(paths.iter().all(|(a, b)| *a != "net_ladder100" && *b != "net_ladder100"));
+        assert_eq!(paths.len(), FULL_PATHS.len() - 1);
+        assert_eq!(paths_of(&full_nets("").unwrap()).len(), FULL_PATHS.len());
+    }
+
+    #[test]
     fn every_sample_net_is_a_case() {
-        println!("sample nets among the cases, and an unknown case");
-        for name in SAMPLE_NETS {
+        println!("sample nets, path nets of both sets among the cases, and an unknown case");
+        for name in sample_nets().into_iter().chain(FULL_PATHS.iter().flat_map(|&(a, b)| [a, b])) {
             assert!(find_case(name).is_ok(), "{}", name);
         }
         assert!(find_case("net_nowhere").is_err());

@@ -156,10 +156,22 @@ pub fn settle_floor(slew: f64) -> f64 {
     3e-9 + 2.0 * slew / 0.6
 }
 
-/// The settle time of one grid point: the deck's own figure for the point,
-/// never below the floor of its slew.
-pub fn settle_at(settle: &[f64], point: usize, slew: f64) -> f64 {
-    settle.get(point).copied().unwrap_or(0.0).max(settle_floor(slew))
+/// The settle time of every grid point: the deck's own figure for the point,
+/// never below the floor of its slew. A deck with no figures takes the
+/// floors. Figures for another grid are a fault of the caller, because a
+/// settle time shifted by one point could cut a slow edge short.
+pub fn settle_times(settle: &[f64], points: &[(f64, f64)]) -> Vec<f64> {
+    assert!(
+        settle.is_empty() || settle.len() == points.len(),
+        "{} settle times for {} grid points",
+        settle.len(),
+        points.len()
+    );
+    points
+        .iter()
+        .enumerate()
+        .map(|(point, &(slew, _))| settle.get(point).copied().unwrap_or(0.0).max(settle_floor(slew)))
+        .collect()
 }
 
 pub fn stop_time(slew: f64, settle: f64) -> f64 {
@@ -234,6 +246,7 @@ impl Playback {
     /// supply parameter or `.end`, as a `signoff` bench wants it.
     pub fn render(&self) -> String {
         let points = self.points();
+        let settles = settle_times(&self.settle, &points);
         let cells: Vec<&str> = self.drivers.iter().map(|d| d.cell.as_str()).collect();
 
         // nets
@@ -283,19 +296,18 @@ impl Playback {
         }
         save(&mut text, &kept);
         for (point, &grid) in points.iter().enumerate() {
-            transient(&mut text, point, grid, self.max_step, settle_at(&self.settle, point, grid.0));
+            transient(&mut text, point, grid, self.max_step, settles[point]);
             for driver in &self.drivers {
                 self.measures(&mut text, driver, point);
             }
         }
-        let first = settle_at(&self.settle, 0, points.first().map_or(0.0, |p| p.0));
 
         fill(
             PLAYBACK_TEMPLATE,
             &[
                 ("NET", &self.net),
                 ("CELLS", &cells.join(" and ")),
-                ("SETTLE", &spice_number(first)),
+                ("SETTLE", &spice_number(settles.first().copied().unwrap_or(0.0))),
                 ("NETS", nets.trim_end()),
                 ("INSTANCES", instances.trim_end()),
                 ("CONSTANTS", constants.trim_end()),
@@ -357,5 +369,24 @@ impl Playback {
                 }
             }
         }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn settle_times_keep_the_floor_and_the_grid() {
+        println!("settle times above and below the floor, none given, and figures for another grid");
+        let points = [(15e-12, 1e-15), (900e-12, 33e-15)];
+        let floors = [settle_floor(15e-12), settle_floor(900e-12)];
+        assert_eq!(settle_times(&[], &points), floors.to_vec());
+        assert_eq!(settle_times(&[1e-9, 20e-9], &points), vec![floors[0], 20e-9]);
+        assert_eq!(settle_times(&[20e-9, 1e-9], &points), vec![20e-9, floors[1]]);
+        let shifted = std::panic::catch_unwind(|| settle_times(&[20e-9], &points));
+        assert!(shifted.is_err());
+        let longer = std::panic::catch_unwind(|| settle_times(&[20e-9, 20e-9, 20e-9], &points));
+        assert!(longer.is_err());
     }
 }

@@ -4,7 +4,7 @@ use std::fmt::Write;
 
 use crate::model::subckt::spice_number;
 use crate::sim::deck::{
-    Driver, Edge, Instance, fill, grid_constants, grid_points, input_edge, load_key, node, output_edges, save, settle_at, transient,
+    Driver, Edge, Instance, fill, grid_constants, grid_points, input_edge, load_key, node, output_edges, save, settle_times, transient,
 };
 
 pub const PATH_TEMPLATE: &str = include_str!("../../decks/path.sp");
@@ -58,6 +58,7 @@ impl PathDeck {
     /// supply parameter or `.end`, as a `signoff` bench wants it.
     pub fn render(&self) -> String {
         let grid = self.points();
+        let settles = settle_times(&self.settle, &grid);
         let cells: Vec<&str> = self.drivers.iter().map(|d| d.cell.as_str()).collect();
 
         // nets
@@ -101,7 +102,7 @@ impl PathDeck {
         }
         save(&mut points, &kept);
         for (point, &at) in grid.iter().enumerate() {
-            transient(&mut points, point, at, self.max_step, settle_at(&self.settle, point, at.0));
+            transient(&mut points, point, at, self.max_step, settles[point]);
             for driver in &self.drivers {
                 self.measures(&mut points, driver, point);
             }
@@ -114,7 +115,7 @@ impl PathDeck {
                 ("NET_B", &self.nets[1].name),
                 ("CELLS", &cells.join(" and ")),
                 ("RECEIVER", &self.receiver.cell),
-                ("SETTLE", &spice_number(settle_at(&self.settle, 0, grid.first().map_or(0.0, |p| p.0)))),
+                ("SETTLE", &spice_number(settles.first().copied().unwrap_or(0.0))),
                 ("NETS", nets.trim_end()),
                 ("INSTANCES", instances.trim_end()),
                 ("CONSTANTS", constants.trim_end()),
