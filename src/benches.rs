@@ -10,7 +10,7 @@ use crate::model::red::{self, OrderRequest, RedFile};
 use crate::net::{Net, spef};
 use crate::playback::{self, RECEIVER};
 use crate::sim::deck::Driver;
-use crate::sim::ngspice::write_atomic;
+use crate::files::write_atomic;
 
 /// A net with playback benches: its name, file and, for a file of many nets,
 /// the net's own name in it.
@@ -132,9 +132,9 @@ pub fn paths_of(full: &[&str]) -> Vec<(&'static str, &'static str)> {
 /// A driver whose thresholds must be the same at every shipped corner,
 /// because one deck serves all of them.
 fn driver_at_all(cell: &str, corners: &[Corner]) -> Result<Driver, String> {
-    let (first, _) = playback::driver(cell, &corners[0]).map_err(|e| e.to_string())?;
+    let (first, _) = crate::stage::driver(cell, &corners[0]).map_err(|e| e.to_string())?;
     for corner in &corners[1..] {
-        let (other, _) = playback::driver(cell, corner).map_err(|e| e.to_string())?;
+        let (other, _) = crate::stage::driver(cell, corner).map_err(|e| e.to_string())?;
         if other.thresholds != first.thresholds || other.inverting != first.inverting {
             return Err(format!("{}: thresholds or sense differ between {} and {}", cell, corners[0].name, corner.name));
         }

@@ -4,14 +4,13 @@ use std::collections::BTreeMap;
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
 
-use crate::kit::arcs;
-use crate::kit::liberty::{self, Table, Timing};
 use crate::kit::pairs::Pair;
-use crate::kit::{self, Corner, Library};
+use crate::kit::{self, Corner};
 use crate::model::subckt::spice_number;
-use crate::sim::deck::{Driver, Edge, MAX_STEP};
+use crate::sim::deck::{Edge, MAX_STEP};
 use crate::sim::measure::{self, printed_values};
 use crate::sim::ngspice::{Header, RunFolder, Simulator};
+use crate::stage::{TableArc, subckt_ports, table_arc};
 
 pub const TEMPLATE: &str = include_str!("../decks/lumped.sp");
 
@@ -20,35 +19,6 @@ pub const SAMPLE_POSITIONS: [usize; 4] = [1, 3, 5, 7];
 
 /// The bound of the kit-table gate on plain netlists, in percent.
 pub const PLAIN_MEDIAN_PCT: f64 = 25.0;
-
-/// One cell's arc and its four tables, in SI units.
-#[derive(Debug, Clone)]
-pub struct TableArc {
-    pub pair: String,
-    pub driver: Driver,
-    /// Input transitions (library definition, seconds) and loads (farads) of the tables' axes.
-    pub transitions: Vec<f64>,
-    pub loads: Vec<f64>,
-    /// cell_rise, cell_fall, rise_transition, fall_transition, in seconds, [transition][load].
-    pub tables: [Vec<Vec<f64>>; 4],
-    /// The same tables in library units, for lookups between index points.
-    pub raw: [Table; 4],
-    pub time_unit: f64,
-    pub capacitance_unit: f64,
-}
-
-impl TableArc {
-    /// The largest of the four tables at a library transition (seconds) and a
-    /// load (farads), extrapolated beyond the grid as Liberty tools do.
-    pub fn slowest(&self, transition: f64, load: f64) -> Result<f64, String> {
-        let mut largest: f64 = 0.0;
-        for table in &self.raw {
-            let value = table.at(transition / self.time_unit, load / self.capacitance_unit).map_err(|e| e.to_string())?;
-            largest = largest.max(value * self.time_unit);
-        }
-        Ok(largest)
-    }
-}
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
 pub enum Kind {
@@ -90,96 +60,6 @@ pub fn median(values: &[f64]) -> Option<f64> {
     sorted.sort_by(|a, b| a.total_cmp(b));
     let middle = sorted.len() / 2;
     Some(if sorted.len() % 2 == 1 { sorted[middle] } else { 0.5 * (sorted[middle - 1] + sorted[middle]) })
-}
-
-/// Ports of a subcircuit in a netlist text.
-pub fn subckt_ports(netlist: &str, cell: &str) -> Option<Vec<String>> {
-    netlist.lines().find_map(|line| {
-        let mut words = line.split_whitespace();
-        let first = words.next()?;
-        if !first.eq_ignore_ascii_case(".subckt") {
-            return None;
-        }
-        let name = words.next()?;
-        name.eq_ignore_ascii_case(cell).then(|| words.take_while(|w| !w.contains('=')).map(String::from).collect())
-    })
-}
-
-fn table_si(table: &Table, time_unit: f64) -> Vec<Vec<f64>> {
-    table.values.iter().map(|row| row.iter().map(|v| v * time_unit).collect()).collect()
-}
-
-/// The timing group of the arc, one whose `when` the side inputs satisfy
-/// when there are several.
-fn timing_of<'a>(pin: &'a liberty::Pin, arc: &arcs::Arc) -> Result<&'a Timing, String> {
-    let candidates: Vec<&Timing> = pin
-        .timing
-        .iter()
-        .filter(|t| t.related_pins().contains(&arc.input.as_str()))
-        .filter(|t| t.timing_type.as_deref().map(|k| k == "combinational").unwrap_or(true))
-        .collect();
-    let values = |name: &str| arc.side.iter().find(|(n, _)| n == name).map(|(_, v)| *v);
-    let mut chosen = Vec::new();
-    for timing in &candidates {
-        match &timing.when {
-            None => chosen.push(*timing),
-            Some(when) => {
-                let function = arcs::parse_function(when)?;
-                let holds = [false, true].iter().all(|&input| {
-                    function.eval(&|name| if name == arc.input { Some(input) } else { values(name) }).unwrap_or(false)
-                });
-                if holds {
-                    chosen.push(*timing);
-                }
-            }
-        }
-    }
-    match chosen[..] {
-        [one] => Ok(one),
-        [] => Err(format!("{}: no combinational timing group from {} to {}", arc.cell, arc.input, arc.output)),
-        _ => Err(format!("{}: several timing groups from {} to {} fit the side inputs", arc.cell, arc.input, arc.output)),
-    }
-}
-
-/// Reads a cell's arc and tables from its Liberty file.
-pub fn table_arc(cell: &str, pair: &str, corner: &Corner, pins: Vec<String>) -> Result<TableArc, String> {
-    let library = Library::of_cell(cell).map_err(|e| e.to_string())?;
-    let path = corner.liberty(library);
-    let parsed = liberty::read_liberty_shared(path).map_err(|e| e.to_string())?;
-    let header = parsed.header().map_err(|e| e.to_string())?;
-    let arc = arcs::arc(&parsed, cell).map_err(|e| e.to_string())?;
-    let description = parsed.cell(cell).map_err(|e| e.to_string())?;
-    let output = description.pin(&arc.output).ok_or_else(|| format!("{}: no pin {}", cell, arc.output))?;
-    let timing = timing_of(output, &arc)?;
-    let (input, output_name) = (arc.input.clone(), arc.output.clone());
-    let tables = [&timing.cell_rise, &timing.cell_fall, &timing.rise_transition, &timing.fall_transition];
-    let mut found = Vec::new();
-    for (name, table) in ["cell_rise", "cell_fall", "rise_transition", "fall_transition"].iter().zip(tables) {
-        let table = table.as_ref().ok_or_else(|| format!("{}: the arc {} to {} has no {}", cell, input, output_name, name))?;
-        if table.variable_1 != "input_net_transition" || table.variable_2.as_deref() != Some("total_output_net_capacitance") {
-            return Err(format!("{}: {} is not indexed by input transition, then load", cell, name));
-        }
-        found.push(table);
-    }
-    if found.iter().any(|t| t.index_1 != found[0].index_1 || t.index_2 != found[0].index_2) {
-        return Err(format!("{}: the four tables of {} to {} have different indices", cell, input, output_name));
-    }
-    let driver = crate::playback::driver_of(cell, pins, &header, arc).map_err(|e| e.to_string())?;
-    Ok(TableArc {
-        pair: pair.to_string(),
-        driver,
-        transitions: found[0].index_1.iter().map(|v| v * header.time_unit).collect(),
-        loads: found[0].index_2.iter().map(|v| v * header.capacitive_load_unit).collect(),
-        tables: [
-            table_si(found[0], header.time_unit),
-            table_si(found[1], header.time_unit),
-            table_si(found[2], header.time_unit),
-            table_si(found[3], header.time_unit),
-        ],
-        raw: [found[0].clone(), found[1].clone(), found[2].clone(), found[3].clone()],
-        time_unit: header.time_unit,
-        capacitance_unit: header.capacitive_load_unit,
-    })
 }
 
 /// Index pairs (0-based) of the chosen positions, which must exist on both axes of every arc.
@@ -412,7 +292,7 @@ pub fn run(pairs: &[Pair], source: &Source, positions: Option<&[usize]>, folder:
             e.transition * 1e12, e.load * 1e15, e.table * 1e12, e.simulated * 1e12, e.error_pct
         );
     }
-    crate::sim::ngspice::write_atomic(&csv, &text).map_err(|e| format!("{}: {}", csv.display(), e))?;
+    crate::files::write_atomic(&csv, &text).map_err(|e| format!("{}: {}", csv.display(), e))?;
     let _ = std::fs::remove_dir_all(&runs.root);
     Ok(Outcome { entries, medians, csv })
 }

@@ -1,4 +1,5 @@
 pub mod benches;
+pub mod files;
 pub mod kit;
 pub mod kit_tables;
 pub mod model;
@@ -8,3 +9,4 @@ pub mod playback;
 pub mod reduce;
 pub mod seeded;
 pub mod sim;
+pub mod stage;

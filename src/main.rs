@@ -15,7 +15,7 @@ use odrin::pending;
 use odrin::playback;
 use odrin::sim::deck::Figure;
 use odrin::sim::measure;
-use odrin::sim::ngspice::write_atomic;
+use odrin::files::write_atomic;
 
 /// The net that `odrin check` plays back when it is given no model.
 const DEFAULT_NET: &str = include_str!("../tests/cases/net_branch3.spef");

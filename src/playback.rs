@@ -3,16 +3,16 @@
 use std::fmt;
 use std::path::PathBuf;
 
-use crate::kit::{self, Corner, Library, arcs, liberty};
+use crate::kit::{self, Corner};
 use crate::model::red::RedFile;
 use crate::model::subckt;
 use crate::net::Net;
-use crate::kit_tables;
 use crate::reduce::{moments, passivity};
-use crate::sim::deck::{Driver, HELD_OUT_LOADS, HELD_OUT_SLEWS, Instance, MAX_STEP, Playback, Thresholds, load_key};
+use crate::sim::deck::{Driver, HELD_OUT_LOADS, HELD_OUT_SLEWS, Instance, MAX_STEP, Playback, load_key};
 use crate::sim::measure::{self, Comparison, PathComparison};
 use crate::sim::path::{self, PathDeck, PathNet};
 use crate::sim::ngspice::{Header, RunFolder, Simulator};
+use crate::stage::{self, TableArc};
 
 #[derive(Debug)]
 pub struct PlaybackError(pub String);
@@ -32,66 +32,13 @@ fn fail<E: fmt::Display>(context: &str) -> impl Fn(E) -> PlaybackError + '_ {
 /// The receiver of every path deck, between net A and net B.
 pub const RECEIVER: &str = "sky130_fd_sc_hd__inv_1";
 
-/// Short label of a cell's library, used in figure names.
-pub fn label(cell: &str) -> Result<&'static str, PlaybackError> {
-    match Library::of_cell(cell).map_err(fail(cell))? {
-        Library::Hd => Ok("hd"),
-        Library::Hdll => Ok("hdll"),
-    }
-}
-
-pub fn thresholds(header: &liberty::Header) -> Thresholds {
-    Thresholds {
-        input_rise: header.input_threshold_pct_rise,
-        input_fall: header.input_threshold_pct_fall,
-        output_rise: header.output_threshold_pct_rise,
-        output_fall: header.output_threshold_pct_fall,
-        slew_lower_rise: header.slew_lower_threshold_pct_rise,
-        slew_upper_rise: header.slew_upper_threshold_pct_rise,
-        slew_lower_fall: header.slew_lower_threshold_pct_fall,
-        slew_upper_fall: header.slew_upper_threshold_pct_fall,
-        slew_derate: header.slew_derate_from_library,
-    }
-}
-
-/// A driver cell of the playback deck at one corner: its netlist pins, its
-/// Liberty thresholds and its arc, with the side inputs held at the values
-/// that make the output follow the input.
-pub fn driver(cell: &str, corner: &Corner) -> Result<(Driver, String), PlaybackError> {
-    let netlist = kit::netlist(cell).map_err(fail(cell))?;
-    let path = kit::liberty_for(cell, corner).map_err(fail(cell))?;
-    let library = kit::read_liberty_shared(&path).map_err(fail(cell))?;
-    let header = library.header().map_err(fail(cell))?;
-    let arc = arcs::arc(&library, cell).map_err(fail(cell))?;
-    Ok((driver_of(cell, netlist.ports.clone(), &header, arc)?, netlist.text))
-}
-
-/// A driver from a cell's netlist pins, its Liberty header and its arc.
-pub fn driver_of(cell: &str, pins: Vec<String>, header: &liberty::Header, arc: arcs::Arc) -> Result<Driver, PlaybackError> {
-    for pin in std::iter::once(&arc.input).chain(std::iter::once(&arc.output)).chain(arc.side.iter().map(|(p, _)| p)) {
-        if !pins.contains(pin) {
-            return Err(PlaybackError(format!("{}: pin {} is not a port of its netlist", cell, pin)));
-        }
-    }
-    Ok(Driver {
-        label: label(cell)?.to_string(),
-        cell: cell.to_string(),
-        pins,
-        input: arc.input,
-        output: arc.output,
-        side: arc.side,
-        inverting: arc.inverting,
-        thresholds: thresholds(header),
-    })
-}
-
 /// The table arcs of each cell at every given corner.
-fn stage_arcs(cells: &[&str], corners: &[Corner]) -> Result<Vec<kit_tables::TableArc>, PlaybackError> {
+fn stage_arcs(cells: &[&str], corners: &[Corner]) -> Result<Vec<TableArc>, PlaybackError> {
     let mut arcs = Vec::new();
     for cell in cells {
         let ports = kit::netlist(cell).map_err(fail(cell))?.ports;
         for corner in corners {
-            arcs.push(kit_tables::table_arc(cell, "", corner, ports.clone()).map_err(fail(cell))?);
+            arcs.push(stage::table_arc(cell, "", corner, ports.clone()).map_err(fail(cell))?);
         }
     }
     Ok(arcs)
@@ -100,7 +47,7 @@ fn stage_arcs(cells: &[&str], corners: &[Corner]) -> Result<Vec<kit_tables::Tabl
 /// The slowest of the four tables of the arcs at a 20 to 80% input slew and
 /// the net's whole capacitance with `cload` at every load pin, and the net's
 /// largest Elmore delay with that load.
-fn slowest_stage(arcs: &[kit_tables::TableArc], net: &Net, slew: f64, cload: f64) -> Result<(f64, f64), PlaybackError> {
+fn slowest_stage(arcs: &[TableArc], net: &Net, slew: f64, cload: f64) -> Result<(f64, f64), PlaybackError> {
     let load = net.total_capacitance() + cload * net.loads().len() as f64;
     let elmore = moments::elmore(net, cload).map_err(fail(&net.name))?.into_iter().fold(0.0, f64::max);
     let mut slowest: f64 = 0.0;
@@ -288,7 +235,7 @@ pub fn run_path(simulator: &Simulator, deck: &PathDeck) -> Result<Vec<PathCompar
 
 /// Plays a model back against its net with one cell at one corner.
 pub fn check(red: &RedFile, net: &Net, cell: &str, corner: &Corner, cache: bool) -> Result<Checked, PlaybackError> {
-    let (driver, cells) = driver(cell, corner)?;
+    let (driver, cells) = stage::driver(cell, corner).map_err(PlaybackError)?;
     let mut deck = playback_deck(red, net, vec![driver])?;
     deck.settle = settle(&[cell], std::slice::from_ref(corner), net, &deck.points())?;
     let simulator = simulator(corner, cells, cache.then(|| PathBuf::from("build/cache")));

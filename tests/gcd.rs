@@ -225,7 +225,7 @@ fn full_order_model_of_the_largest_gcd_net_plays_back_exactly() {
 
     let corner = kit::corner("tt_025C_1v80").unwrap();
     let cell = "sky130_fd_sc_hd__buf_4";
-    let (driver, cells) = playback::driver(cell, &corner).unwrap();
+    let (driver, cells) = odrin::stage::driver(cell, &corner).unwrap();
     let mut deck = playback::playback_deck(&model, &net, vec![driver]).unwrap();
     deck.slews = vec![60e-12];
     deck.cloads = vec![7e-15];

@@ -33,9 +33,9 @@ fn median_just_past_the_bound() {
 fn ports_of_a_subcircuit() {
     println!("ports read from a netlist text, either case");
     let text = "* cells\n.SUBCKT sky130_fd_sc_hdll__inv_1 A VGND VNB VPB VPWR Y\nX1 a b\n.ENDS\n.subckt other A Y w=1\n";
-    assert_eq!(kit_tables::subckt_ports(text, "sky130_fd_sc_hdll__inv_1").unwrap(), ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]);
-    assert_eq!(kit_tables::subckt_ports(text, "other").unwrap(), ["A", "Y"]);
-    assert!(kit_tables::subckt_ports(text, "missing").is_none());
+    assert_eq!(odrin::stage::subckt_ports(text, "sky130_fd_sc_hdll__inv_1").unwrap(), ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]);
+    assert_eq!(odrin::stage::subckt_ports(text, "other").unwrap(), ["A", "Y"]);
+    assert!(odrin::stage::subckt_ports(text, "missing").is_none());
 }
 
 #[test]

@@ -42,8 +42,8 @@ fn ladder3() -> Net {
 /// The hd buf_4 and the receiver at tt, and a simulator with both netlists.
 fn buf_4_at_tt() -> (Driver, Driver, Simulator, kit::Corner) {
     let corner = kit::corner("tt_025C_1v80").unwrap();
-    let (driver, driver_cell) = playback::driver("sky130_fd_sc_hd__buf_4", &corner).unwrap();
-    let (receiver, receiver_cell) = playback::driver(RECEIVER, &corner).unwrap();
+    let (driver, driver_cell) = odrin::stage::driver("sky130_fd_sc_hd__buf_4", &corner).unwrap();
+    let (receiver, receiver_cell) = odrin::stage::driver(RECEIVER, &corner).unwrap();
     let simulator = playback::simulator(&corner, format!("{}{}", driver_cell, receiver_cell), None);
     (driver, receiver, simulator, corner)
 }

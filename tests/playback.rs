@@ -30,7 +30,7 @@ fn one_point(max_step: f64) -> (Playback, odrin::sim::ngspice::Simulator) {
     let net = ladder3();
     let model = red::build(&net, "test", OrderRequest::Given(2), 0.0, 20e-12).unwrap();
     let corner = kit::corner("tt_025C_1v80").unwrap();
-    let (driver, cells) = playback::driver("sky130_fd_sc_hd__buf_4", &corner).unwrap();
+    let (driver, cells) = odrin::stage::driver("sky130_fd_sc_hd__buf_4", &corner).unwrap();
     let mut deck = playback::playback_deck(&model, &net, vec![driver]).unwrap();
     deck.slews = vec![60e-12];
     deck.cloads = vec![7e-15];
@@ -135,7 +135,7 @@ fn a_full_order_model_plays_back_like_its_net() {
     let model = red::build(&net, "test", OrderRequest::Given(3), 0.0, 20e-12).unwrap();
     assert!(model.full_order);
     let corner = kit::corner("tt_025C_1v80").unwrap();
-    let (driver, cells) = playback::driver("sky130_fd_sc_hd__buf_4", &corner).unwrap();
+    let (driver, cells) = odrin::stage::driver("sky130_fd_sc_hd__buf_4", &corner).unwrap();
     let mut deck = playback::playback_deck(&model, &net, vec![driver]).unwrap();
     deck.slews = vec![60e-12];
     deck.cloads = vec![7e-15];
@@ -187,7 +187,7 @@ fn instance_pin_names_stay_out_of_the_deck() {
     net.ports.push(Port { name: "u1/d[3]:B".into(), node: 3, role: Role::Load });
     let model = red::build(&net, "test", OrderRequest::Given(2), 0.0, 20e-12).unwrap();
     let corner = kit::corner("tt_025C_1v80").unwrap();
-    let (driver, _) = playback::driver("sky130_fd_sc_hd__buf_4", &corner).unwrap();
+    let (driver, _) = odrin::stage::driver("sky130_fd_sc_hd__buf_4", &corner).unwrap();
     let deck = playback::playback_deck(&model, &net, vec![driver]).unwrap();
     let text = deck.render();
     for line in text.lines().filter(|l| !l.starts_with('*')) {

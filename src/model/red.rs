@@ -8,7 +8,7 @@ use serde::{Deserialize, Serialize};
 
 use crate::net::{Net, Role};
 use crate::reduce::{self, ReduceError, moments};
-use crate::sim::ngspice::write_atomic;
+use crate::files::write_atomic;
 
 pub const FORMAT: u32 = 1;
 
