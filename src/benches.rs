@@ -175,7 +175,42 @@ fn path_rows(text: &mut String, first: &str, second: &str, hd: &str) {
     );
 }
 
-fn kit_rows(text: &mut String, pairs: &[Pair], positions: &str) {
+/// The kit-table rows of both bench sets, each with the bound of plain netlists.
+pub const KIT_ROWS: [&str; 4] = ["kit_hd_delay", "kit_hd_transition", "kit_hdll_delay", "kit_hdll_transition"];
+
+/// A kit-table row left out at one corner by a `miss:ROW-CORNER` row of the
+/// open list, with that row's reason.
+#[derive(Debug, Clone, PartialEq)]
+pub struct RowMiss {
+    pub row: String,
+    pub corner: String,
+    pub reason: String,
+}
+
+impl RowMiss {
+    pub fn key(&self) -> String {
+        format!("miss:{}-{}", self.row, self.corner)
+    }
+}
+
+/// The `miss:ROW-CORNER` rows of the open list whose ROW is a kit-table row
+/// and whose CORNER is one of the given corners.
+pub fn missed_rows(pending: &str, corners: &[&str]) -> Vec<RowMiss> {
+    let mut misses = Vec::new();
+    for line in pending.lines() {
+        let Some(rest) = line.trim().strip_prefix("miss:") else { continue };
+        let (item, reason) = rest.split_once(char::is_whitespace).unwrap_or((rest, ""));
+        for row in KIT_ROWS {
+            let Some(corner) = item.strip_prefix(row).and_then(|r| r.strip_prefix('-')) else { continue };
+            if corners.contains(&corner) {
+                misses.push(RowMiss { row: row.to_string(), corner: corner.to_string(), reason: reason.trim().to_string() });
+            }
+        }
+    }
+    misses
+}
+
+fn kit_rows(text: &mut String, pairs: &[Pair], positions: &str, corners: &[&str], misses: &[RowMiss]) -> Result<(), String> {
     let cells: Vec<String> = pairs.iter().flat_map(|p| p.cells()).map(|c| format!("\"{}\"", c)).collect();
     let _ = writeln!(
         text,
@@ -186,15 +221,37 @@ fn kit_rows(text: &mut String, pairs: &[Pair], positions: &str) {
     );
     for (label, library) in [("hd", "sky130_fd_sc_hd"), ("hdll", "sky130_fd_sc_hdll")] {
         for (kind, about) in [("delay", "cell_rise and cell_fall"), ("transition", "rise_transition and fall_transition")] {
-            let _ = writeln!(
+            let name = format!("kit_{label}_{kind}");
+            let _ = write!(
                 text,
-                "[[spec]]\nname = \"kit_{label}_{kind}\"\nfigure = \"kit_tables.{label}_{kind}_median_pct\"\nmax = 25\nunit = \"%\"\nabout = \"median error of {library}'s {about} against ngspice, plain netlists, index positions {positions}\"\n"
+                "[[spec]]\nname = \"{name}\"\nfigure = \"kit_tables.{label}_{kind}_median_pct\"\nmax = 25\nunit = \"%\"\nabout = \"median error of {library}'s {about} against ngspice, plain netlists, index positions {positions}\"\n"
             );
+
+            // corners where the row misses are left out, each with its reason
+            let missed: Vec<&RowMiss> = misses.iter().filter(|m| m.row == name).collect();
+            if !missed.is_empty() {
+                let judged: Vec<String> = corners.iter().filter(|c| !missed.iter().any(|m| m.corner == **c)).map(|c| format!("\"{}\"", c)).collect();
+                if judged.is_empty() {
+                    return Err(format!("{} stands on {} as a miss at every corner, so it would judge nothing", name, PENDING));
+                }
+                let reasons: Vec<String> = missed.iter().map(|m| format!("left out at {}, where it stands on {} as {}: {}", m.corner, PENDING, m.key(), m.reason)).collect();
+                let _ = write!(text, "corners = [{}]\nreason = \"{}\"\n", judged.join(", "), reasons.join("; ").replace('"', "'"));
+            }
+            text.push('\n');
         }
     }
+    Ok(())
 }
 
-fn bench_file(set: &str, nets: &[&str], paths: &[(&str, &str)], pairs: &[Pair], positions: &str) -> String {
+/// The kit-table part of a bench file: its index positions, the shipped
+/// corners and the rows' misses.
+pub struct KitPart<'a> {
+    pub positions: &'a str,
+    pub corners: &'a [&'a str],
+    pub misses: &'a [RowMiss],
+}
+
+fn bench_file(set: &str, nets: &[&str], paths: &[(&str, &str)], pairs: &[Pair], kit: &KitPart) -> Result<String, String> {
     let mut text = String::new();
     let names: Vec<&str> = pairs.iter().map(|p| p.name()).collect();
     let routes: Vec<String> = paths.iter().map(|(first, second)| format!("{} then {}", first, second)).collect();
@@ -224,8 +281,8 @@ fn bench_file(set: &str, nets: &[&str], paths: &[(&str, &str)], pairs: &[Pair], 
             path_rows(&mut text, first, second, &pair.hd);
         }
     }
-    kit_rows(&mut text, pairs, positions);
-    text
+    kit_rows(&mut text, pairs, kit.positions, kit.corners, kit.misses)?;
+    Ok(text)
 }
 
 /// The items in order of first appearance, once each.
@@ -257,6 +314,11 @@ pub fn write_all(folder: &Path) -> Result<(), String> {
     let full = full_nets(&pending)?;
     for missed in missed_nets(&pending) {
         println!("{} stands on {} as a miss, so it is left out of the full set", missed, PENDING);
+    }
+    let corner_names: Vec<&str> = corners.iter().map(|c| c.name.as_str()).collect();
+    let row_misses = missed_rows(&pending, &corner_names);
+    for miss in &row_misses {
+        println!("{} stands on {} as a miss at {}, so both sets leave it out there", miss.row, PENDING, miss.corner);
     }
     let receiver = driver_at_all(RECEIVER, &corners)?;
 
@@ -305,10 +367,78 @@ pub fn write_all(folder: &Path) -> Result<(), String> {
         ("full", &full[..], &full_paths[..], "all"),
     ] {
         let path = format!("signoff/benches.{}.toml", set);
-        write_atomic(Path::new(&path), &bench_file(set, nets, paths, &pairs, positions)).map_err(|e| format!("{}: {}", path, e))?;
+        let kit = KitPart { positions, corners: &corner_names, misses: &row_misses };
+        write_atomic(Path::new(&path), &bench_file(set, nets, paths, &pairs, &kit)?).map_err(|e| format!("{}: {}", path, e))?;
         println!("wrote {}", path);
     }
     Ok(())
+}
+
+/// What a bench file judges: the names of its benches, and each spec row's
+/// corners (none: every corner).
+#[derive(Debug, Default)]
+pub struct Judged {
+    pub benches: Vec<String>,
+    pub specs: BTreeMap<String, Option<Vec<String>>>,
+}
+
+fn quoted(value: &str) -> Option<String> {
+    let inner = value.strip_prefix('"')?.strip_suffix('"')?;
+    (!inner.contains('"')).then(|| inner.to_string())
+}
+
+/// Reads the tables of a bench file as `odrin signoff-benches` writes them:
+/// `[[bench]]`, `[[spec]]` and `[library]` with `key = value` lines. A line
+/// of any other form, a spec row with no name or a corner list that is not
+/// a list of quoted names fails.
+pub fn judged(text: &str) -> Result<Judged, String> {
+    let mut found = Judged::default();
+    let mut table = "";
+    let mut spec: Option<(Option<String>, Option<Vec<String>>)> = None;
+    let finish = |spec: Option<(Option<String>, Option<Vec<String>>)>, found: &mut Judged, number: usize| -> Result<(), String> {
+        if let Some((name, corners)) = spec {
+            let name = name.ok_or_else(|| format!("line {}: a spec row ends with no name", number))?;
+            if found.specs.insert(name.clone(), corners).is_some() {
+                return Err(format!("line {}: spec row {} stands twice", number, name));
+            }
+        }
+        Ok(())
+    };
+    for (index, line) in text.lines().enumerate() {
+        let number = index + 1;
+        let line = line.trim();
+        if line.is_empty() || line.starts_with('#') {
+            continue;
+        }
+        if line.starts_with('[') && !line.contains('=') {
+            finish(spec.take(), &mut found, number)?;
+            table = match line {
+                "[[bench]]" => "bench",
+                "[[spec]]" => {
+                    spec = Some((None, None));
+                    "spec"
+                }
+                "[library]" => "library",
+                other => return Err(format!("line {}: unknown table {}", number, other)),
+            };
+            continue;
+        }
+        let (key, value) = line.split_once(" = ").ok_or_else(|| format!("line {}: not a key = value line: {}", number, line))?;
+        let bad = || format!("line {}: {} is not a quoted name or list of them: {}", number, key, value);
+        match (table, key) {
+            ("bench", "name") => found.benches.push(quoted(value).ok_or_else(bad)?),
+            ("spec", "name") => spec.as_mut().expect("a spec table").0 = Some(quoted(value).ok_or_else(bad)?),
+            ("spec", "corners") => {
+                let inner = value.strip_prefix('[').and_then(|v| v.strip_suffix(']')).ok_or_else(bad)?;
+                let names = inner.split(',').map(|n| quoted(n.trim()).ok_or_else(bad)).collect::<Result<Vec<_>, _>>()?;
+                spec.as_mut().expect("a spec table").1 = Some(names);
+            }
+            ("", _) => return Err(format!("line {}: a key before any table: {}", number, line)),
+            _ => {}
+        }
+    }
+    finish(spec, &mut found, text.lines().count())?;
+    Ok(found)
 }
 
 #[cfg(test)]
@@ -356,7 +486,7 @@ mod tests {
     fn path_rows_for_every_path_and_pair() {
         println!("bench file with two paths and two pairs");
         let pairs = [pair("buf_4"), pair("clkbuf_8")];
-        let text = bench_file("sample", &["net_branch3"], &[("net_branch3", "net_ladder10"), ("net_ladder10", "net_branch3")], &pairs, "1");
+        let text = bench_file("sample", &["net_branch3"], &[("net_branch3", "net_ladder10"), ("net_ladder10", "net_branch3")], &pairs, &plain()).unwrap();
         for name in ["path_branch3_ladder10_buf_4", "path_branch3_ladder10_clkbuf_8", "path_ladder10_branch3_buf_4", "path_ladder10_branch3_clkbuf_8"] {
             assert!(text.contains(&format!("[[bench]]\nname = \"{}\"\ndeck = \"build/benches/{}.sp\"\npost = \"{} measure --path --signoff\"", name, name, ODRIN)), "{}", name);
             assert!(text.contains(&format!("[[spec]]\nname = \"{}\"\nfigure = \"{}.path_error_pct\"\nmax = 10\nunit = \"%\"\n", name, name)), "{}", name);
@@ -369,11 +499,71 @@ mod tests {
             cells.matches(&format!("\"{}\"", RECEIVER)).count()
         };
         assert_eq!(receivers(&text), 1);
-        let with_inverter = bench_file("sample", &["net_branch3"], &[("net_branch3", "net_ladder10")], &[pair("inv_1"), pair("buf_4")], "1");
+        let with_inverter = bench_file("sample", &["net_branch3"], &[("net_branch3", "net_ladder10")], &[pair("inv_1"), pair("buf_4")], &plain()).unwrap();
         assert_eq!(receivers(&with_inverter), 1);
-        let no_paths = bench_file("sample", &["net_branch3"], &[], &pairs, "1");
+        let no_paths = bench_file("sample", &["net_branch3"], &[], &pairs, &plain()).unwrap();
         assert_eq!(receivers(&no_paths), 0);
         assert!(!no_paths.contains("path_"));
+    }
+
+    fn plain() -> KitPart<'static> {
+        KitPart { positions: "1", corners: &["tt_025C_1v80"], misses: &[] }
+    }
+
+    #[test]
+    fn a_missed_kit_row_is_left_out_at_its_corner_only() {
+        println!("a kit row missed at ss, with rows of another part and an unknown corner on the list");
+        let corners = ["tt_025C_1v80", "ss_n40C_1v44", "ff_100C_1v95"];
+        let pending = "miss:kit_hdll_transition-ss_n40C_1v44 26.71% median at ss\nmiss:net_ladder100 ratio 1.3\nmiss:kit_hd_delay-nokit_corner 30%\n";
+        let misses = missed_rows(pending, &corners);
+        assert_eq!(misses, vec![RowMiss { row: "kit_hdll_transition".into(), corner: "ss_n40C_1v44".into(), reason: "26.71% median at ss".into() }]);
+
+        let kit = KitPart { positions: "all", corners: &corners, misses: &misses };
+        let text = bench_file("full", &["net_branch3"], &[], &[pair("inv_1")], &kit).unwrap();
+        let found = judged(&text).unwrap();
+        assert_eq!(found.specs["kit_hdll_transition"], Some(vec!["tt_025C_1v80".to_string(), "ff_100C_1v95".to_string()]));
+        for row in ["kit_hd_delay", "kit_hd_transition", "kit_hdll_delay"] {
+            assert_eq!(found.specs[row], None, "{}", row);
+        }
+        assert!(text.contains("reason = \"left out at ss_n40C_1v44, where it stands on signoff/pending as miss:kit_hdll_transition-ss_n40C_1v44: 26.71% median at ss\""));
+        assert_eq!(text.matches("corners = ").count(), 1);
+
+        // a row missed at every corner would judge nothing
+        let all: Vec<RowMiss> = corners.iter().map(|c| RowMiss { row: "kit_hd_delay".into(), corner: c.to_string(), reason: "30%".into() }).collect();
+        let kit = KitPart { positions: "all", corners: &corners, misses: &all };
+        assert!(bench_file("full", &["net_branch3"], &[], &[pair("inv_1")], &kit).unwrap_err().contains("every corner"));
+    }
+
+    #[test]
+    fn the_bench_file_reader_fails_on_garbled_files() {
+        println!("bench files with a stray line, a nameless spec, a bad corner list, a twice-named row, an unknown table");
+        for text in [
+            "[[spec]]\nname = \"a\"\nthis is not toml\n",
+            "[[spec]]\nfigure = \"b.x\"\n",
+            "[[spec]]\nname = \"a\"\ncorners = tt\n",
+            "[[spec]]\nname = \"a\"\ncorners = [\"tt\", ss]\n",
+            "[[spec]]\nname = \"a\"\n[[spec]]\nname = \"a\"\n",
+            "[[specs]]\nname = \"a\"\n",
+            "name = \"a\"\n",
+        ] {
+            assert!(judged(text).is_err(), "{:?}", text);
+        }
+        let found = judged("# c\n[library]\ncells = [\"x\"]\n\n[[bench]]\nname = \"b\"\n[[spec]]\nname = \"a\"\ncorners = [\"tt\"]\n").unwrap();
+        assert_eq!(found.benches, ["b"]);
+        assert_eq!(found.specs["a"], Some(vec!["tt".to_string()]));
+    }
+
+    #[test]
+    fn the_committed_bench_files_read_whole() {
+        for set in ["sample", "full"] {
+            let path = format!("signoff/benches.{}.toml", set);
+            println!("reading {}", path);
+            let found = judged(&std::fs::read_to_string(&path).unwrap()).unwrap();
+            assert!(found.benches.contains(&"kit_tables".to_string()));
+            for row in KIT_ROWS {
+                assert!(found.specs.contains_key(row), "{}: {}", path, row);
+            }
+        }
     }
 
     #[test]

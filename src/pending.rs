@@ -3,13 +3,52 @@
 use std::collections::BTreeSet;
 use std::path::Path;
 
-use crate::benches::sample_nets;
+use crate::benches::{self, Judged, KIT_ROWS, sample_nets};
+use crate::kit::pairs::{self, Pair};
+
+/// The bench files that a `miss:` row must leave its part out of.
+pub const BENCH_FILES: [&str; 2] = ["signoff/benches.sample.toml", "signoff/benches.full.toml"];
+
+/// What a `miss:` row leaves out: a net of the bench cases, or a kit-table
+/// row at a corner.
+fn still_judged(item: &str, benches: &[(String, Judged)], pairs: &[Pair]) -> Result<(), String> {
+    if benches::CASES.iter().any(|c| c.name == item) {
+        let mut names: Vec<String> = pairs.iter().map(|p| benches::bench_name(item, &p.hd)).collect();
+        for (first, second) in benches::FULL_PATHS.iter().chain(&benches::SAMPLE_PATHS) {
+            if *first == item || *second == item {
+                names.extend(pairs.iter().map(|p| benches::path_bench_name(first, second, &p.hd)));
+            }
+        }
+        for (path, judged) in benches {
+            if let Some(bench) = judged.benches.iter().find(|b| names.contains(b)) {
+                return Err(format!("{} is still judged by bench {} of {}", item, bench, path));
+            }
+        }
+        return Ok(());
+    }
+    for row in KIT_ROWS {
+        let Some(corner) = item.strip_prefix(row).and_then(|r| r.strip_prefix('-')) else { continue };
+        for (path, judged) in benches {
+            match judged.specs.get(row) {
+                None => return Err(format!("{} has no spec row {}", path, row)),
+                Some(None) => return Err(format!("{} still judges {} at every corner, {} too", path, row, corner)),
+                Some(Some(corners)) if corners.iter().any(|c| c == corner) => {
+                    return Err(format!("{} still judges {} at {}", path, row, corner));
+                }
+                Some(Some(_)) => {}
+            }
+        }
+        return Ok(());
+    }
+    Err(format!("{} names no net of the bench cases and no kit-table row at a corner (ROW-CORNER)", item))
+}
 
 /// Checks the rows of signoff/pending: every row is a key and a reason, no
 /// key repeats, no accuracy row of the sign-off (spec or goals) stands on
 /// the list, and no net of the fixed sample is listed as a miss, because a
-/// miss there must fail CI. Returns a one-line summary.
-pub fn check(text: &str, sample_nets: &[&str]) -> Result<String, Vec<String>> {
+/// miss there must fail CI, and each `miss:` row's part is left out of every
+/// bench file. Returns a one-line summary.
+pub fn check(text: &str, sample_nets: &[&str], benches: &[(String, Judged)], pairs: &[Pair]) -> Result<String, Vec<String>> {
     let mut problems = Vec::new();
     let mut keys = BTreeSet::new();
     let mut counts = [0usize; 3];
@@ -47,6 +86,9 @@ pub fn check(text: &str, sample_nets: &[&str]) -> Result<String, Vec<String>> {
                 if !reason.chars().any(|c| c.is_ascii_digit()) {
                     problems.push(format!("line {}: the miss of {} must give its worst measured ratio", number, item));
                 }
+                if let Err(problem) = still_judged(item, benches, pairs) {
+                    problems.push(format!("line {}: {}", number, problem));
+                }
             }
             name if name.starts_with("odrin") => {
                 counts[2] += 1;
@@ -70,7 +112,13 @@ pub fn check(text: &str, sample_nets: &[&str]) -> Result<String, Vec<String>> {
 
 pub fn check_file(path: &Path) -> Result<String, String> {
     let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {}", path.display(), e))?;
-    check(&text, &sample_nets()).map_err(|problems| format!("{}:\n  {}", path.display(), problems.join("\n  ")))
+    let pairs = pairs::read(Path::new(benches::CELLS)).map_err(|e| e.to_string())?;
+    let mut files = Vec::new();
+    for file in BENCH_FILES {
+        let bench = std::fs::read_to_string(file).map_err(|e| format!("{}: {}", file, e))?;
+        files.push((file.to_string(), benches::judged(&bench).map_err(|e| format!("{}: {}", file, e))?));
+    }
+    check(&text, &sample_nets(), &files, &pairs).map_err(|problems| format!("{}:\n  {}", path.display(), problems.join("\n  ")))
 }
 
 #[cfg(test)]
@@ -79,17 +127,56 @@ mod tests {
 
     const SAMPLE: [&str; 1] = ["net_branch3"];
 
+    fn pairs() -> Vec<Pair> {
+        vec![Pair { hd: "sky130_fd_sc_hd__buf_4".into(), hdll: "sky130_fd_sc_hdll__buf_4".into() }]
+    }
+
+    /// Bench files with net_branch3 judged, and the hdll transition row
+    /// judged at the given corners.
+    fn files(hdll_transition: Option<&str>) -> Vec<(String, Judged)> {
+        let corners = hdll_transition.map(|list| format!("corners = [{}]\n", list)).unwrap_or_default();
+        let text = format!(
+            "[[bench]]\nname = \"pb_branch3_buf_4\"\n[[spec]]\nname = \"kit_hd_delay\"\n[[spec]]\nname = \"kit_hd_transition\"\n\
+             [[spec]]\nname = \"kit_hdll_delay\"\n[[spec]]\nname = \"kit_hdll_transition\"\n{corners}"
+        );
+        vec![("sample".into(), benches::judged(&text).unwrap()), ("full".into(), benches::judged(&text).unwrap())]
+    }
+
+    fn run(text: &str) -> Result<String, Vec<String>> {
+        check(text, &SAMPLE, &files(Some("\"tt_025C_1v80\", \"ff_100C_1v95\"")), &pairs())
+    }
+
+    #[test]
+    fn a_miss_whose_part_is_still_judged_fails() {
+        println!("a kit row missed at ss, judged at every corner, at ss, and left out at ss");
+        let row = "miss:kit_hdll_transition-ss_n40C_1v44 26.71% median over 49 points\n";
+        for corners in [None, Some("\"tt_025C_1v80\", \"ss_n40C_1v44\""), Some("\"ss_n40C_1v44\", \"tt_025C_1v80\"")] {
+            let problems = check(row, &SAMPLE, &files(corners), &pairs()).unwrap_err();
+            assert!(problems[0].contains("still judges kit_hdll_transition"), "{:?}", problems);
+        }
+        assert!(check(row, &SAMPLE, &files(Some("\"tt_025C_1v80\", \"ff_100C_1v95\"")), &pairs()).is_ok());
+
+        // a net still benched, and a part that the bench files do not know
+        let problems = check("miss:net_branch3 ratio 1.2\n", &[], &files(None), &pairs()).unwrap_err();
+        assert!(problems[0].contains("still judged by bench pb_branch3_buf_4"), "{:?}", problems);
+        assert!(check("miss:net_ladder100 ratio 1.2\n", &[], &files(None), &pairs()).is_ok());
+        for item in ["kit_tables-sky130_fd_sc_hdll-ss_n40C_1v44", "kit_hdll_slew-ss_n40C_1v44", "net_nowhere"] {
+            let problems = run(&format!("miss:{} 26.71%\n", item)).unwrap_err();
+            assert!(problems[0].contains("names no net"), "{}: {:?}", item, problems);
+        }
+    }
+
     #[test]
     fn a_miss_outside_the_sample_may_stand() {
         println!("miss of a net outside the sample");
         let text = "# open\nmiss:net_ladder100 worst wire ratio 1.4 with clkbuf_8 at ff\nunbuilt:import Magic import\n";
-        assert!(check(text, &SAMPLE).is_ok());
+        assert!(run(text).is_ok());
     }
 
     #[test]
     fn a_miss_of_a_sample_net_fails() {
         println!("miss of a sample net");
-        let problems = check("miss:net_branch3 worst stage ratio 1.2\n", &SAMPLE).unwrap_err();
+        let problems = run("miss:net_branch3 worst stage ratio 1.2\n").unwrap_err();
         assert!(problems[0].contains("fixed sample"), "{:?}", problems);
     }
 
@@ -98,9 +185,9 @@ mod tests {
         println!("spec and goals rows of the sign-off");
         for key in ["odrin:spec:branch3_buf_4_wire", "odrin-full:goals:x", "odrin:spec"] {
             let text = format!("{} still above the bound\n", key);
-            assert!(check(&text, &SAMPLE).is_err(), "{}", key);
+            assert!(run(&text).is_err(), "{}", key);
         }
-        assert!(check("odrin:faults:x tool: the patch step cannot run here\n", &SAMPLE).is_ok());
+        assert!(run("odrin:faults:x tool: the patch step cannot run here\n").is_ok());
     }
 
     #[test]
@@ -114,7 +201,7 @@ mod tests {
             "miss:net_x too slow\n",
             "unbuilt: nothing\n",
         ] {
-            assert!(check(text, &SAMPLE).is_err(), "{:?}", text);
+            assert!(run(text).is_err(), "{:?}", text);
         }
     }
 
