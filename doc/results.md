@@ -34,15 +34,28 @@ A path error this small is at the resolution of the six digits that the deck pri
 
 ## Kit tables against ngspice
 
-Median of |ngspice - table| / table over the twelve cells, both edges and all 49 index points, on the kit's plain netlists. The bound is 25%.
+Median of |ngspice - table| / table over the twelve cells, both edges and all 49 index points. The plain rows come from the full sign-off on 5e76bb0, which simulates the kit's plain netlists, and the bound there is 25%. The extracted rows come from `signoff sim signoff/kit_extracted.toml kit_tables -j 3` on 4f1662a with the configuration of 5e76bb0, which simulates the kit's layouts as `signoff` extracts them (`parasitics = "c"`). The bound that goes with those is 10%, and no gate judges them.
 
-| Corner | hd delay | hd transition | hdll delay | hdll transition |
-|---|---|---|---|---|
-| tt_025C_1v80 | 9.87% | 11.01% | 12.53% | 17.30% |
-| ss_n40C_1v44 | 21.48% | 21.59% | 22.80% | 26.71% (miss) |
-| ff_100C_1v95 | 7.13% | 9.79% | 7.07% | 12.72% |
+| Corner | Netlists | hd delay | hd transition | hdll delay | hdll transition |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | plain | 9.87% | 11.01% | 12.53% | 17.30% |
+| tt_025C_1v80 | extracted | 6.69% | 5.06% | 6.62% | 5.36% |
+| ss_n40C_1v44 | plain | 21.48% | 21.59% | 22.80% | 26.71% (miss) |
+| ss_n40C_1v44 | extracted | 14.55% | 14.11% | 10.24% | 9.75% |
+| ff_100C_1v95 | plain | 7.13% | 9.79% | 7.07% | 12.72% |
+| ff_100C_1v95 | extracted | 15.64% | 10.28% | 14.67% | 4.84% |
 
-The hdll transition median at ss misses, as in the first full run. ngspice is faster than the table there for every hdll cell. The row stands on `signoff/pending` as `miss:kit_tables-sky130_fd_sc_hdll-ss_n40C_1v44`.
+The hdll transition median at ss misses on the plain netlists, because ngspice is faster than the table there for every hdll cell. The row `kit_hdll_transition` is left out at ss_n40C_1v44 in both bench sets and stands on `signoff/pending` as `miss:kit_hdll_transition-ss_n40C_1v44`. On the extracted layouts the signed median of hd delay is -13.8% at ss and +14.2% at ff, so the tables are slower than ngspice at ss and faster at ff. The drivers stay on the plain netlists (design review N3).
+
+Two causes that the review named were measured with `tests/cases/decks/review_figures.sh` on a1a50c3, in ngspice's hsa mode as odrin runs it.
+
+| Figure | Combined models | Discrete models |
+|---|---|---|
+| pfet_01v8_hvt 1/0.15 um saturation current, tt_025C_1v80 | 133.7 uA | 148.3 uA |
+| the same at ss_n40C_1v44 | 35.2 uA (26.3% of tt) | 31.0 uA (20.9% of tt) |
+| the ss section at 1.8 V and 25 C | 109.3 uA (81.7% of tt) | 102.2 uA (68.9% of tt) |
+
+The ss section of the discrete models is thus slower than that of the combined models, which `signoff` and odrin use. The CDL's `sa`, `sb` and `sd` matter too. The rising delay of sky130_fd_sc_hdll__inv_1 at ss_n40C_1v44, input transition index 4 (223.6 ps) and load index 7 (157.9 fF), is 3.059 ns with them, as `odrin kit-tables` simulates it, and 4.271 ns with them removed, where the table gives 2.920 ns. A run of the same circuit without hsa mode gave 2.723 and 3.643 ns.
 
 ## Planted faults
 
