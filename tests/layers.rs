@@ -75,6 +75,7 @@ fn graph_of(edges: &[(&str, &str)]) -> BTreeMap<String, BTreeSet<String>> {
 
 #[test]
 fn a_circle_is_found_whichever_module_comes_first() {
+    println!("circles of two and three modules, named in both orders, and a graph with none");
     assert_eq!(circle(&graph_of(&[("a", "b"), ("b", "a")])).unwrap(), ["a", "b", "a"]);
     assert_eq!(circle(&graph_of(&[("b", "a"), ("a", "b")])).unwrap(), ["a", "b", "a"]);
     assert_eq!(circle(&graph_of(&[("a", "b"), ("b", "c"), ("c", "b")])).unwrap(), ["b", "c", "b"]);

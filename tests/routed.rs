@@ -134,6 +134,7 @@ fn the_sign_off_names_only_its_own_words() {
 
 #[test]
 fn the_check_catches_a_pin_name_in_a_deck() {
+    println!("decks with a pin name in a comment, in a node, in a measure, escaped and under a divider");
     let deck = "title\n* u1:A in a comment\nR1 n1 n2 10\n.meas tran d trig v(n1) val=0.9 rise=1 targ v(n2) val=0.9 rise=1\n";
     assert!(foreign_characters(deck).is_empty());
     let named = "title\nR1 _123_:A n2 10\necho \"$&l_hd_full_u_a:A_fall\"\n";
