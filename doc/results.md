@@ -69,6 +69,8 @@ The ss section of the discrete models is thus slower than that of the combined m
 | Run | Commit | Machine | Time | Verdict |
 |---|---|---|---|---|
 | `signoff run signoff/odrin.toml -D set=full -j 6` | d521208 | 6 cores | 40.6 min | SIGNOFF FAIL: 147 of 148 spec rows pass, the one miss is the hdll transition median at ss |
+| `signoff run signoff/odrin.toml -D set=full -j 6` | 5e76bb0 | 6 cores | 40.1 min | SIGNOFF PASS: 148 of 148 spec rows, with `kit_hdll_transition` left out at ss_n40C_1v44, where it printed 26.71%, and both faults |
+| `signoff sim signoff/kit_extracted.toml kit_tables -j 3` | 4f1662a, configuration of 5e76bb0 | 3 cores | 7.0 min | not a sign-off; the extracted medians above |
 | `.ci/run` on a clean clone, empty HOME | d521208 | 2 cores (taskset) | 2,091 s, of which 1,620 s sign-off | SIGNOFF PASS on the sample set (46 rows, two faults) |
 
-All figures above come from the full run, except the faults, which both runs caught with the same figures. The commits after d521208 change no deck: `odrin signoff-benches` on the final commit writes the same decks and bench files, compared file by file.
+The playback and path figures above come from the full run on d521208. The full run on 5e76bb0 gave the same worst ratio of every net and the same worst path error to the places shown, and the same plain kit-table medians. Both full runs and CI caught the faults with the same figures. The commits after d521208 change no deck. `odrin signoff-benches` on 5e76bb0 writes the same decks, and its bench files differ only by the row left out at ss.
