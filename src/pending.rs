@@ -11,7 +11,7 @@ pub const BENCH_FILES: [&str; 2] = ["signoff/benches.sample.toml", "signoff/benc
 
 /// What a `miss:` row leaves out: a net of the bench cases, or a kit-table
 /// row at a corner.
-fn still_judged(item: &str, benches: &[(String, Judged)], pairs: &[Pair]) -> Result<(), String> {
+fn still_judged(item: &str, benches: &[(String, Judged)], pairs: &[Pair], corners: &[&str]) -> Result<(), String> {
     if benches::CASES.iter().any(|c| c.name == item) {
         let mut names: Vec<String> = pairs.iter().map(|p| benches::bench_name(item, &p.hd)).collect();
         for (first, second) in benches::FULL_PATHS.iter().chain(&benches::SAMPLE_PATHS) {
@@ -28,6 +28,9 @@ fn still_judged(item: &str, benches: &[(String, Judged)], pairs: &[Pair]) -> Res
     }
     for row in KIT_ROWS {
         let Some(corner) = item.strip_prefix(row).and_then(|r| r.strip_prefix('-')) else { continue };
+        if !corners.contains(&corner) {
+            return Err(format!("{} is not a corner that both libraries ship ({})", corner, corners.join(", ")));
+        }
         for (path, judged) in benches {
             match judged.specs.get(row) {
                 None => return Err(format!("{} has no spec row {}", path, row)),
@@ -48,7 +51,7 @@ fn still_judged(item: &str, benches: &[(String, Judged)], pairs: &[Pair]) -> Res
 /// the list, and no net of the fixed sample is listed as a miss, because a
 /// miss there must fail CI, and each `miss:` row's part is left out of every
 /// bench file. Returns a one-line summary.
-pub fn check(text: &str, sample_nets: &[&str], benches: &[(String, Judged)], pairs: &[Pair]) -> Result<String, Vec<String>> {
+pub fn check(text: &str, sample_nets: &[&str], benches: &[(String, Judged)], pairs: &[Pair], corners: &[&str]) -> Result<String, Vec<String>> {
     let mut problems = Vec::new();
     let mut keys = BTreeSet::new();
     let mut counts = [0usize; 3];
@@ -86,7 +89,7 @@ pub fn check(text: &str, sample_nets: &[&str], benches: &[(String, Judged)], pai
                 if !reason.chars().any(|c| c.is_ascii_digit()) {
                     problems.push(format!("line {}: the miss of {} must give its worst measured ratio", number, item));
                 }
-                if let Err(problem) = still_judged(item, benches, pairs) {
+                if let Err(problem) = still_judged(item, benches, pairs, corners) {
                     problems.push(format!("line {}: {}", number, problem));
                 }
             }
@@ -118,7 +121,9 @@ pub fn check_file(path: &Path) -> Result<String, String> {
         let bench = std::fs::read_to_string(file).map_err(|e| format!("{}: {}", file, e))?;
         files.push((file.to_string(), benches::judged(&bench).map_err(|e| format!("{}: {}", file, e))?));
     }
-    check(&text, &sample_nets(), &files, &pairs).map_err(|problems| format!("{}:\n  {}", path.display(), problems.join("\n  ")))
+    let shipped = crate::kit::shipped().map_err(|e| e.to_string())?;
+    let corners: Vec<&str> = shipped.iter().map(|c| c.name.as_str()).collect();
+    check(&text, &sample_nets(), &files, &pairs, &corners).map_err(|problems| format!("{}:\n  {}", path.display(), problems.join("\n  ")))
 }
 
 #[cfg(test)]
@@ -126,6 +131,7 @@ mod tests {
     use super::*;
 
     const SAMPLE: [&str; 1] = ["net_branch3"];
+    const CORNERS: [&str; 3] = ["tt_025C_1v80", "ss_n40C_1v44", "ff_100C_1v95"];
 
     fn pairs() -> Vec<Pair> {
         vec![Pair { hd: "sky130_fd_sc_hd__buf_4".into(), hdll: "sky130_fd_sc_hdll__buf_4".into() }]
@@ -143,7 +149,7 @@ mod tests {
     }
 
     fn run(text: &str) -> Result<String, Vec<String>> {
-        check(text, &SAMPLE, &files(Some("\"tt_025C_1v80\", \"ff_100C_1v95\"")), &pairs())
+        check(text, &SAMPLE, &files(Some("\"tt_025C_1v80\", \"ff_100C_1v95\"")), &pairs(), &CORNERS)
     }
 
     #[test]
@@ -151,19 +157,21 @@ mod tests {
         println!("a kit row missed at ss, judged at every corner, at ss, and left out at ss");
         let row = "miss:kit_hdll_transition-ss_n40C_1v44 26.71% median over 49 points\n";
         for corners in [None, Some("\"tt_025C_1v80\", \"ss_n40C_1v44\""), Some("\"ss_n40C_1v44\", \"tt_025C_1v80\"")] {
-            let problems = check(row, &SAMPLE, &files(corners), &pairs()).unwrap_err();
+            let problems = check(row, &SAMPLE, &files(corners), &pairs(), &CORNERS).unwrap_err();
             assert!(problems[0].contains("still judges kit_hdll_transition"), "{:?}", problems);
         }
-        assert!(check(row, &SAMPLE, &files(Some("\"tt_025C_1v80\", \"ff_100C_1v95\"")), &pairs()).is_ok());
+        assert!(check(row, &SAMPLE, &files(Some("\"tt_025C_1v80\", \"ff_100C_1v95\"")), &pairs(), &CORNERS).is_ok());
 
         // a net still benched, and a part that the bench files do not know
-        let problems = check("miss:net_branch3 ratio 1.2\n", &[], &files(None), &pairs()).unwrap_err();
+        let problems = check("miss:net_branch3 ratio 1.2\n", &[], &files(None), &pairs(), &CORNERS).unwrap_err();
         assert!(problems[0].contains("still judged by bench pb_branch3_buf_4"), "{:?}", problems);
-        assert!(check("miss:net_ladder100 ratio 1.2\n", &[], &files(None), &pairs()).is_ok());
+        assert!(check("miss:net_ladder100 ratio 1.2\n", &[], &files(None), &pairs(), &CORNERS).is_ok());
         for item in ["kit_tables-sky130_fd_sc_hdll-ss_n40C_1v44", "kit_hdll_slew-ss_n40C_1v44", "net_nowhere"] {
             let problems = run(&format!("miss:{} 26.71%\n", item)).unwrap_err();
             assert!(problems[0].contains("names no net"), "{}: {:?}", item, problems);
         }
+        let problems = run("miss:kit_hdll_transition-nokit_n40C_1v44 26.71%\n").unwrap_err();
+        assert!(problems[0].contains("not a corner that both libraries ship"), "{:?}", problems);
     }
 
     #[test]
