@@ -112,7 +112,7 @@ The project is signed off by `signoff`, the sign-off tool that this project need
     signoff run signoff/odrin.toml              # the fixed sample, as CI runs it
     signoff run signoff/odrin.toml -D set=full  # every net and pair
 
-Each playback bench has three spec rows (stage delay, wire delay and slew error ratio, at most 1), judged at the three corners on decks that `signoff` runs itself with the kit's netlists. The sample set plays net_branch3 and net_ladder10 back with all six pairs, and the full set takes every net of the table above. A net that stands on `signoff/pending` as `miss:NET` is left out of the full set by `odrin signoff-benches`, and a miss of a sample net is refused. The `kit_tables` bench prints the median error of delay and of transition for each library, each at most 25% on plain netlists, at index positions 1, 3, 5 and 7 of each axis in the sample set and at all 49 points in the full set. A kit-table row that stands on `signoff/pending` as `miss:ROW-CORNER` (for example `miss:kit_hdll_transition-ss_n40C_1v44`) is left out at that corner in both sets, with the row's reason in the bench file, and is judged at the other corners. `odrin pending-check` refuses a `miss:` row whose net or row is still judged by either bench file, and one that names neither. Two planted faults must be caught: a projection with a different left basis (`tests/faults/left_basis.patch`) must be refused by the passivity check, and a lumped capacitor at the driver in place of the model (`tests/faults/lumped_driver.patch`) must fail the wire-delay row. What is not met or not built yet stands in `signoff/pending`, which CI prints. CI runs `.ci/run`. The figures of the last full run are in `doc/results.md`.
+Each playback bench has three spec rows (stage delay, wire delay and slew error ratio, at most 1), judged at the three corners on decks that `signoff` runs itself with the kit's netlists. The sample set plays net_branch3 and net_ladder10 back with all six pairs, and the full set takes every net of the table above. A net that stands on `signoff/pending` as `miss:NET` is left out of the full set by `odrin signoff-benches`, and a miss of a sample net is refused. The `kit_tables` bench prints the median error of delay and of transition for each library, each at most 25% on plain netlists, at index positions 1, 3, 5 and 7 of each axis in the sample set and at all 49 points in the full set. A kit-table row that stands on `signoff/pending` as `miss:ROW-CORNER` (for example `miss:kit_hdll_transition-ss_n40C_1v44`) is left out at that corner in both sets, with the row's reason in the bench file, and is judged at the other corners. `odrin pending-check` refuses a `miss:` row whose net or row is still judged by either bench file, one at a corner that the two libraries do not both ship, and one that names neither. Two planted faults must be caught: a projection with a different left basis (`tests/faults/left_basis.patch`) must be refused by the passivity check, and a lumped capacitor at the driver in place of the model (`tests/faults/lumped_driver.patch`) must fail the wire-delay row. What is not met or not built yet stands in `signoff/pending`, which CI prints. CI runs `.ci/run`. The figures of the last full run are in `doc/results.md`.
 
 Each path bench (`path_A_B_PAIR`) drives net A from both twins of a pair, places sky130_fd_sc_hd__inv_1 at net A's first load pin as the receiver, and lets the receiver drive net B. The chain runs once with both full nets and once with both reduced models, on the held-out grid. The path delay runs from the input pin's crossing of the driver's input threshold to the crossing of the receiver's output threshold at net B's first load pin. The spec row bounds the worst |reduced - full| / |full| over both twins, both edges and the 12 points at 10%. The sample set holds net_branch3 then net_tree2 with all six pairs, and the full set adds net_tree3 then net_ladder10 and net_ladder100 then net_branch3, from the lists `SAMPLE_PATHS` and `FULL_PATHS` in `src/benches.rs`.
 
