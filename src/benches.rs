@@ -200,14 +200,17 @@ pub fn missed_rows(pending: &str, corners: &[&str]) -> Vec<RowMiss> {
     for line in pending.lines() {
         let Some(rest) = line.trim().strip_prefix("miss:") else { continue };
         let (item, reason) = rest.split_once(char::is_whitespace).unwrap_or((rest, ""));
-        for row in KIT_ROWS {
-            let Some(corner) = item.strip_prefix(row).and_then(|r| r.strip_prefix('-')) else { continue };
-            if corners.contains(&corner) {
-                misses.push(RowMiss { row: row.to_string(), corner: corner.to_string(), reason: reason.trim().to_string() });
-            }
+        let Some((row, corner)) = kit_row_at(item) else { continue };
+        if corners.contains(&corner) {
+            misses.push(RowMiss { row: row.to_string(), corner: corner.to_string(), reason: reason.trim().to_string() });
         }
     }
     misses
+}
+
+/// The kit-table row and the corner of a `ROW-CORNER` item.
+pub fn kit_row_at(item: &str) -> Option<(&'static str, &str)> {
+    KIT_ROWS.iter().find_map(|&row| item.strip_prefix(row).and_then(|r| r.strip_prefix('-')).map(|corner| (row, corner)))
 }
 
 fn kit_rows(text: &mut String, pairs: &[Pair], positions: &str, corners: &[&str], misses: &[RowMiss]) -> Result<(), String> {

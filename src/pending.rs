@@ -3,7 +3,7 @@
 use std::collections::BTreeSet;
 use std::path::Path;
 
-use crate::benches::{self, Judged, KIT_ROWS, sample_nets};
+use crate::benches::{self, Judged, sample_nets};
 use crate::kit::pairs::{self, Pair};
 
 /// The bench files that a `miss:` row must leave its part out of.
@@ -26,8 +26,7 @@ fn still_judged(item: &str, benches: &[(String, Judged)], pairs: &[Pair], corner
         }
         return Ok(());
     }
-    for row in KIT_ROWS {
-        let Some(corner) = item.strip_prefix(row).and_then(|r| r.strip_prefix('-')) else { continue };
+    if let Some((row, corner)) = benches::kit_row_at(item) {
         if !corners.contains(&corner) {
             return Err(format!("{} is not a corner that both libraries ship ({})", corner, corners.join(", ")));
         }

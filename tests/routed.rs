@@ -32,7 +32,7 @@ fn statements(deck: &str) -> Vec<&str> {
 fn foreign_characters(deck: &str) -> Vec<String> {
     statements(deck)
         .iter()
-        .filter(|line| line.contains(':') || line.contains('\\') || line.contains('/') && !line.contains("{"))
+        .filter(|line| line.contains(':') || line.contains('\\') || (line.contains('/') && !line.contains('{')))
         .map(|line| line.to_string())
         .collect()
 }
