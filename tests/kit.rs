@@ -1029,3 +1029,21 @@ fn a_shared_library_is_read_once() {
     assert!(odrin::kit::read_liberty_shared(&missing).is_err());
     assert!(odrin::kit::read_liberty_shared(&missing).is_err());
 }
+
+#[test]
+fn a_pair_on_the_command_line_is_held_to_the_list_rules() {
+    println!("HD:HDLL pairs: the buf_4 twins, then reversed, mismatched, unparsed and outside the kit");
+    let pair = odrin::kit::pairs::parse("sky130_fd_sc_hd__buf_4:sky130_fd_sc_hdll__buf_4").unwrap();
+    assert_eq!(pair.cells(), ["sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hdll__buf_4"]);
+    for text in [
+        "sky130_fd_sc_hdll__buf_4:sky130_fd_sc_hd__buf_4",
+        "sky130_fd_sc_hd__buf_4:sky130_fd_sc_hdll__inv_1",
+        "sky130_fd_sc_hd__buf_4 sky130_fd_sc_hdll__buf_4",
+        "sky130_fd_sc_hd__dfxtp_1:sky130_fd_sc_hdll__dfxtp_1",
+        "nokit_fd_sc_hd__buf_4:nokit_fd_sc_hdll__buf_4",
+        "",
+    ] {
+        let error = odrin::kit::pairs::parse(text).unwrap_err();
+        println!("  {:?} refused: {}", text, error);
+    }
+}

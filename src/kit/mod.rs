@@ -128,6 +128,7 @@ pub enum KitError {
         corner: String,
         message: String,
     },
+    Pair(String),
 }
 
 impl fmt::Display for KitError {
@@ -175,6 +176,7 @@ impl fmt::Display for KitError {
                 message,
             } => write!(f, "{}:{line}: {message}", path.display()),
             KitError::Corner { corner, message } => write!(f, "corner {corner}: {message}"),
+            KitError::Pair(message) => f.write_str(message),
         }
     }
 }

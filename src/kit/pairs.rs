@@ -42,38 +42,77 @@ pub fn read(path: &Path) -> Result<Vec<Pair>, KitError> {
         let [hd, hdll] = words[..] else {
             return Err(refused(path, number, format!("a pair is two cell names, not: {}", row)));
         };
-        if Library::of_cell(hd)? != Library::Hd || Library::of_cell(hdll)? != Library::Hdll {
-            return Err(refused(path, number, format!("the pair {} {} is not an hd cell followed by its hdll twin", hd, hdll)));
-        }
-        if super::twin(hd)? != hdll {
-            return Err(refused(path, number, format!("{} is not the twin of {}", hdll, hd)));
-        }
-        super::netlist(hd)?;
-        super::netlist(hdll)?;
+        let pair = twins(hd, hdll).map_err(|error| match error {
+            Refusal::Kit(error) => error,
+            Refusal::Pair(message) => refused(path, number, message),
+        })?;
         if pairs.iter().any(|(_, p)| p.hd == hd) {
             return Err(refused(path, number, format!("the pair of {} stands twice", hd)));
         }
-        pairs.push((number, Pair { hd: hd.to_string(), hdll: hdll.to_string() }));
+        pairs.push((number, pair));
     }
     if pairs.is_empty() {
         return Err(refused(path, 0, "the list holds no pair".into()));
     }
+    in_every_liberty(&pairs, |number, message| refused(path, number, message))?;
+    Ok(pairs.into_iter().map(|(_, pair)| pair).collect())
+}
 
-    // each cell in its Liberty at every shipped corner
+enum Refusal {
+    Kit(KitError),
+    Pair(String),
+}
+
+impl From<KitError> for Refusal {
+    fn from(error: KitError) -> Self {
+        Refusal::Kit(error)
+    }
+}
+
+/// An hd cell and its hdll twin, both in their netlists.
+fn twins(hd: &str, hdll: &str) -> Result<Pair, Refusal> {
+    if Library::of_cell(hd)? != Library::Hd || Library::of_cell(hdll)? != Library::Hdll {
+        return Err(Refusal::Pair(format!("the pair {} {} is not an hd cell followed by its hdll twin", hd, hdll)));
+    }
+    if super::twin(hd)? != hdll {
+        return Err(Refusal::Pair(format!("{} is not the twin of {}", hdll, hd)));
+    }
+    super::netlist(hd)?;
+    super::netlist(hdll)?;
+    Ok(Pair { hd: hd.to_string(), hdll: hdll.to_string() })
+}
+
+/// One pair written `HD_CELL:HDLL_CELL`, held to the rules of a list of pairs.
+pub fn parse(text: &str) -> Result<Pair, KitError> {
+    let Some((hd, hdll)) = text.split_once(':') else {
+        return Err(KitError::Pair(format!("a pair is written HD_CELL:HDLL_CELL, not {}", text)));
+    };
+    let pair = twins(hd.trim(), hdll.trim()).map_err(|error| match error {
+        Refusal::Kit(error) => error,
+        Refusal::Pair(message) => KitError::Pair(message),
+    })?;
+    let pairs = [(0, pair)];
+    in_every_liberty(&pairs, |_, message| KitError::Pair(message))?;
+    let [(_, pair)] = pairs;
+    Ok(pair)
+}
+
+/// Checks each cell against its Liberty at every shipped corner.
+fn in_every_liberty(pairs: &[(usize, Pair)], refused: impl Fn(usize, String) -> KitError) -> Result<(), KitError> {
     for corner in corners::shipped()? {
         for library in Library::ALL {
             let file = corner.liberty(library);
-            let parsed = liberty::read_liberty(file)?;
-            for (number, pair) in &pairs {
+            let parsed = liberty::read_liberty_shared(file)?;
+            for (number, pair) in pairs {
                 let cell = match library {
                     Library::Hd => &pair.hd,
                     Library::Hdll => &pair.hdll,
                 };
                 if parsed.cell_group(cell).is_err() {
-                    return Err(refused(path, *number, format!("{} is missing from {}", cell, file.display())));
+                    return Err(refused(*number, format!("{} is missing from {}", cell, file.display())));
                 }
             }
         }
     }
-    Ok(pairs.into_iter().map(|(_, pair)| pair).collect())
+    Ok(())
 }
