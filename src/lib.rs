@@ -9,4 +9,5 @@ pub mod playback;
 pub mod reduce;
 pub mod seeded;
 pub mod sim;
+pub mod sta;
 pub mod stage;

@@ -1150,17 +1150,7 @@ impl SpefNet {
 /// neither a port nor an instance pin only in that form.
 pub fn write(nets: &[Net], design: &str) -> String {
     let mut out = String::new();
-
-    // write the header
-    out.push_str("*SPEF \"IEEE 1481-1998\"\n");
-    out.push_str(&format!("*DESIGN \"{}\"\n", design.replace('\\', "\\\\").replace('"', "\\\"")));
-    out.push_str("*DATE \"\"\n");
-    out.push_str("*VENDOR \"odrin\"\n");
-    out.push_str("*PROGRAM \"odrin\"\n");
-    out.push_str(&format!("*VERSION \"{}\"\n", env!("CARGO_PKG_VERSION")));
-    out.push_str("*DESIGN_FLOW \"NETLIST_TYPE_VERILOG\"\n");
-    out.push_str("*DIVIDER /\n*DELIMITER :\n*BUS_DELIMITER [ ]\n");
-    out.push_str("*T_UNIT 1 PS\n*C_UNIT 1 FF\n*R_UNIT 1 OHM\n*L_UNIT 1 HENRY\n");
+    write_header(&mut out, design);
 
     // list the design ports
     out.push_str("\n*PORTS\n");
@@ -1171,9 +1161,77 @@ pub fn write(nets: &[Net], design: &str) -> String {
     }
 
     for net in nets {
-        write_net(&mut out, net);
+        let names = written_names(net);
+        let connections: Vec<String> =
+            net.ports.iter().map(|port| format!("*P {} {}", names[port.node], port_direction(port.role))).collect();
+        write_net(&mut out, net, &escape(&net.name), &names, &connections, false);
     }
     out
+}
+
+/// Writes one net as `sta` reads it beside a Verilog top that instantiates
+/// its driver. The driver becomes the instance pin `INSTANCE:PIN`, the loads
+/// become the design's output ports named by `loads` in the net's order,
+/// and every other node becomes `NAME:INDEX`, so none of the net's own pin
+/// names reaches the file. Coupling capacitors are written to ground,
+/// because the nets on their far side are not in the design.
+pub fn write_driven(net: &Net, name: &str, driver: (&str, &str), loads: &[String], design: &str) -> Result<String, NetError> {
+    let refuse = |message: String| NetError(format!("net {}: {message}", net.name));
+
+    // check the names and the ports
+    net.validate()?;
+    let (instance, pin) = driver;
+    for word in [name, instance, pin].into_iter().chain(loads.iter().map(String::as_str)) {
+        let plain = word.chars().all(|c| c.is_ascii_alphanumeric() || c == '_');
+        if !plain || !word.starts_with(|c: char| c.is_ascii_alphabetic()) {
+            return Err(refuse(format!("'{word}' is not a plain name")));
+        }
+    }
+    if loads.len() != net.loads().len() {
+        return Err(refuse(format!("{} load names for {} loads", loads.len(), net.loads().len())));
+    }
+    let mut nodes = HashSet::new();
+    for port in &net.ports {
+        if !nodes.insert(port.node) {
+            return Err(refuse(format!("port {} shares its node with another port", port.name)));
+        }
+    }
+    if !net.inductors.is_empty() {
+        return Err(refuse("it holds inductors, which sta does not take".to_string()));
+    }
+
+    // rename the net and its ports
+    let mut renamed = net.clone();
+    renamed.name = name.to_string();
+    for (port, load) in renamed.ports.iter_mut().skip(1).zip(loads) {
+        port.name = load.clone();
+    }
+    renamed.ports[0].name = instance.to_string();
+    let mut names = written_names(&renamed);
+    names[renamed.ports[0].node] = format!("{instance}:{pin}");
+
+    let mut out = String::new();
+    write_header(&mut out, design);
+    out.push_str("\n*PORTS\n");
+    for load in loads {
+        out.push_str(&format!("{load} O\n"));
+    }
+    let mut connections = vec![format!("*I {} O", names[renamed.ports[0].node])];
+    connections.extend(renamed.loads().iter().map(|port| format!("*P {} O", names[port.node])));
+    write_net(&mut out, &renamed, name, &names, &connections, true);
+    Ok(out)
+}
+
+fn write_header(out: &mut String, design: &str) {
+    out.push_str("*SPEF \"IEEE 1481-1998\"\n");
+    out.push_str(&format!("*DESIGN \"{}\"\n", design.replace('\\', "\\\\").replace('"', "\\\"")));
+    out.push_str("*DATE \"\"\n");
+    out.push_str("*VENDOR \"odrin\"\n");
+    out.push_str("*PROGRAM \"odrin\"\n");
+    out.push_str(&format!("*VERSION \"{}\"\n", env!("CARGO_PKG_VERSION")));
+    out.push_str("*DESIGN_FLOW \"NETLIST_TYPE_VERILOG\"\n");
+    out.push_str("*DIVIDER /\n*DELIMITER :\n*BUS_DELIMITER [ ]\n");
+    out.push_str("*T_UNIT 1 PS\n*C_UNIT 1 FF\n*R_UNIT 1 OHM\n*L_UNIT 1 HENRY\n");
 }
 
 fn port_direction(role: Role) -> char {
@@ -1185,14 +1243,13 @@ fn port_direction(role: Role) -> char {
 
 const FEMTO: i32 = -15;
 
-fn write_net(out: &mut String, net: &Net) {
-    let names = written_names(net);
-    let net_name = escape(&net.name);
+fn write_net(out: &mut String, net: &Net, net_name: &str, names: &[String], connections: &[String], ground_couplings: bool) {
     out.push_str(&format!("\n*D_NET {net_name} {}\n", decimal_text(net.total_capacitance(), FEMTO)));
 
     out.push_str("*CONN\n");
-    for port in &net.ports {
-        out.push_str(&format!("*P {} {}\n", names[port.node], port_direction(port.role)));
+    for line in connections {
+        out.push_str(line);
+        out.push('\n');
     }
 
     if !net.capacitors.is_empty() || !net.couplings.is_empty() {
@@ -1204,7 +1261,11 @@ fn write_net(out: &mut String, net: &Net) {
         }
         for c in &net.couplings {
             id += 1;
-            out.push_str(&format!("{id} {} {} {}\n", names[c.node], escape(&c.other), decimal_text(c.farads, FEMTO)));
+            if ground_couplings {
+                out.push_str(&format!("{id} {} {}\n", names[c.node], decimal_text(c.farads, FEMTO)));
+            } else {
+                out.push_str(&format!("{id} {} {} {}\n", names[c.node], escape(&c.other), decimal_text(c.farads, FEMTO)));
+            }
         }
     }
 
@@ -1298,6 +1359,51 @@ mod tests {
             assert_eq!(decimal_value(token, FEMTO), None, "{token}");
         }
         assert_eq!(decimal_value("+1.5E3", 0), Some(1500.0));
+    }
+
+    fn routed_net() -> Net {
+        let mut net = Net { name: "u1/d[3]".to_string(), ..Net::default() };
+        let driver = net.intern("u1/_7_:X");
+        let middle = net.intern("u1/d[3]:4");
+        let load = net.intern("col\\[2\\]:A");
+        net.resistors = vec![Resistor { a: driver, b: middle, ohms: 40.0 }, Resistor { a: middle, b: load, ohms: 60.0 }];
+        net.capacitors = vec![Capacitor { node: middle, farads: 2e-15 }];
+        net.couplings = vec![Coupling { node: load, other: "victim".to_string(), farads: 5e-16 }];
+        net.ports = vec![
+            Port { name: "u1/_7_:X".to_string(), node: driver, role: Role::Driver },
+            Port { name: "col\\[2\\]:A".to_string(), node: load, role: Role::Load },
+        ];
+        net
+    }
+
+    #[test]
+    fn a_driven_net_names_only_its_instance_pin_and_ports() {
+        println!("a routed net written for sta with the driver drv:X and the load ld0");
+        let loads = vec!["ld0".to_string()];
+        let text = write_driven(&routed_net(), "w", ("drv", "X"), &loads, "top").unwrap();
+        println!("{text}");
+        for line in ["*PORTS\nld0 O\n", "*D_NET w 2.5", "*CONN\n*I drv:X O\n*P ld0 O\n", "1 w:1 2\n2 ld0 0.5\n", "1 drv:X w:1 40\n"] {
+            assert!(text.contains(line), "{line}");
+        }
+        for word in ["u1", "col", "victim", "\\"] {
+            assert!(!text.contains(word), "{word}");
+        }
+    }
+
+    #[test]
+    fn a_driven_net_refuses_what_sta_cannot_take() {
+        println!("an escaped name, a wrong load count, shared port nodes and an inductor");
+        let net = routed_net();
+        let loads = vec!["ld0".to_string()];
+        assert!(write_driven(&net, "w", ("drv", "X"), &["ld[0]".to_string()], "top").unwrap_err().0.contains("ld[0]"));
+        assert!(write_driven(&net, "w", ("u1/drv", "X"), &loads, "top").is_err());
+        assert!(write_driven(&net, "w", ("drv", "X"), &[], "top").unwrap_err().0.contains("0 load names for 1 loads"));
+        let mut shared = net.clone();
+        shared.ports[1].node = shared.ports[0].node;
+        assert!(write_driven(&shared, "w", ("drv", "X"), &loads, "top").is_err());
+        let mut coiled = net.clone();
+        coiled.inductors = vec![Inductor { a: 0, b: 1, henries: 1e-9 }];
+        assert!(write_driven(&coiled, "w", ("drv", "X"), &loads, "top").unwrap_err().0.contains("inductors"));
     }
 
     #[test]
