@@ -61,7 +61,9 @@ impl Setup {
 
     /// The simulated input and every side input, in that order.
     pub fn inputs(&self) -> Vec<&str> {
-        std::iter::once(self.driver.input.as_str()).chain(self.driver.side.iter().map(|(pin, _)| pin.as_str())).collect()
+        std::iter::once(self.driver.input.as_str())
+            .chain(self.driver.side.iter().map(|(pin, _)| pin.as_str()))
+            .collect()
     }
 }
 
@@ -151,7 +153,7 @@ fn tcl_word(path: &Path) -> Result<String, String> {
 fn check(setup: &Setup) -> Result<(), String> {
     let driver = &setup.driver;
 
-    // pin names for the Verilog
+    // check the pin names for the Verilog
     let loads: Vec<String> = (0..setup.load_count()).map(load_port).collect();
     let mut names: Vec<&str> = setup.inputs();
     names.push(&driver.output);
@@ -167,7 +169,7 @@ fn check(setup: &Setup) -> Result<(), String> {
         return Err(format!("cell {} is not a plain Verilog name", driver.cell));
     }
 
-    // units and grid
+    // check the units and the grid
     for (name, unit) in [("time unit", setup.time_unit), ("capacitance unit", setup.capacitance_unit)] {
         if !(unit.is_finite() && unit > 0.0) {
             return Err(format!("{}: the {} is {}", driver.cell, name, unit));
@@ -178,7 +180,10 @@ fn check(setup: &Setup) -> Result<(), String> {
     }
     for (point, &(transition, load)) in setup.points.iter().enumerate() {
         if !(transition.is_finite() && transition >= 0.0 && load.is_finite() && load >= 0.0) {
-            return Err(format!("{}: grid point {} has transition {} s and load {} F", driver.cell, point, transition, load));
+            return Err(format!(
+                "{}: grid point {} has transition {} s and load {} F",
+                driver.cell, point, transition, load
+            ));
         }
     }
     Ok(())
@@ -209,7 +214,7 @@ pub fn verilog(setup: &Setup) -> String {
     let _ = writeln!(text, "  wire {};", NET_NAME);
     text.push('\n');
 
-    // the driver, supplies left open
+    // place the driver and leave its supplies open
     let mut pins: Vec<String> = inputs.iter().map(|pin| format!(".{}({})", pin, pin)).collect();
     pins.push(format!(".{}({})", driver.output, NET_NAME));
     let _ = writeln!(text, "  {} {} ({});", driver.cell, INSTANCE, pins.join(", "));
@@ -232,10 +237,11 @@ pub fn sdc(setup: &Setup, point: usize) -> String {
         "# Written by odrin for sta: point {} of {}, {} ps input transition, {} fF at every load port",
         point,
         driver.cell,
-        transition * 1e12,
-        load * 1e15
+        in_unit(transition, 1e-12),
+        in_unit(load, 1e-15)
     );
-    let _ = writeln!(text, "set_input_transition {} [get_ports {}]", in_unit(transition, setup.time_unit), driver.input);
+    let _ =
+        writeln!(text, "set_input_transition {} [get_ports {}]", in_unit(transition, setup.time_unit), driver.input);
     for index in 0..setup.load_count() {
         let _ = writeln!(text, "set_load {} [get_ports {}]", in_unit(load, setup.capacitance_unit), load_port(index));
     }
@@ -255,10 +261,7 @@ pub fn sdc(setup: &Setup, point: usize) -> String {
     let _ = writeln!(
         text,
         "foreach edge [get_timing_edges -from [get_pins {}/{}] -to [get_pins {}/{}]] {{",
-        INSTANCE,
-        driver.input,
-        INSTANCE,
-        driver.output
+        INSTANCE, driver.input, INSTANCE, driver.output
     );
     text.push_str("    if {[$edge is_disabled_constant]} {\n        set_disable_timing $edge\n    }\n}\n");
     text
@@ -296,7 +299,7 @@ pub fn write(setup: &Setup, folder: &Path) -> Result<Files, String> {
     };
     check(setup).map_err(fail)?;
 
-    // the Liberty path as sta will see it from the folder
+    // resolve the Liberty path, because sta runs in the folder
     let liberty = setup.liberty.canonicalize().map_err(|e| fail(format!("{}: {}", setup.liberty.display(), e)))?;
     let setup = Setup { liberty, ..setup.clone() };
 
@@ -454,10 +457,10 @@ pub fn read_report(text: &str) -> Result<Option<TimedPath>, String> {
     Ok(Some(TimedPath { startpoint, endpoint, points }))
 }
 
-/// Reads every figure from the output of the run script: each marker must
-/// be followed by one path from the simulated input to its load port, and
-/// every grid point, calculator, load port and edge must be reported
-/// exactly once.
+/// Reads every figure from the output of the run script, in the order of
+/// grid point, calculator, load port and edge. Each marker must be followed
+/// by one path from the simulated input to its load port, and every figure
+/// must be reported exactly once.
 pub fn parse(output: &str, setup: &Setup, loads: usize) -> Result<Vec<Timed>, String> {
     let input = setup.driver.input.as_str();
     let driver = driver_pin(setup);
@@ -478,7 +481,7 @@ pub fn parse(output: &str, setup: &Setup, loads: usize) -> Result<Vec<Timed>, St
         }
     }
 
-    // one path for each marker
+    // read one path after each marker
     let mut found: BTreeMap<Key, Timed> = BTreeMap::new();
     for (number, key, body) in &sections {
         let load = load_port(key.load);
@@ -500,9 +503,17 @@ pub fn parse(output: &str, setup: &Setup, loads: usize) -> Result<Vec<Timed>, St
         }
         let last = path.points.last().expect("a point");
         if path.endpoint != load || last.pin != load {
-            return Err(format!("line {}: the path for {} ends at {}, not at {}", number, describe(key), path.endpoint, load));
+            return Err(format!(
+                "line {}: the path for {} ends at {}, not at {}",
+                number,
+                describe(key),
+                path.endpoint,
+                load
+            ));
         }
-        let at_driver = path.point(&driver).ok_or_else(|| format!("line {}: the path for {} has no {}", number, describe(key), driver))?;
+        let at_driver = path
+            .point(&driver)
+            .ok_or_else(|| format!("line {}: the path for {} has no {}", number, describe(key), driver))?;
         let timed = Timed {
             calculator: CALCULATORS[key.calculator].to_string(),
             point: key.point,
@@ -517,7 +528,7 @@ pub fn parse(output: &str, setup: &Setup, loads: usize) -> Result<Vec<Timed>, St
         }
     }
 
-    // every figure exactly once
+    // check that every figure came exactly once
     let mut missing = Vec::new();
     for point in 0..setup.points.len() {
         for calculator in 0..CALCULATORS.len() {

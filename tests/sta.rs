@@ -92,7 +92,7 @@ fn arrival_into_a_lumped_load_is_the_bilinear_table_lookup() {
         let timed = timed_run(&setup, &scratch(&format!("hand-{}", stage::label(cell).unwrap())));
 
         for (point, &(transition, load)) in points.iter().enumerate() {
-            // the point must tell the edges and a derate apart
+            // check that the point tells the edges and a derate apart
             let rise = lookup(&arc, 0, transition, load);
             let fall = lookup(&arc, 1, transition, load);
             println!(
@@ -113,7 +113,7 @@ fn arrival_into_a_lumped_load_is_the_bilinear_table_lookup() {
                 }
             }
 
-            // every calculator and edge against the table of its own edge
+            // compare every calculator and edge with its own table
             for figure in timed.iter().filter(|t| t.point == point) {
                 let wanted = lookup(&arc, table_of(figure.edge, true), transition, load);
                 println!(
@@ -251,13 +251,13 @@ fn held_side_inputs_leave_sta_the_simulated_arc() {
             let arc = arc_of(&setup, &corner);
             println!("{}: input {}, side inputs {:?}, 15 ps and 1 fF", cell, setup.driver.input, setup.driver.side);
 
-            // the files as written
+            // judge the files as written
             let held = scratch(&format!("held-{}", cell));
             sta::write(&setup, &held).unwrap();
             let failed = judge(&setup, &arc, &held, "held");
             assert!(failed.is_empty(), "{}: {:?}", cell, failed);
 
-            // case analysis without the disable lines
+            // drop the disable lines
             let cased = copy_without(&held, &format!("cased-{}", cell), &["set_disable_timing"]);
             let failed = judge(&setup, &arc, &cased, "case analysis only");
             println!("  case analysis only fails {:?}", failed);
@@ -265,7 +265,7 @@ fn held_side_inputs_leave_sta_the_simulated_arc() {
                 merged.push(cell.clone());
             }
 
-            // neither
+            // drop the case analysis too
             let free = copy_without(&held, &format!("free-{}", cell), &["set_case_analysis", "set_disable_timing"]);
             let failed = judge(&setup, &arc, &free, "unheld");
             println!("  unheld fails {:?}", failed);
@@ -315,23 +315,24 @@ fn committed_broken_reports_are_refused() {
 fn a_broken_report_of_a_real_run_is_refused() {
     let (setup, output) = real_output(&scratch("parse"));
     let lines: Vec<&str> = output.lines().collect();
-    let markers: Vec<usize> = lines.iter().enumerate().filter(|(_, l)| l.starts_with(sta::MARKER)).map(|(i, _)| i).collect();
+    let markers: Vec<usize> =
+        lines.iter().enumerate().filter(|(_, l)| l.starts_with(sta::MARKER)).map(|(i, _)| i).collect();
     assert_eq!(markers.len(), 4);
     println!("a real output of {} lines, cut and changed", lines.len());
 
-    // a figure left out, or given twice
+    // leave a figure out, or give it twice
     let without = [&lines[..markers[2]], &lines[markers[3]..]].concat().join("\n");
     assert!(refused(&without, &setup, "one figure left out").contains("1 of 4 figures are missing"));
     let twice = [&lines[..], &lines[markers[3]..]].concat().join("\n");
     assert!(refused(&twice, &setup, "one figure twice").contains("second time"));
 
-    // a marker with nothing after it, and an empty path list
+    // end on a bare marker, or give an empty path list
     let bare = [&lines[..markers[3] + 1]].concat().join("\n");
     assert!(refused(&bare, &setup, "a bare marker").contains("has no report"));
     let empty = [&lines[..markers[3] + 1], &["{\"checks\": [", "]", "}"]].concat().join("\n");
     assert!(refused(&empty, &setup, "no path").contains("no path"));
 
-    // a path from another pin, to another port or without the driver pin
+    // move the path's start, its end or its driver pin
     let other = output.replacen("\"startpoint\": \"A\"", "\"startpoint\": \"B\"", 1);
     assert!(refused(&other, &setup, "another startpoint").contains("not at the simulated input A"));
     let elsewhere = output.replacen("\"endpoint\": \"ld0\"", "\"endpoint\": \"ld1\"", 1);
@@ -339,15 +340,18 @@ fn a_broken_report_of_a_real_run_is_refused() {
     let no_driver = output.replace("drv/X", "drv/Y");
     assert!(refused(&no_driver, &setup, "no driver pin").contains("has no drv/X"));
 
-    // a figure that is not a number, and text ahead of the first marker
+    // spell a figure in words, or put text ahead of the first marker
     let text_slew = output.replacen("\"slew\": 6.000e-11", "\"slew\": \"fast\"", 1);
     assert!(refused(&text_slew, &setup, "a slew in words").contains("no slew at A"));
     let ahead = format!("Startup note\n{}", output);
     assert!(refused(&ahead, &setup, "text ahead").contains("before the first marker"));
 
-    // the unchanged output still reads
+    // read the unchanged output
     let timed = sta::parse(&output, &setup, 1).unwrap();
-    assert_eq!(timed.iter().map(|t| t.calculator.as_str()).collect::<Vec<_>>(), [CALCULATORS[0], CALCULATORS[0], CALCULATORS[1], CALCULATORS[1]]);
+    assert_eq!(
+        timed.iter().map(|t| t.calculator.as_str()).collect::<Vec<_>>(),
+        [CALCULATORS[0], CALCULATORS[0], CALCULATORS[1], CALCULATORS[1]]
+    );
     assert_eq!(timed.iter().map(|t| t.edge).collect::<Vec<_>>(), [Edge::Rise, Edge::Fall, Edge::Rise, Edge::Fall]);
 }
 
@@ -367,14 +371,14 @@ fn a_warning_a_crash_and_a_missing_sta_fail() {
     let files = sta::write(&setup, &folder).unwrap();
     let place = folder.display().to_string();
 
-    // a warning from sta itself, quoted
+    // quote a complaint of sta itself
     let script = folder.join("warn.tcl");
     fs::write(&script, "read_liberty {nokit.lib}\n").unwrap();
     let error = sta::run_script(&folder, &script, None).unwrap_err();
     println!("  a missing Liberty file: {}", error);
     assert!(error.contains(&place) && error.contains('`'));
 
-    // a warning line among good reports
+    // add a warning line to good reports
     let (_, output) = real_output(&scratch("warned"));
     let line = "Warning 166: top.v line 1, missing declaration for port w.";
     let warned = stub("warning", &format!("/bin/cat <<'EOF'\n{}\n{}\nEOF", output.trim_end(), line));
@@ -384,7 +388,7 @@ fn a_warning_a_crash_and_a_missing_sta_fail() {
     let lower = stub("error", &format!("/bin/cat <<'EOF'\n{}\nan error was seen\nEOF", output.trim_end()));
     assert!(sta::run_on_path(&files, &setup, Some(lower.as_os_str())).unwrap_err().contains("an error was seen"));
 
-    // a crash with good output before it, and a plain non-zero exit
+    // crash after good output, or exit with 139
     let crashed = stub("crash", &format!("/bin/cat <<'EOF'\n{}\nEOF\nkill -SEGV $$", output.trim_end()));
     let error = sta::run_on_path(&files, &setup, Some(crashed.as_os_str())).unwrap_err();
     println!("  a crash: {}", error);
@@ -394,7 +398,7 @@ fn a_warning_a_crash_and_a_missing_sta_fail() {
     println!("  exit status 139: {}", error);
     assert!(error.contains("status 139") && error.contains(&place));
 
-    // no sta at all, and a stub that prints nothing
+    // leave sta off the path, or print nothing
     let empty = scratch("nosta");
     let error = sta::run_on_path(&files, &setup, Some(empty.as_os_str())).unwrap_err();
     println!("  no sta: {}", error);
@@ -404,7 +408,7 @@ fn a_warning_a_crash_and_a_missing_sta_fail() {
     println!("  no output: {}", error);
     assert!(error.contains("4 of 4 figures are missing"));
 
-    // the stub with the good output passes, so the cases above fail for their own reason
+    // pass the good output alone, so each case above fails for its own reason
     let good = stub("good", &format!("/bin/cat <<'EOF'\n{}\nEOF", output.trim_end()));
     assert_eq!(sta::run_on_path(&files, &setup, Some(good.as_os_str())).unwrap().len(), 4);
 }
@@ -441,7 +445,7 @@ fn a_branched_net_is_read_without_warning_and_keeps_its_load_order() {
         runs.push(timed);
     }
 
-    // the same physical load under either port name
+    // compare each load under either port name
     for point in 0..points.len() {
         for calculator in CALCULATORS {
             for edge in [Edge::Rise, Edge::Fall] {
@@ -505,7 +509,10 @@ fn one_run_over_the_grid_gives_the_figures_of_one_run_per_point() {
                 single.arrival * 1e12,
                 same.arrival * 1e12
             );
-            assert_eq!((single.driver_arrival, single.arrival, single.slew), (same.driver_arrival, same.arrival, same.slew));
+            assert_eq!(
+                (single.driver_arrival, single.arrival, single.slew),
+                (same.driver_arrival, same.arrival, same.slew)
+            );
         }
     }
 }

@@ -1175,7 +1175,13 @@ pub fn write(nets: &[Net], design: &str) -> String {
 /// and every other node becomes `NAME:INDEX`, so none of the net's own pin
 /// names reaches the file. Coupling capacitors are written to ground,
 /// because the nets on their far side are not in the design.
-pub fn write_driven(net: &Net, name: &str, driver: (&str, &str), loads: &[String], design: &str) -> Result<String, NetError> {
+pub fn write_driven(
+    net: &Net,
+    name: &str,
+    driver: (&str, &str),
+    loads: &[String],
+    design: &str,
+) -> Result<String, NetError> {
     let refuse = |message: String| NetError(format!("net {}: {message}", net.name));
 
     // check the names and the ports
@@ -1243,7 +1249,14 @@ fn port_direction(role: Role) -> char {
 
 const FEMTO: i32 = -15;
 
-fn write_net(out: &mut String, net: &Net, net_name: &str, names: &[String], connections: &[String], ground_couplings: bool) {
+fn write_net(
+    out: &mut String,
+    net: &Net,
+    net_name: &str,
+    names: &[String],
+    connections: &[String],
+    ground_couplings: bool,
+) {
     out.push_str(&format!("\n*D_NET {net_name} {}\n", decimal_text(net.total_capacitance(), FEMTO)));
 
     out.push_str("*CONN\n");
@@ -1264,7 +1277,12 @@ fn write_net(out: &mut String, net: &Net, net_name: &str, names: &[String], conn
             if ground_couplings {
                 out.push_str(&format!("{id} {} {}\n", names[c.node], decimal_text(c.farads, FEMTO)));
             } else {
-                out.push_str(&format!("{id} {} {} {}\n", names[c.node], escape(&c.other), decimal_text(c.farads, FEMTO)));
+                out.push_str(&format!(
+                    "{id} {} {} {}\n",
+                    names[c.node],
+                    escape(&c.other),
+                    decimal_text(c.farads, FEMTO)
+                ));
             }
         }
     }
@@ -1366,7 +1384,8 @@ mod tests {
         let driver = net.intern("u1/_7_:X");
         let middle = net.intern("u1/d[3]:4");
         let load = net.intern("col\\[2\\]:A");
-        net.resistors = vec![Resistor { a: driver, b: middle, ohms: 40.0 }, Resistor { a: middle, b: load, ohms: 60.0 }];
+        net.resistors =
+            vec![Resistor { a: driver, b: middle, ohms: 40.0 }, Resistor { a: middle, b: load, ohms: 60.0 }];
         net.capacitors = vec![Capacitor { node: middle, farads: 2e-15 }];
         net.couplings = vec![Coupling { node: load, other: "victim".to_string(), farads: 5e-16 }];
         net.ports = vec![
@@ -1382,7 +1401,13 @@ mod tests {
         let loads = vec!["ld0".to_string()];
         let text = write_driven(&routed_net(), "w", ("drv", "X"), &loads, "top").unwrap();
         println!("{text}");
-        for line in ["*PORTS\nld0 O\n", "*D_NET w 2.5", "*CONN\n*I drv:X O\n*P ld0 O\n", "1 w:1 2\n2 ld0 0.5\n", "1 drv:X w:1 40\n"] {
+        for line in [
+            "*PORTS\nld0 O\n",
+            "*D_NET w 2.5",
+            "*CONN\n*I drv:X O\n*P ld0 O\n",
+            "1 w:1 2\n2 ld0 0.5\n",
+            "1 drv:X w:1 40\n",
+        ] {
             assert!(text.contains(line), "{line}");
         }
         for word in ["u1", "col", "victim", "\\"] {
