@@ -196,6 +196,7 @@ pub fn verilog(setup: &Setup) -> String {
     let inputs = setup.inputs();
     let loads: Vec<String> = (0..setup.load_count()).map(load_port).collect();
     let ports: Vec<&str> = inputs.iter().copied().chain(loads.iter().map(String::as_str)).collect();
+
     // name no pin of the net, because routed names cannot stand in Verilog
     let net = match &setup.net {
         Some(_) => format!("a net with {} load ports", loads.len()),
@@ -326,6 +327,14 @@ pub fn run(files: &Files, setup: &Setup) -> Result<Vec<Timed>, String> {
 
 /// `run` with sta looked up on `search_path` instead of this process's PATH.
 pub fn run_on_path(files: &Files, setup: &Setup, search_path: Option<&OsStr>) -> Result<Vec<Timed>, String> {
+    if files.loads.len() != setup.load_count() {
+        return Err(format!(
+            "sta in {}: {} load ports written for {} loads",
+            files.folder.display(),
+            files.loads.len(),
+            setup.load_count()
+        ));
+    }
     let output = run_script(&files.folder, &files.script, search_path)?;
     parse(&output, setup, files.loads.len()).map_err(|e| format!("sta in {}: {}", files.folder.display(), e))
 }

@@ -408,9 +408,20 @@ fn a_warning_a_crash_and_a_missing_sta_fail() {
     println!("  no output: {}", error);
     assert!(error.contains("4 of 4 figures are missing"));
 
+    // give files written for another net
+    let other = sta::Files { loads: vec![sta::load_port(0), sta::load_port(1)], ..files.clone() };
+    let error = sta::run_on_path(&other, &setup, Some(good_path(&output).as_os_str())).unwrap_err();
+    println!("  files for two loads: {}", error);
+    assert!(error.contains("2 load ports written for 1 loads"));
+
     // pass the good output alone, so each case above fails for its own reason
-    let good = stub("good", &format!("/bin/cat <<'EOF'\n{}\nEOF", output.trim_end()));
+    let good = good_path(&output);
     assert_eq!(sta::run_on_path(&files, &setup, Some(good.as_os_str())).unwrap().len(), 4);
+}
+
+/// A folder whose stub `sta` prints `output` and exits cleanly.
+fn good_path(output: &str) -> PathBuf {
+    stub("good", &format!("/bin/cat <<'EOF'\n{}\nEOF", output.trim_end()))
 }
 
 // Nets
