@@ -1,5 +1,6 @@
 pub mod benches;
 pub mod files;
+pub mod findings;
 pub mod kit;
 pub mod kit_tables;
 pub mod model;

@@ -16,6 +16,7 @@ use odrin::playback;
 use odrin::sim::deck::Figure;
 use odrin::sim::measure;
 use odrin::files::write_atomic;
+use odrin::findings::compare::{self as comparing, Row};
 
 /// The net that `odrin check` plays back when it is given no model.
 const DEFAULT_NET: &str = include_str!("../tests/cases/net_branch3.spef");
@@ -48,6 +49,39 @@ enum Command {
     PendingCheck(PendingArgs),
     /// Simulate every twin into lumped loads at its own tables' index points and compare
     KitTables(KitTableArgs),
+    /// Drive a net from both twins of a pair at every shipped corner, in ngspice and in sta
+    Compare(CompareArgs),
+}
+
+#[derive(Args)]
+struct CompareArgs {
+    /// The twins, written HD_CELL:HDLL_CELL
+    #[arg(long)]
+    pair: String,
+    /// The SPEF file of the net; give it again for more nets
+    #[arg(long, required = true)]
+    net: Vec<PathBuf>,
+    /// Net of the SPEF file (needed when the file holds several)
+    #[arg(long)]
+    net_name: Option<String>,
+    /// SPEF nodes of the ports, the driver first (one net only)
+    #[arg(long, value_delimiter = ',')]
+    ports: Option<Vec<String>>,
+    /// Shipped corners, separated by commas, or all
+    #[arg(long, default_value = "all")]
+    corner: String,
+    /// Number of Krylov blocks of the reduced model, 2 to 8, or auto
+    #[arg(long, default_value = "auto")]
+    q: String,
+    /// Run ngspice even when the cache holds the result
+    #[arg(long)]
+    no_cache: bool,
+    /// Write the files for sta and run sta, without ngspice
+    #[arg(long)]
+    sta_only: bool,
+    /// Output folder (default: compare_NET_PAIR, or compare_PAIR for several nets)
+    #[arg(short, long)]
+    output: Option<PathBuf>,
 }
 
 #[derive(Args)]
@@ -211,6 +245,7 @@ fn main() -> ExitCode {
         Command::Measure(args) => measure_log(args),
         Command::PendingCheck(args) => pending::check_file(&args.file).map(|summary| println!("{}", summary)),
         Command::KitTables(args) => kit_tables(args),
+        Command::Compare(args) => compare(args),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,
@@ -505,4 +540,153 @@ fn kit_tables(args: KitTableArgs) -> Result<(), String> {
         }
     }
     Ok(())
+}
+
+/// Replaces `folder` by the staged one, so that a reader never finds a half-written output.
+fn publish(staged: &Path, folder: &Path) -> Result<(), String> {
+    let fail = |e: std::io::Error| format!("{}: {}", folder.display(), e);
+    if folder.exists() {
+        let old = folder.with_file_name(format!(".{}.old.{}", folder.file_name().unwrap_or_default().to_string_lossy(), std::process::id()));
+        std::fs::rename(folder, &old).map_err(fail)?;
+        std::fs::rename(staged, folder).map_err(fail)?;
+        std::fs::remove_dir_all(&old).map_err(fail)?;
+    } else {
+        std::fs::rename(staged, folder).map_err(fail)?;
+    }
+    Ok(())
+}
+
+fn compare(args: CompareArgs) -> Result<(), String> {
+    // pair, nets, corners
+    let pair = kit::pairs::parse(&args.pair).map_err(|e| format!("--pair {}: {}", args.pair, e))?;
+    if args.net.len() > 1 && args.ports.is_some() {
+        return Err("--ports names the ports of one net, so give one --net with it".into());
+    }
+    let choice = NetChoice { net: args.net_name.clone(), ports: args.ports.clone() };
+    let mut nets = Vec::new();
+    for path in &args.net {
+        let net = read_net(path, &choice)?;
+        if nets.iter().any(|(n, _): &(Net, PathBuf)| comparing::net_folder(&n.name) == comparing::net_folder(&net.name)) {
+            return Err(format!("{}: a net named {} is given twice", path.display(), net.name));
+        }
+        nets.push((net, path.clone()));
+    }
+    let corners = corners(&args.corner)?;
+    let folder = match (&args.output, &nets[..]) {
+        (Some(folder), _) => folder.clone(),
+        (None, [(net, _)]) => PathBuf::from(format!("compare_{}_{}", comparing::net_folder(&net.name), pair.name())),
+        (None, _) => PathBuf::from(format!("compare_{}", pair.name())),
+    };
+    let name = folder.file_name().ok_or_else(|| format!("-o {}: not a folder name", folder.display()))?.to_string_lossy().to_string();
+    let staged = folder.with_file_name(format!(".{}.partial.{}", name, std::process::id()));
+    let result = if args.sta_only { compare_sta_only(&pair, &nets, &corners, &staged) } else { compare_all(&args, &pair, &nets, &corners, &staged) };
+    match result {
+        Ok(()) => {
+            publish(&staged, &folder)?;
+            println!("wrote {}", folder.display());
+            Ok(())
+        }
+        Err(message) => {
+            let _ = std::fs::remove_dir_all(&staged);
+            Err(message)
+        }
+    }
+}
+
+fn corner_names(corners: &[kit::Corner]) -> String {
+    corners.iter().map(|c| c.name.as_str()).collect::<Vec<_>>().join(", ")
+}
+
+fn compare_sta_only(pair: &kit::pairs::Pair, nets: &[(Net, PathBuf)], corners: &[kit::Corner], staged: &Path) -> Result<(), String> {
+    let names: Vec<&str> = nets.iter().map(|(n, _)| n.name.as_str()).collect();
+    println!("sta on {} with {} and {} at {} (no ngspice)", names.join(", "), pair.hd, pair.hdll, corner_names(corners));
+    let plain: Vec<Net> = nets.iter().map(|(n, _)| n.clone()).collect();
+    let figures = comparing::time_only(pair, &plain, corners, &staged.join("sta"))?;
+    println!(
+        "sta read the files of {} runs (nets, twins and corners) and gave {} figures with no warning or error",
+        nets.len() * 2 * corners.len(),
+        figures
+    );
+    Ok(())
+}
+
+fn compare_all(args: &CompareArgs, pair: &kit::pairs::Pair, nets: &[(Net, PathBuf)], corners: &[kit::Corner], staged: &Path) -> Result<(), String> {
+    // models
+    let mut models = Vec::new();
+    for (net, path) in nets {
+        let model = red::build(net, &path.display().to_string(), order_request(&args.q)?, 0.0, 20e-12).map_err(|e| e.to_string())?;
+        print_model(&model);
+        models.push((net.clone(), model));
+    }
+
+    // ngspice and sta at every corner
+    println!(
+        "driving {} net(s) from {} and {} at {} (one ngspice session a net and corner, 12 points, both edges; then sta with {})",
+        nets.len(),
+        pair.hd,
+        pair.hdll,
+        corner_names(corners),
+        comparing::CALCULATORS_TEXT
+    );
+    println!("OpenSTA's prima calculator needs CCS output waveforms, which the shipped NLDM Liberty lacks, so it would fall back to dmp_ceff_elmore and is not run");
+    let rows = comparing::compare(pair, &models, corners, !args.no_cache, &staged.join("sta"), |line| println!("  {}", line))?;
+    let worst = comparing::worst(&rows)?;
+
+    // table and CSV
+    if nets.len() == 1 {
+        print_compare(&rows);
+    } else {
+        println!("\nthe {} rows of the {} nets are in compare.csv", rows.len(), nets.len());
+    }
+    println!();
+    for entry in &worst {
+        let (stage, stage_row) = entry.stage;
+        let (slew, slew_row) = entry.slew;
+        let place = |row: &Row| format!("{} {} {} at {:.0} ps and {:.0} fF", row.net, row.load, row.edge.name(), row.transition * 1e12, row.cload * 1e15);
+        println!(
+            "{} at {} with {}: worst stage delay departure {:+.1}% ({}), worst slew departure {:+.1}% ({})",
+            entry.twin,
+            entry.corner,
+            odrin::sta::CALCULATORS[entry.calculator],
+            100.0 * stage,
+            place(stage_row),
+            100.0 * slew,
+            place(slew_row)
+        );
+    }
+    println!("A departure is (sta - ngspice) / ngspice on the full net. It is reported and not gated, because the Liberty is the kit's.");
+    write_atomic(&staged.join("compare.csv"), &comparing::csv(&rows)).map_err(|e| e.to_string())?;
+    Ok(())
+}
+
+fn print_compare(rows: &[Row]) {
+    let width = rows.iter().map(|r| r.load.len()).max().unwrap_or(4).max(8);
+    let mut heading = format!("\n{:<13} {:<5} {:<width$} {:<4} {:>7} {:>5}  {:>8} {:>8} {:>8}", "corner", "twin", "load pin", "edge", "slew", "load", "stage", "wire", "slew");
+    let mut units = format!("{:<13} {:<5} {:<width$} {:<4} {:>7} {:>5}  {:>8} {:>8} {:>8}", "", "", "", "", "ps", "fF", "full ps", "full ps", "full ps");
+    for calculator in odrin::sta::CALCULATORS {
+        let short = &calculator[..calculator.find('_').unwrap_or(calculator.len())];
+        heading.push_str(&format!(" {:>8} {:>8} {:>7} {:>7}", short, short, "stage", "slew"));
+        units.push_str(&format!(" {:>8} {:>8} {:>7} {:>7}", "stage ps", "slew ps", "%", "%"));
+    }
+    println!("{}\n{}", heading, units);
+    for row in rows {
+        let label = if row.twin.starts_with(kit::Library::Hdll.prefix()) { "hdll" } else { "hd" };
+        let mut line = format!(
+            "{:<13} {:<5} {:<width$} {:<4} {:>7.1} {:>5.0}  {:>8.2} {:>8.2} {:>8.2}",
+            row.corner,
+            label,
+            row.load,
+            row.edge.name(),
+            row.transition * 1e12,
+            row.cload * 1e15,
+            row.full.stage * 1e12,
+            row.full.wire * 1e12,
+            row.full.slew * 1e12
+        );
+        for (calculator, figures) in row.sta.iter().enumerate() {
+            let (stage, slew) = row.departures(calculator);
+            line.push_str(&format!(" {:>8.2} {:>8.2} {:>+7.1} {:>+7.1}", figures.stage * 1e12, figures.slew * 1e12, 100.0 * stage, 100.0 * slew));
+        }
+        println!("{}", line);
+    }
 }

@@ -30,6 +30,7 @@ A playback runs 12 transients (four input slews of 15, 60, 250 and 900 ps, each 
 | `odrin kit-tables [--corner CORNER\|all] [--points 1,3,5,7\|all] [--cells tests/cases/cells.txt]` | the twin pairs, their netlists and Liberty tables | the median error of delay and transition against each library's own tables, per library and per cell, and every point in `build/kit_tables.CORNER.csv` |
 | `odrin measure LOG` | a playback log | one `NAME_ratio = VALUE` line for every figure, used by the sign-off benches |
 | `odrin measure --path LOG` | a path log | one `path_error_pct = VALUE` line with the worst path error, used by the path benches |
+| `odrin compare --pair HD:HDLL --net NET.spef [--net NET2.spef ...] [--net-name NAME] [--ports ...] [--corner all\|LIST] [--q auto\|N] [--no-cache] [--sta-only] [-o FOLDER]` | the net, both twins, their netlists and the shipped Liberty of every corner | `compare.csv`, and the SPEF, Verilog, SDC and Tcl for `sta` of every net, twin and corner |
 | `odrin pending-check` | `signoff/pending` | nothing; it fails when the open list breaks its rules |
 
 The error ratio of a figure is |reduced - full| / max(2 ps, 5% of |full|), so a ratio above 1 is a miss. A measure that finds no crossing fails the run and gives no number. Slews are in library units: the time between the slew thresholds divided by the library's `slew_derate_from_library` (1.0 for hd and 0.75 for hdll). The thresholds come from each cell's own Liberty header.
@@ -50,6 +51,40 @@ The arc of a cell runs from its first input, in Liberty's pin order, that has a 
 | buf_4 | A to X | |
 
 `odrin kit-tables` drives each twin into a lumped load at its own tables' index points, with an input ramp whose 20 to 80% time is the table's input transition times the library's derate, and compares the delay and transition of both output edges with `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition`. All twelve cells run in one ngspice session a corner, which took 75 s for 16 points at tt in a run of `odrin kit-tables` on 2026-12-20.
+
+## Comparing the twins
+
+`odrin compare` answers the integrator's question for a net: how far does `sta`, with the kit's Liberty and the net's SPEF, stand from ngspice, for the hd cell and for its hdll twin?
+
+    target/release/odrin compare --pair sky130_fd_sc_hd__buf_4:sky130_fd_sc_hdll__buf_4 \
+        --net tests/cases/net_branch3.spef -o build/compare/net_branch3
+
+The net is reduced as `odrin reduce` does it (`--q auto` unless given). One deck per net and corner holds four instances, each twin driving the full net and the reduced model, and runs the held-out grid with both output edges in one ngspice session, cached as `odrin check` caches. Then `sta` times each twin at each corner with the shipped Liberty of that corner, once with `dmp_ceff_elmore` and once with `arnoldi`, and reads the arrival and slew at every load port from the simulated input. OpenSTA's `prima` calculator needs CCS output waveforms, which the shipped NLDM files lack, so it would fall back to `dmp_ceff_elmore` and is not run. The corners are those that both libraries ship, or the list given with `--corner`. With several `--net` options the nets are compared in one run and the worst departures are taken over all of them. With buf_4 on net_branch3 at tt, one corner took 32 s with a cold cache.
+
+The output folder is written under a temporary name and renamed at the end, so a failed run leaves nothing and a new run replaces an old folder whole. It holds `compare.csv` and a folder `sta/NET/TWIN_CORNER` (for example `sta/net_branch3/hdll_ss_n40C_1v44`) for each net, twin and corner:
+
+| File | Contents |
+|---|---|
+| `net.spef` | the net as odrin writes it, with the driver as the instance pin `drv:X` (or Y, Z) and the loads as the design ports `ld0`, `ld1`, ... in the net's load order |
+| `top.v` | the driver instance `drv`, the simulated input and every side input as input ports, and the load ports tied to the net with `assign` |
+| `point0.sdc` to `point11.sdc` | one grid point each: `set_input_transition` in the library's time unit, `set_load` at every load port in its capacitive unit, `set_case_analysis` on every side input and enable at the deck's value, and `set_disable_timing` on their arcs |
+| `run.tcl` | reads the Liberty, Verilog and SPEF, and reports every point, calculator, load port and edge as JSON |
+
+You can run `sta -no_init -exit run.tcl` in such a folder yourself. `odrin compare` fails on a missing `sta`, on a crash, on any line of its output that says warning or error (the message quotes it), and on a report that is missing, repeated or cannot be parsed. `--sta-only` writes the files and runs `sta` without ngspice, which is how CI has `sta` read every net.
+
+The CSV has one row for each net, corner, twin, load pin, output edge and grid point. Times are in the row's `time_unit` and loads in its `capacitive_load_unit` (1ns and 1pF for both libraries). Slews are library transitions, which for hdll are the 20 to 80% time divided by 0.75, so hdll's input slews read 0.02, 0.08, 0.333333 and 1.2 ns for the grid's 15, 60, 250 and 900 ps.
+
+| Column | Meaning |
+|---|---|
+| `net`, `corner`, `twin`, `load_pin`, `edge` | the net, the corner, the driving cell, the load pin as the SPEF names it, and the output edge |
+| `input_slew`, `load` | the input transition and the load at every load pin |
+| `time_unit`, `capacitive_load_unit` | the library's units, as Liberty writes them |
+| `full_stage`, `full_wire`, `full_slew` | ngspice on the full net: input pin to load pin, driver output pin to load pin, and the load pin's slew |
+| `reduced_stage`, `reduced_wire`, `reduced_slew` | the same on the reduced model |
+| `dmp_ceff_elmore_stage`, `_wire`, `_slew` and `arnoldi_stage`, `_wire`, `_slew` | `sta`'s arrival at the load port, that arrival less the arrival at the driver's output pin, and the slew at the load port |
+| `dmp_ceff_elmore_stage_departure_pct`, `_slew_departure_pct` and the same for `arnoldi` | (sta - ngspice) / ngspice on the full net, signed, in percent |
+
+The command prints the table and the worst departure of the stage delay and of the slew for each twin, corner and calculator, the sign kept. The departures are reported and never gated, because the Liberty is the kit's. Note three things when you read them. `sta` reports four significant digits, so a wire delay below a picosecond is coarse. `sta` adds the Liberty `capacitance` of a three-state output pin to its load (ebufn_2's Z adds about 2.8 fF to 1 fF), where the deck's cell carries its own. And OpenSTA 3.1.0 needs two workarounds, which the files carry: the SPEF is read again for every point and calculator, because `dmp_ceff_elmore` keeps the first loads' reduction otherwise, and each SDC disables the driver's arcs that a constant turns off, because their slews are merged into the output pin otherwise (design review rows N7 and N8).
 
 ## Nets
 
@@ -147,6 +182,9 @@ ngspice 45, the sky130A kit and `signoff` are used where they are installed. The
 | `src/model` | the .red file and the ngspice subcircuits of the net and the model |
 | `src/kit` | the Liberty reader, the cell netlists and the shipped corners |
 | `src/sim` | the playback and path decks, ngspice runs and cache, and the measurement |
+| `src/sta.rs` | the files for `sta`, its run and the parse of its reports |
+| `src/findings` | `odrin compare`: both twins in ngspice and in `sta`, and the departures |
+| `tcl` | the `sta` script template |
 | `src/stage.rs` | a driver cell as the decks use it: its pins, arc, thresholds and tables |
 | `src/playback.rs`, `src/kit_tables.rs` | playback of a model against its net, and the kit's tables against ngspice, both above `src/stage.rs` |
 | `decks` | the deck templates of the playback, the path and the kit tables |
