@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before the design work, and again by reading it against the specification. Each row gives the failing case, its severity, the fix and the test or run that covers it. A row whose covering part is not built yet says so, and the part stands on ``signoff/pending`` under the key given.
 
-Rows R1 to R10 come from the first review. Rows S1 and S2 come from the second, which read the plan and simulated nothing. Rows N1 to N9 were found while the parts were built.
+Rows R1 to R10 come from the first review. Rows S1 and S2 come from the second, which read the plan and simulated nothing. Rows N1 to N11 were found while the parts were built.
 
 .. list-table::
    :header-rows: 1
@@ -73,7 +73,7 @@ Rows R1 to R10 come from the first review. Rows S1 and S2 come from the second, 
      - ``sta`` times a different arc from the one the deck simulates, because nothing holds the side inputs.
      - high
      - ``set_case_analysis`` holds every side input and enable at the deck's value, and arrival and slew are read from the simulated input for each output edge. OpenSTA 3.1.0 still merges the slews of arcs that it disables by a constant into the output pin, so ``set_disable_timing`` must also cut the held inputs' arcs before the slew is read.
-     - Every SDC that ``odrin compare`` writes holds the side inputs with ``set_case_analysis`` at the values of ``Driver.side`` and cuts their arcs with ``set_disable_timing``, and every report is read with ``-from`` the simulated input. A run of OpenSTA 3.1.0 on one mux2_4 at tt with a small SPEF, before the files existed, showed the case: without case analysis the worst arrival at X started at S (0.216 ns rising, against 0.157 ns from A0). With S and A1 held at 0 the slew read 0.0540 ns until the S and A1 arcs were disabled (0.0537 ns). ``tests/sta.rs``: ``held_side_inputs_leave_sta_the_simulated_arc`` runs mux2_4, a21oi_2 and ebufn_2 of both libraries at tt at 15 ps and 1 fF. With the files as written, the worst path starts at the simulated input and the slews match the arc's own tables within 0.5%. With the case analysis and disable lines taken out of a copy of the SDC, every cell fails (mux2_4 starts at S, a21oi_2 at A2, and ebufn_2 gains a path from TE_B).
+     - Every SDC that ``odrin compare`` writes holds the side inputs with ``set_case_analysis`` at the values of ``Driver.side`` and cuts their arcs with ``set_disable_timing``, and every report is read with ``-from`` the simulated input. A run of OpenSTA 3.1.0 on one mux2_4 at tt with a small SPEF, before the files existed, showed the case: without case analysis the worst arrival at X started at S (0.216 ns rising, against 0.157 ns from A0). With S and A1 held at 0 the slew read 0.0540 ns until the S and A1 arcs were disabled (0.0537 ns). ``tests/sta.rs``: ``held_side_inputs_leave_sta_the_simulated_arc`` runs mux2_4, a21oi_2 and ebufn_2 of both libraries at tt at 15 ps and 1 fF. With the files as written, the worst path at either edge starts at the simulated input, no path starts at a side input, and the arrival and the slew at the output match the arc's own ``cell_rise``, ``cell_fall`` and transition tables within 0.5%. With the case analysis and disable lines taken out of a copy of the SDC, every cell fails: mux2_4's worst path starts at S and a21oi_2's at A2, both with rising arrivals 15 to 45% above the tables, and ebufn_2, whose worst path still starts at A, gains a path from TE_B and a slew 1.8 to 2.2% off.
    * - N1
      - With the first block kept as G^-1 B, an expansion point does not remove the singular G-hat of the reference's LC example at q = 2, although the plan names ``--s0`` as its remedy.
      - low
@@ -108,14 +108,24 @@ Rows R1 to R10 come from the first review. Rows S1 and S2 come from the second, 
      - OpenSTA 3.1.0's ``dmp_ceff_elmore`` keeps the reduction of the parasitics that it made for the first loads of a session, so one script over the grid times every later point with stale wire delays. On net_branch3 with the hd buf_4 at tt, 60 ps, ld0 rising, separate sessions gave 254.8, 282.6 and 383.9 ps at 0, 7 and 33 fF, and one session gave 254.8 ps at all three. A fourth point at 100 fF dropped the parasitics altogether (470.4 ps, no wire delay).
      - high
      - The run script reads the SPEF again after each point's SDC and after each change of calculator.
-     - ``tests/sta.rs``: ``one_run_over_the_grid_gives_the_figures_of_one_run_per_point`` (without the second read it fails, 340.2 ps in the grid against 441.6 ps alone).
+     - ``tests/sta.rs``: ``one_run_over_the_grid_gives_the_figures_of_one_run_per_point``. With the second read taken out of the template, a run of the same comparison by hand gave 340.2 ps in the grid against 441.6 ps alone (point 8, ``dmp_ceff_elmore``, ld0 rising), and 32 of the 96 ``dmp_ceff_elmore`` figures were stale. ``arnoldi`` was not affected.
    * - N8
-     - OpenSTA 3.1.0 takes the output slew from every timing group of the simulated arc, also from one whose ``when`` the held inputs make false. The hdll mux2_4 has two groups from A0 to X, and sta gave slews of 42.91 and 67.89 ps where the group that the held inputs select gives 40.43 and 65.24 ps. The arrival was right. Case analysis alone left a wrong slew for all six cells at 15 ps and 1 fF (the worst the hd a21oi_2 rising, 61.71 ps against 49.21 ps).
+     - OpenSTA 3.1.0 takes the output slew from every timing group of the simulated arc, also from one whose ``when`` the held inputs make false. The hdll mux2_4 has two groups from A0 to X, and sta gave slews of 42.91 and 67.89 ps where the group that the held inputs select gives 40.43 and 65.24 ps. The arrival was right. Case analysis alone left a wrong slew for all six cells at 15 ps and 1 fF, from 0.7% (the hd mux2_4 falling, 43.76 ps against 43.47 ps) to 25% (the hdll a21oi_2 rising, 94.59 ps against 75.93 ps).
      - medium
      - Each SDC ends with a loop over the driver's edges from the simulated input to the output that disables every edge OpenSTA marks as disabled by a constant. This is OpenSTA's own Tcl inside the SDC.
      - ``tests/sta.rs``: ``held_side_inputs_leave_sta_the_simulated_arc`` (the hdll mux2_4 slews against the selected group's tables within 0.5%).
    * - N9
-     - The plan read sta's figures without saying how. ``get_property`` of a pin's ``arrival_max_rise`` before timing is computed ends OpenSTA 3.1.0 with a segmentation fault (exit status 139), ports have no arrival property, and a Verilog header with port expressions (``.ld0(w)``) draws a warning. A run that only looked for warnings in the output would have passed the crash.
+     - The plan read sta's figures without saying how. ``get_property`` of a pin's ``arrival_max_rise`` before timing is computed ends OpenSTA 3.1.0 with a segmentation fault (exit status 139), ``get_property`` refuses the arrival properties on a port, and a Verilog header with port expressions (``.ld0(w)``) drew "Warning 166 ... missing declaration for port w" in one script and ended ``read_spef`` with an abort (exit status 134) in another. A run that only looked for warnings in the output would have passed the crashes.
      - medium
      - Every figure comes from ``report_checks -format json`` (SI units, four significant digits) behind a marker line of the script's own. The load ports are tied to the net with ``assign``. A crash, a non-zero exit, a marker without its report and every missing or repeated figure fail the run.
      - ``tests/sta.rs``: ``a_warning_a_crash_and_a_missing_sta_fail``, ``committed_broken_reports_are_refused``, ``a_broken_report_of_a_real_run_is_refused``. ``tests/compare.rs``: ``a_failed_compare_writes_nothing``.
+   * - N10
+     - The plan gives one SDC for each twin and corner with ``set_input_transition`` and ``set_load``, but the grid has 12 input transitions and loads, and the plan's CI reads ``sta``'s files in one minute without saying which.
+     - low
+     - One complete SDC per grid point (``point0.sdc`` to ``point11.sdc``), read in turn by one script, so every point can be run by hand. ``--net`` may be given more than once, and the worst departures are then taken over all the nets, which is the form of the table in ``doc/results.md``. The nets and corners run in parallel on rayon's pool, which ``RAYON_NUM_THREADS`` bounds. ``--sta-only`` writes the files and runs ``sta`` without ngspice. CI's step ``tests/sta_reads.sh`` runs ``odrin compare`` on net_branch3 with buf_4 at every corner, and ``--sta-only`` on every net of tests/cases and gcd's ``net_1``, so the committed SPEFs reach ``sta`` as odrin writes them for the driver instance, which is the only form that ``sta`` can link. Its time is in the runs table of ``doc/results.md``.
+     - ``tests/compare.rs``: ``both_twins_on_a_ladder_at_one_corner`` (every row, the hdll transition in the CSV and in the SDC, and each twin's rows against a run of ``sta`` on that twin alone), ``a_failed_compare_writes_nothing``, ``a_second_compare_replaces_the_first``. ``.ci/run`` step "sta reads".
+   * - N11
+     - Two things make ``sta`` depart from ngspice that are not the wire model. The JSON report carries four significant digits, so above 1 ns every arrival, and with it the wire delay that is the difference of two, is quantised to 1 ps (a 50 ps wire read 0.049 and 0.050 ns). And ``sta`` adds the Liberty ``capacitance`` of ebufn_2's three-state output Z to its load (1 fF set, 3.754 fF seen for hd and 3.963 fF for hdll), where the deck's cell carries its own output capacitance.
+     - low
+     - Both are stated in the README beside the departures, and neither is corrected, because the departure is what ``sta`` does with the kit's Liberty.
+     - Seen in the runs of ``tests/sta.rs`` and of ``odrin compare`` on a21oi_2; no test pins them.

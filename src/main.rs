@@ -578,6 +578,9 @@ fn compare(args: CompareArgs) -> Result<(), String> {
         (None, _) => PathBuf::from(format!("compare_{}", pair.name())),
     };
     let name = folder.file_name().ok_or_else(|| format!("-o {}: not a folder name", folder.display()))?.to_string_lossy().to_string();
+    if folder.exists() {
+        comparing::replaceable(&folder)?;
+    }
     let staged = folder.with_file_name(format!(".{}.partial.{}", name, std::process::id()));
     let result = if args.sta_only { compare_sta_only(&pair, &nets, &corners, &staged) } else { compare_all(&args, &pair, &nets, &corners, &staged) };
     match result {
@@ -600,6 +603,7 @@ fn corner_names(corners: &[kit::Corner]) -> String {
 fn compare_sta_only(pair: &kit::pairs::Pair, nets: &[(Net, PathBuf)], corners: &[kit::Corner], staged: &Path) -> Result<(), String> {
     let names: Vec<&str> = nets.iter().map(|(n, _)| n.name.as_str()).collect();
     println!("sta on {} with {} and {} at {} (no ngspice)", names.join(", "), pair.hd, pair.hdll, corner_names(corners));
+    println!("{}", comparing::PRIMA_NOTE);
     let plain: Vec<Net> = nets.iter().map(|(n, _)| n.clone()).collect();
     let figures = comparing::time_only(pair, &plain, corners, &staged.join("sta"))?;
     println!(
@@ -628,13 +632,14 @@ fn compare_all(args: &CompareArgs, pair: &kit::pairs::Pair, nets: &[(Net, PathBu
         corner_names(corners),
         comparing::CALCULATORS_TEXT
     );
-    println!("OpenSTA's prima calculator needs CCS output waveforms, which the shipped NLDM Liberty lacks, so it would fall back to dmp_ceff_elmore and is not run");
+    println!("{}", comparing::PRIMA_NOTE);
     let rows = comparing::compare(pair, &models, corners, !args.no_cache, &staged.join("sta"), |line| println!("  {}", line))?;
     let worst = comparing::worst(&rows)?;
 
     // table and CSV
     if nets.len() == 1 {
         print_compare(&rows);
+        println!("Input transitions and slews are library transitions: the 20 to 80% time divided by the library's slew_derate_from_library.");
     } else {
         println!("\nthe {} rows of the {} nets are in compare.csv", rows.len(), nets.len());
     }
@@ -642,7 +647,9 @@ fn compare_all(args: &CompareArgs, pair: &kit::pairs::Pair, nets: &[(Net, PathBu
     for entry in &worst {
         let (stage, stage_row) = entry.stage;
         let (slew, slew_row) = entry.slew;
-        let place = |row: &Row| format!("{} {} {} at {:.0} ps and {:.0} fF", row.net, row.load, row.edge.name(), row.transition * 1e12, row.cload * 1e15);
+        let place = |row: &Row| {
+            format!("{} {} {}, input transition {:.0} ps, {:.0} fF", row.net, row.load, row.edge.name(), row.transition * 1e12, row.cload * 1e15)
+        };
         println!(
             "{} at {} with {}: worst stage delay departure {:+.1}% ({}), worst slew departure {:+.1}% ({})",
             entry.twin,
@@ -661,8 +668,8 @@ fn compare_all(args: &CompareArgs, pair: &kit::pairs::Pair, nets: &[(Net, PathBu
 
 fn print_compare(rows: &[Row]) {
     let width = rows.iter().map(|r| r.load.len()).max().unwrap_or(4).max(8);
-    let mut heading = format!("\n{:<13} {:<5} {:<width$} {:<4} {:>7} {:>5}  {:>8} {:>8} {:>8}", "corner", "twin", "load pin", "edge", "slew", "load", "stage", "wire", "slew");
-    let mut units = format!("{:<13} {:<5} {:<width$} {:<4} {:>7} {:>5}  {:>8} {:>8} {:>8}", "", "", "", "", "ps", "fF", "full ps", "full ps", "full ps");
+    let mut heading = format!("\n{:<13} {:<5} {:<width$} {:<4} {:>7} {:>5}  {:>8} {:>8} {:>8}", "corner", "twin", "load pin", "edge", "input", "load", "stage", "wire", "slew");
+    let mut units = format!("{:<13} {:<5} {:<width$} {:<4} {:>7} {:>5}  {:>8} {:>8} {:>8}", "", "", "", "", "tr ps", "fF", "full ps", "full ps", "full ps");
     for calculator in odrin::sta::CALCULATORS {
         let short = &calculator[..calculator.find('_').unwrap_or(calculator.len())];
         heading.push_str(&format!(" {:>8} {:>8} {:>7} {:>7}", short, short, "stage", "slew"));

@@ -86,11 +86,36 @@ fn both_twins_on_a_ladder_at_one_corner() {
     assert_eq!(slews("sky130_fd_sc_hd__inv_1"), vec![0.015, 0.06, 0.25, 0.9]);
     assert_eq!(slews("sky130_fd_sc_hdll__inv_1"), vec![0.02, 0.08, 0.333333, 1.2]);
 
-    // the files for sta of each twin
-    for twin in ["hd", "hdll"] {
+    // the files for sta of each twin, hdll's transition derated there too
+    for (twin, transition) in [("hd", "0.015"), ("hdll", "0.02")] {
         let place = folder.join("sta/net_ladder3").join(format!("{}_tt_025C_1v80", twin));
         for file in ["run.tcl", "top.v", "net.spef", "point0.sdc", "point11.sdc"] {
             assert!(place.join(file).is_file(), "{}/{}", place.display(), file);
+        }
+        let sdc = std::fs::read_to_string(place.join("point0.sdc")).unwrap();
+        assert!(sdc.contains(&format!("set_input_transition {} [get_ports A]", transition)), "{}", sdc);
+    }
+
+    // each twin's rows hold that twin's own sta figures
+    let corner = odrin::kit::corner("tt_025C_1v80").unwrap();
+    let net = odrin::net::spef::read(Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/net_ladder3.spef"))).unwrap().nets[0]
+        .to_net(None)
+        .unwrap();
+    let points = [(15e-12, 1e-15)];
+    for (cell, transition) in [("sky130_fd_sc_hd__inv_1", 0.015), ("sky130_fd_sc_hdll__inv_1", 0.02)] {
+        let twin = odrin::findings::compare::twin(cell, &corner).unwrap();
+        let timed = odrin::findings::compare::time(&twin, &net, &points, &parent.join(format!("alone_{}", cell))).unwrap();
+        for edge in [odrin::sim::deck::Edge::Rise, odrin::sim::deck::Edge::Fall] {
+            let alone = timed.iter().find(|t| t.calculator == "dmp_ceff_elmore" && t.edge == edge).unwrap();
+            let row = rows
+                .iter()
+                .find(|r| {
+                    r[2] == cell && r[4] == edge.name() && field(&header, r, "input_slew") == transition && field(&header, r, "load") == 0.001
+                })
+                .unwrap();
+            let in_row = field(&header, row, "dmp_ceff_elmore_stage");
+            println!("  {} {}: sta alone {:.4} ps, in the row {:.4} ps", cell, edge.name(), alone.arrival * 1e12, in_row * 1e3);
+            assert!((alone.arrival * 1e9 - in_row).abs() < 1e-6, "{} {}: {} against {}", cell, edge.name(), alone.arrival * 1e9, in_row);
         }
     }
     assert!(partial_folders(&parent).is_empty());
@@ -122,6 +147,17 @@ fn a_failed_compare_writes_nothing() {
         assert!(printed.contains(named), "the message must name {}", named);
         assert!(!folder.exists());
     }
+
+    // a folder that holds something odrin did not write
+    std::fs::create_dir_all(&folder).unwrap();
+    std::fs::write(folder.join("notes.txt"), "kept").unwrap();
+    let output = odrin(&["compare", "--sta-only", "--pair", PAIR, "--net", "tests/cases/net_ladder3.spef", "--corner", "tt_025C_1v80", "-o", out], None);
+    let printed = text(&output);
+    println!("  refused: {}", printed.trim());
+    assert!(!output.status.success());
+    assert!(printed.contains("notes.txt"));
+    assert_eq!(std::fs::read_to_string(folder.join("notes.txt")).unwrap(), "kept");
+    std::fs::remove_dir_all(&folder).unwrap();
 
     // a PATH that holds ngspice but no sta
     let tools = parent.join("bin");

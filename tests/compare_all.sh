@@ -18,3 +18,24 @@ grep -v '^#' tests/cases/cells.txt | while read -r hd hdll; do
   "$odrin" compare --pair "$hd:$hdll" "${arguments[@]}" -o "build/compare_all/$name" > "build/compare_all/$name.txt"
   grep -E "worst stage delay departure" "build/compare_all/$name.txt"
 done
+
+# the worst departures per pair and corner, as a Markdown table
+echo
+echo "| Pair | Corner | hd stage (dmp) | hd slew (dmp) | hdll stage (dmp) | hdll slew (dmp) | hd stage (arnoldi) | hd slew (arnoldi) | hdll stage (arnoldi) | hdll slew (arnoldi) |"
+echo "|---|---|---|---|---|---|---|---|---|---|"
+grep -v '^#' tests/cases/cells.txt | while read -r hd hdll; do
+  [ -n "$hd" ] || continue
+  name=${hd#sky130_fd_sc_hd__}
+  for corner in tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95; do
+    row="| $name | $corner |"
+    for calculator in dmp_ceff_elmore arnoldi; do
+      for cell in "$hd" "$hdll"; do
+        line=$(grep -F "$cell at $corner with $calculator:" "build/compare_all/$name.txt")
+        stage=$(sed -E 's/.*worst stage delay departure ([-+0-9.]+%).*/\1/' <<< "$line")
+        slew=$(sed -E 's/.*worst slew departure ([-+0-9.]+%).*/\1/' <<< "$line")
+        row="$row $stage | $slew |"
+      done
+    done
+    echo "$row"
+  done
+done

@@ -180,8 +180,8 @@ fn start(paths: &[(String, Option<sta::TimedPath>)], label: &str) -> String {
 
 /// The checks of the simulated arc on the files in `folder`: the worst path
 /// at either edge starts at the simulated input, no path starts at a side
-/// input, and the slew at the output is the arc's table value. Returns the
-/// checks that failed.
+/// input, and the arrival and slew at the output are the arc's table values.
+/// Returns the checks that failed.
 fn judge(setup: &Setup, arc: &TableArc, folder: &Path, variant: &str) -> Vec<String> {
     let paths = worst_paths(setup, folder);
     let (transition, _) = setup.points[0];
@@ -205,6 +205,12 @@ fn judge(setup: &Setup, arc: &TableArc, folder: &Path, variant: &str) -> Vec<Str
         let at_driver = found.point(&sta::driver_pin(setup)).unwrap();
         let load = at_driver.capacitance.unwrap();
         let slew = found.points.last().unwrap().slew;
+        let arrival = found.points.last().unwrap().arrival;
+        let delay = lookup(arc, table_of(edge, true), transition, load);
+        println!("  {}, {} arrival {:.2} ps, table {:.2} ps", variant, edge.name(), arrival * 1e12, delay * 1e12);
+        if departure(arrival, delay) > TOLERANCE {
+            failed.push(format!("{} arrival {:.2} ps against {:.2} ps", edge.name(), arrival * 1e12, delay * 1e12));
+        }
         let wanted = lookup(arc, table_of(edge, false), transition, load);
         println!(
             "  {}, {} slew {:.2} ps with {:.3} fF at the pin, table {:.2} ps",
@@ -272,6 +278,9 @@ fn held_side_inputs_leave_sta_the_simulated_arc() {
             assert!(!failed.is_empty(), "{}: the checks pass with the side inputs free", cell);
             if name == "mux2_4" {
                 assert!(failed.contains(&"worst -to from S".to_string()), "{:?}", failed);
+            }
+            if name == "a21oi_2" {
+                assert!(failed.contains(&"worst -to from A2".to_string()), "{:?}", failed);
             }
         }
     }

@@ -17,6 +17,26 @@ use crate::stage;
 /// The calculators as a sentence fragment.
 pub const CALCULATORS_TEXT: &str = "dmp_ceff_elmore and arnoldi";
 
+/// Why OpenSTA's third calculator for nets is not run.
+pub const PRIMA_NOTE: &str = "OpenSTA's prima calculator needs CCS output waveforms, which the shipped NLDM Liberty lacks, so it would fall back to dmp_ceff_elmore and is not run";
+
+/// Whether an existing folder may be replaced by a compare's output: it must
+/// hold nothing but what a compare writes.
+pub fn replaceable(folder: &Path) -> Result<(), String> {
+    let entries = std::fs::read_dir(folder).map_err(|e| format!("{}: {}", folder.display(), e))?;
+    for entry in entries {
+        let name = entry.map_err(|e| format!("{}: {}", folder.display(), e))?.file_name();
+        if name != "compare.csv" && name != "sta" {
+            return Err(format!(
+                "{} holds {}, which odrin compare did not write, so it is not replaced; give another -o",
+                folder.display(),
+                name.to_string_lossy()
+            ));
+        }
+    }
+    Ok(())
+}
+
 /// Stage delay, wire delay and load-pin slew of one figure set, in seconds.
 /// Slews are in the library's definition (the threshold time divided by the derate).
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -324,6 +344,10 @@ pub fn compare(pair: &Pair, nets: &[(Net, RedFile)], corners: &[Corner], cache: 
             let result = corner_rows(pair, model, net, corner, cache, &place).map_err(|e| format!("net {} at {}: {}", net.name, corner.name, e));
             match &result {
                 Ok((_, checked)) if checked.cached => progress(&format!("net {} at {}: ngspice from build/cache, sta run for both twins", net.name, corner.name)),
+                Ok((_, checked)) if checked.repaired => progress(&format!(
+                    "net {} at {}: a cache entry could not be read, so it was deleted and ngspice run again; sta run for both twins",
+                    net.name, corner.name
+                )),
                 Ok(_) => progress(&format!("net {} at {}: ngspice and sta done for both twins", net.name, corner.name)),
                 Err(_) => progress(&format!("net {} at {}: failed", net.name, corner.name)),
             }

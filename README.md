@@ -59,9 +59,9 @@ The arc of a cell runs from its first input, in Liberty's pin order, that has a 
     target/release/odrin compare --pair sky130_fd_sc_hd__buf_4:sky130_fd_sc_hdll__buf_4 \
         --net tests/cases/net_branch3.spef -o build/compare/net_branch3
 
-The net is reduced as `odrin reduce` does it (`--q auto` unless given). One deck per net and corner holds four instances, each twin driving the full net and the reduced model, and runs the held-out grid with both output edges in one ngspice session, cached as `odrin check` caches. Then `sta` times each twin at each corner with the shipped Liberty of that corner, once with `dmp_ceff_elmore` and once with `arnoldi`, and reads the arrival and slew at every load port from the simulated input. OpenSTA's `prima` calculator needs CCS output waveforms, which the shipped NLDM files lack, so it would fall back to `dmp_ceff_elmore` and is not run. The corners are those that both libraries ship, or the list given with `--corner`. With several `--net` options the nets are compared in one run and the worst departures are taken over all of them. With buf_4 on net_branch3 at tt, one corner took 32 s with a cold cache.
+The net is reduced as `odrin reduce` does it (`--q auto` unless given). One deck per net and corner holds four instances, each twin driving the full net and the reduced model, and runs the held-out grid with both output edges in one ngspice session, cached as `odrin check` caches. Then `sta` times each twin at each corner with the shipped Liberty of that corner, once with `dmp_ceff_elmore` and once with `arnoldi`, and reads the arrival and slew at every load port from the simulated input. OpenSTA's `prima` calculator needs CCS output waveforms, which the shipped NLDM files lack, so it would fall back to `dmp_ceff_elmore` and is not run. The corners are those that both libraries ship, or the list given with `--corner`. With several `--net` options the nets are compared in one run and the worst departures are taken over all of them. The nets and corners run in parallel, one ngspice session each, and `RAYON_NUM_THREADS` bounds how many run at once. With buf_4 on net_branch3 at tt, one corner took 32 s with a cold cache.
 
-The output folder is written under a temporary name and renamed at the end, so a failed run leaves nothing and a new run replaces an old folder whole. It holds `compare.csv` and a folder `sta/NET/TWIN_CORNER` (for example `sta/net_branch3/hdll_ss_n40C_1v44`) for each net, twin and corner:
+The output folder is written under a temporary name and renamed at the end, so a failed run leaves nothing and a new run replaces an old output whole. A folder that holds anything besides `compare.csv` and `sta` is not replaced, and the run stops before it starts. It holds `compare.csv` and a folder `sta/NET/TWIN_CORNER` (for example `sta/net_branch3/hdll_ss_n40C_1v44`) for each net, twin and corner:
 
 | File | Contents |
 |---|---|
@@ -78,13 +78,13 @@ The CSV has one row for each net, corner, twin, load pin, output edge and grid p
 |---|---|
 | `net`, `corner`, `twin`, `load_pin`, `edge` | the net, the corner, the driving cell, the load pin as the SPEF names it, and the output edge |
 | `input_slew`, `load` | the input transition and the load at every load pin |
-| `time_unit`, `capacitive_load_unit` | the library's units, as Liberty writes them |
+| `time_unit`, `capacitive_load_unit` | the library's units (`1ns`, `1pF`) |
 | `full_stage`, `full_wire`, `full_slew` | ngspice on the full net: input pin to load pin, driver output pin to load pin, and the load pin's slew |
 | `reduced_stage`, `reduced_wire`, `reduced_slew` | the same on the reduced model |
 | `dmp_ceff_elmore_stage`, `_wire`, `_slew` and `arnoldi_stage`, `_wire`, `_slew` | `sta`'s arrival at the load port, that arrival less the arrival at the driver's output pin, and the slew at the load port |
 | `dmp_ceff_elmore_stage_departure_pct`, `_slew_departure_pct` and the same for `arnoldi` | (sta - ngspice) / ngspice on the full net, signed, in percent |
 
-The command prints the table and the worst departure of the stage delay and of the slew for each twin, corner and calculator, the sign kept. The departures are reported and never gated, because the Liberty is the kit's. Note three things when you read them. `sta` reports four significant digits, so a wire delay below a picosecond is coarse. `sta` adds the Liberty `capacitance` of a three-state output pin to its load (ebufn_2's Z adds about 2.8 fF to 1 fF), where the deck's cell carries its own. And OpenSTA 3.1.0 needs two workarounds, which the files carry: the SPEF is read again for every point and calculator, because `dmp_ceff_elmore` keeps the first loads' reduction otherwise, and each SDC disables the driver's arcs that a constant turns off, because their slews are merged into the output pin otherwise (design review rows N7 and N8).
+For one net the command prints the table, and for every run the worst departure of the stage delay and of the slew for each twin, corner and calculator, the sign kept. The departures are reported and never gated, because the Liberty is the kit's. Note three things when you read them. `sta` reports four significant digits, so above 1 ns its arrivals, and the wire delays taken as their difference, are quantised to 1 ps. `sta` adds the Liberty `capacitance` of a three-state output pin to its load (ebufn_2's Z adds 2.75 fF for hd and 2.96 fF for hdll), where the deck's cell carries its own output capacitance. And OpenSTA 3.1.0 needs two workarounds, which the files carry: the SPEF is read again for every point and calculator, because `dmp_ceff_elmore` keeps the first loads' reduction otherwise, and each SDC disables the driver's arcs that a constant turns off, because their slews are merged into the output pin otherwise (design review rows N7 and N8).
 
 ## Nets
 
