@@ -168,7 +168,7 @@ struct ImportArgs {
 enum GenCommand {
     /// An RC ladder from drv to ld0
     Ladder(LadderArgs),
-    /// A branched RC tree with two or three loads
+    /// A branched RC tree with two or more loads
     Tree(TreeArgs),
 }
 
@@ -261,33 +261,47 @@ fn corners(names: &str) -> Result<Vec<kit::Corner>, String> {
     if names == "all" {
         return kit::shipped().map_err(|e| e.to_string());
     }
-    names.split(',').map(|name| kit::corner(name.trim()).map_err(|e| e.to_string())).collect()
+    let mut found: Vec<kit::Corner> = Vec::new();
+    for name in names.split(',') {
+        let corner = kit::corner(name.trim()).map_err(|e| e.to_string())?;
+        if found.contains(&corner) {
+            return Err(format!("corner {} is named twice", corner.name));
+        }
+        found.push(corner);
+    }
+    Ok(found)
 }
 
-fn load_net(text: &str, origin: &str, choice: &NetChoice) -> Result<Net, String> {
+/// One net of a SPEF text; `option` is the command's option that names the net.
+fn load_net(text: &str, origin: &str, choice: &NetChoice, option: &str) -> Result<Net, String> {
     let file = spef::parse(text, origin).map_err(|e| e.to_string())?;
     let net = match &choice.net {
         Some(name) => file.net(name).ok_or_else(|| format!("{}: no net {}", origin, name))?,
         None if file.nets.len() == 1 => &file.nets[0],
-        None => return Err(format!("{}: {} nets, so --net must name one", origin, file.nets.len())),
+        None => return Err(format!("{}: {} nets, so {} must name one", origin, file.nets.len(), option)),
     };
     net.to_net(choice.ports.as_deref()).map_err(|e| format!("{}: {}", origin, e))
 }
 
-fn read_net(path: &Path, choice: &NetChoice) -> Result<Net, String> {
+fn read_net(path: &Path, choice: &NetChoice, option: &str) -> Result<Net, String> {
     let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {}", path.display(), e))?;
-    load_net(&text, &path.display().to_string(), choice)
+    load_net(&text, &path.display().to_string(), choice, option)
 }
 
 fn order_request(text: &str) -> Result<OrderRequest, String> {
     if text == "auto" {
         return Ok(OrderRequest::Auto);
     }
-    text.parse().map(OrderRequest::Given).map_err(|_| format!("--q {}: give a whole number or auto", text))
+    // q = 1 goes through, so that the reduction refuses it with its reason
+    match text.parse::<usize>() {
+        Ok(q) if q <= 8 => Ok(OrderRequest::Given(q)),
+        Ok(_) => Err(format!("--q {}: give 2 to 8, or auto", text)),
+        Err(_) => Err(format!("--q {}: give a whole number from 2 to 8, or auto", text)),
+    }
 }
 
 fn reduce(args: ReduceArgs) -> Result<(), String> {
-    let net = read_net(&args.spef, &args.choice)?;
+    let net = read_net(&args.spef, &args.choice, "--net")?;
     let model = red::build(&net, &args.spef.display().to_string(), order_request(&args.q)?, args.s0, args.fit_slew * 1e-12)
         .map_err(|e| e.to_string())?;
     model.write(&args.output).map_err(|e| e.to_string())?;
@@ -315,12 +329,12 @@ fn check(args: CheckArgs) -> Result<(), String> {
     let (model, net) = match (&args.red, &args.against) {
         (Some(path), Some(spef_path)) => {
             let model = RedFile::read(path).map_err(|e| e.to_string())?;
-            let net = read_net(spef_path, &args.choice)?;
+            let net = read_net(spef_path, &args.choice, "--net")?;
             (model, net)
         }
         (None, None) => {
             println!("no model given: reducing the embedded net_branch3 (q auto)");
-            let net = load_net(DEFAULT_NET, "net_branch3.spef", &args.choice)?;
+            let net = load_net(DEFAULT_NET, "net_branch3.spef", &args.choice, "--net")?;
             let model = red::build(&net, "net_branch3.spef", OrderRequest::Auto, 0.0, 20e-12).map_err(|e| e.to_string())?;
             (model, net)
         }
@@ -562,12 +576,16 @@ fn compare(args: CompareArgs) -> Result<(), String> {
     if args.net.len() > 1 && args.ports.is_some() {
         return Err("--ports names the ports of one net, so give one --net with it".into());
     }
+    if args.net.len() > 1 && args.net_name.is_some() {
+        return Err("--net-name names the net of one file, so give one --net with it".into());
+    }
     let choice = NetChoice { net: args.net_name.clone(), ports: args.ports.clone() };
-    let mut nets = Vec::new();
+    let mut nets: Vec<(Net, PathBuf)> = Vec::new();
     for path in &args.net {
-        let net = read_net(path, &choice)?;
-        if nets.iter().any(|(n, _): &(Net, PathBuf)| comparing::net_folder(&n.name) == comparing::net_folder(&net.name)) {
-            return Err(format!("{}: a net named {} is given twice", path.display(), net.name));
+        let net = read_net(path, &choice, "--net-name")?;
+        let place = comparing::net_folder(&net.name);
+        if let Some((other, _)) = nets.iter().find(|(n, _)| comparing::net_folder(&n.name) == place) {
+            return Err(format!("{}: the nets {} and {} would both write their files for sta to sta/{}", path.display(), other.name, net.name, place));
         }
         nets.push((net, path.clone()));
     }
@@ -578,10 +596,15 @@ fn compare(args: CompareArgs) -> Result<(), String> {
         (None, _) => PathBuf::from(format!("compare_{}", pair.name())),
     };
     let name = folder.file_name().ok_or_else(|| format!("-o {}: not a folder name", folder.display()))?.to_string_lossy().to_string();
-    if folder.exists() {
+    if folder.is_dir() {
         comparing::replaceable(&folder)?;
+    } else if folder.exists() {
+        return Err(format!("-o {}: a file of that name is in the way", folder.display()));
     }
+
+    // stage the output beside the folder, which also finds an unwritable place before ngspice runs
     let staged = folder.with_file_name(format!(".{}.partial.{}", name, std::process::id()));
+    std::fs::create_dir_all(&staged).map_err(|e| format!("-o {}: cannot write there: {}", folder.display(), e))?;
     let result = if args.sta_only { compare_sta_only(&pair, &nets, &corners, &staged) } else { compare_all(&args, &pair, &nets, &corners, &staged) };
     match result {
         Ok(()) => {

@@ -199,6 +199,7 @@ pub fn verilog(setup: &Setup) -> String {
 
     // name no pin of the net, because routed names cannot stand in Verilog
     let net = match &setup.net {
+        Some(_) if loads.len() == 1 => "a net with one load port".to_string(),
         Some(_) => format!("a net with {} load ports", loads.len()),
         None => "a lumped load".to_string(),
     };
@@ -346,6 +347,19 @@ pub fn run_script(folder: &Path, script: &Path, search_path: Option<&OsStr>) -> 
     let place = folder.display();
     let script = script.canonicalize().map_err(|e| format!("sta in {}: script {}: {}", place, script.display(), e))?;
 
+    // Name the script from its own folder where it can. OpenSTA 3.1.0 passes
+    // the script's path to Tcl unquoted, so a path with a space or a `$`
+    // stops it with "wrong # args".
+    let inside = folder.canonicalize().ok().filter(|own| script.parent() == Some(own.as_path()));
+    let script = match (inside, script.file_name()) {
+        (Some(_), Some(name)) => PathBuf::from(name),
+        _ => script,
+    };
+    let text = script.to_string_lossy();
+    if text.contains(|c: char| c.is_whitespace() || "$[]{}\\\";".contains(c)) {
+        return Err(format!("sta in {}: the script's path {} holds a character that sta cannot take", place, text));
+    }
+
     // start sta with one thread and no banner
     let mut command = Command::new("sta");
     command
@@ -376,7 +390,8 @@ pub fn run_script(folder: &Path, script: &Path, search_path: Option<&OsStr>) -> 
             (Some(code), _) => format!("exited with status {}", code),
             _ => "ended without a status".to_string(),
         };
-        let said = flagged.map(|line| format!(" after printing {}", quoted(line))).unwrap_or_default();
+        let last = stderr.lines().chain(stdout.lines()).filter(|line| !line.trim().is_empty()).last();
+        let said = flagged.or(last).map(|line| format!(" after printing {}", quoted(line))).unwrap_or_default();
         return Err(format!("sta in {} {}{}", place, how, said));
     }
     if let Some(line) = flagged {

@@ -138,6 +138,13 @@ fn a_failed_compare_writes_nothing() {
             "--ports",
         ),
         (vec!["compare", "--pair", "sky130_fd_sc_hd__inv_1", "--net", "tests/cases/net_ladder3.spef", "-o", out], "HD_CELL:HDLL_CELL"),
+        (
+            vec!["compare", "--pair", PAIR, "--net", "tests/cases/net_ladder3.spef", "--net", "tests/cases/net_tree2.spef", "--net-name", "net_tree2", "-o", out],
+            "--net-name",
+        ),
+        (vec!["compare", "--pair", PAIR, "--net", "tests/fixtures/gcd/6_final.spef", "-o", out], "--net-name must name one"),
+        (vec!["compare", "--pair", PAIR, "--net", "tests/cases/net_ladder3.spef", "--corner", "tt_025C_1v80,tt_025C_1v80", "-o", out], "named twice"),
+        (vec!["compare", "--pair", PAIR, "--net", "tests/cases/net_ladder3.spef", "--q", "9", "-o", out], "--q 9"),
     ];
     for (args, named) in cases {
         let output = odrin(&args, None);
@@ -147,6 +154,14 @@ fn a_failed_compare_writes_nothing() {
         assert!(printed.contains(named), "the message must name {}", named);
         assert!(!folder.exists());
     }
+
+    // a file in the way of the output folder
+    std::fs::write(&folder, "kept").unwrap();
+    let output = odrin(&["compare", "--sta-only", "--pair", PAIR, "--net", "tests/cases/net_ladder3.spef", "--corner", "tt_025C_1v80", "-o", out], None);
+    println!("  refused: {}", text(&output).trim());
+    assert!(!output.status.success());
+    assert_eq!(std::fs::read_to_string(&folder).unwrap(), "kept");
+    std::fs::remove_file(&folder).unwrap();
 
     // a folder that holds something odrin did not write
     std::fs::create_dir_all(&folder).unwrap();
@@ -193,5 +208,20 @@ fn a_second_compare_replaces_the_first() {
     assert!(folder.join("sta/net_tree2").is_dir());
     assert!(!folder.join("sta/net_ladder3").exists(), "a file of the first run is left");
     assert!(partial_folders(&parent).is_empty());
+    let _ = std::fs::remove_dir_all(&parent);
+}
+
+#[test]
+fn an_output_path_with_a_space_and_a_dollar() {
+    println!("sta only into a folder whose path holds a space and a $");
+    let parent = scratch("odd path");
+    let folder = parent.join("d$x").join("out");
+    let output = odrin(
+        &["compare", "--sta-only", "--pair", PAIR, "--net", "tests/cases/net_tree2.spef", "--corner", "tt_025C_1v80", "-o", folder.to_str().unwrap()],
+        None,
+    );
+    println!("  {}", text(&output).lines().last().unwrap_or(""));
+    assert!(output.status.success(), "{}", text(&output));
+    assert!(folder.join("sta/net_tree2/hdll_tt_025C_1v80/run.tcl").is_file());
     let _ = std::fs::remove_dir_all(&parent);
 }

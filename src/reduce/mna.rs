@@ -127,7 +127,7 @@ pub fn check_net(net: &Net) -> Result<(), ReduceError> {
     }
 
     // check element indices and values
-    for (k, r) in net.resistors.iter().enumerate() {
+    for (k, r) in (1..).zip(&net.resistors) {
         if r.a >= nodes || r.b >= nodes {
             return Err(ReduceError::Net(format!("net {name}: resistor {k} names node {} of {nodes}", r.a.max(r.b))));
         }
@@ -140,7 +140,7 @@ pub fn check_net(net: &Net) -> Result<(), ReduceError> {
             )));
         }
     }
-    for (k, cap) in net.capacitors.iter().enumerate() {
+    for (k, cap) in (1..).zip(&net.capacitors) {
         if cap.node >= nodes {
             return Err(ReduceError::Net(format!("net {name}: capacitor {k} names node {} of {nodes}", cap.node)));
         }
@@ -152,7 +152,7 @@ pub fn check_net(net: &Net) -> Result<(), ReduceError> {
             )));
         }
     }
-    for (k, coupling) in net.couplings.iter().enumerate() {
+    for (k, coupling) in (1..).zip(&net.couplings) {
         if coupling.node >= nodes {
             return Err(ReduceError::Net(format!("net {name}: coupling {k} names node {} of {nodes}", coupling.node)));
         }
@@ -165,7 +165,7 @@ pub fn check_net(net: &Net) -> Result<(), ReduceError> {
             )));
         }
     }
-    for (k, l) in net.inductors.iter().enumerate() {
+    for (k, l) in (1..).zip(&net.inductors) {
         if l.a >= nodes || l.b >= nodes {
             return Err(ReduceError::Net(format!("net {name}: inductor {k} names node {} of {nodes}", l.a.max(l.b))));
         }
