@@ -12,7 +12,9 @@ mkdir -p build/sta_reads
 
 # the sample's compare output, ngspice and sta at every shipped corner
 echo "sta_reads: odrin compare on net_branch3 with buf_4"
+started=$(date +%s)
 "$odrin" compare --pair "$pair" --net tests/cases/net_branch3.spef -o build/sta_reads/compare_net_branch3 | tail -n 8
+echo "sta_reads: the compare took $(( $(date +%s) - started )) s"
 
 # every net of tests/cases, and the largest gcd net, as odrin writes it for sta
 nets=(tests/cases/net_*.spef tests/cases/magic/net_*.spef tests/cases/routed/pins.spef)

@@ -59,7 +59,7 @@ The arc of a cell runs from its first input, in Liberty's pin order, that has a 
     target/release/odrin compare --pair sky130_fd_sc_hd__buf_4:sky130_fd_sc_hdll__buf_4 \
         --net tests/cases/net_branch3.spef -o build/compare/net_branch3
 
-The net is reduced as `odrin reduce` does it (`--q auto` unless given). One deck per net and corner holds four instances, each twin driving the full net and the reduced model, and runs the held-out grid with both output edges in one ngspice session, cached as `odrin check` caches. Then `sta` times each twin at each corner with the shipped Liberty of that corner, once with `dmp_ceff_elmore` and once with `arnoldi`, and reads the arrival and slew at every load port from the simulated input. OpenSTA's `prima` calculator needs CCS output waveforms, which the shipped NLDM files lack, so it would fall back to `dmp_ceff_elmore` and is not run. The corners are those that both libraries ship, or the list given with `--corner`. With several `--net` options the nets are compared in one run and the worst departures are taken over all of them. The nets and corners run in parallel, one ngspice session each, and `RAYON_NUM_THREADS` bounds how many run at once. With buf_4 on net_branch3 at tt, one corner took 32 s with a cold cache.
+The net is reduced as `odrin reduce` does it (`--q auto` unless given). One deck per net and corner holds four instances, each twin driving the full net and the reduced model, and runs the held-out grid with both output edges in one ngspice session, cached as `odrin check` caches. Then `sta` times each twin at each corner with the shipped Liberty of that corner, once with `dmp_ceff_elmore` and once with `arnoldi`, and reads the arrival and slew at every load port from the simulated input. OpenSTA's `prima` calculator needs CCS output waveforms, which the shipped NLDM files lack, so it would fall back to `dmp_ceff_elmore` and is not run. The corners are those that both libraries ship, or the list given with `--corner`. With several `--net` options the nets are compared in one run and the worst departures are taken over all of them. The nets and corners run in parallel, one ngspice session each, and `RAYON_NUM_THREADS` bounds how many run at once. With buf_4 on net_branch3 at tt, one corner took 29 s in a run of `odrin compare --no-cache` on 2026-12-20.
 
 The output folder is written under a temporary name and renamed at the end, so a failed run leaves nothing and a new run replaces an old output whole. A folder that holds anything besides `compare.csv` and `sta` is not replaced, and the run stops before it starts. It holds `compare.csv` and a folder `sta/NET/TWIN_CORNER` (for example `sta/net_branch3/hdll_ss_n40C_1v44`) for each net, twin and corner:
 

@@ -57,6 +57,44 @@ Two causes that the review named were measured with `tests/cases/decks/review_fi
 
 The ss section of the discrete models is thus slower than that of the combined models, which `signoff` and odrin use. The CDL's `sa`, `sb` and `sd` matter too. The rising delay of sky130_fd_sc_hdll__inv_1 at ss_n40C_1v44, input transition index 4 (223.6 ps) and load index 7 (157.9 fF), is 3.059 ns with them, as `odrin kit-tables` simulates it, and 4.271 ns with them removed, where the table gives 2.920 ns. A run of the same circuit without hsa mode gave 2.723 and 3.643 ns.
 
+## sta against ngspice
+
+Worst departure, (sta - ngspice) / ngspice on the full net, of the stage delay and of the load-pin slew for each pair and corner, taken over seven nets, every load pin, both output edges and the 12 points of the held-out grid, with the sign of the largest. The nets are the six generated nets of `tests/cases` and `tests/cases/routed/pins.spef`. The five drawn nets of `tests/cases/magic` are left out, because they stand on `signoff/pending` (Magic loses their capacitance). `sta` (OpenSTA 3.1.0) ran with the shipped Liberty of each corner and odrin's SPEF. The figures come from `tests/compare_all.sh` on d160c0a, whose ngspice results were taken from `build/cache`, filled by the script's first run on the same decks (126 sessions, 24 min with four to five at a time on a shared machine), and whose `sta` runs were made afresh (1.5 min in all).
+
+| Pair | Corner | hd stage (dmp) | hd slew (dmp) | hdll stage (dmp) | hdll slew (dmp) | hd stage (arnoldi) | hd slew (arnoldi) | hdll stage (arnoldi) | hdll slew (arnoldi) |
+|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | tt_025C_1v80 | -23.0% | -25.0% | -9.6% | -13.6% | -23.4% | -22.6% | -10.2% | -12.1% |
+| inv_1 | ss_n40C_1v44 | +37.1% | +39.5% | +23.4% | +25.5% | +37.4% | +40.6% | +23.1% | +27.1% |
+| inv_1 | ff_100C_1v95 | -39.4% | -37.9% | -28.0% | -20.3% | -39.7% | -36.0% | -28.0% | -17.7% |
+| clkbuf_8 | tt_025C_1v80 | +31.0% | +32.1% | +38.7% | +45.0% | +30.9% | +39.4% | +37.8% | +53.5% |
+| clkbuf_8 | ss_n40C_1v44 | +51.8% | +52.5% | +65.4% | +81.0% | +51.8% | +58.9% | +67.9% | +89.1% |
+| clkbuf_8 | ff_100C_1v95 | +18.1% | +18.8% | +26.3% | +31.9% | +18.2% | +34.3% | +25.4% | +39.3% |
+| mux2_4 | tt_025C_1v80 | +27.3% | +15.0% | +20.6% | +24.3% | +27.2% | +30.2% | +22.3% | +35.8% |
+| mux2_4 | ss_n40C_1v44 | +47.3% | +28.7% | +52.0% | +51.3% | +47.3% | +40.4% | +52.0% | +56.8% |
+| mux2_4 | ff_100C_1v95 | -27.9% | +18.8% | -31.4% | +14.6% | -27.9% | +29.5% | -31.4% | +29.2% |
+| a21oi_2 | tt_025C_1v80 | +19.6% | +12.8% | +36.5% | +28.8% | +19.5% | +15.6% | +36.4% | +32.1% |
+| a21oi_2 | ss_n40C_1v44 | +34.8% | +28.5% | +65.1% | +58.3% | +34.8% | +29.9% | +65.0% | +59.8% |
+| a21oi_2 | ff_100C_1v95 | -48.5% | -17.6% | -58.2% | -22.0% | -48.4% | -13.4% | -58.1% | -18.2% |
+| ebufn_2 | tt_025C_1v80 | +26.0% | +15.7% | +29.8% | +29.6% | +25.9% | +16.6% | +30.1% | +28.9% |
+| ebufn_2 | ss_n40C_1v44 | +36.9% | +43.1% | +50.8% | +53.5% | +39.1% | +43.8% | +51.0% | +48.1% |
+| ebufn_2 | ff_100C_1v95 | +19.6% | +7.3% | +15.0% | +12.6% | +19.5% | +10.2% | +14.9% | +14.2% |
+| buf_4 | tt_025C_1v80 | +18.2% | +15.9% | +20.9% | +22.8% | +18.1% | +27.9% | +20.6% | +29.1% |
+| buf_4 | ss_n40C_1v44 | +37.8% | +31.6% | +50.1% | +49.6% | +37.8% | +44.0% | +50.0% | +54.4% |
+| buf_4 | ff_100C_1v95 | -20.0% | -20.3% | -30.7% | +10.4% | -20.5% | +22.7% | -30.6% | +21.6% |
+
+The share of the 624 rows of each pair and corner (both twins, seven nets) at which `dmp_ceff_elmore`'s stage delay lies above ngspice's, counted in the same run's `compare.csv` files:
+
+| Pair | tt_025C_1v80 | ss_n40C_1v44 | ff_100C_1v95 |
+|---|---|---|---|
+| inv_1 | 28% | 50% | 13% |
+| clkbuf_8 | 100% | 100% | 85% |
+| mux2_4 | 98% | 100% | 57% |
+| a21oi_2 | 50% | 100% | 28% |
+| ebufn_2 | 100% | 100% | 45% |
+| buf_4 | 96% | 100% | 14% |
+
+`sta` is thus slower than ngspice at ss for five pairs at every point, where the kit's tables are slower than the combined models (the kit-table medians above), and faster at most rows at ff for four of the six pairs. The largest departures fall at the smallest load, 1 fF on net_ladder3 (18.6 fF), and at the fastest input. At ff and the slowest input the tables' delay can fall as the input transition grows (sky130_fd_sc_hdll__buf_4's `cell_rise` at ff_100C_1v95 and its smallest load drops from 97.6 ps at 0.65 ns to 74.1 ps at 1.5 ns), while ngspice's rises, which gives the negative worsts of buf_4 and mux2_4 there. On net_branch3 with buf_4 at tt, `dmp_ceff_elmore` put the stage delay -0.1 to +9.5% off ngspice for hd and +5.5 to +20.0% for hdll. The two calculators differ on the stage delay by up to 13% of ngspice's figure (buf_4 at tt), and `arnoldi`'s slew is the higher at most rows.
+
 ## Planted faults
 
 | Fault | Caught by | Figure |
@@ -71,6 +109,7 @@ The ss section of the discrete models is thus slower than that of the combined m
 | `signoff run signoff/odrin.toml -D set=full -j 6` | d521208 | 6 cores | 40.6 min | SIGNOFF FAIL: 147 of 148 spec rows pass, the one miss is the hdll transition median at ss |
 | `signoff run signoff/odrin.toml -D set=full -j 6` | 5e76bb0 | 6 cores | 40.1 min | SIGNOFF PASS: 148 of 148 spec rows, with `kit_hdll_transition` left out at ss_n40C_1v44, where it printed 26.71%, and both faults |
 | `signoff sim signoff/kit_extracted.toml kit_tables -j 3` | 4f1662a, configuration of 5e76bb0 | 3 cores | 7.0 min | not a sign-off; the extracted medians above |
+| `tests/compare_all.sh` (`odrin compare` of six pairs on seven nets at three corners) | d160c0a, ngspice from the cache of the first run | 8 cores, four at a time | 1.5 min | not a sign-off; the table of `sta` against ngspice above |
 | `.ci/run` on a clean clone, empty HOME | d521208 | 2 cores (taskset) | 2,091 s, of which 1,620 s sign-off | SIGNOFF PASS on the sample set (46 rows, two faults) |
 
 The playback and path figures above come from the full run on d521208. The full run on 5e76bb0 gave the same worst ratio of every net and the same worst path error to the places shown, and the same plain kit-table medians. Both full runs and CI caught the faults with the same figures. The commits after d521208 change no deck. `odrin signoff-benches` on 5e76bb0 writes the same decks, and its bench files differ only by the row left out at ss.
