@@ -108,7 +108,7 @@ Rows R1 to R10 come from the first review. Rows S1 and S2 come from the second, 
      - OpenSTA 3.1.0's ``dmp_ceff_elmore`` keeps the reduction of the parasitics that it made for the first loads of a session, so one script over the grid times every later point with stale wire delays. On net_branch3 with the hd buf_4 at tt, 60 ps, ld0 rising, separate sessions gave 254.8, 282.6 and 383.9 ps at 0, 7 and 33 fF, and one session gave 254.8 ps at all three. A fourth point at 100 fF dropped the parasitics altogether (470.4 ps, no wire delay).
      - high
      - The run script reads the SPEF again after each point's SDC and after each change of calculator.
-     - ``tests/sta.rs``: ``one_run_over_the_grid_gives_the_figures_of_one_run_per_point``. With the second read taken out of the template, a run of the same comparison by hand gave 340.2 ps in the grid against 441.6 ps alone (point 8, ``dmp_ceff_elmore``, ld0 rising), and 32 of the 96 ``dmp_ceff_elmore`` figures were stale. ``arnoldi`` was not affected.
+     - ``tests/sta.rs``: ``one_run_over_the_grid_gives_the_figures_of_one_run_per_point``. With the second read taken out of a copy of the template, a separate run of the same comparison gave 340.2 ps in the grid against 441.6 ps alone (point 8, ``dmp_ceff_elmore``, ld0 rising), and 32 of the 96 ``dmp_ceff_elmore`` figures were stale. ``arnoldi`` was not affected.
    * - N8
      - OpenSTA 3.1.0 takes the output slew from every timing group of the simulated arc, also from one whose ``when`` the held inputs make false. The hdll mux2_4 has two groups from A0 to X, and sta gave slews of 42.91 and 67.89 ps where the group that the held inputs select gives 40.43 and 65.24 ps. The arrival was right. Case analysis alone left a wrong slew for all six cells at 15 ps and 1 fF, from 0.7% (the hd mux2_4 falling, 43.76 ps against 43.47 ps) to 25% (the hdll a21oi_2 rising, 94.59 ps against 75.93 ps).
      - medium
@@ -122,7 +122,7 @@ Rows R1 to R10 come from the first review. Rows S1 and S2 come from the second, 
    * - N10
      - The plan gives one SDC for each twin and corner with ``set_input_transition`` and ``set_load``, but the grid has 12 input transitions and loads, and the plan's CI reads ``sta``'s files in one minute without saying which.
      - low
-     - One complete SDC per grid point (``point0.sdc`` to ``point11.sdc``), read in turn by one script, so every point can be run by hand. ``--net`` may be given more than once, and the worst departures are then taken over all the nets, which is the form of the table in ``doc/results.md``. The nets and corners run in parallel on rayon's pool, which ``RAYON_NUM_THREADS`` bounds. ``--sta-only`` writes the files and runs ``sta`` without ngspice. CI's step ``tests/sta_reads.sh`` runs ``odrin compare`` on net_branch3 with buf_4 at every corner, and ``--sta-only`` on every net of tests/cases and gcd's ``net_1``, so the committed SPEFs reach ``sta`` as odrin writes them for the driver instance, which is the only form that ``sta`` can link. Its time is in the runs table of ``doc/results.md``.
+     - One complete SDC per grid point (``point0.sdc`` to ``point11.sdc``), read in turn by one script, so every point can also be run on its own. ``--net`` may be given more than once, and the worst departures are then taken over all the nets, which is the form of the table in ``doc/results.md``. The nets and corners run in parallel on rayon's pool, which ``RAYON_NUM_THREADS`` bounds. ``--sta-only`` writes the files and runs ``sta`` without ngspice. CI's step ``tests/sta_reads.sh`` runs ``odrin compare`` on net_branch3 with buf_4 at every corner, and ``--sta-only`` on every net of tests/cases and gcd's ``net_1``, so the committed SPEFs reach ``sta`` as odrin writes them for the driver instance, which is the only form that ``sta`` can link. Its time is in the runs table of ``doc/results.md``.
      - ``tests/compare.rs``: ``both_twins_on_a_ladder_at_one_corner`` (every row, the hdll transition in the CSV and in the SDC, and each twin's rows against a run of ``sta`` on that twin alone), ``a_failed_compare_writes_nothing``, ``a_second_compare_replaces_the_first``. ``.ci/run`` step "sta reads".
    * - N11
      - Two things make ``sta`` depart from ngspice that are not the wire model. The JSON report carries four significant digits, so above 1 ns every arrival, and with it the wire delay that is the difference of two, is quantised to 1 ps (a 50 ps wire read 0.049 and 0.050 ns). And ``sta`` adds the Liberty ``capacitance`` of ebufn_2's three-state output Z to its load (1 fF set, 3.754 fF seen for hd and 3.963 fF for hdll), where the deck's cell carries its own output capacitance.

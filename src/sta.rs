@@ -390,7 +390,7 @@ pub fn run_script(folder: &Path, script: &Path, search_path: Option<&OsStr>) -> 
             (Some(code), _) => format!("exited with status {}", code),
             _ => "ended without a status".to_string(),
         };
-        let last = stderr.lines().chain(stdout.lines()).filter(|line| !line.trim().is_empty()).last();
+        let last = stderr.lines().chain(stdout.lines()).rfind(|line| !line.trim().is_empty());
         let said = flagged.or(last).map(|line| format!(" after printing {}", quoted(line))).unwrap_or_default();
         return Err(format!("sta in {} {}{}", place, how, said));
     }

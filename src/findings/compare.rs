@@ -219,17 +219,23 @@ pub fn twin(cell: &str, corner: &Corner) -> Result<Twin, String> {
 
 /// Both twins of a pair driving the net and its model at one corner, in one
 /// ngspice session, or taken from the cache.
-pub fn simulate(pair: &Pair, model: &RedFile, net: &Net, corner: &Corner, cache: bool) -> Result<playback::Checked, String> {
-    let twins = [twin(&pair.hd, corner)?, twin(&pair.hdll, corner)?];
+pub fn simulate(twins: &[Twin; 2], model: &RedFile, net: &Net, corner: &Corner, cache: bool) -> Result<playback::Checked, String> {
     let drivers: Vec<Driver> = twins.iter().map(|t| t.driver.clone()).collect();
+    let cells: Vec<&str> = twins.iter().map(|t| t.driver.cell.as_str()).collect();
     let mut deck = playback::playback_deck(model, net, drivers).map_err(|e| e.to_string())?;
-    deck.settle = playback::settle(&pair.cells(), std::slice::from_ref(corner), net, &deck.points()).map_err(|e| e.to_string())?;
+    deck.settle = playback::settle(&cells, std::slice::from_ref(corner), net, &deck.points()).map_err(|e| e.to_string())?;
     let cells = format!("{}\n{}", twins[0].netlist, twins[1].netlist);
     let simulator = playback::simulator(corner, cells, cache.then(|| PathBuf::from("build/cache")));
     playback::run(&simulator, &deck).map_err(|e| e.to_string())
 }
 
 // sta
+
+/// A grid point (20 to 80% input slew, load) as the twin's library reads it:
+/// the input transition in its own definition, and the load.
+pub fn library_point(twin: &Twin, (slew, cload): (f64, f64)) -> (f64, f64) {
+    (twin.header.transition_from_physical(slew), cload)
+}
 
 /// The sta setup of one twin at one corner on the held-out grid.
 pub fn sta_setup(twin: &Twin, net: &Net, points: &[(f64, f64)]) -> sta::Setup {
@@ -239,7 +245,7 @@ pub fn sta_setup(twin: &Twin, net: &Net, points: &[(f64, f64)]) -> sta::Setup {
         time_unit: twin.header.time_unit,
         capacitance_unit: twin.header.capacitive_load_unit,
         net: Some(net.clone()),
-        points: points.iter().map(|&(slew, cload)| (twin.header.transition_from_physical(slew), cload)).collect(),
+        points: points.iter().map(|&point| library_point(twin, point)).collect(),
     }
 }
 
@@ -285,7 +291,8 @@ pub fn rows(twin: &Twin, corner: &Corner, net: &Net, points: &[(f64, f64)], comp
     let mut out = Vec::new();
     for (index, load) in net.loads().iter().enumerate() {
         for edge in crate::sim::deck::output_edges(twin.driver.inverting) {
-            for (point, &(slew, cload)) in points.iter().enumerate() {
+            for (point, &grid) in points.iter().enumerate() {
+                let (transition, cload) = library_point(twin, grid);
                 let mut full = Figures { stage: 0.0, wire: 0.0, slew: 0.0 };
                 let mut reduced = full;
                 for figure in Figure::ALL {
@@ -305,7 +312,7 @@ pub fn rows(twin: &Twin, corner: &Corner, net: &Net, points: &[(f64, f64)], comp
                     load: load.name.clone(),
                     edge,
                     point,
-                    transition: twin.header.transition_from_physical(slew),
+                    transition,
                     cload,
                     time_unit: twin.header.time_unit,
                     capacitance_unit: twin.header.capacitive_load_unit,
@@ -322,13 +329,13 @@ pub fn rows(twin: &Twin, corner: &Corner, net: &Net, points: &[(f64, f64)], comp
 /// Both twins at one corner: one ngspice session, then sta for each twin,
 /// each in its own folder under `folder`.
 pub fn corner_rows(pair: &Pair, model: &RedFile, net: &Net, corner: &Corner, cache: bool, folder: &Path) -> Result<(Vec<Row>, playback::Checked), String> {
-    let checked = simulate(pair, model, net, corner, cache)?;
+    let twins = [twin(&pair.hd, corner)?, twin(&pair.hdll, corner)?];
+    let checked = simulate(&twins, model, net, corner, cache)?;
     let points = crate::sim::deck::grid_points(&crate::sim::deck::HELD_OUT_SLEWS, &crate::sim::deck::HELD_OUT_LOADS);
     let mut out = Vec::new();
-    for cell in pair.cells() {
-        let twin = twin(cell, corner)?;
-        let timed = time(&twin, net, &points, &folder.join(sta_folder(&twin, corner)))?;
-        out.extend(rows(&twin, corner, net, &points, &checked.comparisons, &timed)?);
+    for twin in &twins {
+        let timed = time(twin, net, &points, &folder.join(sta_folder(twin, corner)))?;
+        out.extend(rows(twin, corner, net, &points, &checked.comparisons, &timed)?);
     }
     Ok((out, checked))
 }
