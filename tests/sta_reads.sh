@@ -21,8 +21,8 @@ nets=(tests/cases/net_*.spef tests/cases/magic/net_*.spef tests/cases/routed/pin
 for spef in "${nets[@]}"; do
   name=$(basename "$spef" .spef)
   echo "sta_reads: $spef"
-  "$odrin" compare --sta-only --pair "$pair" --net "$spef" -o "build/sta_reads/$name" | tail -n 1
+  "$odrin" compare --sta-only --pair "$pair" --net "$spef" -o "build/sta_reads/$name" | tail -n 2
 done
 echo "sta_reads: tests/fixtures/gcd/6_final.spef net_1"
-"$odrin" compare --sta-only --pair "$pair" --net tests/fixtures/gcd/6_final.spef --net-name net_1 -o build/sta_reads/gcd_net_1 | tail -n 1
-echo "sta_reads: $(( ${#nets[@]} + 2 )) nets read by sta with no warning or error"
+"$odrin" compare --sta-only --pair "$pair" --net tests/fixtures/gcd/6_final.spef --net-name net_1 -o build/sta_reads/gcd_net_1 | tail -n 2
+echo "sta_reads: sta read the compare's files and those of $(( ${#nets[@]} + 1 )) nets with no warning or error"
