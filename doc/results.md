@@ -111,5 +111,6 @@ The share of the 624 rows of each pair and corner (both twins, seven nets) at wh
 | `signoff sim signoff/kit_extracted.toml kit_tables -j 3` | 4f1662a, configuration of 5e76bb0 | 3 cores | 7.0 min | not a sign-off; the extracted medians above |
 | `tests/compare_all.sh` (`odrin compare` of six pairs on seven nets at three corners) | 89bd2c8, ngspice from the cache of the first run | 8 cores, four at a time | 1.5 min | not a sign-off; the table of `sta` against ngspice above |
 | `.ci/run` on a clean clone, empty HOME | d521208 | 2 cores (taskset) | 2,091 s, of which 1,620 s sign-off | SIGNOFF PASS on the sample set (46 rows, two faults) |
+| `.ci/run` on a clean clone, empty HOME | b15ba6b | 2 cores (taskset) | 2,106 s, of which 97 s the step "sta reads" (51 s of it the compare of net_branch3 at three corners) and 1,498 s sign-off | SIGNOFF PASS on the sample set (46 rows, two faults) |
 
 The playback and path figures above come from the full run on d521208. The full run on 5e76bb0 gave the same worst ratio of every net and the same worst path error to the places shown, and the same plain kit-table medians. Both full runs and CI caught the faults with the same figures. The commits after d521208 change no deck. `odrin signoff-benches` on 5e76bb0 writes the same decks, and its bench files differ only by the row left out at ss.
