@@ -21,3 +21,47 @@ pub fn write_atomic(path: &Path, text: &str) -> io::Result<()> {
     fs::write(&temporary, text)?;
     fs::rename(&temporary, path)
 }
+
+/// Puts the staged folder in place of `folder`, so that a reader never finds
+/// a half-written output. An old folder is moved aside first and put back
+/// when the staged one cannot take its place.
+pub fn replace_folder(staged: &Path, folder: &Path) -> io::Result<()> {
+    if !folder.exists() {
+        return fs::rename(staged, folder);
+    }
+    let name = folder.file_name().map(|n| n.to_string_lossy().to_string()).unwrap_or_default();
+    let old = folder.with_file_name(format!(".{}.old.{}", name, std::process::id()));
+    fs::rename(folder, &old)?;
+    if let Err(error) = fs::rename(staged, folder) {
+        fs::rename(&old, folder)?;
+        return Err(error);
+    }
+    fs::remove_dir_all(&old)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn a_staged_folder_takes_the_place_of_the_old_one() {
+        println!("staged folder into a new place, then over an old folder");
+        let root = std::env::temp_dir().join(format!("odrin-replace-{}", std::process::id()));
+        let _ = fs::remove_dir_all(&root);
+        let (staged, folder) = (root.join(".out.partial"), root.join("out"));
+        for text in ["first", "second"] {
+            fs::create_dir_all(&staged).unwrap();
+            fs::write(staged.join("compare.csv"), text).unwrap();
+            replace_folder(&staged, &folder).unwrap();
+            assert_eq!(fs::read_to_string(folder.join("compare.csv")).unwrap(), text);
+            assert!(!staged.exists());
+        }
+        let names: Vec<_> = fs::read_dir(&root).unwrap().map(|e| e.unwrap().file_name()).collect();
+        assert_eq!(names, vec![std::ffi::OsString::from("out")]);
+
+        // a missing staged folder fails and leaves the old one in place
+        assert!(replace_folder(&staged, &folder).is_err());
+        assert_eq!(fs::read_to_string(folder.join("compare.csv")).unwrap(), "second");
+        fs::remove_dir_all(&root).unwrap();
+    }
+}

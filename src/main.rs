@@ -556,20 +556,6 @@ fn kit_tables(args: KitTableArgs) -> Result<(), String> {
     Ok(())
 }
 
-/// Replaces `folder` by the staged one, so that a reader never finds a half-written output.
-fn publish(staged: &Path, folder: &Path) -> Result<(), String> {
-    let fail = |e: std::io::Error| format!("{}: {}", folder.display(), e);
-    if folder.exists() {
-        let old = folder.with_file_name(format!(".{}.old.{}", folder.file_name().unwrap_or_default().to_string_lossy(), std::process::id()));
-        std::fs::rename(folder, &old).map_err(fail)?;
-        std::fs::rename(staged, folder).map_err(fail)?;
-        std::fs::remove_dir_all(&old).map_err(fail)?;
-    } else {
-        std::fs::rename(staged, folder).map_err(fail)?;
-    }
-    Ok(())
-}
-
 fn compare(args: CompareArgs) -> Result<(), String> {
     // pair, nets, corners
     let pair = kit::pairs::parse(&args.pair).map_err(|e| format!("--pair {}: {}", args.pair, e))?;
@@ -608,7 +594,7 @@ fn compare(args: CompareArgs) -> Result<(), String> {
     let result = if args.sta_only { compare_sta_only(&pair, &nets, &corners, &staged) } else { compare_all(&args, &pair, &nets, &corners, &staged) };
     match result {
         Ok(()) => {
-            publish(&staged, &folder)?;
+            odrin::files::replace_folder(&staged, &folder).map_err(|e| format!("{}: {}", folder.display(), e))?;
             println!("wrote {}", folder.display());
             Ok(())
         }

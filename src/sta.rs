@@ -281,6 +281,8 @@ pub fn script(setup: &Setup) -> Result<String, String> {
         TEMPLATE,
         &[
             ("CELL", &setup.driver.cell),
+            ("VERILOG", VERILOG),
+            ("DESIGN", DESIGN),
             ("LIBERTY", &liberty),
             ("SPEF", &spef),
             ("INPUT", &setup.driver.input),

@@ -2,8 +2,8 @@
 
 # read the design
 read_liberty {{LIBERTY}}
-read_verilog top.v
-link_design top
+read_verilog {{VERILOG}}
+link_design {{DESIGN}}
 
 set input {{INPUT}}
 set loads {{{LOADS}}}

@@ -43,8 +43,8 @@ pub fn read(path: &Path) -> Result<Vec<Pair>, KitError> {
             return Err(refused(path, number, format!("a pair is two cell names, not: {}", row)));
         };
         let pair = twins(hd, hdll).map_err(|error| match error {
-            Refusal::Kit(error) => error,
-            Refusal::Pair(message) => refused(path, number, message),
+            KitError::Pair(message) => refused(path, number, message),
+            error => error,
         })?;
         if pairs.iter().any(|(_, p)| p.hd == hd) {
             return Err(refused(path, number, format!("the pair of {} stands twice", hd)));
@@ -58,24 +58,13 @@ pub fn read(path: &Path) -> Result<Vec<Pair>, KitError> {
     Ok(pairs.into_iter().map(|(_, pair)| pair).collect())
 }
 
-enum Refusal {
-    Kit(KitError),
-    Pair(String),
-}
-
-impl From<KitError> for Refusal {
-    fn from(error: KitError) -> Self {
-        Refusal::Kit(error)
-    }
-}
-
 /// An hd cell and its hdll twin, both in their netlists.
-fn twins(hd: &str, hdll: &str) -> Result<Pair, Refusal> {
+fn twins(hd: &str, hdll: &str) -> Result<Pair, KitError> {
     if Library::of_cell(hd)? != Library::Hd || Library::of_cell(hdll)? != Library::Hdll {
-        return Err(Refusal::Pair(format!("the pair {} {} is not an hd cell followed by its hdll twin", hd, hdll)));
+        return Err(KitError::Pair(format!("the pair {} {} is not an hd cell followed by its hdll twin", hd, hdll)));
     }
     if super::twin(hd)? != hdll {
-        return Err(Refusal::Pair(format!("{} is not the twin of {}", hdll, hd)));
+        return Err(KitError::Pair(format!("{} is not the twin of {}", hdll, hd)));
     }
     super::netlist(hd)?;
     super::netlist(hdll)?;
@@ -87,11 +76,7 @@ pub fn parse(text: &str) -> Result<Pair, KitError> {
     let Some((hd, hdll)) = text.split_once(':') else {
         return Err(KitError::Pair(format!("a pair is written HD_CELL:HDLL_CELL, not {}", text)));
     };
-    let pair = twins(hd.trim(), hdll.trim()).map_err(|error| match error {
-        Refusal::Kit(error) => error,
-        Refusal::Pair(message) => KitError::Pair(message),
-    })?;
-    let pairs = [(0, pair)];
+    let pairs = [(0, twins(hd.trim(), hdll.trim())?)];
     in_every_liberty(&pairs, |_, message| KitError::Pair(message))?;
     let [(_, pair)] = pairs;
     Ok(pair)
