@@ -17,6 +17,9 @@ pub const TEMPLATE: &str = include_str!("../decks/lumped.sp");
 /// Index positions (1-based) of the sample set on each axis.
 pub const SAMPLE_POSITIONS: [usize; 4] = [1, 3, 5, 7];
 
+/// The columns of the CSV of every point.
+pub const CSV_COLUMNS: &str = "cell,library,edge,figure,index_1,index_2,transition_ps,load_ff,table_ps,spice_ps,error_pct";
+
 /// The bound of the kit-table gate on plain netlists, in percent.
 pub const PLAIN_MEDIAN_PCT: f64 = 25.0;
 
@@ -240,11 +243,13 @@ pub struct Outcome {
     pub entries: Vec<Entry>,
     pub medians: BTreeMap<String, f64>,
     pub csv: PathBuf,
+    pub cached: bool,
 }
 
 /// Simulates every cell of the pairs into lumped loads at the chosen index
-/// positions, both edges, and compares with the cell's own tables.
-pub fn run(pairs: &[Pair], source: &Source, positions: Option<&[usize]>, folder: &Path) -> Result<Outcome, String> {
+/// positions, both edges, and compares with the cell's own tables. With a
+/// cache folder the session's figures are taken from it when it holds them.
+pub fn run(pairs: &[Pair], source: &Source, positions: Option<&[usize]>, folder: &Path, cache: Option<PathBuf>) -> Result<Outcome, String> {
     let corner = source.corner();
 
     // cells and their netlists
@@ -275,7 +280,7 @@ pub fn run(pairs: &[Pair], source: &Source, positions: Option<&[usize]>, folder:
 
     // one session for all cells
     let body = deck(&arcs, &points);
-    let simulator = Simulator { header, cache: None };
+    let simulator = Simulator { header, cache };
     let runs = RunFolder::new().map_err(|e| e.to_string())?;
     let outcome = simulator.run(&runs, &body).map_err(|e| e.to_string())?;
     let entries = compare(&outcome.log, &arcs, &points)?;
@@ -283,7 +288,7 @@ pub fn run(pairs: &[Pair], source: &Source, positions: Option<&[usize]>, folder:
 
     // every point, for histograms
     let csv = folder.join(format!("kit_tables.{}.csv", corner.name));
-    let mut text = String::from("cell,library,edge,figure,index_1,index_2,transition_ps,load_ff,table_ps,spice_ps,error_pct\n");
+    let mut text = format!("{}\n", CSV_COLUMNS);
     for e in &entries {
         let _ = writeln!(
             text,
@@ -294,5 +299,5 @@ pub fn run(pairs: &[Pair], source: &Source, positions: Option<&[usize]>, folder:
     }
     crate::files::write_atomic(&csv, &text).map_err(|e| format!("{}: {}", csv.display(), e))?;
     let _ = std::fs::remove_dir_all(&runs.root);
-    Ok(Outcome { entries, medians, csv })
+    Ok(Outcome { entries, medians, csv, cached: outcome.cached })
 }

@@ -17,6 +17,8 @@ use odrin::sim::deck::Figure;
 use odrin::sim::measure;
 use odrin::files::write_atomic;
 use odrin::findings::compare::{self as comparing, Row};
+use odrin::findings::report::LimitRule;
+use odrin::findings::{runs, verify};
 
 /// The net that `odrin check` plays back when it is given no model.
 const DEFAULT_NET: &str = include_str!("../tests/cases/net_branch3.spef");
@@ -51,6 +53,39 @@ enum Command {
     KitTables(KitTableArgs),
     /// Drive a net from both twins of a pair at every shipped corner, in ngspice and in sta
     Compare(CompareArgs),
+    /// Findings for every net of a folder and every pair of a list, at every shipped corner
+    Report(ReportArgs),
+}
+
+#[derive(Args)]
+struct ReportArgs {
+    /// The list of twin pairs
+    #[arg(long, required_unless_present = "verify")]
+    cells: Option<PathBuf>,
+    /// A folder of one-net SPEF files, or a SPEF file; give it again for more
+    #[arg(long, required_unless_present = "verify")]
+    nets: Vec<PathBuf>,
+    /// The findings file, NAME.md; its results go into the folder NAME beside it
+    #[arg(short, long, required_unless_present = "verify")]
+    output: Option<PathBuf>,
+    /// Shipped corners, separated by commas, or all
+    #[arg(long, default_value = "all")]
+    corner: String,
+    /// One slew limit in ps for every load pin, in place of the Liberty's
+    #[arg(long)]
+    slew_limit: Option<f64>,
+    /// Index positions of the kit tables on each axis, from 1, separated by commas, or all
+    #[arg(long, default_value = "all")]
+    kit_points: String,
+    /// ngspice sessions run at once (default: one a core)
+    #[arg(long)]
+    jobs: Option<usize>,
+    /// Run ngspice even when the cache holds the result
+    #[arg(long)]
+    no_cache: bool,
+    /// Simulate again, with the cache bypassed, the slew row of this findings file whose twins differ most, and compare
+    #[arg(long, conflicts_with_all = ["cells", "nets", "output", "slew_limit", "no_cache"])]
+    verify: Option<PathBuf>,
 }
 
 #[derive(Args)]
@@ -246,6 +281,7 @@ fn main() -> ExitCode {
         Command::PendingCheck(args) => pending::check_file(&args.file).map(|summary| println!("{}", summary)),
         Command::KitTables(args) => kit_tables(args),
         Command::Compare(args) => compare(args),
+        Command::Report(args) => report_findings(args),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,
@@ -510,13 +546,21 @@ fn measure_log(args: MeasureArgs) -> Result<(), String> {
     Ok(())
 }
 
+/// Index positions such as 1,3,5,7, or None for all.
+fn positions(text: &str, option: &str) -> Result<Option<Vec<usize>>, String> {
+    if text == "all" {
+        return Ok(None);
+    }
+    let list: Vec<usize> = text
+        .split(',')
+        .map(|p| p.trim().parse().map_err(|_| format!("{} {}: give positions such as 1,3,5,7, or all", option, text)))
+        .collect::<Result<_, _>>()?;
+    Ok(Some(list))
+}
+
 fn kit_tables(args: KitTableArgs) -> Result<(), String> {
     let pairs = kit::pairs::read(&args.cells).map_err(|e| e.to_string())?;
-    let positions: Option<Vec<usize>> = if args.points == "all" {
-        None
-    } else {
-        Some(args.points.split(',').map(|p| p.trim().parse().map_err(|_| format!("--points {}: give positions such as 1,3,5,7, or all", args.points))).collect::<Result<_, _>>()?)
-    };
+    let positions = positions(&args.points, "--points")?;
     let env = |name: &str| std::env::var_os(name).map(PathBuf::from).ok_or_else(|| format!("--signoff needs ${}", name));
 
     // the corners and where their cells come from
@@ -539,7 +583,7 @@ fn kit_tables(args: KitTableArgs) -> Result<(), String> {
         .par_iter()
         .map(|source| {
             let name = source.corner().name.clone();
-            let result = kit_tables::run(&pairs, source, positions.as_deref(), &folder).map_err(|e| format!("{}: {}", name, e));
+            let result = kit_tables::run(&pairs, source, positions.as_deref(), &folder, None).map_err(|e| format!("{}: {}", name, e));
             eprintln!("  {} {}", name, if result.is_ok() { "done" } else { "failed" });
             result
         })
@@ -704,5 +748,70 @@ fn print_compare(rows: &[Row]) {
             line.push_str(&format!(" {:>8.2} {:>8.2} {:>+7.1} {:>+7.1}", figures.stage * 1e12, figures.slew * 1e12, 100.0 * stage, 100.0 * slew));
         }
         println!("{}", line);
+    }
+}
+
+fn report_findings(args: ReportArgs) -> Result<(), String> {
+    let pool = match args.jobs {
+        Some(0) => return Err("--jobs 0: give one or more".into()),
+        Some(count) => rayon::ThreadPoolBuilder::new().num_threads(count).build().map_err(|e| e.to_string())?,
+        None => rayon::ThreadPoolBuilder::new().build().map_err(|e| e.to_string())?,
+    };
+    if let Some(findings) = &args.verify {
+        let said = verify::verify(findings, &|line| println!("{}", line))?;
+        println!("{}", said);
+        return Ok(());
+    }
+    let (Some(cells), Some(output)) = (&args.cells, &args.output) else {
+        return Err("give --cells, --nets and -o, or --verify FINDINGS".into());
+    };
+
+    // inputs and output places, all before the first run
+    runs::check_output(output)?;
+    let rule = match args.slew_limit {
+        Some(ps) if ps.is_finite() && ps > 0.0 => LimitRule::Given(ps * 1e-12),
+        Some(ps) => return Err(format!("--slew-limit {}: give a time in ps above 0", ps)),
+        None => LimitRule::Liberty,
+    };
+    let pairs = kit::pairs::read(cells).map_err(|e| e.to_string())?;
+    let nets = runs::read_nets(&args.nets)?;
+    let corners = corners(&args.corner)?;
+    let kit_positions = positions(&args.kit_points, "--kit-points")?;
+    let mut arcs = Vec::new();
+    for pair in &pairs {
+        for cell in pair.cells() {
+            let ports = kit::netlist(cell).map_err(|e| e.to_string())?.ports;
+            arcs.push(odrin::stage::table_arc(cell, pair.name(), &corners[0], ports)?);
+        }
+    }
+    kit_tables::points(&arcs, kit_positions.as_deref()).map_err(|e| format!("--kit-points {}: {}", args.kit_points, e))?;
+    let words: Vec<String> = std::env::args()
+        .skip(1)
+        .map(|word| if word.contains(char::is_whitespace) || word.is_empty() { format!("'{}'", word) } else { word })
+        .collect();
+    let plan = runs::Plan { pairs, nets, corners, kit_positions, cache: !args.no_cache, rule, command: format!("odrin {}", words.join(" ")) };
+    println!(
+        "report: {} net(s), {} pair(s), at {}; {} sessions at once",
+        plan.nets.len(),
+        plan.pairs.len(),
+        corner_names(&plan.corners),
+        pool.current_num_threads()
+    );
+
+    let findings = pool.install(|| runs::write(&plan, output, &|line| println!("report: {}", line)))?;
+    let folder = runs::results_folder(output)?;
+    println!("wrote {}, and its results and histograms in {}", output.display(), folder.display());
+    let mut open = Vec::new();
+    if !findings.misses.is_empty() {
+        let names: Vec<String> = findings.misses.iter().map(|m| format!("{} ({:.3})", m.net, m.worst.ratio)).collect();
+        open.push(format!("the models of {} miss the bound and are left out", names.join(", ")));
+    }
+    if !findings.not_run.is_empty() {
+        open.push(format!("{} runs failed or were refused", findings.not_run.len()));
+    }
+    if open.is_empty() {
+        Ok(())
+    } else {
+        Err(format!("{}: {}; the section 'Not run, and left out' says which and why", output.display(), open.join(", and ")))
     }
 }

@@ -77,7 +77,7 @@ fn one_kit_point_by_a_hand_written_deck_and_the_table_text() {
     let corner = kit::corner("tt_025C_1v80").unwrap();
     let pairs = pairs::read(Path::new("tests/cases/cells_inv.txt")).unwrap();
     let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR"));
-    let outcome = kit_tables::run(&pairs, &Source::Kit(corner.clone()), Some(&[3, 5]), &folder).unwrap();
+    let outcome = kit_tables::run(&pairs, &Source::Kit(corner.clone()), Some(&[3, 5]), &folder, None).unwrap();
     let entry = |kind: Kind, edge: Edge| {
         outcome
             .entries
