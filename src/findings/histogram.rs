@@ -59,9 +59,7 @@ pub fn svg(title: &str, counts: &[usize; 7]) -> Result<String, String> {
             .draw()
             .map_err(|e| fail(&e))?;
         let bars = counts.iter().enumerate().map(|(index, &count)| (index as u32, count as u32));
-        chart
-            .draw_series(Histogram::vertical(&chart).style(RGBColor(60, 110, 170).filled()).margin(6).data(bars))
-            .map_err(|e| fail(&e))?;
+        chart.draw_series(Histogram::vertical(&chart).style(RGBColor(60, 110, 170).filled()).margin(6).data(bars)).map_err(|e| fail(&e))?;
         root.present().map_err(|e| fail(&e))?;
     }
     Ok(out)

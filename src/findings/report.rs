@@ -46,7 +46,8 @@ pub fn limit_for(rule: &LimitRule, twin: &str, corner: &Corner, receiver: Option
     let path = corner.liberty(receiving);
     let liberty = kit::read_liberty_shared(path).map_err(|e| e.to_string())?;
     let header = liberty.header().map_err(|e| e.to_string())?;
-    let limit = |seconds: f64, source: String| Limit { seconds, source, receiving, derate: header.slew_derate_from_library, time_unit: header.time_unit };
+    let limit =
+        |seconds: f64, source: String| Limit { seconds, source, receiving, derate: header.slew_derate_from_library, time_unit: header.time_unit };
     if let LimitRule::Given(seconds) = rule {
         return Ok(limit(*seconds, "--slew-limit".into()));
     }
@@ -180,8 +181,7 @@ pub fn slew_rows(
         let pair = pairs.iter().find(|p| p.name() == pair_name).expect("a pair found above");
         let mut twins = Vec::new();
         for cell in pair.cells() {
-            let chosen: Vec<&SlewPoint> =
-                points.iter().filter(|p| p.net == net && p.corner == corner && p.twin == cell && p.load == load).collect();
+            let chosen: Vec<&SlewPoint> = points.iter().filter(|p| p.net == net && p.corner == corner && p.twin == cell && p.load == load).collect();
             let Some(first) = chosen.first() else {
                 return Err(format!("net {} at {}: no slew of {} at {}", net, corner, cell, load));
             };
@@ -573,7 +573,16 @@ pub fn render(findings: &Findings) -> String {
     let _ = writeln!(out, "{}\n", NETS_HEADING);
     table(&mut out, &["Net", "File", "Load pins", "R (ohm)", "C (fF)", "Model"]);
     for net in &findings.nets {
-        let _ = writeln!(out, "| {} | {} | {} | {:.1} | {:.2} | {} |", cell(&net.name), cell(&net.file), net.loads, net.ohms, net.farads * 1e15, net.model);
+        let _ = writeln!(
+            out,
+            "| {} | {} | {} | {:.1} | {:.2} | {} |",
+            cell(&net.name),
+            cell(&net.file),
+            net.loads,
+            net.ohms,
+            net.farads * 1e15,
+            net.model
+        );
     }
     out.push('\n');
     table(&mut out, &["Pair", "hd cell", "hdll cell", "Arc"]);
@@ -592,7 +601,13 @@ pub fn render(findings: &Findings) -> String {
             let mut sources: Vec<String> = Vec::new();
             for row in &findings.slew {
                 for twin in &row.twins {
-                    let text = format!("{} at {}, {} {}", twin.limit.source, row.corner, library_time(twin.limit.seconds, &twin.limit).trim_end_matches('0').trim_end_matches('.'), unit(&twin.limit));
+                    let text = format!(
+                        "{} at {}, {} {}",
+                        twin.limit.source,
+                        row.corner,
+                        library_time(twin.limit.seconds, &twin.limit).trim_end_matches('0').trim_end_matches('.'),
+                        unit(&twin.limit)
+                    );
                     if !sources.contains(&text) {
                         sources.push(text);
                     }

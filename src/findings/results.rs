@@ -174,7 +174,13 @@ pub fn parse_kit(text: &str) -> Result<Vec<Entry>, String> {
             return Err(fail(format!("{} fields where the header has {}", fields.len(), columns.len())));
         }
         let value = |column: usize| number(&fields[column], columns[column]).map_err(fail);
-        let position = |column: usize| fields[column].parse::<usize>().ok().filter(|&p| p > 0).ok_or_else(|| fail(format!("{} '{}' is not an index position", columns[column], fields[column])));
+        let position = |column: usize| {
+            fields[column]
+                .parse::<usize>()
+                .ok()
+                .filter(|&p| p > 0)
+                .ok_or_else(|| fail(format!("{} '{}' is not an index position", columns[column], fields[column])))
+        };
         let cell = fields[0].clone();
         let library = Library::of_cell(&cell).map_err(|e| fail(e.to_string()))?;
         let label = match library {

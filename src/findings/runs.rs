@@ -36,12 +36,8 @@ pub struct NetInput {
 impl NetInput {
     /// The receiving cell and pin of a load pin, by its name.
     pub fn receiver<'a>(&'a self, load: &'a str) -> Result<(Option<&'a str>, &'a str), String> {
-        let index = self
-            .net
-            .loads()
-            .iter()
-            .position(|p| p.name == load)
-            .ok_or_else(|| format!("{} is not a load pin of net {}", load, self.net.name))?;
+        let index =
+            self.net.loads().iter().position(|p| p.name == load).ok_or_else(|| format!("{} is not a load pin of net {}", load, self.net.name))?;
         let pin = load.rsplit(self.delimiter).next().unwrap_or(load);
         Ok((self.receivers[index].as_deref(), pin))
     }
@@ -62,11 +58,8 @@ pub fn read_net_file(path: &Path) -> Result<NetInput, String> {
         }
     };
     let net = entry.to_net(None).map_err(|e| format!("{}: {}", path.display(), e))?;
-    let receivers = net
-        .loads()
-        .iter()
-        .map(|load| entry.connections.iter().find(|c| c.name == load.name).and_then(|c| c.attributes.cell.clone()))
-        .collect();
+    let receivers =
+        net.loads().iter().map(|load| entry.connections.iter().find(|c| c.name == load.name).and_then(|c| c.attributes.cell.clone())).collect();
     Ok(NetInput { net, file: path.to_path_buf(), receivers, delimiter: file.delimiter })
 }
 
@@ -146,7 +139,11 @@ pub fn replaceable(folder: &Path) -> Result<(), String> {
 /// results in `out/findings`. The file must end in `.md`.
 pub fn results_folder(output: &Path) -> Result<PathBuf, String> {
     if output.as_os_str().to_string_lossy().ends_with('/') || output.is_dir() {
-        return Err(format!("-o {}: that is a folder; give the findings file, such as {}/findings.md", output.display(), output.display().to_string().trim_end_matches('/')));
+        return Err(format!(
+            "-o {}: that is a folder; give the findings file, such as {}/findings.md",
+            output.display(),
+            output.display().to_string().trim_end_matches('/')
+        ));
     }
     if output.extension().and_then(|e| e.to_str()) != Some("md") {
         return Err(format!("-o {}: the findings file is Markdown, so its name ends in .md", output.display()));
@@ -209,7 +206,8 @@ pub fn run(plan: &Plan, results: &Path, pictures: &str, progress: &(dyn Fn(&str)
         };
         match red::build(net, &summary.file, OrderRequest::Auto, 0.0, FIT_SLEW) {
             Ok(model) => {
-                summary.model = if model.full_order { format!("full order ({} states)", model.order) } else { format!("q = {}, order {}", model.q, model.order) };
+                summary.model =
+                    if model.full_order { format!("full order ({} states)", model.order) } else { format!("q = {}, order {}", model.q, model.order) };
                 progress(&format!("net {}: {}", net.name, summary.model));
                 models.push(Some(model));
             }
@@ -255,7 +253,8 @@ pub fn run(plan: &Plan, results: &Path, pictures: &str, progress: &(dyn Fn(&str)
             let started = Instant::now();
             let (done, line) = match job {
                 Job::Kit(corner) => {
-                    let outcome = kit_tables::run(&plan.pairs, &Source::Kit((*corner).clone()), plan.kit_positions.as_deref(), results, cache.clone());
+                    let outcome =
+                        kit_tables::run(&plan.pairs, &Source::Kit((*corner).clone()), plan.kit_positions.as_deref(), results, cache.clone());
                     let line = match &outcome {
                         Ok(o) if o.cached => format!("kit tables at {}: from build/cache", corner.name),
                         Ok(_) => format!("kit tables at {}: done in {}", corner.name, seconds(started)),
@@ -271,11 +270,16 @@ pub fn run(plan: &Plan, results: &Path, pictures: &str, progress: &(dyn Fn(&str)
                     let what = format!("{} on {} at {}", pair.name(), input.net.name, corner.name);
                     let line = match &result {
                         Ok((_, checked)) if checked.cached => format!("{}: ngspice from build/cache, sta done", what),
-                        Ok((_, checked)) if checked.repaired => format!("{}: a cache entry could not be read, so ngspice ran again; done in {}", what, seconds(started)),
+                        Ok((_, checked)) if checked.repaired => {
+                            format!("{}: a cache entry could not be read, so ngspice ran again; done in {}", what, seconds(started))
+                        }
                         Ok(_) => format!("{}: ngspice and sta done in {}", what, seconds(started)),
                         Err(e) => format!("{}: failed: {}", what, e),
                     };
-                    (Done::Playback { pair: pair.name().to_string(), net: *net, corner: corner.name.clone(), rows: result.map(|(rows, _)| rows) }, line)
+                    (
+                        Done::Playback { pair: pair.name().to_string(), net: *net, corner: corner.name.clone(), rows: result.map(|(rows, _)| rows) },
+                        line,
+                    )
                 }
             };
             let count = finished.fetch_add(1, Ordering::SeqCst) + 1;
@@ -331,7 +335,13 @@ pub fn run(plan: &Plan, results: &Path, pictures: &str, progress: &(dyn Fn(&str)
 
 /// The findings of rows read back from the results, with the net summaries
 /// and what was not run.
-pub fn build(plan: &Plan, rows: &[Row], entries: &[(String, Vec<kit_tables::Entry>)], nets: Vec<NetSummary>, not_run: Vec<(String, String)>) -> Result<Findings, String> {
+pub fn build(
+    plan: &Plan,
+    rows: &[Row],
+    entries: &[(String, Vec<kit_tables::Entry>)],
+    nets: Vec<NetSummary>,
+    not_run: Vec<(String, String)>,
+) -> Result<Findings, String> {
     let misses = report::misses(rows);
     let kept: Vec<Row> = rows.iter().filter(|r| !misses.iter().any(|m| m.net == r.net)).cloned().collect();
     let corner = |name: &str| plan.corners.iter().find(|c| c.name == name).ok_or_else(|| format!("corner {} is not one of the report's", name));
@@ -370,7 +380,8 @@ pub fn build(plan: &Plan, rows: &[Row], entries: &[(String, Vec<kit_tables::Entr
     }
     let elmore = report::elmore_rows(&kept, |row| {
         let net = &input(&row.net)?.net;
-        let index = net.loads().iter().position(|p| p.name == row.load).ok_or_else(|| format!("{} is not a load pin of net {}", row.load, row.net))?;
+        let index =
+            net.loads().iter().position(|p| p.name == row.load).ok_or_else(|| format!("{} is not a load pin of net {}", row.load, row.net))?;
         Ok(elmore[&(row.net.clone(), row.cload.to_bits())][index])
     })?;
 

@@ -100,8 +100,16 @@ pub fn written_slews(text: &str) -> Result<Vec<Written>, String> {
         .ok_or("the slew section has no table with the slew columns")?;
     let mut out = Vec::new();
     for row in body {
-        let number = |index: usize| row[index].parse::<f64>().map_err(|_| format!("{} '{}' of {} at {} is not a number", SLEW_COLUMNS[index], row[index], row[0], row[1]));
-        out.push(Written { net: row[0].clone(), corner: row[1].clone(), pair: row[2].clone(), load: row[3].clone(), slews: [number(4)?, number(7)?] });
+        let number = |index: usize| {
+            row[index].parse::<f64>().map_err(|_| format!("{} '{}' of {} at {} is not a number", SLEW_COLUMNS[index], row[index], row[0], row[1]))
+        };
+        out.push(Written {
+            net: row[0].clone(),
+            corner: row[1].clone(),
+            pair: row[2].clone(),
+            load: row[3].clone(),
+            slews: [number(4)?, number(7)?],
+        });
     }
     if out.is_empty() {
         return Err("the slew table holds no row".into());
