@@ -116,4 +116,16 @@ fn one_kit_point_by_a_hand_written_deck_and_the_table_text() {
     for (simulated, table) in [(fall.simulated, table_fall), (fall_transition.simulated, table_transition)] {
         assert!((simulated / table - 1.0).abs() < 0.25, "{} against {}", simulated, table);
     }
+
+    // the disagreement that findings.md gives at this point, read back from the CSV, against the hand deck
+    let written = odrin::findings::results::read_kit(&outcome.csv).unwrap();
+    let point = written
+        .iter()
+        .find(|e| e.cell == "sky130_fd_sc_hd__inv_1" && e.kind == Kind::Delay && e.edge == Edge::Fall && e.position == (3, 5))
+        .unwrap();
+    let rows = odrin::findings::report::kit_rows("tt_025C_1v80", std::slice::from_ref(point));
+    let hand = 100.0 * (value("hand_fall_delay") - table_fall) / table_fall;
+    println!("  findings: fall delay off the table by {:+.2}%, by the hand deck {:+.2}%", rows[0].worst.0, hand);
+    assert!((rows[0].worst.0 - hand).abs() < 100.0 * 0.2e-12 / table_fall + 0.01);
+    assert_eq!(rows[0].over, odrin::findings::report::kit_disagrees(hand) as usize);
 }
