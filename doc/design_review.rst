@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before the design work, and again by reading it against the specification. Each row gives the failing case, its severity, the fix and the test or run that covers it. A row whose covering part is not built yet says so, and the part stands on ``signoff/pending`` under the key given.
 
-Rows R1 to R10 come from the first review. Rows S1 and S2 come from the second, which read the plan and simulated nothing. Rows N1 to N11 were found while the parts were built.
+Rows R1 to R10 come from the first review. Rows S1 and S2 come from the second, which read the plan and simulated nothing. Rows N1 to N14 were found while the parts were built.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +28,7 @@ Rows R1 to R10 come from the first review. Rows S1 and S2 come from the second, 
      - Elmore optimism judged from a bare-net Elmore delay against a loaded, driver-referenced delay, with sub-picosecond noise deciding the sign.
      - high
      - The Elmore delay is computed with the grid point's load at every load pin, the wire delay runs from the driver's output pin, a flag needs more than max(2 ps, 5%), and the step is small enough that halving it moves no delay by 0.1 ps.
-     - ``tests/reduce_theorems.rs``: ``elmore_of_a_three_node_ladder_by_hand`` (3.1 ps unloaded, 9.1 ps with 10 fF), ``elmore_of_a_tree_with_two_loads``, ``elmore_of_a_mesh_matches_the_admittance_moments``. ``tests/playback.rs``: ``halving_the_step_moves_no_delay_by_more_than_a_tenth_of_a_ps`` (the largest step is 2 ps, and halving it moved no delay by more than 0.002 ps in a run of the test on 2026-12-20; 5 ps moved a slew by 0.2 ps against the hand-written deck, so the step stays at 2 ps), ``loaded_elmore_at_each_grid_load_by_hand`` (6.3, 8.1 and 15.9 ps for three sections of 100 ohm and 10 fF with 1, 7 and 33 fF, as ``odrin check`` prints them beside the wire delay). The report with flagged and unflagged rows is not built yet (``unbuilt:report``, ``unbuilt:loaded-elmore-report``).
+     - ``tests/reduce_theorems.rs``: ``elmore_of_a_three_node_ladder_by_hand`` (3.1 ps unloaded, 9.1 ps with 10 fF), ``elmore_of_a_tree_with_two_loads``, ``elmore_of_a_mesh_matches_the_admittance_moments``. ``tests/playback.rs``: ``halving_the_step_moves_no_delay_by_more_than_a_tenth_of_a_ps`` (the largest step is 2 ps, and halving it moved no delay by more than 0.002 ps in a run of the test on 2026-12-20; 5 ps moved a slew by 0.2 ps against the hand-written deck, so the step stays at 2 ps), ``loaded_elmore_at_each_grid_load_by_hand`` (6.3, 8.1 and 15.9 ps for three sections of 100 ohm and 10 fF with 1, 7 and 33 fF, as ``odrin check`` prints them beside the wire delay). ``tests/report.rs``: ``elmore_optimism_of_a_three_node_ladder_by_hand`` (Elmore 6.3 ps by hand with 1 fF at the load; wire delays of 8.299 and 8.301 ps, of which only the second is flagged; 95 and 94.99 ps of Elmore against a 100 ps wire delay for the 5% side) and the section "Where Elmore is optimistic" of findings.md.
    * - R4
      - The whole sign-off matrix does not fit in CI.
      - high
@@ -129,3 +129,18 @@ Rows R1 to R10 come from the first review. Rows S1 and S2 come from the second, 
      - low
      - Both are stated in the README beside the departures, and neither is corrected, because the departure is what ``sta`` does with the kit's Liberty.
      - Seen in the runs of ``tests/sta.rs`` and of ``odrin compare`` on a21oi_2; no test pins them.
+   * - N12
+     - The plan takes a pin's slew limit from its own ``max_transition``, else its library's ``default_max_transition``. A port net's load pin is the macro's output port, which has no Liberty pin, and a SPEF names the cell behind a load pin only with ``*D``. The two libraries also define a transition differently: a 20 to 80% time of 1.2 ns reads 1.6 ns in an hdll twin's units (derate 0.75), while an hd receiver's 1.5 ns limit holds the 1.2 ns as 1.2 ns.
+     - medium
+     - The receiving cell is the ``*D`` cell of a load pin's ``*I`` entry, and its library is the receiving library. A pin with no receiving cell takes the driving twin's own library. The limit is the receiving pin's ``max_transition``, else the receiving library's ``default_max_transition``, and the slew is compared in the receiving library's definition. ``--slew-limit`` sets one limit instead. findings.md names every limit that it used.
+     - ``tests/report.rs``: ``slew_limits_by_hand_from_the_liberty_text`` (hd's default at tt and hdll's at ss read from the file text, hd inv_1's Y pin at 1.49835 ns, an hdll slew of 0.4 ns into an hd receiver judged as 0.3 ns, a given limit, a cell of neither library, a pin the cell lacks), ``the_worst_slew_and_the_twin_that_meets_in_either_order``.
+   * - N13
+     - The plan asks for a histogram of the model error ratio per pair. In bins of 0.1, as ``odrin check`` prints them, every figure of the full sign-off falls into the first bin, because the largest ratio of any net is 0.0095 (``doc/results.md``), so the histogram says nothing.
+     - low
+     - The findings' bins are decades up to 0.1, then 0.1 to 0.5, 0.5 to 1 and above 1, each bin holding the ratios up to its upper end, so a ratio of exactly 1 is a hit.
+     - ``src/findings/histogram.rs``: ``ratios_fall_in_their_bins_at_each_edge``. The histograms of the full report are in ``doc/findings.md``.
+   * - N14
+     - The column-swap check simulates the slew row where the twins differ most and compares both twins with findings.md. Where no row's twins differ by more than the check allows, a swap of the columns passes it.
+     - medium
+     - ``odrin report --verify`` fails when the largest difference between the twins is within twice its allowance (0.05 ps and 0.2% of the slew), saying that a swap could not be seen.
+     - ``tests/report.rs``: ``bad_input_fails_before_any_run_and_writes_nothing`` (twins 0.1 ps apart), ``a_small_report_agrees_with_its_own_results_and_a_fresh_simulation`` (the swapped table is refused with the figures the other way round). The ``column_swap`` fault of ``signoff/odrin.toml``.

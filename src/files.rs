@@ -22,6 +22,25 @@ pub fn write_atomic(path: &Path, text: &str) -> io::Result<()> {
     fs::rename(&temporary, path)
 }
 
+/// Removes the staged folders `.NAME.partial.PID` beside `folder` that a
+/// process left when it was stopped, where that process is gone.
+pub fn remove_stale_stages(folder: &Path) {
+    let name = folder.file_name().map(|n| n.to_string_lossy().to_string()).unwrap_or_default();
+    let parent = match folder.parent() {
+        Some(p) if !p.as_os_str().is_empty() => p.to_path_buf(),
+        _ => Path::new(".").to_path_buf(),
+    };
+    let prefix = format!(".{}.partial.", name);
+    let Ok(entries) = fs::read_dir(&parent) else { return };
+    for entry in entries.flatten() {
+        let file = entry.file_name().to_string_lossy().to_string();
+        let Some(pid) = file.strip_prefix(&prefix).and_then(|p| p.parse::<u32>().ok()) else { continue };
+        if pid != std::process::id() && !Path::new("/proc").join(pid.to_string()).exists() {
+            let _ = fs::remove_dir_all(entry.path());
+        }
+    }
+}
+
 /// Puts the staged folder in place of `folder`, so that a reader never finds
 /// a half-written output. An old folder is moved aside first and put back
 /// when the staged one cannot take its place.
@@ -42,6 +61,22 @@ pub fn replace_folder(staged: &Path, folder: &Path) -> io::Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn a_stage_left_by_a_stopped_process_is_removed() {
+        println!("stages of a process that is gone and of this one, beside an output folder");
+        let root = std::env::temp_dir().join(format!("odrin-stale-{}", std::process::id()));
+        let _ = fs::remove_dir_all(&root);
+        let gone = root.join(".out.partial.999999999");
+        let own = root.join(format!(".out.partial.{}", std::process::id()));
+        let other = root.join(".other.partial.999999999");
+        for folder in [&gone, &own, &other] {
+            fs::create_dir_all(folder).unwrap();
+        }
+        remove_stale_stages(&root.join("out"));
+        assert!(!gone.exists() && own.exists() && other.exists());
+        fs::remove_dir_all(&root).unwrap();
+    }
 
     #[test]
     fn a_staged_folder_takes_the_place_of_the_old_one() {

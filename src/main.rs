@@ -633,6 +633,7 @@ fn compare(args: CompareArgs) -> Result<(), String> {
     }
 
     // stage the output beside the folder, which also finds an unwritable place before ngspice runs
+    odrin::files::remove_stale_stages(&folder);
     let staged = folder.with_file_name(format!(".{}.partial.{}", name, std::process::id()));
     std::fs::create_dir_all(&staged).map_err(|e| format!("-o {}: cannot write there: {}", folder.display(), e))?;
     let result = if args.sta_only { compare_sta_only(&pair, &nets, &corners, &staged) } else { compare_all(&args, &pair, &nets, &corners, &staged) };

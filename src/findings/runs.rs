@@ -169,6 +169,7 @@ pub fn check_output(output: &Path) -> Result<PathBuf, String> {
 pub fn write(plan: &Plan, output: &Path, progress: &(dyn Fn(&str) + Sync)) -> Result<Findings, String> {
     let folder = check_output(output)?;
     let name = folder.file_name().map(|n| n.to_string_lossy().to_string()).unwrap_or_default();
+    crate::files::remove_stale_stages(&folder);
     let staged = folder.with_file_name(format!(".{}.partial.{}", name, std::process::id()));
     std::fs::create_dir_all(&staged).map_err(|e| format!("-o {}: cannot write there: {}", output.display(), e))?;
     let result = run(plan, &staged, &name, progress).and_then(|findings| {

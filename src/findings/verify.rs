@@ -257,8 +257,8 @@ mod tests {
 
     #[test]
     fn the_most_different_row_in_either_order() {
-        println!("rows apart by 0.01, 0.03 (hdll above) and 0.03 again, in both orders");
-        let rows = vec![written("a", 0.10, 0.11), written("b", 0.20, 0.23), written("c", 0.33, 0.30)];
+        println!("rows apart by 0.125, 0.375 (hdll above) and 0.375 (hd above), in both orders: the first of equal ones");
+        let rows = vec![written("a", 0.125, 0.25), written("b", 0.5, 0.875), written("c", 1.375, 1.0)];
         assert_eq!(most_different(&rows).unwrap().net, "b");
         let reversed: Vec<Written> = rows.iter().rev().cloned().collect();
         assert_eq!(most_different(&reversed).unwrap().net, "c");
@@ -271,10 +271,10 @@ mod tests {
 
     #[test]
     fn the_tolerance_just_past_its_edge() {
-        println!("a fresh 100 ps slew against findings 0.25 ps off (inside) and 0.26 ps off (outside)");
-        let fresh = 100e-12;
-        assert!((fresh + 0.25e-12 - fresh).abs() <= tolerance(fresh));
-        assert!((fresh + 0.26e-12 - fresh).abs() > tolerance(fresh));
+        println!("a fresh 100 ps slew, whose allowance is 0.25 ps, against findings 0.249 ps and 0.251 ps off");
+        let fresh: f64 = 100e-12;
+        assert!((tolerance(fresh) - 0.25e-12).abs() < 1e-18);
+        assert!(0.249e-12 <= tolerance(fresh) && 0.251e-12 > tolerance(fresh));
     }
 
     #[test]

@@ -31,6 +31,8 @@ A playback runs 12 transients (four input slews of 15, 60, 250 and 900 ps, each 
 | `odrin measure LOG` | a playback log | one `NAME_ratio = VALUE` line for every figure, used by the sign-off benches |
 | `odrin measure --path LOG` | a path log | one `path_error_pct = VALUE` line with the worst path error, used by the path benches |
 | `odrin compare --pair HD:HDLL --net NET.spef [--net NET2.spef ...] [--net-name NAME] [--ports ...] [--corner all\|LIST] [--q auto\|N] [--no-cache] [--sta-only] [-o FOLDER]` | the net, both twins, their netlists and the shipped Liberty of every corner | `compare.csv`, and the SPEF, Verilog, SDC and Tcl for `sta` of every net, twin and corner |
+| `odrin report --cells FILE --nets DIR\|FILE [--nets ...] -o NAME.md [--corner all\|LIST] [--slew-limit PS] [--kit-points 1,3,5,7\|all] [--jobs N] [--no-cache]` | the pairs, a folder of one-net SPEF files, the kit | `NAME.md`, the findings, and beside it the folder `NAME` with the compare and kit-table CSVs and a histogram SVG per pair |
+| `odrin report --verify NAME.md` | the findings and the net that its slew table names | nothing; it fails when a fresh simulation disagrees with the findings |
 | `odrin pending-check` | `signoff/pending` | nothing; it fails when the open list breaks its rules |
 
 The error ratio of a figure is |reduced - full| / max(2 ps, 5% of |full|), so a ratio above 1 is a miss. A measure that finds no crossing fails the run and gives no number. Slews are in library units: the time between the slew thresholds divided by the library's `slew_derate_from_library` (1.0 for hd and 0.75 for hdll). The thresholds come from each cell's own Liberty header.
@@ -85,6 +87,30 @@ The CSV has one row for each net, corner, twin, load pin, output edge and grid p
 | `dmp_ceff_elmore_stage_departure_pct`, `_slew_departure_pct` and the same for `arnoldi` | (sta - ngspice) / ngspice on the full net, signed, in percent |
 
 For one net the command prints the table, and for every run the worst departure of the stage delay and of the slew for each twin, corner and calculator, the sign kept. The departures are reported and never gated, because the Liberty is the kit's. Note three things when you read them. `sta` reports four significant digits, so above 1 ns its arrivals, and the wire delays taken as their difference, are quantised to 1 ps. `sta` adds the Liberty `capacitance` of a three-state output pin to its load (ebufn_2's Z adds 2.75 fF for hd and 2.96 fF for hdll), where the deck's cell carries its own output capacitance. And OpenSTA 3.1.0 needs two workarounds, which the files carry: the SPEF is read again for every point and calculator, because `dmp_ceff_elmore` keeps the first loads' reduction otherwise, and each SDC disables the driver's arcs that a constant turns off, because their slews are merged into the output pin otherwise (design review rows N7 and N8).
+
+## Findings for the integrator
+
+`odrin report` is what you hand on. It compares every net of a folder with every twin pair of a list at every shipped corner, as `odrin compare` does, drives each cell of the pairs into lumped loads at its tables' index points, as `odrin kit-tables` does, and writes the findings:
+
+    target/release/odrin report --cells tests/cases/cells.txt --nets tests/cases -o build/report/findings.md
+
+`--nets` takes a folder, whose `.spef` files are read in name order (its subfolders are not), or a SPEF file, and may be given again. Each file must hold one net, because a routed design's SPEF would mean hundreds of nets; take such a net with `odrin compare --net-name`. Every file is read and every net checked before the first run, so a garbled file stops the report with its file and line and writes nothing. The sessions run in parallel, one ngspice run of one thread each in a run folder of its own, `--jobs N` bounds how many run at once (one a core by default), and a line is printed as each one ends. ngspice results are cached in `build/cache` as `odrin compare` caches them, the kit tables too, and `--no-cache` runs everything again.
+
+`-o` names the findings file, which must end in `.md`. Its results go into the folder of the same name beside it: `compare_PAIR.csv` for each pair (the columns of `odrin compare`'s CSV, every net and corner), `kit_tables.CORNER.csv` for each corner and `model_error_PAIR.svg`, the histogram of each pair. The folder is written under a temporary name and renamed, then findings.md is written, so a failed report leaves neither. A results folder that holds anything else is not replaced. The findings are read back from the CSVs, and a missing or garbled CSV fails the report.
+
+| Section | What it says |
+|---|---|
+| Summary | for each net and corner, the pairs whose twins both meet the slew limit at every load pin, those where only the hd or only the hdll twin does, and those where neither does |
+| Which twin meets the slew limit | for each net, corner, pair and load pin, each twin's largest slew over the grid and both edges, its limit and its margin (limit less slew) |
+| Where Elmore is optimistic | for each net and corner, how many points have a full-net wire delay above the loaded Elmore delay by more than max(2 ps, 5%), the point that comes closest, and every flagged point |
+| Kit tables against ngspice | for each cell, corner, edge and figure with a table value more than 10% from ngspice, how many points, the largest disagreement with its sign and index, and the signed median |
+| sta against ngspice | for each pair, corner and calculator, the largest departure of each twin's stage delay and slew, sign kept |
+| Model error | for each pair, a histogram of the error ratios of the reduced models, with the worst |
+| Not run, and left out | every net whose model misses (left out of the other sections, with its worst ratio), every session that failed and why, and what is never run |
+
+The slew limit of a load pin is the receiving pin's `max_transition` where the SPEF names the receiving cell (`*D` on an `*I` entry) and its Liberty gives one, and else the receiving library's `default_max_transition`. A pin with no receiving cell, such as a macro's output port, takes the driving twin's own library, so the limit is 1.5 ns at tt and ff and 5 ns at ss for all of tests/cases. `--slew-limit PS` sets one limit for every pin instead. A slew is compared in the receiving library's definition, so an hdll slew into an hd cell is the 20 to 80% time divided by 1.0, not 0.75. The loaded Elmore delay is the first moment from the driver's output pin with the point's load at every load pin (design review R3). The kit tables are run at every index point unless `--kit-points` names positions, as CI does with 1,3,5,7. Their disagreements are the kit's own and are never gated.
+
+The report exits with an error when a net's model misses or a session fails or is refused, after it has written findings that say which. `odrin report --verify NAME.md` takes the row of the slew table where the two twins differ most, simulates that net, pair and corner again with the cache bypassed, and fails unless both twins' slews agree with the findings within 0.05 ps (half the last printed digit) and 0.2%. It fails too when no row's twins differ by more than twice that, because a swap of the two columns could not be seen there. CI runs both on its fixed sample, and the planted fault `column_swap` swaps the hd and hdll columns of the slew table, which the check must catch.
 
 ## Nets
 
@@ -147,7 +173,7 @@ The project is signed off by `signoff`, the sign-off tool that this project need
     signoff run signoff/odrin.toml              # the fixed sample, as CI runs it
     signoff run signoff/odrin.toml -D set=full  # every net and pair
 
-Each playback bench has three spec rows (stage delay, wire delay and slew error ratio, at most 1), judged at the three corners on decks that `signoff` runs itself with the kit's netlists. The sample set plays net_branch3 and net_ladder10 back with all six pairs, and the full set takes every net of the table above. A net that stands on `signoff/pending` as `miss:NET` is left out of the full set by `odrin signoff-benches`, and a miss of a sample net is refused. The `kit_tables` bench prints the median error of delay and of transition for each library, each at most 25% on plain netlists, at index positions 1, 3, 5 and 7 of each axis in the sample set and at all 49 points in the full set. A kit-table row that stands on `signoff/pending` as `miss:ROW-CORNER` (for example `miss:kit_hdll_transition-ss_n40C_1v44`) is left out at that corner in both sets, with the row's reason in the bench file, and is judged at the other corners. `odrin pending-check` refuses a `miss:` row whose net or row is still judged by either bench file, one at a corner that the two libraries do not both ship, and one that names neither. Two planted faults must be caught: a projection with a different left basis (`tests/faults/left_basis.patch`) must be refused by the passivity check, and a lumped capacitor at the driver in place of the model (`tests/faults/lumped_driver.patch`) must fail the wire-delay row. What is not met or not built yet stands in `signoff/pending`, which CI prints. CI runs `.ci/run`. The figures of the last full run are in `doc/results.md`.
+Each playback bench has three spec rows (stage delay, wire delay and slew error ratio, at most 1), judged at the three corners on decks that `signoff` runs itself with the kit's netlists. The sample set plays net_branch3 and net_ladder10 back with all six pairs, and the full set takes every net of the table above. A net that stands on `signoff/pending` as `miss:NET` is left out of the full set by `odrin signoff-benches`, and a miss of a sample net is refused. The `kit_tables` bench prints the median error of delay and of transition for each library, each at most 25% on plain netlists, at index positions 1, 3, 5 and 7 of each axis in the sample set and at all 49 points in the full set. A kit-table row that stands on `signoff/pending` as `miss:ROW-CORNER` (for example `miss:kit_hdll_transition-ss_n40C_1v44`) is left out at that corner in both sets, with the row's reason in the bench file, and is judged at the other corners. `odrin pending-check` refuses a `miss:` row whose net or row is still judged by either bench file, one at a corner that the two libraries do not both ship, and one that names neither. Three planted faults must be caught: a projection with a different left basis (`tests/faults/left_basis.patch`) must be refused by the passivity check, a lumped capacitor at the driver in place of the model (`tests/faults/lumped_driver.patch`) must fail the wire-delay row, and the hd and hdll columns of the slew table swapped in findings.md (`tests/faults/column_swap.patch`) must be refused by `odrin report --verify`. What is not met or not built yet stands in `signoff/pending`, which CI prints. CI runs `.ci/run`. The figures of the last full run are in `doc/results.md`.
 
 Each path bench (`path_A_B_PAIR`) drives net A from both twins of a pair, places sky130_fd_sc_hd__inv_1 at net A's first load pin as the receiver, and lets the receiver drive net B. The chain runs once with both full nets and once with both reduced models, on the held-out grid. The path delay runs from the input pin's crossing of the driver's input threshold to the crossing of the receiver's output threshold at net B's first load pin. The spec row bounds the worst |reduced - full| / |full| over both twins, both edges and the 12 points at 10%. The sample set holds net_branch3 then net_tree2 with all six pairs, and the full set adds net_tree3 then net_ladder10 and net_ladder100 then net_branch3, from the lists `SAMPLE_PATHS` and `FULL_PATHS` in `src/benches.rs`.
 
@@ -169,6 +195,7 @@ One deck serves all three corners, so its settle time must cover the slowest dri
 | serde, serde_json | the .red file |
 | sha2 | the cache key |
 | flate2 | hdll's gzipped Liberty files |
+| plotters (SVG backend only) | the histograms of the findings |
 | num-rational, num-bigint, num-traits (tests only) | exact moments of the reference's worked examples |
 
 ngspice 45, the sky130A kit and `signoff` are used where they are installed. The SPEF and Liberty readers are the project's own, because the crates for them are AGPL or unlicensed. They are limited to what odrin needs and refuse the rest with the file and line.
@@ -183,7 +210,7 @@ ngspice 45, the sky130A kit and `signoff` are used where they are installed. The
 | `src/kit` | the Liberty reader, the cell netlists and the shipped corners |
 | `src/sim` | the playback and path decks, ngspice runs and cache, and the measurement |
 | `src/sta.rs` | the files for `sta`, its run and the parse of its reports |
-| `src/findings` | `odrin compare`: both twins in ngspice and in `sta`, and the departures |
+| `src/findings` | `odrin compare` (both twins in ngspice and in `sta`, and the departures) and `odrin report` (the runs, the results read back, the sections of findings.md, the histograms and `--verify`) |
 | `tcl` | the `sta` script template |
 | `src/stage.rs` | a driver cell as the decks use it: its pins, arc, thresholds and tables |
 | `src/playback.rs`, `src/kit_tables.rs` | playback of a model against its net, and the kit's tables against ngspice, both above `src/stage.rs` |
