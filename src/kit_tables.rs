@@ -65,6 +65,13 @@ pub fn median(values: &[f64]) -> Option<f64> {
     Some(if sorted.len() % 2 == 1 { sorted[middle] } else { 0.5 * (sorted[middle - 1] + sorted[middle]) })
 }
 
+/// The error of a simulated figure against its table value, in percent of
+/// |table|, so that it is positive where ngspice is slower also where a
+/// table holds a negative delay (a slow input into a light load).
+pub fn error_pct(simulated: f64, table: f64) -> f64 {
+    100.0 * (simulated - table) / table.abs()
+}
+
 /// Index pairs (0-based) of the chosen positions, which must exist on both axes of every arc.
 pub fn points(arcs: &[TableArc], positions: Option<&[usize]>) -> Result<Vec<(usize, usize)>, String> {
     let first = arcs.first().ok_or("no cell to characterise")?;
@@ -202,7 +209,7 @@ pub fn compare(log: &str, arcs: &[TableArc], points: &[(usize, usize)]) -> Resul
                         load: arc.loads[j],
                         table,
                         simulated,
-                        error_pct: 100.0 * (simulated - table) / table,
+                        error_pct: error_pct(simulated, table),
                     });
                 }
             }

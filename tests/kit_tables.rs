@@ -23,6 +23,13 @@ fn median_of_odd_and_even_counts_in_any_order() {
 }
 
 #[test]
+fn error_sign_against_positive_and_negative_table_delays() {
+    println!("95.1 ps against 101.2 ps, and -3.1 ps against a table delay of -4.7199 ps");
+    assert!((kit_tables::error_pct(95.1e-12, 101.2e-12) + 6.0277).abs() < 1e-3);
+    assert!((kit_tables::error_pct(-3.1e-12, -4.7199e-12) - 34.3206).abs() < 1e-3, "ngspice is the slower, so the error is positive");
+}
+
+#[test]
 fn median_just_past_the_bound() {
     println!("medians of 24.99 and 25.01 against the 25% bound");
     assert!(median(&[3.0, 24.99, 80.0]).unwrap() <= PLAIN_MEDIAN_PCT);
@@ -125,7 +132,7 @@ fn one_kit_point_by_a_hand_written_deck_and_the_table_text() {
         .unwrap();
     let rows = odrin::findings::report::kit_rows("tt_025C_1v80", std::slice::from_ref(point));
     let hand = 100.0 * (value("hand_fall_delay") - table_fall) / table_fall;
-    println!("  findings: fall delay off the table by {:+.2}%, by the hand deck {:+.2}%", rows[0].worst.0, hand);
-    assert!((rows[0].worst.0 - hand).abs() < 100.0 * 0.2e-12 / table_fall + 0.01);
+    println!("  findings: fall delay off the table by {:+.2}%, by the hand deck {:+.2}%", rows[0].worst.error_pct, hand);
+    assert!((rows[0].worst.error_pct - hand).abs() < 100.0 * 0.2e-12 / table_fall + 0.01);
     assert_eq!(rows[0].over, odrin::findings::report::kit_disagrees(hand) as usize);
 }

@@ -241,7 +241,7 @@ fn kit_disagreement_just_past_ten_percent_and_the_largest_in_either_order() {
     for _ in 0..2 {
         let rows = report::kit_rows("tt_025C_1v80", &entries);
         assert_eq!(rows.len(), 1);
-        assert_eq!((rows[0].worst.0, rows[0].worst.1), (-12.0, (1, 1)));
+        assert_eq!((rows[0].worst.error_pct, rows[0].worst.position), (-12.0, (1, 1)));
         assert_eq!((rows[0].over, rows[0].points), (2, 3));
         assert!((rows[0].median - 3.0).abs() < 1e-12);
         entries.reverse();

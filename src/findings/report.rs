@@ -274,8 +274,8 @@ pub struct KitRow {
     pub kind: Kind,
     pub points: usize,
     pub over: usize,
-    /// The largest disagreement, sign kept, and its index positions.
-    pub worst: (f64, (usize, usize)),
+    /// The point of the largest disagreement.
+    pub worst: Entry,
     pub median: f64,
 }
 
@@ -303,7 +303,7 @@ pub fn kit_rows(corner: &str, entries: &[Entry]) -> Vec<KitRow> {
             kind,
             points: chosen.len(),
             over: chosen.iter().filter(|e| kit_disagrees(e.error_pct)).count(),
-            worst: (worst.error_pct, worst.position),
+            worst: (*worst).clone(),
             median: crate::kit_tables::median(&signed).unwrap_or(f64::NAN),
         });
     }
@@ -559,7 +559,7 @@ pub fn render(findings: &Findings) -> String {
     let _ = writeln!(out, "Written by `{}`. Do not edit: run the command again.\n", findings.command);
     let _ = writeln!(
         out,
-        "Each net was driven from the sky130_fd_sc_hd cell and from its sky130_fd_sc_hdll twin of every pair, in ngspice with the kit's transistor netlists at {}, on the full net and on its PRIMA model. The grid has 12 points (input slews of 15, 60, 250 and 900 ps from 20 to 80%, each with 1, 7 and 33 fF at every load pin) and both output edges. OpenSTA timed the same points with the shipped Liberty and the net's SPEF. Times are in the libraries' units, and a slew is the 20 to 80% time divided by the library's `slew_derate_from_library` (1.0 for hd, 0.75 for hdll).\n",
+        "Each net was driven from the sky130_fd_sc_hd cell and from its sky130_fd_sc_hdll twin of every pair, in ngspice with the kit's transistor netlists at {}, on the full net and on its PRIMA model. The grid has 12 points (input slews of 15, 60, 250 and 900 ps from 20 to 80%, each with 1, 7 and 33 fF at every load pin) and both output edges. Where a point is named, its input transition is in the driving twin's definition, so hdll's read 20, 80, 333 and 1200 ps. OpenSTA timed the same points with the shipped Liberty and the net's SPEF. Times are in the libraries' units, and a slew is the 20 to 80% time divided by the library's `slew_derate_from_library` (1.0 for hd, 0.75 for hdll).\n",
         corners
     );
     let _ = writeln!(out, "## Summary\n");
@@ -704,27 +704,29 @@ pub fn render(findings: &Findings) -> String {
     let disagreeing: Vec<&KitRow> = findings.kit.iter().filter(|r| r.over > 0).collect();
     let _ = writeln!(
         out,
-        "Each cell of the pairs was driven into a lumped load at its own tables' index points ({}), with an input ramp whose 20 to 80% time is the table's transition times the library's derate. A table value disagrees with ngspice where |ngspice - table| / table exceeds {}%. {} of the {} cell, corner, edge and figure groups hold such a point, and those are listed, with the largest disagreement (sign kept, positive where ngspice is slower) and the signed median. These are the kit's own figures: they are reported and never gated.\n",
+        "Each cell of the pairs was driven into a lumped load at its own tables' index points ({}), with an input ramp whose 20 to 80% time is the table's transition times the library's derate. A table value disagrees with ngspice where |ngspice - table| / |table| exceeds {}%. {} of the {} cell, corner, edge and figure groups hold such a point, and those are listed, with the largest disagreement (sign kept, positive where ngspice is slower), the table and ngspice figures there, and the signed median over the group. Note that a delay near zero, which the tables hold for a slow input into a light load, gives a large share from a few picoseconds. These are the kit's own figures: they are reported and never gated.\n",
         findings.kit_points,
         KIT_FLAG_PCT,
         disagreeing.len(),
         findings.kit_counted
     );
     if !disagreeing.is_empty() {
-        table(&mut out, &["Cell", "Corner", "Edge", "Figure", "Over 10%", "Largest", "At index", "Median"]);
+        table(&mut out, &["Cell", "Corner", "Edge", "Figure", "Over 10%", "Largest", "At index", "Table (ps)", "ngspice (ps)", "Median"]);
         for row in disagreeing {
             let _ = writeln!(
                 out,
-                "| {} | {} | {} | {} | {} of {} | {:+.1}% | ({}, {}) | {:+.1}% |",
+                "| {} | {} | {} | {} | {} of {} | {:+.1}% | ({}, {}) | {} | {} | {:+.1}% |",
                 row.cell,
                 row.corner,
                 row.edge.name(),
                 row.kind.name(),
                 row.over,
                 row.points,
-                row.worst.0,
-                row.worst.1.0,
-                row.worst.1.1,
+                row.worst.error_pct,
+                row.worst.position.0,
+                row.worst.position.1,
+                ps(row.worst.table),
+                ps(row.worst.simulated),
                 row.median
             );
         }

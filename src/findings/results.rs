@@ -196,8 +196,8 @@ pub fn parse_kit(text: &str) -> Result<Vec<Entry>, String> {
             other => return Err(fail(format!("figure '{}' is neither delay nor transition", other))),
         };
         let table = value(8)? * 1e-12;
-        if table <= 0.0 {
-            return Err(fail(format!("table value {} ps is not positive", fields[8])));
+        if table == 0.0 {
+            return Err(fail("table value 0 ps, so no relative error can be taken".into()));
         }
         entries.push(Entry {
             pair: cell[library.prefix().len()..].to_string(),
@@ -288,17 +288,20 @@ mod tests {
 
     #[test]
     fn a_kit_table_reads_back_and_refuses_garbled_lines() {
-        println!("a kit-table CSV line read back, then a wrong library, a bad figure, a zero table value and position 0");
+        println!("a kit-table CSV line read back, a negative table delay, then a wrong library, a bad figure, a zero or garbled table value and position 0");
         let line = "sky130_fd_sc_hd__inv_1,hd,fall,delay,3,5,53.1329,25.4232,101.2000,95.1000,-6.028";
         let text = format!("{}\n{}\n", kit_tables::CSV_COLUMNS, line);
         let entries = parse_kit(&text).unwrap();
         assert_eq!(entries[0].pair, "inv_1");
         assert_eq!(entries[0].position, (3, 5));
         assert!((entries[0].table - 101.2e-12).abs() < 1e-18 && (entries[0].error_pct + 6.028).abs() < 1e-12);
+        let negative = line.replace(",101.2000,95.1000,-6.028", ",-4.7199,-3.1000,34.320");
+        assert!((parse_kit(&format!("{}\n{}\n", kit_tables::CSV_COLUMNS, negative)).unwrap()[0].table + 4.7199e-12).abs() < 1e-18);
         for garbled in [
             line.replace(",hd,", ",hdll,"),
             line.replace(",delay,", ",slew,"),
             line.replace(",101.2000,", ",0.0000,"),
+            line.replace(",101.2000,", ",x,"),
             line.replace(",3,5,", ",0,5,"),
             line.replace("-6.028", "-6.028,1"),
         ] {

@@ -248,8 +248,10 @@ pub fn run(plan: &Plan, results: &Path, pictures: &str, progress: &(dyn Fn(&str)
         plan.corners.len()
     ));
     let cache = plan.cache.then(|| PathBuf::from("build/cache"));
+    // one job a task, so that no session waits behind a long one on the same worker
     let done: Vec<Done> = jobs
         .par_iter()
+        .with_max_len(1)
         .map(|job| {
             let started = Instant::now();
             let (done, line) = match job {
