@@ -95,12 +95,21 @@ The share of the 624 rows of each pair and corner (both twins, seven nets) at wh
 
 `sta` is thus slower than ngspice at ss for five pairs at every point, where the kit's tables are slower than the combined models (the kit-table medians above), and faster at most rows at ff for four of the six pairs. The largest departures fall at the smallest load, 1 fF on net_ladder3 (18.6 fF), and at the fastest input. At ff and the slowest input the tables' delay can fall as the input transition grows (sky130_fd_sc_hdll__buf_4's `cell_rise` at ff_100C_1v95 and its smallest load drops from 97.6 ps at 0.65 ns to 74.1 ps at 1.5 ns), while ngspice's rises, which gives the negative worsts of buf_4 and mux2_4 there. On net_branch3 with buf_4 at tt, `dmp_ceff_elmore` put the stage delay -0.1 to +9.5% off ngspice for hd and +5.5 to +20.0% for hdll. The two calculators differ on the stage delay by up to 13% of ngspice's figure (buf_4 at tt), and `arnoldi`'s slew is the higher at most rows.
 
+## Findings for the integrator
+
+`odrin report --cells tests/cases/cells.txt --nets tests/cases --nets tests/cases/routed/pins.spef --jobs 6 -o doc/findings.md` on 06efb42 wrote `doc/findings.md` and the histograms beside it, which are committed. Its CSVs are not. The report covers the six generated nets and the routed net with all six pairs at the three corners. Its 126 playback sessions came from `build/cache`, filled by `tests/compare_all.sh` on 3f8bdb5 with the same decks, its kit tables at all 49 index points ran in the first attempt of the report (276 s at ff and 490 s at ss, six sessions at a time on 8 cores), and `sta` ran afresh. The run from the cache took 85 s. `odrin report --verify doc/findings.md` then simulated net_ladder10 with the ebufn_2 twins at tt, where the twins' slews differ most (2.8269 and 3.6509 ns), and agreed to the printed digit.
+
+The findings answer the integrator's question as follows. The strong drivers (clkbuf_8, mux2_4 and buf_4) meet the slew limit in both libraries on every net at every corner. The weak ones (inv_1, a21oi_2 and ebufn_2) miss it on the four nets of 78 fF and more (net_branch3, net_tree3, net_ladder100 and net_ladder10), mostly in both libraries. Where only one twin meets the limit it is always the hd cell: inv_1, a21oi_2 and ebufn_2 on net_branch3 at ff, a21oi_2 on net_branch3 at ss and on net_tree3 at ff, and the same three on the routed net at tt, where the hdll twin's slew into the hd inv_1 receivers exceeds 1.5 ns.
+
+The loaded Elmore delay was optimistic by more than max(2 ps, 5%) at 44 of 11,232 points, all of them rising edges of the strongest drivers (clkbuf_8 in both libraries, and hdll's buf_4 and mux2_4) at ff and tt, on net_branch3, net_ladder10 and net_ladder100. The largest shortfall is 10.43 ps, 8.9% of a 117.55 ps wire delay, on net_ladder100 with hdll's clkbuf_8 at ff. A fast driver's output pin rises quickly through the near capacitance and slowly through the far, so the wire's 50% delay from that pin can exceed the first moment. At the other 11,188 points Elmore was above the wire delay or within the bound. 137 of the 144 kit-table groups (cell, corner, edge and figure) hold a point more than 10% from ngspice, and the largest reach several hundred percent where a table holds a delay of a few picoseconds or a negative one. The worst model error ratio is 0.0095, on net_branch3 with clkbuf_8 at ff, as in the full sign-off.
+
 ## Planted faults
 
 | Fault | Caught by | Figure |
 |---|---|---|
 | `left_basis` | the passivity check of `odrin reduce` | refused with "not passive" |
 | `lumped_driver` | `branch3_buf_4_wire` | wire ratio 11.2 to 20, the worst at tt |
+| `column_swap` | `odrin report --verify` of a report of net_ladder10 with the inv_1 twins at tt | refused: findings 3.4035 and 2.7533 ns against a fresh 2.7533 and 3.4035 ns, the hd and hdll figures the other way round (a worktree of 123ef38 with the patch applied, run outside `signoff`) |
 
 ## Runs
 
@@ -110,6 +119,8 @@ The share of the 624 rows of each pair and corner (both twins, seven nets) at wh
 | `signoff run signoff/odrin.toml -D set=full -j 6` | 5e76bb0 | 6 cores | 40.1 min | SIGNOFF PASS: 148 of 148 spec rows, with `kit_hdll_transition` left out at ss_n40C_1v44, where it printed 26.71%, and both faults |
 | `signoff sim signoff/kit_extracted.toml kit_tables -j 3` | 4f1662a, configuration of 5e76bb0 | 3 cores | 7.0 min | not a sign-off; the extracted medians above |
 | `tests/compare_all.sh` (`odrin compare` of six pairs on seven nets at three corners) | 89bd2c8, ngspice from the cache of the first run | 8 cores, four at a time | 1.5 min | not a sign-off; the table of `sta` against ngspice above |
+| `tests/compare_all.sh` on a new cache | 3f8bdb5 (the compare code of a07a678) | 8 cores, five at a time, shared | 25.5 min | the same table of `sta` against ngspice to the printed digit |
+| `odrin report` of tests/cases and the routed net, six pairs, three corners | 06efb42, ngspice from the cache above and of the kit tables' first run | 8 cores, six at a time | 85 s | not a sign-off; `doc/findings.md` |
 | `.ci/run` on a clean clone, empty HOME | d521208 | 2 cores (taskset) | 2,091 s, of which 1,620 s sign-off | SIGNOFF PASS on the sample set (46 rows, two faults) |
 | `.ci/run` on a clean clone, empty HOME | b15ba6b | 2 cores (taskset) | 2,106 s, of which 97 s the step "sta reads" (51 s of it the compare of net_branch3 at three corners) and 1,498 s sign-off | SIGNOFF PASS on the sample set (46 rows, two faults) |
 
