@@ -142,5 +142,5 @@ Rows R1 to R10 come from the first review. Rows S1 and S2 come from the second, 
    * - N14
      - The column-swap check simulates the slew row where the twins differ most and compares both twins with findings.md. Where no row's twins differ by more than the check allows, a swap of the columns passes it.
      - medium
-     - ``odrin report --verify`` fails when the largest difference between the twins is within twice its allowance (0.05 ps and 0.2% of the slew), saying that a swap could not be seen.
-     - ``tests/report.rs``: ``bad_input_fails_before_any_run_and_writes_nothing`` (twins 0.1 ps apart), ``a_small_report_agrees_with_its_own_results_and_a_fresh_simulation`` (the swapped table is refused with the figures the other way round). The ``column_swap`` fault of ``signoff/odrin.toml``.
+     - ``odrin report --verify`` fails when the largest difference between the twins is within twice its allowance (0.05 ps plus 0.01% of the slew), saying that a swap could not be seen. Because one simulated row cannot show an edit elsewhere, it also reads every row of the slew table back against itself (each margin is its limit less its slew, each verdict follows from its margins), against the nets, pairs and corners of the findings (one row a load pin, none twice, none of a net left out) and against the summary.
+     - ``tests/report.rs``: ``bad_input_fails_before_any_run_and_writes_nothing`` (twins 0.1 ps apart), ``a_small_report_agrees_with_its_own_results_and_a_fresh_simulation`` (the swapped table is refused with the figures the other way round, and an edited margin, a deleted row and an edited summary are refused). ``src/findings/verify.rs``: ``rows_that_disagree_with_themselves``. The ``column_swap`` fault of ``signoff/odrin.toml``.

@@ -11,6 +11,7 @@ use crate::net::{Net, spef};
 use crate::playback::{self, RECEIVER};
 use crate::sim::deck::Driver;
 use crate::files::write_atomic;
+use crate::lists::once;
 
 /// A net with playback benches: its name, file and, for a file of many nets,
 /// the net's own name in it.
@@ -286,17 +287,6 @@ fn bench_file(set: &str, nets: &[&str], paths: &[(&str, &str)], pairs: &[Pair], 
     }
     kit_rows(&mut text, pairs, kit.positions, kit.corners, kit.misses)?;
     Ok(text)
-}
-
-/// The items in order of first appearance, once each.
-fn once<T: PartialEq>(items: impl IntoIterator<Item = T>) -> Vec<T> {
-    let mut out = Vec::new();
-    for item in items {
-        if !out.contains(&item) {
-            out.push(item);
-        }
-    }
-    out
 }
 
 /// Reduces every net, writes its model, a playback deck for each pair and

@@ -3,6 +3,7 @@ pub mod files;
 pub mod findings;
 pub mod kit;
 pub mod kit_tables;
+pub mod lists;
 pub mod model;
 pub mod net;
 pub mod pending;

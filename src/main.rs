@@ -792,11 +792,11 @@ fn report_findings(args: ReportArgs) -> Result<(), String> {
         .collect();
     let plan = runs::Plan { pairs, nets, corners, kit_positions, cache: !args.no_cache, rule, command: format!("odrin {}", words.join(" ")) };
     println!(
-        "report: {} net(s), {} pair(s), at {}; {} sessions at once",
-        plan.nets.len(),
-        plan.pairs.len(),
+        "report: {} and {} at {}; {} at once",
+        runs::count(plan.nets.len(), "net"),
+        runs::count(plan.pairs.len(), "pair"),
         corner_names(&plan.corners),
-        pool.current_num_threads()
+        runs::count(pool.current_num_threads(), "session")
     );
 
     let findings = pool.install(|| runs::write(&plan, output, &|line| println!("report: {}", line)))?;
@@ -808,7 +808,7 @@ fn report_findings(args: ReportArgs) -> Result<(), String> {
         open.push(format!("the models of {} miss the bound and are left out", names.join(", ")));
     }
     if !findings.not_run.is_empty() {
-        open.push(format!("{} runs failed or were refused", findings.not_run.len()));
+        open.push(format!("{} failed or were refused", runs::count(findings.not_run.len(), "run")));
     }
     if open.is_empty() {
         Ok(())

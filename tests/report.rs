@@ -318,7 +318,7 @@ fn a_small_report_agrees_with_its_own_results_and_a_fresh_simulation() {
     // slew margin: the limit by hand (1.5 ns) less the largest measured slew of each twin
     let slew = table_rows(&findings, report::SLEW_HEADING, "Net");
     assert_eq!(slew.len(), 1);
-    for (twin, column) in [("sky130_fd_sc_hd__inv_1", 6), ("sky130_fd_sc_hdll__inv_1", 9)] {
+    for (twin, column) in [("sky130_fd_sc_hd__inv_1", 7), ("sky130_fd_sc_hdll__inv_1", 10)] {
         let largest = rows.iter().filter(|r| r.twin == twin).map(|r| r.full.slew).fold(0.0, f64::max);
         let margin: f64 = slew[0][column].parse().unwrap();
         println!("  {}: margin {} ns, by hand 1.5 - {:.4} ns", twin, margin, largest * 1e9);
@@ -354,12 +354,32 @@ fn a_small_report_agrees_with_its_own_results_and_a_fresh_simulation() {
     let line = findings.lines().find(|l| l.starts_with("| `net_ladder3` | tt_025C_1v80 | inv_1 | `ld0` |")).unwrap();
     let cells: Vec<&str> = line.split(" | ").collect();
     let mut changed: Vec<&str> = cells.clone();
-    changed.swap(4, 7);
+    changed.swap(5, 8);
     std::fs::write(&swapped, findings.replace(line, &changed.join(" | "))).unwrap();
     let refused = odrin(&["report", "--verify", swapped.to_str().unwrap()]);
     let said = text(&refused);
     println!("  swapped: {}", said.trim());
     assert!(!refused.status.success() && said.contains("disagrees with a fresh simulation") && said.contains("other way round"), "{}", said);
+
+    // an edited margin, a doubled row and an edited summary are refused before any simulation
+    let slew_line = line.to_string();
+    let margin = cells[6].to_string();
+    let summary_line = findings.lines().find(|l| l.starts_with("| `net_ladder3` | tt_025C_1v80 |") && !l.contains("`ld0`")).unwrap().to_string();
+    let moved = summary_line.replacen("| inv_1 |  |", "|  | inv_1 |", 1);
+    assert_ne!(moved, summary_line, "the summary puts inv_1 among the pairs whose twins both meet the limit");
+    for (what, edited) in [
+        ("margin", findings.replace(&slew_line, &slew_line.replacen(&margin, "+0.1234", 1))),
+        ("doubled row", findings.replace(&slew_line, &format!("{}\n{}", slew_line, slew_line))),
+        ("summary", findings.replace(&summary_line, &moved)),
+    ] {
+        let path = folder.join("edited.md");
+        std::fs::write(&path, edited).unwrap();
+        let refused = odrin(&["report", "--verify", path.to_str().unwrap()]);
+        let said = text(&refused);
+        println!("  {}: {}", what, said.trim());
+        assert!(!refused.status.success() && said.contains("disagreements within the findings"), "{}: {}", what, said);
+        assert!(!said.contains("ngspice session"), "{}: refused before any simulation", what);
+    }
 
     // a second run replaces the first whole, and a folder with a stranger's file is left alone
     assert!(odrin(&["report", "--cells", "tests/cases/cells_inv.txt", "--nets", "tests/cases/net_ladder3.spef", "--corner", "tt_025C_1v80", "--kit-points", "1", "-o", output.to_str().unwrap()]).status.success());
@@ -413,7 +433,7 @@ fn bad_input_fails_before_any_run_and_writes_nothing() {
 
     // twins too close to tell apart cannot be verified
     let close = format!(
-        "{}\n\n| {} |\n|{}\n| `net_ladder3` | tt_025C_1v80 | inv_1 | `ld0` | 0.1000 | 1.5000 | +1.4000 | 0.1001 | 1.5000 | +1.3999 | both |\n",
+        "{}\n\n| {} |\n|{}\n| `net_ladder3` | tt_025C_1v80 | inv_1 | `ld0` | none named | 0.1000 | 1.5000 | +1.4000 | 0.1001 | 1.5000 | +1.3999 | both |\n",
         report::SLEW_HEADING,
         report::SLEW_COLUMNS.join(" | "),
         "---|".repeat(report::SLEW_COLUMNS.len())

@@ -7,6 +7,7 @@ use crate::findings::histogram;
 use crate::kit::pairs::Pair;
 use crate::kit::{self, Corner, Library};
 use crate::kit_tables::{Entry, Kind};
+use crate::lists::{largest, once};
 use crate::sim::deck::Edge;
 use crate::sim::measure::{FLOOR_SECONDS, FLOOR_SHARE, error_ratio};
 use crate::sta::CALCULATORS;
@@ -32,6 +33,8 @@ pub struct Limit {
     pub source: String,
     /// The library whose definition the limit and the slew take.
     pub receiving: Library,
+    /// The receiving cell and pin, or what stands in for them.
+    pub receiver: String,
     pub derate: f64,
     pub time_unit: f64,
 }
@@ -46,8 +49,19 @@ pub fn limit_for(rule: &LimitRule, twin: &str, corner: &Corner, receiver: Option
     let path = corner.liberty(receiving);
     let liberty = kit::read_liberty_shared(path).map_err(|e| e.to_string())?;
     let header = liberty.header().map_err(|e| e.to_string())?;
-    let limit =
-        |seconds: f64, source: String| Limit { seconds, source, receiving, derate: header.slew_derate_from_library, time_unit: header.time_unit };
+    let named = match (receiver, known) {
+        (Some(cell), Some(_)) => format!("{} {}", cell, pin),
+        (Some(cell), None) => format!("{} (in neither library)", cell),
+        (None, _) => "none named".to_string(),
+    };
+    let limit = |seconds: f64, source: String| Limit {
+        seconds,
+        source,
+        receiving,
+        receiver: named.clone(),
+        derate: header.slew_derate_from_library,
+        time_unit: header.time_unit,
+    };
     if let LimitRule::Given(seconds) = rule {
         return Ok(limit(*seconds, "--slew-limit".into()));
     }
@@ -146,13 +160,7 @@ impl SlewRow {
 
 /// The point with the largest slew; the first of equal ones.
 pub fn largest_slew<'a>(points: &[&'a SlewPoint], convert: impl Fn(&SlewPoint) -> f64) -> Option<(f64, &'a SlewPoint)> {
-    points.iter().fold(None, |best: Option<(f64, &SlewPoint)>, point| {
-        let value = convert(point);
-        match best {
-            Some(found) if found.0 >= value => Some(found),
-            _ => Some((value, point)),
-        }
-    })
+    largest(points.iter().copied(), &convert).map(|point| (convert(point), point))
 }
 
 fn pair_of<'a>(pairs: &'a [Pair], twin: &str) -> Result<&'a Pair, String> {
@@ -168,16 +176,13 @@ pub fn slew_rows(
     limit: impl Fn(&SlewPoint) -> Result<Limit, String>,
     derate: impl Fn(&SlewPoint) -> Result<f64, String>,
 ) -> Result<Vec<SlewRow>, String> {
-    let mut groups: Vec<(String, String, String, String)> = Vec::new();
+    let mut keys = Vec::new();
     for point in points {
         let pair = pair_of(pairs, &point.twin)?.name().to_string();
-        let key = (point.net.clone(), point.corner.clone(), pair, point.load.clone());
-        if !groups.contains(&key) {
-            groups.push(key);
-        }
+        keys.push((point.net.clone(), point.corner.clone(), pair, point.load.clone()));
     }
     let mut out = Vec::new();
-    for (net, corner, pair_name, load) in groups {
+    for (net, corner, pair_name, load) in once(keys) {
         let pair = pairs.iter().find(|p| p.name() == pair_name).expect("a pair found above");
         let mut twins = Vec::new();
         for cell in pair.cells() {
@@ -232,27 +237,13 @@ pub struct ElmoreRow {
 }
 
 pub fn elmore_rows(rows: &[Row], elmore: impl Fn(&Row) -> Result<f64, String>) -> Result<Vec<ElmoreRow>, String> {
-    let mut groups: Vec<(String, String)> = Vec::new();
-    for row in rows {
-        let key = (row.net.clone(), row.corner.clone());
-        if !groups.contains(&key) {
-            groups.push(key);
-        }
-    }
     let mut out = Vec::new();
-    for (net, corner) in groups {
+    for (net, corner) in once(rows.iter().map(|r| (r.net.clone(), r.corner.clone()))) {
         let mut points = Vec::new();
         for row in rows.iter().filter(|r| r.net == net && r.corner == corner) {
             points.push(ElmorePoint { row: row.clone(), elmore: elmore(row)? });
         }
-        let closest = points
-            .iter()
-            .fold(None, |best: Option<&ElmorePoint>, point| match best {
-                Some(found) if found.shortfall() >= point.shortfall() => Some(found),
-                _ => Some(point),
-            })
-            .expect("a group holds a row")
-            .clone();
+        let closest = largest(&points, ElmorePoint::shortfall).expect("a group holds a row").clone();
         let flagged = points.iter().filter(|p| elmore_shortfall(p.row.full.wire, p.elmore).is_some()).cloned().collect();
         out.push(ElmoreRow { net, corner, points: points.len(), flagged, closest });
     }
@@ -280,21 +271,10 @@ pub struct KitRow {
 }
 
 pub fn kit_rows(corner: &str, entries: &[Entry]) -> Vec<KitRow> {
-    let mut groups: Vec<(String, Edge, Kind)> = Vec::new();
-    for entry in entries {
-        let key = (entry.cell.clone(), entry.edge, entry.kind);
-        if !groups.contains(&key) {
-            groups.push(key);
-        }
-    }
     let mut out = Vec::new();
-    for (cell, edge, kind) in groups {
+    for (cell, edge, kind) in once(entries.iter().map(|e| (e.cell.clone(), e.edge, e.kind))) {
         let chosen: Vec<&Entry> = entries.iter().filter(|e| e.cell == cell && e.edge == edge && e.kind == kind).collect();
-        let worst = chosen.iter().fold(None, |best: Option<&Entry>, entry| match best {
-            Some(found) if found.error_pct.abs() >= entry.error_pct.abs() => Some(found),
-            _ => Some(entry),
-        });
-        let worst = worst.expect("a group holds an entry");
+        let worst = largest(chosen.iter().copied(), |e| e.error_pct.abs()).expect("a group holds an entry");
         let signed: Vec<f64> = chosen.iter().map(|e| e.error_pct).collect();
         out.push(KitRow {
             cell,
@@ -324,14 +304,8 @@ pub struct StaRow {
 
 pub fn sta_rows(pair: &Pair, rows: &[Row]) -> Result<Vec<StaRow>, String> {
     let worst = compare::worst(rows)?;
-    let mut corners: Vec<String> = Vec::new();
-    for row in rows {
-        if !corners.contains(&row.corner) {
-            corners.push(row.corner.clone());
-        }
-    }
     let mut out = Vec::new();
-    for corner in corners {
+    for corner in once(rows.iter().map(|r| r.corner.clone())) {
         for calculator in 0..CALCULATORS.len() {
             let of = |cell: &str| {
                 worst
@@ -380,10 +354,7 @@ pub fn ratios(rows: &[Row]) -> Vec<Ratio> {
 
 /// The largest ratio; the first of equal ones.
 pub fn largest_ratio(ratios: &[Ratio]) -> Option<&Ratio> {
-    ratios.iter().fold(None, |best: Option<&Ratio>, r| match best {
-        Some(found) if found.ratio >= r.ratio => Some(found),
-        _ => Some(r),
-    })
+    largest(ratios, |r| r.ratio)
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -402,14 +373,8 @@ pub struct Miss {
 
 /// Nets whose largest error ratio is above 1, in the order the rows name them.
 pub fn misses(rows: &[Row]) -> Vec<Miss> {
-    let mut nets: Vec<String> = Vec::new();
-    for row in rows {
-        if !nets.contains(&row.net) {
-            nets.push(row.net.clone());
-        }
-    }
     let mut out = Vec::new();
-    for net in nets {
+    for net in once(rows.iter().map(|r| r.net.clone())) {
         let own: Vec<Row> = rows.iter().filter(|r| r.net == net).cloned().collect();
         let all = ratios(&own);
         if let Some(worst) = largest_ratio(&all) {
@@ -432,6 +397,8 @@ pub struct NetSummary {
     pub ohms: f64,
     pub farads: f64,
     pub model: String,
+    /// Why the net is left out of the sections, if it is.
+    pub left_out: Option<String>,
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -445,7 +412,7 @@ pub struct Findings {
     pub command: String,
     pub nets: Vec<NetSummary>,
     pub pairs: Vec<PairSummary>,
-    pub corners: Vec<String>,
+    pub corners: Vec<Corner>,
     pub rule: LimitRule,
     pub slew: Vec<SlewRow>,
     pub elmore: Vec<ElmoreRow>,
@@ -499,10 +466,11 @@ fn place(row: &Row) -> String {
 }
 
 /// The heading of the slew table, which `odrin report --verify` reads back.
-pub const SLEW_COLUMNS: [&str; 11] =
-    ["Net", "Corner", "Pair", "Load pin", "hd slew", "hd limit", "hd margin", "hdll slew", "hdll limit", "hdll margin", "Meets"];
+pub const SLEW_COLUMNS: [&str; 12] =
+    ["Net", "Corner", "Pair", "Load pin", "Receiver", "hd slew", "hd limit", "hd margin", "hdll slew", "hdll limit", "hdll margin", "Meets"];
 
 pub const SLEW_HEADING: &str = "## Which twin meets the slew limit";
+pub const SUMMARY_HEADING: &str = "## Summary";
 pub const NETS_HEADING: &str = "## Nets and pairs";
 
 fn table(out: &mut String, columns: &[&str]) {
@@ -554,34 +522,39 @@ fn unit(limit: &Limit) -> String {
 /// findings.md, from the findings.
 pub fn render(findings: &Findings) -> String {
     let mut out = String::new();
-    let corners = findings.corners.join(", ");
+    let corners: Vec<&str> = findings.corners.iter().map(|c| c.name.as_str()).collect();
     let _ = writeln!(out, "# Findings: hd and hdll twins on {} nets\n", findings.nets.len());
     let _ = writeln!(out, "Written by `{}`. Do not edit: run the command again.\n", findings.command);
     let _ = writeln!(
         out,
         "Each net was driven from the sky130_fd_sc_hd cell and from its sky130_fd_sc_hdll twin of every pair, in ngspice with the kit's transistor netlists at {}, on the full net and on its PRIMA model. The grid has 12 points (input slews of 15, 60, 250 and 900 ps from 20 to 80%, each with 1, 7 and 33 fF at every load pin) and both output edges. Where a point is named, its input transition is in the driving twin's definition, so hdll's read 20, 80, 333 and 1200 ps. OpenSTA timed the same points with the shipped Liberty and the net's SPEF. Times are in the libraries' units, and a slew is the 20 to 80% time divided by the library's `slew_derate_from_library` (1.0 for hd, 0.75 for hdll).\n",
-        corners
+        corners.join(", ")
     );
-    let _ = writeln!(out, "## Summary\n");
-    let _ = writeln!(
-        out,
-        "A twin meets the slew limit on a net at a corner when the slew at every load pin stays within the limit at every grid point and edge. The limits and the margins are in the section below.\n"
-    );
-    let _ = writeln!(out, "{}", summary(findings));
+    let _ = writeln!(out, "{}\n", SUMMARY_HEADING);
+    if findings.slew.is_empty() {
+        let _ = writeln!(out, "No net was simulated, so there is no answer. The last section says why.\n");
+    } else {
+        let _ = writeln!(
+            out,
+            "A twin meets the slew limit on a net at a corner when the slew at every load pin stays within the limit at every grid point and edge. The limits and the margins are in the section below.\n"
+        );
+        let _ = writeln!(out, "{}", summary(findings));
+    }
 
-    // nets and pairs
+    // nets, pairs and corners
     let _ = writeln!(out, "{}\n", NETS_HEADING);
-    table(&mut out, &["Net", "File", "Load pins", "R (ohm)", "C (fF)", "Model"]);
+    table(&mut out, &["Net", "File", "Load pins", "R (ohm)", "C (fF)", "Model", "Left out"]);
     for net in &findings.nets {
         let _ = writeln!(
             out,
-            "| {} | {} | {} | {:.1} | {:.2} | {} |",
+            "| {} | {} | {} | {:.1} | {:.2} | {} | {} |",
             cell(&net.name),
             cell(&net.file),
             net.loads,
             net.ohms,
             net.farads * 1e15,
-            net.model
+            net.model,
+            net.left_out.as_deref().unwrap_or("no")
         );
     }
     out.push('\n');
@@ -590,73 +563,75 @@ pub fn render(findings: &Findings) -> String {
         let _ = writeln!(out, "| {} | {} | {} | {} |", summary.pair.name(), summary.pair.hd, summary.pair.hdll, summary.arc);
     }
     out.push('\n');
+    table(&mut out, &["Corner", "Process", "Supply (V)", "Temperature (C)"]);
+    for corner in &findings.corners {
+        let _ = writeln!(out, "| {} | {} | {} | {} |", corner.name, corner.process, corner.vdd, corner.temp);
+    }
+    out.push('\n');
 
     // slew limit
     let _ = writeln!(out, "{}\n", SLEW_HEADING);
-    match &findings.rule {
-        LimitRule::Given(seconds) => {
-            let _ = writeln!(out, "The limit is the one you gave, {} ps, at every load pin.\n", seconds * 1e12);
-        }
-        LimitRule::Liberty => {
-            let mut sources: Vec<String> = Vec::new();
-            for row in &findings.slew {
-                for twin in &row.twins {
-                    let text = format!(
-                        "{} at {}, {} {}",
-                        twin.limit.source,
-                        row.corner,
-                        library_time(twin.limit.seconds, &twin.limit).trim_end_matches('0').trim_end_matches('.'),
-                        unit(&twin.limit)
-                    );
-                    if !sources.contains(&text) {
-                        sources.push(text);
-                    }
+    if findings.slew.is_empty() {
+        let _ = writeln!(out, "No net was simulated, so no slew was measured.\n");
+    } else {
+        let mut sources: Vec<String> = Vec::new();
+        for row in &findings.slew {
+            for twin in &row.twins {
+                let value = library_time(twin.limit.seconds, &twin.limit);
+                let text =
+                    format!("{} at {}, {} {}", twin.limit.source, row.corner, value.trim_end_matches('0').trim_end_matches('.'), unit(&twin.limit));
+                if !sources.contains(&text) {
+                    sources.push(text);
                 }
             }
-            let _ = writeln!(
-                out,
-                "The limit of a load pin is the receiving pin's `max_transition` where the SPEF names the receiving cell (`*D` on the pin's `*I` entry) and its Liberty gives one, and else the receiving library's `default_max_transition`. A pin with no receiving cell, such as a macro's output port, takes the driving twin's own library. These limits were used: {}.\n",
-                sources.join("; ")
-            );
         }
-    }
-    let _ = writeln!(
-        out,
-        "Each slew is the largest over the 12 points and both edges of the full net, in the receiving library's definition, and the margin is the limit less that slew. A twin meets the limit at a pin when its margin is not negative.\n"
-    );
-    let units = findings.slew.first().map(|r| unit(&r.twins[0].limit)).unwrap_or_default();
-    let _ = writeln!(out, "Slews, limits and margins are in {}.\n", units);
-    table(&mut out, &SLEW_COLUMNS);
-    for row in &findings.slew {
-        let [hd, hdll] = &row.twins;
+        let rule = match &findings.rule {
+            LimitRule::Given(seconds) => format!("The limit is the one you gave, {} ps, at every load pin.", seconds * 1e12),
+            LimitRule::Liberty => "The limit of a load pin is the receiving pin's `max_transition` where the SPEF names the receiving cell (`*D` on the pin's `*I` entry) and its Liberty gives one, and else the receiving library's `default_max_transition`.".to_string(),
+        };
+        let _ = writeln!(out, "{} These limits were used: {}.\n", rule, sources.join("; "));
         let _ = writeln!(
             out,
-            "| {} | {} | {} | {} | {} | {} | {:+.4} | {} | {} | {:+.4} | {} |",
-            cell(&row.net),
-            row.corner,
-            row.pair,
-            cell(&row.load),
-            library_time(hd.worst, &hd.limit),
-            library_time(hd.limit.seconds, &hd.limit),
-            hd.margin() / hd.limit.time_unit,
-            library_time(hdll.worst, &hdll.limit),
-            library_time(hdll.limit.seconds, &hdll.limit),
-            hdll.margin() / hdll.limit.time_unit,
-            row.verdict()
+            "Each slew is the largest over the 12 points and both edges of the full net, and the margin is the limit less that slew. A twin meets the limit at a pin when its margin is not negative. Where the Receiver column names no cell, as at a macro's output port, each twin is judged in its own library, so the hd slew is in hd's definition and the hdll slew in hdll's. Where it names a cell, both twins' slews are in that cell's library's definition. Slews, limits and margins are in {}.\n",
+            unit(&findings.slew[0].twins[0].limit)
         );
+        table(&mut out, &SLEW_COLUMNS);
+        for row in &findings.slew {
+            let [hd, hdll] = &row.twins;
+            let _ = writeln!(
+                out,
+                "| {} | {} | {} | {} | {} | {} | {} | {:+.4} | {} | {} | {:+.4} | {} |",
+                cell(&row.net),
+                row.corner,
+                row.pair,
+                cell(&row.load),
+                hd.limit.receiver,
+                library_time(hd.worst, &hd.limit),
+                library_time(hd.limit.seconds, &hd.limit),
+                hd.margin() / hd.limit.time_unit,
+                library_time(hdll.worst, &hdll.limit),
+                library_time(hdll.limit.seconds, &hdll.limit),
+                hdll.margin() / hdll.limit.time_unit,
+                row.verdict()
+            );
+        }
+        out.push('\n');
     }
-    out.push('\n');
 
     // Elmore
     let flagged: usize = findings.elmore.iter().map(|r| r.flagged.len()).sum();
     let points: usize = findings.elmore.iter().map(|r| r.points).sum();
     let _ = writeln!(out, "## Where Elmore is optimistic\n");
-    let _ = writeln!(
-        out,
-        "The Elmore delay of a load pin is the first moment of the net's voltage transfer from the driver's output pin, with the point's load at every load pin. It is optimistic where the wire delay that ngspice measures on the full net, from the driver's output pin to the load pin, exceeds it by more than max(2 ps, 5% of the wire delay). That happened at {} of {} points (every twin, edge and grid point). The table gives, for each net and corner, the point whose wire delay lies furthest above Elmore, or closest below it.\n",
-        flagged, points
-    );
-    table(&mut out, &["Net", "Corner", "Points", "Optimistic", "Wire delay (ps)", "Elmore (ps)", "Wire less Elmore (ps)", "At"]);
+    if findings.elmore.is_empty() {
+        let _ = writeln!(out, "No net was simulated, so no wire delay was measured.\n");
+    } else {
+        let _ = writeln!(
+            out,
+            "The Elmore delay of a load pin is the first moment of the net's voltage transfer from the driver's output pin, with the point's load at every load pin. It is optimistic where the wire delay that ngspice measures on the full net, from the driver's output pin to the load pin, exceeds it by more than max(2 ps, 5% of the wire delay). That happened at {} of {} points (every twin, edge and grid point). The table gives, for each net and corner, the point whose wire delay lies furthest above Elmore, or closest below it.\n",
+            flagged, points
+        );
+        table(&mut out, &["Net", "Corner", "Points", "Optimistic", "Wire delay (ps)", "Elmore (ps)", "Wire less Elmore (ps)", "At"]);
+    }
     for row in &findings.elmore {
         let point = &row.closest;
         let _ = writeln!(
@@ -702,20 +677,27 @@ pub fn render(findings: &Findings) -> String {
     // kit tables
     let _ = writeln!(out, "## Kit tables against ngspice\n");
     let disagreeing: Vec<&KitRow> = findings.kit.iter().filter(|r| r.over > 0).collect();
-    let _ = writeln!(
-        out,
-        "Each cell of the pairs was driven into a lumped load at its own tables' index points ({}), with an input ramp whose 20 to 80% time is the table's transition times the library's derate. A table value disagrees with ngspice where |ngspice - table| / |table| exceeds {}%. {} of the {} cell, corner, edge and figure groups hold such a point, and those are listed, with the largest disagreement (sign kept, positive where ngspice is slower), the table and ngspice figures there, and the signed median over the group. Note that a delay near zero, which the tables hold for a slow input into a light load, gives a large share from a few picoseconds. These are the kit's own figures: they are reported and never gated.\n",
-        findings.kit_points,
-        KIT_FLAG_PCT,
-        disagreeing.len(),
-        findings.kit_counted
-    );
+    if findings.kit.is_empty() {
+        let _ = writeln!(out, "The kit tables were not run. The last section says why.\n");
+    } else {
+        let _ = writeln!(
+            out,
+            "Each cell of the pairs was driven into a lumped load at its own tables' index points ({}), with an input ramp whose 20 to 80% time is the table's transition times the library's derate. A table value disagrees with ngspice where |ngspice - table| / |table| exceeds {}%. {} of the {} cell, corner, edge and figure groups hold such a point, and those are listed, with the largest disagreement (sign kept, positive where ngspice is slower), the table and ngspice figures there, and the signed median over the group. Note that a delay near zero, which the tables hold for a slow input into a light load, gives a large share from a few picoseconds. These are the kit's own figures: they are reported and never gated.\n",
+            findings.kit_points,
+            KIT_FLAG_PCT,
+            disagreeing.len(),
+            findings.kit_counted
+        );
+    }
     if !disagreeing.is_empty() {
-        table(&mut out, &["Cell", "Corner", "Edge", "Figure", "Over 10%", "Largest", "At index", "Table (ps)", "ngspice (ps)", "Median"]);
+        table(
+            &mut out,
+            &["Cell", "Corner", "Edge", "Figure", "Over 10%", "Largest", "At index (transition, load)", "Table (ps)", "ngspice (ps)", "Median"],
+        );
         for row in disagreeing {
             let _ = writeln!(
                 out,
-                "| {} | {} | {} | {} | {} of {} | {:+.1}% | ({}, {}) | {} | {} | {:+.1}% |",
+                "| {} | {} | {} | {} | {} of {} | {:+.1}% | ({}, {}): {:.1} ps, {:.2} fF | {} | {} | {:+.1}% |",
                 row.cell,
                 row.corner,
                 row.edge.name(),
@@ -725,6 +707,8 @@ pub fn render(findings: &Findings) -> String {
                 row.worst.error_pct,
                 row.worst.position.0,
                 row.worst.position.1,
+                row.worst.transition * 1e12,
+                row.worst.load * 1e15,
                 ps(row.worst.table),
                 ps(row.worst.simulated),
                 row.median
@@ -740,7 +724,11 @@ pub fn render(findings: &Findings) -> String {
         "The departure is (sta - ngspice) / ngspice on the full net, of the stage delay (input pin to load pin) and of the load pin's slew. Each entry is the largest over the nets, load pins, edges and points, with its sign, so a positive entry means that sta is slower than the transistors. {}.\n",
         compare::PRIMA_NOTE
     );
-    table(&mut out, &["Pair", "Corner", "Calculator", "hd stage", "hd slew", "hdll stage", "hdll slew"]);
+    if findings.sta.is_empty() {
+        let _ = writeln!(out, "No net was simulated, so sta was not run.\n");
+    } else {
+        table(&mut out, &["Pair", "Corner", "Calculator", "hd stage", "hd slew", "hdll stage", "hdll slew"]);
+    }
     for row in &findings.sta {
         let [a, b, c, d] = &row.departures;
         let _ = writeln!(
@@ -764,7 +752,11 @@ pub fn render(findings: &Findings) -> String {
         "The error ratio of a figure is |reduced - full| / max(2 ps, 5% of |full|), over the stage delay, the wire delay and the slew, so a ratio above 1 is a miss. The histograms count every figure of both twins at every net, corner, load pin, edge and point, those of a missed net too. Each pair's histogram is also drawn in `{}/`.\n",
         findings.pictures
     );
-    table(&mut out, &["Pair", "Figures", "Above 1", "Worst ratio", "At"]);
+    if findings.model.is_empty() {
+        let _ = writeln!(out, "No net was simulated, so no model was played back.\n");
+    } else {
+        table(&mut out, &["Pair", "Figures", "Above 1", "Worst ratio", "At"]);
+    }
     for row in &findings.model {
         let _ = writeln!(
             out,
@@ -781,7 +773,7 @@ pub fn render(findings: &Findings) -> String {
     }
     out.push('\n');
     for row in &findings.model {
-        let _ = writeln!(out, "{} ([SVG]({}/{})):\n", row.pair, findings.pictures, picture_name(&row.pair));
+        let _ = writeln!(out, "{} ([SVG](<{}/{}>)):\n", row.pair, findings.pictures, picture_name(&row.pair));
         let _ = writeln!(out, "```\n{}```\n", histogram::text(&row.counts));
     }
 

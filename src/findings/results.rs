@@ -89,22 +89,35 @@ pub fn read_compare(path: &Path) -> Result<Vec<Row>, String> {
     parse_compare(&text).map_err(|e| format!("{}:{}", path.display(), e))
 }
 
-pub fn parse_compare(text: &str) -> Result<Vec<Row>, String> {
-    let columns = compare::columns();
+/// The fields of every line under a header that must be `columns`, with the
+/// number of each line. A table with no line under its header fails.
+fn records(text: &str, columns: &str, what: &str) -> Result<Vec<(usize, Vec<String>)>, String> {
+    let count = columns.split(',').count();
     let mut lines = text.lines().enumerate();
     match lines.next() {
-        Some((_, header)) if header == columns.join(",") => {}
-        Some((_, header)) => return Err(format!("1: the header is not that of a compare table: {}", header)),
+        Some((_, header)) if header == columns => {}
+        Some((_, header)) => return Err(format!("1: the header is not that of a {}: {}", what, header)),
         None => return Err("1: the file is empty".into()),
     }
-    let mut rows: Vec<Row> = Vec::new();
+    let mut out = Vec::new();
     for (index, line) in lines {
-        let number_of_line = index + 1;
-        let fail = |message: String| format!("{}: {}", number_of_line, message);
-        let fields = split_line(line).map_err(fail)?;
-        if fields.len() != columns.len() {
-            return Err(fail(format!("{} fields where the header has {}", fields.len(), columns.len())));
+        let fields = split_line(line).map_err(|e| format!("{}: {}", index + 1, e))?;
+        if fields.len() != count {
+            return Err(format!("{}: {} fields where the header has {}", index + 1, fields.len(), count));
         }
+        out.push((index + 1, fields));
+    }
+    if out.is_empty() {
+        return Err(format!("2: the {} holds no line under its header", what));
+    }
+    Ok(out)
+}
+
+pub fn parse_compare(text: &str) -> Result<Vec<Row>, String> {
+    let columns = compare::columns();
+    let mut rows: Vec<Row> = Vec::new();
+    for (number_of_line, fields) in records(text, &columns.join(","), "compare table")? {
+        let fail = |message: String| format!("{}: {}", number_of_line, message);
         let value = |column: usize| number(&fields[column], &columns[column]).map_err(fail);
         let time_unit = unit_value(&fields[7], "s").ok_or_else(|| fail(format!("time unit '{}'", fields[7])))?;
         let capacitance_unit = unit_value(&fields[8], "F").ok_or_else(|| fail(format!("capacitive unit '{}'", fields[8])))?;
@@ -144,9 +157,6 @@ pub fn parse_compare(text: &str) -> Result<Vec<Row>, String> {
             .count();
         rows.push(row);
     }
-    if rows.is_empty() {
-        return Err("2: the table holds no row".into());
-    }
     Ok(rows)
 }
 
@@ -159,20 +169,9 @@ pub fn read_kit(path: &Path) -> Result<Vec<Entry>, String> {
 
 pub fn parse_kit(text: &str) -> Result<Vec<Entry>, String> {
     let columns: Vec<&str> = kit_tables::CSV_COLUMNS.split(',').collect();
-    let mut lines = text.lines().enumerate();
-    match lines.next() {
-        Some((_, header)) if header == kit_tables::CSV_COLUMNS => {}
-        Some((_, header)) => return Err(format!("1: the header is not that of a kit-table CSV: {}", header)),
-        None => return Err("1: the file is empty".into()),
-    }
     let mut entries = Vec::new();
-    for (index, line) in lines {
-        let number_of_line = index + 1;
+    for (number_of_line, fields) in records(text, kit_tables::CSV_COLUMNS, "kit-table CSV")? {
         let fail = |message: String| format!("{}: {}", number_of_line, message);
-        let fields = split_line(line).map_err(fail)?;
-        if fields.len() != columns.len() {
-            return Err(fail(format!("{} fields where the header has {}", fields.len(), columns.len())));
-        }
         let value = |column: usize| number(&fields[column], columns[column]).map_err(fail);
         let position = |column: usize| {
             fields[column]
@@ -212,9 +211,6 @@ pub fn parse_kit(text: &str) -> Result<Vec<Entry>, String> {
             simulated: value(9)? * 1e-12,
             error_pct: value(10)?,
         });
-    }
-    if entries.is_empty() {
-        return Err("2: the table holds no point".into());
     }
     Ok(entries)
 }

@@ -57,7 +57,14 @@ pub fn read_net_file(path: &Path) -> Result<NetInput, String> {
             ));
         }
     };
-    let net = entry.to_net(None).map_err(|e| format!("{}: {}", path.display(), e))?;
+    let net = entry.to_net(None).map_err(|e| {
+        let message = e.to_string();
+        if message.contains("--ports") {
+            format!("{}: {} (odrin report takes the driver from the *CONN entries; odrin compare takes --ports for one net)", path.display(), message)
+        } else {
+            format!("{}: {}", path.display(), message)
+        }
+    })?;
     let receivers =
         net.loads().iter().map(|load| entry.connections.iter().find(|c| c.name == load.name).and_then(|c| c.attributes.cell.clone())).collect();
     Ok(NetInput { net, file: path.to_path_buf(), receivers, delimiter: file.delimiter })
@@ -145,8 +152,12 @@ pub fn results_folder(output: &Path) -> Result<PathBuf, String> {
             output.display().to_string().trim_end_matches('/')
         ));
     }
-    if output.extension().and_then(|e| e.to_str()) != Some("md") {
+    let name = output.file_name().map(|n| n.to_string_lossy().to_string()).unwrap_or_default();
+    if !name.ends_with(".md") {
         return Err(format!("-o {}: the findings file is Markdown, so its name ends in .md", output.display()));
+    }
+    if output.extension().is_none() {
+        return Err(format!("-o {}: give the findings file a name before .md, such as findings.md", output.display()));
     }
     Ok(output.with_extension(""))
 }
@@ -183,6 +194,18 @@ pub fn write(plan: &Plan, output: &Path, progress: &(dyn Fn(&str) + Sync)) -> Re
     result
 }
 
+/// A count with its noun, plural where it is not one.
+pub fn count(number: usize, noun: &str) -> String {
+    if number == 1 { format!("1 {}", noun) } else { format!("{} {}s", number, noun) }
+}
+
+fn describe(plan: &Plan, job: &Job) -> String {
+    match job {
+        Job::Kit(corner) => format!("kit tables at {}", corner.name),
+        Job::Playback { pair, net, corner } => format!("{} on {} at {}", pair.name(), plan.nets[*net].net.name, corner.name),
+    }
+}
+
 fn seconds(started: Instant) -> String {
     format!("{:.0} s", started.elapsed().as_secs_f64())
 }
@@ -204,7 +227,9 @@ pub fn run(plan: &Plan, results: &Path, pictures: &str, progress: &(dyn Fn(&str)
             ohms: net.total_resistance(),
             farads: net.total_capacitance(),
             model: String::new(),
+            left_out: None,
         };
+        progress(&format!("net {}: reducing ({} nodes, {} load pins)", net.name, net.nodes.len(), net.loads().len()));
         match red::build(net, &summary.file, OrderRequest::Auto, 0.0, FIT_SLEW) {
             Ok(model) => {
                 summary.model =
@@ -214,6 +239,7 @@ pub fn run(plan: &Plan, results: &Path, pictures: &str, progress: &(dyn Fn(&str)
             }
             Err(error) => {
                 summary.model = "not reduced".into();
+                summary.left_out = Some("yes: not reduced".into());
                 progress(&format!("net {}: not reduced: {}", net.name, error));
                 not_run.push((format!("`{}`", net.name), format!("the reduction refused it ({}), so it was not simulated", error)));
                 models.push(None);
@@ -240,12 +266,12 @@ pub fn run(plan: &Plan, results: &Path, pictures: &str, progress: &(dyn Fn(&str)
     let total = jobs.len();
     let finished = AtomicUsize::new(0);
     progress(&format!(
-        "{} ngspice sessions: kit tables at {} corners, and playback of {} pairs on {} nets at {} corners",
-        total,
-        plan.corners.len(),
-        plan.pairs.len(),
-        models.iter().filter(|m| m.is_some()).count(),
-        plan.corners.len()
+        "{}: kit tables at {}, and playback of {} on {} at {}",
+        count(total, "ngspice session"),
+        count(plan.corners.len(), "corner"),
+        count(plan.pairs.len(), "pair"),
+        count(models.iter().filter(|m| m.is_some()).count(), "net"),
+        count(plan.corners.len(), "corner")
     ));
     let cache = plan.cache.then(|| PathBuf::from("build/cache"));
     // one job a task, so that no session waits behind a long one on the same worker
@@ -254,6 +280,7 @@ pub fn run(plan: &Plan, results: &Path, pictures: &str, progress: &(dyn Fn(&str)
         .with_max_len(1)
         .map(|job| {
             let started = Instant::now();
+            progress(&format!("started: {}", describe(plan, job)));
             let (done, line) = match job {
                 Job::Kit(corner) => {
                     let outcome =
@@ -421,7 +448,7 @@ pub fn build(
         command: plan.command.clone(),
         nets,
         pairs,
-        corners: plan.corners.iter().map(|c| c.name.clone()).collect(),
+        corners: plan.corners.clone(),
         rule: plan.rule.clone(),
         slew,
         elmore,

@@ -10,9 +10,15 @@ use crate::model::red::{self, OrderRequest};
 use crate::sim::deck::Figure;
 
 /// A slew of findings.md agrees with a fresh simulation within half of its
-/// last printed digit (0.1 ps in ns) and 0.2% of the fresh figure.
+/// last printed digit (0.1 ps in ns) plus 0.01% of the fresh figure. The
+/// same deck gives the same figures on the same ngspice, so the share only
+/// covers another host's floating point.
 pub const PRINTED: f64 = 0.05e-12;
-pub const SHARE: f64 = 0.002;
+pub const SHARE: f64 = 1e-4;
+
+/// A margin agrees with its limit less its slew within three printed halves,
+/// in library units.
+pub const MARGIN_ROUNDING: f64 = 1.5e-4;
 
 pub fn tolerance(fresh: f64) -> f64 {
     PRINTED + SHARE * fresh.abs()
@@ -89,6 +95,11 @@ pub struct Written {
     pub load: String,
     /// hd, then hdll, in library time units.
     pub slews: [f64; 2],
+    pub limits: [f64; 2],
+    pub margins: [f64; 2],
+    /// Whether each margin is printed with a minus sign, so that twin misses.
+    pub short: [bool; 2],
+    pub verdict: String,
 }
 
 /// The rows of the slew table.
@@ -108,7 +119,11 @@ pub fn written_slews(text: &str) -> Result<Vec<Written>, String> {
             corner: row[1].clone(),
             pair: row[2].clone(),
             load: row[3].clone(),
-            slews: [number(4)?, number(7)?],
+            slews: [number(5)?, number(8)?],
+            limits: [number(6)?, number(9)?],
+            margins: [number(7)?, number(10)?],
+            short: [row[7].starts_with('-'), row[10].starts_with('-')],
+            verdict: row[11].clone(),
         });
     }
     if out.is_empty() {
@@ -117,12 +132,119 @@ pub fn written_slews(text: &str) -> Result<Vec<Written>, String> {
     Ok(out)
 }
 
+/// The verdict that a row's margins give.
+pub fn verdict_of(short: [bool; 2]) -> &'static str {
+    match short {
+        [false, false] => "both",
+        [false, true] => "hd only",
+        [true, false] => "hdll only",
+        [true, true] => "neither",
+    }
+}
+
+/// Every row against itself: each margin is its limit less its slew, and the
+/// verdict is the one its margins give. Returns the rows that disagree.
+pub fn inconsistent(rows: &[Written]) -> Vec<String> {
+    let mut out = Vec::new();
+    for row in rows {
+        let place = format!("{} at {} with {} on {}", row.net, row.corner, row.pair, row.load);
+        for (index, twin) in ["hd", "hdll"].iter().enumerate() {
+            let expected = row.limits[index] - row.slews[index];
+            if (row.margins[index] - expected).abs() > MARGIN_ROUNDING {
+                out.push(format!("{}: the {} margin {} is not the limit {} less the slew {}", place, twin, row.margins[index], row.limits[index], row.slews[index]));
+            }
+        }
+        if row.verdict != verdict_of(row.short) {
+            out.push(format!("{}: the margins give '{}', the table says '{}'", place, verdict_of(row.short), row.verdict));
+        }
+    }
+    out
+}
+
+/// A net of the nets table: its load pins, and whether it is left out.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Listed {
+    pub net: String,
+    pub loads: usize,
+    pub left_out: bool,
+}
+
+/// The slew table against the nets, pairs and corners that the findings
+/// list: one row for every load pin of every net in the sections, every pair
+/// and every corner, and none for anything else. Returns what is missing or
+/// does not belong.
+pub fn incomplete(rows: &[Written], nets: &[Listed], pairs: &[String], corners: &[String]) -> Vec<String> {
+    let mut out = Vec::new();
+    for row in rows {
+        let known = nets.iter().any(|n| n.net == row.net && !n.left_out) && pairs.contains(&row.pair) && corners.contains(&row.corner);
+        if !known {
+            out.push(format!("{} at {} with {} is not a net, pair and corner of the findings", row.net, row.corner, row.pair));
+        }
+        if rows.iter().filter(|r| r.net == row.net && r.corner == row.corner && r.pair == row.pair && r.load == row.load).count() > 1 {
+            out.push(format!("{} at {} with {} on {} stands more than once", row.net, row.corner, row.pair, row.load));
+        }
+    }
+    for net in nets.iter().filter(|n| !n.left_out) {
+        for pair in pairs {
+            for corner in corners {
+                let found = rows.iter().filter(|r| r.net == net.net && r.corner == *corner && r.pair == *pair).count();
+                if found != net.loads {
+                    out.push(format!("{} at {} with {}: {} rows for {} load pins", net.net, corner, pair, found, net.loads));
+                }
+            }
+        }
+    }
+    out
+}
+
+/// The summary table against the slew table: for each net and corner, the
+/// pairs in each column are those whose rows give that verdict at every pin.
+pub fn summary_disagrees(text: &str, rows: &[Written]) -> Result<Vec<String>, String> {
+    let found = tables(text, report::SUMMARY_HEADING)?;
+    let (_, body) = found.iter().find(|(head, _)| head.first().map(String::as_str) == Some("Net")).ok_or("the summary has no table")?;
+    let mut out = Vec::new();
+    for line in body {
+        let (net, corner) = (&line[0], &line[1]);
+        let mut columns: [Vec<String>; 4] = Default::default();
+        for pair in crate::lists::once(rows.iter().filter(|r| r.net == *net && r.corner == *corner).map(|r| r.pair.clone())) {
+            let own: Vec<&Written> = rows.iter().filter(|r| r.net == *net && r.corner == *corner && r.pair == pair).collect();
+            let short = [own.iter().any(|r| r.short[0]), own.iter().any(|r| r.short[1])];
+            let column = ["both", "hd only", "hdll only", "neither"].iter().position(|v| *v == verdict_of(short)).expect("a verdict");
+            columns[column].push(pair);
+        }
+        for (index, names) in columns.iter().enumerate() {
+            let written: Vec<&str> = line[2 + index].split(',').map(str::trim).filter(|n| !n.is_empty()).collect();
+            if written != names.iter().map(String::as_str).collect::<Vec<_>>() {
+                out.push(format!("the summary of {} at {} gives '{}' where the slew table gives '{}'", net, corner, line[2 + index], names.join(", ")));
+            }
+        }
+    }
+    Ok(out)
+}
+
 /// The row whose two twins differ most; the first of equal ones.
 pub fn most_different(rows: &[Written]) -> Option<&Written> {
-    rows.iter().fold(None, |best: Option<&Written>, row| match best {
-        Some(found) if (found.slews[0] - found.slews[1]).abs() >= (row.slews[0] - row.slews[1]).abs() => Some(found),
-        _ => Some(row),
-    })
+    crate::lists::largest(rows, |row| (row.slews[0] - row.slews[1]).abs())
+}
+
+/// The first column of the table of a section whose first heading is `first`.
+fn column_of(text: &[(Vec<String>, Vec<Vec<String>>)], first: &str, column: &str) -> Result<Vec<String>, String> {
+    let (head, body) = text.iter().find(|(head, _)| head.first().map(String::as_str) == Some(first)).ok_or_else(|| format!("the section '{}' has no {} table", report::NETS_HEADING, first))?;
+    let at = head.iter().position(|h| h == column).ok_or_else(|| format!("the {} table has no column {}", first, column))?;
+    Ok(body.iter().map(|row| row[at].clone()).collect())
+}
+
+/// The nets of the nets table.
+fn listed_nets(text: &[(Vec<String>, Vec<Vec<String>>)]) -> Result<Vec<Listed>, String> {
+    let names = column_of(text, "Net", "Net")?;
+    let loads = column_of(text, "Net", "Load pins")?;
+    let left = column_of(text, "Net", "Left out")?;
+    let mut out = Vec::new();
+    for ((net, loads), left) in names.into_iter().zip(loads).zip(left) {
+        let loads = loads.parse().map_err(|_| format!("the load pins '{}' of {} are not a count", loads, net))?;
+        out.push(Listed { net, loads, left_out: left != "no" });
+    }
+    Ok(out)
 }
 
 /// A row of one of the tables of the nets-and-pairs section, by the value of its first cell.
@@ -187,6 +309,16 @@ pub fn verify(path: &Path, progress: &dyn Fn(&str)) -> Result<String, String> {
     let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {}", path.display(), e))?;
     let fail = |e: String| format!("{}: {}", path.display(), e);
     let rows = written_slews(&text).map_err(fail)?;
+
+    // each row against itself, then the row where the twins differ most
+    let check = |problems: Vec<String>| -> Result<(), String> {
+        if problems.is_empty() {
+            return Ok(());
+        }
+        let shown: Vec<&str> = problems.iter().take(6).map(String::as_str).collect();
+        Err(fail(format!("{} disagreements within the findings: {}", problems.len(), shown.join("; "))))
+    };
+    check(inconsistent(&rows))?;
     let row = most_different(&rows).expect("rows above");
     let corner = kit::corner(&row.corner).map_err(|e| fail(e.to_string()))?;
     let time_unit = kit::read_header(corner.liberty(Library::Hd)).map_err(|e| fail(e.to_string()))?.time_unit;
@@ -198,7 +330,16 @@ pub fn verify(path: &Path, progress: &dyn Fn(&str)) -> Result<String, String> {
             apart * 1e12
         )));
     }
+
+    // the slew table against the nets, pairs and corners, and the summary against it
     let section = tables(&text, report::NETS_HEADING).map_err(fail)?;
+    let nets = listed_nets(&section).map_err(fail)?;
+    let pairs = column_of(&section, "Pair", "Pair").map_err(fail)?;
+    let corners = column_of(&section, "Corner", "Corner").map_err(fail)?;
+    let mut problems = incomplete(&rows, &nets, &pairs, &corners);
+    problems.extend(summary_disagrees(&text, &rows).map_err(fail)?);
+    check(problems)?;
+
     let file = lookup(&section, "Net", &row.net, "File").map_err(fail)?;
     let hd = lookup(&section, "Pair", &row.pair, "hd cell").map_err(fail)?;
     let hdll = lookup(&section, "Pair", &row.pair, "hdll cell").map_err(fail)?;
@@ -252,7 +393,42 @@ mod tests {
     }
 
     fn written(net: &str, hd: f64, hdll: f64) -> Written {
-        Written { net: net.into(), corner: "tt_025C_1v80".into(), pair: "buf_4".into(), load: "ld0".into(), slews: [hd, hdll] }
+        Written {
+            net: net.into(),
+            corner: "tt_025C_1v80".into(),
+            pair: "buf_4".into(),
+            load: "ld0".into(),
+            slews: [hd, hdll],
+            limits: [1.5, 1.5],
+            margins: [1.5 - hd, 1.5 - hdll],
+            short: [hd > 1.5, hdll > 1.5],
+            verdict: verdict_of([hd > 1.5, hdll > 1.5]).into(),
+        }
+    }
+
+    #[test]
+    fn rows_that_disagree_with_themselves() {
+        println!("a margin off by 0.0002, a margin just inside its rounding, a verdict against the margins, a missing and a doubled row");
+        let mut rows = vec![written("a", 1.2, 1.6), written("b", 1.0, 1.1)];
+        assert!(inconsistent(&rows).is_empty());
+        rows[0].margins[0] += 0.0002;
+        rows[1].margins[1] += 0.00014;
+        let found = inconsistent(&rows);
+        assert_eq!(found.len(), 1, "{:?}", found);
+        assert!(found[0].starts_with("a at"));
+        rows[0].margins[0] -= 0.0002;
+        rows[0].verdict = "both".into();
+        assert!(inconsistent(&rows)[0].contains("'hd only'"));
+
+        let nets = [Listed { net: "a".into(), loads: 1, left_out: false }, Listed { net: "b".into(), loads: 1, left_out: false }];
+        let (pairs, corners) = (vec!["buf_4".to_string()], vec!["tt_025C_1v80".to_string()]);
+        let rows = vec![written("a", 1.2, 1.6), written("b", 1.0, 1.1)];
+        assert!(incomplete(&rows, &nets, &pairs, &corners).is_empty());
+        assert_eq!(incomplete(&rows[..1], &nets, &pairs, &corners).len(), 1);
+        let doubled = vec![rows[0].clone(), rows[0].clone(), rows[1].clone()];
+        assert!(!incomplete(&doubled, &nets, &pairs, &corners).is_empty());
+        let left = [Listed { net: "a".into(), loads: 1, left_out: false }, Listed { net: "b".into(), loads: 1, left_out: true }];
+        assert_eq!(incomplete(&rows, &left, &pairs, &corners).len(), 1, "a row of a net that is left out");
     }
 
     #[test]
@@ -281,7 +457,7 @@ mod tests {
     fn a_garbled_slew_table_is_refused() {
         println!("findings with no slew section, a short row, a bad number and no rows");
         let head = format!("{}\n\n| {} |\n|{}\n", SLEW_HEADING, SLEW_COLUMNS.join(" | "), "---|".repeat(SLEW_COLUMNS.len()));
-        let good = "| `n` | tt_025C_1v80 | buf_4 | `ld0` | 0.1000 | 1.5000 | +1.4000 | 0.1200 | 1.5000 | +1.3800 | both |\n";
+        let good = "| `n` | tt_025C_1v80 | buf_4 | `ld0` | none named | 0.1000 | 1.5000 | +1.4000 | 0.1200 | 1.5000 | +1.3800 | both |\n";
         assert_eq!(written_slews(&format!("{}{}", head, good)).unwrap()[0].slews, [0.1, 0.12]);
         for text in [
             "# nothing\n".to_string(),

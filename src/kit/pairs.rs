@@ -44,7 +44,7 @@ pub fn read(path: &Path) -> Result<Vec<Pair>, KitError> {
         };
         let pair = twins(hd, hdll).map_err(|error| match error {
             KitError::Pair(message) => refused(path, number, message),
-            error => error,
+            error => refused(path, number, error.to_string()),
         })?;
         if pairs.iter().any(|(_, p)| p.hd == hd) {
             return Err(refused(path, number, format!("the pair of {} stands twice", hd)));
@@ -52,7 +52,7 @@ pub fn read(path: &Path) -> Result<Vec<Pair>, KitError> {
         pairs.push((number, pair));
     }
     if pairs.is_empty() {
-        return Err(refused(path, 0, "the list holds no pair".into()));
+        return Err(KitError::Pair(format!("{}: the list holds no pair", path.display())));
     }
     in_every_liberty(&pairs, |number, message| refused(path, number, message))?;
     Ok(pairs.into_iter().map(|(_, pair)| pair).collect())

@@ -94,7 +94,7 @@ For one net the command prints the table, and for every run the worst departure 
 
     target/release/odrin report --cells tests/cases/cells.txt --nets tests/cases -o build/report/findings.md
 
-`--nets` takes a folder, whose `.spef` files are read in name order (its subfolders are not), or a SPEF file, and may be given again. Each file must hold one net, because a routed design's SPEF would mean hundreds of nets; take such a net with `odrin compare --net-name`. Every file is read and every net checked before the first run, so a garbled file stops the report with its file and line and writes nothing. The sessions run in parallel, one ngspice run of one thread each in a run folder of its own, `--jobs N` bounds how many run at once (one a core by default), and a line is printed as each one ends. ngspice results are cached in `build/cache` as `odrin compare` caches them, the kit tables too, and `--no-cache` runs everything again.
+`--nets` takes a folder, whose `.spef` files are read in name order (its subfolders are not), or a SPEF file, and may be given again. Each file must hold one net, because a routed design's SPEF would mean hundreds of nets; take such a net with `odrin compare --net-name`. Every file is read and every net checked before the first run, so a garbled file stops the report with its file and line and writes nothing. The sessions run in parallel, one ngspice run of one thread each in a run folder of its own, `--jobs N` bounds how many run at once (one a core by default), and a line is printed as each one starts and ends. ngspice results are cached in `build/cache` as `odrin compare` caches them, the kit tables too, and `--no-cache` runs everything again.
 
 `-o` names the findings file, which must end in `.md`. Its results go into the folder of the same name beside it: `compare_PAIR.csv` for each pair (the columns of `odrin compare`'s CSV, every net and corner), `kit_tables.CORNER.csv` for each corner and `model_error_PAIR.svg`, the histogram of each pair. The folder is written under a temporary name and renamed, then findings.md is written, so a failed report leaves neither. A results folder that holds anything else is not replaced. The findings are read back from the CSVs, and a missing or garbled CSV fails the report.
 
@@ -108,9 +108,9 @@ For one net the command prints the table, and for every run the worst departure 
 | Model error | for each pair, a histogram of the error ratios of the reduced models, with the worst |
 | Not run, and left out | every net whose model misses (left out of the other sections, with its worst ratio), every session that failed and why, and what is never run |
 
-The slew limit of a load pin is the receiving pin's `max_transition` where the SPEF names the receiving cell (`*D` on an `*I` entry) and its Liberty gives one, and else the receiving library's `default_max_transition`. A pin with no receiving cell, such as a macro's output port, takes the driving twin's own library, so the limit is 1.5 ns at tt and ff and 5 ns at ss for all of tests/cases. `--slew-limit PS` sets one limit for every pin instead. A slew is compared in the receiving library's definition, so an hdll slew into an hd cell is the 20 to 80% time divided by 1.0, not 0.75. The loaded Elmore delay is the first moment from the driver's output pin with the point's load at every load pin (design review R3). The kit tables are run at every index point unless `--kit-points` names positions, as CI does with 1,3,5,7. Their disagreements are the kit's own and are never gated.
+The slew limit of a load pin is the receiving pin's `max_transition` where the SPEF names the receiving cell (`*D` on an `*I` entry) and its Liberty gives one, and else the receiving library's `default_max_transition`. A pin with no receiving cell, such as a macro's output port, takes the driving twin's own library, so the limit is 1.5 ns at tt and ff and 5 ns at ss for all of tests/cases. The slew table's Receiver column names the cell and pin behind each load pin, or says that none is named. `--slew-limit PS` sets one limit for every pin instead. A slew is compared in the receiving library's definition, so an hdll slew into an hd cell is the 20 to 80% time divided by 1.0, not 0.75. The loaded Elmore delay is the first moment from the driver's output pin with the point's load at every load pin (design review R3). The kit tables are run at every index point unless `--kit-points` names positions, as CI does with 1,3,5,7. Their disagreements are the kit's own and are never gated.
 
-The report exits with an error when a net's model misses or a session fails or is refused, after it has written findings that say which. `odrin report --verify NAME.md` takes the row of the slew table where the two twins differ most, simulates that net, pair and corner again with the cache bypassed, and fails unless both twins' slews agree with the findings within 0.05 ps (half the last printed digit) and 0.2%. It fails too when no row's twins differ by more than twice that, because a swap of the two columns could not be seen there. CI runs both on its fixed sample, and the planted fault `column_swap` swaps the hd and hdll columns of the slew table, which the check must catch.
+The report exits with an error when a net's model misses or a session fails or is refused, after it has written findings that say which. `odrin report --verify NAME.md` checks the findings in two ways. It reads the slew table back and fails where a margin is not its limit less its slew, where a verdict is not the one its margins give, where a row is missing or stands twice for the nets, pairs and corners that the findings list, or where the summary does not follow from the table. Then it takes the row where the two twins differ most, simulates that net, pair and corner again with the cache bypassed, and fails unless both twins' slews agree with the findings within 0.05 ps (half the last printed digit) plus 0.01%. The same deck gives the same figures on the same ngspice, so the share only allows for another host. It fails too when no row's twins differ by more than twice that allowance, because a swap of the two columns could not be seen there. Only that one row is simulated again: the check catches a finding that is written wrongly, not a simulation that changed since. CI runs both on its fixed sample, and the planted fault `column_swap` swaps the hd and hdll columns of the slew table, which the check must catch.
 
 The findings of the six generated nets of tests/cases and the routed net in tests/cases/routed, with all six pairs at the three corners, are in `doc/findings.md`, and `doc/results.md` names the run. clkbuf_8, mux2_4 and buf_4 meet the slew limit in both libraries on every net at every corner. The weaker inv_1, a21oi_2 and ebufn_2 meet it on net_ladder3 and net_tree2. On the four nets of 78 fF and more (net_branch3, net_tree3, net_ladder10 and net_ladder100) at least one of their twins misses it at every corner, but for inv_1 on net_branch3 at ss, and on net_ladder10 and net_ladder100 both twins miss it everywhere. Where only one twin meets the limit, it is always the hd cell: inv_1, a21oi_2 and ebufn_2 on net_branch3 at ff, a21oi_2 on net_branch3 at ss and on net_tree3 at ff, and the same three on the routed net at tt.
 
