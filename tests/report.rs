@@ -93,7 +93,7 @@ fn slew_limits_by_hand_from_the_liberty_text() {
 }
 
 fn limit(seconds: f64) -> Limit {
-    Limit { seconds, source: "test".into(), receiving: Library::Hd, derate: 1.0, time_unit: 1e-9 }
+    Limit { seconds, source: "test".into(), receiving: Library::Hd, receiver: "none named".into(), derate: 1.0, time_unit: 1e-9 }
 }
 
 fn point(twin: &str, load: &str, slew: f64) -> SlewPoint {
@@ -349,12 +349,14 @@ fn a_small_report_agrees_with_its_own_results_and_a_fresh_simulation() {
     println!("  {}", said.lines().last().unwrap_or(""));
     assert!(checked.status.success() && said.contains("verified"), "{}", said);
 
-    // the findings with the two slew columns swapped are refused
+    // the findings with the hd and hdll columns swapped, as the column_swap fault writes them, are refused
     let swapped = folder.join("swapped.md");
     let line = findings.lines().find(|l| l.starts_with("| `net_ladder3` | tt_025C_1v80 | inv_1 | `ld0` |")).unwrap();
     let cells: Vec<&str> = line.split(" | ").collect();
     let mut changed: Vec<&str> = cells.clone();
-    changed.swap(5, 8);
+    for (hd, hdll) in [(5, 8), (6, 9), (7, 10)] {
+        changed.swap(hd, hdll);
+    }
     std::fs::write(&swapped, findings.replace(line, &changed.join(" | "))).unwrap();
     let refused = odrin(&["report", "--verify", swapped.to_str().unwrap()]);
     let said = text(&refused);

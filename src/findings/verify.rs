@@ -447,10 +447,10 @@ mod tests {
 
     #[test]
     fn the_tolerance_just_past_its_edge() {
-        println!("a fresh 100 ps slew, whose allowance is 0.25 ps, against findings 0.249 ps and 0.251 ps off");
+        println!("a fresh 100 ps slew, whose allowance is 0.06 ps, against findings 0.059 ps and 0.061 ps off");
         let fresh: f64 = 100e-12;
-        assert!((tolerance(fresh) - 0.25e-12).abs() < 1e-18);
-        assert!(0.249e-12 <= tolerance(fresh) && 0.251e-12 > tolerance(fresh));
+        assert!((tolerance(fresh) - 0.06e-12).abs() < 1e-18);
+        assert!(0.059e-12 <= tolerance(fresh) && 0.061e-12 > tolerance(fresh));
     }
 
     #[test]
