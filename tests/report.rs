@@ -398,9 +398,15 @@ fn bad_input_fails_before_any_run_and_writes_nothing() {
     let folder = scratch("bad");
     let empty = folder.join("empty");
     std::fs::create_dir_all(&empty).unwrap();
+    let no_driver = folder.join("no_driver.spef");
+    let ladder = std::fs::read_to_string("tests/cases/net_ladder3.spef").unwrap();
+    std::fs::write(&no_driver, ladder.replace("*P drv I", "*P drv O")).unwrap();
     let output = folder.join("findings.md");
     let out = output.to_str().unwrap();
+    let dot_md = folder.join(".md");
     let cases: Vec<(Vec<&str>, &str)> = vec![
+        (vec!["--cells", "tests/cases/cells_inv.txt", "--nets", no_driver.to_str().unwrap(), "-o", out], "odrin compare takes --ports"),
+        (vec!["--cells", "tests/cases/cells_inv.txt", "--nets", "tests/cases/net_ladder3.spef", "-o", dot_md.to_str().unwrap()], "a name before .md"),
         (vec!["--cells", "tests/cases/cells_inv.txt", "--nets", empty.to_str().unwrap(), "-o", out], "holds no .spef file"),
         (vec!["--cells", "tests/cases/cells_inv.txt", "--nets", "tests/cases/spef/truncated.spef", "-o", out], "truncated.spef"),
         (vec!["--cells", "tests/cases/cells_inv.txt", "--nets", "tests/fixtures/gcd/6_final.spef", "-o", out], "one net a file"),
@@ -425,7 +431,9 @@ fn bad_input_fails_before_any_run_and_writes_nothing() {
         assert!(!output.exists() && !folder.join("findings").exists());
     }
     let names: Vec<String> = std::fs::read_dir(&folder).unwrap().map(|e| e.unwrap().file_name().to_string_lossy().to_string()).collect();
-    assert_eq!(names, ["empty"], "nothing else is left behind");
+    let mut names = names;
+    names.sort();
+    assert_eq!(names, ["empty", "no_driver.spef"], "nothing else is left behind");
 
     // verify of a missing file and of a file with no slew table
     assert!(!odrin(&["report", "--verify", out]).status.success());

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# sta reads every SPEF that odrin writes
+# sta reads every SPEF that odrin writes; the compare of the sample, ngspice and sta, is odrin report's step
 set -euo pipefail
 cd "$(dirname "$0")/.."
 odrin=target/release/odrin
@@ -10,12 +10,6 @@ command -v sta >/dev/null || { echo "sta_reads: sta is not on this machine"; exi
 rm -rf build/sta_reads
 mkdir -p build/sta_reads
 
-# the sample's compare output, ngspice and sta at every shipped corner
-echo "sta_reads: odrin compare on net_branch3 with buf_4"
-started=$(date +%s)
-"$odrin" compare --pair "$pair" --net tests/cases/net_branch3.spef -o build/sta_reads/compare_net_branch3 | tail -n 8
-echo "sta_reads: the compare took $(( $(date +%s) - started )) s"
-
 # every net of tests/cases, and the largest gcd net, as odrin writes it for sta
 nets=(tests/cases/net_*.spef tests/cases/magic/net_*.spef tests/cases/routed/pins.spef)
 for spef in "${nets[@]}"; do
@@ -25,4 +19,4 @@ for spef in "${nets[@]}"; do
 done
 echo "sta_reads: tests/fixtures/gcd/6_final.spef net_1"
 "$odrin" compare --sta-only --pair "$pair" --net tests/fixtures/gcd/6_final.spef --net-name net_1 -o build/sta_reads/gcd_net_1 | tail -n 2
-echo "sta_reads: sta read the compare's files and those of $(( ${#nets[@]} + 1 )) nets with no warning or error"
+echo "sta_reads: sta read the files of $(( ${#nets[@]} + 1 )) nets with no warning or error"

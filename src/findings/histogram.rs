@@ -58,8 +58,18 @@ pub fn svg(title: &str, counts: &[usize; 7]) -> Result<String, String> {
             })
             .draw()
             .map_err(|e| fail(&e))?;
-        let bars = counts.iter().enumerate().map(|(index, &count)| (index as u32, count as u32));
-        chart.draw_series(Histogram::vertical(&chart).style(RGBColor(60, 110, 170).filled()).margin(6).data(bars)).map_err(|e| fail(&e))?;
+        // Rectangles in bin order, because plotters' Histogram keeps its bars
+        // in a hash map and writes them in another order on every run.
+        let bars = counts.iter().enumerate().map(|(index, &count)| {
+            let index = index as u32;
+            let mut bar = Rectangle::new(
+                [(SegmentValue::Exact(index), 0), (SegmentValue::Exact(index + 1), count as u32)],
+                RGBColor(60, 110, 170).filled(),
+            );
+            bar.set_margin(0, 0, 6, 6);
+            bar
+        });
+        chart.draw_series(bars).map_err(|e| fail(&e))?;
         root.present().map_err(|e| fail(&e))?;
     }
     Ok(out)
@@ -87,5 +97,6 @@ mod tests {
         assert!(lines.lines().nth(1).unwrap().ends_with(&"#".repeat(40)));
         let picture = svg("buf_4", &counts).unwrap();
         assert!(picture.starts_with("<svg") && picture.contains("buf_4") && picture.contains("above 1"));
+        assert_eq!(picture, svg("buf_4", &counts).unwrap(), "the same counts draw the same picture");
     }
 }
