@@ -97,7 +97,7 @@ The share of the 624 rows of each pair and corner (both twins, seven nets) at wh
 
 ## Findings for the integrator
 
-`odrin report --cells tests/cases/cells.txt --nets tests/cases --nets tests/cases/routed/pins.spef --jobs 6 -o doc/findings.md` on 06efb42 wrote `doc/findings.md` and the histograms beside it, which are committed. Its CSVs are not. The report covers the six generated nets and the routed net with all six pairs at the three corners. Its 126 playback sessions came from `build/cache`, filled by `tests/compare_all.sh` on 3f8bdb5 with the same decks, its kit tables at all 49 index points ran in the first attempt of the report (276 s at ff and 490 s at ss, six sessions at a time on 8 cores), and `sta` ran afresh. The run from the cache took 85 s. `odrin report --verify doc/findings.md` then simulated net_ladder10 with the ebufn_2 twins at tt, where the twins' slews differ most (2.8269 and 3.6509 ns), and agreed to the printed digit.
+`odrin report --cells tests/cases/cells.txt --nets tests/cases --nets tests/cases/routed/pins.spef --jobs 6 -o doc/findings.md` on 180d59d wrote `doc/findings.md` and the histograms beside it, which are committed. Its CSVs are not. The report covers the six generated nets and the routed net with all six pairs at the three corners. Its 126 playback sessions came from `build/cache`, filled by `tests/compare_all.sh` on 3f8bdb5 with the same decks, its kit tables at all 49 index points ran in the first attempt of the report (276 s at ff and 490 s at ss, six sessions at a time on 8 cores), and `sta` ran afresh. The run from the cache took 85 s. `odrin report --verify doc/findings.md` then simulated net_ladder10 with the ebufn_2 twins at tt, where the twins' slews differ most (2.8269 and 3.6509 ns), and agreed to the printed digit.
 
 The findings answer the integrator's question as follows. The strong drivers (clkbuf_8, mux2_4 and buf_4) meet the slew limit in both libraries on every net at every corner. The weaker inv_1, a21oi_2 and ebufn_2 meet it on net_ladder3 and net_tree2. On the four nets of 78 fF and more (net_branch3, net_tree3, net_ladder10 and net_ladder100) at least one of their twins misses it at every corner, but for inv_1 on net_branch3 at ss, and on net_ladder10 and net_ladder100 both twins miss it everywhere. Where only one twin meets the limit it is always the hd cell: inv_1, a21oi_2 and ebufn_2 on net_branch3 at ff, a21oi_2 on net_branch3 at ss and on net_tree3 at ff, and the same three on the routed net at tt, where the hdll twin's slew into the hd inv_1 receivers exceeds 1.5 ns.
 
@@ -120,7 +120,7 @@ The loaded Elmore delay was optimistic by more than max(2 ps, 5%) at 44 of 11,23
 | `signoff sim signoff/kit_extracted.toml kit_tables -j 3` | 4f1662a, configuration of 5e76bb0 | 3 cores | 7.0 min | not a sign-off; the extracted medians above |
 | `tests/compare_all.sh` (`odrin compare` of six pairs on seven nets at three corners) | 89bd2c8, ngspice from the cache of the first run | 8 cores, four at a time | 1.5 min | not a sign-off; the table of `sta` against ngspice above |
 | `tests/compare_all.sh` on a new cache | 3f8bdb5 (the compare code of a07a678) | 8 cores, five at a time, shared | 25.5 min | the same table of `sta` against ngspice to the printed digit |
-| `odrin report` of tests/cases and the routed net, six pairs, three corners | 06efb42, ngspice from the cache above and of the kit tables' first run | 8 cores, six at a time | 85 s | not a sign-off; `doc/findings.md` |
+| `odrin report` of tests/cases and the routed net, six pairs, three corners | 180d59d, ngspice from the cache above and of the kit tables' first run | 8 cores, six at a time | 85 s | not a sign-off; `doc/findings.md` |
 | `.ci/run` on a clean clone, empty HOME | d521208 | 2 cores (taskset) | 2,091 s, of which 1,620 s sign-off | SIGNOFF PASS on the sample set (46 rows, two faults) |
 | `.ci/run` on a clean clone, empty HOME | b15ba6b | 2 cores (taskset) | 2,106 s, of which 97 s the step "sta reads" (51 s of it the compare of net_branch3 at three corners) and 1,498 s sign-off | SIGNOFF PASS on the sample set (46 rows, two faults) |
 
