@@ -99,7 +99,7 @@ The share of the 624 rows of each pair and corner (both twins, seven nets) at wh
 
 `odrin report --cells tests/cases/cells.txt --nets tests/cases --nets tests/cases/routed/pins.spef --jobs 6 -o doc/findings.md` on 180d59d wrote `doc/findings.md` and the histograms beside it, which are committed. Its CSVs are not. The report covers the six generated nets and the routed net with all six pairs at the three corners. Its 126 playback sessions came from `build/cache`, filled by `tests/compare_all.sh` on 3f8bdb5 with the same decks, its kit tables at all 49 index points ran in the first attempt of the report (276 s at ff and 490 s at ss, six sessions at a time on 8 cores), and `sta` ran afresh. The run from the cache took 85 s. `odrin report --verify doc/findings.md` then simulated net_ladder10 with the ebufn_2 twins at tt, where the twins' slews differ most (2.8269 and 3.6509 ns), and agreed to the printed digit.
 
-The findings answer the integrator's question as follows. The strong drivers (clkbuf_8, mux2_4 and buf_4) meet the slew limit in both libraries on every net at every corner. The weaker inv_1, a21oi_2 and ebufn_2 meet it on net_ladder3 and net_tree2. On the four nets of 78 fF and more (net_branch3, net_tree3, net_ladder10 and net_ladder100) at least one of their twins misses it at every corner, but for inv_1 on net_branch3 at ss, and on net_ladder10 and net_ladder100 both twins miss it everywhere. Where only one twin meets the limit it is always the hd cell: inv_1, a21oi_2 and ebufn_2 on net_branch3 at ff, a21oi_2 on net_branch3 at ss and on net_tree3 at ff, and the same three on the routed net at tt, where the hdll twin's slew into the hd inv_1 receivers exceeds 1.5 ns.
+The findings answer the integrator's question as follows. The strong drivers (clkbuf_8, mux2_4 and buf_4) meet the slew limit in both libraries on every net at every corner. The weaker inv_1, a21oi_2 and ebufn_2 meet it on net_ladder3 and net_tree2. On the four nets of 78 fF and more (net_branch3, net_tree3, net_ladder10 and net_ladder100) at least one of their twins misses it at every corner, but for inv_1 on net_branch3 at ss, and on net_ladder10 and net_ladder100 both twins miss it everywhere. Where only one twin meets the limit it is always the hd cell: inv_1, a21oi_2 and ebufn_2 on net_branch3 at ff, a21oi_2 on net_branch3 at ss and on net_tree3 at ff, and the same three on the routed net at tt. There the hdll twins miss only at the output port d[3], whose slew is judged in hdll's own definition (the 20 to 80% time divided by 0.75), and meet the limit at the two hd inv_1 receivers, where hd's definition applies.
 
 The loaded Elmore delay was optimistic by more than max(2 ps, 5%) at 44 of 11,232 points, all of them rising edges of the strongest drivers (clkbuf_8 in both libraries, and hdll's buf_4 and mux2_4) at ff and tt, on net_branch3, net_ladder10 and net_ladder100. The largest shortfall is 10.43 ps, 8.9% of a 117.55 ps wire delay, on net_ladder100 with hdll's clkbuf_8 at ff. A fast driver's output pin rises quickly through the near capacitance and slowly through the far, so the wire's 50% delay from that pin can exceed the first moment. At the other 11,188 points Elmore was above the wire delay or within the bound. 137 of the 144 kit-table groups (cell, corner, edge and figure) hold a point more than 10% from ngspice, and the largest reach several hundred percent where a table holds a delay of a few picoseconds or a negative one. The worst model error ratio is 0.0095, on net_branch3 with clkbuf_8 at ff, as in the full sign-off.
 
