@@ -108,7 +108,7 @@ For one net the command prints the table, and for every run the worst departure 
 | Model error | for each pair, a histogram of the error ratios of the reduced models, with the worst |
 | Not run, and left out | every net whose model misses (left out of the other sections, with its worst ratio), every session that failed and why, and what is never run |
 
-The slew limit of a load pin is the receiving pin's `max_transition` where the SPEF names the receiving cell (`*D` on an `*I` entry) and its Liberty gives one, and else the receiving library's `default_max_transition`. A pin with no receiving cell, such as a macro's output port, takes the driving twin's own library, so the limit is 1.5 ns at tt and ff and 5 ns at ss for all of tests/cases. The slew table's Receiver column names the cell and pin behind each load pin, or says that none is named. `--slew-limit PS` sets one limit for every pin instead. A slew is compared in the receiving library's definition, so an hdll slew into an hd cell is the 20 to 80% time divided by 1.0, not 0.75. The loaded Elmore delay is the first moment from the driver's output pin with the point's load at every load pin (design review R3). The kit tables are run at every index point unless `--kit-points` names positions, as CI does with 1,4,7 on net_branch3 and net_ladder3. Their disagreements are the kit's own and are never gated.
+The slew limit of a load pin is the receiving pin's `max_transition` where the SPEF names the receiving cell (`*D` on an `*I` entry) and its Liberty gives one, and else the receiving library's `default_max_transition`. A pin with no receiving cell, such as a macro's output port, takes the driving twin's own library, so the limit is 1.5 ns at tt and ff and 5 ns at ss for all of tests/cases. The slew table's Receiver column names the cell and pin behind each load pin, or says that none is named. `--slew-limit PS` sets one limit for every pin instead. A slew is compared in the receiving library's definition, so an hdll slew into an hd cell is the 20 to 80% time divided by 1.0, not 0.75. The loaded Elmore delay is the first moment from the driver's output pin with the point's load at every load pin (design review R3). The kit tables are run at every index point unless `--kit-points` names positions, as CI does with 1,4,7 on net_ladder3 and net_tree2. Their disagreements are the kit's own and are never gated.
 
 The report exits with an error when a net's model misses or a session fails or is refused, after it has written findings that say which. `odrin report --verify NAME.md` checks the findings in two ways. It reads the slew table back and fails where a margin is not its limit less its slew, where a verdict is not the one its margins give, where a row is missing or stands twice for the nets, pairs and corners that the findings list, or where the summary does not follow from the table. Then it takes the row where the two twins differ most, simulates that net, pair and corner again with the cache bypassed, and fails unless both twins' slews agree with the findings within 0.05 ps (half the last printed digit) plus 0.01%. The same deck gives the same figures on the same ngspice, so the share only allows for another host. It fails too when no row's twins differ by more than twice that allowance, because a swap of the two columns could not be seen there. Only that one row is simulated again: the check catches a finding that is written wrongly, not a simulation that changed since. CI runs both on its fixed sample, and the planted fault `column_swap` swaps the hd and hdll columns of the slew table, which the check must catch.
 
