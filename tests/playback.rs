@@ -1,5 +1,7 @@
 // Playback decks against a hand-written deck, the step size and concurrent runs
 
+mod common;
+
 use std::path::PathBuf;
 use std::process::Command;
 
@@ -12,17 +14,7 @@ use odrin::sim::measure::Comparison;
 
 /// Three sections of 100 ohm and 10 fF from drv to ld0, as in the hand-written deck.
 fn ladder3() -> Net {
-    let mut net = Net { name: "hand_ladder".into(), ..Net::default() };
-    for name in ["drv", "a", "b", "ld0"] {
-        net.intern(name);
-    }
-    for (a, b) in [(0, 1), (1, 2), (2, 3)] {
-        net.resistors.push(Resistor { a, b, ohms: 100.0 });
-        net.capacitors.push(Capacitor { node: b, farads: 10e-15 });
-    }
-    net.ports.push(Port { name: "drv".into(), node: 0, role: Role::Driver });
-    net.ports.push(Port { name: "ld0".into(), node: 3, role: Role::Load });
-    net
+    common::hand_ladder("hand_ladder")
 }
 
 /// One point (60 ps, 7 fF) of the playback deck of the ladder with the hd buf_4 at tt.

@@ -1,5 +1,7 @@
 // odrin report: each column against a hand calculation, the picks and limits, and bad input
 
+mod common;
+
 use std::io::Read;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
@@ -10,7 +12,6 @@ use odrin::findings::{results, verify};
 use odrin::kit::pairs::Pair;
 use odrin::kit::{self, Library};
 use odrin::kit_tables::{Entry, Kind};
-use odrin::net::{Capacitor, Net, Port, Resistor, Role};
 use odrin::reduce::moments;
 use odrin::sim::deck::Edge;
 
@@ -152,20 +153,6 @@ fn the_worst_slew_and_the_twin_that_meets_in_either_order() {
     assert!(report::slew_rows(&points[..1], &pairs, |_| Ok(limit(1.5e-9)), |_| Ok(1.0)).is_err());
 }
 
-fn hand_ladder() -> Net {
-    let mut net = Net { name: "net_a".into(), ..Net::default() };
-    for name in ["drv", "a", "b", "ld0"] {
-        net.intern(name);
-    }
-    for (a, b) in [(0, 1), (1, 2), (2, 3)] {
-        net.resistors.push(Resistor { a, b, ohms: 100.0 });
-        net.capacitors.push(Capacitor { node: b, farads: 10e-15 });
-    }
-    net.ports.push(Port { name: "drv".into(), node: 0, role: Role::Driver });
-    net.ports.push(Port { name: "ld0".into(), node: 3, role: Role::Load });
-    net
-}
-
 fn row(twin: &str, cload: f64, wire: f64) -> Row {
     let figures = Figures { stage: 100e-12, wire, slew: 50e-12 };
     Row {
@@ -189,7 +176,7 @@ fn row(twin: &str, cload: f64, wire: f64) -> Row {
 fn elmore_optimism_of_a_three_node_ladder_by_hand() {
     println!("three sections of 100 ohm and 10 fF with 1 fF at ld0: Elmore 6.3 ps by hand; wire delays just inside and past max(2 ps, 5%)");
     // 100 ohm x (31 + 21 + 11) fF
-    let net = hand_ladder();
+    let net = common::hand_ladder("net_a");
     let elmore = |row: &Row| -> Result<f64, String> { Ok(moments::elmore(&net, row.cload).map_err(|e| e.to_string())?[0]) };
     assert!((elmore(&row("x", 1e-15, 0.0)).unwrap() - 6.3e-12).abs() < 1e-6 * 6.3e-12);
 

@@ -1,10 +1,13 @@
-// Exact rational matrices for the reduction tests
+// Exact rational matrices for the reduction tests, and the hand ladder
+
+#![allow(dead_code)]
 
 use nalgebra::DMatrix;
 use num_bigint::BigInt;
 use num_rational::BigRational;
 use num_traits::{ToPrimitive, Zero};
 
+use odrin::net::{Capacitor, Net, Port, Resistor, Role};
 use odrin::reduce::System;
 
 pub type Rational = BigRational;
@@ -70,4 +73,20 @@ pub fn exact_moments(g: &Exact, c: &Exact, b: &Exact, count: usize) -> Vec<Exact
         x = solve(g, &negate(&product(c, &x)));
     }
     out
+}
+
+/// Three sections of 100 ohm and 10 fF from drv to ld0, whose Elmore delay
+/// is 6 ps plus 0.3 ps for each fF at ld0.
+pub fn hand_ladder(name: &str) -> Net {
+    let mut net = Net { name: name.into(), ..Net::default() };
+    for node in ["drv", "a", "b", "ld0"] {
+        net.intern(node);
+    }
+    for (a, b) in [(0, 1), (1, 2), (2, 3)] {
+        net.resistors.push(Resistor { a, b, ohms: 100.0 });
+        net.capacitors.push(Capacitor { node: b, farads: 10e-15 });
+    }
+    net.ports.push(Port { name: "drv".into(), node: 0, role: Role::Driver });
+    net.ports.push(Port { name: "ld0".into(), node: 3, role: Role::Load });
+    net
 }
