@@ -212,11 +212,18 @@ pub fn summary_disagrees(text: &str, rows: &[Written]) -> Result<Vec<String>, St
             let column = ["both", "hd only", "hdll only", "neither"].iter().position(|v| *v == verdict_of(short)).expect("a verdict");
             columns[column].push(pair);
         }
-        for (index, names) in columns.iter().enumerate() {
-            let written: Vec<&str> = line[2 + index].split(',').map(str::trim).filter(|n| !n.is_empty()).collect();
+        for (index, names) in columns.iter_mut().enumerate() {
+            let mut written: Vec<&str> = line[2 + index].split(',').map(str::trim).filter(|n| !n.is_empty()).collect();
+            written.sort();
+            names.sort();
             if written != names.iter().map(String::as_str).collect::<Vec<_>>() {
                 out.push(format!("the summary of {} at {} gives '{}' where the slew table gives '{}'", net, corner, line[2 + index], names.join(", ")));
             }
+        }
+    }
+    for (net, corner) in crate::lists::once(rows.iter().map(|r| (r.net.clone(), r.corner.clone()))) {
+        if !body.iter().any(|line| line[0] == net && line[1] == corner) {
+            out.push(format!("the summary has no line for {} at {}", net, corner));
         }
     }
     Ok(out)
@@ -227,7 +234,7 @@ pub fn most_different(rows: &[Written]) -> Option<&Written> {
     crate::lists::largest(rows, |row| (row.slews[0] - row.slews[1]).abs())
 }
 
-/// The first column of the table of a section whose first heading is `first`.
+/// One column of the table of a section whose first heading is `first`.
 fn column_of(text: &[(Vec<String>, Vec<Vec<String>>)], first: &str, column: &str) -> Result<Vec<String>, String> {
     let (head, body) = text.iter().find(|(head, _)| head.first().map(String::as_str) == Some(first)).ok_or_else(|| format!("the section '{}' has no {} table", report::NETS_HEADING, first))?;
     let at = head.iter().position(|h| h == column).ok_or_else(|| format!("the {} table has no column {}", first, column))?;
@@ -384,6 +391,23 @@ pub fn verify(path: &Path, progress: &dyn Fn(&str)) -> Result<String, String> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn a_summary_that_does_not_follow_from_the_slew_table() {
+        println!("a summary line that agrees in another order, one with a pair in the wrong column, and a net with no line");
+        let rows = vec![written("a", 1.2, 1.6), written("a", 1.0, 1.1), written("b", 1.6, 1.7)];
+        let mut rows = rows;
+        rows[1].pair = "inv_1".into();
+        let text = |lines: &str| {
+            format!("{}\n\n| Net | Corner | Both twins meet | Only hd meets | Only hdll meets | Neither meets |\n|---|---|---|---|---|---|\n{}\n## Next\n", report::SUMMARY_HEADING, lines)
+        };
+        let good = "| `a` | tt_025C_1v80 | inv_1 | buf_4 |  |  |\n| `b` | tt_025C_1v80 |  |  |  | buf_4 |";
+        assert!(summary_disagrees(&text(good), &rows).unwrap().is_empty());
+        let moved = "| `a` | tt_025C_1v80 | inv_1, buf_4 |  |  |  |\n| `b` | tt_025C_1v80 |  |  |  | buf_4 |";
+        assert_eq!(summary_disagrees(&text(moved), &rows).unwrap().len(), 2);
+        let missing = "| `a` | tt_025C_1v80 | inv_1 | buf_4 |  |  |";
+        assert!(summary_disagrees(&text(missing), &rows).unwrap()[0].contains("no line for b"));
+    }
 
     #[test]
     fn table_cells_with_bars_and_names() {
