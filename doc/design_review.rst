@@ -33,7 +33,7 @@ Rows R1 to R10 come from the first review. Rows S1 and S2 come from the second, 
      - The whole sign-off matrix does not fit in CI.
      - high
      - CI signs off a fixed sample, and ``-D set=full`` takes every net and pair.
-     - ``.ci/run`` prints the time of every step and the whole. The sample holds net_branch3 and net_ladder10 with all six pairs at the three corners, the path of net_branch3 then net_tree2 with all six pairs, the kit tables at index positions 1, 3, 5 and 7 and the two faults. net_m2_400u cannot join it yet (row N4, ``unbuilt:net_m2_400u``). ``.ci/run`` on a clean clone pinned to two cores took 2,091 s, 1,620 s of it for the sign-off, on commit d521208. One deck serves every corner, so its settle time covers the slowest driver at ss; the decks were brought within the budget by a settle time for each grid point, by keeping only the measured vectors and by a largest step of 2 ps (the path session of a21oi_2 at ss went from 7 minutes to 81 s).
+     - ``.ci/run`` prints the time of every step and the whole. The sample holds net_branch3 and net_ladder10 with all six pairs at the three corners, the path of net_branch3 then net_tree2 with all six pairs, the kit tables at index positions 1, 3, 5 and 7 and the three faults. net_m2_400u cannot join it yet (row N4, ``unbuilt:net_m2_400u``). ``.ci/run`` on a clean clone pinned to two cores took 2,091 s, 1,620 s of it for the sign-off, on commit d521208. One deck serves every corner, so its settle time covers the slowest driver at ss; the decks were brought within the budget by a settle time for each grid point, by keeping only the measured vectors and by a largest step of 2 ps (the path session of a21oi_2 at ss went from 7 minutes to 81 s). The step "report" adds ``odrin report`` on net_ladder3 and net_tree2, the two lightest nets, with all six pairs at three corners; on b6144c5 it took 780 s and the whole run 3,277 s on two cores (``doc/results.md``).
    * - R5
      - The Krylov basis and the reduced matrices of the worked examples are irrational, so exact rationals cannot hold them.
      - medium

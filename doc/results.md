@@ -109,7 +109,7 @@ The loaded Elmore delay was optimistic by more than max(2 ps, 5%) at 44 of 11,23
 |---|---|---|
 | `left_basis` | the passivity check of `odrin reduce` | refused with "not passive" |
 | `lumped_driver` | `branch3_buf_4_wire` | wire ratio 11.2 to 20, the worst at tt |
-| `column_swap` | `odrin report --verify` of a report of net_ladder10 with the inv_1 twins at tt | refused: findings 3.4035 and 2.7533 ns against a fresh 2.7533 and 3.4035 ns, the hd and hdll figures the other way round (a worktree of 123ef38 with the patch applied, run outside `signoff`) |
+| `column_swap` | `odrin report --verify` of a report of net_ladder10 with the inv_1 twins at tt | refused: findings 3.4035 and 2.7533 ns against a fresh 2.7533 and 3.4035 ns, the hd and hdll figures the other way round (a worktree of 123ef38 with the patch applied, run outside `signoff`); in the sign-off of `.ci/run` on 06efb42 on net_ladder10 the command printed 'disagrees with a fresh simulation' |
 
 ## Runs
 
@@ -123,5 +123,9 @@ The loaded Elmore delay was optimistic by more than max(2 ps, 5%) at 44 of 11,23
 | `odrin report` of tests/cases and the routed net, six pairs, three corners | 180d59d, ngspice from the cache above and of the kit tables' first run | 8 cores, six at a time | 85 s | not a sign-off; `doc/findings.md` |
 | `.ci/run` on a clean clone, empty HOME | d521208 | 2 cores (taskset) | 2,091 s, of which 1,620 s sign-off | SIGNOFF PASS on the sample set (46 rows, two faults) |
 | `.ci/run` on a clean clone, empty HOME | b15ba6b | 2 cores (taskset) | 2,106 s, of which 97 s the step "sta reads" (51 s of it the compare of net_branch3 at three corners) and 1,498 s sign-off | SIGNOFF PASS on the sample set (46 rows, two faults) |
+| `.ci/run` on a clean clone, empty HOME | 06efb42 | 2 cores (taskset), other runs on the machine's other cores | 3,956 s, of which 1,201 s the step "report" on net_branch3 and net_ladder10 with kit points 1,3,5,7, the sample that b6144c5 replaced | SIGNOFF PASS on the sample set (46 rows, three faults) |
+| `.ci/run` on a clean clone, empty HOME | b6144c5 | 2 cores (taskset) | 3,277 s: build 146 s, tests 438 s, report 780 s, report verify 40 s, sta reads 79 s, sign-off 1,788 s (spec rows 1,592 s, faults 193 s) | SIGNOFF PASS on the sample set (46 rows, three faults) |
 
 The playback and path figures above come from the full run on d521208. The full run on 5e76bb0 gave the same worst ratio of every net and the same worst path error to the places shown, and the same plain kit-table medians. Both full runs and CI caught the faults with the same figures. The commits after d521208 change no deck. `odrin signoff-benches` on 5e76bb0 writes the same decks, and its bench files differ only by the row left out at ss.
+
+The step "report" of `.ci/run` plays 36 sessions (net_ladder3 and net_tree2, six pairs, three corners) and the kit tables at index positions 1, 4 and 7, and took 780 s on two cores in the run of b6144c5, where the plan allows it 8 minutes. A session of the sample takes 33 to 64 s on this machine (ebufn_2 on net_ladder3 at ss 33 s, mux2_4 on net_ladder3 at tt 59 s, ebufn_2 on net_tree2 at ss 64 s, each timed with `odrin compare --no-cache` on one core with the binary of 180d59d), not the 18 to 37 s that the plan took from buf_4, because a deck's length is set by its slowest driver's settle time and its largest step of 2 ps. The whole run ended 5.4 minutes inside the 60-minute bound. The `column_swap` fault of that run printed 'disagrees with a fresh simulation', and the verify step simulated net_tree2 with the ebufn_2 twins at tt again and agreed with its findings (1.0621 and 1.3736 ns).
