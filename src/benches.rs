@@ -71,7 +71,7 @@ const ODRIN: &str = "target/release/odrin";
 
 /// Short name of a pair, from its hd cell (`buf_4`).
 pub fn pair_name(hd: &str) -> &str {
-    hd.rsplit("__").next().unwrap_or(hd)
+    kit::short_name(hd)
 }
 
 pub fn net_name(net: &str) -> &str {

@@ -84,7 +84,7 @@ struct ReportArgs {
     #[arg(long)]
     no_cache: bool,
     /// Simulate again, with the cache bypassed, the slew row of this findings file whose twins differ most, and compare
-    #[arg(long, conflicts_with_all = ["cells", "nets", "output", "slew_limit", "no_cache"])]
+    #[arg(long, conflicts_with_all = ["cells", "nets", "output", "corner", "slew_limit", "kit_points", "no_cache"])]
     verify: Option<PathBuf>,
 }
 

@@ -15,10 +15,7 @@ fn fail<E: std::fmt::Display>(context: &str) -> impl Fn(E) -> String + '_ {
 
 /// Short label of a cell's library, used in figure names.
 pub fn label(cell: &str) -> Result<&'static str, String> {
-    match Library::of_cell(cell).map_err(fail(cell))? {
-        Library::Hd => Ok("hd"),
-        Library::Hdll => Ok("hdll"),
-    }
+    Library::of_cell(cell).map(Library::label).map_err(fail(cell))
 }
 
 pub fn thresholds(header: &liberty::Header) -> Thresholds {

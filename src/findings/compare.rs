@@ -6,6 +6,7 @@ use std::path::{Path, PathBuf};
 use rayon::prelude::*;
 
 use crate::kit::{self, Corner, Library, pairs::Pair};
+use crate::lists::{largest, once};
 use crate::model::red::RedFile;
 use crate::net::Net;
 use crate::playback;
@@ -91,30 +92,17 @@ pub struct Worst<'a> {
     pub slew: (f64, &'a Row),
 }
 
-fn larger<'a>(best: Option<(f64, &'a Row)>, candidate: (f64, &'a Row)) -> Option<(f64, &'a Row)> {
-    match best {
-        Some(best) if best.0.abs() >= candidate.0.abs() => Some(best),
-        _ => Some(candidate),
-    }
-}
-
 /// The worst departures of every twin, corner and calculator, in the order
-/// the rows first name them. A departure that is not a number fails.
+/// the rows first name them; the first of equal ones. A departure that is
+/// not a number fails.
 pub fn worst(rows: &[Row]) -> Result<Vec<Worst<'_>>, String> {
-    let mut groups: Vec<(String, String)> = Vec::new();
-    for row in rows {
-        let key = (row.twin.clone(), row.corner.clone());
-        if !groups.contains(&key) {
-            groups.push(key);
-        }
-    }
     let mut out = Vec::new();
-    for (twin, corner) in groups {
+    for (twin, corner) in once(rows.iter().map(|r| (r.twin.clone(), r.corner.clone()))) {
         for calculator in 0..CALCULATORS.len() {
-            let (mut stage, mut slew) = (None, None);
+            let mut found = Vec::new();
             for row in rows.iter().filter(|r| r.twin == twin && r.corner == corner) {
-                let (stage_departure, slew_departure) = row.departures(calculator);
-                if !stage_departure.is_finite() || !slew_departure.is_finite() {
+                let (stage, slew) = row.departures(calculator);
+                if !stage.is_finite() || !slew.is_finite() {
                     return Err(format!(
                         "{} at {}: no departure at {} {} point {} ({})",
                         twin,
@@ -125,12 +113,10 @@ pub fn worst(rows: &[Row]) -> Result<Vec<Worst<'_>>, String> {
                         CALCULATORS[calculator]
                     ));
                 }
-                stage = larger(stage, (stage_departure, row));
-                slew = larger(slew, (slew_departure, row));
+                found.push((stage, slew, row));
             }
-            if let (Some(stage), Some(slew)) = (stage, slew) {
-                out.push(Worst { twin: twin.clone(), corner: corner.clone(), calculator, stage, slew });
-            }
+            let (Some(stage), Some(slew)) = (largest(&found, |f| f.0.abs()), largest(&found, |f| f.1.abs())) else { continue };
+            out.push(Worst { twin: twin.clone(), corner: corner.clone(), calculator, stage: (stage.0, stage.2), slew: (slew.1, slew.2) });
         }
     }
     Ok(out)

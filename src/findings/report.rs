@@ -449,16 +449,9 @@ fn library_time(seconds: f64, limit: &Limit) -> String {
     format!("{:.4}", seconds / limit.time_unit)
 }
 
-fn label(twin: &str) -> &'static str {
-    match Library::of_cell(twin) {
-        Ok(Library::Hd) => "hd",
-        _ => "hdll",
-    }
-}
-
-/// A twin's name without its library prefix (`buf_4`).
-fn short(twin: &str) -> &str {
-    twin.rsplit("__").next().unwrap_or(twin)
+/// A twin's library label, or the cell's own name for a cell of neither library.
+fn label(twin: &str) -> &str {
+    Library::of_cell(twin).map(Library::label).unwrap_or(twin)
 }
 
 fn place(row: &Row) -> String {
@@ -644,7 +637,7 @@ pub fn render(findings: &Findings) -> String {
             ps(point.row.full.wire),
             ps(point.elmore),
             point.shortfall() * 1e12,
-            short(&point.row.twin),
+            kit::short_name(&point.row.twin),
             place(&point.row)
         );
     }

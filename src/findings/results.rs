@@ -182,10 +182,7 @@ pub fn parse_kit(text: &str) -> Result<Vec<Entry>, String> {
         };
         let cell = fields[0].clone();
         let library = Library::of_cell(&cell).map_err(|e| fail(e.to_string()))?;
-        let label = match library {
-            Library::Hd => "hd",
-            Library::Hdll => "hdll",
-        };
+        let label = library.label();
         if fields[1] != label {
             return Err(fail(format!("{} is a cell of {}, not of {}", cell, label, fields[1])));
         }
@@ -199,7 +196,7 @@ pub fn parse_kit(text: &str) -> Result<Vec<Entry>, String> {
             return Err(fail("table value 0 ps, so no relative error can be taken".into()));
         }
         entries.push(Entry {
-            pair: cell[library.prefix().len()..].to_string(),
+            pair: crate::kit::short_name(&cell).to_string(),
             cell,
             label: label.to_string(),
             edge: edge(&fields[2]).map_err(fail)?,

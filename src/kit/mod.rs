@@ -40,6 +40,14 @@ impl Library {
         }
     }
 
+    /// Short label of the library, used in figure names and tables (hd, hdll).
+    pub fn label(self) -> &'static str {
+        match self {
+            Library::Hd => "hd",
+            Library::Hdll => "hdll",
+        }
+    }
+
     /// Cell name prefix, for example `sky130_fd_sc_hd__`.
     pub fn prefix(self) -> &'static str {
         match self {
@@ -84,6 +92,12 @@ impl Library {
             Library::Hdll => root.join("sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl"),
         }
     }
+}
+
+/// A cell's name without its library's prefix (`buf_4`), or the whole name
+/// for a cell of neither library.
+pub fn short_name(cell: &str) -> &str {
+    Library::ALL.iter().find_map(|library| cell.strip_prefix(library.prefix())).unwrap_or(cell)
 }
 
 impl fmt::Display for Library {
