@@ -9,11 +9,12 @@ proc label_at {text layer x y} {
     label $text c $layer
 }
 
-# Magic 8.3.629 needs two passes to keep the port names apart. extresist
-# crashes on a net that carries two ports, and ext2spice folds every
-# plain label of a net into one node name. So the network is extracted
-# with plain labels, and the labels become ports only for the netlister,
-# which then keeps them as separate nodes.
+# Magic 8.3.629's extresist keeps a drawn wire's resistance but not its
+# capacitance to the substrate, so odrin import reads two files of this one
+# run: the plain extraction's NAME.ext (the net's substrate and coupling
+# capacitance) and extresist's NAME.res.ext (the resistor network with node
+# coordinates). The port labels are plain labels: extresist keeps each as
+# a node of its own name.
 proc extract_net {name folder} {
     global port_labels
     crashbackups stop
@@ -54,23 +55,9 @@ proc extract_net {name folder} {
         label_at {*}$entry
     }
 
-    # network with plain labels
+    # the plain extraction, then the resistor network from it
     extract path $folder
     extract style ngspice()
     extract all
     extresist all
-
-    # ports for the netlister
-    set index 0
-    foreach entry $port_labels {
-        label_box {*}[lrange $entry 2 3]
-        port make [incr index]
-    }
-    extract all
-
-    ext2spice format ngspice
-    ext2spice cthresh 0
-    ext2spice rthresh 0
-    ext2spice extresist on
-    ext2spice -p $folder -o $folder/$name.spice
 }

@@ -28,19 +28,25 @@ const fn case(name: &'static str, file: &'static str) -> Case {
 
 /// Every net with a playback bench in the full set, unless it stands on the
 /// open list as a miss.
-pub const CASES: [Case; 7] = [
+pub const CASES: [Case; 12] = [
     case("net_branch3", "tests/cases/net_branch3.spef"),
     case("net_ladder3", "tests/cases/net_ladder3.spef"),
     case("net_ladder10", "tests/cases/net_ladder10.spef"),
     case("net_ladder100", "tests/cases/net_ladder100.spef"),
     case("net_tree2", "tests/cases/net_tree2.spef"),
     case("net_tree3", "tests/cases/net_tree3.spef"),
+    // drawn in Magic between kit cells (layout/draw.tcl)
+    case("net_m1_100u", "tests/cases/net_m1_100u.spef"),
+    case("net_m1_400u", "tests/cases/net_m1_400u.spef"),
+    case("net_m2_100u", "tests/cases/net_m2_100u.spef"),
+    case("net_m2_400u", "tests/cases/net_m2_400u.spef"),
+    case("net_route_branch", "tests/cases/net_route_branch.spef"),
     // the routed net with the most pins, which comes out full order
     Case { name: "net_gcd_net_1", file: "tests/fixtures/gcd/6_final.spef", net: Some("net_1") },
 ];
 
 /// Nets of the fixed sample that CI signs off whole.
-pub const SAMPLE_NETS: [&str; 2] = ["net_branch3", "net_ladder10"];
+pub const SAMPLE_NETS: [&str; 2] = ["net_branch3", "net_m2_400u"];
 
 /// The open list, whose `miss:` rows take nets out of the full set.
 pub const PENDING: &str = "signoff/pending";

@@ -43,7 +43,7 @@ enum Command {
     Gen(GenCommand),
     /// Read and check one net of a SPEF file and print its size and totals
     Info(InfoArgs),
-    /// Write one net of a Magic RC netlist as SPEF
+    /// Write one net that Magic drew and extracted as SPEF, from NAME.ext and NAME.res.ext of one run
     Import(ImportArgs),
     /// Write the sign-off bench files, decks and models
     SignoffBenches(BenchArgs),
@@ -196,17 +196,16 @@ struct CheckArgs {
 
 #[derive(Args)]
 struct ImportArgs {
-    /// The netlist that ext2spice wrote with extresist on
-    netlist: PathBuf,
+    /// The plain extraction's NAME.ext, which holds the net's capacitance
+    ext: PathBuf,
+    /// extresist's NAME.res.ext of the same Magic run, which holds its resistor network
+    res_ext: PathBuf,
     /// The net, as Magic names it
     #[arg(long)]
     net: String,
     /// Nodes of the ports, the driver first
     #[arg(long, value_delimiter = ',', required = true)]
     ports: Vec<String>,
-    /// The node that Magic gives the substrate; capacitance to it, or to 0, is grounded
-    #[arg(long, default_value = magic::SUBSTRATE)]
-    substrate: String,
     #[arg(short, long)]
     output: PathBuf,
 }
@@ -649,17 +648,24 @@ fn write_sized(net: &Net, output: &Path, shape: &str) -> Result<(), String> {
 
 fn import(args: ImportArgs) -> Result<(), String> {
     odrin::files::output_file(&args.output, "NAME.spef")?;
-    let netlist = magic::read(&args.netlist).map_err(|e| e.to_string())?;
-    let net = netlist.to_net(&args.net, &args.ports, &args.substrate).map_err(|e| e.to_string())?;
-    write_atomic(&args.output, &netlist.spef(&net)).map_err(|e| format!("{}: {}", args.output.display(), e))?;
+    if args.ext.to_string_lossy().ends_with(".res.ext") {
+        return Err(format!("{}: give the plain extraction's NAME.ext first, then NAME.res.ext", args.ext.display()));
+    }
+    let extraction = magic::read_ext(&args.ext).map_err(|e| e.to_string())?;
+    let networks = magic::read_res_ext(&args.res_ext).map_err(|e| e.to_string())?;
+    let (net, spread) = magic::to_net(&extraction, &networks, &args.net, &args.ports).map_err(|e| e.to_string())?;
+    write_atomic(&args.output, &magic::spef_text(&net, &spread, &args.ext, &args.res_ext))
+        .map_err(|e| format!("{}: {}", args.output.display(), e))?;
     println!(
-        "wrote {} ({} nodes, {} resistors, {:.3} ohm, {:.4} fF grounded, {:.4} fF coupled)",
+        "wrote {} ({} nodes, {} resistors, {:.3} ohm, {:.4} fF grounded, {:.4} fF coupled, {:.3} um of wire in {} sections)",
         args.output.display(),
         net.nodes.len(),
         net.resistors.len(),
         net.total_resistance(),
         net.capacitors.iter().map(|c| c.farads).sum::<f64>() * 1e15,
-        net.couplings.iter().map(|c| c.farads).sum::<f64>() * 1e15
+        net.couplings.iter().map(|c| c.farads).sum::<f64>() * 1e15,
+        spread.length,
+        spread.sections
     );
     Ok(())
 }

@@ -56,11 +56,11 @@ fn case_nets() -> Vec<Net> {
         "tests/cases/net_tree3.spef",
         "tests/cases/net_branch3.spef",
         "tests/cases/routed/pins.spef",
-        "tests/cases/magic/net_m1_100u.spef",
-        "tests/cases/magic/net_m1_400u.spef",
-        "tests/cases/magic/net_m2_100u.spef",
-        "tests/cases/magic/net_m2_400u.spef",
-        "tests/cases/magic/net_route_branch.spef",
+        "tests/cases/net_m1_100u.spef",
+        "tests/cases/net_m1_400u.spef",
+        "tests/cases/net_m2_100u.spef",
+        "tests/cases/net_m2_400u.spef",
+        "tests/cases/net_route_branch.spef",
     ];
     for file in files {
         let found = nets_of(file);

@@ -1,4 +1,11 @@
-// Magic RC netlist reader
+// Import of a net that Magic drew and extracted: the plain extraction's
+// .ext and extresist's .res.ext of one run
+//
+// Magic 8.3.629's extresist keeps a drawn wire's resistance and loses its
+// capacitance to the substrate (README, section Drawn nets). So the
+// resistor network and its node coordinates come from the .res.ext file,
+// the net's substrate and coupling capacitance from the .ext file, and the
+// capacitance is spread over the network by length.
 
 use std::collections::{HashMap, HashSet};
 use std::path::Path;
@@ -6,331 +13,521 @@ use std::path::Path;
 use super::network::{Capacitor, Coupling, Net, Port, Resistor, Role};
 use super::spef::{self, FileError, decimal_value};
 
-/// The first line of every netlist that ext2spice writes in ngspice format.
-const TITLE: &str = "* NGSPICE file created from ";
+/// A run of wire is cut into sections of at most this length, in um.
+pub const SECTION_UM: f64 = 10.0;
 
-/// Where Magic's sky130A setup sends capacitance to the substrate.
-pub const SUBSTRATE: &str = "VSUBS";
+/// A resistor whose ends lie at most this far apart (Manhattan, in um) is
+/// inside a pad or a contact stack, and carries no capacitance.
+pub const PAD_UM: f64 = 1.0;
 
-/// One R or C card, value in ohms or farads.
+/// The `scale RSCALE CSCALE LSCALE` line of both files. Capacitances are in
+/// attofarads times CSCALE, resist values in ohms times RSCALE / 1000, and
+/// a coordinate unit is LSCALE times 1e-8 um (5 nm for sky130A, where
+/// LSCALE is 500000; tests/import.rs pins it by the drawn 400 um line).
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Scale {
+    pub resist: f64,
+    pub cap: f64,
+    pub length: f64,
+}
+
+impl Scale {
+    pub fn farads(&self, value: f64) -> f64 {
+        value * self.cap * 1e-18
+    }
+
+    pub fn ohms(&self, value: f64) -> f64 {
+        value * self.resist / 1000.0
+    }
+
+    pub fn microns(&self, value: f64) -> f64 {
+        value * self.length * 1e-8
+    }
+}
+
+/// A `node` line of the .ext file: the node's name and its capacitance to
+/// the substrate.
 #[derive(Debug, Clone, PartialEq)]
-pub struct Element {
+pub struct ExtNode {
     pub name: String,
-    pub a: String,
-    pub b: String,
-    pub value: f64,
+    pub farads: f64,
     pub line: usize,
 }
 
-/// The parasitics of an ext2spice netlist. Device cards are checked and
-/// counted, but not kept.
+/// A `cap` line of the .ext file: a coupling capacitance between two nodes.
+#[derive(Debug, Clone, PartialEq)]
+pub struct ExtCap {
+    pub a: String,
+    pub b: String,
+    pub farads: f64,
+    pub line: usize,
+}
+
+/// The plain extraction of one flat cell.
 #[derive(Debug, Clone)]
-pub struct Netlist {
+pub struct Extraction {
     pub origin: String,
-    /// The text of the title line after `* `.
-    pub title: String,
-    pub resistors: Vec<Element>,
-    pub capacitors: Vec<Element>,
-    pub devices: usize,
+    pub scale: Scale,
+    pub nodes: Vec<ExtNode>,
+    pub equivalent: Vec<(String, String)>,
+    pub caps: Vec<ExtCap>,
+    pub substrate: Option<String>,
 }
 
-pub fn read(path: &Path) -> Result<Netlist, FileError> {
-    let text = spef::read_text(path)?;
-    parse(&text, &path.display().to_string())
+/// An `rnode` of extresist: a node of the split net at a point of the layout.
+#[derive(Debug, Clone, PartialEq)]
+pub struct RNode {
+    pub name: String,
+    pub x: f64,
+    pub y: f64,
+    pub line: usize,
 }
 
-/// Reads exactly what Magic 8.3 writes with `ext2spice format ngspice` and
-/// `ext2spice extresist on`: the title line, blank lines, X device cards,
-/// and R and C cards of one line each. A C card may end in `$ **FLOATING`,
-/// which Magic puts on capacitance to the substrate. Anything else is
-/// refused with its line.
-pub fn parse(text: &str, origin: &str) -> Result<Netlist, FileError> {
-    let fail = |line: usize, message: String| FileError { origin: origin.to_string(), line: Some(line), message };
-    if text.trim().is_empty() {
-        return Err(FileError { origin: origin.to_string(), line: None, message: "the file is empty".to_string() });
+/// A `resist` line of extresist, in ohms.
+#[derive(Debug, Clone, PartialEq)]
+pub struct RResistor {
+    pub a: String,
+    pub b: String,
+    pub ohms: f64,
+    pub line: usize,
+}
+
+/// One net that extresist split, from its `killnode` line to the next.
+#[derive(Debug, Clone)]
+pub struct Split {
+    pub net: String,
+    pub line: usize,
+    pub nodes: Vec<RNode>,
+    pub resistors: Vec<RResistor>,
+}
+
+/// The resistor networks of a .res.ext file.
+#[derive(Debug, Clone)]
+pub struct Networks {
+    pub origin: String,
+    pub scale: Scale,
+    pub splits: Vec<Split>,
+}
+
+fn refuse(origin: &str, line: Option<usize>, message: String) -> FileError {
+    FileError { origin: origin.to_string(), line, message }
+}
+
+/// The fields of a line, with the quotes of a quoted name taken off.
+fn fields(raw: &str) -> Result<Vec<&str>, String> {
+    let mut out = Vec::new();
+    for token in raw.split_ascii_whitespace() {
+        let quoted = token.starts_with('"');
+        if quoted != (token.len() >= 2 && token.ends_with('"')) {
+            return Err(format!("unbalanced quote in {token}"));
+        }
+        out.push(if quoted { &token[1..token.len() - 1] } else { token });
     }
+    Ok(out)
+}
 
-    let mut netlist = Netlist {
-        origin: origin.to_string(),
-        title: String::new(),
-        resistors: Vec::new(),
-        capacitors: Vec::new(),
-        devices: 0,
-    };
+fn number(token: &str, what: &str) -> Result<f64, String> {
+    decimal_value(token, 0).ok_or_else(|| format!("{what} '{token}' is not a number"))
+}
+
+fn scale(tokens: &[&str]) -> Result<Scale, String> {
+    if tokens.len() != 4 {
+        return Err(format!("expected 'scale RSCALE CSCALE LSCALE', found {} fields", tokens.len()));
+    }
+    let mut values = [0.0; 3];
+    for (value, token) in values.iter_mut().zip(&tokens[1..]) {
+        *value = number(token, "scale")?;
+        if *value <= 0.0 {
+            return Err(format!("scale {token} is not above 0"));
+        }
+    }
+    Ok(Scale { resist: values[0], cap: values[1], length: values[2] })
+}
+
+/// Keywords of a .ext file that hold nothing the import needs.
+const EXT_SKIPPED: [&str; 9] = ["timestamp", "version", "tech", "style", "resistclasses", "parameters", "port", "device", "attr"];
+
+pub fn read_ext(path: &Path) -> Result<Extraction, FileError> {
+    let text = spef::read_text(path)?;
+    parse_ext(&text, &path.display().to_string())
+}
+
+/// Reads the plain extraction of one flat cell as Magic 8.3 writes it. Lines
+/// whose keyword names nothing the import needs are passed over; a
+/// hierarchical cell (`use`, `merge`) and any other keyword are refused with
+/// the line.
+pub fn parse_ext(text: &str, origin: &str) -> Result<Extraction, FileError> {
+    if text.trim().is_empty() {
+        return Err(refuse(origin, None, "the file is empty".to_string()));
+    }
+    let mut scale_seen: Option<Scale> = None;
+    let mut nodes = Vec::new();
+    let mut equivalent = Vec::new();
+    let mut caps = Vec::new();
+    let mut substrate = None;
     let mut names = HashSet::new();
     for (index, raw) in text.lines().enumerate() {
         let line = index + 1;
-        if line == 1 {
-            let Some(rest) = raw.strip_prefix(TITLE) else {
-                return Err(fail(line, format!("not a netlist from Magic: expected a first line that starts with '{TITLE}'")));
-            };
-            netlist.title = format!("NGSPICE file created from {}", rest.trim_end());
+        let fail = |message: String| refuse(origin, Some(line), message);
+        let tokens = fields(raw).map_err(fail)?;
+        let Some(&keyword) = tokens.first() else { continue };
+        if EXT_SKIPPED.contains(&keyword) {
             continue;
         }
-        let tokens: Vec<&str> = raw.split_ascii_whitespace().collect();
-        let Some(first) = tokens.first() else { continue };
-        if !names.insert(first.to_string()) {
-            return Err(fail(line, format!("a second card named {first}")));
+        if keyword == "scale" {
+            scale_seen = Some(scale(&tokens).map_err(fail)?);
+            continue;
         }
-        match first.as_bytes()[0] {
-            b'X' => {
-                device(&tokens).map_err(|message| fail(line, message))?;
-                netlist.devices += 1;
-            }
-            b'R' | b'C' => {
-                let element = element(&tokens, line).map_err(|message| fail(line, message))?;
-                if first.starts_with('R') {
-                    netlist.resistors.push(element);
-                } else {
-                    netlist.capacitors.push(element);
-                }
-            }
-            _ => return Err(fail(line, format!("unparsed line: '{}'", raw.trim()))),
+        if matches!(keyword, "use" | "merge") {
+            return Err(fail(format!("'{keyword}': the cell is not flat, and the import reads a flattened cell")));
         }
-    }
-    Ok(netlist)
-}
-
-/// `Xname node ... model key=value ...`, with at least one node.
-fn device(tokens: &[&str]) -> Result<(), String> {
-    let model = tokens.iter().rposition(|t| !t.contains('=')).unwrap_or(0);
-    if model < 2 {
-        return Err(format!("device {} has no node or no model", tokens[0]));
-    }
-    if let Some(bad) = tokens[1..model].iter().find(|t| t.contains('=')) {
-        return Err(format!("device {}: parameter {bad} before the model", tokens[0]));
-    }
-    Ok(())
-}
-
-fn element(tokens: &[&str], line: usize) -> Result<Element, String> {
-    let name = tokens[0];
-    let resistor = name.starts_with('R');
-    let count = tokens.len();
-    let floating = !resistor && count == 6 && tokens[4] == "$" && tokens[5] == "**FLOATING";
-    if count != 4 && !floating {
-        let form = if resistor { "Rname node node ohms" } else { "Cname node node farads [$ **FLOATING]" };
-        return Err(format!("expected '{form}', found {count} fields"));
-    }
-    let (a, b, text) = (tokens[1], tokens[2], tokens[3]);
-    if a == b {
-        return Err(format!("{name} has both ends on node {a}"));
-    }
-    let Some(value) = spice_value(text) else {
-        return Err(format!("{name}: '{text}' is not a number"));
-    };
-    if value < 0.0 {
-        return Err(format!("{name}: negative value {text}"));
-    }
-    if resistor && value == 0.0 {
-        return Err(format!("{name}: a resistor of 0 ohm has no conductance to stamp"));
-    }
-    Ok(Element { name: name.to_string(), a: a.to_string(), b: b.to_string(), value, line })
-}
-
-/// A SPICE number with an optional scale suffix (t, g, meg, k, m, u, n,
-/// p, f, a, in either case), rounded once to the nearest double of its
-/// exact value. Unit letters after the suffix are refused.
-pub fn spice_value(token: &str) -> Option<f64> {
-    let lower = token.to_ascii_lowercase();
-    let (mantissa, shift) = if let Some(rest) = lower.strip_suffix("meg") {
-        (rest, 6)
-    } else {
-        let shift = match lower.as_bytes().last()? {
-            b't' => 12,
-            b'g' => 9,
-            b'k' => 3,
-            b'm' => -3,
-            b'u' => -6,
-            b'n' => -9,
-            b'p' => -12,
-            b'f' => -15,
-            b'a' => -18,
-            _ => 0,
+        let Some(scale) = scale_seen else {
+            return Err(fail(format!("'{keyword}' before the scale line")));
         };
-        if shift == 0 { (lower.as_str(), 0) } else { (&lower[..lower.len() - 1], shift) }
+        match keyword {
+            "node" | "substrate" => {
+                if tokens.len() < 7 {
+                    return Err(fail(format!("expected '{keyword} NAME R C X Y TYPE ...', found {} fields", tokens.len())));
+                }
+                let name = tokens[1];
+                if !names.insert(name.to_string()) {
+                    return Err(fail(format!("a second node named {name}")));
+                }
+                let value = number(tokens[3], "capacitance").map_err(fail)?;
+                if value < 0.0 {
+                    return Err(fail(format!("node {name}: negative capacitance {}", tokens[3])));
+                }
+                if keyword == "substrate" {
+                    substrate = Some(name.to_string());
+                } else {
+                    nodes.push(ExtNode { name: name.to_string(), farads: scale.farads(value), line });
+                }
+            }
+            "equiv" => {
+                if tokens.len() != 3 {
+                    return Err(fail(format!("expected 'equiv NAME NAME', found {} fields", tokens.len())));
+                }
+                equivalent.push((tokens[1].to_string(), tokens[2].to_string()));
+            }
+            "cap" => {
+                if tokens.len() != 4 {
+                    return Err(fail(format!("expected 'cap NAME NAME C', found {} fields", tokens.len())));
+                }
+                let value = number(tokens[3], "capacitance").map_err(fail)?;
+                if value < 0.0 {
+                    return Err(fail(format!("cap between {} and {}: negative value {}", tokens[1], tokens[2], tokens[3])));
+                }
+                caps.push(ExtCap { a: tokens[1].to_string(), b: tokens[2].to_string(), farads: scale.farads(value), line });
+            }
+            _ => return Err(fail(format!("unparsed line: '{}'", raw.trim()))),
+        }
+    }
+    let Some(scale) = scale_seen else {
+        return Err(refuse(origin, None, "no scale line".to_string()));
     };
-    decimal_value(mantissa, shift)
+    Ok(Extraction { origin: origin.to_string(), scale, nodes, equivalent, caps, substrate })
 }
 
-/// The net that a node split off by extresist belongs to: `net` for
-/// `net.n3`, `net.t0` or `net.r1`.
-fn split_net(node: &str) -> Option<&str> {
-    let (stem, suffix) = node.rsplit_once('.')?;
-    let digits = suffix.strip_prefix(['n', 't', 'r'])?;
-    (!digits.is_empty() && digits.bytes().all(|b| b.is_ascii_digit())).then_some(stem)
+pub fn read_res_ext(path: &Path) -> Result<Networks, FileError> {
+    let text = spef::read_text(path)?;
+    parse_res_ext(&text, &path.display().to_string())
 }
 
-/// Whether `node` is `net` itself or one of its split nodes. Magic drops a
-/// trailing `#` or `!` of the net's name before it numbers them.
-fn belongs_by_name(node: &str, net: &str) -> bool {
-    node == net || split_net(node) == Some(net.strip_suffix(['#', '!']).unwrap_or(net))
+/// Reads extresist's .res.ext file: the scale line, then for each split net
+/// a `killnode` line, its `rnode` and `resist` lines, and the `device` lines
+/// of the devices whose terminals moved, which are passed over. Anything
+/// else is refused with the line.
+pub fn parse_res_ext(text: &str, origin: &str) -> Result<Networks, FileError> {
+    if text.trim().is_empty() {
+        return Err(refuse(origin, None, "the file is empty".to_string()));
+    }
+    let mut scale_seen: Option<Scale> = None;
+    let mut splits: Vec<Split> = Vec::new();
+    for (index, raw) in text.lines().enumerate() {
+        let line = index + 1;
+        let fail = |message: String| refuse(origin, Some(line), message);
+        let tokens = fields(raw).map_err(fail)?;
+        let Some(&keyword) = tokens.first() else { continue };
+        match keyword {
+            "scale" => scale_seen = Some(scale(&tokens).map_err(fail)?),
+            "device" | "attr" => {}
+            "killnode" => {
+                if tokens.len() != 2 {
+                    return Err(fail(format!("expected 'killnode NAME', found {} fields", tokens.len())));
+                }
+                let net = tokens[1].trim_end_matches(['#', '!']);
+                if splits.iter().any(|s| s.net == net) {
+                    return Err(fail(format!("net {net} is split twice")));
+                }
+                splits.push(Split { net: net.to_string(), line, nodes: Vec::new(), resistors: Vec::new() });
+            }
+            "rnode" | "resist" => {
+                let Some(scale) = scale_seen else {
+                    return Err(fail(format!("'{keyword}' before the scale line")));
+                };
+                let Some(split) = splits.last_mut() else {
+                    return Err(fail(format!("'{keyword}' before any killnode line")));
+                };
+                if keyword == "rnode" {
+                    if tokens.len() != 7 {
+                        return Err(fail(format!("expected 'rnode NAME R C X Y TYPE', found {} fields", tokens.len())));
+                    }
+                    let x = number(tokens[4], "x").map_err(fail)?;
+                    let y = number(tokens[5], "y").map_err(fail)?;
+                    if split.nodes.iter().any(|n| n.name == tokens[1]) {
+                        return Err(fail(format!("a second rnode named {}", tokens[1])));
+                    }
+                    split.nodes.push(RNode { name: tokens[1].to_string(), x, y, line });
+                } else {
+                    if tokens.len() != 4 {
+                        return Err(fail(format!("expected 'resist NAME NAME R', found {} fields", tokens.len())));
+                    }
+                    let value = number(tokens[3], "resistance").map_err(fail)?;
+                    if value <= 0.0 {
+                        return Err(fail(format!("resist {} {}: {} ohm has no conductance to stamp", tokens[1], tokens[2], tokens[3])));
+                    }
+                    if tokens[1] == tokens[2] {
+                        return Err(fail(format!("resist has both ends on node {}", tokens[1])));
+                    }
+                    split.resistors.push(RResistor { a: tokens[1].to_string(), b: tokens[2].to_string(), ohms: scale.ohms(value), line });
+                }
+            }
+            _ => return Err(fail(format!("unparsed line: '{}'", raw.trim()))),
+        }
+    }
+    let Some(scale) = scale_seen else {
+        return Err(refuse(origin, None, "no scale line".to_string()));
+    };
+    Ok(Networks { origin: origin.to_string(), scale, splits })
 }
 
-impl Netlist {
-    fn refuse(&self, line: Option<usize>, message: String) -> FileError {
-        FileError { origin: self.origin.clone(), line, message }
+/// What the import did with the capacitance, for its report.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Spread {
+    /// The net's capacitance to the substrate in the .ext file, in farads.
+    pub substrate: f64,
+    /// Its coupling capacitance to other nodes, in farads.
+    pub coupled: f64,
+    /// The length of wire that carries it, in um.
+    pub length: f64,
+    /// Resistors that are runs of wire, and the sections they were cut into.
+    pub runs: usize,
+    pub sections: usize,
+}
+
+impl Extraction {
+    /// Every name that the .ext file gives the net `name` by its equiv lines.
+    fn aliases<'a>(&'a self, name: &'a str) -> HashSet<&'a str> {
+        let mut set: HashSet<&str> = HashSet::from([name]);
+        loop {
+            let before = set.len();
+            for (a, b) in &self.equivalent {
+                if set.contains(a.as_str()) || set.contains(b.as_str()) {
+                    set.insert(a);
+                    set.insert(b);
+                }
+            }
+            if set.len() == before {
+                return set;
+            }
+        }
+    }
+}
+
+/// The net `name` with `ports` as its driver and loads: the resistor
+/// network that extresist split it into, with the substrate capacitance of
+/// the .ext file spread by length. A resistor whose ends lie more than
+/// PAD_UM apart is a run of wire of that Manhattan length, cut into sections
+/// of at most SECTION_UM, and each section carries its share of the
+/// capacitance, half at each end. The coupling capacitance to each other
+/// node is spread the same way, and capacitance to the substrate node in a
+/// cap line is grounded with the rest.
+pub fn to_net(extraction: &Extraction, networks: &Networks, name: &str, ports: &[String]) -> Result<(Net, Spread), FileError> {
+    let res_fail = |line: Option<usize>, message: String| refuse(&networks.origin, line, message);
+    let ext_fail = |line: Option<usize>, message: String| refuse(&extraction.origin, line, message);
+
+    let Some(split) = networks.splits.iter().find(|s| s.net == name) else {
+        let nets: Vec<&str> = networks.splits.iter().map(|s| s.net.as_str()).collect();
+        return Err(res_fail(None, format!("no net {name}: extresist split {}", if nets.is_empty() { "none".to_string() } else { nets.join(", ") })));
+    };
+
+    // ports first, then the other nodes in the file's order
+    let mut seen = HashSet::new();
+    for port in ports {
+        if !seen.insert(port.as_str()) {
+            return Err(res_fail(None, format!("port {port} is named twice")));
+        }
+        if !split.nodes.iter().any(|n| &n.name == port) {
+            return Err(res_fail(None, format!("port {port} is not a node of net {name}")));
+        }
+    }
+    let mut order: Vec<&RNode> = ports.iter().map(|p| split.nodes.iter().find(|n| &n.name == p).unwrap()).collect();
+    order.extend(split.nodes.iter().filter(|n| !seen.contains(n.name.as_str())));
+    let mut nodes: Vec<String> = order.iter().map(|n| n.name.clone()).collect();
+    let index: HashMap<&str, usize> = order.iter().enumerate().map(|(i, n)| (n.name.as_str(), i)).collect();
+
+    // the net in the plain extraction, under any of its names
+    let aliases = extraction.aliases(name);
+    let found: Vec<&ExtNode> = extraction.nodes.iter().filter(|n| aliases.contains(n.name.as_str())).collect();
+    let node = match found.as_slice() {
+        [one] => *one,
+        [] => return Err(ext_fail(None, format!("no node {name}: no node line names the net or one of its equiv names"))),
+        [_, second, ..] => return Err(ext_fail(Some(second.line), format!("a second node line for net {name}"))),
+    };
+    let substrate = extraction.substrate.as_deref();
+    let mut grounded = node.farads;
+    let mut others: Vec<(String, f64)> = Vec::new();
+    for cap in &extraction.caps {
+        let (ours_a, ours_b) = (aliases.contains(cap.a.as_str()), aliases.contains(cap.b.as_str()));
+        let other = match (ours_a, ours_b) {
+            (true, true) => return Err(ext_fail(Some(cap.line), format!("a cap line joins net {name} to itself"))),
+            (true, false) => &cap.b,
+            (false, true) => &cap.a,
+            (false, false) => continue,
+        };
+        if Some(other.as_str()) == substrate {
+            grounded += cap.farads;
+        } else if let Some(entry) = others.iter_mut().find(|(n, _)| n == other) {
+            entry.1 += cap.farads;
+        } else {
+            others.push((other.clone(), cap.farads));
+        }
     }
 
-    /// The net `name` with `ports` as its driver and loads. The net holds
-    /// the nodes that Magic names after it and every node that its
-    /// resistors reach. A capacitor to ground (`0` or `substrate`) stays
-    /// grounded, and one to a node of another net becomes a coupling to
-    /// that net.
-    pub fn to_net(&self, name: &str, ports: &[String], substrate: &str) -> Result<Net, FileError> {
-        let ground = |node: &str| node == "0" || node == substrate;
-
-        // the nodes named after the net
-        let mut members: Vec<&str> = Vec::new();
-        let mut inside: HashSet<&str> = HashSet::new();
-        for element in self.resistors.iter().chain(&self.capacitors) {
-            for node in [element.a.as_str(), element.b.as_str()] {
-                if belongs_by_name(node, name) && inside.insert(node) {
-                    members.push(node);
-                }
+    // runs of wire and their length
+    let at = |name: &str| order[index[name]];
+    let mut pieces = Vec::new();
+    for r in &split.resistors {
+        for end in [&r.a, &r.b] {
+            if !index.contains_key(end.as_str()) {
+                return Err(res_fail(Some(r.line), format!("resist joins net {name} to {end}, which is no rnode of it")));
             }
         }
-        if members.is_empty() {
-            return Err(self.refuse(None, format!("no net {name}: no node is named {name}, {name}.n0 or the like")));
-        }
+        let (a, b) = (at(&r.a), at(&r.b));
+        let length = networks.scale.microns((a.x - b.x).abs() + (a.y - b.y).abs());
+        let sections = if length > PAD_UM { (length / SECTION_UM).ceil() as usize } else { 0 };
+        pieces.push((index[r.a.as_str()], index[r.b.as_str()], r.ohms, length, sections));
+    }
+    let total: f64 = pieces.iter().filter(|p| p.4 > 0).map(|p| p.3).sum();
+    let coupled: f64 = others.iter().map(|(_, c)| c).sum();
+    if total == 0.0 && grounded + coupled > 0.0 {
+        return Err(res_fail(
+            Some(split.line),
+            format!("net {name} has no resistor whose ends lie more than {PAD_UM} um apart, so no run of wire to carry its capacitance"),
+        ));
+    }
 
-        // take in what their resistors reach
-        let mut adjacent: HashMap<&str, Vec<&Element>> = HashMap::new();
-        for r in &self.resistors {
-            adjacent.entry(r.a.as_str()).or_default().push(r);
-            adjacent.entry(r.b.as_str()).or_default().push(r);
+    // cut the runs, and give each section its share
+    let mut resistors = Vec::new();
+    let mut share = vec![0.0; nodes.len()];
+    for &(a, b, ohms, length, sections) in &pieces {
+        if sections == 0 {
+            resistors.push(Resistor { a, b, ohms });
+            continue;
         }
-        let mut next = 0;
-        while next < members.len() {
-            let node = members[next];
-            next += 1;
-            for r in adjacent.get(node).into_iter().flatten() {
-                let far = if r.a == node { r.b.as_str() } else { r.a.as_str() };
-                if ground(far) {
-                    return Err(self.refuse(Some(r.line), format!("{} joins net {name} to ground {far}", r.name)));
-                }
-                if inside.insert(far) {
-                    members.push(far);
-                }
-            }
-        }
-
-        // number the nodes, ports first
-        let mut seen = HashSet::new();
-        for port in ports {
-            if !seen.insert(port.as_str()) {
-                return Err(self.refuse(None, format!("port {port} is named twice")));
-            }
-            if !inside.contains(port.as_str()) {
-                return Err(self.refuse(None, format!("port {port} is not a node of net {name}")));
-            }
-        }
-        let mut nodes: Vec<String> = ports.to_vec();
-        nodes.extend(members.iter().filter(|m| !seen.contains(*m)).map(|m| m.to_string()));
-        let index: HashMap<&str, usize> = nodes.iter().enumerate().map(|(i, n)| (n.as_str(), i)).collect();
-
-        let resistors = self
-            .resistors
-            .iter()
-            .filter(|r| index.contains_key(r.a.as_str()))
-            .map(|r| Resistor { a: index[r.a.as_str()], b: index[r.b.as_str()], ohms: r.value })
-            .collect();
-
-        // sort the capacitors
-        let mut capacitors = Vec::new();
-        let mut couplings = Vec::new();
-        for c in &self.capacitors {
-            let (own_a, own_b) = (index.get(c.a.as_str()), index.get(c.b.as_str()));
-            let (node, other) = match (own_a, own_b) {
-                (Some(_), Some(_)) => {
-                    return Err(self.refuse(Some(c.line), format!("{} joins two nodes of net {name}", c.name)));
-                }
-                (Some(&node), None) => (node, &c.b),
-                (None, Some(&node)) => (node, &c.a),
-                (None, None) => continue,
-            };
-            if ground(other) {
-                capacitors.push(Capacitor { node, farads: c.value });
+        let mut from = a;
+        for k in 1..=sections {
+            let to = if k == sections {
+                b
             } else {
-                let owner = split_net(other).unwrap_or(other);
-                couplings.push(Coupling { node, other: owner.to_string(), farads: c.value });
-            }
+                nodes.push(format!("{}.w{}", name, nodes.len()));
+                share.push(0.0);
+                nodes.len() - 1
+            };
+            resistors.push(Resistor { a: from, b: to, ohms: ohms / sections as f64 });
+            let fraction = length / sections as f64 / total;
+            share[from] += fraction / 2.0;
+            share[to] += fraction / 2.0;
+            from = to;
         }
-
-        let ports = ports
-            .iter()
-            .enumerate()
-            .map(|(k, port)| Port {
-                name: port.clone(),
-                node: k,
-                role: if k == 0 { Role::Driver } else { Role::Load },
-            })
-            .collect();
-        let net = Net { name: name.to_string(), nodes, resistors, capacitors, couplings, inductors: Vec::new(), ports };
-        net.validate().map_err(|e| self.refuse(None, e.to_string()))?;
-        Ok(net)
+    }
+    // every node gets a line in *CAP, 0 inside pads, so that a SPEF reader
+    // sees the ends of the pads' resistors
+    let capacitors = (0..nodes.len()).map(|i| Capacitor { node: i, farads: grounded * share[i] }).collect();
+    let mut couplings = Vec::new();
+    for (other, farads) in &others {
+        couplings.extend((0..nodes.len()).filter(|&i| share[i] > 0.0).map(|i| Coupling { node: i, other: other.clone(), farads: farads * share[i] }));
     }
 
-    /// The net as SPEF, after two comment lines that name the netlist and
-    /// Magic's title line.
-    pub fn spef(&self, net: &Net) -> String {
-        let file = Path::new(&self.origin).file_name().map(|f| f.to_string_lossy()).unwrap_or_default();
-        let ports: Vec<&str> = net.ports.iter().map(|p| p.name.as_str()).collect();
-        format!(
-            "// odrin import {file} --net {} --ports {}\n// {}\n{}",
-            net.name,
-            ports.join(","),
-            self.title,
-            spef::write(std::slice::from_ref(net), &net.name)
-        )
-    }
+    let ports = ports
+        .iter()
+        .enumerate()
+        .map(|(k, port)| Port { name: port.clone(), node: k, role: if k == 0 { Role::Driver } else { Role::Load } })
+        .collect();
+    let runs = pieces.iter().filter(|p| p.4 > 0).count();
+    let sections = pieces.iter().map(|p| p.4).sum();
+    let net = Net { name: name.to_string(), nodes: std::mem::take(&mut nodes), resistors, capacitors, couplings, inductors: Vec::new(), ports };
+    net.validate().map_err(|e| res_fail(None, e.to_string()))?;
+    Ok((net, Spread { substrate: grounded, coupled, length: total, runs, sections }))
+}
+
+/// The net as SPEF, after comment lines that say what it was made from.
+pub fn spef_text(net: &Net, spread: &Spread, ext: &Path, res_ext: &Path) -> String {
+    let file = |p: &Path| p.file_name().map(|f| f.to_string_lossy().into_owned()).unwrap_or_default();
+    let ports: Vec<&str> = net.ports.iter().map(|p| p.name.as_str()).collect();
+    format!(
+        "// odrin import {} {} --net {} --ports {}\n\
+         // {:.4} fF to the substrate and {:.4} fF of coupling from {}, spread by length over {} um of wire in {} runs and {} sections of at most {} um\n{}",
+        file(ext),
+        file(res_ext),
+        net.name,
+        ports.join(","),
+        spread.substrate * 1e15,
+        spread.coupled * 1e15,
+        file(ext),
+        format_length(spread.length),
+        spread.runs,
+        spread.sections,
+        SECTION_UM,
+        spef::write(std::slice::from_ref(net), &net.name)
+    )
+}
+
+fn format_length(um: f64) -> String {
+    format!("{um:.3}")
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
 
-    #[test]
-    fn spice_values() {
-        for (text, value) in [
-            ("0.00263f", 2.63e-18),
-            ("9.04082f", 9.04082e-15),
-            ("89.1632", 89.1632),
-            ("0", 0.0),
-            ("4.5m", 4.5e-3),
-            ("1.2MEG", 1.2e6),
-            ("3k", 3e3),
-            ("2u", 2e-6),
-            ("7n", 7e-9),
-            ("1.5p", 1.5e-12),
-            ("1e-15", 1e-15),
-            ("2.5e3f", 2.5e-12),
-            ("1T", 1e12),
-            ("1g", 1e9),
-            ("4a", 4e-18),
-        ] {
-            println!("{text} reads as {value:e}");
-            assert_eq!(spice_value(text), Some(value), "{text}");
-        }
-        for text in ["", "f", "1ff", "1fF", "abc", "1.2.3", "1x", "meg", "1e", "0x10", "inf"] {
-            println!("'{text}' refused");
-            assert_eq!(spice_value(text), None, "{text}");
-        }
+    const SCALE: &str = "scale 1000 1 500000\n";
+
+    /// A 21 um run from drv (0, 0) to ld0 (4200, 0) and a pad resistor of
+    /// 0.5 um from ld0 to a gate at (4200, 100).
+    fn small() -> (Extraction, Networks) {
+        let ext = format!(
+            "tech sky130A\n{SCALE}node \"w\" 10 2100 0 0 m2 0 0\nequiv \"w\" \"ld0\"\nsubstrate \"VSUBS\" 0 0 0 0 space\ncap \"w\" \"x\" 300\ncap \"VSUBS\" \"ld0\" 21\n"
+        );
+        let res = format!(
+            "{SCALE}killnode \"w\"\nrnode \"drv\" 0 1 0 0 0\nrnode \"ld0\" 0 1 4200 0 0\nrnode \"w.t0\" 0 1 4200 100 0\nresist \"drv\" \"ld0\" 21\nresist \"ld0\" \"w.t0\" 5\n"
+        );
+        (parse_ext(&ext, "w.ext").unwrap(), parse_res_ext(&res, "w.res.ext").unwrap())
     }
 
     #[test]
-    fn magic_names() {
-        println!("rnode names of a net, and the net a foreign node belongs to");
-        assert!(belongs_by_name("net_a", "net_a"));
-        assert!(belongs_by_name("net_a.n12", "net_a"));
-        assert!(belongs_by_name("net_a.t0", "net_a"));
-        assert!(belongs_by_name("a_1_2.n3", "a_1_2#"));
-        assert!(!belongs_by_name("net_a.x1", "net_a"));
-        assert!(!belongs_by_name("net_a.n", "net_a"));
-        assert!(!belongs_by_name("net_ab.n1", "net_a"));
-        assert_eq!(split_net("a_n296_47.t3"), Some("a_n296_47"));
-        assert_eq!(split_net("a_n295_203#"), None);
-        assert_eq!(split_net("x.y"), None);
-        assert_eq!(split_net("x.r"), None);
+    fn a_run_of_21_um_is_cut_into_three_sections() {
+        let (ext, res) = small();
+        let ports = vec!["drv".to_string(), "ld0".to_string()];
+        let (net, spread) = to_net(&ext, &res, "w", &ports).unwrap();
+        println!("{} nodes, {} resistors; {spread:?}", net.nodes.len(), net.resistors.len());
+        assert_eq!(spread.length, 21.0);
+        assert_eq!((spread.runs, spread.sections), (1, 3));
+        assert_eq!(net.nodes.len(), 5);
+        assert_eq!(net.resistors.len(), 4);
+        for r in &net.resistors[..3] {
+            assert!((r.ohms - 7.0).abs() < 1e-12);
+        }
+        // 2,100 aF of the node and 21 aF of the substrate cap line, grounded
+        let grounded: f64 = net.capacitors.iter().map(|c| c.farads).sum();
+        assert!((grounded - 2.121e-15).abs() < 1e-27, "{grounded:e}");
+        // a third of it at each inner node, a sixth at each end, none at the gate
+        let at = |i: usize| net.capacitors[i].farads;
+        assert!((at(0) - 2.121e-15 / 6.0).abs() < 1e-27);
+        assert!((at(3) - 2.121e-15 / 3.0).abs() < 1e-27);
+        assert_eq!(at(2), 0.0);
+        // coupling to x spread the same way
+        let coupled: f64 = net.couplings.iter().filter(|c| c.other == "x").map(|c| c.farads).sum();
+        assert!((coupled - 0.3e-15).abs() < 1e-28);
     }
 }
