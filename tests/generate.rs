@@ -420,7 +420,7 @@ fn an_output_that_is_a_folder_is_refused_before_any_work() {
     let cases = [
         vec!["gen", "mesh", "--name", "m", "--nodes", "100", "--ports", "4", "-o", folder],
         vec!["reduce", "tests/cases/net_ladder3.spef", "-o", folder],
-        vec!["import", "tests/cases/magic/small.spice", "--net", "x", "--ports", "a,b", "-o", folder],
+        vec!["import", "tests/cases/magic/garbled/small.ext", "tests/cases/magic/garbled/small.res.ext", "--net", "x", "--ports", "a,b", "-o", folder],
     ];
     for args in cases {
         let result = std::process::Command::new(env!("CARGO_BIN_EXE_odrin")).args(&args).current_dir(env!("CARGO_MANIFEST_DIR")).output().unwrap();

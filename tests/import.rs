@@ -1,10 +1,11 @@
-// Import of Magic RC netlists
+// Import of the nets drawn and extracted in Magic
 
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
-use odrin::net::magic::{self, SUBSTRATE};
-use odrin::net::{Role, spef};
+use odrin::net::magic::{self, PAD_UM, SECTION_UM};
+use odrin::net::{Net, Role, spef};
+use odrin::reduce::moments;
 
 /// The drawn nets and their ports, driver first.
 const NETS: [(&str, &str); 5] = [
@@ -15,68 +16,161 @@ const NETS: [(&str, &str); 5] = [
     ("net_route_branch", "drv,ld0,ld1"),
 ];
 
-fn case(name: &str) -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/magic").join(name)
+/// sky130A's met1 and met2 sheet resistance, 125 milliohm per square in the
+/// resistclasses line of Magic's .ext files, and the wire width of
+/// layout/draw.tcl.
+const SHEET_OHM: f64 = 0.125;
+const WIDTH_UM: f64 = 0.14;
+
+fn root() -> &'static Path {
+    Path::new(env!("CARGO_MANIFEST_DIR"))
 }
 
 fn scratch(label: &str) -> PathBuf {
     let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(format!("import-{}-{}", label, std::process::id()));
+    let _ = std::fs::remove_dir_all(&folder);
     std::fs::create_dir_all(&folder).unwrap();
     folder
 }
 
 fn odrin(args: &[&str]) -> Output {
-    Command::new(env!("CARGO_BIN_EXE_odrin")).args(args).current_dir(env!("CARGO_MANIFEST_DIR")).output().unwrap()
+    Command::new(env!("CARGO_BIN_EXE_odrin")).args(args).current_dir(root()).output().unwrap()
 }
 
-fn import(netlist: &str, net: &str, ports: &str, output: &Path) -> Output {
-    odrin(&["import", netlist, "--net", net, "--ports", ports, "-o", output.to_str().unwrap()])
+fn import(ext: &str, res_ext: &str, net: &str, ports: &str, output: &Path) -> Output {
+    odrin(&["import", ext, res_ext, "--net", net, "--ports", ports, "-o", output.to_str().unwrap()])
 }
 
-fn names(list: &str) -> Vec<String> {
-    list.split(',').map(str::to_string).collect()
+fn read_net(path: &Path) -> Net {
+    let file = spef::read(path).unwrap_or_else(|e| panic!("{e}"));
+    file.nets[0].to_net(None).unwrap_or_else(|e| panic!("{e}"))
 }
 
-fn small(text: &str) -> Result<odrin::net::Net, String> {
-    let netlist = magic::parse(text, "small.spice").map_err(|e| e.to_string())?;
-    netlist.to_net("small", &names("drv,ld0"), SUBSTRATE).map_err(|e| e.to_string())
-}
-
-fn refused(text: &str) -> String {
-    match small(text) {
-        Ok(_) => panic!("accepted:\n{text}"),
-        Err(message) => {
-            println!("  refused: {message}");
-            message
+/// The net's capacitance to the substrate and its coupling capacitance in
+/// the .ext file, in farads, read here line by line: the `node` line of the
+/// net or of one of its `equiv` names, and the `cap` lines that name it.
+fn ext_capacitance(name: &str) -> (f64, f64) {
+    let text = std::fs::read_to_string(root().join(format!("tests/cases/magic/{name}.ext"))).unwrap();
+    let unquote = |t: &str| t.trim_matches('"').to_string();
+    let mut names = vec![name.to_string()];
+    for line in text.lines().filter(|l| l.starts_with("equiv ")) {
+        let t: Vec<String> = line.split_whitespace().skip(1).map(unquote).collect();
+        if names.contains(&t[0]) || names.contains(&t[1]) {
+            names.extend(t);
         }
     }
+    let mut substrate = None;
+    let mut coupled = 0.0;
+    for line in text.lines() {
+        let t: Vec<String> = line.split_whitespace().map(unquote).collect();
+        if t[0] == "node" && names.contains(&t[1]) {
+            assert!(substrate.is_none(), "{name}: two node lines");
+            substrate = Some(t[3].parse::<f64>().unwrap() * 1e-18);
+        }
+        if t[0] == "cap" && (names.contains(&t[1]) || names.contains(&t[2])) {
+            coupled += t[3].parse::<f64>().unwrap() * 1e-18;
+        }
+    }
+    (substrate.unwrap_or_else(|| panic!("{name}: no node line")), coupled)
 }
-
-fn accepted(text: &str) -> odrin::net::Net {
-    small(text).unwrap_or_else(|e| panic!("{e}\n{text}"))
-}
-
-const TITLE: &str = "* NGSPICE file created from small.ext - technology: sky130A\n\n";
 
 #[test]
-fn committed_netlists_import_to_the_committed_spef() {
-    println!("odrin import of tests/cases/magic/*.spice, compared byte for byte with the committed SPEF");
+fn committed_extractions_import_to_the_committed_spef() {
+    println!("odrin import of tests/cases/magic/NAME.ext and NAME.res.ext, compared byte for byte with tests/cases/NAME.spef");
     let folder = scratch("committed");
     for (name, ports) in NETS {
         let output = folder.join(format!("{name}.spef"));
-        let netlist = format!("tests/cases/magic/{name}.spice");
-        let result = import(&netlist, name, ports, &output);
+        let ext = format!("tests/cases/magic/{name}.ext");
+        let res_ext = format!("tests/cases/magic/{name}.res.ext");
+        let result = import(&ext, &res_ext, name, ports, &output);
         assert!(result.status.success(), "{}", String::from_utf8_lossy(&result.stderr));
-        let fresh = std::fs::read(&output).unwrap();
-        let committed = std::fs::read(case(&format!("{name}.spef"))).unwrap();
-        assert!(fresh == committed, "{name}.spef differs from what odrin import writes");
+        let fresh = std::fs::read_to_string(&output).unwrap();
+        let committed = std::fs::read_to_string(root().join(format!("tests/cases/{name}.spef"))).unwrap();
+        let (first, rest) = committed.split_once('\n').unwrap();
+        assert!(first.starts_with("// Generated by tests/cases/magic/generate.sh"), "{name}.spef: {first}");
+        assert!(fresh == rest, "{name}.spef differs from what odrin import writes");
         println!("  {name}: {}", String::from_utf8_lossy(&result.stdout).trim());
     }
 }
 
-/// Magic prints six significant digits and gives the same netlist on every
-/// run, so a fresh extraction must agree with the committed one to its
-/// last printed digit. The bound of 1e-6 relative allows only that.
+/// The proof of the import: each net keeps the plain extraction's
+/// capacitance to the substrate as grounded capacitance, and its coupling
+/// capacitance as coupling, each to 0.1%.
+#[test]
+fn imported_totals_equal_the_ext_capacitance() {
+    const BOUND: f64 = 1e-3;
+    for (name, _) in NETS {
+        let net = read_net(&root().join(format!("tests/cases/{name}.spef")));
+        let grounded: f64 = net.capacitors.iter().map(|c| c.farads).sum();
+        let coupled: f64 = net.couplings.iter().map(|c| c.farads).sum();
+        let (substrate, coupling) = ext_capacitance(name);
+        let (e_ground, e_couple) = ((grounded - substrate).abs() / substrate, (coupled - coupling).abs() / coupling);
+        println!(
+            "  {name}: grounded {:.4} fF against the node line's {:.4} fF ({:.1e}), coupled {:.4} fF against the cap lines' {:.4} fF ({:.1e})",
+            grounded * 1e15,
+            substrate * 1e15,
+            e_ground,
+            coupled * 1e15,
+            coupling * 1e15,
+            e_couple
+        );
+        assert!(e_ground <= BOUND, "{name}: grounded capacitance");
+        assert!(e_couple <= BOUND, "{name}: coupling capacitance");
+    }
+}
+
+/// Unloaded Elmore delays of the imported nets, which ground the coupling,
+/// against the distributed line worked by hand: R from the drawn length,
+/// the sheet resistance and the width, C from the .ext file's node and cap
+/// lines, spread evenly over the drawn length. Within 3%.
+#[test]
+fn elmore_delays_agree_with_the_drawn_lines() {
+    const BOUND: f64 = 0.03;
+    let wire = |um: f64| SHEET_OHM * um / WIDTH_UM;
+    let check = |label: &str, odrin: f64, hand: f64| {
+        let error = (odrin - hand).abs() / hand;
+        println!("  {label}: odrin {:.4} ps, by hand {:.4} ps, {:.2}% apart", odrin * 1e12, hand * 1e12, error * 100.0);
+        assert!(error <= BOUND, "{label}");
+    };
+
+    // the 400 um met2 line: 0.5 R C
+    let net = read_net(&root().join("tests/cases/net_m2_400u.spef"));
+    let (substrate, coupling) = ext_capacitance("net_m2_400u");
+    let elmore = moments::elmore(&net, 0.0).unwrap();
+    check("net_m2_400u at ld0", elmore[0], 0.5 * wire(400.0) * (substrate + coupling));
+
+    // the branched route: a 150 um trunk, then 100 um to ld0 and 200 um to
+    // ld1, 450 um in all; each branch's delay is the trunk's resistance times
+    // half the trunk's and both branches' capacitance, plus the branch's
+    // resistance times half its own
+    let net = read_net(&root().join("tests/cases/net_route_branch.spef"));
+    let (substrate, coupling) = ext_capacitance("net_route_branch");
+    let per_um = (substrate + coupling) / 450.0;
+    let trunk = wire(150.0) * per_um * (75.0 + 100.0 + 200.0);
+    let elmore = moments::elmore(&net, 0.0).unwrap();
+    let loads: Vec<&str> = net.loads().iter().map(|p| p.name.as_str()).collect();
+    assert_eq!(loads, ["ld0", "ld1"]);
+    check("net_route_branch at ld0", elmore[0], trunk + wire(100.0) * per_um * 50.0);
+    check("net_route_branch at ld1", elmore[1], trunk + wire(200.0) * per_um * 100.0);
+}
+
+/// The drawn length is the distance between the port rnodes in the
+/// .res.ext file, which pins the scale line's unit of length.
+#[test]
+fn port_nodes_lie_the_drawn_length_apart() {
+    let networks = magic::read_res_ext(&root().join("tests/cases/magic/net_m2_400u.res.ext")).unwrap();
+    let split = networks.splits.iter().find(|s| s.net == "net_m2_400u").unwrap();
+    let at = |name: &str| split.nodes.iter().find(|n| n.name == name).unwrap();
+    let (drv, ld0) = (at("drv"), at("ld0"));
+    let um = networks.scale.microns((ld0.x - drv.x).abs() + (ld0.y - drv.y).abs());
+    println!("  drv to ld0: {um} um, drawn 400 um between pin centres");
+    assert!((um - 400.0).abs() <= 0.05, "{um}");
+}
+
+/// Magic prints six significant digits and gives the same files on every
+/// run, so a fresh extraction must agree with the committed one to its last
+/// printed digit; the bound of 1e-6 relative allows only that. Magic runs
+/// with PDK_ROOT unset and an empty HOME, as in a stripped environment.
 #[test]
 fn fresh_extraction_agrees_with_the_committed_spef() {
     let version = Command::new("magic").arg("--version").output();
@@ -86,142 +180,174 @@ fn fresh_extraction_agrees_with_the_committed_spef() {
     println!("Magic {}", String::from_utf8_lossy(&version.stdout).trim());
 
     let folder = scratch("fresh");
-    println!("tests/cases/magic/generate.sh into {}", folder.display());
+    let home = scratch("home");
+    println!("tests/cases/magic/generate.sh into {}, PDK_ROOT unset, HOME {}", folder.display(), home.display());
     let status = Command::new("sh")
         .arg("tests/cases/magic/generate.sh")
         .arg(env!("CARGO_BIN_EXE_odrin"))
         .arg(&folder)
-        .current_dir(env!("CARGO_MANIFEST_DIR"))
+        .arg(&folder)
+        .env_remove("PDK_ROOT")
+        .env("HOME", &home)
+        .current_dir(root())
         .status()
         .unwrap();
     assert!(status.success(), "generate.sh failed");
 
     const BOUND: f64 = 1e-6;
     for (name, _) in NETS {
-        let total = |path: &Path| {
-            let file = spef::read(path).unwrap_or_else(|e| panic!("{e}"));
-            let net = file.nets[0].to_net(None).unwrap_or_else(|e| panic!("{e}"));
-            (net.total_resistance(), net.total_capacitance(), net.nodes.len())
+        let fresh = read_net(&folder.join(format!("{name}.spef")));
+        let kept = read_net(&root().join(format!("tests/cases/{name}.spef")));
+        let (r_fresh, r_kept) = (fresh.total_resistance(), kept.total_resistance());
+        let (c_fresh, c_kept) = (fresh.total_capacitance(), kept.total_capacitance());
+        let same = |file: &str| {
+            std::fs::read(folder.join(file)).unwrap() == std::fs::read(root().join("tests/cases/magic").join(file)).unwrap()
         };
-        let (r_fresh, c_fresh, n_fresh) = total(&folder.join(format!("{name}.spef")));
-        let (r_kept, c_kept, n_kept) = total(&case(&format!("{name}.spef")));
-        let same_bytes =
-            std::fs::read(folder.join(format!("{name}.spice"))).unwrap() == std::fs::read(case(&format!("{name}.spice"))).unwrap();
         println!(
-            "  {name}: R {r_fresh:.4} ohm (committed {r_kept:.4}), C {:.5} fF (committed {:.5}), {n_fresh} nodes, netlist {}",
+            "  {name}: R {r_fresh:.4} ohm (committed {r_kept:.4}), C {:.5} fF (committed {:.5}), {} nodes, .ext {}, .res.ext {}",
             c_fresh * 1e15,
             c_kept * 1e15,
-            if same_bytes { "identical" } else { "differs" }
+            fresh.nodes.len(),
+            if same(&format!("{name}.ext")) { "identical" } else { "differs" },
+            if same(&format!("{name}.res.ext")) { "identical" } else { "differs" }
         );
-        assert_eq!(n_fresh, n_kept, "{name}: node count");
+        assert_eq!(fresh.nodes.len(), kept.nodes.len(), "{name}: node count");
         assert!((r_fresh - r_kept).abs() <= BOUND * r_kept, "{name}: total resistance");
         assert!((c_fresh - c_kept).abs() <= BOUND * c_kept, "{name}: total capacitance");
     }
 }
 
-#[test]
-fn small_netlist_reads_as_one_net() {
-    println!("tests/cases/magic/small.spice: net small between drv and ld0");
-    let netlist = magic::read(&case("small.spice")).unwrap_or_else(|e| panic!("{e}"));
-    assert_eq!(netlist.title, "NGSPICE file created from small.ext - technology: sky130A");
-    assert_eq!(netlist.devices, 2);
-    let net = netlist.to_net("small", &names("drv,ld0"), SUBSTRATE).unwrap_or_else(|e| panic!("{e}"));
-
-    // nodes and ports
-    assert_eq!(net.nodes, names("drv,ld0,small.t0,small.n0,small.t1"));
-    let ports: Vec<(&str, usize, Role)> = net.ports.iter().map(|p| (p.name.as_str(), p.node, p.role)).collect();
-    assert_eq!(ports, [("drv", 0, Role::Driver), ("ld0", 1, Role::Load)]);
-
-    // resistors of the net only, in ohms
-    let resistors: Vec<(usize, usize, f64)> = net.resistors.iter().map(|r| (r.a, r.b, r.ohms)).collect();
-    assert_eq!(resistors, [(2, 3, 26.5955), (0, 3, 0.0222391), (3, 1, 89.1632), (1, 4, 163.456)]);
-
-    // grounded to VSUBS or 0, coupled by the other net's name
-    let grounded: Vec<(usize, f64)> = net.capacitors.iter().map(|c| (c.node, c.farads)).collect();
-    assert_eq!(grounded, [(1, 0.52023e-15), (0, 0.0), (3, 0.51246e-15), (4, 2e-18)]);
-    let coupled: Vec<(usize, &str, f64)> = net.couplings.iter().map(|c| (c.node, c.other.as_str(), c.farads)).collect();
-    assert_eq!(coupled, [(1, "a_n295_203#", 0.00263e-15), (2, "a_n296_47", 1.5e-15)]);
-    println!("  5 nodes, 4 resistors, 4 grounded and 2 coupling capacitors");
+fn garbled(file: &str) -> String {
+    format!("tests/cases/magic/garbled/{file}")
 }
 
 #[test]
-fn garbled_netlists_are_refused_by_file_and_line() {
+fn small_extraction_reads_as_one_net() {
+    println!("tests/cases/magic/garbled/small.ext and small.res.ext: a 21 um run from drv to ld0 and a 0.5 um pad to a gate");
+    let folder = scratch("small");
+    let output = folder.join("small.spef");
+    let result = import(&garbled("small.ext"), &garbled("small.res.ext"), "small", "drv,ld0", &output);
+    assert!(result.status.success(), "{}", String::from_utf8_lossy(&result.stderr));
+    println!("  {}", String::from_utf8_lossy(&result.stdout).trim());
+    let net = read_net(&output);
+    let ports: Vec<(&str, Role)> = net.ports.iter().map(|p| (p.name.as_str(), p.role)).collect();
+    assert_eq!(ports, [("drv", Role::Driver), ("ld0", Role::Load)]);
+
+    // three sections of 7 ohm and the pad's 5 ohm
+    let mut ohms: Vec<f64> = net.resistors.iter().map(|r| r.ohms).collect();
+    ohms.sort_by(f64::total_cmp);
+    assert_eq!(ohms, [5.0, 7.0, 7.0, 7.0]);
+    assert_eq!(net.nodes.len(), 5);
+
+    // 2,100 aF of the node line and 21 aF of the cap line to VSUBS are
+    // grounded, 300 aF to the node 'other' stays coupled
+    let grounded: f64 = net.capacitors.iter().map(|c| c.farads).sum();
+    let coupled: f64 = net.couplings.iter().map(|c| c.farads).sum();
+    assert!((grounded - 2.121e-15).abs() < 1e-21, "{grounded:e}");
+    assert!((coupled - 0.3e-15).abs() < 1e-21, "{coupled:e}");
+    assert!(net.couplings.iter().all(|c| c.other == "other"));
+
+    // a sixth at each end of the run, a third at each inner node, none at the gate
+    let at = |name: &str| {
+        let i = net.node_index(name).unwrap();
+        net.capacitors.iter().filter(|c| c.node == i).map(|c| c.farads).sum::<f64>()
+    };
+    assert!((at("drv") - 2.121e-15 / 6.0).abs() < 1e-21);
+    assert!((at("ld0") - 2.121e-15 / 6.0).abs() < 1e-21);
+    assert_eq!(at(&net.nodes[net.resistors.iter().find(|r| r.ohms == 5.0).map(|r| if r.a == 1 { r.b } else { r.a }).unwrap()]), 0.0);
+}
+
+#[test]
+fn garbled_extractions_are_refused_by_file_and_line() {
     let folder = scratch("garbled");
     let cases = [
-        ("unparsed_line.spice", "small", "drv,ld0", "unparsed_line.spice:15: unparsed line: '.include extra.spice'"),
-        ("truncated.spice", "small", "drv,ld0", "truncated.spice:10: expected 'Rname node node ohms', found 3 fields"),
-        ("negative_value.spice", "small", "drv,ld0", "negative_value.spice:13: C3: negative value -0.51246f"),
-        ("non_numeric.spice", "small", "drv,ld0", "non_numeric.spice:13: C3: '0.51246fF' is not a number"),
-        ("empty.spice", "small", "drv,ld0", "empty.spice: the file is empty"),
-        ("disconnected.spice", "small", "drv,ld0", "disconnected.spice: net small: node small.n8 has no resistive path to a port"),
-        ("small.spice", "small", "drv,ld9", "small.spice: port ld9 is not a node of net small"),
-        ("small.spice", "small", "drv", "small.spice: net small: no load port"),
-        ("small.spice", "small", "drv,drv", "small.spice: port drv is named twice"),
-        ("small.spice", "big", "drv,ld0", "small.spice: no net big"),
+        ("empty.ext", "small.res.ext", "drv,ld0", "empty.ext: the file is empty"),
+        ("unparsed_line.ext", "small.res.ext", "drv,ld0", "unparsed_line.ext:9: unparsed line: 'frob \"small\" 1'"),
+        ("hierarchical.ext", "small.res.ext", "drv,ld0", "hierarchical.ext:11: 'use': the cell is not flat"),
+        ("non_numeric.ext", "small.res.ext", "drv,ld0", "non_numeric.ext:7: capacitance '2.1fF' is not a number"),
+        ("small.ext", "non_numeric.res.ext", "drv,ld0", "non_numeric.res.ext:6: resistance '21ohm' is not a number"),
+        ("small.ext", "truncated.res.ext", "drv,ld0", "truncated.res.ext:4: expected 'rnode NAME R C X Y TYPE', found 5 fields"),
+        ("small.ext", "stray_resistor.res.ext", "drv,ld0", "stray_resistor.res.ext:7: resist joins net small to other.t3, which is no rnode of it"),
+        ("small.ext", "no_run.res.ext", "drv,ld0", "no_run.res.ext:2: net small has no resistor whose ends lie more than 1 um apart"),
+        ("small.ext", "disconnected.res.ext", "drv,ld0", "disconnected.res.ext: net small: node small.n9 has no resistive path to a port"),
+        ("small.ext", "small.res.ext", "drv,ld9", "small.res.ext: port ld9 is not a node of net small"),
+        ("small.ext", "small.res.ext", "drv", "small.res.ext: net small: no load port"),
+        ("small.ext", "small.res.ext", "drv,drv", "small.res.ext: port drv is named twice"),
+        ("small.res.ext", "small.ext", "drv,ld0", "give the plain extraction's NAME.ext first"),
+        ("missing.ext", "small.res.ext", "drv,ld0", "missing.ext: cannot read the file"),
     ];
-    for (file, net, ports, expected) in cases {
+    for (ext, res_ext, ports, expected) in cases {
         let output = folder.join("out.spef");
-        let result = import(&format!("tests/cases/magic/{file}"), net, ports, &output);
+        let result = import(&garbled(ext), &garbled(res_ext), "small", ports, &output);
         let stderr = String::from_utf8_lossy(&result.stderr);
-        println!("{file} --net {net} --ports {ports}: {}", stderr.trim());
-        assert!(!result.status.success(), "{file} was imported");
-        assert!(stderr.contains(expected), "{file}: expected '{expected}'");
-        assert!(!output.exists(), "{file}: a SPEF was written");
+        println!("{ext} {res_ext} --ports {ports}: {}", stderr.trim());
+        assert!(!result.status.success(), "{ext} {res_ext} was imported");
+        assert!(stderr.contains(expected), "expected '{expected}'");
+        assert!(!output.exists(), "{ext} {res_ext}: a SPEF was written");
+    }
+
+    println!("a net that extresist did not split");
+    let result = import(&garbled("small.ext"), &garbled("small.res.ext"), "big", "drv,ld0", &folder.join("out.spef"));
+    assert!(String::from_utf8_lossy(&result.stderr).contains("small.res.ext: no net big: extresist split small"));
+
+    println!("an -o that is a folder");
+    let result = import(&garbled("small.ext"), &garbled("small.res.ext"), "small", "drv,ld0", &folder);
+    let stderr = String::from_utf8_lossy(&result.stderr);
+    println!("  {}", stderr.trim());
+    assert!(!result.status.success());
+    assert!(stderr.contains("that is a folder; give a file"), "{stderr}");
+}
+
+/// One resistor from drv at (0, 0) to ld0 at (x, 0), in units of 5 nm.
+fn one_run(x: i64) -> (Net, magic::Spread) {
+    let ext = "scale 1000 1 500000\nnode \"w\" 1 1000 0 0 m2\n";
+    let res = format!("scale 1000 1 500000\nkillnode \"w\"\nrnode \"drv\" 0 0 0 0 0\nrnode \"ld0\" 0 0 {x} 0 0\nresist \"drv\" \"ld0\" 10\n");
+    let extraction = magic::parse_ext(ext, "w.ext").unwrap();
+    let networks = magic::parse_res_ext(&res, "w.res.ext").unwrap();
+    let ports = ["drv".to_string(), "ld0".to_string()];
+    match magic::to_net(&extraction, &networks, "w", &ports) {
+        Ok(found) => found,
+        Err(e) => panic!("{e}"),
     }
 }
 
 #[test]
-fn limits_of_the_reader_and_a_case_past_each() {
-    let body = "R1 small.t0 small.n0 26.5955\nR2 drv small.n0 0.02\nR3 small.n0 ld0 89.16\nC1 ld0 VSUBS 0.5f\n";
-    let with = |extra: &str| format!("{TITLE}{body}{extra}");
+fn limits_of_the_spread_and_a_case_past_each() {
+    println!("a pad: ends {PAD_UM} um apart carry nothing, 1.005 um apart are a run");
+    assert_eq!(magic::PAD_UM, 1.0);
+    let ext = magic::parse_ext("scale 1000 1 500000\nnode \"w\" 1 1000 0 0 m2\n", "w.ext").unwrap();
+    let pad = magic::parse_res_ext("scale 1000 1 500000\nkillnode \"w\"\nrnode \"drv\" 0 0 0 0 0\nrnode \"ld0\" 0 0 200 0 0\nresist \"drv\" \"ld0\" 10\n", "w.res.ext")
+        .unwrap();
+    let error = magic::to_net(&ext, &pad, "w", &["drv".to_string(), "ld0".to_string()]).unwrap_err().to_string();
+    println!("  200 units: {error}");
+    assert!(error.contains("no resistor whose ends lie more than 1 um apart"));
+    let (net, spread) = one_run(201);
+    println!("  201 units: {} um of wire in {} section", spread.length, spread.sections);
+    assert_eq!(spread.sections, 1);
+    assert_eq!(net.resistors.len(), 1);
 
-    println!("the title line");
-    accepted(&with(""));
-    assert!(refused(&format!("* spice file\n\n{body}")).contains("small.spice:1: not a netlist from Magic"));
-
-    println!("resistance: 0 ohm is refused, a tenth of a nano-ohm is taken");
-    assert!(refused(&with("R4 ld0 small.n5 0\nC2 small.n5 VSUBS 1f\n")).contains("small.spice:7: R4: a resistor of 0 ohm has no conductance"));
-    let net = accepted(&with("R4 ld0 small.n5 1e-10\nC2 small.n5 VSUBS 1f\n"));
-    assert_eq!(net.resistors[3].ohms, 1e-10);
-
-    println!("capacitance: below 0 is refused, 0 is taken");
-    assert!(refused(&with("C2 small.n0 VSUBS -1e-30\n")).contains("negative value"));
-    accepted(&with("C2 small.n0 VSUBS 0\n"));
-
-    println!("fields: only a C card may end in '$ **FLOATING'");
-    accepted(&with("C2 small.n0 VSUBS 1f $ **FLOATING\n"));
-    assert!(refused(&with("R4 ld0 small.n0 1 $ **FLOATING\n")).contains("found 6 fields"));
-    assert!(refused(&with("C2 small.n0 VSUBS 1f $ note\n")).contains("found 6 fields"));
-    assert!(refused(&with("C2 small.n0 VSUBS 1f $\n")).contains("found 5 fields"));
-
-    println!("card names are unique, and a card has two different nodes");
-    assert!(refused(&with("C1 small.n0 VSUBS 1f\n")).contains("small.spice:7: a second card named C1"));
-    assert!(refused(&with("C2 small.n0 small.n0 1f\n")).contains("both ends on node small.n0"));
-
-    println!("devices need a node and a model before their parameters");
-    accepted(&with("X1 small.t0 sky130_fd_pr__nfet_01v8 w=1\n"));
-    assert!(refused(&with("X1 sky130_fd_pr__nfet_01v8 w=1\n")).contains("no node or no model"));
-    assert!(refused(&with("X1 small.t0 w=1 sky130_fd_pr__nfet_01v8\n")).contains("parameter w=1 before the model"));
-
-    println!("a capacitor inside the net, and a resistor to ground, are refused");
-    assert!(refused(&with("C2 small.n0 small.t0 1f\n")).contains("small.spice:7: C2 joins two nodes of net small"));
-    assert!(refused(&with("R4 small.n0 VSUBS 10\n")).contains("small.spice:7: R4 joins net small to ground VSUBS"));
-    let net = accepted(&with("C2 small.n0 other.n4 1f\n"));
-    assert_eq!(net.couplings[0].other, "other");
+    println!("sections: {SECTION_UM} um is one section, 10.005 um two");
+    assert_eq!(magic::SECTION_UM, 10.0);
+    let (net, spread) = one_run(2000);
+    assert_eq!((spread.sections, net.resistors.len()), (1, 1));
+    let (net, spread) = one_run(2001);
+    assert_eq!((spread.sections, net.resistors.len()), (2, 2));
+    assert!(net.resistors.iter().all(|r| r.ohms == 5.0));
+    let middle: f64 = net.capacitors.iter().filter(|c| c.node == 2).map(|c| c.farads).sum();
+    assert!((middle - 0.5e-15).abs() < 1e-27, "{middle:e}");
+    println!("  2,001 units: two sections of 5 ohm, half of the 1 fF at the node between");
 }
 
 #[test]
 fn imported_net_reduces() {
     let folder = scratch("reduce");
     let model = folder.join("net_m2_400u.red");
-    println!("odrin reduce tests/cases/magic/net_m2_400u.spef");
-    let result = odrin(&["reduce", "tests/cases/magic/net_m2_400u.spef", "-o", model.to_str().unwrap()]);
+    println!("odrin reduce tests/cases/net_m2_400u.spef");
+    let result = odrin(&["reduce", "tests/cases/net_m2_400u.spef", "-o", model.to_str().unwrap()]);
     let stdout = String::from_utf8_lossy(&result.stdout);
     println!("{}", stdout.trim());
     assert!(result.status.success(), "{}", String::from_utf8_lossy(&result.stderr));
-
-    let file = spef::read(&case("net_m2_400u.spef")).unwrap();
-    let net = file.nets[0].to_net(None).unwrap();
+    let net = read_net(&root().join("tests/cases/net_m2_400u.spef"));
     assert!(stdout.contains(&format!("total capacitance {:.3} fF", net.total_capacitance() * 1e15)));
     assert!(stdout.contains("Elmore delay to ld0"));
     assert!(model.exists());

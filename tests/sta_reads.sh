@@ -11,7 +11,7 @@ rm -rf build/sta_reads
 mkdir -p build/sta_reads
 
 # every net of tests/cases, and the largest gcd net, as odrin writes it for sta
-nets=(tests/cases/net_*.spef tests/cases/magic/net_*.spef tests/cases/routed/pins.spef)
+nets=(tests/cases/net_*.spef tests/cases/routed/pins.spef)
 for spef in "${nets[@]}"; do
   name=$(basename "$spef" .spef)
   echo "sta_reads: $spef"
