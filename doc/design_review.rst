@@ -90,10 +90,10 @@ Rows R1 to R10 come from the first review. Rows S1 and S2 come from the second, 
      - The row ``kit_hdll_transition`` is left out at ss_n40C_1v44 in both bench sets, with its reason, and judged at tt and ff. The bound is unchanged. ``odrin pending-check`` refuses a ``miss:`` row whose net or row either bench file still judges. Characterization on the kit's extracted layouts was measured at all 49 points and every corner and not taken. With the 10% bound that goes with it, three of the four rows would miss at ss (14.6, 14.1 and 10.2%) and three at ff (15.6, 10.3 and 14.7%), where the plain netlists with 25% miss one row of twelve. The extracted layouts lower the error at tt and at ss but double the hd delay error at ff (7.1 to 15.6%), and their signed medians are about -14% at ss and +14% at ff for hd delay. The tables thus spread wider between ss and ff than the combined models do, which points at the models and not at the netlists. The discrete models keep 21% of the tt saturation current of a 1/0.15 um pfet_01v8_hvt at ss where the combined ones keep 26%. The Liberty files carry no model version, so which models made the tables is an inference. The drivers and the gate stay on the plain netlists with the 25% bound, because ``signoff`` simulates with the combined models.
      - ``src/benches.rs``: ``a_missed_kit_row_is_left_out_at_its_corner_only``. ``src/pending.rs``: ``a_miss_whose_part_is_still_judged_fails``. The full sign-off and ``signoff sim signoff/kit_extracted.toml kit_tables`` for the medians, and ``tests/cases/decks/review_figures.sh`` for the saturation currents and the effect of ``sa``, ``sb`` and ``sd``, all with their runs in ``doc/results.md``. ``miss:kit_hdll_transition-ss_n40C_1v44`` on ``signoff/pending``.
    * - N4
-     - Magic 8.3.629 does not give a drawn wire its capacitance as a distributed network. With ``extresist`` and ``ext2spice extresist on`` a 400 um met2 line between a buf_4 and an inv_1 keeps 357 ohm but only 1.2 fF of the 31.4 fF that the same extraction finds without resistance. With ``extract do resistance`` all 31.4 fF sit on the driver node. Two port labels on the net crash ``extresist``. The plan's drawn nets would thus be lumped capacitors at the driver, the case that the wire-delay rows exist to catch.
+     - Magic 8.3.629 does not give a drawn wire its capacitance as a distributed network. With ``extresist`` and ``ext2spice extresist on`` a 400 um met2 line between a buf_4 and an inv_1 keeps 357 ohm but only 1.17 fF: the node capacitances of ``extresist``'s network add up to the net's coupling capacitance (1,173 aF), and its 31,387 aF to the substrate in the plain extraction's ``.ext`` file are lost (on 8d5bb2a, and at review on a07a678). The same line drawn vertically kept 1.28 fF at review on a07a678, so the orientation is not the cause. With ``extract do resistance`` all 31.4 fF sit on the driver node. Two port labels on the net crash ``extresist``. Imported from ``ext2spice``'s netlist, the drawn nets would thus be lumped capacitors at the driver, the case that the wire-delay rows exist to catch.
      - high
-     - The drawings, their extraction by one command and ``odrin import`` are built and tested, and the five drawn nets stay on ``signoff/pending`` with a reason that starts with 'tool:'. They are not played back, and the sample set holds net_branch3 and net_ladder10, with the lumped-capacitor fault on net_branch3.
-     - ``tests/import.rs``: ``committed_netlists_import_to_the_committed_spef``, ``fresh_extraction_agrees_with_the_committed_spef`` (Magic run again, totals of R and C to 1e-6), ``garbled_netlists_are_refused_by_file_and_line``, ``limits_of_the_reader_and_a_case_past_each``. The capacitance figures are in the README's section on drawn nets.
+     - ``odrin import`` reads two files of one Magic run: the resistor network with node coordinates from ``NAME.res.ext``, and the net's substrate and coupling capacitance from the plain extraction's ``NAME.ext``. A resistor whose ends lie more than 1 um apart (Manhattan) is a run of wire, cut into sections of at most 10 um, and each section carries its share of the capacitance by length, half at each end; resistors inside pads and contact stacks carry none. The five drawn nets are played back in the full set with all six pairs at the three corners, net_m2_400u replaces net_ladder10 in the sample, and the lumped-capacitor fault runs on net_m2_400u with the clkbuf_8 twins. ``layout/extract.sh`` exports PDK_ROOT's default before Magic starts, because ``sky130A.magicrc`` looks under ``~/.ciel`` without it.
+     - ``tests/import.rs``: ``imported_totals_equal_the_ext_capacitance`` (grounded and coupled totals of all five nets against the ``.ext`` node and cap lines, to 0.1%), ``elmore_delays_agree_with_the_drawn_lines`` (net_m2_400u against 0.5 R C from 400 um, 0.125 ohm per square, 0.14 um and the ``.ext`` total, and both branches of net_route_branch by hand, within 3%), ``port_nodes_lie_the_drawn_length_apart``, ``magic_keeps_only_the_coupling_in_the_network`` (the defect itself, on all five nets), ``limits_of_the_spread_and_a_case_past_each``, ``committed_extractions_import_to_the_committed_spef``, ``fresh_extraction_agrees_with_the_committed_spef`` (Magic run again with PDK_ROOT unset and an empty HOME), ``garbled_extractions_are_refused_by_file_and_line``. The ``lumped_driver`` fault of ``signoff/odrin.toml``. The full sign-off with the five nets in ``doc/results.md``.
    * - N5
      - A model that keeps a net's total capacitance moves the path delay too little for the 10% path gate. With net_ladder10's model replaced by its total capacitance at the receiver output (every load pin tied to it), the path of net_branch3 then net_ladder10 with the hd buf_4 at tt moves by 2.1% at most, because the hd inv_1 into the ladder's 226 fF makes most of a path delay of 1.1 to 2.6 ns.
      - low
@@ -150,7 +150,7 @@ Rows R1 to R10 come from the first review. Rows S1 and S2 come from the second, 
      - The common mode (every node at 1 and no current), which is the sum of the columns of G^-1 B, takes the place of the driver's column in the first block, so the span is unchanged and the common mode lies in the basis exactly. The reduced conductance is summed over the resistors as g (x_a - x_b)(x_a - x_b)^T in place of X^T (G X).
      - ``tests/sparse.rs``: ``a_net_of_100k_nodes_reduces_and_passes_the_passivity_check``. ``bench/reduce_speed.sh`` reduces nets of 1,000,000 nodes, and ``odrin reduce --q 4`` on the 1,000,000-section ladder of ``odrin gen ladder --sections 1000000 --ohms 1 --ff 0.1`` passes.
    * - N16
-     - The sparse and the dense reductions cannot agree to 1e-12 on a net whose conductances span four decades. On the drawn 400 um lines a 0.022 ohm contact sits beside 360 ohm of wire, and both paths carry rounding near 1e-11 in the fourth Krylov block.
+     - The sparse and the dense reductions cannot agree to 1e-12 on a net whose conductances span four decades. On the drawn nets a 0.019 ohm contact sits beside sections of 8.9 ohm and cell resistors of up to 344 ohm, and both paths carry rounding near 1e-12 in the net's moments and Y(jw).
      - low
-     - The bound stays at 1e-12. The four nets past it stand on the open list with their figures, and a test holds each path against exact rational moments, where the sparse path is the closer on every one of them.
-     - ``tests/sparse.rs``: ``sparse_path_agrees_with_the_dense_one_on_every_case_net`` and ``listed_misses_are_the_dense_paths_rounding``. ``miss:test-sparse-net_m1_400u``, ``miss:test-sparse-net_m2_100u``, ``miss:test-sparse-net_m2_400u`` and ``miss:test-sparse-net_route_branch``.
+     - The bound stays at 1e-12. The four nets past it stand on the open list with their figures, and a test holds each path against exact rational moments. With the drawn nets as imported on 8d5bb2a, the sparse path is the closer on none of the four: it is within 1e-12 of exact on net_m2_100u and net_route_branch, and 2.6e-12 and 2.5e-12 from exact on the two 400 um lines, which stand on the list too. On the earlier imports, which carried 1.2 fF, it was the closer on all four.
+     - ``tests/sparse.rs``: ``sparse_path_agrees_with_the_dense_one_on_every_case_net`` and ``listed_misses_against_exact_moments``. ``miss:test-sparse-net_m1_400u``, ``miss:test-sparse-net_m2_100u``, ``miss:test-sparse-net_m2_400u``, ``miss:test-sparse-net_route_branch``, ``miss:test-sparse-exact-net_m1_400u`` and ``miss:test-sparse-exact-net_m2_400u``.

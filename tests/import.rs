@@ -154,6 +154,37 @@ fn elmore_delays_agree_with_the_drawn_lines() {
     check("net_route_branch at ld1", elmore[1], trunk + wire(200.0) * per_um * 100.0);
 }
 
+/// The defect that the import works round, measured on each net: the node
+/// capacitances of extresist's network add up to the net's coupling
+/// capacitance in the .ext file, to 0.1%, and leave out its capacitance to
+/// the substrate. Once a Magic on the machine keeps it, this test fails and
+/// the import can be simplified.
+#[test]
+fn magic_keeps_only_the_coupling_in_the_network() {
+    for (name, _) in NETS {
+        let text = std::fs::read_to_string(root().join(format!("tests/cases/magic/{name}.res.ext"))).unwrap();
+        let mut inside = false;
+        let mut network = 0.0;
+        for line in text.lines() {
+            let t: Vec<&str> = line.split_whitespace().collect();
+            match t.first() {
+                Some(&"killnode") => inside = t[1].trim_matches('"') == name,
+                Some(&"rnode") if inside => network += t[3].parse::<f64>().unwrap() * 1e-18,
+                _ => {}
+            }
+        }
+        let (substrate, coupling) = ext_capacitance(name);
+        println!(
+            "  {name}: extresist's nodes {:.4} fF, the .ext file's coupling {:.4} fF and substrate {:.4} fF",
+            network * 1e15,
+            coupling * 1e15,
+            substrate * 1e15
+        );
+        assert!((network - coupling).abs() <= 1e-3 * coupling, "{name}");
+        assert!(substrate > 5.0 * network, "{name}: extresist kept the substrate capacitance");
+    }
+}
+
 /// The drawn length is the distance between the port rnodes in the
 /// .res.ext file, which pins the scale line's unit of length.
 #[test]

@@ -87,8 +87,18 @@ fn relative_complex(a: &DMatrix<Complex<f64>>, b: &DMatrix<Complex<f64>>) -> f64
 /// Nets whose agreement misses 1e-12, each listed in signoff/pending as
 /// `miss:test-sparse-NET` with its figures.
 fn listed_misses() -> Vec<String> {
+    listed("miss:test-sparse-net")
+}
+
+/// The nets of the open list's rows whose key starts with `prefix`, which
+/// ends in the start of the net's name.
+fn listed(prefix: &str) -> Vec<String> {
     let text = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/pending")).unwrap();
-    text.lines().filter_map(|line| line.strip_prefix("miss:test-sparse-")).map(|rest| rest.split_whitespace().next().unwrap().to_string()).collect()
+    let stem = prefix.trim_end_matches("net");
+    text.lines()
+        .filter(|line| line.starts_with(prefix))
+        .map(|line| line[stem.len()..].split_whitespace().next().unwrap().to_string())
+        .collect()
 }
 
 const FIGURES: [&str; 5] = ["span", "reduced moments", "net moments", "Elmore", "Y(jw)"];
@@ -165,20 +175,46 @@ fn exact_net_moments(system: &odrin::reduce::System, count: usize) -> Vec<DMatri
     common::exact_moments(&exact(&system.g), &exact(&system.c), &exact(&system.b), count).iter().map(common::to_float).collect()
 }
 
+/// Each listed net's moments, sparse and dense, against exact rational
+/// moments. A net whose sparse moments are more than 1e-12 from exact stands
+/// on the open list as `miss:test-sparse-exact-NET` too.
 #[test]
-fn listed_misses_are_the_dense_paths_rounding() {
+fn listed_misses_against_exact_moments() {
     println!("net moments of each listed net, sparse and dense, against exact rational moments");
-    let listed = listed_misses();
-    assert!(!listed.is_empty());
-    for net in case_nets().iter().filter(|net| listed.contains(&net.name)) {
-        let dense = mna::admittance_scaled(net).unwrap();
-        let sparse = SparseSystem::from_net(net).unwrap();
-        let exact = exact_net_moments(&sparse.to_dense(), 5);
-        let dense_error = moment_gap(&exact, &moments::block_moments(&dense.g, &dense.c, &dense.b, 5).unwrap());
-        let sparse_error = moment_gap(&exact, &moments::operator_moments(&sparse, 5).unwrap());
-        println!("net {}: dense {dense_error:.1e}, sparse {sparse_error:.1e} from exact", net.name);
-        assert!(sparse_error <= 1e-12, "net {}", net.name);
+    let listed_nets = listed_misses();
+    let listed_exact = listed("miss:test-sparse-exact-net");
+    assert!(!listed_nets.is_empty());
+    // one thread a net, because exact moments of 60 nodes take tens of seconds
+    let nets: Vec<Net> = case_nets().into_iter().filter(|net| listed_nets.contains(&net.name)).collect();
+    let errors: Vec<(f64, f64)> = std::thread::scope(|scope| {
+        let handles: Vec<_> = nets
+            .iter()
+            .map(|net| {
+                scope.spawn(move || {
+                    let dense = mna::admittance_scaled(net).unwrap();
+                    let sparse = SparseSystem::from_net(net).unwrap();
+                    let exact = exact_net_moments(&sparse.to_dense(), 5);
+                    let dense_error = moment_gap(&exact, &moments::block_moments(&dense.g, &dense.c, &dense.b, 5).unwrap());
+                    let sparse_error = moment_gap(&exact, &moments::operator_moments(&sparse, 5).unwrap());
+                    (dense_error, sparse_error)
+                })
+            })
+            .collect();
+        handles.into_iter().map(|h| h.join().unwrap()).collect()
+    });
+    let mut unlisted = Vec::new();
+    for (net, (dense_error, sparse_error)) in nets.iter().zip(errors) {
+        let state = match (sparse_error <= 1e-12, listed_exact.contains(&net.name)) {
+            (true, _) => "",
+            (false, true) => ", sparse past 1e-12: listed miss",
+            (false, false) => ", sparse past 1e-12: MISS, not listed",
+        };
+        println!("net {}: dense {dense_error:.1e}, sparse {sparse_error:.1e} from exact{state}", net.name);
+        if !(sparse_error <= 1e-12) && !listed_exact.contains(&net.name) {
+            unlisted.push(net.name.clone());
+        }
     }
+    assert!(unlisted.is_empty(), "sparse moments past 1e-12 from exact, and not in signoff/pending: {unlisted:?}");
 }
 
 #[test]

@@ -30,7 +30,14 @@ pub fn transpose(m: &Exact) -> Exact {
 }
 
 pub fn product(a: &Exact, b: &Exact) -> Exact {
-    a.iter().map(|row| (0..b[0].len()).map(|j| row.iter().zip(b).fold(Rational::zero(), |sum, (x, brow)| sum + x * &brow[j])).collect()).collect()
+    // zeros are passed over, because G and C of a net are mostly zeros
+    a.iter()
+        .map(|row| {
+            (0..b[0].len())
+                .map(|j| row.iter().zip(b).filter(|(x, brow)| !x.is_zero() && !brow[j].is_zero()).fold(Rational::zero(), |sum, (x, brow)| sum + x * &brow[j]))
+                .collect()
+        })
+        .collect()
 }
 
 pub fn negate(m: &Exact) -> Exact {
@@ -48,7 +55,7 @@ pub fn solve(a: &Exact, b: &Exact) -> Exact {
         for r in 0..n {
             if r != col && !m[r][col].is_zero() {
                 let f = &m[r][col] / &head[col];
-                for (x, y) in m[r].iter_mut().zip(&head) {
+                for (x, y) in m[r].iter_mut().zip(&head).filter(|(_, y)| !y.is_zero()) {
                     *x -= &f * y;
                 }
             }

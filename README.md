@@ -29,7 +29,7 @@ With `--time-ngspice` the full net and the model run in an ngspice session each,
 | `odrin gen ladder ...` and `odrin gen tree ...` | sections, ohms and fF per section, a seed | a generated RC net as SPEF |
 | `odrin gen routed-tree --name NAME --nodes COUNT --ports P [--ohms R] [--ff C] [--seed S] -o NAME.spef`, and `odrin gen mesh` with the same options | a node count, a port count, ohms and fF per section (2 and 0.1 by default), a seed | a generated net of exactly that many nodes as SPEF |
 | `odrin info NET.spef [--net NAME] [--ports drv,ld0,ld1]` | one net of a SPEF file | one line with the net's nodes, resistors, capacitors, couplings, ports, total R and total C |
-| `odrin import NETLIST.spice --net NAME --ports drv,ld0[,ld1] [--substrate VSUBS] -o NAME.spef` | one net of an RC netlist that Magic's ext2spice wrote with extresist on | the net as SPEF, the first port driving and the others loading |
+| `odrin import NAME.ext NAME.res.ext --net NAME --ports drv,ld0[,ld1] -o NAME.spef` | the plain extraction and extresist's network of one Magic run | the net as SPEF with the `.ext` file's capacitance spread by length, the first port driving and the others loading |
 | `odrin signoff-benches` | tests/cases and the kit | `signoff/benches.sample.toml`, `signoff/benches.full.toml`, and the decks and models in `build/benches` |
 | `odrin kit-tables [--corner CORNER\|all] [--points 1,3,5,7\|all] [--cells tests/cases/cells.txt]` | the twin pairs, their netlists and Liberty tables | the median error of delay and transition against each library's own tables, per library and per cell, and every point in `build/kit_tables.CORNER.csv` |
 | `odrin measure LOG` | a playback log | one `NAME_ratio = VALUE` line for every figure, used by the sign-off benches |
@@ -197,26 +197,31 @@ Five nets are drawn in Magic by `layout/draw.tcl` between sky130_fd_sc_hd cells,
 | net_m2_400u | met2, 400 um | buf_4 (X) | inv_1 (A) |
 | net_route_branch | met2 trunk of 150 um, via1, then met1 branches of 60 + 40 um to ld0 and 120 + 80 um to ld1 | buf_4 (X) | two inv_1 (A) |
 
-To draw, check (DRC) and extract them, and import the netlists:
+To draw, check (DRC) and extract them, and import them:
 
-    layout/extract.sh build/magic                                     # writes build/magic/NAME.spice
-    tests/cases/magic/generate.sh target/release/odrin build/magic    # the same, then odrin import
+    layout/extract.sh build/magic                                       # writes build/magic/NAME.ext and NAME.res.ext
+    tests/cases/magic/generate.sh target/release/odrin                  # extracts and imports into tests/cases
+    tests/cases/magic/generate.sh target/release/odrin build/m build/m  # the same into a folder of your own
 
-The extraction of all five took 6 s on 2026-12-20. Magic's own files stay in `build/magic/scratch`. The netlists and their imports are committed in `tests/cases/magic`, so the import tests do not need Magic, and one test extracts every net again and compares.
+`layout/extract.sh` sets PDK_ROOT to /opt/pdk when it is unset, because sky130A's `.magicrc` otherwise looks for the technology under `~/.ciel`. The extraction of all five took 2 s on 2026-12-21. Magic's files are committed in `tests/cases/magic` and the nets as `tests/cases/NAME.spef`, written by `generate.sh` and saying so in their first line, so `odrin compare --pair sky130_fd_sc_hd__buf_4:sky130_fd_sc_hdll__buf_4 --net tests/cases/net_m2_400u.spef` works as typed. The import tests do not need Magic, and one test extracts every net again, with PDK_ROOT unset and an empty HOME, and compares.
 
-`odrin import` takes the net NAME and the nodes that extresist splits it into (`NAME.n3`, `NAME.t0`), together with every node that their resistors reach, such as the port labels. Capacitance to the substrate (`VSUBS`, or `--substrate`) or to `0` stays grounded, and capacitance to a node of another net becomes a coupling to that net. The reader takes what ext2spice writes (its title line, X device cards, and R and C cards of one line each) and refuses anything else with the file and line.
+### Magic's lost capacitance
 
-The nets came out of Magic 8.3.629 as follows. The wire resistance is the resistor between the driver's pad and the load pin, and it matches 0.125 ohm per square.
+Magic 8.3.629's `extresist` keeps a drawn wire's resistance and loses its capacitance to the substrate. The node capacitances of its network add up to the net's coupling capacitance and no more: on the 400 um met2 line 1.173 fF, where the plain extraction's `.ext` file gives the net 31.387 fF to the substrate besides (on 8d5bb2a; the same figures were found at review on a07a678). The same line drawn vertically kept 1.28 fF at review, so the orientation is not the cause. An import of `ext2spice`'s netlist would make every drawn net a lumped capacitor at the driver, the fault that the wire-delay rows exist to catch. Magic's recipe for full RC extraction (`extract do resistance` in a flattened cell) puts all 31.4 fF on the driver node, and two port labels on one net crash `extresist` with a segmentation fault. `tests/import.rs` (`magic_keeps_only_the_coupling_in_the_network`) measures the defect on all five nets, so it fails once a Magic on the machine keeps the capacitance, and the import can then be simplified.
 
-| Net | Nodes | Wire (ohm) | C in the RC netlist (fF) | C of the net before extresist (fF) | Elmore delay (ps) |
-|---|---|---|---|---|---|
-| net_m1_100u | 21 | 89.16 | 1.209 | 8.52 | 0.049 |
-| net_m1_400u | 21 | 357.02 | 1.205 | 33.95 | 0.211 |
-| net_m2_100u | 21 | 89.14 | 1.178 | 8.00 | 0.048 |
-| net_m2_400u | 21 | 356.99 | 1.173 | 31.39 | 0.206 |
-| net_route_branch | 26 | 138.30, 89.08 to ld0, 178.36 to ld1 | 1.417 | 37.40 | 0.173 to ld0, 0.215 to ld1 |
+`odrin import NAME.ext NAME.res.ext --net NAME --ports drv,ld0 -o NAME.spef` therefore reads two files of one Magic run: the resistor network with its node coordinates from extresist's `NAME.res.ext`, and the net's capacitance to the substrate (its `node` line, under any of its `equiv` names) and its coupling capacitance (its `cap` lines) from the plain extraction's `NAME.ext`. A resistor whose ends lie more than 1 um apart (Manhattan) is a run of wire of that length, cut into sections of at most 10 um, and each section carries its share of the capacitance by length, half at each end. Resistors inside a pad or a contact stack carry none. The coupling to each other node is spread the same way, and a `cap` line to the substrate is grounded. The readers take the lines that Magic 8.3 writes and refuse a hierarchical cell (`use`, `merge`), an unknown line, a bad number, a resistor that leaves the net, and a net with no run of wire, each with its file and line.
 
-These nets are not used for playback, because their capacitance is wrong. extresist spreads only the net's coupling capacitance over the nodes that it splits off, and ext2spice drops the net's capacitance to the substrate together with the original node. A 400 um line therefore keeps about 1.2 fF of its 31 to 34 fF, and its Elmore delay is 0.2 ps where 0.5 R C gives about 6 ps. When the drawing is labelled so that the original node survives, the whole substrate capacitance stays on that one node instead, which is no better. Magic's own recipe for full RC extraction (`extract do resistance` in a flattened cell, `ext2spice extresist on`, `hierarchy off`, `cthresh 0`) gave the same on net_m2_400u with one port label: 31.4 fF on the driver node and a wire of bare resistors. With both labels made ports, Magic stopped with a segmentation fault. Such a net is a lumped capacitor at the driver, the very fault that the wire-delay rows must catch, so the drawn nets stay on `signoff/pending` until Magic spreads the capacitance.
+The nets as imported on 8d5bb2a. The wire resistance is that of extresist's resistor between the driver's pad and the load pin, 0.125 ohm per square. The Elmore delays are unloaded, with the coupling grounded as the reduction grounds it, and `tests/import.rs` holds them against the drawn lines worked by hand (0.5 R C for net_m2_400u, 0.06% apart; the two branches of net_route_branch 2.7% and 2.1% apart, where via1 adds 4.4 ohm to the trunk), within 3%.
+
+| Net | Nodes | Wire (ohm) | C to the substrate (fF) | Coupling (fF) | Wire in sections | Elmore delay (ps) | Model |
+|---|---|---|---|---|---|---|---|
+| net_m1_100u | 30 | 89.16 | 8.521 | 1.206 | 102.1 um, 12 | 0.433 | q = 2, order 4 |
+| net_m1_400u | 60 | 357.02 | 33.945 | 1.206 | 402.1 um, 42 | 6.274 | q = 2, order 4 |
+| net_m2_100u | 30 | 89.14 | 7.996 | 1.173 | 102.1 um, 12 | 0.408 | q = 2, order 4 |
+| net_m2_400u | 60 | 356.99 | 31.387 | 1.173 | 402.1 um, 42 | 5.811 | q = 2, order 4 |
+| net_route_branch | 68 | 138.30, 89.08 to ld0, 178.36 to ld1 | 37.404 | 1.418 | 454.2 um, 49 | 4.845 to ld0, 5.997 to ld1 | q = 2, order 6 |
+
+The 2.1 um of wire beyond the drawn length are the cells' own li1 runs of more than 1 um, which carry their share too. The five nets are played back in the full sign-off with all six pairs at the three corners, and net_m2_400u is one of the two nets of the fixed sample.
 
 ## Sign-off
 
@@ -226,7 +231,7 @@ The project is signed off by `signoff`, the sign-off tool that this project need
     signoff run signoff/odrin.toml              # the fixed sample, as CI runs it
     signoff run signoff/odrin.toml -D set=full  # every net and pair
 
-Each playback bench has three spec rows (stage delay, wire delay and slew error ratio, at most 1), judged at the three corners on decks that `signoff` runs itself with the kit's netlists. The sample set plays net_branch3 and net_ladder10 back with all six pairs, and the full set takes every net of the table above. A net that stands on `signoff/pending` as `miss:NET` is left out of the full set by `odrin signoff-benches`, and a miss of a sample net is refused. The `kit_tables` bench prints the median error of delay and of transition for each library, each at most 25% on plain netlists, at index positions 1, 3, 5 and 7 of each axis in the sample set and at all 49 points in the full set. A kit-table row that stands on `signoff/pending` as `miss:ROW-CORNER` (for example `miss:kit_hdll_transition-ss_n40C_1v44`) is left out at that corner in both sets, with the row's reason in the bench file, and is judged at the other corners. `odrin pending-check` refuses a `miss:` row whose net or row is still judged by either bench file, one at a corner that the two libraries do not both ship, and one that names neither. Three planted faults must be caught: a projection with a different left basis (`tests/faults/left_basis.patch`) must be refused by the passivity check, a lumped capacitor at the driver in place of the model (`tests/faults/lumped_driver.patch`) must fail the wire-delay row, and the hd and hdll columns of the slew table swapped in findings.md (`tests/faults/column_swap.patch`) must be refused by `odrin report --verify`. What is not met or not built yet stands in `signoff/pending`, which CI prints. CI runs `.ci/run`. The figures of the last full run are in `doc/results.md`.
+Each playback bench has three spec rows (stage delay, wire delay and slew error ratio, at most 1), judged at the three corners on decks that `signoff` runs itself with the kit's netlists. The sample set plays net_branch3 and net_m2_400u back with all six pairs, and the full set takes every net of the two tables above. A net that stands on `signoff/pending` as `miss:NET` is left out of the full set by `odrin signoff-benches`, and a miss of a sample net is refused. The `kit_tables` bench prints the median error of delay and of transition for each library, each at most 25% on plain netlists, at index positions 1, 3, 5 and 7 of each axis in the sample set and at all 49 points in the full set. A kit-table row that stands on `signoff/pending` as `miss:ROW-CORNER` (for example `miss:kit_hdll_transition-ss_n40C_1v44`) is left out at that corner in both sets, with the row's reason in the bench file, and is judged at the other corners. `odrin pending-check` refuses a `miss:` row whose net or row is still judged by either bench file, one at a corner that the two libraries do not both ship, and one that names neither. Three planted faults must be caught: a projection with a different left basis (`tests/faults/left_basis.patch`) must be refused by the passivity check, a lumped capacitor at the driver in place of the model (`tests/faults/lumped_driver.patch`) must fail the wire-delay row of net_m2_400u with the clkbuf_8 twins, and the hd and hdll columns of the slew table swapped in findings.md (`tests/faults/column_swap.patch`) must be refused by `odrin report --verify`. What is not met or not built yet stands in `signoff/pending`, which CI prints. CI runs `.ci/run`. The figures of the last full run are in `doc/results.md`.
 
 Each path bench (`path_A_B_PAIR`) drives net A from both twins of a pair, places sky130_fd_sc_hd__inv_1 at net A's first load pin as the receiver, and lets the receiver drive net B. The chain runs once with both full nets and once with both reduced models, on the held-out grid. The path delay runs from the input pin's crossing of the driver's input threshold to the crossing of the receiver's output threshold at net B's first load pin. The spec row bounds the worst |reduced - full| / |full| over both twins, both edges and the 12 points at 10%. The sample set holds net_branch3 then net_tree2 with all six pairs, and the full set adds net_tree3 then net_ladder10 and net_ladder100 then net_branch3, from the lists `SAMPLE_PATHS` and `FULL_PATHS` in `src/benches.rs`.
 
@@ -271,7 +276,7 @@ ngspice 45, the sky130A kit and `signoff` are used where they are installed. The
 | `decks` | the deck templates of the playback, the path and the kit tables |
 | `bench` | `playback_speed.sh` (the playback time of a model against its net), `reduce_speed.sh` (reduction of generated nets up to 1M nodes) and `factor_speed.rs` (the L D L^T against faer's LU) |
 | `layout` | the Magic scripts that draw the nets and extract them |
-| `tests/cases` | inputs that the project writes, with `generate.sh` for the nets, a routed net with instance-pin ports under a name map in `routed`, and Magic's netlists with their imports in `magic` |
+| `tests/cases` | inputs that the project writes, with `generate.sh` for the nets, a routed net with instance-pin ports under a name map in `routed`, and Magic's extraction files of the drawn nets with their generator in `magic` |
 | `tests/fixtures` | files taken from elsewhere, such as the gcd design's SPEF from the OpenROAD flow, each with a README that says how it was made |
 | `tests/faults` | the planted faults |
 | `signoff` | the configuration, the locked limits, the generated bench files and `pending`, and `kit_extracted.toml` for the kit tables on the kit's extracted layouts (a measurement, not part of the sign-off) |
