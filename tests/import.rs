@@ -190,8 +190,7 @@ fn magic_keeps_only_the_coupling_in_the_network() {
 #[test]
 fn port_nodes_lie_the_drawn_length_apart() {
     let networks = magic::read_res_ext(&root().join("tests/cases/magic/net_m2_400u.res.ext")).unwrap();
-    let split = networks.splits.iter().find(|s| s.net == "net_m2_400u").unwrap();
-    let at = |name: &str| split.nodes.iter().find(|n| n.name == name).unwrap();
+    let at = |name: &str| networks.nodes.iter().find(|n| n.name == name).unwrap();
     let (drv, ld0) = (at("drv"), at("ld0"));
     let um = networks.scale.microns((ld0.x - drv.x).abs() + (ld0.y - drv.y).abs());
     println!("  drv to ld0: {um} um, drawn 400 um between pin centres");
@@ -231,9 +230,7 @@ fn fresh_extraction_agrees_with_the_committed_spef() {
         let kept = read_net(&root().join(format!("tests/cases/{name}.spef")));
         let (r_fresh, r_kept) = (fresh.total_resistance(), kept.total_resistance());
         let (c_fresh, c_kept) = (fresh.total_capacitance(), kept.total_capacitance());
-        let same = |file: &str| {
-            std::fs::read(folder.join(file)).unwrap() == std::fs::read(root().join("tests/cases/magic").join(file)).unwrap()
-        };
+        let same = |file: &str| std::fs::read(folder.join(file)).unwrap() == std::fs::read(root().join("tests/cases/magic").join(file)).unwrap();
         println!(
             "  {name}: R {r_fresh:.4} ohm (committed {r_kept:.4}), C {:.5} fF (committed {:.5}), {} nodes, .ext {}, .res.ext {}",
             c_fresh * 1e15,
@@ -298,8 +295,9 @@ fn garbled_extractions_are_refused_by_file_and_line() {
         ("non_numeric.ext", "small.res.ext", "drv,ld0", "non_numeric.ext:7: capacitance '2.1fF' is not a number"),
         ("small.ext", "non_numeric.res.ext", "drv,ld0", "non_numeric.res.ext:6: resistance '21ohm' is not a number"),
         ("small.ext", "truncated.res.ext", "drv,ld0", "truncated.res.ext:4: expected 'rnode NAME R C X Y TYPE', found 5 fields"),
-        ("small.ext", "stray_resistor.res.ext", "drv,ld0", "stray_resistor.res.ext:7: resist joins net small to other.t3, which is no rnode of it"),
-        ("small.ext", "no_run.res.ext", "drv,ld0", "no_run.res.ext:2: net small has no resistor whose ends lie more than 1 um apart"),
+        ("small.ext", "stray_resistor.res.ext", "drv,ld0", "stray_resistor.res.ext:7: resist joins net small to other.t3, which is no rnode"),
+        ("small.ext", "duplicate_rnode.res.ext", "drv,ld0", "duplicate_rnode.res.ext:6: rnode ld0 of net small is written twice (lines 4 and 6)"),
+        ("small.ext", "no_run.res.ext", "drv,ld0", "no_run.res.ext:3: net small has no resistor whose ends lie more than 1 um apart"),
         ("small.ext", "disconnected.res.ext", "drv,ld0", "disconnected.res.ext: net small: node small.n9 has no resistive path to a port"),
         ("small.ext", "small.res.ext", "drv,ld9", "small.res.ext: port ld9 is not a node of net small"),
         ("small.ext", "small.res.ext", "drv", "small.res.ext: net small: no load port"),
@@ -319,7 +317,10 @@ fn garbled_extractions_are_refused_by_file_and_line() {
 
     println!("a net that extresist did not split");
     let result = import(&garbled("small.ext"), &garbled("small.res.ext"), "big", "drv,ld0", &folder.join("out.spef"));
-    assert!(String::from_utf8_lossy(&result.stderr).contains("small.res.ext: no net big: extresist split small"));
+    assert!(
+        String::from_utf8_lossy(&result.stderr)
+            .contains("small.res.ext: no net big: no rnode is named after it or its equiv names; extresist split drv, ld0, small")
+    );
 
     println!("an -o that is a folder");
     let result = import(&garbled("small.ext"), &garbled("small.res.ext"), "small", "drv,ld0", &folder);
@@ -331,7 +332,7 @@ fn garbled_extractions_are_refused_by_file_and_line() {
 
 /// One resistor from drv at (0, 0) to ld0 at (x, 0), in units of 5 nm.
 fn one_run(x: i64) -> (Net, magic::Spread) {
-    let ext = "scale 1000 1 500000\nnode \"w\" 1 1000 0 0 m2\n";
+    let ext = "scale 1000 1 500000\nnode \"w\" 1 1000 0 0 m2\nequiv \"w\" \"drv\"\n";
     let res = format!("scale 1000 1 500000\nkillnode \"w\"\nrnode \"drv\" 0 0 0 0 0\nrnode \"ld0\" 0 0 {x} 0 0\nresist \"drv\" \"ld0\" 10\n");
     let extraction = magic::parse_ext(ext, "w.ext").unwrap();
     let networks = magic::parse_res_ext(&res, "w.res.ext").unwrap();
@@ -346,9 +347,12 @@ fn one_run(x: i64) -> (Net, magic::Spread) {
 fn limits_of_the_spread_and_a_case_past_each() {
     println!("a pad: ends {PAD_UM} um apart carry nothing, 1.005 um apart are a run");
     assert_eq!(magic::PAD_UM, 1.0);
-    let ext = magic::parse_ext("scale 1000 1 500000\nnode \"w\" 1 1000 0 0 m2\n", "w.ext").unwrap();
-    let pad = magic::parse_res_ext("scale 1000 1 500000\nkillnode \"w\"\nrnode \"drv\" 0 0 0 0 0\nrnode \"ld0\" 0 0 200 0 0\nresist \"drv\" \"ld0\" 10\n", "w.res.ext")
-        .unwrap();
+    let ext = magic::parse_ext("scale 1000 1 500000\nnode \"w\" 1 1000 0 0 m2\nequiv \"w\" \"drv\"\n", "w.ext").unwrap();
+    let pad = magic::parse_res_ext(
+        "scale 1000 1 500000\nkillnode \"w\"\nrnode \"drv\" 0 0 0 0 0\nrnode \"ld0\" 0 0 200 0 0\nresist \"drv\" \"ld0\" 10\n",
+        "w.res.ext",
+    )
+    .unwrap();
     let error = magic::to_net(&ext, &pad, "w", &["drv".to_string(), "ld0".to_string()]).unwrap_err().to_string();
     println!("  200 units: {error}");
     assert!(error.contains("no resistor whose ends lie more than 1 um apart"));

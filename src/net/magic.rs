@@ -92,21 +92,16 @@ pub struct RResistor {
     pub line: usize,
 }
 
-/// One net that extresist split, from its `killnode` line to the next.
-#[derive(Debug, Clone)]
-pub struct Split {
-    pub net: String,
-    pub line: usize,
-    pub nodes: Vec<RNode>,
-    pub resistors: Vec<RResistor>,
-}
-
-/// The resistor networks of a .res.ext file.
+/// The resistor networks of a .res.ext file: every rnode and every resist
+/// line, of all the nets that extresist split. A net is found by its names
+/// and its resistors (see `to_net`), because extresist writes a `killnode`
+/// line only where the net's own node is gone.
 #[derive(Debug, Clone)]
 pub struct Networks {
     pub origin: String,
     pub scale: Scale,
-    pub splits: Vec<Split>,
+    pub nodes: Vec<RNode>,
+    pub resistors: Vec<RResistor>,
 }
 
 fn refuse(origin: &str, line: Option<usize>, message: String) -> FileError {
@@ -233,16 +228,18 @@ pub fn read_res_ext(path: &Path) -> Result<Networks, FileError> {
     parse_res_ext(&text, &path.display().to_string())
 }
 
-/// Reads extresist's .res.ext file: the scale line, then for each split net
-/// a `killnode` line, its `rnode` and `resist` lines, and the `device` lines
-/// of the devices whose terminals moved, which are passed over. Anything
-/// else is refused with the line.
+/// Reads extresist's .res.ext file: the scale line, then `rnode` and
+/// `resist` lines, with `killnode` lines and the `device` lines of the
+/// devices whose terminals moved, which are passed over. Anything else is
+/// refused with the line. A name written twice, or a resistor with both ends
+/// on one node, is refused by `to_net` when it is in the net imported.
 pub fn parse_res_ext(text: &str, origin: &str) -> Result<Networks, FileError> {
     if text.trim().is_empty() {
         return Err(refuse(origin, None, "the file is empty".to_string()));
     }
     let mut scale_seen: Option<Scale> = None;
-    let mut splits: Vec<Split> = Vec::new();
+    let mut nodes = Vec::new();
+    let mut resistors = Vec::new();
     for (index, raw) in text.lines().enumerate() {
         let line = index + 1;
         let fail = |message: String| refuse(origin, Some(line), message);
@@ -255,18 +252,10 @@ pub fn parse_res_ext(text: &str, origin: &str) -> Result<Networks, FileError> {
                 if tokens.len() != 2 {
                     return Err(fail(format!("expected 'killnode NAME', found {} fields", tokens.len())));
                 }
-                let net = tokens[1].trim_end_matches(['#', '!']);
-                if splits.iter().any(|s| s.net == net) {
-                    return Err(fail(format!("net {net} is split twice")));
-                }
-                splits.push(Split { net: net.to_string(), line, nodes: Vec::new(), resistors: Vec::new() });
             }
             "rnode" | "resist" => {
                 let Some(scale) = scale_seen else {
                     return Err(fail(format!("'{keyword}' before the scale line")));
-                };
-                let Some(split) = splits.last_mut() else {
-                    return Err(fail(format!("'{keyword}' before any killnode line")));
                 };
                 if keyword == "rnode" {
                     if tokens.len() != 7 {
@@ -274,10 +263,7 @@ pub fn parse_res_ext(text: &str, origin: &str) -> Result<Networks, FileError> {
                     }
                     let x = number(tokens[4], "x").map_err(fail)?;
                     let y = number(tokens[5], "y").map_err(fail)?;
-                    if split.nodes.iter().any(|n| n.name == tokens[1]) {
-                        return Err(fail(format!("a second rnode named {}", tokens[1])));
-                    }
-                    split.nodes.push(RNode { name: tokens[1].to_string(), x, y, line });
+                    nodes.push(RNode { name: tokens[1].to_string(), x, y, line });
                 } else {
                     if tokens.len() != 4 {
                         return Err(fail(format!("expected 'resist NAME NAME R', found {} fields", tokens.len())));
@@ -286,10 +272,7 @@ pub fn parse_res_ext(text: &str, origin: &str) -> Result<Networks, FileError> {
                     if value <= 0.0 {
                         return Err(fail(format!("resist {} {}: {} ohm has no conductance to stamp", tokens[1], tokens[2], tokens[3])));
                     }
-                    if tokens[1] == tokens[2] {
-                        return Err(fail(format!("resist has both ends on node {}", tokens[1])));
-                    }
-                    split.resistors.push(RResistor { a: tokens[1].to_string(), b: tokens[2].to_string(), ohms: scale.ohms(value), line });
+                    resistors.push(RResistor { a: tokens[1].to_string(), b: tokens[2].to_string(), ohms: scale.ohms(value), line });
                 }
             }
             _ => return Err(fail(format!("unparsed line: '{}'", raw.trim()))),
@@ -298,7 +281,20 @@ pub fn parse_res_ext(text: &str, origin: &str) -> Result<Networks, FileError> {
     let Some(scale) = scale_seen else {
         return Err(refuse(origin, None, "no scale line".to_string()));
     };
-    Ok(Networks { origin: origin.to_string(), scale, splits })
+    Ok(Networks { origin: origin.to_string(), scale, nodes, resistors })
+}
+
+/// The net that an rnode of extresist belongs to by its name: `net` for
+/// `net.n3`, `net.t0` or `net.r1`, else the name itself.
+pub fn stem(node: &str) -> &str {
+    if let Some((stem, suffix)) = node.rsplit_once('.')
+        && let Some(digits) = suffix.strip_prefix(['n', 't', 'r'])
+        && !digits.is_empty()
+        && digits.bytes().all(|b| b.is_ascii_digit())
+    {
+        return stem;
+    }
+    node
 }
 
 /// What the import did with the capacitance, for its report.
@@ -316,6 +312,11 @@ pub struct Spread {
 }
 
 impl Extraction {
+    /// Whether a node line or an equiv line names `name`.
+    fn names_node(&self, name: &str) -> bool {
+        self.nodes.iter().any(|n| n.name == name) || self.equivalent.iter().any(|(a, b)| a == name || b == name)
+    }
+
     /// Every name that the .ext file gives the net `name` by its equiv lines.
     fn aliases<'a>(&'a self, name: &'a str) -> HashSet<&'a str> {
         let mut set: HashSet<&str> = HashSet::from([name]);
@@ -346,10 +347,70 @@ pub fn to_net(extraction: &Extraction, networks: &Networks, name: &str, ports: &
     let res_fail = |line: Option<usize>, message: String| refuse(&networks.origin, line, message);
     let ext_fail = |line: Option<usize>, message: String| refuse(&extraction.origin, line, message);
 
-    let Some(split) = networks.splits.iter().find(|s| s.net == name) else {
-        let nets: Vec<&str> = networks.splits.iter().map(|s| s.net.as_str()).collect();
-        return Err(res_fail(None, format!("no net {name}: extresist split {}", if nets.is_empty() { "none".to_string() } else { nets.join(", ") })));
+    // the net's rnodes: those named after it or one of its equiv names
+    // (Magic drops a trailing '#' or '!' before it numbers them), and every
+    // rnode that their resistors reach
+    let own = if extraction.names_node(name) { name.to_string() } else { format!("{name}#") };
+    let aliases = extraction.aliases(if extraction.names_node(&own) { &own } else { name });
+    let named = |node: &str| {
+        let stem = stem(node);
+        aliases.iter().any(|alias| alias.trim_end_matches(['#', '!']) == stem || *alias == node)
     };
+    let mut members: Vec<&str> = Vec::new();
+    let mut inside: HashSet<&str> = HashSet::new();
+    for node in &networks.nodes {
+        if named(&node.name) && inside.insert(&node.name) {
+            members.push(&node.name);
+        }
+    }
+    if members.is_empty() {
+        let mut stems: Vec<&str> = networks.nodes.iter().map(|n| stem(&n.name)).collect();
+        stems.sort();
+        stems.dedup();
+        return Err(res_fail(None, format!("no net {name}: no rnode is named after it or its equiv names; extresist split {}", stems.join(", "))));
+    }
+    let mut adjacent: HashMap<&str, Vec<&RResistor>> = HashMap::new();
+    for r in &networks.resistors {
+        adjacent.entry(r.a.as_str()).or_default().push(r);
+        adjacent.entry(r.b.as_str()).or_default().push(r);
+    }
+    let mut next = 0;
+    while next < members.len() {
+        let node = members[next];
+        next += 1;
+        for r in adjacent.get(node).into_iter().flatten() {
+            let far = if r.a == node { r.b.as_str() } else { r.a.as_str() };
+            if inside.insert(far) {
+                members.push(far);
+            }
+        }
+    }
+    let mut by_name: HashMap<&str, &RNode> = HashMap::new();
+    for node in &networks.nodes {
+        if inside.contains(node.name.as_str())
+            && let Some(first) = by_name.insert(&node.name, node)
+        {
+            return Err(res_fail(
+                Some(node.line),
+                format!(
+                    "rnode {} of net {name} is written twice (lines {} and {}), so its resistors can't be placed",
+                    node.name, first.line, node.line
+                ),
+            ));
+        }
+    }
+    let resistors_of: Vec<&RResistor> = networks.resistors.iter().filter(|r| inside.contains(r.a.as_str())).collect();
+    for r in &resistors_of {
+        if r.a == r.b {
+            return Err(res_fail(Some(r.line), format!("resist has both ends on node {} of net {name}", r.a)));
+        }
+        for end in [&r.a, &r.b] {
+            if !by_name.contains_key(end.as_str()) {
+                return Err(res_fail(Some(r.line), format!("resist joins net {name} to {end}, which is no rnode")));
+            }
+        }
+    }
+    let first_line = members.iter().map(|m| by_name[m].line).min().unwrap_or(0);
 
     // ports first, then the other nodes in the file's order
     let mut seen = HashSet::new();
@@ -357,17 +418,16 @@ pub fn to_net(extraction: &Extraction, networks: &Networks, name: &str, ports: &
         if !seen.insert(port.as_str()) {
             return Err(res_fail(None, format!("port {port} is named twice")));
         }
-        if !split.nodes.iter().any(|n| &n.name == port) {
+        if !by_name.contains_key(port.as_str()) {
             return Err(res_fail(None, format!("port {port} is not a node of net {name}")));
         }
     }
-    let mut order: Vec<&RNode> = ports.iter().map(|p| split.nodes.iter().find(|n| &n.name == p).unwrap()).collect();
-    order.extend(split.nodes.iter().filter(|n| !seen.contains(n.name.as_str())));
+    let mut order: Vec<&RNode> = ports.iter().map(|p| by_name[p.as_str()]).collect();
+    order.extend(networks.nodes.iter().filter(|n| by_name.contains_key(n.name.as_str()) && !seen.contains(n.name.as_str())));
     let mut nodes: Vec<String> = order.iter().map(|n| n.name.clone()).collect();
     let index: HashMap<&str, usize> = order.iter().enumerate().map(|(i, n)| (n.name.as_str(), i)).collect();
 
     // the net in the plain extraction, under any of its names
-    let aliases = extraction.aliases(name);
     let found: Vec<&ExtNode> = extraction.nodes.iter().filter(|n| aliases.contains(n.name.as_str())).collect();
     let node = match found.as_slice() {
         [one] => *one,
@@ -397,12 +457,7 @@ pub fn to_net(extraction: &Extraction, networks: &Networks, name: &str, ports: &
     // runs of wire and their length
     let at = |name: &str| order[index[name]];
     let mut pieces = Vec::new();
-    for r in &split.resistors {
-        for end in [&r.a, &r.b] {
-            if !index.contains_key(end.as_str()) {
-                return Err(res_fail(Some(r.line), format!("resist joins net {name} to {end}, which is no rnode of it")));
-            }
-        }
+    for r in &resistors_of {
         let (a, b) = (at(&r.a), at(&r.b));
         let length = networks.scale.microns((a.x - b.x).abs() + (a.y - b.y).abs());
         let sections = if length > PAD_UM { (length / SECTION_UM).ceil() as usize } else { 0 };
@@ -412,7 +467,7 @@ pub fn to_net(extraction: &Extraction, networks: &Networks, name: &str, ports: &
     let coupled: f64 = others.iter().map(|(_, c)| c).sum();
     if total == 0.0 && grounded + coupled > 0.0 {
         return Err(res_fail(
-            Some(split.line),
+            Some(first_line),
             format!("net {name} has no resistor whose ends lie more than {PAD_UM} um apart, so no run of wire to carry its capacitance"),
         ));
     }
