@@ -93,7 +93,7 @@ Rows R1 to R10 come from the first review. Rows S1 and S2 come from the second, 
      - Magic 8.3.629 does not give a drawn wire its capacitance as a distributed network. With ``extresist`` and ``ext2spice extresist on`` a 400 um met2 line between a buf_4 and an inv_1 keeps 357 ohm but only 1.17 fF: the node capacitances of ``extresist``'s network add up to the net's coupling capacitance (1,173 aF), and its 31,387 aF to the substrate in the plain extraction's ``.ext`` file are lost (on 8d5bb2a, and at review on a07a678). The same line drawn vertically kept 1.28 fF at review on a07a678, so the orientation is not the cause. With ``extract do resistance`` all 31.4 fF sit on the driver node. Two port labels on the net crash ``extresist``. Imported from ``ext2spice``'s netlist, the drawn nets would thus be lumped capacitors at the driver, the case that the wire-delay rows exist to catch.
      - high
      - ``odrin import`` reads two files of one Magic run: the resistor network with node coordinates from ``NAME.res.ext``, and the net's substrate and coupling capacitance from the plain extraction's ``NAME.ext``. A resistor whose ends lie more than 1 um apart (Manhattan) is a run of wire, cut into sections of at most 10 um, and each section carries its share of the capacitance by length, half at each end; resistors inside pads and contact stacks carry none. The five drawn nets are played back in the full set with all six pairs at the three corners, net_m2_400u replaces net_ladder10 in the sample, and the lumped-capacitor fault runs on net_m2_400u with the clkbuf_8 twins. ``layout/extract.sh`` exports PDK_ROOT's default before Magic starts, because ``sky130A.magicrc`` looks under ``~/.ciel`` without it.
-     - ``tests/import.rs``: ``imported_totals_equal_the_ext_capacitance`` (grounded and coupled totals of all five nets against the ``.ext`` node and cap lines, to 0.1%), ``elmore_delays_agree_with_the_drawn_lines`` (net_m2_400u against 0.5 R C from 400 um, 0.125 ohm per square, 0.14 um and the ``.ext`` total, and both branches of net_route_branch by hand, within 3%), ``port_nodes_lie_the_drawn_length_apart``, ``magic_keeps_only_the_coupling_in_the_network`` (the defect itself, on all five nets), ``limits_of_the_spread_and_a_case_past_each``, ``committed_extractions_import_to_the_committed_spef``, ``fresh_extraction_agrees_with_the_committed_spef`` (Magic run again with PDK_ROOT unset and an empty HOME), ``garbled_extractions_are_refused_by_file_and_line``. The ``lumped_driver`` fault of ``signoff/odrin.toml``. The full sign-off with the five nets in ``doc/results.md``.
+     - ``tests/import.rs``: ``imported_totals_equal_the_ext_capacitance`` (grounded and coupled totals of all five nets against the ``.ext`` node and cap lines, to 0.1%), ``elmore_delays_agree_with_the_drawn_lines`` (net_m2_400u against 0.5 R C from 400 um, 0.125 ohm per square, 0.14 um and the ``.ext`` total, and both branches of net_route_branch in the closed form of a distributed tree, within 3%), ``port_nodes_lie_the_drawn_length_apart``, ``magic_keeps_only_the_coupling_in_the_network`` (the defect itself, on all five nets), ``limits_of_the_spread_and_a_case_past_each``, ``committed_extractions_import_to_the_committed_spef``, ``fresh_extraction_agrees_with_the_committed_spef`` (Magic run again with PDK_ROOT unset and an empty HOME), ``garbled_extractions_are_refused_by_file_and_line``. The ``lumped_driver`` fault of ``signoff/odrin.toml``. The full sign-off with the five nets in ``doc/results.md``.
    * - N5
      - A model that keeps a net's total capacitance moves the path delay too little for the 10% path gate. With net_ladder10's model replaced by its total capacitance at the receiver output (every load pin tied to it), the path of net_branch3 then net_ladder10 with the hd buf_4 at tt moves by 2.1% at most, because the hd inv_1 into the ladder's 226 fF makes most of a path delay of 1.1 to 2.6 ns.
      - low

@@ -120,16 +120,16 @@ fn imported_totals_equal_the_ext_capacitance() {
 }
 
 /// Unloaded Elmore delays of the imported nets, which ground the coupling,
-/// against the distributed line worked by hand: R from the drawn length,
+/// against the closed form of a distributed line: R from the drawn length,
 /// the sheet resistance and the width, C from the .ext file's node and cap
 /// lines, spread evenly over the drawn length. Within 3%.
 #[test]
 fn elmore_delays_agree_with_the_drawn_lines() {
     const BOUND: f64 = 0.03;
     let wire = |um: f64| SHEET_OHM * um / WIDTH_UM;
-    let check = |label: &str, odrin: f64, hand: f64| {
-        let error = (odrin - hand).abs() / hand;
-        println!("  {label}: odrin {:.4} ps, by hand {:.4} ps, {:.2}% apart", odrin * 1e12, hand * 1e12, error * 100.0);
+    let check = |label: &str, odrin: f64, closed: f64| {
+        let error = (odrin - closed).abs() / closed;
+        println!("  {label}: odrin {:.4} ps, closed form {:.4} ps, {:.2}% apart", odrin * 1e12, closed * 1e12, error * 100.0);
         assert!(error <= BOUND, "{label}");
     };
 

@@ -140,7 +140,7 @@ fn scale(tokens: &[&str]) -> Result<Scale, String> {
 }
 
 /// Keywords of a .ext file that hold nothing the import needs.
-const EXT_SKIPPED: [&str; 9] = ["timestamp", "version", "tech", "style", "resistclasses", "parameters", "port", "device", "attr"];
+const EXT_UNUSED: [&str; 9] = ["timestamp", "version", "tech", "style", "resistclasses", "parameters", "port", "device", "attr"];
 
 pub fn read_ext(path: &Path) -> Result<Extraction, FileError> {
     let text = spef::read_text(path)?;
@@ -166,7 +166,7 @@ pub fn parse_ext(text: &str, origin: &str) -> Result<Extraction, FileError> {
         let fail = |message: String| refuse(origin, Some(line), message);
         let tokens = fields(raw).map_err(fail)?;
         let Some(&keyword) = tokens.first() else { continue };
-        if EXT_SKIPPED.contains(&keyword) {
+        if EXT_UNUSED.contains(&keyword) {
             continue;
         }
         if keyword == "scale" {

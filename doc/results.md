@@ -18,7 +18,6 @@ Worst error ratio of each net over the six pairs and the three corners, with the
 
 No net misses, so none stands on `signoff/pending` as `miss:NET`. The models were chosen by `--q auto` at the fit slew of 20 ps. The strongest driver, clkbuf_8 at ff, gives the largest ratios, because its fast edges reach the highest frequencies of the net.
 
-The five drawn nets were not played back (`signoff/pending` says why).
 
 ## Two-stage paths
 
@@ -59,7 +58,7 @@ The ss section of the discrete models is thus slower than that of the combined m
 
 ## sta against ngspice
 
-Worst departure, (sta - ngspice) / ngspice on the full net, of the stage delay and of the load-pin slew for each pair and corner, taken over seven nets, every load pin, both output edges and the 12 points of the held-out grid, with the sign of the largest. The nets are the six generated nets of `tests/cases` and `tests/cases/routed/pins.spef`. The five drawn nets of `tests/cases/magic` are left out, because they stand on `signoff/pending` (Magic loses their capacitance). `sta` (OpenSTA 3.1.0) ran with the shipped Liberty of each corner and odrin's SPEF. The figures come from `tests/compare_all.sh` on 89bd2c8 (a run on d160c0a gave the same table), whose ngspice results were taken from `build/cache`, filled by the script's first run on the same decks (126 sessions, 24 min with four to five at a time on a shared machine), and whose `sta` runs were made afresh (1.5 min in all).
+Worst departure, (sta - ngspice) / ngspice on the full net, of the stage delay and of the load-pin slew for each pair and corner, taken over seven nets, every load pin, both output edges and the 12 points of the held-out grid, with the sign of the largest. The nets are the six generated nets of `tests/cases` and `tests/cases/routed/pins.spef`. The five drawn nets have a table of their own below, from a later run. `sta` (OpenSTA 3.1.0) ran with the shipped Liberty of each corner and odrin's SPEF. The figures come from `tests/compare_all.sh` on 89bd2c8 (a run on d160c0a gave the same table), whose ngspice results were taken from `build/cache`, filled by the script's first run on the same decks (126 sessions, 24 min with four to five at a time on a shared machine), and whose `sta` runs were made afresh (1.5 min in all).
 
 | Pair | Corner | hd stage (dmp) | hd slew (dmp) | hdll stage (dmp) | hdll slew (dmp) | hd stage (arnoldi) | hd slew (arnoldi) | hdll stage (arnoldi) | hdll slew (arnoldi) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -94,6 +93,44 @@ The share of the 624 rows of each pair and corner (both twins, seven nets) at wh
 | buf_4 | 96% | 100% | 14% |
 
 `sta` is thus slower than ngspice at ss for five pairs at every point, where the kit's tables are slower than the combined models (the kit-table medians above), and faster at most rows at ff for four of the six pairs. The largest departures fall at the smallest load, 1 fF on net_ladder3 (18.6 fF), and at the fastest input. At ff and the slowest input the tables' delay can fall as the input transition grows (sky130_fd_sc_hdll__buf_4's `cell_rise` at ff_100C_1v95 and its smallest load drops from 97.6 ps at 0.65 ns to 74.1 ps at 1.5 ns), while ngspice's rises, which gives the negative worsts of buf_4 and mux2_4 there. On net_branch3 with buf_4 at tt, `dmp_ceff_elmore` put the stage delay -0.1 to +9.5% off ngspice for hd and +5.5 to +20.0% for hdll. The two calculators differ on the stage delay by up to 13% of ngspice's figure (buf_4 at tt), and `arnoldi`'s slew is the higher at most rows.
+
+### The five drawn nets
+
+The same figures for the five nets drawn in Magic (net_m1_100u, net_m1_400u, net_m2_100u, net_m2_400u and net_route_branch, imported on 8d5bb2a), each with all six pairs at the three corners: `RAYON_NUM_THREADS=3 ODRIN=... OUT=build/compare_drawn tests/compare_all.sh tests/cases/net_m1_100u.spef ... tests/cases/net_route_branch.spef` on 1de3cb4, with odrin built at 8d5bb2a (the same sources of the import and the decks). All 90 sessions ran afresh, in 47 min with three at a time beside the full sign-off on a shared machine, and `sta` ran in each.
+
+| Pair | Corner | hd stage (dmp) | hd slew (dmp) | hdll stage (dmp) | hdll slew (dmp) | hd stage (arnoldi) | hd slew (arnoldi) | hdll stage (arnoldi) | hdll slew (arnoldi) |
+|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | tt_025C_1v80 | -22.4% | -23.9% | -9.0% | -10.7% | -22.8% | -21.9% | -9.5% | +9.6% |
+| inv_1 | ss_n40C_1v44 | +40.2% | +42.4% | +26.8% | +28.2% | +40.1% | +44.6% | +26.8% | +30.3% |
+| inv_1 | ff_100C_1v95 | -38.9% | -37.7% | -37.0% | -19.1% | -39.2% | -35.7% | -37.0% | -16.4% |
+| clkbuf_8 | tt_025C_1v80 | +31.4% | +38.5% | +35.4% | +49.1% | +31.4% | +43.1% | +34.8% | +54.1% |
+| clkbuf_8 | ss_n40C_1v44 | +53.3% | +60.8% | +62.7% | +89.7% | +53.3% | +66.0% | +61.9% | +95.8% |
+| clkbuf_8 | ff_100C_1v95 | +20.8% | +20.2% | +23.6% | +36.4% | +20.9% | +31.2% | +22.9% | +40.3% |
+| mux2_4 | tt_025C_1v80 | +29.3% | +18.1% | +22.2% | +25.4% | +29.3% | +25.7% | +22.2% | +33.5% |
+| mux2_4 | ss_n40C_1v44 | +48.6% | +32.4% | +53.5% | +56.3% | +48.6% | +37.4% | +53.5% | +62.2% |
+| mux2_4 | ff_100C_1v95 | -29.8% | -15.1% | -33.6% | +18.3% | -29.8% | +28.9% | -33.6% | +24.9% |
+| a21oi_2 | tt_025C_1v80 | +25.7% | +15.6% | +42.8% | +32.7% | +25.7% | +19.7% | +42.8% | +37.2% |
+| a21oi_2 | ss_n40C_1v44 | +42.7% | +31.1% | +73.8% | +62.1% | +42.7% | +35.5% | +73.8% | +66.3% |
+| a21oi_2 | ff_100C_1v95 | -64.5% | -16.9% | -79.8% | -20.9% | -64.5% | -12.4% | -79.8% | +21.0% |
+| ebufn_2 | tt_025C_1v80 | +31.5% | +20.5% | +32.9% | +35.9% | +31.4% | +20.4% | +32.9% | +33.5% |
+| ebufn_2 | ss_n40C_1v44 | +36.8% | +45.1% | +56.3% | +60.8% | +38.0% | +45.3% | +56.4% | +54.4% |
+| ebufn_2 | ff_100C_1v95 | +29.5% | +8.8% | +17.9% | +17.2% | +29.5% | +12.0% | +17.8% | +19.0% |
+| buf_4 | tt_025C_1v80 | +21.1% | +13.7% | +21.1% | +27.7% | +21.1% | +26.4% | +21.1% | +33.0% |
+| buf_4 | ss_n40C_1v44 | +44.5% | +32.2% | +52.5% | +56.3% | +44.5% | +42.2% | +52.5% | +62.2% |
+| buf_4 | ff_100C_1v95 | -18.3% | -20.0% | -33.9% | +15.4% | -18.8% | +21.0% | -33.9% | +20.2% |
+
+The share of the 288 rows of each pair and corner (both twins, five nets) at which `dmp_ceff_elmore`'s stage delay lies above ngspice's, counted in the same run's `compare.csv` files:
+
+| Pair | tt_025C_1v80 | ss_n40C_1v44 | ff_100C_1v95 |
+|---|---|---|---|
+| inv_1 | 28% | 54% | 13% |
+| clkbuf_8 | 100% | 100% | 72% |
+| mux2_4 | 95% | 100% | 47% |
+| a21oi_2 | 51% | 100% | 31% |
+| ebufn_2 | 100% | 100% | 61% |
+| buf_4 | 93% | 100% | 15% |
+
+On these nets the departure is the cell's and not the wire's. `sta`'s wire delay, from the driver's output pin to the load pin, lies within 1.42 ps of ngspice's with `dmp_ceff_elmore` and within 2.42 ps with `arnoldi` at every row, where ngspice's wire delay runs from 0.49 ps (net_m2_100u) to 21.92 ps (net_route_branch). The largest gaps fall on the 400 um lines and the branched route with the clkbuf_8 and buf_4 twins at ff and the 33 fF load. The stage delay departs as on the generated nets: by up to +53.3% (hd) and +62.7% (hdll) for clkbuf_8 at ss, and by -64.5% (hd) and -79.8% (hdll) for a21oi_2 at ff, both at the falling edge on net_m2_100u with the slowest input of the grid (900 ps for hd, 1200 ps for hdll) and the 1 fF load.
 
 ## Findings for the integrator
 
