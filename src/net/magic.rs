@@ -350,8 +350,9 @@ pub fn to_net(extraction: &Extraction, networks: &Networks, name: &str, ports: &
     // the net's rnodes: those named after it or one of its equiv names
     // (Magic drops a trailing '#' or '!' before it numbers them), and every
     // rnode that their resistors reach
-    let own = if extraction.names_node(name) { name.to_string() } else { format!("{name}#") };
-    let aliases = extraction.aliases(if extraction.names_node(&own) { &own } else { name });
+    let hashed = format!("{name}#");
+    let own = if !extraction.names_node(name) && extraction.names_node(&hashed) { hashed.as_str() } else { name };
+    let aliases = extraction.aliases(own);
     let named = |node: &str| {
         let stem = stem(node);
         aliases.iter().any(|alias| alias.trim_end_matches(['#', '!']) == stem || *alias == node)
