@@ -10,30 +10,37 @@ Worst error ratio of each net over the six pairs and the three corners, with the
 |---|---|---|---|---|
 | net_branch3 | q = 2, order 6 | 0.0032 (clkbuf_8, ff) | 0.0095 (clkbuf_8, ff) | 0.0088 (clkbuf_8, ff) |
 | net_ladder3 | full order | 0.0001 (mux2_4, tt) | 0.0000 | 0.0000 |
-| net_ladder10 | q = 3, order 6 | 0.0001 (inv_1, ff) | 0.0004 (inv_1, ff) | 0.0003 (inv_1, ss) |
-| net_ladder100 | q = 3, order 6 | 0.0002 (ebufn_2, ss) | 0.0006 (clkbuf_8, ff) | 0.0003 (clkbuf_8, ff) |
-| net_tree2 | q = 2, order 6 | 0.0003 (clkbuf_8, tt) | 0.0006 (inv_1, ff) | 0.0014 (clkbuf_8, ff) |
+| net_ladder10 | q = 3, order 6 | 0.0001 (clkbuf_8, ff) | 0.0004 (inv_1, ff) | 0.0003 (inv_1, ss) |
+| net_ladder100 | q = 3, order 6 | 0.0002 (clkbuf_8, ss) | 0.0006 (clkbuf_8, ff) | 0.0003 (clkbuf_8, ff) |
+| net_tree2 | q = 2, order 6 | 0.0002 (clkbuf_8, ff) | 0.0006 (inv_1, ff) | 0.0014 (clkbuf_8, ff) |
 | net_tree3 | q = 2, order 8 | 0.0004 (clkbuf_8, ff) | 0.0010 (clkbuf_8, ff) | 0.0023 (clkbuf_8, ff) |
 | net_gcd_net_1 | full order (65 states, 23 pins) | 0.0001 (mux2_4, tt) | 0.0000 | 0.0000 |
+| net_m1_100u | q = 2, order 4 | 0.0002 (clkbuf_8, tt) | 0.0002 (buf_4, ff) | 0.0005 (clkbuf_8, tt) |
+| net_m1_400u | q = 2, order 4 | 0.0017 (clkbuf_8, ff) | 0.0024 (clkbuf_8, ff) | 0.0086 (clkbuf_8, tt) |
+| net_m2_100u | q = 2, order 4 | 0.0002 (clkbuf_8, tt) | 0.0002 (ebufn_2, ff) | 0.0002 (buf_4, ss) |
+| net_m2_400u | q = 2, order 4 | 0.0016 (clkbuf_8, ff) | 0.0034 (inv_1, ff) | 0.0075 (clkbuf_8, tt) |
+| net_route_branch | q = 2, order 6 | 0.0004 (clkbuf_8, ff) | 0.0016 (inv_1, ff) | 0.0029 (clkbuf_8, ff) |
+
+The figures come from the full sign-off on 8d5bb2a (`signoff run signoff/odrin.toml -D set=full -j 5`, SIGNOFF PASS with 238 of 238 spec rows and the three faults), read from each bench's `post.log` for every corner. The last five nets are the drawn ones of the README, imported from Magic's `.ext` and `.res.ext` files, with all six pairs at the three corners. Their models are the smallest of all (q = 2 with two ports) and stay below 0.01 everywhere; the slew of the two 400 um lines with clkbuf_8 at tt gives their largest ratios (0.0086 and 0.0075).
 
 No net misses, so none stands on `signoff/pending` as `miss:NET`. The models were chosen by `--q auto` at the fit slew of 20 ps. The strongest driver, clkbuf_8 at ff, gives the largest ratios, because its fast edges reach the highest frequencies of the net.
 
 
 ## Two-stage paths
 
-Worst path error of each path over the six pairs and the three corners, with sky130_fd_sc_hd__inv_1 as the receiver.
+Worst path error of each path over the six pairs and the three corners, with sky130_fd_sc_hd__inv_1 as the receiver, in the full sign-off on 8d5bb2a. Where several pairs print the same worst error, the first in the alphabetical order of the bench names is named.
 
 | Net A | Net B | Worst path error |
 |---|---|---|
 | net_branch3 | net_tree2 | 0.0057% (clkbuf_8, ff) |
-| net_tree3 | net_ladder10 | 0.0010% (mux2_4, ff) |
-| net_ladder100 | net_branch3 | 0.0010% (mux2_4, tt) |
+| net_tree3 | net_ladder10 | 0.0010% (clkbuf_8, tt) |
+| net_ladder100 | net_branch3 | 0.0010% (buf_4, tt) |
 
 A path error this small is at the resolution of the six digits that the deck prints. A path gate of 10% does not catch a net lumped into its total capacitance (2.1% on net_branch3 then net_ladder10 in `tests/path.rs`), which is why the wire-delay rows gate the wire itself.
 
 ## Kit tables against ngspice
 
-Median of |ngspice - table| / table over the twelve cells, both edges and all 49 index points. The plain rows come from the full sign-off on 5e76bb0, which simulates the kit's plain netlists, and the bound there is 25%. The extracted rows come from `signoff sim signoff/kit_extracted.toml kit_tables -j 3` on 4f1662a with the configuration of 5e76bb0, which simulates the kit's layouts as `signoff` extracts them (`parasitics = "c"`). The bound that goes with those is 10%, and no gate judges them.
+Median of |ngspice - table| / table over the twelve cells, both edges and all 49 index points. The plain rows come from the full sign-off on 5e76bb0, which simulates the kit's plain netlists, and the bound there is 25%. The full sign-off on 8d5bb2a printed the same judged medians (21.4818% for hd delay at ss, the largest). The extracted rows come from `signoff sim signoff/kit_extracted.toml kit_tables -j 3` on 4f1662a with the configuration of 5e76bb0, which simulates the kit's layouts as `signoff` extracts them (`parasitics = "c"`). The bound that goes with those is 10%, and no gate judges them.
 
 | Corner | Netlists | hd delay | hd transition | hdll delay | hdll transition |
 |---|---|---|---|---|---|
@@ -188,7 +195,7 @@ faer's LU includes its own column ordering, which the project pays once in its f
 | Fault | Caught by | Figure |
 |---|---|---|
 | `left_basis` | the passivity check of `odrin reduce` | refused with "not passive" |
-| `lumped_driver` | `branch3_buf_4_wire` | wire ratio 11.2 to 20, the worst at tt |
+| `lumped_driver` | `m2_400u_clkbuf_8_wire` | wire ratio 3.02 to 9.15 at all 140 values, the worst at ff (full sign-off on 8d5bb2a); on net_branch3 with buf_4, before 8d5bb2a, 11.2 to 20 |
 | `column_swap` | `odrin report --verify` of a report of net_ladder10 with the inv_1 twins at tt | refused: findings 3.4035 and 2.7533 ns against a fresh 2.7533 and 3.4035 ns, the hd and hdll figures the other way round (a worktree of 123ef38 with the patch applied, run outside `signoff`); in the sign-off of `.ci/run` on 06efb42 on net_ladder10 the command printed 'disagrees with a fresh simulation' |
 
 ## Runs
@@ -204,6 +211,8 @@ faer's LU includes its own column ordering, which the project pays once in its f
 | `bench/playback_speed.sh` | c32188a | 8 cores, one session at a time, shared | 78 s | not a sign-off; the playback speed above |
 | `bench/reduce_speed.sh`, and again with `PORTS=16 SIZES=100000` | 6c56cdc | 8 cores | about 2 min | not a sign-off; the large nets above, one aim missed |
 | `bench/factor_speed.rs` at 100,000 and 1,000,000 nodes | b59d1e0 | 1 thread | 10 s | not a sign-off; the factorizations above |
+| `signoff run signoff/odrin.toml -D set=full -j 5` | 8d5bb2a | 8 cores, shared with `tests/compare_all.sh` and `odrin report` | 82.5 min: spec rows 4,740 s, faults 208 s | SIGNOFF PASS: 238 of 238 spec rows (the 148 before and 90 of the five drawn nets), with `kit_hdll_transition` left out at ss_n40C_1v44, and the three faults |
+| `tests/compare_all.sh` on the five drawn nets | 1de3cb4, odrin of 8d5bb2a | 8 cores, three at a time beside the full sign-off | 47 min | not a sign-off; the table of the drawn nets above |
 | `.ci/run` on a clean clone, empty HOME | d521208 | 2 cores (taskset) | 2,091 s, of which 1,620 s sign-off | SIGNOFF PASS on the sample set (46 rows, two faults) |
 | `.ci/run` on a clean clone, empty HOME | b15ba6b | 2 cores (taskset) | 2,106 s, of which 97 s the step "sta reads" (51 s of it the compare of net_branch3 at three corners) and 1,498 s sign-off | SIGNOFF PASS on the sample set (46 rows, two faults) |
 | `.ci/run` on a clean clone, empty HOME | 06efb42 | 2 cores (taskset), other runs on the machine's other cores | 3,956 s, of which 1,201 s the step "report" on net_branch3 and net_ladder10 with kit points 1,3,5,7, the sample that b6144c5 replaced | SIGNOFF PASS on the sample set (46 rows, three faults) |
@@ -212,6 +221,6 @@ faer's LU includes its own column ordering, which the project pays once in its f
 | `.ci/run` on a clean clone, empty HOME | 9812783 | 2 cores (taskset) | 2,974 s: build 260 s, tests 455 s, report 543 s, report verify 30 s, sta reads 71 s, sign-off 1,610 s (spec rows 1,338 s, faults 270 s) | SIGNOFF PASS on the sample set (46 rows, three faults) |
 | `.ci/run` on a clean clone, empty HOME | c82a1ce | 2 cores (taskset) | 3,162 s: build 270 s, tests 411 s, report 639 s, report verify 38 s, sta reads 69 s, sign-off 1,732 s (spec rows 1,464 s, faults 265 s) | SIGNOFF PASS on the sample set (46 rows, three faults) |
 
-The playback and path figures above come from the full run on d521208. The full run on 5e76bb0 gave the same worst ratio of every net and the same worst path error to the places shown, and the same plain kit-table medians. Both full runs and CI caught the faults with the same figures. The commits after d521208 change no deck. `odrin signoff-benches` on 5e76bb0 writes the same decks, and its bench files differ only by the row left out at ss.
+The playback and path figures above come from the full run on 8d5bb2a. On the seven older nets they differ from those of the full run on d521208 by at most 0.0001 in a ratio (net_tree2's stage delay, 0.0003 then and 0.0002 now), and where the worst ratio prints the same, the pair or corner named may differ between the runs. The full run on 5e76bb0 had repeated d521208's figures and its plain kit-table medians. The `lumped_driver` fault moved from net_branch3 with buf_4 to net_m2_400u with clkbuf_8 on 8d5bb2a, and the full run caught it there.
 
 The step "report" of `.ci/run` plays 36 sessions (net_ladder3 and net_tree2, six pairs, three corners) and the kit tables at index positions 1, 4 and 7, and took 780 s on two cores in the run of b6144c5, where the plan allows it 8 minutes. A session of the sample takes 33 to 64 s on this machine (ebufn_2 on net_ladder3 at ss 33 s, mux2_4 on net_ladder3 at tt 59 s, ebufn_2 on net_tree2 at ss 64 s, each timed with `odrin compare --no-cache` on one core with the binary of 180d59d), not the 18 to 37 s that the plan took from buf_4, because a deck's length is set by its slowest driver's settle time and its largest step of 2 ps. The whole run ended 5.4 minutes inside the 60-minute bound. The `column_swap` fault of that run printed 'disagrees with a fresh simulation', and the verify step simulated net_tree2 with the ebufn_2 twins at tt again and agreed with its findings (1.0621 and 1.3736 ns).
