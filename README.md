@@ -134,7 +134,7 @@ The slew limit of a load pin is the receiving pin's `max_transition` where the S
 
 The report exits with an error when a net's model misses or a session fails or is refused, after it has written findings that say which. `odrin report --verify NAME.md` checks the findings in two ways. It reads the slew table back and fails where a margin is not its limit less its slew, where a verdict is not the one its margins give, where a row is missing or stands twice for the nets, pairs and corners that the findings list, or where the summary does not follow from the table. Then it takes the row where the two twins differ most, simulates that net, pair and corner again with the cache bypassed, and fails unless both twins' slews agree with the findings within 0.05 ps (half the last printed digit) plus 0.01%. The same deck gives the same figures on the same ngspice, so the share only allows for another host. It fails too when no row's twins differ by more than twice that allowance, because a swap of the two columns could not be seen there. Only that one row is simulated again: the check catches a finding that is written wrongly, not a simulation that changed since. CI runs both on its fixed sample, and the planted fault `column_swap` swaps the hd and hdll columns of the slew table, which the check must catch.
 
-The findings of the six generated nets of tests/cases and the routed net in tests/cases/routed, with all six pairs at the three corners, are in `doc/findings.md`, and `doc/results.md` names the run. clkbuf_8, mux2_4 and buf_4 meet the slew limit in both libraries on every net at every corner. The weaker inv_1, a21oi_2 and ebufn_2 meet it on net_ladder3 and net_tree2. On the four nets of 78 fF and more (net_branch3, net_tree3, net_ladder10 and net_ladder100) at least one of their twins misses it at every corner, but for inv_1 on net_branch3 at ss, and on net_ladder10 and net_ladder100 both twins miss it everywhere. Where only one twin meets the limit, it is always the hd cell: inv_1, a21oi_2 and ebufn_2 on net_branch3 at ff, a21oi_2 on net_branch3 at ss and on net_tree3 at ff, and the same three on the routed net at tt. There the hdll twins miss only at the output port d[3], whose slew is judged in hdll's own definition (the 20 to 80% time divided by 0.75), and meet the limit at the two hd inv_1 receivers, where hd's definition applies.
+The findings of the six generated nets and the five drawn nets of tests/cases and the routed net in tests/cases/routed, with all six pairs at the three corners, are in `doc/findings.md`, and `doc/results.md` names the run. clkbuf_8, mux2_4 and buf_4 meet the slew limit in both libraries on every net at every corner. The weaker inv_1, a21oi_2 and ebufn_2 meet it on net_ladder3 and net_tree2, and every pair meets it in both libraries on the five drawn nets. On the four nets of 78 fF and more (net_branch3, net_tree3, net_ladder10 and net_ladder100) at least one of their twins misses it at every corner, but for inv_1 on net_branch3 at ss, and on net_ladder10 and net_ladder100 both twins miss it everywhere. Where only one twin meets the limit, it is always the hd cell: inv_1, a21oi_2 and ebufn_2 on net_branch3 at ff, a21oi_2 on net_branch3 at ss and on net_tree3 at ff, and the same three on the routed net at tt. There the hdll twins miss only at the output port d[3], whose slew is judged in hdll's own definition (the 20 to 80% time divided by 0.75), and meet the limit at the two hd inv_1 receivers, where hd's definition applies.
 
 ## Nets
 

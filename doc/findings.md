@@ -1,6 +1,6 @@
-# Findings: hd and hdll twins on 7 nets
+# Findings: hd and hdll twins on 12 nets
 
-Written by `odrin report --cells tests/cases/cells.txt --nets tests/cases --nets tests/cases/routed/pins.spef --jobs 6 -o doc/findings.md`. Do not edit: run the command again.
+Written by `odrin report --cells tests/cases/cells.txt --nets tests/cases --nets tests/cases/routed/pins.spef --jobs 3 -o doc/findings.md`. Do not edit: run the command again.
 
 Each net was driven from the sky130_fd_sc_hd cell and from its sky130_fd_sc_hdll twin of every pair, in ngspice with the kit's transistor netlists at ff_100C_1v95, ss_n40C_1v44, tt_025C_1v80, on the full net and on its PRIMA model. The grid has 12 points (input slews of 15, 60, 250 and 900 ps from 20 to 80%, each with 1, 7 and 33 fF at every load pin) and both output edges. Where a point is named, its input transition is in the driving twin's definition, so hdll's read 20, 80, 333 and 1200 ps. OpenSTA timed the same points with the shipped Liberty and the net's SPEF. Times are in the libraries' units, and a slew is the 20 to 80% time divided by the library's `slew_derate_from_library` (1.0 for hd, 0.75 for hdll).
 
@@ -22,6 +22,21 @@ A twin meets the slew limit on a net at a corner when the slew at every load pin
 | `net_ladder3` | ff_100C_1v95 | inv_1, clkbuf_8, mux2_4, a21oi_2, ebufn_2, buf_4 |  |  |  |
 | `net_ladder3` | ss_n40C_1v44 | inv_1, clkbuf_8, mux2_4, a21oi_2, ebufn_2, buf_4 |  |  |  |
 | `net_ladder3` | tt_025C_1v80 | inv_1, clkbuf_8, mux2_4, a21oi_2, ebufn_2, buf_4 |  |  |  |
+| `net_m1_100u` | ff_100C_1v95 | inv_1, clkbuf_8, mux2_4, a21oi_2, ebufn_2, buf_4 |  |  |  |
+| `net_m1_100u` | ss_n40C_1v44 | inv_1, clkbuf_8, mux2_4, a21oi_2, ebufn_2, buf_4 |  |  |  |
+| `net_m1_100u` | tt_025C_1v80 | inv_1, clkbuf_8, mux2_4, a21oi_2, ebufn_2, buf_4 |  |  |  |
+| `net_m1_400u` | ff_100C_1v95 | inv_1, clkbuf_8, mux2_4, a21oi_2, ebufn_2, buf_4 |  |  |  |
+| `net_m1_400u` | ss_n40C_1v44 | inv_1, clkbuf_8, mux2_4, a21oi_2, ebufn_2, buf_4 |  |  |  |
+| `net_m1_400u` | tt_025C_1v80 | inv_1, clkbuf_8, mux2_4, a21oi_2, ebufn_2, buf_4 |  |  |  |
+| `net_m2_100u` | ff_100C_1v95 | inv_1, clkbuf_8, mux2_4, a21oi_2, ebufn_2, buf_4 |  |  |  |
+| `net_m2_100u` | ss_n40C_1v44 | inv_1, clkbuf_8, mux2_4, a21oi_2, ebufn_2, buf_4 |  |  |  |
+| `net_m2_100u` | tt_025C_1v80 | inv_1, clkbuf_8, mux2_4, a21oi_2, ebufn_2, buf_4 |  |  |  |
+| `net_m2_400u` | ff_100C_1v95 | inv_1, clkbuf_8, mux2_4, a21oi_2, ebufn_2, buf_4 |  |  |  |
+| `net_m2_400u` | ss_n40C_1v44 | inv_1, clkbuf_8, mux2_4, a21oi_2, ebufn_2, buf_4 |  |  |  |
+| `net_m2_400u` | tt_025C_1v80 | inv_1, clkbuf_8, mux2_4, a21oi_2, ebufn_2, buf_4 |  |  |  |
+| `net_route_branch` | ff_100C_1v95 | inv_1, clkbuf_8, mux2_4, a21oi_2, ebufn_2, buf_4 |  |  |  |
+| `net_route_branch` | ss_n40C_1v44 | inv_1, clkbuf_8, mux2_4, a21oi_2, ebufn_2, buf_4 |  |  |  |
+| `net_route_branch` | tt_025C_1v80 | inv_1, clkbuf_8, mux2_4, a21oi_2, ebufn_2, buf_4 |  |  |  |
 | `net_tree2` | ff_100C_1v95 | inv_1, clkbuf_8, mux2_4, a21oi_2, ebufn_2, buf_4 |  |  |  |
 | `net_tree2` | ss_n40C_1v44 | inv_1, clkbuf_8, mux2_4, a21oi_2, ebufn_2, buf_4 |  |  |  |
 | `net_tree2` | tt_025C_1v80 | inv_1, clkbuf_8, mux2_4, a21oi_2, ebufn_2, buf_4 |  |  |  |
@@ -40,6 +55,11 @@ A twin meets the slew limit on a net at a corner when the slew at every load pin
 | `net_ladder10` | `tests/cases/net_ladder10.spef` | 1 | 484.2 | 225.71 | q = 3, order 6 | no |
 | `net_ladder100` | `tests/cases/net_ladder100.spef` | 1 | 902.8 | 170.38 | q = 3, order 6 | no |
 | `net_ladder3` | `tests/cases/net_ladder3.spef` | 1 | 136.7 | 18.57 | full order (6 states) | no |
+| `net_m1_100u` | `tests/cases/net_m1_100u.spef` | 1 | 1964.2 | 9.73 | q = 2, order 4 | no |
+| `net_m1_400u` | `tests/cases/net_m1_400u.spef` | 1 | 2232.0 | 35.15 | q = 2, order 4 | no |
+| `net_m2_100u` | `tests/cases/net_m2_100u.spef` | 1 | 1973.1 | 9.17 | q = 2, order 4 | no |
+| `net_m2_400u` | `tests/cases/net_m2_400u.spef` | 1 | 2241.0 | 32.56 | q = 2, order 4 | no |
+| `net_route_branch` | `tests/cases/net_route_branch.spef` | 2 | 2837.5 | 38.82 | q = 2, order 6 | no |
 | `net_tree2` | `tests/cases/net_tree2.spef` | 2 | 338.2 | 30.18 | q = 2, order 6 | no |
 | `net_tree3` | `tests/cases/net_tree3.spef` | 3 | 451.4 | 84.42 | q = 2, order 8 | no |
 | `u_sram/col[2]/sense_in` | `tests/cases/routed/pins.spef` | 3 | 379.0 | 20.80 | q = 2, order 8 | no |
@@ -82,6 +102,24 @@ Each slew is the largest over the 12 points and both edges of the full net, and 
 | `net_ladder3` | ff_100C_1v95 | inv_1 | `ld0` | none named | 0.5655 | 1.5000 | +0.9345 | 0.6778 | 1.5000 | +0.8222 | both |
 | `net_ladder3` | ss_n40C_1v44 | inv_1 | `ld0` | none named | 1.5761 | 5.0000 | +3.4238 | 1.7148 | 5.0000 | +3.2852 | both |
 | `net_ladder3` | tt_025C_1v80 | inv_1 | `ld0` | none named | 0.5899 | 1.5000 | +0.9101 | 0.7388 | 1.5000 | +0.7612 | both |
+| `net_m1_100u` | ff_100C_1v95 | inv_1 | `ld0` | none named | 0.5023 | 1.5000 | +0.9977 | 0.6058 | 1.5000 | +0.8942 | both |
+| `net_m1_100u` | ss_n40C_1v44 | inv_1 | `ld0` | none named | 1.3083 | 5.0000 | +3.6917 | 1.4234 | 5.0000 | +3.5766 | both |
+| `net_m1_100u` | tt_025C_1v80 | inv_1 | `ld0` | none named | 0.5117 | 1.5000 | +0.9883 | 0.6448 | 1.5000 | +0.8552 | both |
+| `net_m1_400u` | ff_100C_1v95 | inv_1 | `ld0` | none named | 0.6926 | 1.5000 | +0.8074 | 0.8246 | 1.5000 | +0.6754 | both |
+| `net_m1_400u` | ss_n40C_1v44 | inv_1 | `ld0` | none named | 2.0803 | 5.0000 | +2.9197 | 2.2637 | 5.0000 | +2.7363 | both |
+| `net_m1_400u` | tt_025C_1v80 | inv_1 | `ld0` | none named | 0.7487 | 1.5000 | +0.7513 | 0.9316 | 1.5000 | +0.5684 | both |
+| `net_m2_100u` | ff_100C_1v95 | inv_1 | `ld0` | none named | 0.4985 | 1.5000 | +1.0015 | 0.6014 | 1.5000 | +0.8986 | both |
+| `net_m2_100u` | ss_n40C_1v44 | inv_1 | `ld0` | none named | 1.2914 | 5.0000 | +3.7086 | 1.4051 | 5.0000 | +3.5949 | both |
+| `net_m2_100u` | tt_025C_1v80 | inv_1 | `ld0` | none named | 0.5070 | 1.5000 | +0.9930 | 0.6392 | 1.5000 | +0.8608 | both |
+| `net_m2_400u` | ff_100C_1v95 | inv_1 | `ld0` | none named | 0.6727 | 1.5000 | +0.8273 | 0.8021 | 1.5000 | +0.6979 | both |
+| `net_m2_400u` | ss_n40C_1v44 | inv_1 | `ld0` | none named | 2.0019 | 5.0000 | +2.9981 | 2.1785 | 5.0000 | +2.8215 | both |
+| `net_m2_400u` | tt_025C_1v80 | inv_1 | `ld0` | none named | 0.7239 | 1.5000 | +0.7761 | 0.9015 | 1.5000 | +0.5985 | both |
+| `net_route_branch` | ff_100C_1v95 | inv_1 | `ld0` | none named | 0.9875 | 1.5000 | +0.5125 | 1.1620 | 1.5000 | +0.3380 | both |
+| `net_route_branch` | ff_100C_1v95 | inv_1 | `ld1` | none named | 0.9875 | 1.5000 | +0.5125 | 1.1621 | 1.5000 | +0.3379 | both |
+| `net_route_branch` | ss_n40C_1v44 | inv_1 | `ld0` | none named | 3.1889 | 5.0000 | +1.8111 | 3.4694 | 5.0000 | +1.5306 | both |
+| `net_route_branch` | ss_n40C_1v44 | inv_1 | `ld1` | none named | 3.1889 | 5.0000 | +1.8111 | 3.4694 | 5.0000 | +1.5306 | both |
+| `net_route_branch` | tt_025C_1v80 | inv_1 | `ld0` | none named | 1.1169 | 1.5000 | +0.3831 | 1.3814 | 1.5000 | +0.1186 | both |
+| `net_route_branch` | tt_025C_1v80 | inv_1 | `ld1` | none named | 1.1170 | 1.5000 | +0.3831 | 1.3815 | 1.5000 | +0.1185 | both |
 | `net_tree2` | ff_100C_1v95 | inv_1 | `ld0` | none named | 0.9163 | 1.5000 | +0.5837 | 1.0804 | 1.5000 | +0.4196 | both |
 | `net_tree2` | ff_100C_1v95 | inv_1 | `ld1` | none named | 0.9162 | 1.5000 | +0.5838 | 1.0803 | 1.5000 | +0.4197 | both |
 | `net_tree2` | ss_n40C_1v44 | inv_1 | `ld0` | none named | 2.9278 | 5.0000 | +2.0722 | 3.1855 | 5.0000 | +1.8145 | both |
@@ -110,7 +148,7 @@ Each slew is the largest over the 12 points and both edges of the full net, and 
 | `net_branch3` | ff_100C_1v95 | clkbuf_8 | `ld1` | none named | 0.2085 | 1.5000 | +1.2915 | 0.2634 | 1.5000 | +1.2366 | both |
 | `net_branch3` | ss_n40C_1v44 | clkbuf_8 | `ld0` | none named | 0.5860 | 5.0000 | +4.4140 | 0.6445 | 5.0000 | +4.3555 | both |
 | `net_branch3` | ss_n40C_1v44 | clkbuf_8 | `ld1` | none named | 0.5860 | 5.0000 | +4.4140 | 0.6445 | 5.0000 | +4.3555 | both |
-| `net_branch3` | tt_025C_1v80 | clkbuf_8 | `ld0` | none named | 0.2333 | 1.5000 | +1.2667 | 0.2969 | 1.5000 | +1.2031 | both |
+| `net_branch3` | tt_025C_1v80 | clkbuf_8 | `ld0` | none named | 0.2333 | 1.5000 | +1.2667 | 0.2970 | 1.5000 | +1.2030 | both |
 | `net_branch3` | tt_025C_1v80 | clkbuf_8 | `ld1` | none named | 0.2333 | 1.5000 | +1.2667 | 0.2969 | 1.5000 | +1.2031 | both |
 | `net_ladder10` | ff_100C_1v95 | clkbuf_8 | `ld0` | none named | 0.3392 | 1.5000 | +1.1608 | 0.4205 | 1.5000 | +1.0795 | both |
 | `net_ladder10` | ss_n40C_1v44 | clkbuf_8 | `ld0` | none named | 1.0199 | 5.0000 | +3.9800 | 1.1172 | 5.0000 | +3.8828 | both |
@@ -121,11 +159,29 @@ Each slew is the largest over the 12 points and both edges of the full net, and 
 | `net_ladder3` | ff_100C_1v95 | clkbuf_8 | `ld0` | none named | 0.0921 | 1.5000 | +1.4079 | 0.1141 | 1.5000 | +1.3859 | both |
 | `net_ladder3` | ss_n40C_1v44 | clkbuf_8 | `ld0` | none named | 0.2214 | 5.0000 | +4.7786 | 0.2449 | 5.0000 | +4.7551 | both |
 | `net_ladder3` | tt_025C_1v80 | clkbuf_8 | `ld0` | none named | 0.0950 | 1.5000 | +1.4050 | 0.1236 | 1.5000 | +1.3764 | both |
+| `net_m1_100u` | ff_100C_1v95 | clkbuf_8 | `ld0` | none named | 0.0828 | 1.5000 | +1.4172 | 0.1027 | 1.5000 | +1.3973 | both |
+| `net_m1_100u` | ss_n40C_1v44 | clkbuf_8 | `ld0` | none named | 0.1879 | 5.0000 | +4.8121 | 0.2088 | 5.0000 | +4.7912 | both |
+| `net_m1_100u` | tt_025C_1v80 | clkbuf_8 | `ld0` | none named | 0.0844 | 1.5000 | +1.4156 | 0.1103 | 1.5000 | +1.3897 | both |
+| `net_m1_400u` | ff_100C_1v95 | clkbuf_8 | `ld0` | none named | 0.1124 | 1.5000 | +1.3876 | 0.1407 | 1.5000 | +1.3593 | both |
+| `net_m1_400u` | ss_n40C_1v44 | clkbuf_8 | `ld0` | none named | 0.2863 | 5.0000 | +4.7137 | 0.3159 | 5.0000 | +4.6841 | both |
+| `net_m1_400u` | tt_025C_1v80 | clkbuf_8 | `ld0` | none named | 0.1191 | 1.5000 | +1.3809 | 0.1540 | 1.5000 | +1.3460 | both |
+| `net_m2_100u` | ff_100C_1v95 | clkbuf_8 | `ld0` | none named | 0.0823 | 1.5000 | +1.4177 | 0.1021 | 1.5000 | +1.3980 | both |
+| `net_m2_100u` | ss_n40C_1v44 | clkbuf_8 | `ld0` | none named | 0.1859 | 5.0000 | +4.8141 | 0.2066 | 5.0000 | +4.7934 | both |
+| `net_m2_100u` | tt_025C_1v80 | clkbuf_8 | `ld0` | none named | 0.0838 | 1.5000 | +1.4162 | 0.1096 | 1.5000 | +1.3904 | both |
+| `net_m2_400u` | ff_100C_1v95 | clkbuf_8 | `ld0` | none named | 0.1099 | 1.5000 | +1.3901 | 0.1376 | 1.5000 | +1.3624 | both |
+| `net_m2_400u` | ss_n40C_1v44 | clkbuf_8 | `ld0` | none named | 0.2765 | 5.0000 | +4.7235 | 0.3054 | 5.0000 | +4.6946 | both |
+| `net_m2_400u` | tt_025C_1v80 | clkbuf_8 | `ld0` | none named | 0.1160 | 1.5000 | +1.3840 | 0.1502 | 1.5000 | +1.3498 | both |
+| `net_route_branch` | ff_100C_1v95 | clkbuf_8 | `ld0` | none named | 0.1488 | 1.5000 | +1.3512 | 0.1836 | 1.5000 | +1.3164 | both |
+| `net_route_branch` | ff_100C_1v95 | clkbuf_8 | `ld1` | none named | 0.1492 | 1.5000 | +1.3508 | 0.1842 | 1.5000 | +1.3158 | both |
+| `net_route_branch` | ss_n40C_1v44 | clkbuf_8 | `ld0` | none named | 0.4249 | 5.0000 | +4.5751 | 0.4660 | 5.0000 | +4.5340 | both |
+| `net_route_branch` | ss_n40C_1v44 | clkbuf_8 | `ld1` | none named | 0.4249 | 5.0000 | +4.5751 | 0.4661 | 5.0000 | +4.5339 | both |
+| `net_route_branch` | tt_025C_1v80 | clkbuf_8 | `ld0` | none named | 0.1637 | 1.5000 | +1.3363 | 0.2082 | 1.5000 | +1.2918 | both |
+| `net_route_branch` | tt_025C_1v80 | clkbuf_8 | `ld1` | none named | 0.1640 | 1.5000 | +1.3360 | 0.2087 | 1.5000 | +1.2913 | both |
 | `net_tree2` | ff_100C_1v95 | clkbuf_8 | `ld0` | none named | 0.1405 | 1.5000 | +1.3595 | 0.1741 | 1.5000 | +1.3259 | both |
 | `net_tree2` | ff_100C_1v95 | clkbuf_8 | `ld1` | none named | 0.1404 | 1.5000 | +1.3596 | 0.1739 | 1.5000 | +1.3261 | both |
 | `net_tree2` | ss_n40C_1v44 | clkbuf_8 | `ld0` | none named | 0.3924 | 5.0000 | +4.6076 | 0.4308 | 5.0000 | +4.5692 | both |
 | `net_tree2` | ss_n40C_1v44 | clkbuf_8 | `ld1` | none named | 0.3924 | 5.0000 | +4.6076 | 0.4308 | 5.0000 | +4.5692 | both |
-| `net_tree2` | tt_025C_1v80 | clkbuf_8 | `ld0` | none named | 0.1534 | 1.5000 | +1.3466 | 0.1958 | 1.5000 | +1.3042 | both |
+| `net_tree2` | tt_025C_1v80 | clkbuf_8 | `ld0` | none named | 0.1534 | 1.5000 | +1.3466 | 0.1959 | 1.5000 | +1.3041 | both |
 | `net_tree2` | tt_025C_1v80 | clkbuf_8 | `ld1` | none named | 0.1533 | 1.5000 | +1.3467 | 0.1957 | 1.5000 | +1.3043 | both |
 | `net_tree3` | ff_100C_1v95 | clkbuf_8 | `ld0` | none named | 0.2361 | 1.5000 | +1.2639 | 0.2881 | 1.5000 | +1.2119 | both |
 | `net_tree3` | ff_100C_1v95 | clkbuf_8 | `ld1` | none named | 0.2358 | 1.5000 | +1.2642 | 0.2876 | 1.5000 | +1.2124 | both |
@@ -133,9 +189,9 @@ Each slew is the largest over the 12 points and both edges of the full net, and 
 | `net_tree3` | ss_n40C_1v44 | clkbuf_8 | `ld0` | none named | 0.7243 | 5.0000 | +4.2757 | 0.7922 | 5.0000 | +4.2078 | both |
 | `net_tree3` | ss_n40C_1v44 | clkbuf_8 | `ld1` | none named | 0.7242 | 5.0000 | +4.2758 | 0.7921 | 5.0000 | +4.2079 | both |
 | `net_tree3` | ss_n40C_1v44 | clkbuf_8 | `ld2` | none named | 0.7242 | 5.0000 | +4.2758 | 0.7921 | 5.0000 | +4.2079 | both |
-| `net_tree3` | tt_025C_1v80 | clkbuf_8 | `ld0` | none named | 0.2684 | 1.5000 | +1.2316 | 0.3371 | 1.5000 | +1.1629 | both |
+| `net_tree3` | tt_025C_1v80 | clkbuf_8 | `ld0` | none named | 0.2684 | 1.5000 | +1.2316 | 0.3372 | 1.5000 | +1.1628 | both |
 | `net_tree3` | tt_025C_1v80 | clkbuf_8 | `ld1` | none named | 0.2682 | 1.5000 | +1.2318 | 0.3368 | 1.5000 | +1.1632 | both |
-| `net_tree3` | tt_025C_1v80 | clkbuf_8 | `ld2` | none named | 0.2682 | 1.5000 | +1.2318 | 0.3367 | 1.5000 | +1.1633 | both |
+| `net_tree3` | tt_025C_1v80 | clkbuf_8 | `ld2` | none named | 0.2682 | 1.5000 | +1.2318 | 0.3368 | 1.5000 | +1.1632 | both |
 | `u_sram/col[2]/sense_in` | ff_100C_1v95 | clkbuf_8 | `u_sram/u_buf/_7_:A` | sky130_fd_sc_hd__inv_1 A | 0.1617 | 1.5000 | +1.3383 | 0.1479 | 1.5000 | +1.3521 | both |
 | `u_sram/col[2]/sense_in` | ff_100C_1v95 | clkbuf_8 | `u_sram/col[2]/u_inv:A` | sky130_fd_sc_hd__inv_1 A | 0.1614 | 1.5000 | +1.3386 | 0.1475 | 1.5000 | +1.3525 | both |
 | `u_sram/col[2]/sense_in` | ff_100C_1v95 | clkbuf_8 | `d[3]` | none named | 0.1619 | 1.5000 | +1.3381 | 0.1975 | 1.5000 | +1.3025 | both |
@@ -146,7 +202,7 @@ Each slew is the largest over the 12 points and both edges of the full net, and 
 | `u_sram/col[2]/sense_in` | tt_025C_1v80 | clkbuf_8 | `u_sram/col[2]/u_inv:A` | sky130_fd_sc_hd__inv_1 A | 0.1794 | 1.5000 | +1.3206 | 0.1701 | 1.5000 | +1.3299 | both |
 | `u_sram/col[2]/sense_in` | tt_025C_1v80 | clkbuf_8 | `d[3]` | none named | 0.1798 | 1.5000 | +1.3202 | 0.2275 | 1.5000 | +1.2725 | both |
 | `net_branch3` | ff_100C_1v95 | mux2_4 | `ld0` | none named | 0.3659 | 1.5000 | +1.1341 | 0.4468 | 1.5000 | +1.0532 | both |
-| `net_branch3` | ff_100C_1v95 | mux2_4 | `ld1` | none named | 0.3658 | 1.5000 | +1.1342 | 0.4468 | 1.5000 | +1.0532 | both |
+| `net_branch3` | ff_100C_1v95 | mux2_4 | `ld1` | none named | 0.3659 | 1.5000 | +1.1341 | 0.4468 | 1.5000 | +1.0532 | both |
 | `net_branch3` | ss_n40C_1v44 | mux2_4 | `ld0` | none named | 1.1396 | 5.0000 | +3.8604 | 1.2463 | 5.0000 | +3.7537 | both |
 | `net_branch3` | ss_n40C_1v44 | mux2_4 | `ld1` | none named | 1.1396 | 5.0000 | +3.8604 | 1.2463 | 5.0000 | +3.7537 | both |
 | `net_branch3` | tt_025C_1v80 | mux2_4 | `ld0` | none named | 0.4212 | 1.5000 | +1.0788 | 0.5274 | 1.5000 | +0.9726 | both |
@@ -160,19 +216,37 @@ Each slew is the largest over the 12 points and both edges of the full net, and 
 | `net_ladder3` | ff_100C_1v95 | mux2_4 | `ld0` | none named | 0.1434 | 1.5000 | +1.3566 | 0.1745 | 1.5000 | +1.3255 | both |
 | `net_ladder3` | ss_n40C_1v44 | mux2_4 | `ld0` | none named | 0.4225 | 5.0000 | +4.5775 | 0.4632 | 5.0000 | +4.5368 | both |
 | `net_ladder3` | tt_025C_1v80 | mux2_4 | `ld0` | none named | 0.1575 | 1.5000 | +1.3425 | 0.2000 | 1.5000 | +1.3000 | both |
+| `net_m1_100u` | ff_100C_1v95 | mux2_4 | `ld0` | none named | 0.1249 | 1.5000 | +1.3751 | 0.1523 | 1.5000 | +1.3477 | both |
+| `net_m1_100u` | ss_n40C_1v44 | mux2_4 | `ld0` | none named | 0.3554 | 5.0000 | +4.6446 | 0.3904 | 5.0000 | +4.6096 | both |
+| `net_m1_100u` | tt_025C_1v80 | mux2_4 | `ld0` | none named | 0.1347 | 1.5000 | +1.3653 | 0.1719 | 1.5000 | +1.3281 | both |
+| `net_m1_400u` | ff_100C_1v95 | mux2_4 | `ld0` | none named | 0.1819 | 1.5000 | +1.3181 | 0.2223 | 1.5000 | +1.2777 | both |
+| `net_m1_400u` | ss_n40C_1v44 | mux2_4 | `ld0` | none named | 0.5502 | 5.0000 | +4.4498 | 0.6024 | 5.0000 | +4.3976 | both |
+| `net_m1_400u` | tt_025C_1v80 | mux2_4 | `ld0` | none named | 0.2042 | 1.5000 | +1.2958 | 0.2579 | 1.5000 | +1.2421 | both |
+| `net_m2_100u` | ff_100C_1v95 | mux2_4 | `ld0` | none named | 0.1238 | 1.5000 | +1.3762 | 0.1510 | 1.5000 | +1.3490 | both |
+| `net_m2_100u` | ss_n40C_1v44 | mux2_4 | `ld0` | none named | 0.3513 | 5.0000 | +4.6487 | 0.3859 | 5.0000 | +4.6141 | both |
+| `net_m2_100u` | tt_025C_1v80 | mux2_4 | `ld0` | none named | 0.1334 | 1.5000 | +1.3666 | 0.1703 | 1.5000 | +1.3297 | both |
+| `net_m2_400u` | ff_100C_1v95 | mux2_4 | `ld0` | none named | 0.1764 | 1.5000 | +1.3236 | 0.2159 | 1.5000 | +1.2841 | both |
+| `net_m2_400u` | ss_n40C_1v44 | mux2_4 | `ld0` | none named | 0.5306 | 5.0000 | +4.4694 | 0.5812 | 5.0000 | +4.4188 | both |
+| `net_m2_400u` | tt_025C_1v80 | mux2_4 | `ld0` | none named | 0.1976 | 1.5000 | +1.3024 | 0.2498 | 1.5000 | +1.2502 | both |
+| `net_route_branch` | ff_100C_1v95 | mux2_4 | `ld0` | none named | 0.2612 | 1.5000 | +1.2388 | 0.3151 | 1.5000 | +1.1849 | both |
+| `net_route_branch` | ff_100C_1v95 | mux2_4 | `ld1` | none named | 0.2614 | 1.5000 | +1.2386 | 0.3154 | 1.5000 | +1.1846 | both |
+| `net_route_branch` | ss_n40C_1v44 | mux2_4 | `ld0` | none named | 0.8275 | 5.0000 | +4.1725 | 0.9042 | 5.0000 | +4.0958 | both |
+| `net_route_branch` | ss_n40C_1v44 | mux2_4 | `ld1` | none named | 0.8275 | 5.0000 | +4.1725 | 0.9043 | 5.0000 | +4.0957 | both |
+| `net_route_branch` | tt_025C_1v80 | mux2_4 | `ld0` | none named | 0.2995 | 1.5000 | +1.2005 | 0.3748 | 1.5000 | +1.1252 | both |
+| `net_route_branch` | tt_025C_1v80 | mux2_4 | `ld1` | none named | 0.2996 | 1.5000 | +1.2004 | 0.3750 | 1.5000 | +1.1250 | both |
 | `net_tree2` | ff_100C_1v95 | mux2_4 | `ld0` | none named | 0.2426 | 1.5000 | +1.2574 | 0.2936 | 1.5000 | +1.2064 | both |
 | `net_tree2` | ff_100C_1v95 | mux2_4 | `ld1` | none named | 0.2426 | 1.5000 | +1.2574 | 0.2935 | 1.5000 | +1.2065 | both |
 | `net_tree2` | ss_n40C_1v44 | mux2_4 | `ld0` | none named | 0.7622 | 5.0000 | +4.2378 | 0.8333 | 5.0000 | +4.1667 | both |
 | `net_tree2` | ss_n40C_1v44 | mux2_4 | `ld1` | none named | 0.7622 | 5.0000 | +4.2378 | 0.8333 | 5.0000 | +4.1667 | both |
-| `net_tree2` | tt_025C_1v80 | mux2_4 | `ld0` | none named | 0.2772 | 1.5000 | +1.2228 | 0.3475 | 1.5000 | +1.1525 | both |
+| `net_tree2` | tt_025C_1v80 | mux2_4 | `ld0` | none named | 0.2772 | 1.5000 | +1.2228 | 0.3476 | 1.5000 | +1.1524 | both |
 | `net_tree2` | tt_025C_1v80 | mux2_4 | `ld1` | none named | 0.2772 | 1.5000 | +1.2228 | 0.3475 | 1.5000 | +1.1525 | both |
 | `net_tree3` | ff_100C_1v95 | mux2_4 | `ld0` | none named | 0.4404 | 1.5000 | +1.0596 | 0.5259 | 1.5000 | +0.9741 | both |
-| `net_tree3` | ff_100C_1v95 | mux2_4 | `ld1` | none named | 0.4403 | 1.5000 | +1.0597 | 0.5257 | 1.5000 | +0.9743 | both |
+| `net_tree3` | ff_100C_1v95 | mux2_4 | `ld1` | none named | 0.4403 | 1.5000 | +1.0597 | 0.5258 | 1.5000 | +0.9742 | both |
 | `net_tree3` | ff_100C_1v95 | mux2_4 | `ld2` | none named | 0.4403 | 1.5000 | +1.0597 | 0.5257 | 1.5000 | +0.9743 | both |
 | `net_tree3` | ss_n40C_1v44 | mux2_4 | `ld0` | none named | 1.4242 | 5.0000 | +3.5758 | 1.5538 | 5.0000 | +3.4462 | both |
 | `net_tree3` | ss_n40C_1v44 | mux2_4 | `ld1` | none named | 1.4242 | 5.0000 | +3.5758 | 1.5537 | 5.0000 | +3.4463 | both |
 | `net_tree3` | ss_n40C_1v44 | mux2_4 | `ld2` | none named | 1.4242 | 5.0000 | +3.5758 | 1.5537 | 5.0000 | +3.4463 | both |
-| `net_tree3` | tt_025C_1v80 | mux2_4 | `ld0` | none named | 0.5096 | 1.5000 | +0.9904 | 0.6341 | 1.5000 | +0.8659 | both |
+| `net_tree3` | tt_025C_1v80 | mux2_4 | `ld0` | none named | 0.5096 | 1.5000 | +0.9904 | 0.6342 | 1.5000 | +0.8658 | both |
 | `net_tree3` | tt_025C_1v80 | mux2_4 | `ld1` | none named | 0.5095 | 1.5000 | +0.9905 | 0.6340 | 1.5000 | +0.8660 | both |
 | `net_tree3` | tt_025C_1v80 | mux2_4 | `ld2` | none named | 0.5095 | 1.5000 | +0.9905 | 0.6340 | 1.5000 | +0.8660 | both |
 | `u_sram/col[2]/sense_in` | ff_100C_1v95 | mux2_4 | `u_sram/u_buf/_7_:A` | sky130_fd_sc_hd__inv_1 A | 0.2919 | 1.5000 | +1.2081 | 0.2619 | 1.5000 | +1.2381 | both |
@@ -184,7 +258,7 @@ Each slew is the largest over the 12 points and both edges of the full net, and 
 | `u_sram/col[2]/sense_in` | tt_025C_1v80 | mux2_4 | `u_sram/u_buf/_7_:A` | sky130_fd_sc_hd__inv_1 A | 0.3360 | 1.5000 | +1.1640 | 0.3145 | 1.5000 | +1.1855 | both |
 | `u_sram/col[2]/sense_in` | tt_025C_1v80 | mux2_4 | `u_sram/col[2]/u_inv:A` | sky130_fd_sc_hd__inv_1 A | 0.3359 | 1.5000 | +1.1641 | 0.3144 | 1.5000 | +1.1856 | both |
 | `u_sram/col[2]/sense_in` | tt_025C_1v80 | mux2_4 | `d[3]` | none named | 0.3361 | 1.5000 | +1.1639 | 0.4194 | 1.5000 | +1.0806 | both |
-| `net_branch3` | ff_100C_1v95 | a21oi_2 | `ld0` | none named | 1.1945 | 1.5000 | +0.3056 | 1.6250 | 1.5000 | -0.1250 | hd only |
+| `net_branch3` | ff_100C_1v95 | a21oi_2 | `ld0` | none named | 1.1945 | 1.5000 | +0.3055 | 1.6250 | 1.5000 | -0.1250 | hd only |
 | `net_branch3` | ff_100C_1v95 | a21oi_2 | `ld1` | none named | 1.1945 | 1.5000 | +0.3056 | 1.6250 | 1.5000 | -0.1250 | hd only |
 | `net_branch3` | ss_n40C_1v44 | a21oi_2 | `ld0` | none named | 4.9248 | 5.0000 | +0.0752 | 5.2885 | 5.0000 | -0.2885 | hd only |
 | `net_branch3` | ss_n40C_1v44 | a21oi_2 | `ld1` | none named | 4.9248 | 5.0000 | +0.0752 | 5.2885 | 5.0000 | -0.2885 | hd only |
@@ -199,6 +273,24 @@ Each slew is the largest over the 12 points and both edges of the full net, and 
 | `net_ladder3` | ff_100C_1v95 | a21oi_2 | `ld0` | none named | 0.4988 | 1.5000 | +1.0012 | 0.6701 | 1.5000 | +0.8299 | both |
 | `net_ladder3` | ss_n40C_1v44 | a21oi_2 | `ld0` | none named | 1.7893 | 5.0000 | +3.2107 | 1.9226 | 5.0000 | +3.0774 | both |
 | `net_ladder3` | tt_025C_1v80 | a21oi_2 | `ld0` | none named | 0.5900 | 1.5000 | +0.9100 | 0.7675 | 1.5000 | +0.7325 | both |
+| `net_m1_100u` | ff_100C_1v95 | a21oi_2 | `ld0` | none named | 0.4388 | 1.5000 | +1.0612 | 0.5881 | 1.5000 | +0.9119 | both |
+| `net_m1_100u` | ss_n40C_1v44 | a21oi_2 | `ld0` | none named | 1.4924 | 5.0000 | +3.5076 | 1.6041 | 5.0000 | +3.3959 | both |
+| `net_m1_100u` | tt_025C_1v80 | a21oi_2 | `ld0` | none named | 0.5065 | 1.5000 | +0.9935 | 0.6611 | 1.5000 | +0.8389 | both |
+| `net_m1_400u` | ff_100C_1v95 | a21oi_2 | `ld0` | none named | 0.6162 | 1.5000 | +0.8838 | 0.8323 | 1.5000 | +0.6677 | both |
+| `net_m1_400u` | ss_n40C_1v44 | a21oi_2 | `ld0` | none named | 2.3472 | 5.0000 | +2.6528 | 2.5219 | 5.0000 | +2.4781 | both |
+| `net_m1_400u` | tt_025C_1v80 | a21oi_2 | `ld0` | none named | 0.7543 | 1.5000 | +0.7457 | 0.9771 | 1.5000 | +0.5229 | both |
+| `net_m2_100u` | ff_100C_1v95 | a21oi_2 | `ld0` | none named | 0.4351 | 1.5000 | +1.0649 | 0.5830 | 1.5000 | +0.9170 | both |
+| `net_m2_100u` | ss_n40C_1v44 | a21oi_2 | `ld0` | none named | 1.4737 | 5.0000 | +3.5263 | 1.5840 | 5.0000 | +3.4160 | both |
+| `net_m2_100u` | tt_025C_1v80 | a21oi_2 | `ld0` | none named | 0.5014 | 1.5000 | +0.9986 | 0.6546 | 1.5000 | +0.8454 | both |
+| `net_m2_400u` | ff_100C_1v95 | a21oi_2 | `ld0` | none named | 0.5982 | 1.5000 | +0.9018 | 0.8075 | 1.5000 | +0.6925 | both |
+| `net_m2_400u` | ss_n40C_1v44 | a21oi_2 | `ld0` | none named | 2.2603 | 5.0000 | +2.7397 | 2.4286 | 5.0000 | +2.5714 | both |
+| `net_m2_400u` | tt_025C_1v80 | a21oi_2 | `ld0` | none named | 0.7289 | 1.5000 | +0.7711 | 0.9448 | 1.5000 | +0.5552 | both |
+| `net_route_branch` | ff_100C_1v95 | a21oi_2 | `ld0` | none named | 0.8799 | 1.5000 | +0.6201 | 1.1935 | 1.5000 | +0.3065 | both |
+| `net_route_branch` | ff_100C_1v95 | a21oi_2 | `ld1` | none named | 0.8799 | 1.5000 | +0.6201 | 1.1935 | 1.5000 | +0.3065 | both |
+| `net_route_branch` | ss_n40C_1v44 | a21oi_2 | `ld0` | none named | 3.5771 | 5.0000 | +1.4229 | 3.8408 | 5.0000 | +1.1592 | both |
+| `net_route_branch` | ss_n40C_1v44 | a21oi_2 | `ld1` | none named | 3.5771 | 5.0000 | +1.4229 | 3.8408 | 5.0000 | +1.1592 | both |
+| `net_route_branch` | tt_025C_1v80 | a21oi_2 | `ld0` | none named | 1.1232 | 1.5000 | +0.3768 | 1.4474 | 1.5000 | +0.0526 | both |
+| `net_route_branch` | tt_025C_1v80 | a21oi_2 | `ld1` | none named | 1.1232 | 1.5000 | +0.3768 | 1.4475 | 1.5000 | +0.0525 | both |
 | `net_tree2` | ff_100C_1v95 | a21oi_2 | `ld0` | none named | 0.8169 | 1.5000 | +0.6831 | 1.1074 | 1.5000 | +0.3926 | both |
 | `net_tree2` | ff_100C_1v95 | a21oi_2 | `ld1` | none named | 0.8169 | 1.5000 | +0.6831 | 1.1074 | 1.5000 | +0.3926 | both |
 | `net_tree2` | ss_n40C_1v44 | a21oi_2 | `ld0` | none named | 3.2874 | 5.0000 | +1.7126 | 3.5302 | 5.0000 | +1.4698 | both |
@@ -238,6 +330,24 @@ Each slew is the largest over the 12 points and both edges of the full net, and 
 | `net_ladder3` | ff_100C_1v95 | ebufn_2 | `ld0` | none named | 0.4384 | 1.5000 | +1.0616 | 0.6060 | 1.5000 | +0.8940 | both |
 | `net_ladder3` | ss_n40C_1v44 | ebufn_2 | `ld0` | none named | 1.8418 | 5.0000 | +3.1582 | 2.0054 | 5.0000 | +2.9946 | both |
 | `net_ladder3` | tt_025C_1v80 | ebufn_2 | `ld0` | none named | 0.5773 | 1.5000 | +0.9227 | 0.7478 | 1.5000 | +0.7522 | both |
+| `net_m1_100u` | ff_100C_1v95 | ebufn_2 | `ld0` | none named | 0.3659 | 1.5000 | +1.1341 | 0.5060 | 1.5000 | +0.9940 | both |
+| `net_m1_100u` | ss_n40C_1v44 | ebufn_2 | `ld0` | none named | 1.5337 | 5.0000 | +3.4663 | 1.6706 | 5.0000 | +3.3294 | both |
+| `net_m1_100u` | tt_025C_1v80 | ebufn_2 | `ld0` | none named | 0.4811 | 1.5000 | +1.0189 | 0.6237 | 1.5000 | +0.8763 | both |
+| `net_m1_400u` | ff_100C_1v95 | ebufn_2 | `ld0` | none named | 0.5773 | 1.5000 | +0.9227 | 0.7978 | 1.5000 | +0.7022 | both |
+| `net_m1_400u` | ss_n40C_1v44 | ebufn_2 | `ld0` | none named | 2.4207 | 5.0000 | +2.5793 | 2.6351 | 5.0000 | +2.3649 | both |
+| `net_m1_400u` | tt_025C_1v80 | ebufn_2 | `ld0` | none named | 0.7600 | 1.5000 | +0.7400 | 0.9838 | 1.5000 | +0.5162 | both |
+| `net_m2_100u` | ff_100C_1v95 | ebufn_2 | `ld0` | none named | 0.3615 | 1.5000 | +1.1385 | 0.4998 | 1.5000 | +1.0002 | both |
+| `net_m2_100u` | ss_n40C_1v44 | ebufn_2 | `ld0` | none named | 1.5144 | 5.0000 | +3.4856 | 1.6496 | 5.0000 | +3.3504 | both |
+| `net_m2_100u` | tt_025C_1v80 | ebufn_2 | `ld0` | none named | 0.4751 | 1.5000 | +1.0249 | 0.6160 | 1.5000 | +0.8840 | both |
+| `net_m2_400u` | ff_100C_1v95 | ebufn_2 | `ld0` | none named | 0.5563 | 1.5000 | +0.9437 | 0.7689 | 1.5000 | +0.7311 | both |
+| `net_m2_400u` | ss_n40C_1v44 | ebufn_2 | `ld0` | none named | 2.3305 | 5.0000 | +2.6695 | 2.5371 | 5.0000 | +2.4629 | both |
+| `net_m2_400u` | tt_025C_1v80 | ebufn_2 | `ld0` | none named | 0.7321 | 1.5000 | +0.7679 | 0.9478 | 1.5000 | +0.5522 | both |
+| `net_route_branch` | ff_100C_1v95 | ebufn_2 | `ld0` | none named | 0.8741 | 1.5000 | +0.6259 | 1.2064 | 1.5000 | +0.2936 | both |
+| `net_route_branch` | ff_100C_1v95 | ebufn_2 | `ld1` | none named | 0.8742 | 1.5000 | +0.6258 | 1.2064 | 1.5000 | +0.2936 | both |
+| `net_route_branch` | ss_n40C_1v44 | ebufn_2 | `ld0` | none named | 3.6969 | 5.0000 | +1.3031 | 4.0213 | 5.0000 | +0.9787 | both |
+| `net_route_branch` | ss_n40C_1v44 | ebufn_2 | `ld1` | none named | 3.6969 | 5.0000 | +1.3031 | 4.0213 | 5.0000 | +0.9787 | both |
+| `net_route_branch` | tt_025C_1v80 | ebufn_2 | `ld0` | none named | 1.1549 | 1.5000 | +0.3451 | 1.4932 | 1.5000 | +0.0068 | both |
+| `net_route_branch` | tt_025C_1v80 | ebufn_2 | `ld1` | none named | 1.1549 | 1.5000 | +0.3451 | 1.4932 | 1.5000 | +0.0068 | both |
 | `net_tree2` | ff_100C_1v95 | ebufn_2 | `ld0` | none named | 0.8045 | 1.5000 | +0.6955 | 1.1106 | 1.5000 | +0.3894 | both |
 | `net_tree2` | ff_100C_1v95 | ebufn_2 | `ld1` | none named | 0.8045 | 1.5000 | +0.6955 | 1.1106 | 1.5000 | +0.3894 | both |
 | `net_tree2` | ss_n40C_1v44 | ebufn_2 | `ld0` | none named | 3.3963 | 5.0000 | +1.6037 | 3.6948 | 5.0000 | +1.3052 | both |
@@ -277,6 +387,24 @@ Each slew is the largest over the 12 points and both edges of the full net, and 
 | `net_ladder3` | ff_100C_1v95 | buf_4 | `ld0` | none named | 0.1379 | 1.5000 | +1.3621 | 0.1658 | 1.5000 | +1.3342 | both |
 | `net_ladder3` | ss_n40C_1v44 | buf_4 | `ld0` | none named | 0.4153 | 5.0000 | +4.5847 | 0.4538 | 5.0000 | +4.5462 | both |
 | `net_ladder3` | tt_025C_1v80 | buf_4 | `ld0` | none named | 0.1519 | 1.5000 | +1.3481 | 0.1913 | 1.5000 | +1.3087 | both |
+| `net_m1_100u` | ff_100C_1v95 | buf_4 | `ld0` | none named | 0.1192 | 1.5000 | +1.3808 | 0.1433 | 1.5000 | +1.3567 | both |
+| `net_m1_100u` | ss_n40C_1v44 | buf_4 | `ld0` | none named | 0.3480 | 5.0000 | +4.6520 | 0.3805 | 5.0000 | +4.6195 | both |
+| `net_m1_100u` | tt_025C_1v80 | buf_4 | `ld0` | none named | 0.1288 | 1.5000 | +1.3712 | 0.1628 | 1.5000 | +1.3372 | both |
+| `net_m1_400u` | ff_100C_1v95 | buf_4 | `ld0` | none named | 0.1772 | 1.5000 | +1.3228 | 0.2144 | 1.5000 | +1.2856 | both |
+| `net_m1_400u` | ss_n40C_1v44 | buf_4 | `ld0` | none named | 0.5434 | 5.0000 | +4.4566 | 0.5938 | 5.0000 | +4.4062 | both |
+| `net_m1_400u` | tt_025C_1v80 | buf_4 | `ld0` | none named | 0.1993 | 1.5000 | +1.3007 | 0.2502 | 1.5000 | +1.2498 | both |
+| `net_m2_100u` | ff_100C_1v95 | buf_4 | `ld0` | none named | 0.1181 | 1.5000 | +1.3819 | 0.1421 | 1.5000 | +1.3579 | both |
+| `net_m2_100u` | ss_n40C_1v44 | buf_4 | `ld0` | none named | 0.3438 | 5.0000 | +4.6562 | 0.3759 | 5.0000 | +4.6241 | both |
+| `net_m2_100u` | tt_025C_1v80 | buf_4 | `ld0` | none named | 0.1274 | 1.5000 | +1.3726 | 0.1612 | 1.5000 | +1.3388 | both |
+| `net_m2_400u` | ff_100C_1v95 | buf_4 | `ld0` | none named | 0.1716 | 1.5000 | +1.3284 | 0.2079 | 1.5000 | +1.2921 | both |
+| `net_m2_400u` | ss_n40C_1v44 | buf_4 | `ld0` | none named | 0.5238 | 5.0000 | +4.4762 | 0.5725 | 5.0000 | +4.4275 | both |
+| `net_m2_400u` | tt_025C_1v80 | buf_4 | `ld0` | none named | 0.1926 | 1.5000 | +1.3074 | 0.2420 | 1.5000 | +1.2580 | both |
+| `net_route_branch` | ff_100C_1v95 | buf_4 | `ld0` | none named | 0.2578 | 1.5000 | +1.2422 | 0.3087 | 1.5000 | +1.1913 | both |
+| `net_route_branch` | ff_100C_1v95 | buf_4 | `ld1` | none named | 0.2580 | 1.5000 | +1.2420 | 0.3089 | 1.5000 | +1.1911 | both |
+| `net_route_branch` | ss_n40C_1v44 | buf_4 | `ld0` | none named | 0.8209 | 5.0000 | +4.1791 | 0.8957 | 5.0000 | +4.1043 | both |
+| `net_route_branch` | ss_n40C_1v44 | buf_4 | `ld1` | none named | 0.8209 | 5.0000 | +4.1791 | 0.8958 | 5.0000 | +4.1042 | both |
+| `net_route_branch` | tt_025C_1v80 | buf_4 | `ld0` | none named | 0.2956 | 1.5000 | +1.2044 | 0.3686 | 1.5000 | +1.1314 | both |
+| `net_route_branch` | tt_025C_1v80 | buf_4 | `ld1` | none named | 0.2957 | 1.5000 | +1.2043 | 0.3688 | 1.5000 | +1.1312 | both |
 | `net_tree2` | ff_100C_1v95 | buf_4 | `ld0` | none named | 0.2389 | 1.5000 | +1.2611 | 0.2868 | 1.5000 | +1.2132 | both |
 | `net_tree2` | ff_100C_1v95 | buf_4 | `ld1` | none named | 0.2389 | 1.5000 | +1.2611 | 0.2867 | 1.5000 | +1.2133 | both |
 | `net_tree2` | ss_n40C_1v44 | buf_4 | `ld0` | none named | 0.7557 | 5.0000 | +4.2443 | 0.8249 | 5.0000 | +4.1751 | both |
@@ -304,28 +432,43 @@ Each slew is the largest over the 12 points and both edges of the full net, and 
 
 ## Where Elmore is optimistic
 
-The Elmore delay of a load pin is the first moment of the net's voltage transfer from the driver's output pin, with the point's load at every load pin. It is optimistic where the wire delay that ngspice measures on the full net, from the driver's output pin to the load pin, exceeds it by more than max(2 ps, 5% of the wire delay). That happened at 44 of 11232 points (every twin, edge and grid point). The table gives, for each net and corner, the point whose wire delay lies furthest above Elmore, or closest below it.
+The Elmore delay of a load pin is the first moment of the net's voltage transfer from the driver's output pin, with the point's load at every load pin. It is optimistic where the wire delay that ngspice measures on the full net, from the driver's output pin to the load pin, exceeds it by more than max(2 ps, 5% of the wire delay). That happened at 44 of 16416 points (every twin, edge and grid point). The table gives, for each net and corner, the point whose wire delay lies furthest above Elmore, or closest below it.
 
 | Net | Corner | Points | Optimistic | Wire delay (ps) | Elmore (ps) | Wire less Elmore (ps) | At |
 |---|---|---|---|---|---|---|---|
-| `net_branch3` | ff_100C_1v95 | 576 | 6 | 54.24 | 49.82 | +4.43 | clkbuf_8 hdll ld0 rise, 20 ps, 33 fF |
+| `net_branch3` | ff_100C_1v95 | 576 | 6 | 54.24 | 49.82 | +4.42 | clkbuf_8 hdll ld0 rise, 20 ps, 33 fF |
 | `net_branch3` | ss_n40C_1v44 | 576 | 0 | 50.42 | 49.82 | +0.60 | clkbuf_8 hdll ld0 fall, 20 ps, 33 fF |
-| `net_branch3` | tt_025C_1v80 | 576 | 0 | 52.32 | 49.82 | +2.50 | clkbuf_8 hdll ld0 rise, 20 ps, 33 fF |
+| `net_branch3` | tt_025C_1v80 | 576 | 0 | 52.32 | 49.82 | +2.50 | clkbuf_8 hdll ld0 rise, 80 ps, 33 fF |
 | `net_ladder10` | ff_100C_1v95 | 288 | 10 | 81.05 | 76.02 | +5.03 | clkbuf_8 hdll ld0 rise, 80 ps, 33 fF |
 | `net_ladder10` | ss_n40C_1v44 | 288 | 0 | 77.05 | 76.02 | +1.03 | clkbuf_8 hd ld0 fall, 60 ps, 33 fF |
-| `net_ladder10` | tt_025C_1v80 | 288 | 0 | 78.70 | 76.02 | +2.68 | clkbuf_8 hdll ld0 rise, 20 ps, 33 fF |
+| `net_ladder10` | tt_025C_1v80 | 288 | 0 | 78.70 | 76.02 | +2.68 | clkbuf_8 hdll ld0 rise, 80 ps, 33 fF |
 | `net_ladder100` | ff_100C_1v95 | 288 | 20 | 117.55 | 107.11 | +10.43 | clkbuf_8 hdll ld0 rise, 20 ps, 33 fF |
 | `net_ladder100` | ss_n40C_1v44 | 288 | 0 | 109.12 | 107.11 | +2.00 | clkbuf_8 hdll ld0 fall, 20 ps, 33 fF |
 | `net_ladder100` | tt_025C_1v80 | 288 | 8 | 113.89 | 107.11 | +6.78 | clkbuf_8 hdll ld0 rise, 20 ps, 33 fF |
 | `net_ladder3` | ff_100C_1v95 | 288 | 0 | 6.30 | 6.19 | +0.11 | clkbuf_8 hdll ld0 rise, 20 ps, 33 fF |
 | `net_ladder3` | ss_n40C_1v44 | 288 | 0 | 6.21 | 6.19 | +0.02 | clkbuf_8 hd ld0 rise, 15 ps, 33 fF |
 | `net_ladder3` | tt_025C_1v80 | 288 | 0 | 6.26 | 6.19 | +0.08 | clkbuf_8 hd ld0 rise, 15 ps, 33 fF |
+| `net_m1_100u` | ff_100C_1v95 | 288 | 0 | 3.41 | 3.38 | +0.04 | clkbuf_8 hdll ld0 rise, 20 ps, 33 fF |
+| `net_m1_100u` | ss_n40C_1v44 | 288 | 0 | 3.39 | 3.38 | +0.01 | clkbuf_8 hd ld0 rise, 15 ps, 33 fF |
+| `net_m1_100u` | tt_025C_1v80 | 288 | 0 | 3.40 | 3.38 | +0.03 | clkbuf_8 hd ld0 rise, 15 ps, 33 fF |
+| `net_m1_400u` | ff_100C_1v95 | 288 | 0 | 18.80 | 18.06 | +0.74 | clkbuf_8 hdll ld0 rise, 20 ps, 33 fF |
+| `net_m1_400u` | ss_n40C_1v44 | 288 | 0 | 18.20 | 18.06 | +0.14 | clkbuf_8 hd ld0 rise, 15 ps, 33 fF |
+| `net_m1_400u` | tt_025C_1v80 | 288 | 0 | 18.55 | 18.06 | +0.49 | clkbuf_8 hd ld0 rise, 60 ps, 33 fF |
+| `net_m2_100u` | ff_100C_1v95 | 288 | 0 | 3.39 | 3.35 | +0.04 | buf_4 hdll ld0 rise, 80 ps, 33 fF |
+| `net_m2_100u` | ss_n40C_1v44 | 288 | 0 | 3.36 | 3.35 | +0.01 | clkbuf_8 hd ld0 rise, 15 ps, 33 fF |
+| `net_m2_100u` | tt_025C_1v80 | 288 | 0 | 3.38 | 3.35 | +0.02 | clkbuf_8 hd ld0 rise, 15 ps, 33 fF |
+| `net_m2_400u` | ff_100C_1v95 | 288 | 0 | 18.30 | 17.59 | +0.71 | clkbuf_8 hdll ld0 rise, 20 ps, 33 fF |
+| `net_m2_400u` | ss_n40C_1v44 | 288 | 0 | 17.73 | 17.59 | +0.14 | clkbuf_8 hd ld0 rise, 15 ps, 33 fF |
+| `net_m2_400u` | tt_025C_1v80 | 288 | 0 | 18.07 | 17.59 | +0.48 | clkbuf_8 hd ld0 rise, 15 ps, 33 fF |
+| `net_route_branch` | ff_100C_1v95 | 576 | 0 | 21.92 | 21.01 | +0.91 | clkbuf_8 hdll ld1 rise, 20 ps, 33 fF |
+| `net_route_branch` | ss_n40C_1v44 | 576 | 0 | 21.14 | 21.01 | +0.13 | clkbuf_8 hd ld1 rise, 15 ps, 33 fF |
+| `net_route_branch` | tt_025C_1v80 | 576 | 0 | 21.52 | 21.01 | +0.50 | clkbuf_8 hd ld1 rise, 60 ps, 33 fF |
 | `net_tree2` | ff_100C_1v95 | 576 | 0 | 20.58 | 19.68 | +0.90 | clkbuf_8 hdll ld0 rise, 20 ps, 33 fF |
 | `net_tree2` | ss_n40C_1v44 | 576 | 0 | 19.81 | 19.68 | +0.13 | clkbuf_8 hd ld0 rise, 15 ps, 33 fF |
-| `net_tree2` | tt_025C_1v80 | 576 | 0 | 20.19 | 19.68 | +0.51 | clkbuf_8 hd ld0 rise, 15 ps, 33 fF |
+| `net_tree2` | tt_025C_1v80 | 576 | 0 | 20.19 | 19.68 | +0.51 | clkbuf_8 hd ld0 rise, 60 ps, 33 fF |
 | `net_tree3` | ff_100C_1v95 | 864 | 0 | 33.49 | 32.18 | +1.31 | clkbuf_8 hdll ld0 rise, 20 ps, 33 fF |
 | `net_tree3` | ss_n40C_1v44 | 864 | 0 | 32.42 | 32.18 | +0.24 | clkbuf_8 hdll ld0 fall, 20 ps, 33 fF |
-| `net_tree3` | tt_025C_1v80 | 864 | 0 | 32.86 | 32.18 | +0.68 | clkbuf_8 hdll ld0 rise, 20 ps, 33 fF |
+| `net_tree3` | tt_025C_1v80 | 864 | 0 | 32.86 | 32.18 | +0.68 | clkbuf_8 hdll ld0 rise, 80 ps, 33 fF |
 | `u_sram/col[2]/sense_in` | ff_100C_1v95 | 864 | 0 | 18.10 | 17.55 | +0.55 | clkbuf_8 hdll d[3] rise, 20 ps, 33 fF |
 | `u_sram/col[2]/sense_in` | ss_n40C_1v44 | 864 | 0 | 17.62 | 17.55 | +0.08 | clkbuf_8 hdll d[3] fall, 20 ps, 33 fF |
 | `u_sram/col[2]/sense_in` | tt_025C_1v80 | 864 | 0 | 17.84 | 17.55 | +0.29 | clkbuf_8 hd d[3] rise, 15 ps, 33 fF |
@@ -334,10 +477,10 @@ Every point where Elmore is optimistic:
 
 | Net | Corner | Twin | Load pin | Edge | Input (ps) | Load (fF) | Wire delay (ps) | Elmore (ps) | Short by |
 |---|---|---|---|---|---|---|---|---|---|
-| `net_branch3` | ff_100C_1v95 | sky130_fd_sc_hdll__clkbuf_8 | `ld0` | rise | 20 | 33 | 54.24 | 49.82 | 4.43 ps (8.2%) |
+| `net_branch3` | ff_100C_1v95 | sky130_fd_sc_hdll__clkbuf_8 | `ld0` | rise | 20 | 33 | 54.24 | 49.82 | 4.42 ps (8.2%) |
 | `net_branch3` | ff_100C_1v95 | sky130_fd_sc_hdll__clkbuf_8 | `ld0` | rise | 80 | 33 | 54.24 | 49.82 | 4.42 ps (8.2%) |
-| `net_branch3` | ff_100C_1v95 | sky130_fd_sc_hdll__clkbuf_8 | `ld0` | rise | 333 | 33 | 53.76 | 49.82 | 3.95 ps (7.3%) |
-| `net_branch3` | ff_100C_1v95 | sky130_fd_sc_hdll__clkbuf_8 | `ld1` | rise | 20 | 33 | 54.03 | 49.61 | 4.42 ps (8.2%) |
+| `net_branch3` | ff_100C_1v95 | sky130_fd_sc_hdll__clkbuf_8 | `ld0` | rise | 333 | 33 | 53.77 | 49.82 | 3.95 ps (7.3%) |
+| `net_branch3` | ff_100C_1v95 | sky130_fd_sc_hdll__clkbuf_8 | `ld1` | rise | 20 | 33 | 54.02 | 49.61 | 4.41 ps (8.2%) |
 | `net_branch3` | ff_100C_1v95 | sky130_fd_sc_hdll__clkbuf_8 | `ld1` | rise | 80 | 33 | 54.02 | 49.61 | 4.41 ps (8.2%) |
 | `net_branch3` | ff_100C_1v95 | sky130_fd_sc_hdll__clkbuf_8 | `ld1` | rise | 333 | 33 | 53.55 | 49.61 | 3.94 ps (7.4%) |
 | `net_ladder10` | ff_100C_1v95 | sky130_fd_sc_hdll__clkbuf_8 | `ld0` | rise | 20 | 1 | 63.99 | 60.52 | 3.47 ps (5.4%) |
@@ -529,42 +672,42 @@ The departure is (sta - ngspice) / ngspice on the full net, of the stage delay (
 
 | Pair | Corner | Calculator | hd stage | hd slew | hdll stage | hdll slew |
 |---|---|---|---|---|---|---|
-| inv_1 | ff_100C_1v95 | dmp_ceff_elmore | -39.4% | -37.9% | -28.0% | -20.3% |
-| inv_1 | ff_100C_1v95 | arnoldi | -39.7% | -36.0% | -28.0% | -17.7% |
-| inv_1 | ss_n40C_1v44 | dmp_ceff_elmore | +37.1% | +39.5% | +23.4% | +25.5% |
-| inv_1 | ss_n40C_1v44 | arnoldi | +37.4% | +40.6% | +23.1% | +27.1% |
+| inv_1 | ff_100C_1v95 | dmp_ceff_elmore | -39.4% | -37.9% | -37.0% | -20.3% |
+| inv_1 | ff_100C_1v95 | arnoldi | -39.7% | -36.0% | -37.0% | -17.7% |
+| inv_1 | ss_n40C_1v44 | dmp_ceff_elmore | +40.2% | +42.4% | +26.8% | +28.2% |
+| inv_1 | ss_n40C_1v44 | arnoldi | +40.1% | +44.6% | +26.8% | +30.3% |
 | inv_1 | tt_025C_1v80 | dmp_ceff_elmore | -23.0% | -25.0% | -9.6% | -13.6% |
 | inv_1 | tt_025C_1v80 | arnoldi | -23.4% | -22.6% | -10.2% | -12.1% |
-| clkbuf_8 | ff_100C_1v95 | dmp_ceff_elmore | +18.1% | +18.8% | +26.3% | +31.9% |
-| clkbuf_8 | ff_100C_1v95 | arnoldi | +18.2% | +34.3% | +25.4% | +39.3% |
-| clkbuf_8 | ss_n40C_1v44 | dmp_ceff_elmore | +51.8% | +52.5% | +65.4% | +81.0% |
-| clkbuf_8 | ss_n40C_1v44 | arnoldi | +51.8% | +58.9% | +67.9% | +89.1% |
-| clkbuf_8 | tt_025C_1v80 | dmp_ceff_elmore | +31.0% | +32.1% | +38.7% | +45.0% |
-| clkbuf_8 | tt_025C_1v80 | arnoldi | +30.9% | +39.4% | +37.8% | +53.5% |
-| mux2_4 | ff_100C_1v95 | dmp_ceff_elmore | -27.9% | +18.8% | -31.4% | +14.6% |
-| mux2_4 | ff_100C_1v95 | arnoldi | -27.9% | +29.5% | -31.4% | +29.2% |
-| mux2_4 | ss_n40C_1v44 | dmp_ceff_elmore | +47.3% | +28.7% | +52.0% | +51.3% |
-| mux2_4 | ss_n40C_1v44 | arnoldi | +47.3% | +40.4% | +52.0% | +56.8% |
-| mux2_4 | tt_025C_1v80 | dmp_ceff_elmore | +27.3% | +15.0% | +20.6% | +24.3% |
-| mux2_4 | tt_025C_1v80 | arnoldi | +27.2% | +30.2% | +22.3% | +35.8% |
-| a21oi_2 | ff_100C_1v95 | dmp_ceff_elmore | -48.5% | -17.6% | -58.2% | -22.0% |
-| a21oi_2 | ff_100C_1v95 | arnoldi | -48.4% | -13.4% | -58.1% | -18.2% |
-| a21oi_2 | ss_n40C_1v44 | dmp_ceff_elmore | +34.8% | +28.5% | +65.1% | +58.3% |
-| a21oi_2 | ss_n40C_1v44 | arnoldi | +34.8% | +29.9% | +65.0% | +59.8% |
-| a21oi_2 | tt_025C_1v80 | dmp_ceff_elmore | +19.6% | +12.8% | +36.5% | +28.8% |
-| a21oi_2 | tt_025C_1v80 | arnoldi | +19.5% | +15.6% | +36.4% | +32.1% |
-| ebufn_2 | ff_100C_1v95 | dmp_ceff_elmore | +19.6% | +7.3% | +15.0% | +12.6% |
-| ebufn_2 | ff_100C_1v95 | arnoldi | +19.5% | +10.2% | +14.9% | +14.2% |
-| ebufn_2 | ss_n40C_1v44 | dmp_ceff_elmore | +36.9% | +43.1% | +50.8% | +53.5% |
-| ebufn_2 | ss_n40C_1v44 | arnoldi | +39.1% | +43.8% | +51.0% | +48.1% |
-| ebufn_2 | tt_025C_1v80 | dmp_ceff_elmore | +26.0% | +15.7% | +29.8% | +29.6% |
-| ebufn_2 | tt_025C_1v80 | arnoldi | +25.9% | +16.6% | +30.1% | +28.9% |
-| buf_4 | ff_100C_1v95 | dmp_ceff_elmore | -20.0% | -20.3% | -30.7% | +10.4% |
-| buf_4 | ff_100C_1v95 | arnoldi | -20.5% | +22.7% | -30.6% | +21.6% |
-| buf_4 | ss_n40C_1v44 | dmp_ceff_elmore | +37.8% | +31.6% | +50.1% | +49.6% |
-| buf_4 | ss_n40C_1v44 | arnoldi | +37.8% | +44.0% | +50.0% | +54.4% |
-| buf_4 | tt_025C_1v80 | dmp_ceff_elmore | +18.2% | +15.9% | +20.9% | +22.8% |
-| buf_4 | tt_025C_1v80 | arnoldi | +18.1% | +27.9% | +20.6% | +29.1% |
+| clkbuf_8 | ff_100C_1v95 | dmp_ceff_elmore | +20.8% | +20.2% | +26.3% | +36.4% |
+| clkbuf_8 | ff_100C_1v95 | arnoldi | +20.9% | +34.3% | +25.4% | +40.3% |
+| clkbuf_8 | ss_n40C_1v44 | dmp_ceff_elmore | +53.3% | +60.8% | +65.4% | +89.7% |
+| clkbuf_8 | ss_n40C_1v44 | arnoldi | +53.3% | +66.0% | +67.9% | +95.8% |
+| clkbuf_8 | tt_025C_1v80 | dmp_ceff_elmore | +31.4% | +38.5% | +38.7% | +49.1% |
+| clkbuf_8 | tt_025C_1v80 | arnoldi | +31.4% | +43.1% | +37.8% | +54.1% |
+| mux2_4 | ff_100C_1v95 | dmp_ceff_elmore | -29.8% | +18.8% | -33.6% | +18.3% |
+| mux2_4 | ff_100C_1v95 | arnoldi | -29.8% | +29.5% | -33.6% | +29.2% |
+| mux2_4 | ss_n40C_1v44 | dmp_ceff_elmore | +48.6% | +32.4% | +53.5% | +56.3% |
+| mux2_4 | ss_n40C_1v44 | arnoldi | +48.6% | +40.4% | +53.5% | +62.2% |
+| mux2_4 | tt_025C_1v80 | dmp_ceff_elmore | +29.3% | +18.1% | +22.2% | +25.4% |
+| mux2_4 | tt_025C_1v80 | arnoldi | +29.3% | +30.2% | +22.3% | +35.8% |
+| a21oi_2 | ff_100C_1v95 | dmp_ceff_elmore | -64.5% | -17.6% | -79.8% | -22.0% |
+| a21oi_2 | ff_100C_1v95 | arnoldi | -64.5% | -13.4% | -79.8% | +21.0% |
+| a21oi_2 | ss_n40C_1v44 | dmp_ceff_elmore | +42.7% | +31.1% | +73.8% | +62.1% |
+| a21oi_2 | ss_n40C_1v44 | arnoldi | +42.7% | +35.5% | +73.8% | +66.3% |
+| a21oi_2 | tt_025C_1v80 | dmp_ceff_elmore | +25.7% | +15.6% | +42.8% | +32.7% |
+| a21oi_2 | tt_025C_1v80 | arnoldi | +25.7% | +19.7% | +42.8% | +37.2% |
+| ebufn_2 | ff_100C_1v95 | dmp_ceff_elmore | +29.5% | +8.8% | +17.9% | +17.2% |
+| ebufn_2 | ff_100C_1v95 | arnoldi | +29.5% | +12.0% | +17.8% | +19.0% |
+| ebufn_2 | ss_n40C_1v44 | dmp_ceff_elmore | +36.9% | +45.1% | +56.3% | +60.8% |
+| ebufn_2 | ss_n40C_1v44 | arnoldi | +39.1% | +45.3% | +56.4% | +54.4% |
+| ebufn_2 | tt_025C_1v80 | dmp_ceff_elmore | +31.5% | +20.5% | +32.9% | +35.9% |
+| ebufn_2 | tt_025C_1v80 | arnoldi | +31.4% | +20.4% | +32.9% | +33.5% |
+| buf_4 | ff_100C_1v95 | dmp_ceff_elmore | -20.0% | -20.3% | -33.9% | +15.4% |
+| buf_4 | ff_100C_1v95 | arnoldi | -20.5% | +22.7% | -33.9% | +21.6% |
+| buf_4 | ss_n40C_1v44 | dmp_ceff_elmore | +44.5% | +32.2% | +52.5% | +56.3% |
+| buf_4 | ss_n40C_1v44 | arnoldi | +44.5% | +44.0% | +52.5% | +62.2% |
+| buf_4 | tt_025C_1v80 | dmp_ceff_elmore | +21.1% | +15.9% | +21.1% | +27.7% |
+| buf_4 | tt_025C_1v80 | arnoldi | +21.1% | +27.9% | +21.1% | +33.0% |
 
 ## Model error
 
@@ -572,19 +715,19 @@ The error ratio of a figure is |reduced - full| / max(2 ps, 5% of |full|), over 
 
 | Pair | Figures | Above 1 | Worst ratio | At |
 |---|---|---|---|---|
-| inv_1 | 5616 | 0 | 0.0010 | `net_branch3` slew at ff_100C_1v95, hd ld1 fall, 250 ps, 1 fF |
-| clkbuf_8 | 5616 | 0 | 0.0095 | `net_branch3` wire at ff_100C_1v95, hd ld1 fall, 15 ps, 1 fF |
-| mux2_4 | 5616 | 0 | 0.0048 | `net_branch3` slew at ff_100C_1v95, hd ld1 fall, 15 ps, 1 fF |
-| a21oi_2 | 5616 | 0 | 0.0010 | `net_branch3` slew at ff_100C_1v95, hd ld1 fall, 250 ps, 1 fF |
-| ebufn_2 | 5616 | 0 | 0.0006 | `net_branch3` slew at ff_100C_1v95, hd ld1 fall, 900 ps, 1 fF |
-| buf_4 | 5616 | 0 | 0.0065 | `net_branch3` slew at ff_100C_1v95, hd ld1 fall, 250 ps, 1 fF |
+| inv_1 | 8208 | 0 | 0.0035 | `net_m2_400u` wire at ff_100C_1v95, hd ld0 fall, 15 ps, 1 fF |
+| clkbuf_8 | 8208 | 0 | 0.0095 | `net_branch3` wire at ff_100C_1v95, hd ld1 fall, 15 ps, 1 fF |
+| mux2_4 | 8208 | 0 | 0.0049 | `net_branch3` slew at ff_100C_1v95, hd ld1 fall, 250 ps, 1 fF |
+| a21oi_2 | 8208 | 0 | 0.0015 | `net_m2_400u` slew at ff_100C_1v95, hd ld0 fall, 15 ps, 1 fF |
+| ebufn_2 | 8208 | 0 | 0.0009 | `net_m2_400u` slew at ff_100C_1v95, hd ld0 fall, 900 ps, 1 fF |
+| buf_4 | 8208 | 0 | 0.0065 | `net_branch3` slew at ff_100C_1v95, hd ld1 fall, 250 ps, 1 fF |
 
 inv_1 ([SVG](<findings/model_error_inv_1.svg>)):
 
 ```
-up to 0.0001       5311  ########################################
-0.0001 to 0.001     303  ###
-0.001 to 0.01         2  #
+up to 0.0001       7625  ########################################
+0.0001 to 0.001     563  ###
+0.001 to 0.01        20  #
 0.01 to 0.1           0  
 0.1 to 0.5            0  
 0.5 to 1              0  
@@ -594,9 +737,9 @@ above 1               0
 clkbuf_8 ([SVG](<findings/model_error_clkbuf_8.svg>)):
 
 ```
-up to 0.0001       4032  ########################################
-0.0001 to 0.001    1118  ############
-0.001 to 0.01       466  #####
+up to 0.0001       5659  ########################################
+0.0001 to 0.001    1796  #############
+0.001 to 0.01       753  ######
 0.01 to 0.1           0  
 0.1 to 0.5            0  
 0.5 to 1              0  
@@ -606,9 +749,9 @@ above 1               0
 mux2_4 ([SVG](<findings/model_error_mux2_4.svg>)):
 
 ```
-up to 0.0001       4638  ########################################
-0.0001 to 0.001     828  ########
-0.001 to 0.01       150  ##
+up to 0.0001       6673  ########################################
+0.0001 to 0.001    1294  ########
+0.001 to 0.01       241  ##
 0.01 to 0.1           0  
 0.1 to 0.5            0  
 0.5 to 1              0  
@@ -618,9 +761,9 @@ above 1               0
 a21oi_2 ([SVG](<findings/model_error_a21oi_2.svg>)):
 
 ```
-up to 0.0001       5261  ########################################
-0.0001 to 0.001     355  ###
-0.001 to 0.01         0  
+up to 0.0001       7612  ########################################
+0.0001 to 0.001     589  ####
+0.001 to 0.01         7  #
 0.01 to 0.1           0  
 0.1 to 0.5            0  
 0.5 to 1              0  
@@ -630,8 +773,8 @@ above 1               0
 ebufn_2 ([SVG](<findings/model_error_ebufn_2.svg>)):
 
 ```
-up to 0.0001       5321  ########################################
-0.0001 to 0.001     295  ###
+up to 0.0001       7690  ########################################
+0.0001 to 0.001     518  ###
 0.001 to 0.01         0  
 0.01 to 0.1           0  
 0.1 to 0.5            0  
@@ -642,9 +785,9 @@ above 1               0
 buf_4 ([SVG](<findings/model_error_buf_4.svg>)):
 
 ```
-up to 0.0001       4431  ########################################
-0.0001 to 0.001     950  #########
-0.001 to 0.01       235  ###
+up to 0.0001       6298  ########################################
+0.0001 to 0.001    1525  ##########
+0.001 to 0.01       385  ###
 0.01 to 0.1           0  
 0.1 to 0.5            0  
 0.5 to 1              0  

@@ -141,11 +141,11 @@ On these nets the departure is the cell's and not the wire's. `sta`'s wire delay
 
 ## Findings for the integrator
 
-`odrin report --cells tests/cases/cells.txt --nets tests/cases --nets tests/cases/routed/pins.spef --jobs 6 -o doc/findings.md` on 180d59d wrote `doc/findings.md` and the histograms beside it, which are committed. Its CSVs are not. The report covers the six generated nets and the routed net with all six pairs at the three corners. Its 126 playback sessions came from `build/cache`, filled by `tests/compare_all.sh` on 3f8bdb5 with the same decks, its kit tables at all 49 index points ran in the first attempt of the report (276 s at ff and 490 s at ss, six sessions at a time on 8 cores), and `sta` ran afresh. The run from the cache took 85 s. `odrin report --verify doc/findings.md` then simulated net_ladder10 with the ebufn_2 twins at tt, where the twins' slews differ most (2.8269 and 3.6509 ns), and agreed to the printed digit.
+`odrin report --cells tests/cases/cells.txt --nets tests/cases --nets tests/cases/routed/pins.spef --jobs 3 -o doc/findings.md` on 752781e wrote `doc/findings.md` and the histograms beside it, which are committed. Its CSVs are not. The report covers the six generated nets, the five drawn nets and the routed net with all six pairs at the three corners. Of its 216 playback sessions, 91 came from `build/cache` (the 90 of the drawn nets filled by `tests/compare_all.sh` on 1de3cb4, and one more) and 125 ran afresh, because the decks of the older nets have changed since their cache entries were written. Its kit tables at all 49 index points came from the cache of the report on 180d59d. The run took 40 min with three sessions at a time, beside the full sign-off. `odrin report --verify doc/findings.md` then simulated net_ladder10 with the ebufn_2 twins at tt, where the twins' slews differ most (2.8269 and 3.6509 ns), and agreed to the printed digit.
 
-The findings answer the integrator's question as follows. The strong drivers (clkbuf_8, mux2_4 and buf_4) meet the slew limit in both libraries on every net at every corner. The weaker inv_1, a21oi_2 and ebufn_2 meet it on net_ladder3 and net_tree2. On the four nets of 78 fF and more (net_branch3, net_tree3, net_ladder10 and net_ladder100) at least one of their twins misses it at every corner, but for inv_1 on net_branch3 at ss, and on net_ladder10 and net_ladder100 both twins miss it everywhere. Where only one twin meets the limit it is always the hd cell: inv_1, a21oi_2 and ebufn_2 on net_branch3 at ff, a21oi_2 on net_branch3 at ss and on net_tree3 at ff, and the same three on the routed net at tt. There the hdll twins miss only at the output port d[3], whose slew is judged in hdll's own definition (the 20 to 80% time divided by 0.75), and meet the limit at the two hd inv_1 receivers, where hd's definition applies.
+The findings answer the integrator's question as follows. The strong drivers (clkbuf_8, mux2_4 and buf_4) meet the slew limit in both libraries on every net at every corner. The weaker inv_1, a21oi_2 and ebufn_2 meet it on net_ladder3 and net_tree2, and every pair meets it in both libraries on all five drawn nets at every corner, the 400 um lines and the branched route of 35 to 39 fF included. On the four nets of 78 fF and more (net_branch3, net_tree3, net_ladder10 and net_ladder100) at least one of their twins misses it at every corner, but for inv_1 on net_branch3 at ss, and on net_ladder10 and net_ladder100 both twins miss it everywhere. Where only one twin meets the limit it is always the hd cell: inv_1, a21oi_2 and ebufn_2 on net_branch3 at ff, a21oi_2 on net_branch3 at ss and on net_tree3 at ff, and the same three on the routed net at tt. There the hdll twins miss only at the output port d[3], whose slew is judged in hdll's own definition (the 20 to 80% time divided by 0.75), and meet the limit at the two hd inv_1 receivers, where hd's definition applies.
 
-The loaded Elmore delay was optimistic by more than max(2 ps, 5%) at 44 of 11,232 points, all of them rising edges of the strongest drivers (clkbuf_8 in both libraries, and hdll's buf_4 and mux2_4) at ff and tt, on net_branch3, net_ladder10 and net_ladder100. The largest shortfall is 10.43 ps, 8.9% of a 117.55 ps wire delay, on net_ladder100 with hdll's clkbuf_8 at ff. A fast driver's output pin rises quickly through the near capacitance and slowly through the far, so the wire's 50% delay from that pin can exceed the first moment. At the other 11,188 points Elmore was above the wire delay or within the bound. 137 of the 144 kit-table groups (cell, corner, edge and figure) hold a point more than 10% from ngspice, and the largest reach several hundred percent where a table holds a delay of a few picoseconds or a negative one. The worst model error ratio is 0.0095, on net_branch3 with clkbuf_8 at ff, as in the full sign-off.
+The loaded Elmore delay was optimistic by more than max(2 ps, 5%) at 44 of 16,416 points, all of them rising edges of the strongest drivers (clkbuf_8 in both libraries, and hdll's buf_4 and mux2_4) at ff and tt, on net_branch3, net_ladder10 and net_ladder100. The largest shortfall is 10.43 ps, 8.9% of a 117.55 ps wire delay, on net_ladder100 with hdll's clkbuf_8 at ff. A fast driver's output pin rises quickly through the near capacitance and slowly through the far, so the wire's 50% delay from that pin can exceed the first moment. At the other 16,372 points Elmore was above the wire delay or within the bound. On the drawn nets the wire delay exceeds the loaded Elmore delay by 0.91 ps at most (net_route_branch with hdll's clkbuf_8 at ff, 21.92 against 21.01 ps), far within the bound. 137 of the 144 kit-table groups (cell, corner, edge and figure) hold a point more than 10% from ngspice, and the largest reach several hundred percent where a table holds a delay of a few picoseconds or a negative one. The worst model error ratio is 0.0095, on net_branch3 with clkbuf_8 at ff, as in the full sign-off, and on the drawn nets 0.0035 (net_m2_400u's wire delay with hd inv_1 at ff).
 
 ## Playback speed
 
@@ -208,6 +208,7 @@ faer's LU includes its own column ordering, which the project pays once in its f
 | `tests/compare_all.sh` (`odrin compare` of six pairs on seven nets at three corners) | 89bd2c8, ngspice from the cache of the first run | 8 cores, four at a time | 1.5 min | not a sign-off; the table of `sta` against ngspice above |
 | `tests/compare_all.sh` on a new cache | 3f8bdb5 (the compare code of a07a678) | 8 cores, five at a time, shared | 25.5 min | the same table of `sta` against ngspice to the printed digit |
 | `odrin report` of tests/cases and the routed net, six pairs, three corners | 180d59d, ngspice from the cache above and of the kit tables' first run | 8 cores, six at a time | 85 s | not a sign-off; `doc/findings.md` |
+| `odrin report` of tests/cases (12 nets) and the routed net, six pairs, three corners | 752781e, 91 sessions and the kit tables from the cache | 8 cores, three at a time, beside the full sign-off | 40 min | not a sign-off; `doc/findings.md` |
 | `bench/playback_speed.sh` | c32188a | 8 cores, one session at a time, shared | 78 s | not a sign-off; the playback speed above |
 | `bench/reduce_speed.sh`, and again with `PORTS=16 SIZES=100000` | 6c56cdc | 8 cores | about 2 min | not a sign-off; the large nets above, one aim missed |
 | `bench/factor_speed.rs` at 100,000 and 1,000,000 nodes | b59d1e0 | 1 thread | 10 s | not a sign-off; the factorizations above |
