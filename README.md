@@ -221,7 +221,7 @@ The nets as imported on 8d5bb2a. The wire resistance is that of extresist's resi
 | net_m2_400u | 60 | 356.99 | 31.387 | 1.173 | 402.1 um, 42 | 5.811 | q = 2, order 4 |
 | net_route_branch | 68 | 138.30, 89.08 to ld0, 178.36 to ld1 | 37.404 | 1.418 | 454.2 um, 49 | 4.845 to ld0, 5.997 to ld1 | q = 2, order 6 |
 
-The 2.1 um of wire beyond the drawn length are the cells' own li1 runs of more than 1 um, which carry their share too. The five nets are played back in the full sign-off with all six pairs at the three corners, and net_m2_400u is one of the two nets of the fixed sample.
+The 2.1 um of wire beyond the drawn length are resistors inside the two cells whose ends lie more than 1 um apart, which carry their share too. The five nets are played back in the full sign-off with all six pairs at the three corners, and net_m2_400u is one of the two nets of the fixed sample.
 
 ## Sign-off
 
