@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before the design work, and again by reading it against the specification. Each row gives the failing case, its severity, the fix and the test or run that covers it. A row whose covering part is not built yet says so, and the part stands on ``signoff/pending`` under the key given.
 
-Rows R1 to R10 come from the first review. Rows S1 and S2 come from the second, which read the plan and simulated nothing. Rows N1 to N16 were found while the parts were built.
+Rows R1 to R10 come from the first review. Rows S1 and S2 come from the second, which read the plan and simulated nothing. Rows N1 to N16 were found while the parts were built. Rows X1 to X5 come from a later round that read the sections Nets, Crosstalk and Port Liberty of the plan and measured OpenSTA 3.1.0 and Yosys 0.69 on small files. The parts that they guard are not built yet, so each names the test or run that will cover it and the ``unbuilt:`` row of ``signoff/pending`` that it waits for.
 
 .. list-table::
    :header-rows: 1
@@ -154,3 +154,28 @@ Rows R1 to R10 come from the first review. Rows S1 and S2 come from the second, 
      - low
      - The bound stays at 1e-12. The four nets past it stand on the open list with their figures, and a test holds each path against exact rational moments. With the drawn nets as imported on 8d5bb2a, the sparse path is the closer on none of the four: it is within 1e-12 of exact on net_m2_100u and net_route_branch, and 2.6e-12 and 2.5e-12 from exact on the two 400 um lines, which stand on the list too. On the earlier imports, which carried 1.2 fF, it was the closer on all four.
      - ``tests/sparse.rs``: ``sparse_path_agrees_with_the_dense_one_on_every_case_net`` and ``listed_misses_against_exact_moments``. ``miss:test-sparse-net_m1_400u``, ``miss:test-sparse-net_m2_100u``, ``miss:test-sparse-net_m2_400u``, ``miss:test-sparse-net_route_branch``, ``miss:test-sparse-exact-net_m1_400u`` and ``miss:test-sparse-exact-net_m2_400u``.
+   * - X1
+     - ``sta`` counts a three-state port's net twice. The tables of ebufn_2 are indexed by the load at the pin, which already holds the net, and OpenSTA adds the pin's own off-state capacitance to that load. The ebufn_2 port on net_m2_400u (31.4 fF) into a 2 fF input was looked up at about 36 fF, and its rise read 672 ps against 380 ps, with the kit table standing in for the port's own.
+     - high
+     - The tables of a three-state port are indexed by the total capacitance at the pin, its own included, and simulated with an external load of the index less the pin's capacitance. The load that ``signoff``'s arcs check applies to a three-state output is read at one point of its report.json before the tables are built.
+     - A test in which ``sta`` times the ebufn_2 port on the 400 um met2 line against ngspice within 10%. Waits for ``unbuilt:lib-three-state``.
+   * - X2
+     - ``read_spef -coupling_reduction_factor 2`` acts as 1. Two nets of 5 fF each with 10 fF of coupling gave 22 fF (0.311 ns) at every factor above 0 without ``-keep_capacitive_coupling``, and 12, 22 and 32 fF at 0, 1 and 2 with it. A coupling to a net that the Verilog lacks gives Warning 1650.
+     - high
+     - Coupled SPEF is read with ``-keep_capacitive_coupling``, and every coupling to a net outside the group is written as a grounded capacitor.
+     - A test that factors 0, 1 and 2 load the driver with Cg, Cg + Cc and Cg + 2 Cc on a two-net SPEF, and ``sta`` reading every coupled SPEF in CI with no warning. Waits for ``unbuilt:xt-compare``.
+   * - X3
+     - The coupled sample and its fault would take the CI margin. A grid point costs about ten transients with two drivers a copy, so a session takes 4 to 8 min, and nine sessions with the fault take 19 to 38 min on two cores against a margin of 17 min.
+     - high
+     - The glitch is a bench of its own, which is all that the fault re-runs. The model is run at the full net's worst offset only, and the sample is cut to inv_1 on the four corner points of the held-out grid. One session at ss_n40C_1v44 is timed before the sample is fixed.
+     - The runs table of ``doc/results.md``, with a measured line for every new CI step. Waits for ``unbuilt:xt-coupled-playback`` and ``unbuilt:xt-glitch``.
+   * - X4
+     - Yosys cannot map with a port library alone. ``abc -liberty`` on a library of buf_4 and ebufn_2 ports stops with "Library with only 1 cell classes cannot be used", and with inv_1 added (2 classes) abc never picks a buffer for logic.
+     - medium
+     - Logic is mapped with the twin's kit library at the same corner, and the port cells are placed on the design's outputs (``insbuf`` or instantiated). The check asks that every port cell is present and that every cell comes from one of the two libraries.
+     - A test on a library of buf_4 ports only. Waits for ``unbuilt:lib-yosys``.
+   * - X5
+     - A push-out flag taken from ``sta`` measures the kit tables' error. ``sta``'s push-out is the table's load slope times Cc, so at ff, where ``sta``'s delay is 58% below ngspice's, an exact factor-2 push-out of 20 ps is flagged, and at ss an effective factor of 2.6 passes.
+     - medium
+     - A full-net ngspice case with the coupling grounded at 2 Cc. The flag compares the worst opposite-way stage delay with that case, and ``sta``'s three runs are shown beside it as the tables' view.
+     - A coupled bench row, and a test of the flag with a pair of unequal values in both orders and a case just past its bound on each side. Waits for ``unbuilt:xt-coupled-playback`` and ``unbuilt:xt-findings``.

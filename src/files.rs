@@ -18,8 +18,11 @@ pub fn write_atomic(path: &Path, text: &str) -> io::Result<()> {
             fs::create_dir_all(parent)?;
         }
     }
-    fs::write(&temporary, text)?;
-    fs::rename(&temporary, path)
+    let written = fs::write(&temporary, text).and_then(|()| fs::rename(&temporary, path));
+    if written.is_err() {
+        let _ = fs::remove_file(&temporary);
+    }
+    written
 }
 
 /// Refuses an output that names a folder, before any work is done for it.
@@ -45,6 +48,19 @@ pub fn remove_stale_stages(folder: &Path) {
         let file = entry.file_name().to_string_lossy().to_string();
         let Some(pid) = file.strip_prefix(&prefix).and_then(|p| p.parse::<u32>().ok()) else { continue };
         if pid != std::process::id() && !Path::new("/proc").join(pid.to_string()).exists() {
+            let _ = fs::remove_dir_all(entry.path());
+        }
+    }
+}
+
+/// Removes the run folders `PID-STAMP` under `base` whose process is gone
+/// and that hold no file named `kept`, which a stopped run leaves behind.
+pub fn remove_stale_runs(base: &Path, kept: &str) {
+    let Ok(entries) = fs::read_dir(base) else { return };
+    for entry in entries.flatten() {
+        let file = entry.file_name().to_string_lossy().to_string();
+        let Some(pid) = file.split_once('-').and_then(|(pid, stamp)| stamp.parse::<u128>().ok().and(pid.parse::<u32>().ok())) else { continue };
+        if pid != std::process::id() && !Path::new("/proc").join(pid.to_string()).exists() && !entry.path().join(kept).exists() {
             let _ = fs::remove_dir_all(entry.path());
         }
     }
@@ -84,6 +100,37 @@ mod tests {
         }
         remove_stale_stages(&root.join("out"));
         assert!(!gone.exists() && own.exists() && other.exists());
+        fs::remove_dir_all(&root).unwrap();
+    }
+
+    #[test]
+    fn a_run_folder_of_a_process_that_is_gone_is_removed() {
+        println!("run folders of a process that is gone, kept by a failed run, of this one, and a folder of another name");
+        let root = std::env::temp_dir().join(format!("odrin-runs-{}", std::process::id()));
+        let _ = fs::remove_dir_all(&root);
+        let gone = root.join("999999999-1766312345000000000");
+        let failed = root.join("999999999-1766312345000000001");
+        let own = root.join(format!("{}-1766312345000000000", std::process::id()));
+        let other = root.join("notes-1");
+        for folder in [&gone, &failed, &own, &other] {
+            fs::create_dir_all(folder.join("w1")).unwrap();
+        }
+        fs::write(failed.join("kept"), "").unwrap();
+        remove_stale_runs(&root, "kept");
+        assert!(!gone.exists() && failed.exists() && own.exists() && other.exists());
+        remove_stale_runs(&root.join("missing"), "kept");
+        fs::remove_dir_all(&root).unwrap();
+    }
+
+    #[test]
+    fn a_failed_write_leaves_no_temporary_file() {
+        println!("a write onto a folder fails and leaves nothing beside it");
+        let root = std::env::temp_dir().join(format!("odrin-atomic-{}", std::process::id()));
+        let _ = fs::remove_dir_all(&root);
+        fs::create_dir_all(root.join("model.red")).unwrap();
+        assert!(write_atomic(&root.join("model.red"), "text").is_err());
+        let names: Vec<_> = fs::read_dir(&root).unwrap().map(|e| e.unwrap().file_name()).collect();
+        assert_eq!(names, vec![std::ffi::OsString::from("model.red")]);
         fs::remove_dir_all(&root).unwrap();
     }
 

@@ -102,7 +102,7 @@ struct CompareArgs {
     #[arg(long)]
     net_name: Option<String>,
     /// SPEF nodes of the ports, the driver first (one net only)
-    #[arg(long, value_delimiter = ',')]
+    #[arg(long, value_delimiter = ',', value_parser = port_name)]
     ports: Option<Vec<String>>,
     /// Shipped corners, separated by commas, or all
     #[arg(long, default_value = "all")]
@@ -143,7 +143,7 @@ struct NetChoice {
     #[arg(long)]
     net: Option<String>,
     /// SPEF nodes of the ports, the driver first
-    #[arg(long, value_delimiter = ',')]
+    #[arg(long, value_delimiter = ',', value_parser = port_name)]
     ports: Option<Vec<String>>,
 }
 
@@ -204,7 +204,7 @@ struct ImportArgs {
     #[arg(long)]
     net: String,
     /// Nodes of the ports, the driver first
-    #[arg(long, value_delimiter = ',', required = true)]
+    #[arg(long, value_delimiter = ',', required = true, value_parser = port_name)]
     ports: Vec<String>,
     #[arg(short, long)]
     output: PathBuf,
@@ -306,6 +306,16 @@ struct PendingArgs {
     file: PathBuf,
 }
 
+/// One name of a --ports list. No node name holds white space, so the
+/// space after a comma is dropped.
+fn port_name(text: &str) -> Result<String, String> {
+    let name = text.trim();
+    if name.is_empty() {
+        return Err("an empty name in the list; give node names separated by commas".into());
+    }
+    Ok(name.to_string())
+}
+
 fn main() -> ExitCode {
     let cli = Cli::parse();
     let result = match cli.command {
@@ -387,7 +397,7 @@ fn reduce(args: ReduceArgs) -> Result<(), String> {
     odrin::files::output_file(&args.output, "NAME.red")?;
     let net = read_net(&args.spef, &args.choice, "--net")?;
     let model = red::build(&net, &args.spef.display().to_string(), order_request(&args.q)?, args.s0, args.fit_slew * 1e-12)
-        .map_err(|e| e.to_string())?;
+        .map_err(|e| format!("{}: {}", args.spef.display(), e))?;
     model.write(&args.output).map_err(|e| e.to_string())?;
     print_model(&model);
     println!("wrote {}", args.output.display());
@@ -766,6 +776,7 @@ fn compare(args: CompareArgs) -> Result<(), String> {
     let mut nets: Vec<(Net, PathBuf)> = Vec::new();
     for path in &args.net {
         let net = read_net(path, &choice, "--net-name")?;
+        odrin::reduce::mna::check_net(&net).map_err(|e| format!("{}: {}", path.display(), e))?;
         let place = comparing::net_folder(&net.name);
         if let Some((other, _)) = nets.iter().find(|(n, _)| comparing::net_folder(&n.name) == place) {
             return Err(format!("{}: the nets {} and {} would both write their files for sta to sta/{}", path.display(), other.name, net.name, place));
@@ -825,7 +836,7 @@ fn compare_all(args: &CompareArgs, pair: &kit::pairs::Pair, nets: &[(Net, PathBu
     // models
     let mut models = Vec::new();
     for (net, path) in nets {
-        let model = red::build(net, &path.display().to_string(), order_request(&args.q)?, 0.0, 20e-12).map_err(|e| e.to_string())?;
+        let model = red::build(net, &path.display().to_string(), order_request(&args.q)?, 0.0, 20e-12).map_err(|e| format!("{}: {}", path.display(), e))?;
         print_model(&model);
         models.push((net.clone(), model));
     }

@@ -229,15 +229,15 @@ pub fn run_timed(simulator: &Simulator, deck: &Playback) -> Result<Checked, Play
         let session = outcome.session_log.ok_or_else(|| PlaybackError(format!("{}: no ngspice log", context)))?;
         seconds.push(ngspice::transient_seconds(&session, runs).map_err(fail(&context))?);
         log.push_str(&outcome.log);
-        folders.push(folder.root);
+        folders.push(folder);
     }
-    let context = format!("measure (run folders {})", folders.iter().map(|f| f.display().to_string()).collect::<Vec<_>>().join(" and "));
+    let context = format!("measure (run folders {})", folders.iter().map(|f| f.root.display().to_string()).collect::<Vec<_>>().join(" and "));
     let mut comparisons = measure::compare_log(&log).map_err(fail(&context))?;
     name_loads(&mut comparisons, &deck.loads).map_err(fail(&context))?;
 
     // keep the run folders only when something failed
     for folder in &folders {
-        let _ = std::fs::remove_dir_all(folder);
+        let _ = std::fs::remove_dir_all(&folder.root);
     }
     let times = TransientTimes { runs, full: seconds[0], model: seconds[1] };
     Ok(Checked { comparisons, cached: false, repaired: false, times: Some(times) })

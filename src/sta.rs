@@ -17,6 +17,7 @@ use serde_json::Value;
 use crate::files::write_atomic;
 use crate::net::{Net, spef};
 use crate::sim::deck::{Driver, Edge, fill};
+use crate::sim::ngspice::RunFolder;
 
 pub const CALCULATORS: [&str; 2] = ["dmp_ceff_elmore", "arnoldi"];
 
@@ -31,6 +32,7 @@ pub const DESIGN: &str = "top";
 pub const VERILOG: &str = "top.v";
 pub const SPEF: &str = "net.spef";
 pub const SCRIPT: &str = "run.tcl";
+pub const LOG: &str = "sta.log";
 
 const EDGES: [Edge; 2] = [Edge::Rise, Edge::Fall];
 
@@ -394,15 +396,35 @@ pub fn run_script(folder: &Path, script: &Path, search_path: Option<&OsStr>) -> 
         };
         let last = stderr.lines().chain(stdout.lines()).rfind(|line| !line.trim().is_empty());
         let said = flagged.or(last).map(|line| format!(" after printing {}", quoted(line))).unwrap_or_default();
-        return Err(format!("sta in {} {}{}", place, how, said));
+        return Err(format!("sta in {} {}{}{}", place, how, said, keep_failed(folder, &stdout, &stderr)));
     }
     if let Some(line) = flagged {
-        return Err(format!("sta in {} printed {}", place, quoted(line)));
+        return Err(format!("sta in {} printed {}{}", place, quoted(line), keep_failed(folder, &stdout, &stderr)));
     }
     if let Some(line) = stderr.lines().find(|line| !line.trim().is_empty()) {
-        return Err(format!("sta in {} printed {} on its error stream", place, quoted(line)));
+        return Err(format!("sta in {} printed {} on its error stream{}", place, quoted(line), keep_failed(folder, &stdout, &stderr)));
     }
     Ok(stdout)
+}
+
+/// Copies the files of a failed sta run and its output into a kept run
+/// folder, because the caller's own folder may be a stage that goes with the
+/// failure. Returns the words that name the log.
+fn keep_failed(folder: &Path, stdout: &str, stderr: &str) -> String {
+    let kept = RunFolder::new().and_then(|run| {
+        for entry in std::fs::read_dir(folder)?.flatten() {
+            if entry.path().is_file() {
+                std::fs::copy(entry.path(), run.root.join(entry.file_name()))?;
+            }
+        }
+        let log = run.root.join(LOG);
+        std::fs::write(&log, format!("{stdout}{stderr}"))?;
+        Ok(log)
+    });
+    match kept {
+        Ok(log) => format!("; its files and output are kept, the output in {}", log.display()),
+        Err(error) => format!("; its output could not be kept: {}", error),
+    }
 }
 
 // Report

@@ -155,6 +155,21 @@ fn a_failed_compare_writes_nothing() {
         assert!(!folder.exists());
     }
 
+    // nets that crashed sta: a resistor of 1e300 ohm (signal 6), a load with no path to the driver (signal 11)
+    let ladder = std::fs::read_to_string("tests/cases/net_ladder3.spef").unwrap();
+    let huge = parent.join("huge.spef");
+    std::fs::write(&huge, ladder.replace("48.2320543455447", "1e300")).unwrap();
+    let island = parent.join("island.spef");
+    std::fs::write(&island, ladder.replace("3 net_ladder3:2 ld0 44.05122440255877", "3 net_ladder3:2 net_ladder3:3 44.05").replace("3 ld0 6.10", "3 net_ladder3:3 6.10")).unwrap();
+    for (net, named) in [(&huge, "huge.spef:30: resistance '1e300'"), (&island, "island.spef: net net_ladder3: node ld0 has no resistive path")] {
+        let output = odrin(&["compare", "--sta-only", "--pair", PAIR, "--net", net.to_str().unwrap(), "--corner", "tt_025C_1v80", "-o", out], None);
+        let printed = text(&output);
+        println!("  refused: {}", printed.trim());
+        assert!(!output.status.success());
+        assert!(printed.contains(named), "the message must name {}", named);
+        assert!(!folder.exists());
+    }
+
     // a file in the way of the output folder
     std::fs::write(&folder, "kept").unwrap();
     let output = odrin(&["compare", "--sta-only", "--pair", PAIR, "--net", "tests/cases/net_ladder3.spef", "--corner", "tt_025C_1v80", "-o", out], None);

@@ -299,9 +299,9 @@ fn garbled_extractions_are_refused_by_file_and_line() {
         ("small.ext", "duplicate_rnode.res.ext", "drv,ld0", "duplicate_rnode.res.ext:6: rnode ld0 of net small is written twice (lines 4 and 6)"),
         ("small.ext", "no_run.res.ext", "drv,ld0", "no_run.res.ext:3: net small has no resistor whose ends lie more than 1 um apart"),
         ("small.ext", "disconnected.res.ext", "drv,ld0", "disconnected.res.ext: net small: node small.n9 has no resistive path to a port"),
-        ("small.ext", "small.res.ext", "drv,ld9", "small.res.ext: port ld9 is not a node of net small"),
+        ("small.ext", "small.res.ext", "drv,ld9", "small.res.ext: port 'ld9' is not a node of net small"),
         ("small.ext", "small.res.ext", "drv", "small.res.ext: net small: no load port"),
-        ("small.ext", "small.res.ext", "drv,drv", "small.res.ext: port drv is named twice"),
+        ("small.ext", "small.res.ext", "drv,drv", "small.res.ext: port 'drv' is named twice"),
         ("small.res.ext", "small.ext", "drv,ld0", "give the plain extraction's NAME.ext first"),
         ("missing.ext", "small.res.ext", "drv,ld0", "missing.ext: cannot read the file"),
     ];
@@ -319,7 +319,7 @@ fn garbled_extractions_are_refused_by_file_and_line() {
     let result = import(&garbled("small.ext"), &garbled("small.res.ext"), "big", "drv,ld0", &folder.join("out.spef"));
     assert!(
         String::from_utf8_lossy(&result.stderr)
-            .contains("small.res.ext: no net big: no rnode is named after it or its equiv names; extresist split drv, ld0, small")
+            .contains("small.res.ext: no net 'big': no rnode is named after it or its equiv names; extresist split drv, ld0, small")
     );
 
     println!("an -o that is a folder");

@@ -48,7 +48,7 @@ fn info_refuses_a_garbled_file_with_its_line() {
         (edited_ladder("end.spef", "*END", ""), "the file ends inside net net_ladder3"),
         (edited_ladder("driver.spef", "*P drv I", "*P drv O"), "no driver among the *CONN entries"),
         (edited_ladder("island.spef", "*RES\n", "*RES\n4 x:1 x:2 5\n5 x:2 x:1 5\n"), "node x:1 has no resistive path to a port"),
-        (edited_ladder("open.spef", "44.383102359704765", "0"), "resistor 1 from drv to net_ladder3:1 is 0 ohm"),
+        (edited_ladder("open.spef", "44.383102359704765", "0"), "open.spef:29: resistance '0' is 0 ohm, outside the range of 1e-6 to 1e9 ohm"),
         (case("no_such_file.spef"), "no_such_file.spef"),
     ];
     for (file, expected) in cases {

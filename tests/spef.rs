@@ -199,9 +199,9 @@ fn given_ports_are_taken_in_order() {
 fn unknown_or_repeated_port_refused() {
     let spef = parse(&star_net("n", &["*I u1:X O", "*I u2:A I"]));
     let message = net_error(&spef, "n", Some(&names(&["u1:X", "u9:Z"])));
-    assert!(message.contains("no node named u9:Z"), "{message}");
+    assert!(message.contains("no node named 'u9:Z'"), "{message}");
     let message = net_error(&spef, "n", Some(&names(&["u1:X", "u2:A", "u1:X"])));
-    assert!(message.contains("port u1:X is named twice"), "{message}");
+    assert!(message.contains("port 'u1:X' is named twice"), "{message}");
     let message = net_error(&spef, "n", Some(&names(&["u1:X"])));
     assert!(message.contains("no load port"), "{message}");
 }
@@ -360,7 +360,7 @@ fn units_convert_to_si() {
     let text = "*SPEF \"IEEE 1481-1998\"\n*DESIGN \"u\"\n*DIVIDER /\n*DELIMITER :\n*BUS_DELIMITER [ ]\n\
                 *T_UNIT 1 NS\n*C_UNIT 1 PF\n*R_UNIT 1 KOHM\n*L_UNIT 1 UH\n\
                 *D_NET n 0.003\n*CONN\n*I u1:X O *S 0.015 0.025\n*I u2:A I *L 0.0017\n\
-                *CAP\n1 n:1 0.002\n2 u2:A 0.001\n*RES\n1 u1:X n:1 0.25\n*INDUC\n1 n:1 u2:A 3.5\n*END\n";
+                *CAP\n1 n:1 0.002\n2 u2:A 0.001\n*RES\n1 u1:X n:1 0.25\n*INDUC\n1 n:1 u2:A 0.35\n*END\n";
     let spef = spef::parse(text, "units.spef").unwrap_or_else(|e| panic!("{e}"));
     let net = spef.net("n").unwrap();
     println!("NS, PF, KOHM, UH: {:?} {:?} {:?}", spef.units, net.connections[0].attributes, net.resistors);
@@ -369,27 +369,28 @@ fn units_convert_to_si() {
     assert_eq!(net.total_capacitance, 3e-15);
     assert_eq!(net.capacitors[0].farads, 2e-15);
     assert_eq!(net.resistors[0].ohms, 250.0);
-    assert_eq!(net.inductors[0].henries, 3.5e-6);
+    assert_eq!(net.inductors[0].henries, 3.5e-7);
     assert_eq!(spef.units.time, Some(1e-9));
     assert_eq!(spef.units.resistance, Some(1e3));
 
     // join u2:A to the rest of the net by the inductor
     let full = net.to_net(None).unwrap();
-    assert_eq!(full.inductors, vec![Inductor { a: full.node_index("n:1").unwrap(), b: 1, henries: 3.5e-6 }]);
+    assert_eq!(full.inductors, vec![Inductor { a: full.node_index("n:1").unwrap(), b: 1, henries: 3.5e-7 }]);
 
     // read the other unit names and a multiplier other than 1
     let other = text
         .replace("*T_UNIT 1 NS", "*T_UNIT 1 PS")
         .replace("*C_UNIT 1 PF", "*C_UNIT 10 FF")
         .replace("*R_UNIT 1 KOHM", "*R_UNIT 1 OHM")
-        .replace("*L_UNIT 1 UH", "*L_UNIT 1 HENRY");
+        .replace("*L_UNIT 1 UH", "*L_UNIT 1 HENRY")
+        .replace("u2:A 0.35", "u2:A 3.5e-7");
     let spef = spef::parse(&other, "units.spef").unwrap_or_else(|e| panic!("{e}"));
     let net = spef.net("n").unwrap();
     println!("PS, 10 FF, OHM, HENRY: {:?}", spef.units);
     assert_eq!(net.connections[0].attributes.slew, Some([1.5e-14, 2.5e-14]));
     assert!((net.capacitors[0].farads - 2e-17).abs() < 1e-32);
     assert_eq!(net.resistors[0].ohms, 0.25);
-    assert_eq!(net.inductors[0].henries, 3.5);
+    assert_eq!(net.inductors[0].henries, 3.5e-7);
 
     // refuse a bad unit and a value before its unit
     let message = spef::parse(&text.replace("*R_UNIT 1 KOHM", "*R_UNIT 1 KILO"), "units.spef").unwrap_err().to_string();
@@ -571,4 +572,91 @@ fn reads_a_large_file_in_linear_time() {
 
     // bound the time loosely, since a quadratic node lookup takes minutes here
     assert!(total.as_secs_f64() < 20.0, "reading took {total:?}");
+}
+
+// Element numbers, value ranges and long tokens
+
+#[test]
+fn repeated_element_numbers_refused_with_both_lines() {
+    println!("a *RES number given twice, a *CAP number given twice, and numbers out of order");
+    let net = star_net("n", &["*I u1:X O", "*I u2:A I"]);
+    let message = parse_error(&net.replace("2 n:1 u2:A 10", "1 n:1 u2:A 10"));
+    assert_eq!(message, "unit.spef:19: *RES element 1 of net n is given twice (lines 18 and 19)");
+    let message = parse_error(&net.replace("*CAP\n1 n:1 1.0\n", "*CAP\n7 n:1 1.0\n7 u2:A 0.5\n"));
+    assert_eq!(message, "unit.spef:17: *CAP element 7 of net n is given twice (lines 16 and 17)");
+
+    // find a repeat among numbers out of order, and take distinct ones
+    let three = star_net("t", &["*I u1:X O", "*I u2:A I", "*I u3:A I"]);
+    let message = parse_error(&three.replace("1 t:1 u1:X", "3 t:1 u1:X"));
+    assert_eq!(message, "unit.spef:21: *RES element 3 of net t is given twice (lines 19 and 21)");
+    let swapped = three.replace("1 t:1 u1:X", "9 t:1 u1:X").replace("2 t:1 u2:A", "4 t:1 u2:A");
+    assert_eq!(parse(&swapped).nets[0].resistors.len(), 3);
+}
+
+#[test]
+fn values_outside_the_stated_range_refused() {
+    println!("each range at its ends and just past them, in the file's own units");
+    let net = star_net("n", &["*I u1:X O", "*I u2:A I"]);
+    let resistor = |value: &str| net.replace("2 n:1 u2:A 10", &format!("2 n:1 u2:A {value}"));
+    let capacitor = |value: &str| net.replace("1 n:1 1.0", &format!("1 n:1 {value}"));
+    for accepted in [resistor("1e9"), resistor("1e-6"), capacitor("1e6"), capacitor("0")] {
+        parse(&accepted);
+    }
+    let cases = [
+        (resistor("1.001e9"), "unit.spef:19: resistance '1.001e9' is 1.001e9 ohm, outside the range of 1e-6 to 1e9 ohm that odrin reads"),
+        (resistor("1e300"), "unit.spef:19: resistance '1e300' is 1e300 ohm, outside the range of 1e-6 to 1e9 ohm that odrin reads"),
+        (resistor("0.99e-6"), "unit.spef:19: resistance '0.99e-6' is 9.9e-7 ohm, outside the range"),
+        (resistor("0"), "unit.spef:19: resistance '0' is 0 ohm, outside the range"),
+        (capacitor("1.001e6"), "unit.spef:16: capacitance '1.001e6' is 1.001e-9 F, outside the range of 0 to 1e-9 F that odrin reads"),
+        (capacitor("-1"), "unit.spef:16: negative capacitance '-1'"),
+        (net.replace("*D_NET n 0", "*D_NET n 2e6"), "unit.spef:11: capacitance '2e6' is 2e-9 F, outside the range"),
+    ];
+    for (text, expected) in cases {
+        let message = parse_error(&text);
+        assert!(message.starts_with(expected), "{message}");
+    }
+    let inductor = format!("{}*INDUC\n1 n:1 u2:A 2e-6\n*END\n", net.trim_end().trim_end_matches("*END"));
+    let message = parse_error(&inductor);
+    assert!(message.starts_with("unit.spef:21: inductance '2e-6' is 2e-6 H, outside the range of 0 to 1e-6 H"), "{message}");
+}
+
+#[test]
+fn a_net_without_capacitance_is_refused() {
+    println!("a net with no *CAP section, and one whose *CAP entries are all 0");
+    let net = star_net("n", &["*I u1:X O", "*I u2:A I"]);
+    let spef = parse(&net.replace("*CAP\n1 n:1 1.0\n", ""));
+    let message = net_error(&spef, "n", None);
+    assert_eq!(message, "net n: no *CAP section (the net starts at line 11), so it has no capacitance and no delay to reduce");
+    let spef = parse(&net.replace("1 n:1 1.0", "1 n:1 0"));
+    let message = net_error(&spef, "n", None);
+    assert!(message.starts_with("net n: every *CAP entry is 0"), "{message}");
+}
+
+#[test]
+fn long_tokens_are_cut_in_messages() {
+    println!("a token of 500,000 characters in a *CAP line and as a keyword");
+    let net = star_net("n", &["*I u1:X O", "*I u2:A I"]);
+    let long = "x".repeat(500_000);
+    let message = parse_error(&net.replace("1 n:1 1.0", &format!("1 n:1 1.0{long}")));
+    assert!(message.len() < 200 && message.ends_with("...' (500003 characters)"), "{message}");
+    let message = parse_error(&format!("*{long}\n{net}"));
+    assert!(message.len() < 200 && message.contains("(500001 characters)"), "{message}");
+}
+
+#[test]
+fn port_names_lose_the_space_after_a_comma() {
+    println!("odrin info with --ports 'drv, ld0' and with an empty name in the list");
+    let odrin = env!("CARGO_BIN_EXE_odrin");
+    let net = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/net_ladder3.spef");
+    let spaced = std::process::Command::new(odrin).arg("info").arg(&net).args(["--ports", "drv, ld0"]).output().unwrap();
+    println!("  {}", String::from_utf8_lossy(&spaced.stdout).trim());
+    assert!(spaced.status.success(), "{}", String::from_utf8_lossy(&spaced.stderr));
+    let empty = std::process::Command::new(odrin).arg("info").arg(&net).args(["--ports", "drv,,ld0"]).output().unwrap();
+    let stderr = String::from_utf8_lossy(&empty.stderr);
+    println!("  {}", stderr.lines().next().unwrap_or(""));
+    assert!(!empty.status.success() && stderr.contains("an empty name in the list"));
+    let unknown = std::process::Command::new(odrin).arg("info").arg(&net).args(["--ports", "drv,ld9"]).output().unwrap();
+    let stderr = String::from_utf8_lossy(&unknown.stderr);
+    println!("  {}", stderr.trim());
+    assert!(stderr.contains(&format!("{}: net net_ladder3: no node named 'ld9'", net.display())));
 }

@@ -402,6 +402,11 @@ fn a_warning_a_crash_and_a_missing_sta_fail() {
     let error = sta::run_on_path(&files, &setup, Some(crashed.as_os_str())).unwrap_err();
     println!("  a crash: {}", error);
     assert!(error.contains("signal 11") && error.contains(&place));
+    let log = PathBuf::from(error.rsplit_once("the output in ").expect("the message names the kept output").1);
+    let kept = fs::read_to_string(&log).expect("the kept output is there");
+    assert!(kept.contains(output.trim_end().lines().last().unwrap()));
+    assert!(log.with_file_name(sta::SCRIPT).is_file() && log.with_file_name("kept").is_file());
+    fs::remove_dir_all(log.parent().unwrap()).unwrap();
     let failed = stub("exit", "exit 139");
     let error = sta::run_on_path(&files, &setup, Some(failed.as_os_str())).unwrap_err();
     println!("  exit status 139: {}", error);

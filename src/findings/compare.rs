@@ -335,7 +335,7 @@ pub fn compare(pair: &Pair, nets: &[(Net, RedFile)], corners: &[Corner], cache: 
         .map(|&((net, model), corner)| {
             let place = folder.join(net_folder(&net.name));
             progress(&format!("net {} at {}: ngspice started", net.name, corner.name));
-            let result = corner_rows(pair, model, net, corner, cache, &place).map_err(|e| format!("net {} at {}: {}", net.name, corner.name, e));
+            let result = corner_rows(pair, model, net, corner, cache, &place).map_err(|e| format!("net {} at {}: {}", net.name, corner.name, crate::net::network::after_net(&net.name, &e)));
             match &result {
                 Ok((_, checked)) if checked.cached => progress(&format!("net {} at {}: ngspice from build/cache, sta run for both twins", net.name, corner.name)),
                 Ok((_, checked)) if checked.repaired => progress(&format!(

@@ -240,8 +240,9 @@ pub fn run(plan: &Plan, results: &Path, pictures: &str, progress: &(dyn Fn(&str)
             Err(error) => {
                 summary.model = "not reduced".into();
                 summary.left_out = Some("yes: not reduced".into());
-                progress(&format!("net {}: not reduced: {}", net.name, error));
-                not_run.push((format!("`{}`", net.name), format!("the reduction refused it ({}), so it was not simulated", error)));
+                let reason = crate::net::network::after_net(&net.name, &error.0);
+                progress(&format!("net {}: not reduced: {}", net.name, reason));
+                not_run.push((format!("`{}`", net.name), format!("the reduction refused it ({}), so it was not simulated", reason)));
                 models.push(None);
             }
         }

@@ -138,7 +138,7 @@ pub enum OrderRequest {
 /// Reduces a net and gathers what the .red file holds: the model, the block
 /// moments of net and model, the Elmore delays and the order choice.
 pub fn build(net: &Net, source: &str, order: OrderRequest, s0: f64, fit_slew: f64) -> Result<RedFile, RedError> {
-    let context = |e: ReduceError| RedError(format!("net {}: {}", net.name, e.to_string().trim_start_matches(&format!("net {}: ", net.name))));
+    let context = |e: ReduceError| RedError(format!("net {}: {}", net.name, crate::net::network::after_net(&net.name, &e.to_string())));
     let first = match order {
         OrderRequest::Given(q) => q,
         OrderRequest::Auto => *reduce::ORDER_CHOICE_RANGE.start(),

@@ -11,7 +11,7 @@ use std::collections::{HashMap, HashSet};
 use std::path::Path;
 
 use super::network::{Capacitor, Coupling, Net, Port, Resistor, Role};
-use super::spef::{self, FileError, decimal_value};
+use super::spef::{self, FARADS, FileError, OHMS, cut, decimal_value, shown};
 
 /// A run of wire is cut into sections of at most this length, in um.
 pub const SECTION_UM: f64 = 10.0;
@@ -114,7 +114,7 @@ fn fields(raw: &str) -> Result<Vec<&str>, String> {
     for token in raw.split_ascii_whitespace() {
         let quoted = token.starts_with('"');
         if quoted != (token.len() >= 2 && token.ends_with('"')) {
-            return Err(format!("unbalanced quote in {token}"));
+            return Err(format!("unbalanced quote in {}", shown(token)));
         }
         out.push(if quoted { &token[1..token.len() - 1] } else { token });
     }
@@ -122,7 +122,7 @@ fn fields(raw: &str) -> Result<Vec<&str>, String> {
 }
 
 fn number(token: &str, what: &str) -> Result<f64, String> {
-    decimal_value(token, 0).ok_or_else(|| format!("{what} '{token}' is not a number"))
+    decimal_value(token, 0).ok_or_else(|| format!("{what} {} is not a number", shown(token)))
 }
 
 fn scale(tokens: &[&str]) -> Result<Scale, String> {
@@ -133,7 +133,7 @@ fn scale(tokens: &[&str]) -> Result<Scale, String> {
     for (value, token) in values.iter_mut().zip(&tokens[1..]) {
         *value = number(token, "scale")?;
         if *value <= 0.0 {
-            return Err(format!("scale {token} is not above 0"));
+            return Err(format!("scale {} is not above 0", shown(token)));
         }
     }
     Ok(Scale { resist: values[0], cap: values[1], length: values[2] })
@@ -174,10 +174,10 @@ pub fn parse_ext(text: &str, origin: &str) -> Result<Extraction, FileError> {
             continue;
         }
         if matches!(keyword, "use" | "merge") {
-            return Err(fail(format!("'{keyword}': the cell is not flat, and the import reads a flattened cell")));
+            return Err(fail(format!("{}: the cell is not flat, and the import reads a flattened cell", shown(keyword))));
         }
         let Some(scale) = scale_seen else {
-            return Err(fail(format!("'{keyword}' before the scale line")));
+            return Err(fail(format!("{} before the scale line", shown(keyword))));
         };
         match keyword {
             "node" | "substrate" => {
@@ -186,12 +186,10 @@ pub fn parse_ext(text: &str, origin: &str) -> Result<Extraction, FileError> {
                 }
                 let name = tokens[1];
                 if !names.insert(name.to_string()) {
-                    return Err(fail(format!("a second node named {name}")));
+                    return Err(fail(format!("a second node named {}", shown(name))));
                 }
                 let value = number(tokens[3], "capacitance").map_err(fail)?;
-                if value < 0.0 {
-                    return Err(fail(format!("node {name}: negative capacitance {}", tokens[3])));
-                }
+                FARADS.check(scale.farads(value), tokens[3]).map_err(|e| fail(format!("node {}: {e}", shown(name))))?;
                 if keyword == "substrate" {
                     substrate = Some(name.to_string());
                 } else {
@@ -209,12 +207,10 @@ pub fn parse_ext(text: &str, origin: &str) -> Result<Extraction, FileError> {
                     return Err(fail(format!("expected 'cap NAME NAME C', found {} fields", tokens.len())));
                 }
                 let value = number(tokens[3], "capacitance").map_err(fail)?;
-                if value < 0.0 {
-                    return Err(fail(format!("cap between {} and {}: negative value {}", tokens[1], tokens[2], tokens[3])));
-                }
+                FARADS.check(scale.farads(value), tokens[3]).map_err(|e| fail(format!("cap between {} and {}: {e}", shown(tokens[1]), shown(tokens[2]))))?;
                 caps.push(ExtCap { a: tokens[1].to_string(), b: tokens[2].to_string(), farads: scale.farads(value), line });
             }
-            _ => return Err(fail(format!("unparsed line: '{}'", raw.trim()))),
+            _ => return Err(fail(format!("unparsed line: {}", shown(raw.trim())))),
         }
     }
     let Some(scale) = scale_seen else {
@@ -255,7 +251,7 @@ pub fn parse_res_ext(text: &str, origin: &str) -> Result<Networks, FileError> {
             }
             "rnode" | "resist" => {
                 let Some(scale) = scale_seen else {
-                    return Err(fail(format!("'{keyword}' before the scale line")));
+                    return Err(fail(format!("{} before the scale line", shown(keyword))));
                 };
                 if keyword == "rnode" {
                     if tokens.len() != 7 {
@@ -270,12 +266,13 @@ pub fn parse_res_ext(text: &str, origin: &str) -> Result<Networks, FileError> {
                     }
                     let value = number(tokens[3], "resistance").map_err(fail)?;
                     if value <= 0.0 {
-                        return Err(fail(format!("resist {} {}: {} ohm has no conductance to stamp", tokens[1], tokens[2], tokens[3])));
+                        return Err(fail(format!("resist {} {}: {} ohm has no conductance to stamp", shown(tokens[1]), shown(tokens[2]), shown(tokens[3]))));
                     }
+                    OHMS.check(scale.ohms(value), tokens[3]).map_err(|e| fail(format!("resist {} {}: {e}", shown(tokens[1]), shown(tokens[2]))))?;
                     resistors.push(RResistor { a: tokens[1].to_string(), b: tokens[2].to_string(), ohms: scale.ohms(value), line });
                 }
             }
-            _ => return Err(fail(format!("unparsed line: '{}'", raw.trim()))),
+            _ => return Err(fail(format!("unparsed line: {}", shown(raw.trim())))),
         }
     }
     let Some(scale) = scale_seen else {
@@ -368,7 +365,7 @@ pub fn to_net(extraction: &Extraction, networks: &Networks, name: &str, ports: &
         let mut stems: Vec<&str> = networks.nodes.iter().map(|n| stem(&n.name)).collect();
         stems.sort();
         stems.dedup();
-        return Err(res_fail(None, format!("no net {name}: no rnode is named after it or its equiv names; extresist split {}", stems.join(", "))));
+        return Err(res_fail(None, format!("no net {}: no rnode is named after it or its equiv names; extresist split {}", shown(name), cut(&stems.join(", ")))));
     }
     let mut adjacent: HashMap<&str, Vec<&RResistor>> = HashMap::new();
     for r in &networks.resistors {
@@ -394,8 +391,11 @@ pub fn to_net(extraction: &Extraction, networks: &Networks, name: &str, ports: &
             return Err(res_fail(
                 Some(node.line),
                 format!(
-                    "rnode {} of net {name} is written twice (lines {} and {}), so its resistors can't be placed",
-                    node.name, first.line, node.line
+                    "rnode {} of net {} is written twice (lines {} and {}), so its resistors can't be placed",
+                    cut(&node.name),
+                    cut(name),
+                    first.line,
+                    node.line
                 ),
             ));
         }
@@ -403,11 +403,11 @@ pub fn to_net(extraction: &Extraction, networks: &Networks, name: &str, ports: &
     let resistors_of: Vec<&RResistor> = networks.resistors.iter().filter(|r| inside.contains(r.a.as_str())).collect();
     for r in &resistors_of {
         if r.a == r.b {
-            return Err(res_fail(Some(r.line), format!("resist has both ends on node {} of net {name}", r.a)));
+            return Err(res_fail(Some(r.line), format!("resist has both ends on node {} of net {}", cut(&r.a), cut(name))));
         }
         for end in [&r.a, &r.b] {
             if !by_name.contains_key(end.as_str()) {
-                return Err(res_fail(Some(r.line), format!("resist joins net {name} to {end}, which is no rnode")));
+                return Err(res_fail(Some(r.line), format!("resist joins net {} to {}, which is no rnode", cut(name), cut(end))));
             }
         }
     }
@@ -417,10 +417,10 @@ pub fn to_net(extraction: &Extraction, networks: &Networks, name: &str, ports: &
     let mut seen = HashSet::new();
     for port in ports {
         if !seen.insert(port.as_str()) {
-            return Err(res_fail(None, format!("port {port} is named twice")));
+            return Err(res_fail(None, format!("port {} is named twice", shown(port))));
         }
         if !by_name.contains_key(port.as_str()) {
-            return Err(res_fail(None, format!("port {port} is not a node of net {name}")));
+            return Err(res_fail(None, format!("port {} is not a node of net {}", shown(port), cut(name))));
         }
     }
     let mut order: Vec<&RNode> = ports.iter().map(|p| by_name[p.as_str()]).collect();
@@ -432,8 +432,8 @@ pub fn to_net(extraction: &Extraction, networks: &Networks, name: &str, ports: &
     let found: Vec<&ExtNode> = extraction.nodes.iter().filter(|n| aliases.contains(n.name.as_str())).collect();
     let node = match found.as_slice() {
         [one] => *one,
-        [] => return Err(ext_fail(None, format!("no node {name}: no node line names the net or one of its equiv names"))),
-        [_, second, ..] => return Err(ext_fail(Some(second.line), format!("a second node line for net {name}"))),
+        [] => return Err(ext_fail(None, format!("no node {}: no node line names the net or one of its equiv names", shown(name)))),
+        [_, second, ..] => return Err(ext_fail(Some(second.line), format!("a second node line for net {}", cut(name)))),
     };
     let substrate = extraction.substrate.as_deref();
     let mut grounded = node.farads;
@@ -441,7 +441,7 @@ pub fn to_net(extraction: &Extraction, networks: &Networks, name: &str, ports: &
     for cap in &extraction.caps {
         let (ours_a, ours_b) = (aliases.contains(cap.a.as_str()), aliases.contains(cap.b.as_str()));
         let other = match (ours_a, ours_b) {
-            (true, true) => return Err(ext_fail(Some(cap.line), format!("a cap line joins net {name} to itself"))),
+            (true, true) => return Err(ext_fail(Some(cap.line), format!("a cap line joins net {} to itself", cut(name)))),
             (true, false) => &cap.b,
             (false, true) => &cap.a,
             (false, false) => continue,

@@ -153,3 +153,9 @@ impl Net {
         Ok(())
     }
 }
+
+/// A message with its leading "net NAME: " taken off, for a caller that
+/// names the net itself.
+pub fn after_net<'a>(name: &str, message: &'a str) -> &'a str {
+    message.strip_prefix("net ").and_then(|rest| rest.strip_prefix(name)).and_then(|rest| rest.strip_prefix(": ")).unwrap_or(message)
+}

@@ -276,6 +276,66 @@ impl Scale {
     }
 }
 
+/// The values that odrin reads from a net. Past them no on-chip wire is
+/// meant, and a spread of conductances wider than 1e15 leaves the admittance
+/// matrix singular in double precision.
+pub struct ValueRange {
+    pub quantity: &'static str,
+    pub unit: &'static str,
+    pub least: f64,
+    pub most: f64,
+}
+
+pub const OHMS: ValueRange = ValueRange { quantity: "resistance", unit: "ohm", least: 1e-6, most: 1e9 };
+pub const FARADS: ValueRange = ValueRange { quantity: "capacitance", unit: "F", least: 0.0, most: 1e-9 };
+pub const HENRIES: ValueRange = ValueRange { quantity: "inductance", unit: "H", least: 0.0, most: 1e-6 };
+
+impl ValueRange {
+    /// Refuses a value outside the range, naming the token it was read from.
+    pub fn check(&self, value: f64, token: &str) -> Result<(), String> {
+        if value < 0.0 {
+            return Err(format!("negative {} {}", self.quantity, shown(token)));
+        }
+        if !(self.least..=self.most).contains(&value) {
+            return Err(format!(
+                "{} {} is {} {}, outside the range of {} to {} {} that odrin reads",
+                self.quantity,
+                shown(token),
+                exponent(value),
+                self.unit,
+                exponent(self.least),
+                exponent(self.most),
+                self.unit
+            ));
+        }
+        Ok(())
+    }
+}
+
+/// A value in a message, as 1e9 or 0.
+fn exponent(value: f64) -> String {
+    if value == 0.0 { "0".to_string() } else { format!("{value:e}") }
+}
+
+/// Characters of a token that a message quotes before it cuts the rest.
+const SHOWN_CHARS: usize = 60;
+
+/// A token quoted for a message, cut short when it is long.
+pub fn shown(token: &str) -> String {
+    match token.char_indices().nth(SHOWN_CHARS) {
+        None => format!("'{token}'"),
+        Some((end, _)) => format!("'{}...' ({} characters)", &token[..end], token.chars().count()),
+    }
+}
+
+/// A name for a message, cut short when it is long.
+pub fn cut(name: &str) -> String {
+    match name.char_indices().nth(SHOWN_CHARS) {
+        None => name.to_string(),
+        Some((end, _)) => format!("{}... ({} characters)", &name[..end], name.chars().count()),
+    }
+}
+
 const TIME_UNITS: &[(&str, i32)] = &[("S", 0), ("MS", -3), ("US", -6), ("NS", -9), ("PS", -12), ("FS", -15)];
 const CAPACITANCE_UNITS: &[(&str, i32)] = &[("F", 0), ("UF", -6), ("NF", -9), ("PF", -12), ("FF", -15)];
 const RESISTANCE_UNITS: &[(&str, i32)] = &[("OHM", 0), ("KOHM", 3)];
@@ -600,6 +660,8 @@ struct OpenNet {
     net: SpefNet,
     part: Part,
     seen: Vec<Part>,
+    /// element numbers with their lines, a list for each of *CAP, *RES and *INDUC
+    numbers: [Vec<(u64, usize)>; 3],
 }
 
 #[derive(Default)]
@@ -607,6 +669,7 @@ struct Elements {
     capacitors: Vec<SpefCapacitor>,
     resistors: Vec<SpefResistor>,
     inductors: Vec<SpefInductor>,
+    numbers: Vec<(u64, usize)>,
 }
 
 struct Reader<'a> {
@@ -668,7 +731,7 @@ impl<'a> Reader<'a> {
         let first = tokens[0];
         if !self.started {
             if first != "*SPEF" {
-                return Err(self.fail(format!("not a SPEF file: expected *SPEF, found '{first}'")));
+                return Err(self.fail(format!("not a SPEF file: expected *SPEF, found {}", shown(first))));
             }
             self.started = true;
             self.spef.header.push(("*SPEF".to_string(), rest_of_line(content, first)));
@@ -695,9 +758,9 @@ impl<'a> Reader<'a> {
             "*P" | "*I" | "*N" => self.connection(tokens),
             "*SPEF" => Err(self.fail("a second *SPEF line")),
             "*R_NET" | "*D_PNET" | "*R_PNET" | "*DEFINE" | "*PDEFINE" | "*PHYSICAL_PORTS" | "*VARIATION_PARAMETERS" => {
-                Err(self.fail(format!("{first} is not supported")))
+                Err(self.fail(format!("{} is not supported", cut(first))))
             }
-            _ => Err(self.fail(format!("unknown keyword {first}"))),
+            _ => Err(self.fail(format!("unknown keyword {}", cut(first)))),
         }
     }
 
@@ -710,7 +773,7 @@ impl<'a> Reader<'a> {
             return Err(self.fail(format!("a second {keyword} line")));
         }
         let value = rest_of_line(content, keyword);
-        let bad = |reader: &Self| reader.fail(format!("bad {keyword} line: '{}'", value));
+        let bad = |reader: &Self| reader.fail(format!("bad {keyword} line: {}", shown(&value)));
         match keyword {
             "*DESIGN" => self.spef.design = unquote(&value),
             "*DIVIDER" | "*DELIMITER" => {
@@ -771,7 +834,7 @@ impl<'a> Reader<'a> {
 
     fn begin_block(&mut self, block: Block, tokens: &[&str]) -> Result<(), SpefError> {
         if tokens.len() > 1 {
-            return Err(self.fail(format!("unexpected '{}' after {}", tokens[1], tokens[0])));
+            return Err(self.fail(format!("unexpected {} after {}", shown(tokens[1]), shown(tokens[0]))));
         }
         if self.block == Block::Nets {
             return Err(self.fail(format!("{} after the first *D_NET", tokens[0])));
@@ -791,14 +854,14 @@ impl<'a> Reader<'a> {
         match self.block {
             Block::NameMap => self.name_map_entry(tokens),
             Block::Ports => self.port_entry(tokens),
-            Block::Header => Err(self.fail(format!("unexpected '{}' in the header", tokens[0]))),
+            Block::Header => Err(self.fail(format!("unexpected {} in the header", shown(tokens[0])))),
             Block::Nets => {
                 let Some(open) = &self.open else {
-                    return Err(self.fail(format!("unexpected '{}' between nets", tokens[0])));
+                    return Err(self.fail(format!("unexpected {} between nets", shown(tokens[0]))));
                 };
                 match open.part {
-                    Part::Opened => Err(self.fail(format!("unexpected '{}' before *CONN, *CAP or *RES", tokens[0]))),
-                    Part::Conn => Err(self.fail(format!("expected *P, *I or *N in *CONN, found '{}'", tokens[0]))),
+                    Part::Opened => Err(self.fail(format!("unexpected {} before *CONN, *CAP or *RES", shown(tokens[0])))),
+                    Part::Conn => Err(self.fail(format!("expected *P, *I or *N in *CONN, found {}", shown(tokens[0])))),
                     part => {
                         let mut one = Elements::default();
                         self.element(part, tokens, self.line, &mut one)?;
@@ -813,7 +876,7 @@ impl<'a> Reader<'a> {
     fn name_map_entry(&mut self, tokens: &[&str]) -> Result<(), SpefError> {
         let index = tokens[0].strip_prefix('*').and_then(|digits| digits.parse::<u64>().ok());
         let (Some(index), [_, name]) = (index, tokens) else {
-            return Err(self.fail(format!("bad *NAME_MAP entry '{}', expected '*INDEX NAME'", tokens.join(" "))));
+            return Err(self.fail(format!("bad *NAME_MAP entry {}, expected '*INDEX NAME'", shown(&tokens.join(" ")))));
         };
         let name = unescape(name);
         if self.spef.name_map.insert(index, name).is_some() {
@@ -824,7 +887,7 @@ impl<'a> Reader<'a> {
 
     fn port_entry(&mut self, tokens: &[&str]) -> Result<(), SpefError> {
         let [name, direction, rest @ ..] = tokens else {
-            return Err(self.fail(format!("bad *PORTS entry '{}', expected 'NAME DIRECTION'", tokens.join(" "))));
+            return Err(self.fail(format!("bad *PORTS entry {}, expected 'NAME DIRECTION'", shown(&tokens.join(" ")))));
         };
         let name = self.name(name)?;
         let direction = self.direction(direction)?;
@@ -834,7 +897,7 @@ impl<'a> Reader<'a> {
     }
 
     fn direction(&self, token: &str) -> Result<Direction, SpefError> {
-        Direction::parse(token).ok_or_else(|| self.fail(format!("bad direction '{token}', expected I, O or B")))
+        Direction::parse(token).ok_or_else(|| self.fail(format!("bad direction {}, expected I, O or B", shown(token))))
     }
 
     /// Applies the name map to each side of the delimiter and removes escapes.
@@ -858,7 +921,7 @@ impl<'a> Reader<'a> {
             return Ok(());
         };
         let digits = rest.bytes().take_while(u8::is_ascii_digit).count();
-        let index = rest[..digits].parse::<u64>().map_err(|_| self.fail(format!("bad name '{part}'")))?;
+        let index = rest[..digits].parse::<u64>().map_err(|_| self.fail(format!("bad name {}", shown(part))))?;
         let Some(mapped) = self.spef.name_map.get(&index) else {
             return Err(self.fail(format!("*{index} is not in the *NAME_MAP")));
         };
@@ -872,13 +935,13 @@ impl<'a> Reader<'a> {
             return Err(self.fail(format!("a value in {unit} before the {unit} line")));
         };
         if token.contains(':') {
-            return Err(self.fail(format!("min:typ:max triplet '{token}' is not supported")));
+            return Err(self.fail(format!("min:typ:max triplet {} is not supported", shown(token))));
         }
-        scale.apply(token).ok_or_else(|| self.fail(format!("bad number '{token}'")))
+        scale.apply(token).ok_or_else(|| self.fail(format!("bad number {}", shown(token))))
     }
 
     fn plain(&self, token: &str) -> Result<f64, SpefError> {
-        decimal_value(token, 0).ok_or_else(|| self.fail(format!("bad number '{token}'")))
+        decimal_value(token, 0).ok_or_else(|| self.fail(format!("bad number {}", shown(token))))
     }
 
     fn attributes(&self, tokens: &[&str]) -> Result<Attributes, SpefError> {
@@ -913,7 +976,7 @@ impl<'a> Reader<'a> {
                     let [cell] = arguments[..] else { return Err(self.fail("*D needs one cell name")) };
                     attributes.cell.replace(unescape(cell)).is_some()
                 }
-                _ => return Err(self.fail(format!("unknown attribute '{keyword}'"))),
+                _ => return Err(self.fail(format!("unknown attribute {}", shown(keyword)))),
             };
             if repeated {
                 return Err(self.fail(format!("{keyword} given twice")));
@@ -930,9 +993,11 @@ impl<'a> Reader<'a> {
         let [_, name, total] = tokens else {
             return Err(self.fail("bad *D_NET line, expected '*D_NET NAME TOTAL_CAP'"));
         };
+        let total_capacitance = self.value(total, self.capacitance, "*C_UNIT")?;
+        self.in_range(total_capacitance, total, &FARADS)?;
         let net = SpefNet {
             name: self.name(name)?,
-            total_capacitance: self.value(total, self.capacitance, "*C_UNIT")?,
+            total_capacitance,
             line: self.line,
             connections: Vec::new(),
             node_coordinates: Vec::new(),
@@ -945,7 +1010,7 @@ impl<'a> Reader<'a> {
             return Err(self.fail(format!("net {} is given twice (first at line {first})", net.name)));
         }
         self.block = Block::Nets;
-        self.open = Some(OpenNet { net, part: Part::Opened, seen: Vec::new() });
+        self.open = Some(OpenNet { net, part: Part::Opened, seen: Vec::new(), numbers: Default::default() });
         Ok(())
     }
 
@@ -955,7 +1020,7 @@ impl<'a> Reader<'a> {
             return Err(self.fail(format!("{keyword} outside a *D_NET")));
         };
         if tokens.len() > 1 {
-            return Err(self.fail(format!("unexpected '{}' after {keyword}", tokens[1])));
+            return Err(self.fail(format!("unexpected {} after {keyword}", shown(tokens[1]))));
         }
         if open.seen.contains(&part) {
             return Err(self.fail(format!("a second {keyword} section in net {}", open.net.name)));
@@ -995,11 +1060,11 @@ impl<'a> Reader<'a> {
         Ok(())
     }
 
-    fn element_id(&self, token: &str) -> Result<(), SpefError> {
+    fn element_id(&self, token: &str) -> Result<u64, SpefError> {
         if token.is_empty() || !token.bytes().all(|b| b.is_ascii_digit()) {
-            return Err(self.fail(format!("bad element id '{token}'")));
+            return Err(self.fail(format!("bad element id {}", shown(token))));
         }
-        Ok(())
+        token.parse::<u64>().map_err(|_| self.fail(format!("element id {} is too large", shown(token))))
     }
 
     fn in_elements(&self) -> bool {
@@ -1041,66 +1106,74 @@ impl<'a> Reader<'a> {
     /// Reads one line of a *CAP, *RES or *INDUC section. A refusal carries
     /// the reader's line, which the caller corrects for a held-back line.
     fn element(&self, part: Part, tokens: &[&str], line: usize, into: &mut Elements) -> Result<(), SpefError> {
-        match part {
-            Part::Cap => into.capacitors.push(self.capacitor(tokens, line)?),
+        let number = match part {
+            Part::Cap => {
+                let (number, capacitor) = self.capacitor(tokens, line)?;
+                into.capacitors.push(capacitor);
+                number
+            }
             Part::Induc => {
-                let (a, b, henries) = self.branch(true, tokens)?;
+                let (number, a, b, henries) = self.branch(true, tokens)?;
                 into.inductors.push(SpefInductor { a, b, henries, line });
+                number
             }
             _ => {
-                let (a, b, ohms) = self.branch(false, tokens)?;
+                let (number, a, b, ohms) = self.branch(false, tokens)?;
                 into.resistors.push(SpefResistor { a, b, ohms, line });
+                number
             }
-        }
+        };
+        into.numbers.push((number, line));
         Ok(())
     }
 
     fn append(&mut self, mut elements: Elements) {
-        let net = &mut self.open.as_mut().expect("open net").net;
+        let open = self.open.as_mut().expect("open net");
+        let section = match open.part {
+            Part::Cap => 0,
+            Part::Res => 1,
+            _ => 2,
+        };
+        open.numbers[section].append(&mut elements.numbers);
+        let net = &mut open.net;
         net.capacitors.append(&mut elements.capacitors);
         net.resistors.append(&mut elements.resistors);
         net.inductors.append(&mut elements.inductors);
     }
 
-    fn capacitor(&self, tokens: &[&str], line: usize) -> Result<SpefCapacitor, SpefError> {
+    fn capacitor(&self, tokens: &[&str], line: usize) -> Result<(u64, SpefCapacitor), SpefError> {
         let (id, node, other, value) = match tokens {
             [id, node, value] => (id, node, None, value),
             [id, node, other, value] => (id, node, Some(other), value),
             _ => return Err(self.fail("bad *CAP entry, expected 'ID NODE VALUE' or 'ID NODE NODE VALUE'")),
         };
-        self.element_id(id)?;
+        let number = self.element_id(id)?;
         let farads = self.value(value, self.capacitance, "*C_UNIT")?;
-        if farads < 0.0 {
-            return Err(self.fail(format!("negative capacitance '{value}'")));
-        }
+        self.in_range(farads, value, &FARADS)?;
         let coupled = match other {
             Some(other) => Some(CoupledNode { node: self.name(other)?, net: String::new() }),
             None => None,
         };
-        Ok(SpefCapacitor { node: self.name(node)?, coupled, farads, line })
+        Ok((number, SpefCapacitor { node: self.name(node)?, coupled, farads, line }))
     }
 
-    /// The nodes and value of a resistor or inductor.
-    fn branch(&self, inductor: bool, tokens: &[&str]) -> Result<(String, String, f64), SpefError> {
+    /// The number, nodes and value of a resistor or inductor.
+    fn branch(&self, inductor: bool, tokens: &[&str]) -> Result<(u64, String, String, f64), SpefError> {
         let [id, a, b, value] = tokens else {
             let section = if inductor { "*INDUC" } else { "*RES" };
             return Err(self.fail(format!("bad {section} entry, expected 'ID NODE NODE VALUE'")));
         };
-        self.element_id(id)?;
+        let number = self.element_id(id)?;
         let (a, b) = (self.name(a)?, self.name(b)?);
-        if inductor {
-            let henries = self.value(value, self.inductance, "*L_UNIT")?;
-            if henries < 0.0 {
-                return Err(self.fail(format!("negative inductance '{value}'")));
-            }
-            Ok((a, b, henries))
-        } else {
-            let ohms = self.value(value, self.resistance, "*R_UNIT")?;
-            if ohms < 0.0 {
-                return Err(self.fail(format!("negative resistance '{value}'")));
-            }
-            Ok((a, b, ohms))
-        }
+        let (unit, scale, range) =
+            if inductor { ("*L_UNIT", self.inductance, &HENRIES) } else { ("*R_UNIT", self.resistance, &OHMS) };
+        let value_si = self.value(value, scale, unit)?;
+        self.in_range(value_si, value, range)?;
+        Ok((number, a, b, value_si))
+    }
+
+    fn in_range(&self, value: f64, token: &str, range: &ValueRange) -> Result<(), SpefError> {
+        range.check(value, token).map_err(|message| self.fail(message))
     }
 
     fn close_net(&mut self, tokens: &[&str]) -> Result<(), SpefError> {
@@ -1108,9 +1181,12 @@ impl<'a> Reader<'a> {
             return Err(self.fail("*END outside a *D_NET"));
         };
         if tokens.len() > 1 {
-            return Err(self.fail(format!("unexpected '{}' after *END", tokens[1])));
+            return Err(self.fail(format!("unexpected {} after *END", shown(tokens[1]))));
         }
         let mut net = open.net;
+        for (section, numbers) in ["*CAP", "*RES", "*INDUC"].iter().zip(open.numbers) {
+            repeated_number(numbers, section, &net.name).map_err(|(line, message)| self.fail_at(line, message))?;
+        }
         check_net(&mut net, self.spef.delimiter).map_err(|(line, message)| self.fail_at(line, message))?;
         self.spef.index.insert(net.name.clone(), self.spef.nets.len());
         self.spef.nets.push(net);
@@ -1148,6 +1224,22 @@ fn rest_of_line(content: &str, keyword: &str) -> String {
 fn unquote(value: &str) -> String {
     let inner = value.strip_prefix('"').and_then(|v| v.strip_suffix('"')).unwrap_or(value);
     unescape(inner)
+}
+
+/// Refuses an element number that a section gives twice, at its second
+/// line. Files number their elements in order, so a sort is rarely needed.
+fn repeated_number(mut numbers: Vec<(u64, usize)>, section: &str, net: &str) -> Result<(), (usize, String)> {
+    if numbers.windows(2).all(|pair| pair[0].0 < pair[1].0) {
+        return Ok(());
+    }
+    numbers.sort_unstable();
+    match numbers.windows(2).find(|pair| pair[0].0 == pair[1].0) {
+        Some(pair) => Err((
+            pair[1].1.max(pair[0].1),
+            format!("{section} element {} of net {} is given twice (lines {} and {})", pair[0].0, cut(net), pair[0].1.min(pair[1].1), pair[0].1.max(pair[1].1)),
+        )),
+        None => Ok(()),
+    }
 }
 
 #[derive(Default)]
@@ -1190,7 +1282,7 @@ fn check_net(net: &mut SpefNet, delimiter: char) -> Result<(), (usize, String)> 
             let dangling = |name: &str| {
                 (
                     capacitor.line,
-                    format!("node {name} of net {} has a capacitor but no resistor or *CONN entry", net.name),
+                    format!("node {} of net {} has a capacitor but no resistor or *CONN entry", cut(name), cut(&net.name)),
                 )
             };
             let own = match &capacitor.coupled {
@@ -1209,8 +1301,10 @@ fn check_net(net: &mut SpefNet, delimiter: char) -> Result<(), (usize, String)> 
                             return Err((
                                 capacitor.line,
                                 format!(
-                                    "capacitor between nodes {node} and {far}, both of net {}, is not supported",
-                                    net.name
+                                    "capacitor between nodes {} and {}, both of net {}, is not supported",
+                                    cut(node),
+                                    cut(far),
+                                    cut(&net.name)
                                 ),
                             ));
                         }
@@ -1223,8 +1317,10 @@ fn check_net(net: &mut SpefNet, delimiter: char) -> Result<(), (usize, String)> 
                             return Err((
                                 capacitor.line,
                                 format!(
-                                    "neither {node} nor {far} is connected in net {}, so the capacitor dangles",
-                                    net.name
+                                    "neither {} nor {} is connected in net {}, so the capacitor dangles",
+                                    cut(node),
+                                    cut(far),
+                                    cut(&net.name)
                                 ),
                             ));
                         }
@@ -1243,8 +1339,9 @@ fn check_net(net: &mut SpefNet, delimiter: char) -> Result<(), (usize, String)> 
                         return Err((
                             line,
                             format!(
-                                "node {node} of net {} is reached by this {what} only and has no capacitor or *CONN entry",
-                                net.name
+                                "node {} of net {} is reached by this {what} only and has no capacitor or *CONN entry",
+                                cut(node),
+                                cut(&net.name)
                             ),
                         ));
                     }
@@ -1321,7 +1418,15 @@ impl SpefNet {
     /// after it. `ports` names nodes of the net, driver first; without it
     /// the `*CONN` directions decide.
     pub fn to_net(&self, ports: Option<&[String]>) -> Result<Net, NetError> {
-        let refuse = |message: String| NetError(format!("net {}: {message}", self.name));
+        let refuse = |message: String| NetError(format!("net {}: {message}", cut(&self.name)));
+
+        // refuse a net with nothing to charge
+        if self.capacitors.is_empty() {
+            return Err(refuse(format!("no *CAP section (the net starts at line {}), so it has no capacitance and no delay to reduce", self.line)));
+        }
+        if self.capacitors.iter().all(|c| c.farads == 0.0) {
+            return Err(refuse(format!("every *CAP entry is 0 (the net starts at line {}), so it has no delay to reduce", self.line)));
+        }
 
         // Number the nodes, pins first. The net does not keep the file's delimiter, so ':' is
         // taken. Internal names under another delimiter are hashed, which is slower but the same.
@@ -1354,10 +1459,10 @@ impl SpefNet {
                 let mut seen = HashSet::new();
                 for name in names {
                     if table.get(name).is_none() {
-                        return Err(refuse(format!("no node named {name}")));
+                        return Err(refuse(format!("no node named {}", shown(name))));
                     }
                     if !seen.insert(name.as_str()) {
-                        return Err(refuse(format!("port {name} is named twice")));
+                        return Err(refuse(format!("port {} is named twice", shown(name))));
                     }
                 }
                 names
@@ -1464,7 +1569,7 @@ pub fn write_driven(
     for word in [name, instance, pin].into_iter().chain(loads.iter().map(String::as_str)) {
         let plain = word.chars().all(|c| c.is_ascii_alphanumeric() || c == '_');
         if !plain || !word.starts_with(|c: char| c.is_ascii_alphabetic()) {
-            return Err(refuse(format!("'{word}' is not a plain name")));
+            return Err(refuse(format!("{} is not a plain name", shown(word))));
         }
     }
     if loads.len() != net.loads().len() {

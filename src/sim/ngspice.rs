@@ -5,7 +5,7 @@ use std::fs;
 use std::io;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
-use std::sync::OnceLock;
+use std::sync::{Once, OnceLock};
 use std::time::{SystemTime, UNIX_EPOCH};
 
 use sha2::{Digest, Sha256};
@@ -68,19 +68,28 @@ impl Header {
     }
 }
 
-/// The folder of one odrin process, with one subfolder for each rayon worker.
+/// The folder of one odrin run, with one subfolder for each rayon worker.
 /// It lies under $SIGNOFF_DIR inside a sign-off bench, else under build/runs.
+/// A run that succeeds removes its folder. One that fails keeps it, marked
+/// with the file `kept`, so that its message names a folder that stays. A
+/// folder without the mark whose process is gone was left by a stopped run,
+/// and the first run of a later process removes it.
 #[derive(Debug)]
 pub struct RunFolder {
     pub root: PathBuf,
 }
 
+/// The mark of a run folder that a failed run keeps.
+pub const KEPT: &str = "kept";
+
 impl RunFolder {
     pub fn new() -> io::Result<RunFolder> {
+        static SWEPT: Once = Once::new();
         let base = match std::env::var_os("SIGNOFF_DIR") {
             Some(dir) => PathBuf::from(dir).join("odrin-runs"),
             None => PathBuf::from("build/runs"),
         };
+        SWEPT.call_once(|| crate::files::remove_stale_runs(&base, KEPT));
         let stamp = SystemTime::now().duration_since(UNIX_EPOCH).map(|d| d.as_nanos()).unwrap_or(0);
         let root = base.join(format!("{}-{}", std::process::id(), stamp));
         fs::create_dir_all(&root)?;
@@ -92,6 +101,14 @@ impl RunFolder {
         let folder = self.root.join(format!("w{}", index));
         fs::create_dir_all(&folder)?;
         Ok(folder)
+    }
+}
+
+impl Drop for RunFolder {
+    fn drop(&mut self) {
+        if self.root.is_dir() {
+            let _ = fs::write(self.root.join(KEPT), "kept by a run that failed; remove it by hand\n");
+        }
     }
 }
 

@@ -94,7 +94,7 @@ The output folder is written under a temporary name and renamed at the end, so a
 | `point0.sdc` to `point11.sdc` | one grid point each: `set_input_transition` in the library's time unit, `set_load` at every load port in its capacitive unit, `set_case_analysis` on every side input and enable at the deck's value, and `set_disable_timing` on their arcs |
 | `run.tcl` | reads the Liberty, Verilog and SPEF, and reports every point, calculator, load port and edge as JSON |
 
-You can run `sta -no_init -exit run.tcl` in such a folder yourself. `odrin compare` fails on a missing `sta`, on a crash, on any line of its output that says warning or error (the message quotes it), and on a report that is missing, repeated or cannot be parsed. `--sta-only` writes the files and runs `sta` without ngspice, which is how CI has `sta` read every net. It does not reduce the net, so it takes nets that the reduction refuses (with a resistor of 0 ohm, or a model too large for memory).
+You can run `sta -no_init -exit run.tcl` in such a folder yourself. `odrin compare` fails on a missing `sta`, on a crash, on any line of its output that says warning or error (the message quotes it), and on a report that is missing, repeated or cannot be parsed. `--sta-only` writes the files and runs `sta` without ngspice, which is how CI has `sta` read every net. It does not reduce the net, so it takes a net whose model would be too large for memory, but it checks the net as `reduce` does before it writes anything. When `sta` crashes, the message names the kept copy of its files and output.
 
 The CSV has one row for each net, corner, twin, load pin, output edge and grid point. Times are in the row's `time_unit` and loads in its `capacitive_load_unit` (1ns and 1pF for both libraries). Slews are library transitions, which for hdll are the 20 to 80% time divided by 0.75, so hdll's input slews read 0.02, 0.08, 0.333333 and 1.2 ns for the grid's 15, 60, 250 and 900 ps.
 
@@ -138,7 +138,17 @@ The findings of the six generated nets and the five drawn nets of tests/cases an
 
 ## Nets
 
-The ports of a net are its `*CONN` entries. An instance pin (`*I`) of direction O drives and one of direction I loads, and a design port (`*P`) is the other way round. A net with a bidirectional entry or without a single driver needs `--ports`. Every output is written under a temporary name and renamed, so a failed command leaves no partial file.
+The ports of a net are its `*CONN` entries. An instance pin (`*I`) of direction O drives and one of direction I loads, and a design port (`*P`) is the other way round. A net with a bidirectional entry or without a single driver needs `--ports`, whose names are separated by commas (a space after a comma is dropped). Every output is written under a temporary name and renamed, so a failed command leaves no partial file, and an `-o` that names a folder is refused before any work.
+
+The reader refuses what it cannot take with the file and line: an element number that a `*CAP`, `*RES` or `*INDUC` section gives twice, and a value outside the range below, which holds every on-chip wire and keeps the spread of conductances within what double precision can solve. A net with no `*CAP` section, or whose capacitors are all 0, has no delay to reduce and is refused by `reduce`, `info` and `compare`, which also refuse a load with no resistive path to the driver before `sta` or ngspice is started.
+
+| Value | Least | Most |
+|---|---|---|
+| resistance | 1e-6 ohm | 1e9 ohm |
+| capacitance (each entry and a net's total) | 0 | 1e-9 F |
+| inductance | 0 | 1e-6 H |
+
+Each ngspice run works in a folder of its own under `build/runs` (under `$SIGNOFF_DIR/odrin-runs` in a sign-off bench), which it removes when it succeeds. A run that fails keeps its folder, marks it with a file named `kept` and names it in its message, and you remove it when you are done. A folder without the mark whose process is gone was left by a run that was stopped, and the next odrin process to start a run removes it. When `sta` fails, its files and its output are copied into such a kept folder (`sta.log`), because the folder that `odrin compare` stages goes with the failure.
 
 A net of a file with many nets is named with `--net` (`--net-name` in `odrin compare`, where `--net` names the file), by its name with or without the file's escapes (`resp_msg[6]` or `resp_msg\[6\]`) or by its index (`*175`).
 
