@@ -34,6 +34,18 @@ pub fn output_file(path: &Path, example: &str) -> Result<(), String> {
     Ok(())
 }
 
+/// Refuses an output that is one of the command's own inputs, which the
+/// write would replace.
+pub fn not_an_input(output: &Path, inputs: &[&Path]) -> Result<(), String> {
+    let Ok(target) = output.canonicalize() else { return Ok(()) };
+    for input in inputs {
+        if input.canonicalize().is_ok_and(|source| source == target) {
+            return Err(format!("-o {}: that is the input {}, which the output would replace; give another file", output.display(), input.display()));
+        }
+    }
+    Ok(())
+}
+
 /// Removes the staged folders `.NAME.partial.PID` beside `folder` that a
 /// process left when it was stopped, where that process is gone.
 pub fn remove_stale_stages(folder: &Path) {
@@ -119,6 +131,19 @@ mod tests {
         remove_stale_runs(&root, "kept");
         assert!(!gone.exists() && failed.exists() && own.exists() && other.exists());
         remove_stale_runs(&root.join("missing"), "kept");
+        fs::remove_dir_all(&root).unwrap();
+    }
+
+    #[test]
+    fn an_output_over_an_input_is_refused() {
+        println!("an output that is the input by another path, and one beside it");
+        let root = std::env::temp_dir().join(format!("odrin-over-{}", std::process::id()));
+        let _ = fs::remove_dir_all(&root);
+        fs::create_dir_all(root.join("sub")).unwrap();
+        fs::write(root.join("net.spef"), "text").unwrap();
+        let error = not_an_input(&root.join("sub/../net.spef"), &[Path::new("/nonexistent"), &root.join("net.spef")]).unwrap_err();
+        assert!(error.contains("which the output would replace"), "{error}");
+        assert!(not_an_input(&root.join("net.red"), &[&root.join("net.spef")]).is_ok());
         fs::remove_dir_all(&root).unwrap();
     }
 

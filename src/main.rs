@@ -395,6 +395,7 @@ fn order_request(text: &str) -> Result<OrderRequest, String> {
 
 fn reduce(args: ReduceArgs) -> Result<(), String> {
     odrin::files::output_file(&args.output, "NAME.red")?;
+    odrin::files::not_an_input(&args.output, &[&args.spef])?;
     let net = read_net(&args.spef, &args.choice, "--net")?;
     let model = red::build(&net, &args.spef.display().to_string(), order_request(&args.q)?, args.s0, args.fit_slew * 1e-12)
         .map_err(|e| format!("{}: {}", args.spef.display(), e))?;
@@ -658,6 +659,7 @@ fn write_sized(net: &Net, output: &Path, shape: &str) -> Result<(), String> {
 
 fn import(args: ImportArgs) -> Result<(), String> {
     odrin::files::output_file(&args.output, "NAME.spef")?;
+    odrin::files::not_an_input(&args.output, &[&args.ext, &args.res_ext])?;
     if args.ext.to_string_lossy().ends_with(".res.ext") {
         return Err(format!("{}: give the plain extraction's NAME.ext first, then NAME.res.ext", args.ext.display()));
     }
