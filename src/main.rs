@@ -7,6 +7,10 @@ use clap::{Args, Parser, Subcommand};
 use rayon::prelude::*;
 
 use odrin::benches;
+use odrin::files::write_atomic;
+use odrin::findings::compare::{self as comparing, Row};
+use odrin::findings::report::LimitRule;
+use odrin::findings::{runs, verify};
 use odrin::kit;
 use odrin::kit_tables;
 use odrin::model::red::{self, OrderRequest, RedFile};
@@ -15,10 +19,6 @@ use odrin::pending;
 use odrin::playback;
 use odrin::sim::deck::Figure;
 use odrin::sim::measure;
-use odrin::files::write_atomic;
-use odrin::findings::compare::{self as comparing, Row};
-use odrin::findings::report::LimitRule;
-use odrin::findings::{runs, verify};
 
 /// The net that `odrin check` plays back when it is given no model.
 const DEFAULT_NET: &str = include_str!("../tests/cases/net_branch3.spef");
@@ -386,8 +386,8 @@ fn order_request(text: &str) -> Result<OrderRequest, String> {
 fn reduce(args: ReduceArgs) -> Result<(), String> {
     odrin::files::output_file(&args.output, "NAME.red")?;
     let net = read_net(&args.spef, &args.choice, "--net")?;
-    let model = red::build(&net, &args.spef.display().to_string(), order_request(&args.q)?, args.s0, args.fit_slew * 1e-12)
-        .map_err(|e| e.to_string())?;
+    let model =
+        red::build(&net, &args.spef.display().to_string(), order_request(&args.q)?, args.s0, args.fit_slew * 1e-12).map_err(|e| e.to_string())?;
     model.write(&args.output).map_err(|e| e.to_string())?;
     print_model(&model);
     println!("wrote {}", args.output.display());
@@ -507,8 +507,14 @@ fn report(comparisons: &[measure::Comparison], net: &Net) -> Result<(), String> 
     };
 
     let width = net.loads().iter().map(|p| p.name.len()).max().unwrap_or(4).max(6);
-    println!("\n{:<width$} {:<5} {:>6} {:>6}  {:>10} {:>10} {:>10} {:>10} {:>10} {:>10} {:>10}", "load", "edge", "slew", "load", "stage", "ratio", "wire", "ratio", "Elmore", "slew", "ratio");
-    println!("{:<width$} {:<5} {:>6} {:>6}  {:>10} {:>10} {:>10} {:>10} {:>10} {:>10} {:>10}", "", "", "ps", "fF", "full ps", "", "full ps", "", "ps", "full ps", "");
+    println!(
+        "\n{:<width$} {:<5} {:>6} {:>6}  {:>10} {:>10} {:>10} {:>10} {:>10} {:>10} {:>10}",
+        "load", "edge", "slew", "load", "stage", "ratio", "wire", "ratio", "Elmore", "slew", "ratio"
+    );
+    println!(
+        "{:<width$} {:<5} {:>6} {:>6}  {:>10} {:>10} {:>10} {:>10} {:>10} {:>10} {:>10}",
+        "", "", "ps", "fF", "full ps", "", "full ps", "", "ps", "full ps", ""
+    );
     let rows: Vec<&measure::Comparison> = comparisons.iter().filter(|c| c.figure == Figure::Stage).collect();
     for row in rows {
         let find = |figure: Figure| {
@@ -570,12 +576,7 @@ fn gen_fits(nodes: usize) -> Result<(), String> {
     let needed = nodes as f64 * GEN_BYTES_PER_NODE as f64;
     let free = odrin::reduce::memory::available().map_err(|e| e.to_string())?;
     if needed > free as f64 {
-        return Err(format!(
-            "{} nodes need about {:.1} GB to generate and the machine has {:.1} GB free",
-            nodes,
-            needed / 1e9,
-            free as f64 / 1e9
-        ));
+        return Err(format!("{} nodes need about {:.1} GB to generate and the machine has {:.1} GB free", nodes, needed / 1e9, free as f64 / 1e9));
     }
     Ok(())
 }
@@ -618,7 +619,13 @@ fn gen_net(command: GenCommand) -> Result<(), String> {
             let branches = match a.branch_sections.as_slice() {
                 [every] => vec![*every; a.loads],
                 each if each.len() == a.loads => each.to_vec(),
-                each => return Err(format!("--branch-sections gives {} branches for {} loads; give one number or one for each load", each.len(), a.loads)),
+                each => {
+                    return Err(format!(
+                        "--branch-sections gives {} branches for {} loads; give one number or one for each load",
+                        each.len(),
+                        a.loads
+                    ));
+                }
             };
             let shape = generate::TreeShape { trunk: a.trunk_sections, branches };
             (generate::tree(&c.name, &shape, c.ohms, c.ff * 1e-15, c.seed).map_err(|e| e.to_string())?, c.output)
@@ -768,7 +775,13 @@ fn compare(args: CompareArgs) -> Result<(), String> {
         let net = read_net(path, &choice, "--net-name")?;
         let place = comparing::net_folder(&net.name);
         if let Some((other, _)) = nets.iter().find(|(n, _)| comparing::net_folder(&n.name) == place) {
-            return Err(format!("{}: the nets {} and {} would both write their files for sta to sta/{}", path.display(), other.name, net.name, place));
+            return Err(format!(
+                "{}: the nets {} and {} would both write their files for sta to sta/{}",
+                path.display(),
+                other.name,
+                net.name,
+                place
+            ));
         }
         nets.push((net, path.clone()));
     }
@@ -875,8 +888,12 @@ fn compare_all(args: &CompareArgs, pair: &kit::pairs::Pair, nets: &[(Net, PathBu
 
 fn print_compare(rows: &[Row]) {
     let width = rows.iter().map(|r| r.load.len()).max().unwrap_or(4).max(8);
-    let mut heading = format!("\n{:<13} {:<5} {:<width$} {:<4} {:>7} {:>5}  {:>8} {:>8} {:>8}", "corner", "twin", "load pin", "edge", "input", "load", "stage", "wire", "slew");
-    let mut units = format!("{:<13} {:<5} {:<width$} {:<4} {:>7} {:>5}  {:>8} {:>8} {:>8}", "", "", "", "", "tr ps", "fF", "full ps", "full ps", "full ps");
+    let mut heading = format!(
+        "\n{:<13} {:<5} {:<width$} {:<4} {:>7} {:>5}  {:>8} {:>8} {:>8}",
+        "corner", "twin", "load pin", "edge", "input", "load", "stage", "wire", "slew"
+    );
+    let mut units =
+        format!("{:<13} {:<5} {:<width$} {:<4} {:>7} {:>5}  {:>8} {:>8} {:>8}", "", "", "", "", "tr ps", "fF", "full ps", "full ps", "full ps");
     for calculator in odrin::sta::CALCULATORS {
         let short = &calculator[..calculator.find('_').unwrap_or(calculator.len())];
         heading.push_str(&format!(" {:>8} {:>8} {:>7} {:>7}", short, short, "stage", "slew"));

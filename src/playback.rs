@@ -10,8 +10,8 @@ use crate::net::Net;
 use crate::reduce::{moments, passivity};
 use crate::sim::deck::{Driver, HELD_OUT_LOADS, HELD_OUT_SLEWS, Instance, MAX_STEP, Playback, load_key};
 use crate::sim::measure::{self, Comparison, PathComparison};
-use crate::sim::path::{self, PathDeck, PathNet};
 use crate::sim::ngspice::{self as ngspice, Header, RunFolder, Simulator};
+use crate::sim::path::{self, PathDeck, PathNet};
 use crate::stage::{self, TableArc};
 
 #[derive(Debug)]
@@ -106,17 +106,10 @@ fn realize(red: &RedFile, net: &Net, full: &str, reduced: &str) -> Result<(Strin
     let names: Vec<&str> = net.ports.iter().map(|p| p.name.as_str()).collect();
     let red_names: Vec<&str> = red.ports.iter().map(|p| p.name.as_str()).collect();
     if names != red_names {
-        return Err(PlaybackError(format!(
-            "the model's ports ({}) are not the net's ({})",
-            red_names.join(", "),
-            names.join(", ")
-        )));
+        return Err(PlaybackError(format!("the model's ports ({}) are not the net's ({})", red_names.join(", "), names.join(", "))));
     }
     if HELD_OUT_SLEWS.iter().any(|&s| (s - red.fit_slew).abs() <= 1e-3 * s) {
-        return Err(PlaybackError(format!(
-            "the held-out grid contains the fit slew {} ps of the model",
-            red.fit_slew * 1e12
-        )));
+        return Err(PlaybackError(format!("the held-out grid contains the fit slew {} ps of the model", red.fit_slew * 1e12)));
     }
     let g = red.g_matrix().map_err(fail("model"))?;
     let c = red.c_matrix().map_err(fail("model"))?;
@@ -150,14 +143,8 @@ pub fn path_deck(first: (&RedFile, &Net), second: (&RedFile, &Net), drivers: Vec
             return Err(PlaybackError(format!("{}: a net of a path needs a load pin", net.name)));
         }
         let (full_subckt, reduced_subckt) =
-            realize(red, net, &path::subckt_name(stage, Instance::Full), &path::subckt_name(stage, Instance::Reduced))
-                .map_err(fail(&net.name))?;
-        nets.push(PathNet {
-            name: net.name.clone(),
-            full_subckt,
-            reduced_subckt,
-            loads: net.loads().iter().map(|p| p.name.clone()).collect(),
-        });
+            realize(red, net, &path::subckt_name(stage, Instance::Full), &path::subckt_name(stage, Instance::Reduced)).map_err(fail(&net.name))?;
+        nets.push(PathNet { name: net.name.clone(), full_subckt, reduced_subckt, loads: net.loads().iter().map(|p| p.name.clone()).collect() });
     }
     let second = nets.pop().expect("two nets");
     let first = nets.pop().expect("two nets");
@@ -190,10 +177,7 @@ pub struct TransientTimes {
 
 /// The simulator of odrin's own runs at a corner, with the driver cells' netlists.
 pub fn simulator(corner: &Corner, cells: String, cache: Option<PathBuf>) -> Simulator {
-    Simulator {
-        header: Header::kit(&kit::model_library(), corner.model_section(), corner.temp, corner.vdd, cells),
-        cache,
-    }
+    Simulator { header: Header::kit(&kit::model_library(), corner.model_section(), corner.temp, corner.vdd, cells), cache }
 }
 
 /// Runs a playback deck (or takes it from the cache) and compares its figures.

@@ -6,9 +6,9 @@ use std::path::Path;
 use nalgebra::DMatrix;
 use serde::{Deserialize, Serialize};
 
+use crate::files::write_atomic;
 use crate::net::{Net, Role};
 use crate::reduce::{self, ReduceError, SparseSystem, moments};
-use crate::files::write_atomic;
 
 pub const FORMAT: u32 = 1;
 
@@ -202,12 +202,7 @@ pub fn build(net: &Net, source: &str, order: OrderRequest, s0: f64, fit_slew: f6
         b: rows(&reduction.b),
         moments_full: full.iter().map(rows).collect(),
         moments_model: model.iter().map(rows).collect(),
-        elmore: net
-            .loads()
-            .iter()
-            .zip(elmore)
-            .map(|(p, seconds)| Elmore { load: p.name.clone(), seconds })
-            .collect(),
+        elmore: net.loads().iter().zip(elmore).map(|(p, seconds)| Elmore { load: p.name.clone(), seconds }).collect(),
         total_capacitance: net.total_capacitance(),
         fit_slew,
         order_frequencies: frequencies,
