@@ -465,6 +465,7 @@ fn check(args: CheckArgs) -> Result<(), String> {
         })
         .collect();
     let mut failed = Vec::new();
+    let mut missed = Vec::new();
     for (corner, result) in corners.iter().zip(results) {
         match result {
             Ok(checked) => {
@@ -475,7 +476,11 @@ fn check(args: CheckArgs) -> Result<(), String> {
                 if checked.cached {
                     println!("result taken from build/cache");
                 }
-                report(&checked.comparisons, &net)?;
+                match report(&checked.comparisons, &net) {
+                    Ok(0) => {}
+                    Ok(misses) => missed.push(format!("{} of {} figures at {} with {}", misses, checked.comparisons.len(), corner.name, args.cell)),
+                    Err(message) => failed.push(format!("{}: {}", corner.name, message)),
+                }
                 if let Some(times) = checked.times {
                     println!(
                         "ngspice transient time of the {} points: full net {:.3} s, model {:.3} s, full/model {:.2}",
@@ -489,13 +494,17 @@ fn check(args: CheckArgs) -> Result<(), String> {
             Err(message) => failed.push(message),
         }
     }
+    if !missed.is_empty() {
+        failed.push(format!("{} miss the bound of max(2 ps, 5%)", missed.join(", ")));
+    }
     if !failed.is_empty() {
         return Err(failed.join("\n"));
     }
     Ok(())
 }
 
-fn report(comparisons: &[measure::Comparison], net: &Net) -> Result<(), String> {
+/// Prints the tables of one corner and returns how many figures miss the bound.
+fn report(comparisons: &[measure::Comparison], net: &Net) -> Result<usize, String> {
     // loaded Elmore delay at each grid load
     let mut cloads: Vec<f64> = comparisons.iter().map(|c| c.cload).collect();
     cloads.sort_by(f64::total_cmp);
@@ -564,7 +573,7 @@ fn report(comparisons: &[measure::Comparison], net: &Net) -> Result<(), String> 
         println!("every figure is within max(2 ps, 5%)");
     }
     println!("The Elmore column is the first moment from the driver pin with the row's load at every load pin.");
-    Ok(())
+    Ok(misses)
 }
 
 /// Bytes a generated node takes while its net is built and written, from

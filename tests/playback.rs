@@ -150,6 +150,65 @@ fn two_processes_at_two_corners_keep_their_own_results() {
 }
 
 #[test]
+fn check_exits_with_an_error_when_a_figure_misses() {
+    println!("odrin check of a net_ladder3 model against the same net with every resistor tripled, hd buf_4 at tt");
+    let started = std::time::Instant::now();
+    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(format!("check-miss-{}", std::process::id()));
+    std::fs::create_dir_all(&folder).unwrap();
+    let binary = env!("CARGO_BIN_EXE_odrin");
+
+    // model of the net at q = 2
+    let model = folder.join("net_ladder3.red");
+    let spef = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases/net_ladder3.spef");
+    let run = Command::new(binary).arg("reduce").arg(&spef).args(["--q", "2", "-o"]).arg(&model).output().unwrap();
+    assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
+
+    // the same net with every resistor tripled
+    let text = std::fs::read_to_string(&spef).unwrap();
+    let mut in_resistors = false;
+    let mut tripled = 0;
+    let mut lines = Vec::new();
+    for line in text.lines() {
+        if line.starts_with('*') {
+            in_resistors = line.trim() == "*RES";
+            lines.push(line.to_string());
+            continue;
+        }
+        let fields: Vec<&str> = line.split_whitespace().collect();
+        if in_resistors && fields.len() == 4 {
+            let ohms: f64 = fields[3].parse().unwrap();
+            lines.push(format!("{} {} {} {}", fields[0], fields[1], fields[2], 3.0 * ohms));
+            tripled += 1;
+        } else {
+            lines.push(line.to_string());
+        }
+    }
+    assert_eq!(tripled, 3);
+    let slower = folder.join("net_ladder3_r3.spef");
+    std::fs::write(&slower, lines.join("\n") + "\n").unwrap();
+
+    // check the model against it
+    println!("  playing back at tt_025C_1v80");
+    let run = Command::new(binary)
+        .arg("check")
+        .arg(&model)
+        .arg("--against")
+        .arg(&slower)
+        .args(["--corner", "tt_025C_1v80"])
+        .current_dir(&folder)
+        .output()
+        .unwrap();
+    let stdout = String::from_utf8_lossy(&run.stdout);
+    let stderr = String::from_utf8_lossy(&run.stderr);
+    println!("{}", stdout.lines().filter(|l| l.starts_with("worst") || l.contains("miss")).collect::<Vec<_>>().join("\n"));
+    println!("  {}", stderr.trim());
+    assert_eq!(run.status.code(), Some(1), "{}", stderr);
+    assert!(stdout.contains("error ratio histogram") && stdout.contains("figures miss the bound"), "{}", stdout);
+    assert!(stderr.starts_with("odrin: ") && stderr.contains("at tt_025C_1v80 with sky130_fd_sc_hd__buf_4 miss the bound"), "{}", stderr);
+    println!("  took {:.1} s", started.elapsed().as_secs_f64());
+}
+
+#[test]
 fn a_full_order_model_plays_back_like_its_net() {
     println!("a three-port net written unreduced, played back at one point");
     let mut net = Net { name: "small_tree".into(), ..Net::default() };

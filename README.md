@@ -20,6 +20,8 @@ A playback runs 12 transients (four input slews of 15, 60, 250 and 900 ps, each 
 
 With `--time-ngspice` the full net and the model run in an ngspice session each, with the cache bypassed, and `odrin check` prints for each corner the transient time of each session, summed over the 12 points, and their ratio. The times are ngspice's own (`rusage trantime` after every transient), so the loading of the kit's models is left out. Both sessions hold the same driver cell, and the error ratios are computed from these two sessions as usual. Because each session has its own step control, their figures can differ from those of the single session, by no more than 0.1 ps, which a test checks at one point. A session whose log lacks the transient time of any point, or gives it without a number, fails the run.
 
+`odrin check` exits with status 1 when any figure misses the bound of max(2 ps, 5%). It prints the tables of every corner first, and its message gives the number of figures that missed at each corner and the cell.
+
 ## Commands
 
 | Command | Reads | Writes |
