@@ -432,6 +432,7 @@ fn check(args: CheckArgs) -> Result<(), String> {
         (Some(path), Some(spef_path)) => {
             let model = RedFile::read(path).map_err(|e| e.to_string())?;
             let net = read_net(spef_path, &args.choice, "--net")?;
+            playback::check_ports(&model, &net).map_err(|e| format!("{} against {}: {}", path.display(), spef_path.display(), e))?;
             (model, net)
         }
         (None, None) => {

@@ -6,7 +6,7 @@ use std::path::PathBuf;
 use crate::kit::{self, Corner};
 use crate::model::red::RedFile;
 use crate::model::subckt;
-use crate::net::Net;
+use crate::net::{Net, Role};
 use crate::reduce::{moments, passivity};
 use crate::sim::deck::{Driver, HELD_OUT_LOADS, HELD_OUT_SLEWS, Instance, MAX_STEP, Playback, load_key};
 use crate::sim::measure::{self, Comparison, PathComparison};
@@ -99,15 +99,31 @@ pub fn path_settle(
         .collect()
 }
 
+/// Refuses a model whose ports are not the net's, by name and role in order.
+pub fn check_ports(red: &RedFile, net: &Net) -> Result<(), PlaybackError> {
+    let ports: Vec<String> = net
+        .ports
+        .iter()
+        .map(|p| {
+            let role = match p.role {
+                Role::Driver => "driver",
+                Role::Load => "load",
+            };
+            format!("{} {}", p.name, role)
+        })
+        .collect();
+    let red_ports: Vec<String> = red.ports.iter().map(|p| format!("{} {}", p.name, p.role)).collect();
+    if ports != red_ports {
+        return Err(PlaybackError(format!("the model's ports ({}) are not the net's ({})", red_ports.join(", "), ports.join(", "))));
+    }
+    Ok(())
+}
+
 /// The full net and its model as subcircuits under the given names, after
 /// the checks of every playback: the model's ports are the net's, the grid
 /// holds no fit slew and the model is passive.
 fn realize(red: &RedFile, net: &Net, full: &str, reduced: &str) -> Result<(String, String), PlaybackError> {
-    let names: Vec<&str> = net.ports.iter().map(|p| p.name.as_str()).collect();
-    let red_names: Vec<&str> = red.ports.iter().map(|p| p.name.as_str()).collect();
-    if names != red_names {
-        return Err(PlaybackError(format!("the model's ports ({}) are not the net's ({})", red_names.join(", "), names.join(", "))));
-    }
+    check_ports(red, net)?;
     if HELD_OUT_SLEWS.iter().any(|&s| (s - red.fit_slew).abs() <= 1e-3 * s) {
         return Err(PlaybackError(format!("the held-out grid contains the fit slew {} ps of the model", red.fit_slew * 1e12)));
     }

@@ -12,6 +12,20 @@ use crate::reduce::{self, ReduceError, SparseSystem, moments};
 
 pub const FORMAT: u32 = 1;
 
+/// Largest departure of a stored model moment from the one recomputed from
+/// G-hat, C-hat and B-hat, relative to the moment. The numbers read back
+/// bit-identical, so the same build recomputes the moments exactly. The limit
+/// leaves room for the rounding of another build, because a change of one ulp
+/// in every entry of the matrices moved no moment of the nets of tests/cases
+/// or gcd by more than 1.5e-13.
+pub const RECOMPUTED_MOMENT_LIMIT: f64 = 1e-9;
+
+/// Largest departure of a matched moment of the model from the net's. The
+/// worst seen was 2.7e-12 on the nets of tests/cases and 8.5e-14 on those of
+/// gcd, but 1.2e-8 on a generated routed tree of 1,000,000 nodes (3.3e-10 at
+/// 100,000), whose roundoff grows faster than its length.
+pub const MATCHED_MOMENT_LIMIT: f64 = 1e-5;
+
 #[derive(Debug)]
 pub struct RedError(pub String);
 
@@ -80,6 +94,54 @@ fn matrix(name: &str, rows: &[Vec<f64>], columns: usize) -> Result<DMatrix<f64>,
     Ok(DMatrix::from_fn(rows.len(), columns, |i, j| rows[i][j]))
 }
 
+/// The stored block moments, each ports by ports.
+fn moment_matrices(name: &str, stored: &[Vec<Vec<f64>>], count: usize, ports: usize) -> Result<Vec<DMatrix<f64>>, RedError> {
+    if stored.len() != count {
+        return Err(RedError(format!("{} holds {} block moments, not the 2q + 1 = {}", name, stored.len(), count)));
+    }
+    stored
+        .iter()
+        .enumerate()
+        .map(|(k, rows)| {
+            if rows.len() != ports {
+                return Err(RedError(format!("{} M_{} has {} rows, not the {} ports", name, k, rows.len(), ports)));
+            }
+            matrix(&format!("{} M_{}", name, k), rows, ports)
+        })
+        .collect()
+}
+
+/// A moment counts as zero when both of its sides lie below this fraction of
+/// the trend M_0 (M_1 / M_0)^k. A moment that is zero exactly, such as M_2 of
+/// a net whose every node is a port, comes out as bare roundoff (6.8e-45 S s^2
+/// against an exact 0 on a net of gcd, at most 7e-16 of the trend on any net
+/// of tests/cases or gcd), which its own entries cannot scale.
+pub const VANISHING_MOMENT: f64 = 1e-12;
+
+/// Departure of each moment from the expected one, relative to the larger of
+/// their largest entries, and 0 for a moment that vanishes on both sides.
+pub fn departures(expected: &[DMatrix<f64>], found: &[DMatrix<f64>]) -> Vec<f64> {
+    let largest = |m: &DMatrix<f64>| m.iter().fold(0.0, |a: f64, v| a.max(v.abs()));
+    let sizes: Vec<f64> = expected.iter().zip(found).map(|(a, b)| largest(a).max(largest(b))).collect();
+    let step = match sizes.as_slice() {
+        [first, second, ..] if *first > 0.0 => second / first,
+        _ => 0.0,
+    };
+    expected
+        .iter()
+        .zip(found)
+        .enumerate()
+        .map(|(k, (a, b))| {
+            if a.iter().chain(b.iter()).any(|v| !v.is_finite()) {
+                return f64::INFINITY;
+            }
+            let difference = a.iter().zip(b.iter()).fold(0.0, |m: f64, (x, y)| m.max((x - y).abs()));
+            let floor = VANISHING_MOMENT * sizes[0] * step.powi(k as i32);
+            if difference == 0.0 || (floor.is_finite() && sizes[k] < floor) { 0.0 } else { difference / sizes[k] }
+        })
+        .collect()
+}
+
 impl RedFile {
     pub fn g_matrix(&self) -> Result<DMatrix<f64>, RedError> {
         matrix("g", &self.g, self.order)
@@ -93,7 +155,7 @@ impl RedFile {
         matrix("b", &self.b, self.ports.len())
     }
 
-    /// Checks the shapes against the stated order and ports.
+    /// Checks the shapes against the stated order and ports, and the block moments.
     pub fn validate(&self) -> Result<(), RedError> {
         if self.format != FORMAT {
             return Err(RedError(format!("format {} is not the supported {}", self.format, FORMAT)));
@@ -111,6 +173,50 @@ impl RedFile {
         self.b_matrix()?;
         if self.elmore.len() != self.ports.len() - 1 {
             return Err(RedError("the Elmore list does not match the loads".into()));
+        }
+        self.check_moments()
+    }
+
+    /// Checks the stored moments against G-hat, C-hat and B-hat and the
+    /// model's matched moments against the net's.
+    fn check_moments(&self) -> Result<(), RedError> {
+        let count = 2 * self.q + 1;
+        let full = moment_matrices("moments_full", &self.moments_full, count, self.ports.len())?;
+        let model = moment_matrices("moments_model", &self.moments_model, count, self.ports.len())?;
+
+        // recompute the model's moments
+        let recomputed = moments::block_moments(&self.g_matrix()?, &self.c_matrix()?, &self.b_matrix()?, count)
+            .map_err(|e| RedError(format!("the block moments of G-hat, C-hat and B-hat cannot be computed: {}", e)))?;
+        for (k, departure) in departures(&recomputed, &model).into_iter().enumerate() {
+            if !(departure <= RECOMPUTED_MOMENT_LIMIT) {
+                return Err(RedError(format!(
+                    "the stored block moment M_{} differs from the one of G-hat, C-hat and B-hat by {:.1e} of its largest entry \
+                     (limit {:.0e}), so the matrices or the moments were changed",
+                    k, departure, RECOMPUTED_MOMENT_LIMIT
+                )));
+            }
+        }
+
+        // compare the matched moments with the net's
+        // At s0 = 0 PRIMA matches the first q block moments (Theorem 2 of
+        // "PRIMA: passive reduced-order interconnect macromodeling", section
+        // "Correctness"). At another s0 only the first block is taken at DC,
+        // so M_0 alone is matched, and a full-order model matches every moment.
+        let matched = if self.full_order {
+            count
+        } else if self.s0 == 0.0 {
+            self.q
+        } else {
+            1
+        };
+        for (k, departure) in departures(&full, &model).into_iter().enumerate().take(matched) {
+            if !(departure <= MATCHED_MOMENT_LIMIT) {
+                return Err(RedError(format!(
+                    "the model's block moment M_{} differs from the net's by {:.1e} of its largest entry (limit {:.0e}), \
+                     though PRIMA matches it, so the moments of the net or of the model were changed",
+                    k, departure, MATCHED_MOMENT_LIMIT
+                )));
+            }
         }
         Ok(())
     }
@@ -175,7 +281,7 @@ pub fn build(net: &Net, source: &str, order: OrderRequest, s0: f64, fit_slew: f6
     let full = moments::system_moments(&system, count).map_err(context)?;
     let model = moments::block_moments(&reduction.g, &reduction.c, &reduction.b, count).map_err(context)?;
 
-    Ok(RedFile {
+    let red = RedFile {
         format: FORMAT,
         source: source.to_string(),
         net: net.name.clone(),
@@ -206,5 +312,9 @@ pub fn build(net: &Net, source: &str, order: OrderRequest, s0: f64, fit_slew: f6
         total_capacitance: net.total_capacitance(),
         fit_slew,
         order_frequencies: frequencies,
-    })
+    };
+
+    // refuse a model that would be refused on read
+    red.validate().map_err(|e| RedError(format!("net {}: the model fails the checks of a read: {}", net.name, e)))?;
+    Ok(red)
 }
