@@ -7,6 +7,10 @@ use clap::{Args, Parser, Subcommand};
 use rayon::prelude::*;
 
 use odrin::benches;
+use odrin::files::write_atomic;
+use odrin::findings::compare::{self as comparing, Row};
+use odrin::findings::report::LimitRule;
+use odrin::findings::{runs, verify};
 use odrin::kit;
 use odrin::kit_tables;
 use odrin::model::red::{self, OrderRequest, RedFile};
@@ -15,10 +19,6 @@ use odrin::pending;
 use odrin::playback;
 use odrin::sim::deck::Figure;
 use odrin::sim::measure;
-use odrin::files::write_atomic;
-use odrin::findings::compare::{self as comparing, Row};
-use odrin::findings::report::LimitRule;
-use odrin::findings::{runs, verify};
 
 /// The net that `odrin check` plays back when it is given no model.
 const DEFAULT_NET: &str = include_str!("../tests/cases/net_branch3.spef");
@@ -439,17 +439,22 @@ fn print_model(model: &RedFile) {
 
 fn check(args: CheckArgs) -> Result<(), String> {
     // model and net
-    let (model, net) = match (&args.red, &args.against) {
+    let (model, net, label) = match (&args.red, &args.against) {
         (Some(path), Some(spef_path)) => {
             let model = RedFile::read(path).map_err(|e| e.to_string())?;
             let net = read_net(spef_path, &args.choice, "--net")?;
-            (model, net)
+            let pairing = |e: String| format!("{} against {}: {}", path.display(), spef_path.display(), e);
+            if model.net != net.name {
+                return Err(pairing(format!("the model is of net {}, and the file gives net {}", model.net, net.name)));
+            }
+            playback::check_ports(&model, &net).map_err(|e| pairing(e.to_string()))?;
+            (model, net, path.display().to_string())
         }
         (None, None) => {
             println!("no model given: reducing the embedded net_branch3 (q auto)");
             let net = load_net(DEFAULT_NET, "net_branch3.spef", &args.choice, "--net")?;
             let model = red::build(&net, "net_branch3.spef", OrderRequest::Auto, 0.0, 20e-12).map_err(|e| e.to_string())?;
-            (model, net)
+            (model, net, "net_branch3.spef".to_string())
         }
         _ => return Err("give both a model and --against NET.spef, or neither".into()),
     };
@@ -470,12 +475,13 @@ fn check(args: CheckArgs) -> Result<(), String> {
             } else {
                 playback::check(&model, &net, &args.cell, corner, !args.no_cache)
             };
-            let result = result.map_err(|e| format!("{}: {}", corner.name, e));
+            let result = result.map_err(|e| format!("{} at {}: {}", label, corner.name, e));
             println!("  {} {}", corner.name, if result.is_ok() { "done" } else { "failed" });
             result
         })
         .collect();
     let mut failed = Vec::new();
+    let mut missed = Vec::new();
     for (corner, result) in corners.iter().zip(results) {
         match result {
             Ok(checked) => {
@@ -486,7 +492,11 @@ fn check(args: CheckArgs) -> Result<(), String> {
                 if checked.cached {
                     println!("result taken from build/cache");
                 }
-                report(&checked.comparisons, &net)?;
+                match report(&checked.comparisons, &net) {
+                    Ok(0) => {}
+                    Ok(misses) => missed.push(format!("{} of {} figures at {} with {}", misses, checked.comparisons.len(), corner.name, args.cell)),
+                    Err(message) => failed.push(format!("{} at {}: {}", label, corner.name, message)),
+                }
                 if let Some(times) = checked.times {
                     println!(
                         "ngspice transient time of the {} points: full net {:.3} s, model {:.3} s, full/model {:.2}",
@@ -500,13 +510,17 @@ fn check(args: CheckArgs) -> Result<(), String> {
             Err(message) => failed.push(message),
         }
     }
+    if !missed.is_empty() {
+        failed.push(format!("{}: {} miss the bound of max(2 ps, 5%)", label, missed.join(", ")));
+    }
     if !failed.is_empty() {
         return Err(failed.join("\n"));
     }
     Ok(())
 }
 
-fn report(comparisons: &[measure::Comparison], net: &Net) -> Result<(), String> {
+/// Prints the tables of one corner and returns how many figures miss the bound.
+fn report(comparisons: &[measure::Comparison], net: &Net) -> Result<usize, String> {
     // loaded Elmore delay at each grid load
     let mut cloads: Vec<f64> = comparisons.iter().map(|c| c.cload).collect();
     cloads.sort_by(f64::total_cmp);
@@ -518,8 +532,14 @@ fn report(comparisons: &[measure::Comparison], net: &Net) -> Result<(), String> 
     };
 
     let width = net.loads().iter().map(|p| p.name.len()).max().unwrap_or(4).max(6);
-    println!("\n{:<width$} {:<5} {:>6} {:>6}  {:>10} {:>10} {:>10} {:>10} {:>10} {:>10} {:>10}", "load", "edge", "slew", "load", "stage", "ratio", "wire", "ratio", "Elmore", "slew", "ratio");
-    println!("{:<width$} {:<5} {:>6} {:>6}  {:>10} {:>10} {:>10} {:>10} {:>10} {:>10} {:>10}", "", "", "ps", "fF", "full ps", "", "full ps", "", "ps", "full ps", "");
+    println!(
+        "\n{:<width$} {:<5} {:>6} {:>6}  {:>10} {:>10} {:>10} {:>10} {:>10} {:>10} {:>10}",
+        "load", "edge", "slew", "load", "stage", "ratio", "wire", "ratio", "Elmore", "slew", "ratio"
+    );
+    println!(
+        "{:<width$} {:<5} {:>6} {:>6}  {:>10} {:>10} {:>10} {:>10} {:>10} {:>10} {:>10}",
+        "", "", "ps", "fF", "full ps", "", "full ps", "", "ps", "full ps", ""
+    );
     let rows: Vec<&measure::Comparison> = comparisons.iter().filter(|c| c.figure == Figure::Stage).collect();
     for row in rows {
         let find = |figure: Figure| {
@@ -569,7 +589,7 @@ fn report(comparisons: &[measure::Comparison], net: &Net) -> Result<(), String> 
         println!("every figure is within max(2 ps, 5%)");
     }
     println!("The Elmore column is the first moment from the driver pin with the row's load at every load pin.");
-    Ok(())
+    Ok(misses)
 }
 
 /// Bytes a generated node takes while its net is built and written, from
@@ -581,12 +601,7 @@ fn gen_fits(nodes: usize) -> Result<(), String> {
     let needed = nodes as f64 * GEN_BYTES_PER_NODE as f64;
     let free = odrin::reduce::memory::available().map_err(|e| e.to_string())?;
     if needed > free as f64 {
-        return Err(format!(
-            "{} nodes need about {:.1} GB to generate and the machine has {:.1} GB free",
-            nodes,
-            needed / 1e9,
-            free as f64 / 1e9
-        ));
+        return Err(format!("{} nodes need about {:.1} GB to generate and the machine has {:.1} GB free", nodes, needed / 1e9, free as f64 / 1e9));
     }
     Ok(())
 }
@@ -629,7 +644,13 @@ fn gen_net(command: GenCommand) -> Result<(), String> {
             let branches = match a.branch_sections.as_slice() {
                 [every] => vec![*every; a.loads],
                 each if each.len() == a.loads => each.to_vec(),
-                each => return Err(format!("--branch-sections gives {} branches for {} loads; give one number or one for each load", each.len(), a.loads)),
+                each => {
+                    return Err(format!(
+                        "--branch-sections gives {} branches for {} loads; give one number or one for each load",
+                        each.len(),
+                        a.loads
+                    ));
+                }
             };
             let shape = generate::TreeShape { trunk: a.trunk_sections, branches };
             (generate::tree(&c.name, &shape, c.ohms, c.ff * 1e-15, c.seed).map_err(|e| e.to_string())?, c.output)
@@ -781,7 +802,13 @@ fn compare(args: CompareArgs) -> Result<(), String> {
         odrin::reduce::mna::check_net(&net).map_err(|e| format!("{}: {}", path.display(), e))?;
         let place = comparing::net_folder(&net.name);
         if let Some((other, _)) = nets.iter().find(|(n, _)| comparing::net_folder(&n.name) == place) {
-            return Err(format!("{}: the nets {} and {} would both write their files for sta to sta/{}", path.display(), other.name, net.name, place));
+            return Err(format!(
+                "{}: the nets {} and {} would both write their files for sta to sta/{}",
+                path.display(),
+                other.name,
+                net.name,
+                place
+            ));
         }
         nets.push((net, path.clone()));
     }
@@ -888,8 +915,12 @@ fn compare_all(args: &CompareArgs, pair: &kit::pairs::Pair, nets: &[(Net, PathBu
 
 fn print_compare(rows: &[Row]) {
     let width = rows.iter().map(|r| r.load.len()).max().unwrap_or(4).max(8);
-    let mut heading = format!("\n{:<13} {:<5} {:<width$} {:<4} {:>7} {:>5}  {:>8} {:>8} {:>8}", "corner", "twin", "load pin", "edge", "input", "load", "stage", "wire", "slew");
-    let mut units = format!("{:<13} {:<5} {:<width$} {:<4} {:>7} {:>5}  {:>8} {:>8} {:>8}", "", "", "", "", "tr ps", "fF", "full ps", "full ps", "full ps");
+    let mut heading = format!(
+        "\n{:<13} {:<5} {:<width$} {:<4} {:>7} {:>5}  {:>8} {:>8} {:>8}",
+        "corner", "twin", "load pin", "edge", "input", "load", "stage", "wire", "slew"
+    );
+    let mut units =
+        format!("{:<13} {:<5} {:<width$} {:<4} {:>7} {:>5}  {:>8} {:>8} {:>8}", "", "", "", "", "tr ps", "fF", "full ps", "full ps", "full ps");
     for calculator in odrin::sta::CALCULATORS {
         let short = &calculator[..calculator.find('_').unwrap_or(calculator.len())];
         heading.push_str(&format!(" {:>8} {:>8} {:>7} {:>7}", short, short, "stage", "slew"));
