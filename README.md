@@ -22,7 +22,7 @@ With `--time-ngspice` the full net and the model run in an ngspice session each,
 
 `odrin check` exits with status 1 when any figure misses the bound of max(2 ps, 5%). It prints the tables of every corner first, and its message gives the number of figures that missed at each corner and the cell.
 
-Before any playback, the model is read and checked, and a model that fails is refused with its file and reason. The block moments are recomputed from G-hat, C-hat and B-hat and must agree with the stored ones within 1e-9 of each moment's largest entry, so a file whose matrices or moments were changed is caught. The moments that PRIMA matches must agree with the net's stored moments within 1e-5. These are the first q at s0 = 0, M_0 alone at another s0, and every moment of a full-order model. A moment whose entries on both sides lie below 1e-12 of the trend M_0 (M_1 / M_0)^k counts as zero, because a moment that vanishes exactly comes out as bare roundoff. The model's ports must be the net's, with the same names and roles in the same order. `odrin reduce` checks the model it builds in the same way, so it never writes a file that `odrin check` would refuse.
+Before any playback, the model is read and checked, and a model that fails is refused with its file and reason. The block moments are recomputed from G-hat, C-hat and B-hat and must agree with the stored ones within 1e-9 of each moment's largest entry, so a file whose matrices or moments were changed is caught. The moments that PRIMA matches must agree with the net's stored moments within 1e-5. These are the first q at s0 = 0, M_0 alone at another s0, and every moment of a full-order model. A moment whose entries on both sides lie below 1e-12 of the trend M_0 (M_1 / M_0)^k counts as zero, because a moment that vanishes exactly comes out as bare roundoff. The model must be of the net that `--against` gives, with the same port names and roles in the same order. `odrin reduce` checks the model it builds in the same way, so it never writes a file that `odrin check` would refuse.
 
 ## Commands
 
