@@ -99,11 +99,18 @@ pub fn replace_folder(staged: &Path, folder: &Path) -> io::Result<()> {
 mod tests {
     use super::*;
 
+    /// An empty folder of the system's temporary space for one test.
+    fn scratch(name: &str) -> std::path::PathBuf {
+        let root = std::env::temp_dir().join(format!("odrin-{}-{}", name, std::process::id()));
+        let _ = fs::remove_dir_all(&root);
+        fs::create_dir_all(&root).unwrap();
+        root
+    }
+
     #[test]
     fn a_stage_left_by_a_stopped_process_is_removed() {
         println!("stages of a process that is gone and of this one, beside an output folder");
-        let root = std::env::temp_dir().join(format!("odrin-stale-{}", std::process::id()));
-        let _ = fs::remove_dir_all(&root);
+        let root = scratch("stale");
         let gone = root.join(".out.partial.999999999");
         let own = root.join(format!(".out.partial.{}", std::process::id()));
         let other = root.join(".other.partial.999999999");
@@ -118,8 +125,7 @@ mod tests {
     #[test]
     fn a_run_folder_of_a_process_that_is_gone_is_removed() {
         println!("run folders of a process that is gone, kept by a failed run, of this one, and a folder of another name");
-        let root = std::env::temp_dir().join(format!("odrin-runs-{}", std::process::id()));
-        let _ = fs::remove_dir_all(&root);
+        let root = scratch("runs");
         let gone = root.join("999999999-1766312345000000000");
         let failed = root.join("999999999-1766312345000000001");
         let own = root.join(format!("{}-1766312345000000000", std::process::id()));
@@ -137,8 +143,7 @@ mod tests {
     #[test]
     fn an_output_over_an_input_is_refused() {
         println!("an output that is the input by another path, and one beside it");
-        let root = std::env::temp_dir().join(format!("odrin-over-{}", std::process::id()));
-        let _ = fs::remove_dir_all(&root);
+        let root = scratch("over");
         fs::create_dir_all(root.join("sub")).unwrap();
         fs::write(root.join("net.spef"), "text").unwrap();
         let error = not_an_input(&root.join("sub/../net.spef"), &[Path::new("/nonexistent"), &root.join("net.spef")]).unwrap_err();
@@ -150,8 +155,7 @@ mod tests {
     #[test]
     fn a_failed_write_leaves_no_temporary_file() {
         println!("a write onto a folder fails and leaves nothing beside it");
-        let root = std::env::temp_dir().join(format!("odrin-atomic-{}", std::process::id()));
-        let _ = fs::remove_dir_all(&root);
+        let root = scratch("atomic");
         fs::create_dir_all(root.join("model.red")).unwrap();
         assert!(write_atomic(&root.join("model.red"), "text").is_err());
         let names: Vec<_> = fs::read_dir(&root).unwrap().map(|e| e.unwrap().file_name()).collect();
@@ -162,8 +166,7 @@ mod tests {
     #[test]
     fn a_staged_folder_takes_the_place_of_the_old_one() {
         println!("staged folder into a new place, then over an old folder");
-        let root = std::env::temp_dir().join(format!("odrin-replace-{}", std::process::id()));
-        let _ = fs::remove_dir_all(&root);
+        let root = scratch("replace");
         let (staged, folder) = (root.join(".out.partial"), root.join("out"));
         for text in ["first", "second"] {
             fs::create_dir_all(&staged).unwrap();
