@@ -101,7 +101,9 @@ fn one_kit_point_by_a_hand_written_deck_and_the_table_text() {
     let cells = kit::netlist("sky130_fd_sc_hd__inv_1").unwrap().text;
     let simulator = Simulator { header: Header::kit(&kit::model_library(), "tt", corner.temp, corner.vdd, cells), cache: None };
     let body = std::fs::read_to_string("tests/cases/decks/hand_kit_point.sp").unwrap();
-    let hand = printed_values(&simulator.run(&RunFolder::new().unwrap(), &body).unwrap().log);
+    let folder = RunFolder::new().unwrap();
+    let hand = printed_values(&simulator.run(&folder, &body).unwrap().log);
+    let _ = std::fs::remove_dir_all(&folder.root);
     let value = |name: &str| hand[name].unwrap();
 
     // the table read from the file's text

@@ -44,6 +44,7 @@ fn one_point_agrees_with_a_hand_written_deck() {
     let body = std::fs::read_to_string("tests/cases/decks/hand_point.sp").unwrap();
     let folder = odrin::sim::ngspice::RunFolder::new().unwrap();
     let hand = simulator.run(&folder, &body).unwrap();
+    let _ = std::fs::remove_dir_all(&folder.root);
     let values = odrin::sim::measure::printed_values(&hand.log);
     let value = |name: &str| values.get(name).copied().flatten().unwrap_or_else(|| panic!("{} not measured", name));
 

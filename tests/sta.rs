@@ -364,6 +364,13 @@ fn a_broken_report_of_a_real_run_is_refused() {
     assert_eq!(timed.iter().map(|t| t.edge).collect::<Vec<_>>(), [Edge::Rise, Edge::Fall, Edge::Rise, Edge::Fall]);
 }
 
+/// Removes the kept run folder that a failed sta run's message names.
+fn remove_kept(error: &str) {
+    let log = PathBuf::from(error.rsplit_once("the output in ").expect("the message names the kept output").1);
+    assert!(log.with_file_name("kept").is_file(), "{error}");
+    fs::remove_dir_all(log.parent().unwrap()).unwrap();
+}
+
 /// A folder holding only a stub `sta` with the given shell body.
 fn stub(name: &str, body: &str) -> PathBuf {
     let folder = scratch(name);
@@ -386,6 +393,7 @@ fn a_warning_a_crash_and_a_missing_sta_fail() {
     let error = sta::run_script(&folder, &script, None).unwrap_err();
     println!("  a missing Liberty file: {}", error);
     assert!(error.contains(&place) && error.contains('`'));
+    remove_kept(&error);
 
     // add a warning line to good reports
     let (_, output) = real_output(&scratch("warned"));
@@ -394,8 +402,11 @@ fn a_warning_a_crash_and_a_missing_sta_fail() {
     let error = sta::run_on_path(&files, &setup, Some(warned.as_os_str())).unwrap_err();
     println!("  a warning line: {}", error);
     assert!(error.contains(line) && error.contains(&place));
+    remove_kept(&error);
     let lower = stub("error", &format!("/bin/cat <<'EOF'\n{}\nan error was seen\nEOF", output.trim_end()));
-    assert!(sta::run_on_path(&files, &setup, Some(lower.as_os_str())).unwrap_err().contains("an error was seen"));
+    let error = sta::run_on_path(&files, &setup, Some(lower.as_os_str())).unwrap_err();
+    assert!(error.contains("an error was seen"));
+    remove_kept(&error);
 
     // crash after good output, or exit with 139
     let crashed = stub("crash", &format!("/bin/cat <<'EOF'\n{}\nEOF\nkill -SEGV $$", output.trim_end()));
@@ -405,12 +416,13 @@ fn a_warning_a_crash_and_a_missing_sta_fail() {
     let log = PathBuf::from(error.rsplit_once("the output in ").expect("the message names the kept output").1);
     let kept = fs::read_to_string(&log).expect("the kept output is there");
     assert!(kept.contains(output.trim_end().lines().last().unwrap()));
-    assert!(log.with_file_name(sta::SCRIPT).is_file() && log.with_file_name("kept").is_file());
-    fs::remove_dir_all(log.parent().unwrap()).unwrap();
+    assert!(log.with_file_name(sta::SCRIPT).is_file());
+    remove_kept(&error);
     let failed = stub("exit", "exit 139");
     let error = sta::run_on_path(&files, &setup, Some(failed.as_os_str())).unwrap_err();
     println!("  exit status 139: {}", error);
     assert!(error.contains("status 139") && error.contains(&place));
+    remove_kept(&error);
 
     // leave sta off the path, or print nothing
     let empty = scratch("nosta");
