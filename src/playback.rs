@@ -6,7 +6,7 @@ use std::path::PathBuf;
 use crate::kit::{self, Corner};
 use crate::model::red::RedFile;
 use crate::model::subckt;
-use crate::net::{Net, Role};
+use crate::net::Net;
 use crate::reduce::{moments, passivity};
 use crate::sim::deck::{Driver, HELD_OUT_LOADS, HELD_OUT_SLEWS, Instance, MAX_STEP, Playback, load_key};
 use crate::sim::measure::{self, Comparison, PathComparison};
@@ -101,17 +101,7 @@ pub fn path_settle(
 
 /// Refuses a model whose ports are not the net's, by name and role in order.
 pub fn check_ports(red: &RedFile, net: &Net) -> Result<(), PlaybackError> {
-    let ports: Vec<String> = net
-        .ports
-        .iter()
-        .map(|p| {
-            let role = match p.role {
-                Role::Driver => "driver",
-                Role::Load => "load",
-            };
-            format!("{} {}", p.name, role)
-        })
-        .collect();
+    let ports: Vec<String> = net.ports.iter().map(|p| format!("{} {}", p.name, p.role.name())).collect();
     let red_ports: Vec<String> = red.ports.iter().map(|p| format!("{} {}", p.name, p.role)).collect();
     if ports != red_ports {
         return Err(PlaybackError(format!("the model's ports ({}) are not the net's ({})", red_ports.join(", "), ports.join(", "))));

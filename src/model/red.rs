@@ -7,7 +7,7 @@ use nalgebra::DMatrix;
 use serde::{Deserialize, Serialize};
 
 use crate::files::write_atomic;
-use crate::net::{Net, Role};
+use crate::net::Net;
 use crate::reduce::{self, ReduceError, SparseSystem, moments};
 
 pub const FORMAT: u32 = 1;
@@ -290,10 +290,7 @@ pub fn build(net: &Net, source: &str, order: OrderRequest, s0: f64, fit_slew: f6
             .iter()
             .map(|p| RedPort {
                 name: p.name.clone(),
-                role: match p.role {
-                    Role::Driver => "driver".into(),
-                    Role::Load => "load".into(),
-                },
+                role: p.role.name().to_string(),
                 node: net.nodes[p.node].clone(),
             })
             .collect(),

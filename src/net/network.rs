@@ -8,6 +8,16 @@ pub enum Role {
     Load,
 }
 
+impl Role {
+    /// The role as the .red file writes it.
+    pub fn name(self) -> &'static str {
+        match self {
+            Role::Driver => "driver",
+            Role::Load => "load",
+        }
+    }
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct Port {
     pub name: String,

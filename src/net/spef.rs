@@ -320,19 +320,24 @@ fn exponent(value: f64) -> String {
 /// Characters of a token that a message quotes before it cuts the rest.
 const SHOWN_CHARS: usize = 60;
 
+/// The head of a long text and its length in characters, or None when it is short.
+fn long_text(text: &str) -> Option<(&str, usize)> {
+    text.char_indices().nth(SHOWN_CHARS).map(|(end, _)| (&text[..end], text.chars().count()))
+}
+
 /// A token quoted for a message, cut short when it is long.
 pub fn shown(token: &str) -> String {
-    match token.char_indices().nth(SHOWN_CHARS) {
+    match long_text(token) {
         None => format!("'{token}'"),
-        Some((end, _)) => format!("'{}...' ({} characters)", &token[..end], token.chars().count()),
+        Some((head, count)) => format!("'{head}...' ({count} characters)"),
     }
 }
 
 /// A name for a message, cut short when it is long.
 pub fn cut(name: &str) -> String {
-    match name.char_indices().nth(SHOWN_CHARS) {
+    match long_text(name) {
         None => name.to_string(),
-        Some((end, _)) => format!("{}... ({} characters)", &name[..end], name.chars().count()),
+        Some((head, count)) => format!("{head}... ({count} characters)"),
     }
 }
 
