@@ -298,6 +298,7 @@ fn garbled_extractions_are_refused_by_file_and_line() {
         ("small.ext", "stray_resistor.res.ext", "drv,ld0", "stray_resistor.res.ext:7: resist joins net small to other.t3, which is no rnode"),
         ("small.ext", "duplicate_rnode.res.ext", "drv,ld0", "duplicate_rnode.res.ext:6: rnode ld0 of net small is written twice (lines 4 and 6)"),
         ("small.ext", "no_run.res.ext", "drv,ld0", "no_run.res.ext:3: net small has no resistor whose ends lie more than 1 um apart"),
+        ("no_capacitance.ext", "small.res.ext", "drv,ld0", "no_capacitance.ext:7: net small has no capacitance in the plain extraction"),
         ("small.ext", "disconnected.res.ext", "drv,ld0", "disconnected.res.ext: net small: node small.n9 has no resistive path to a port"),
         ("small.ext", "small.res.ext", "drv,ld9", "small.res.ext: port 'ld9' is not a node of net small"),
         ("small.ext", "small.res.ext", "drv", "small.res.ext: net small: no load port"),

@@ -466,6 +466,12 @@ pub fn to_net(extraction: &Extraction, networks: &Networks, name: &str, ports: &
     }
     let total: f64 = pieces.iter().filter(|p| p.4 > 0).map(|p| p.3).sum();
     let coupled: f64 = others.iter().map(|(_, c)| c).sum();
+    if grounded + coupled == 0.0 {
+        return Err(ext_fail(
+            Some(node.line),
+            format!("net {} has no capacitance in the plain extraction, so it has no delay to reduce", cut(name)),
+        ));
+    }
     if total == 0.0 && grounded + coupled > 0.0 {
         return Err(res_fail(
             Some(first_line),

@@ -225,7 +225,7 @@ To draw, check (DRC) and extract them, and import them:
 
 Magic 8.3.629's `extresist` keeps a drawn wire's resistance and loses its capacitance to the substrate. The node capacitances of its network add up to the net's coupling capacitance and no more: on the 400 um met2 line 1.173 fF, where the plain extraction's `.ext` file gives the net 31.387 fF to the substrate besides (on 8d5bb2a; the same figures were found at review on a07a678). The same line drawn vertically kept 1.28 fF at review, so the orientation is not the cause. An import of `ext2spice`'s netlist would make every drawn net a lumped capacitor at the driver, the fault that the wire-delay rows exist to catch. Magic's recipe for full RC extraction (`extract do resistance` in a flattened cell) puts all 31.4 fF on the driver node, and two port labels on one net crash `extresist` with a segmentation fault. `tests/import.rs` (`magic_keeps_only_the_coupling_in_the_network`) measures the defect on all five nets, so it fails once a Magic on the machine keeps the capacitance, and the import can then be simplified.
 
-`odrin import NAME.ext NAME.res.ext --net NAME --ports drv,ld0 -o NAME.spef` therefore reads two files of one Magic run: the resistor network with its node coordinates from extresist's `NAME.res.ext`, and the net's capacitance to the substrate (its `node` line, under any of its `equiv` names) and its coupling capacitance (its `cap` lines) from the plain extraction's `NAME.ext`. A resistor whose ends lie more than 1 um apart (Manhattan) is a run of wire of that length, cut into sections of at most 10 um, and each section carries its share of the capacitance by length, half at each end. Resistors inside a pad or a contact stack carry none. The coupling to each other node is spread the same way, and a `cap` line to the substrate is grounded. The readers take the lines that Magic 8.3 writes and refuse a hierarchical cell (`use`, `merge`), an unknown line, a bad number, a resistor that leaves the net, a net with no run of wire, and a net in which extresist wrote one rnode name twice, each with its file and line. The last is what Magic writes for a pin with two labels of one name: the nets A and X of sky130_fd_sc_hd__clkbuf_8's own layout, flattened and extracted the same way, are refused so on 752781e, because their resistors can't be placed, and its internal net a_110_47# is refused for having no run of wire longer than 1 um.
+`odrin import NAME.ext NAME.res.ext --net NAME --ports drv,ld0 -o NAME.spef` therefore reads two files of one Magic run: the resistor network with its node coordinates from extresist's `NAME.res.ext`, and the net's capacitance to the substrate (its `node` line, under any of its `equiv` names) and its coupling capacitance (its `cap` lines) from the plain extraction's `NAME.ext`. A resistor whose ends lie more than 1 um apart (Manhattan) is a run of wire of that length, cut into sections of at most 10 um, and each section carries its share of the capacitance by length, half at each end. Resistors inside a pad or a contact stack carry none. The coupling to each other node is spread the same way, and a `cap` line to the substrate is grounded. The readers take the lines that Magic 8.3 writes and refuse a hierarchical cell (`use`, `merge`), an unknown line, a bad number, a resistor that leaves the net, a net with no run of wire, a net with no capacitance, and a net in which extresist wrote one rnode name twice, each with its file and line. The last is what Magic writes for a pin with two labels of one name: the nets A and X of sky130_fd_sc_hd__clkbuf_8's own layout, flattened and extracted the same way, are refused so on 752781e, because their resistors can't be placed, and its internal net a_110_47# is refused for having no run of wire longer than 1 um.
 
 The nets as imported on 8d5bb2a. The wire resistance is that of extresist's resistor between the driver's pad and the load pin, 0.125 ohm per square. The Elmore delays are unloaded, with the coupling grounded as the reduction grounds it, and `tests/import.rs` holds them against the closed form of the drawn lines (0.5 R C for net_m2_400u, 0.06% apart; the two branches of net_route_branch 2.7% and 2.1% apart, where via1 adds 4.4 ohm to the trunk), within 3%.
 
