@@ -312,12 +312,12 @@ pub fn write_all(folder: &Path) -> Result<(), String> {
     let pending = std::fs::read_to_string(PENDING).map_err(|e| format!("{}: {}", PENDING, e))?;
     let full = full_nets(&pending)?;
     for missed in missed_nets(&pending) {
-        println!("{} stands on {} as a miss, so it is left out of the full set", missed, PENDING);
+        crate::say!("{} stands on {} as a miss, so it is left out of the full set", missed, PENDING);
     }
     let corner_names: Vec<&str> = corners.iter().map(|c| c.name.as_str()).collect();
     let row_misses = missed_rows(&pending, &corner_names);
     for miss in &row_misses {
-        println!("{} stands on {} as a miss at {}, so both sets leave it out there", miss.row, PENDING, miss.corner);
+        crate::say!("{} stands on {} as a miss at {}, so both sets leave it out there", miss.row, PENDING, miss.corner);
     }
     let receiver = driver_at_all(RECEIVER, &corners)?;
 
@@ -331,7 +331,7 @@ pub fn write_all(folder: &Path) -> Result<(), String> {
         let model: RedFile = red::build(&net, find_case(net_name)?.file, OrderRequest::Auto, 0.0, FIT_SLEW)
             .map_err(|e| e.to_string())?;
         model.write(&folder.join(format!("{}.red", net_name))).map_err(|e| e.to_string())?;
-        println!("{}: q = {}, order {}{}", net_name, model.q, model.order, if model.full_order { ", full order" } else { "" });
+        crate::say!("{}: q = {}, order {}{}", net_name, model.q, model.order, if model.full_order { ", full order" } else { "" });
         models.insert(net_name, (net, model));
     }
 
@@ -343,7 +343,7 @@ pub fn write_all(folder: &Path) -> Result<(), String> {
             deck.settle = playback::settle(&[&pair.hd, &pair.hdll], &corners, net, &deck.points()).map_err(|e| e.to_string())?;
             let path = folder.join(format!("{}.sp", bench_name(net_name, &pair.hd)));
             write_atomic(&path, &deck.render()).map_err(|e| format!("{}: {}", path.display(), e))?;
-            println!("  wrote {}", path.display());
+            crate::say!("  wrote {}", path.display());
         }
     }
 
@@ -357,7 +357,7 @@ pub fn write_all(folder: &Path) -> Result<(), String> {
             deck.settle = playback::path_settle(&[&pair.hd, &pair.hdll], RECEIVER, &corners, net_a, net_b, &deck.points()).map_err(|e| e.to_string())?;
             let path = folder.join(format!("{}.sp", path_bench_name(first, second, &pair.hd)));
             write_atomic(&path, &deck.render()).map_err(|e| format!("{}: {}", path.display(), e))?;
-            println!("  wrote {}", path.display());
+            crate::say!("  wrote {}", path.display());
         }
     }
 
@@ -368,7 +368,7 @@ pub fn write_all(folder: &Path) -> Result<(), String> {
         let path = format!("signoff/benches.{}.toml", set);
         let kit = KitPart { positions, corners: &corner_names, misses: &row_misses };
         write_atomic(Path::new(&path), &bench_file(set, nets, paths, &pairs, &kit)?).map_err(|e| format!("{}: {}", path, e))?;
-        println!("wrote {}", path);
+        crate::say!("wrote {}", path);
     }
     Ok(())
 }

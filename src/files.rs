@@ -4,7 +4,7 @@
 
 use std::fs;
 use std::io;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 use std::time::{SystemTime, UNIX_EPOCH};
 
 /// Writes a file under a temporary name and renames it, so that no reader
@@ -76,6 +76,37 @@ pub fn remove_stale_runs(base: &Path, kept: &str) {
             let _ = fs::remove_dir_all(entry.path());
         }
     }
+}
+
+/// The first entry under `folder`, level by level in name order, that a
+/// command did not write there. `ours` is given the entry's path below the
+/// folder as names and whether it is a folder, and says whether the command
+/// writes such an entry. A link is never taken for one of the command's own.
+pub fn foreign_entry(folder: &Path, ours: &dyn Fn(&[String], bool) -> bool) -> io::Result<Option<PathBuf>> {
+    fn walk(folder: &Path, above: &mut Vec<String>, ours: &dyn Fn(&[String], bool) -> bool) -> io::Result<Option<PathBuf>> {
+        let mut entries = Vec::new();
+        for entry in fs::read_dir(folder)? {
+            let entry = entry?;
+            entries.push((entry.file_name().to_string_lossy().to_string(), entry.file_type()?));
+        }
+        entries.sort_by(|a, b| a.0.cmp(&b.0));
+        for (name, kind) in entries {
+            let path = folder.join(&name);
+            above.push(name);
+            let taken = !kind.is_symlink() && (kind.is_dir() || kind.is_file()) && ours(above, kind.is_dir());
+            if !taken {
+                return Ok(Some(path));
+            }
+            if kind.is_dir() {
+                if let Some(found) = walk(&path, above, ours)? {
+                    return Ok(Some(found));
+                }
+            }
+            above.pop();
+        }
+        Ok(None)
+    }
+    walk(folder, &mut Vec::new(), ours)
 }
 
 /// Puts the staged folder in place of `folder`, so that a reader never finds
@@ -150,6 +181,54 @@ mod tests {
         assert!(error.contains("which the output would replace"), "{error}");
         assert!(not_an_input(&root.join("net.red"), &[&root.join("net.spef")]).is_ok());
         fs::remove_dir_all(&root).unwrap();
+    }
+
+    /// A command that writes `table.csv` and, in `runs/NAME/`, `run.tcl`.
+    fn ours(path: &[String], is_folder: bool) -> bool {
+        match path {
+            [name] => (name == "table.csv" && !is_folder) || (name == "runs" && is_folder),
+            [_, _] => is_folder,
+            [_, _, name] => name == "run.tcl" && !is_folder,
+            _ => false,
+        }
+    }
+
+    #[test]
+    fn a_foreign_entry_is_found_at_every_level_and_by_kind() {
+        println!("entries of a replaced folder: the command's own, a stranger's file two levels down, a folder where a file goes, a link");
+        let root = scratch("foreign");
+        fs::create_dir_all(root.join("runs/a")).unwrap();
+        fs::write(root.join("table.csv"), "").unwrap();
+        fs::write(root.join("runs/a/run.tcl"), "").unwrap();
+        assert_eq!(foreign_entry(&root, &ours).unwrap(), None);
+
+        // a stranger's file below a folder of the command's
+        fs::write(root.join("runs/a/notes.txt"), "").unwrap();
+        assert_eq!(foreign_entry(&root, &ours).unwrap(), Some(root.join("runs/a/notes.txt")));
+        fs::remove_file(root.join("runs/a/notes.txt")).unwrap();
+
+        // a folder and a link under the names of files
+        fs::create_dir_all(root.join("runs/b/run.tcl")).unwrap();
+        assert_eq!(foreign_entry(&root, &ours).unwrap(), Some(root.join("runs/b/run.tcl")));
+        fs::remove_dir_all(root.join("runs/b")).unwrap();
+        fs::remove_file(root.join("runs/a/run.tcl")).unwrap();
+        std::os::unix::fs::symlink(root.join("table.csv"), root.join("runs/a/run.tcl")).unwrap();
+        assert_eq!(foreign_entry(&root, &ours).unwrap(), Some(root.join("runs/a/run.tcl")));
+        fs::remove_dir_all(&root).unwrap();
+    }
+
+    #[test]
+    fn the_first_foreign_entry_is_the_first_by_name_whichever_was_made_first() {
+        println!("two strangers' files, made in both orders");
+        for order in [["b.txt", "a.txt"], ["a.txt", "b.txt"]] {
+            let root = scratch("first");
+            for name in order {
+                fs::write(root.join(name), "").unwrap();
+            }
+            assert_eq!(foreign_entry(&root, &ours).unwrap(), Some(root.join("a.txt")));
+            fs::remove_dir_all(&root).unwrap();
+        }
+        assert!(foreign_entry(&std::env::temp_dir().join("odrin-no-such-folder"), &ours).is_err());
     }
 
     #[test]

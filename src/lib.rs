@@ -9,6 +9,7 @@ pub mod net;
 pub mod pending;
 pub mod playback;
 pub mod reduce;
+pub mod say;
 pub mod seeded;
 pub mod sim;
 pub mod sta;

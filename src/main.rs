@@ -16,6 +16,7 @@ use odrin::kit_tables;
 use odrin::model::red::{self, OrderRequest, RedFile};
 use odrin::net::{Net, generate, magic, spef};
 use odrin::pending;
+use odrin::say;
 use odrin::playback;
 use odrin::sim::deck::Figure;
 use odrin::sim::measure;
@@ -326,18 +327,19 @@ fn main() -> ExitCode {
         Command::Import(args) => import(args),
         Command::SignoffBenches(args) => benches::write_all(&args.folder).map_err(|e| e.to_string()),
         Command::Measure(args) => measure_log(args),
-        Command::PendingCheck(args) => pending::check_file(&args.file).map(|summary| println!("{}", summary)),
+        Command::PendingCheck(args) => pending::check_file(&args.file).map(|summary| say!("{}", summary)),
         Command::KitTables(args) => kit_tables(args),
         Command::Compare(args) => compare(args),
         Command::Report(args) => report_findings(args),
     };
-    match result {
-        Ok(()) => ExitCode::SUCCESS,
-        Err(message) => {
-            eprintln!("odrin: {}", message);
-            ExitCode::FAILURE
-        }
+    if let Err(message) = &result {
+        eprintln!("odrin: {}", message);
     }
+    if let Some(error) = say::failure() {
+        eprintln!("odrin: the standard output could not be written ({}), so odrin went on without it to its end; what it would have printed there is lost", error);
+        return ExitCode::FAILURE;
+    }
+    if result.is_ok() { ExitCode::SUCCESS } else { ExitCode::FAILURE }
 }
 
 /// Shipped corners named by a comma list, or all of them.
@@ -401,7 +403,7 @@ fn reduce(args: ReduceArgs) -> Result<(), String> {
         .map_err(|e| format!("{}: {}", args.spef.display(), e))?;
     model.write(&args.output).map_err(|e| e.to_string())?;
     print_model(&model);
-    println!("wrote {}", args.output.display());
+    say!("wrote {}", args.output.display());
     Ok(())
 }
 
@@ -409,7 +411,7 @@ fn reduce(args: ReduceArgs) -> Result<(), String> {
 fn info(args: InfoArgs) -> Result<(), String> {
     let net = read_net(&args.spef, &args.choice, "--net")?;
     odrin::reduce::mna::check_net(&net).map_err(|e| format!("{}: {}", args.spef.display(), e))?;
-    println!(
+    say!(
         "net {}: {} nodes, {} resistors, {} capacitors, {} couplings, {} ports, {:.3} ohm, {:.4} fF",
         net.name,
         net.nodes.len(),
@@ -424,16 +426,16 @@ fn info(args: InfoArgs) -> Result<(), String> {
 }
 
 fn print_model(model: &RedFile) {
-    println!("net {}: {} ports, q = {} ({}), order {}", model.net, model.ports.len(), model.q, model.q_criterion, model.order);
+    say!("net {}: {} ports, q = {} ({}), order {}", model.net, model.ports.len(), model.q, model.q_criterion, model.order);
     if model.full_order {
-        println!("  q times the port count reaches the net's nodes, so the net is written unreduced (full order)");
+        say!("  q times the port count reaches the net's nodes, so the net is written unreduced (full order)");
     }
     if model.deflated > 0 {
-        println!("  {} vectors deflated", model.deflated);
+        say!("  {} vectors deflated", model.deflated);
     }
-    println!("  total capacitance {:.3} fF", model.total_capacitance * 1e15);
+    say!("  total capacitance {:.3} fF", model.total_capacitance * 1e15);
     for entry in &model.elmore {
-        println!("  Elmore delay to {} {:.3} ps (no load)", entry.load, entry.seconds * 1e12);
+        say!("  Elmore delay to {} {:.3} ps (no load)", entry.load, entry.seconds * 1e12);
     }
 }
 
@@ -451,7 +453,7 @@ fn check(args: CheckArgs) -> Result<(), String> {
             (model, net, path.display().to_string())
         }
         (None, None) => {
-            println!("no model given: reducing the embedded net_branch3 (q auto)");
+            say!("no model given: reducing the embedded net_branch3 (q auto)");
             let net = load_net(DEFAULT_NET, "net_branch3.spef", &args.choice, "--net")?;
             let model = red::build(&net, "net_branch3.spef", OrderRequest::Auto, 0.0, 20e-12).map_err(|e| e.to_string())?;
             (model, net, "net_branch3.spef".to_string())
@@ -463,9 +465,9 @@ fn check(args: CheckArgs) -> Result<(), String> {
     // playback at each corner, in parallel
     let corners = corners(&args.corner)?;
     let names: Vec<&str> = corners.iter().map(|c| c.name.as_str()).collect();
-    println!("playing back with {} at {} (12 points, both edges, 10 s to a few minutes a corner)", args.cell, names.join(", "));
+    say!("playing back with {} at {} (12 points, both edges, 10 s to a few minutes a corner)", args.cell, names.join(", "));
     if args.time_ngspice {
-        println!("the full net and the model run in an ngspice session each, with the cache bypassed");
+        say!("the full net and the model run in an ngspice session each, with the cache bypassed");
     }
     let results: Vec<Result<playback::Checked, String>> = corners
         .par_iter()
@@ -476,7 +478,7 @@ fn check(args: CheckArgs) -> Result<(), String> {
                 playback::check(&model, &net, &args.cell, corner, !args.no_cache)
             };
             let result = result.map_err(|e| format!("{} at {}: {}", label, corner.name, e));
-            println!("  {} {}", corner.name, if result.is_ok() { "done" } else { "failed" });
+            say!("  {} {}", corner.name, if result.is_ok() { "done" } else { "failed" });
             result
         })
         .collect();
@@ -485,12 +487,12 @@ fn check(args: CheckArgs) -> Result<(), String> {
     for (corner, result) in corners.iter().zip(results) {
         match result {
             Ok(checked) => {
-                println!("\n== {} at {}", args.cell, corner.name);
+                say!("\n== {} at {}", args.cell, corner.name);
                 if checked.repaired {
-                    println!("a cache entry could not be read; it was deleted and the run repeated");
+                    say!("a cache entry could not be read; it was deleted and the run repeated");
                 }
                 if checked.cached {
-                    println!("result taken from build/cache");
+                    say!("result taken from build/cache");
                 }
                 match report(&checked.comparisons, &net) {
                     Ok(0) => {}
@@ -498,7 +500,7 @@ fn check(args: CheckArgs) -> Result<(), String> {
                     Err(message) => failed.push(format!("{} at {}: {}", label, corner.name, message)),
                 }
                 if let Some(times) = checked.times {
-                    println!(
+                    say!(
                         "ngspice transient time of the {} points: full net {:.3} s, model {:.3} s, full/model {:.2}",
                         times.runs,
                         times.full,
@@ -532,11 +534,11 @@ fn report(comparisons: &[measure::Comparison], net: &Net) -> Result<usize, Strin
     };
 
     let width = net.loads().iter().map(|p| p.name.len()).max().unwrap_or(4).max(6);
-    println!(
+    say!(
         "\n{:<width$} {:<5} {:>6} {:>6}  {:>10} {:>10} {:>10} {:>10} {:>10} {:>10} {:>10}",
         "load", "edge", "slew", "load", "stage", "ratio", "wire", "ratio", "Elmore", "slew", "ratio"
     );
-    println!(
+    say!(
         "{:<width$} {:<5} {:>6} {:>6}  {:>10} {:>10} {:>10} {:>10} {:>10} {:>10} {:>10}",
         "", "", "ps", "fF", "full ps", "", "full ps", "", "ps", "full ps", ""
     );
@@ -549,7 +551,7 @@ fn report(comparisons: &[measure::Comparison], net: &Net) -> Result<usize, Strin
         };
         let (Some(wire), Some(slew)) = (find(Figure::Wire), find(Figure::Slew)) else { continue };
         let delay = elmore_at(&row.load, row.cload).ok_or_else(|| format!("load {} is not a load pin of net {}", row.load, net.name))?;
-        println!(
+        say!(
             "{:<width$} {:<5} {:>6.0} {:>6.0}  {:>10.2} {:>10.3} {:>10.2} {:>10.3} {:>10.2} {:>10.2} {:>10.3}",
             row.load,
             row.edge.name(),
@@ -564,10 +566,10 @@ fn report(comparisons: &[measure::Comparison], net: &Net) -> Result<usize, Strin
             slew.ratio
         );
     }
-    println!();
+    say!();
     for figure in Figure::ALL {
         if let Some(worst) = measure::worst(comparisons, figure) {
-            println!(
+            say!(
                 "worst {} error ratio {:.3} at {} {} slew {:.0} ps load {:.0} fF (full {:.2} ps, reduced {:.2} ps)",
                 figure.name(),
                 worst.ratio,
@@ -581,14 +583,14 @@ fn report(comparisons: &[measure::Comparison], net: &Net) -> Result<usize, Strin
         }
     }
     let ratios: Vec<f64> = comparisons.iter().map(|c| c.ratio).collect();
-    println!("\nerror ratio histogram ({} figures; above 1 is a miss)\n{}", ratios.len(), measure::histogram(&ratios));
+    say!("\nerror ratio histogram ({} figures; above 1 is a miss)\n{}", ratios.len(), measure::histogram(&ratios));
     let misses = ratios.iter().filter(|&&r| r > 1.0).count();
     if misses > 0 {
-        println!("{} of {} figures miss the bound of max(2 ps, 5%)", misses, ratios.len());
+        say!("{} of {} figures miss the bound of max(2 ps, 5%)", misses, ratios.len());
     } else {
-        println!("every figure is within max(2 ps, 5%)");
+        say!("every figure is within max(2 ps, 5%)");
     }
-    println!("The Elmore column is the first moment from the driver pin with the row's load at every load pin.");
+    say!("The Elmore column is the first moment from the driver pin with the row's load at every load pin.");
     Ok(misses)
 }
 
@@ -658,14 +660,14 @@ fn gen_net(command: GenCommand) -> Result<(), String> {
     };
     let text = spef::write(std::slice::from_ref(&net), &net.name);
     write_atomic(&output, &text).map_err(|e| format!("{}: {}", output.display(), e))?;
-    println!("wrote {} ({} nodes, {:.1} ohm, {:.2} fF)", output.display(), net.nodes.len(), net.total_resistance(), net.total_capacitance() * 1e15);
+    say!("wrote {} ({} nodes, {:.1} ohm, {:.2} fF)", output.display(), net.nodes.len(), net.total_resistance(), net.total_capacitance() * 1e15);
     Ok(())
 }
 
 fn write_sized(net: &Net, output: &Path, shape: &str) -> Result<(), String> {
     let text = spef::write(std::slice::from_ref(net), &net.name);
     write_atomic(output, &text).map_err(|e| format!("{}: {}", output.display(), e))?;
-    println!(
+    say!(
         "wrote {} ({}, {} nodes, {} ports, {} resistors, {:.1} ohm, {:.2} fF)",
         output.display(),
         shape,
@@ -689,7 +691,7 @@ fn import(args: ImportArgs) -> Result<(), String> {
     let (net, spread) = magic::to_net(&extraction, &networks, &args.net, &args.ports).map_err(|e| e.to_string())?;
     write_atomic(&args.output, &magic::spef_text(&net, &spread, &args.ext, &args.res_ext))
         .map_err(|e| format!("{}: {}", args.output.display(), e))?;
-    println!(
+    say!(
         "wrote {} ({} nodes, {} resistors, {:.3} ohm, {:.4} fF grounded, {:.4} fF coupled, {:.3} um of wire in {} sections)",
         args.output.display(),
         net.nodes.len(),
@@ -722,12 +724,12 @@ fn measure_log(args: MeasureArgs) -> Result<(), String> {
             worst.full * 1e12,
             worst.reduced * 1e12
         );
-        println!("path_error_pct = {:.4}", worst.error_pct);
+        say!("path_error_pct = {:.4}", worst.error_pct);
         return Ok(());
     }
     let comparisons = measure::compare_log(&text).map_err(|e| format!("{}: {}", path.display(), e))?;
     for c in &comparisons {
-        println!("{}_ratio = {:.6}", c.figure.name(), c.ratio);
+        say!("{}_ratio = {:.6}", c.figure.name(), c.ratio);
     }
     Ok(())
 }
@@ -777,10 +779,10 @@ fn kit_tables(args: KitTableArgs) -> Result<(), String> {
     for result in results {
         let outcome = result?;
         if !args.signoff {
-            println!("\n== {}", outcome.csv.display());
+            say!("\n== {}", outcome.csv.display());
         }
         for (name, value) in &outcome.medians {
-            println!("{} = {:.4}", name, value);
+            say!("{} = {:.4}", name, value);
         }
     }
     Ok(())
@@ -833,7 +835,7 @@ fn compare(args: CompareArgs) -> Result<(), String> {
     match result {
         Ok(()) => {
             odrin::files::replace_folder(&staged, &folder).map_err(|e| format!("{}: {}", folder.display(), e))?;
-            println!("wrote {}", folder.display());
+            say!("wrote {}", folder.display());
             Ok(())
         }
         Err(message) => {
@@ -849,11 +851,11 @@ fn corner_names(corners: &[kit::Corner]) -> String {
 
 fn compare_sta_only(pair: &kit::pairs::Pair, nets: &[(Net, PathBuf)], corners: &[kit::Corner], staged: &Path) -> Result<(), String> {
     let names: Vec<&str> = nets.iter().map(|(n, _)| n.name.as_str()).collect();
-    println!("sta on {} with {} and {} at {} (no ngspice)", names.join(", "), pair.hd, pair.hdll, corner_names(corners));
-    println!("{}", comparing::PRIMA_NOTE);
+    say!("sta on {} with {} and {} at {} (no ngspice)", names.join(", "), pair.hd, pair.hdll, corner_names(corners));
+    say!("{}", comparing::PRIMA_NOTE);
     let plain: Vec<Net> = nets.iter().map(|(n, _)| n.clone()).collect();
     let figures = comparing::time_only(pair, &plain, corners, &staged.join("sta"))?;
-    println!(
+    say!(
         "sta read the files of {} runs (nets, twins and corners) and gave {} figures with no warning or error",
         nets.len() * 2 * corners.len(),
         figures
@@ -871,7 +873,7 @@ fn compare_all(args: &CompareArgs, pair: &kit::pairs::Pair, nets: &[(Net, PathBu
     }
 
     // ngspice and sta at every corner
-    println!(
+    say!(
         "driving {} net(s) from {} and {} at {} (one ngspice session a net and corner, 12 points, both edges; then sta with {})",
         nets.len(),
         pair.hd,
@@ -879,25 +881,25 @@ fn compare_all(args: &CompareArgs, pair: &kit::pairs::Pair, nets: &[(Net, PathBu
         corner_names(corners),
         comparing::CALCULATORS_TEXT
     );
-    println!("{}", comparing::PRIMA_NOTE);
-    let rows = comparing::compare(pair, &models, corners, !args.no_cache, &staged.join("sta"), |line| println!("  {}", line))?;
+    say!("{}", comparing::PRIMA_NOTE);
+    let rows = comparing::compare(pair, &models, corners, !args.no_cache, &staged.join("sta"), |line| say!("  {}", line))?;
     let worst = comparing::worst(&rows)?;
 
     // table and CSV
     if nets.len() == 1 {
         print_compare(&rows);
-        println!("Input transitions and slews are library transitions: the 20 to 80% time divided by the library's slew_derate_from_library.");
+        say!("Input transitions and slews are library transitions: the 20 to 80% time divided by the library's slew_derate_from_library.");
     } else {
-        println!("\nthe {} rows of the {} nets are in compare.csv", rows.len(), nets.len());
+        say!("\nthe {} rows of the {} nets are in compare.csv", rows.len(), nets.len());
     }
-    println!();
+    say!();
     for entry in &worst {
         let (stage, stage_row) = entry.stage;
         let (slew, slew_row) = entry.slew;
         let place = |row: &Row| {
             format!("{} {} {}, input transition {:.0} ps, {:.0} fF", row.net, row.load, row.edge.name(), row.transition * 1e12, row.cload * 1e15)
         };
-        println!(
+        say!(
             "{} at {} with {}: worst stage delay departure {:+.1}% ({}), worst slew departure {:+.1}% ({})",
             entry.twin,
             entry.corner,
@@ -908,7 +910,7 @@ fn compare_all(args: &CompareArgs, pair: &kit::pairs::Pair, nets: &[(Net, PathBu
             place(slew_row)
         );
     }
-    println!("A departure is (sta - ngspice) / ngspice on the full net. It is reported and not gated, because the Liberty is the kit's.");
+    say!("A departure is (sta - ngspice) / ngspice on the full net. It is reported and not gated, because the Liberty is the kit's.");
     write_atomic(&staged.join("compare.csv"), &comparing::csv(&rows)).map_err(|e| e.to_string())?;
     Ok(())
 }
@@ -926,7 +928,7 @@ fn print_compare(rows: &[Row]) {
         heading.push_str(&format!(" {:>8} {:>8} {:>7} {:>7}", short, short, "stage", "slew"));
         units.push_str(&format!(" {:>8} {:>8} {:>7} {:>7}", "stage ps", "slew ps", "%", "%"));
     }
-    println!("{}\n{}", heading, units);
+    say!("{}\n{}", heading, units);
     for row in rows {
         let label = if row.twin.starts_with(kit::Library::Hdll.prefix()) { "hdll" } else { "hd" };
         let mut line = format!(
@@ -945,19 +947,17 @@ fn print_compare(rows: &[Row]) {
             let (stage, slew) = row.departures(calculator);
             line.push_str(&format!(" {:>8.2} {:>8.2} {:>+7.1} {:>+7.1}", figures.stage * 1e12, figures.slew * 1e12, 100.0 * stage, 100.0 * slew));
         }
-        println!("{}", line);
+        say!("{}", line);
     }
 }
 
 fn report_findings(args: ReportArgs) -> Result<(), String> {
-    let pool = match args.jobs {
-        Some(0) => return Err("--jobs 0: give one or more".into()),
-        Some(count) => rayon::ThreadPoolBuilder::new().num_threads(count).build().map_err(|e| e.to_string())?,
-        None => rayon::ThreadPoolBuilder::new().build().map_err(|e| e.to_string())?,
-    };
+    if args.jobs == Some(0) {
+        return Err("--jobs 0: give one or more".into());
+    }
     if let Some(findings) = &args.verify {
-        let said = verify::verify(findings, &|line| println!("{}", line))?;
-        println!("{}", said);
+        let said = verify::verify(findings, &|line| say!("{}", line))?;
+        say!("{}", said);
         return Ok(());
     }
     let (Some(cells), Some(output)) = (&args.cells, &args.output) else {
@@ -965,6 +965,7 @@ fn report_findings(args: ReportArgs) -> Result<(), String> {
     };
 
     // inputs and output places, all before the first run
+    runs::keeps_inputs(output, cells, &args.nets)?;
     runs::check_output(output)?;
     let rule = match args.slew_limit {
         Some(ps) if ps.is_finite() && ps > 0.0 => LimitRule::Given(ps * 1e-12),
@@ -988,7 +989,16 @@ fn report_findings(args: ReportArgs) -> Result<(), String> {
         .map(|word| if word.contains(char::is_whitespace) || word.is_empty() { format!("'{}'", word) } else { word })
         .collect();
     let plan = runs::Plan { pairs, nets, corners, kit_positions, cache: !args.no_cache, rule, command: format!("odrin {}", words.join(" ")) };
-    println!(
+
+    // workers, no more than the sessions
+    let sessions = runs::sessions(&plan);
+    let cores = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1);
+    let workers = args.jobs.unwrap_or(cores).min(sessions);
+    if let Some(asked) = args.jobs.filter(|&asked| asked > sessions) {
+        say!("report: --jobs {}: the report has {}, so {} run at once", asked, runs::count(sessions, "ngspice session"), workers);
+    }
+    let pool = rayon::ThreadPoolBuilder::new().num_threads(workers).build().map_err(|e| e.to_string())?;
+    say!(
         "report: {} and {} at {}; {} at once",
         runs::count(plan.nets.len(), "net"),
         runs::count(plan.pairs.len(), "pair"),
@@ -996,9 +1006,9 @@ fn report_findings(args: ReportArgs) -> Result<(), String> {
         runs::count(pool.current_num_threads(), "session")
     );
 
-    let findings = pool.install(|| runs::write(&plan, output, &|line| println!("report: {}", line)))?;
+    let findings = pool.install(|| runs::write(&plan, output, &|line| say!("report: {}", line)))?;
     let folder = runs::results_folder(output)?;
-    println!("wrote {}, and its results and histograms in {}", output.display(), folder.display());
+    say!("wrote {}, and its results and histograms in {}", output.display(), folder.display());
     let mut open = Vec::new();
     if !findings.misses.is_empty() {
         let names: Vec<String> = findings.misses.iter().map(|m| format!("{} ({:.3})", m.net, m.worst.ratio)).collect();

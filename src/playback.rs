@@ -188,7 +188,7 @@ pub fn simulator(corner: &Corner, cells: String, cache: Option<PathBuf>) -> Simu
 
 /// Runs a playback deck (or takes it from the cache) and compares its figures.
 pub fn run(simulator: &Simulator, deck: &Playback) -> Result<Checked, PlaybackError> {
-    let folder = RunFolder::new().map_err(fail("run folder"))?;
+    let folder = RunFolder::new().map_err(|e| PlaybackError(e.to_string()))?;
     let outcome = simulator.run(&folder, &deck.render()).map_err(fail("ngspice"))?;
     let context = format!("measure (run folder {})", folder.root.display());
     let mut comparisons = measure::compare_log(&outcome.log).map_err(fail(&context))?;
@@ -209,7 +209,7 @@ pub fn run_timed(simulator: &Simulator, deck: &Playback) -> Result<Checked, Play
     let mut seconds = Vec::new();
     let mut folders = Vec::new();
     for instance in [Instance::Full, Instance::Reduced] {
-        let folder = RunFolder::new().map_err(fail("run folder"))?;
+        let folder = RunFolder::new().map_err(|e| PlaybackError(e.to_string()))?;
         let outcome = simulator.run(&folder, &deck.render_alone(instance)).map_err(fail("ngspice"))?;
         let label = match instance {
             Instance::Full => "full-net",
@@ -255,7 +255,7 @@ pub fn name_loads(comparisons: &mut [Comparison], loads: &[String]) -> Result<()
 
 /// Runs a path deck (or takes it from the cache) and compares its path delays.
 pub fn run_path(simulator: &Simulator, deck: &PathDeck) -> Result<Vec<PathComparison>, PlaybackError> {
-    let folder = RunFolder::new().map_err(fail("run folder"))?;
+    let folder = RunFolder::new().map_err(|e| PlaybackError(e.to_string()))?;
     let outcome = simulator.run(&folder, &deck.render()).map_err(fail("ngspice"))?;
     let context = format!("measure (run folder {})", folder.root.display());
     let comparisons = measure::compare_path_log(&outcome.log).map_err(fail(&context))?;

@@ -21,21 +21,34 @@ pub const CALCULATORS_TEXT: &str = "dmp_ceff_elmore and arnoldi";
 /// Why OpenSTA's third calculator for nets is not run.
 pub const PRIMA_NOTE: &str = "OpenSTA's prima calculator needs CCS output waveforms, which the shipped NLDM Liberty lacks, so it would fall back to dmp_ceff_elmore and is not run";
 
-/// Whether an existing folder may be replaced by a compare's output: it must
-/// hold nothing but what a compare writes.
+/// Whether an existing folder may be replaced by a compare's output: every
+/// entry at every level must be one that a compare writes, by name and kind.
+/// The files for sta lie in `sta/NET/LIBRARY_CORNER/`.
 pub fn replaceable(folder: &Path) -> Result<(), String> {
-    let entries = std::fs::read_dir(folder).map_err(|e| format!("{}: {}", folder.display(), e))?;
-    for entry in entries {
-        let name = entry.map_err(|e| format!("{}: {}", folder.display(), e))?.file_name();
-        if name != "compare.csv" && name != "sta" {
-            return Err(format!(
-                "{} holds {}, which odrin compare did not write, so it is not replaced; give another -o",
-                folder.display(),
-                name.to_string_lossy()
-            ));
+    let corners: Vec<String> = kit::shipped().map_err(|e| e.to_string())?.into_iter().map(|c| c.name).collect();
+    let ours = |path: &[String], is_folder: bool| match path {
+        [name] => (name == "compare.csv" && !is_folder) || (name == "sta" && is_folder),
+        [sta, net] => sta == "sta" && is_folder && !net.is_empty() && net.chars().all(|c| c.is_ascii_alphanumeric() || c == '_' || c == '-'),
+        [_, _, twin] => {
+            is_folder
+                && Library::ALL.iter().any(|library| {
+                    twin.strip_prefix(library.label()).and_then(|rest| rest.strip_prefix('_')).is_some_and(|corner| corners.iter().any(|c| c == corner))
+                })
         }
+        [_, _, _, file] => {
+            let sdc = file.strip_prefix("point").and_then(|rest| rest.strip_suffix(".sdc")).is_some_and(|n| !n.is_empty() && n.bytes().all(|b| b.is_ascii_digit()));
+            !is_folder && (sdc || [sta::SPEF, sta::VERILOG, sta::SCRIPT].contains(&file.as_str()))
+        }
+        _ => false,
+    };
+    match crate::files::foreign_entry(folder, &ours).map_err(|e| format!("{}: {}", folder.display(), e))? {
+        None => Ok(()),
+        Some(entry) => Err(format!(
+            "{} holds {}, which odrin compare did not write, so the folder is not replaced; move it or give another -o",
+            folder.display(),
+            entry.display()
+        )),
     }
-    Ok(())
 }
 
 /// Stage delay, wire delay and load-pin slew of one figure set, in seconds.
@@ -363,10 +376,29 @@ fn gather<T>(results: Vec<Result<Vec<T>, String>>) -> Result<Vec<T>, String> {
     if failed.is_empty() { Ok(out) } else { Err(failed.join("\n")) }
 }
 
+/// The longest folder name that a net's name gives. The names odrin builds
+/// on it (`compare_NET_PAIR`, its staged twin `.NAME.partial.PID` and the
+/// temporary names of the files in it) stay well under the 255 bytes that a
+/// file name may hold.
+pub const NET_FOLDER_LIMIT: usize = 64;
+
 /// A net's name as a folder name: SPEF names such as `u1/d[3]` or `*120` keep
-/// only letters, digits, `_` and `-`.
+/// only letters, digits, `_` and `-`. A longer name than NET_FOLDER_LIMIT is
+/// cut and ends in a hash of the whole name, so that two long names that
+/// share their beginning keep folders of their own.
 pub fn net_folder(name: &str) -> String {
-    name.chars().map(|c| if c.is_ascii_alphanumeric() || c == '_' || c == '-' { c } else { '_' }).collect()
+    let plain: String = name.chars().map(|c| if c.is_ascii_alphanumeric() || c == '_' || c == '-' { c } else { '_' }).collect();
+    if plain.len() <= NET_FOLDER_LIMIT {
+        return plain;
+    }
+
+    // cut, then add a 64-bit FNV-1a of the name as written
+    let mut hash: u64 = 0xcbf2_9ce4_8422_2325;
+    for byte in name.bytes() {
+        hash = (hash ^ byte as u64).wrapping_mul(0x0100_0000_01b3);
+    }
+    let tail = format!("_{:016x}", hash);
+    format!("{}{}", &plain[..NET_FOLDER_LIMIT - tail.len()], tail)
 }
 
 /// The sta files of both twins at every corner for every net, and sta's run
@@ -471,6 +503,23 @@ mod tests {
         assert_eq!(lines[0].split(',').count(), columns().len());
         assert!(lines[1].starts_with("net_branch3,tt_025C_1v80,sky130_fd_sc_hd__buf_4,\"u1,a\",rise,0.015000,0.001000,1ns,1pF,0.100000,0.010000,0.050000,"));
         assert!(lines[1].ends_with(",7.400,7.400,-7.000,-7.000"), "{}", lines[1]);
+    }
+
+    #[test]
+    fn a_long_net_name_is_cut_with_a_hash() {
+        println!("net folder names of 64 and 65 characters, and of two 300-character names that differ in their last letter");
+        let exact = "n".repeat(NET_FOLDER_LIMIT);
+        assert_eq!(net_folder(&exact), exact);
+        let over = "n".repeat(NET_FOLDER_LIMIT + 1);
+        let cut = net_folder(&over);
+        assert_eq!(cut.len(), NET_FOLDER_LIMIT);
+        assert!(cut.starts_with(&"n".repeat(47)) && cut.as_bytes()[47] == b'_', "{}", cut);
+        let (a, b) = (format!("{}a", "u1/d".repeat(75)), format!("{}b", "u1/d".repeat(75)));
+        let (first, second) = (net_folder(&a), net_folder(&b));
+        println!("  {}\n  {}", first, second);
+        assert!(first.len() == NET_FOLDER_LIMIT && second.len() == NET_FOLDER_LIMIT && first != second);
+        assert!(first.chars().all(|c| c.is_ascii_alphanumeric() || c == '_' || c == '-'));
+        assert_eq!(net_folder("u1/d[3]"), "u1_d_3_");
     }
 
     #[test]

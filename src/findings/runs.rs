@@ -65,6 +65,7 @@ pub fn read_net_file(path: &Path) -> Result<NetInput, String> {
             format!("{}: {}", path.display(), message)
         }
     })?;
+    crate::reduce::mna::check_net(&net).map_err(|e| format!("{}: {}", path.display(), e))?;
     let receivers =
         net.loads().iter().map(|load| entry.connections.iter().find(|c| c.name == load.name).and_then(|c| c.attributes.cell.clone())).collect();
     Ok(NetInput { net, file: path.to_path_buf(), receivers, delimiter: file.delimiter })
@@ -127,19 +128,25 @@ enum Done {
 }
 
 /// Whether an existing results folder may be replaced: it must hold nothing
-/// but what a report writes there.
+/// but the files that a report writes there.
 pub fn replaceable(folder: &Path) -> Result<(), String> {
-    let entries = std::fs::read_dir(folder).map_err(|e| format!("{}: {}", folder.display(), e))?;
-    for entry in entries {
-        let name = entry.map_err(|e| format!("{}: {}", folder.display(), e))?.file_name().to_string_lossy().to_string();
-        let ours = (name.starts_with("compare_") && name.ends_with(".csv"))
-            || (name.starts_with("kit_tables.") && name.ends_with(".csv"))
-            || (name.starts_with("model_error_") && name.ends_with(".svg"));
-        if !ours {
-            return Err(format!("{} holds {}, which odrin report did not write, so it is not replaced; give another -o", folder.display(), name));
+    let ours = |path: &[String], is_folder: bool| match path {
+        [name] => {
+            !is_folder
+                && ((name.starts_with("compare_") && name.ends_with(".csv"))
+                    || (name.starts_with("kit_tables.") && name.ends_with(".csv"))
+                    || (name.starts_with("model_error_") && name.ends_with(".svg")))
         }
+        _ => false,
+    };
+    match crate::files::foreign_entry(folder, &ours).map_err(|e| format!("{}: {}", folder.display(), e))? {
+        None => Ok(()),
+        Some(entry) => Err(format!(
+            "{} holds {}, which odrin report did not write, so the folder is not replaced; move it or give another -o",
+            folder.display(),
+            entry.display()
+        )),
     }
-    Ok(())
 }
 
 /// The results folder of a findings file: `out/findings.md` keeps its
@@ -160,6 +167,46 @@ pub fn results_folder(output: &Path) -> Result<PathBuf, String> {
         return Err(format!("-o {}: give the findings file a name before .md, such as findings.md", output.display()));
     }
     Ok(output.with_extension(""))
+}
+
+/// Refuses a findings file that is one of the report's inputs or a file in a
+/// folder of nets, and a results folder that holds an input, because the
+/// report would replace them.
+pub fn keeps_inputs(output: &Path, cells: &Path, nets: &[PathBuf]) -> Result<(), String> {
+    let mut inputs = vec![cells.to_path_buf()];
+    inputs.extend(nets.iter().cloned());
+    let named: Vec<&Path> = inputs.iter().map(PathBuf::as_path).collect();
+    crate::files::not_an_input(output, &named)?;
+
+    // any file in a folder of nets, which may be the user's own
+    if let Ok(target) = output.canonicalize() {
+        for folder in nets.iter().filter(|path| path.is_dir()) {
+            let entries = std::fs::read_dir(folder).map_err(|e| format!("{}: {}", folder.display(), e))?;
+            for path in entries.filter_map(|entry| entry.ok().map(|e| e.path())) {
+                if path.canonicalize().is_ok_and(|source| source == target) {
+                    return Err(format!(
+                        "-o {}: that is a file of the net folder {}, which the findings would replace; give a file outside it",
+                        output.display(),
+                        folder.display()
+                    ));
+                }
+            }
+        }
+    }
+    let folder = results_folder(output)?;
+    if let Ok(place) = folder.canonicalize() {
+        for input in &inputs {
+            if input.canonicalize().is_ok_and(|source| source.starts_with(&place)) {
+                return Err(format!(
+                    "-o {}: its results folder {} holds the input {}, which the results would replace; give another file",
+                    output.display(),
+                    folder.display(),
+                    input.display()
+                ));
+            }
+        }
+    }
+    Ok(())
 }
 
 /// Checks the output places before any run, so that a run that cannot write
@@ -192,6 +239,12 @@ pub fn write(plan: &Plan, output: &Path, progress: &(dyn Fn(&str) + Sync)) -> Re
         let _ = std::fs::remove_dir_all(&staged);
     }
     result
+}
+
+/// The ngspice sessions of a plan: the kit tables at each corner, and each
+/// pair on each net at each corner.
+pub fn sessions(plan: &Plan) -> usize {
+    plan.corners.len() * (1 + plan.pairs.len() * plan.nets.len())
 }
 
 /// A count with its noun, plural where it is not one.
@@ -262,7 +315,7 @@ pub fn run(plan: &Plan, results: &Path, pictures: &str, progress: &(dyn Fn(&str)
             }
         }
     }
-    let scratch = RunFolder::new().map_err(|e| format!("run folder: {}", e))?;
+    let scratch = RunFolder::new().map_err(|e| e.to_string())?;
     let sta_folder = scratch.root.join("sta");
     let total = jobs.len();
     let finished = AtomicUsize::new(0);

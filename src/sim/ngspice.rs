@@ -92,16 +92,22 @@ impl RunFolder {
         SWEPT.call_once(|| crate::files::remove_stale_runs(&base, KEPT));
         let stamp = SystemTime::now().duration_since(UNIX_EPOCH).map(|d| d.as_nanos()).unwrap_or(0);
         let root = base.join(format!("{}-{}", std::process::id(), stamp));
-        fs::create_dir_all(&root)?;
+        fs::create_dir_all(&root).map_err(|e| named(&root, e))?;
         Ok(RunFolder { root })
     }
 
     pub fn worker(&self) -> io::Result<PathBuf> {
         let index = rayon::current_thread_index().map(|i| i + 1).unwrap_or(0);
         let folder = self.root.join(format!("w{}", index));
-        fs::create_dir_all(&folder)?;
+        fs::create_dir_all(&folder).map_err(|e| named(&folder, e))?;
         Ok(folder)
     }
+}
+
+/// An error of a run folder that names it, because the bare error of the
+/// system does not.
+fn named(folder: &Path, error: io::Error) -> io::Error {
+    io::Error::new(error.kind(), format!("cannot make the run folder {}: {}", folder.display(), error))
 }
 
 impl Drop for RunFolder {
