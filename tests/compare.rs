@@ -240,3 +240,31 @@ fn an_output_path_with_a_space_and_a_dollar() {
     assert!(folder.join("sta/net_tree2/hdll_tt_025C_1v80/run.tcl").is_file());
     let _ = std::fs::remove_dir_all(&parent);
 }
+
+#[test]
+fn a_net_name_of_300_characters() {
+    println!("odrin compare of net_ladder3 renamed to 300 characters, into the default output folder, with ngspice and sta at tt");
+    let folder = scratch("long_name");
+    let name = format!("u1/{}", "n".repeat(297));
+    let text_of = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/net_ladder3.spef")).unwrap();
+    std::fs::write(folder.join("long.spef"), text_of.replace("net_ladder3", &name)).unwrap();
+
+    // run in the scratch folder, where the default output and build/ go
+    let run = Command::new(env!("CARGO_BIN_EXE_odrin"))
+        .args(["compare", "--pair", PAIR, "--net", "long.spef", "--corner", "tt_025C_1v80"])
+        .current_dir(&folder)
+        .output()
+        .unwrap();
+    let said = text(&run);
+    println!("  {}", said.trim().lines().last().unwrap_or(""));
+    assert!(run.status.success(), "{}", said);
+    let cut = odrin::findings::compare::net_folder(&name);
+    assert_eq!(cut.len(), odrin::findings::compare::NET_FOLDER_LIMIT);
+    let output = folder.join(format!("compare_{}_inv_1", cut));
+    assert!(output.join("compare.csv").is_file(), "{}", said);
+    assert!(output.join("sta").join(&cut).join("hd_tt_025C_1v80/run.tcl").is_file());
+    let csv = std::fs::read_to_string(output.join("compare.csv")).unwrap();
+    assert!(csv.lines().nth(1).unwrap().starts_with(&format!("{},", name)), "the rows keep the whole name");
+    assert!(partial_folders(&folder).is_empty());
+    let _ = std::fs::remove_dir_all(&folder);
+}

@@ -288,13 +288,14 @@ fn a_small_report_agrees_with_its_own_results_and_a_fresh_simulation() {
         "--kit-points",
         "1",
         "--jobs",
-        "2",
+        "3",
         "-o",
         output.to_str().unwrap(),
     ]);
     let printed = text(&run);
     println!("{}", printed.lines().rev().take(4).collect::<Vec<_>>().join("\n"));
     assert!(run.status.success(), "{}", printed);
+    assert!(printed.contains("--jobs 3: the report has 2 ngspice sessions, so 2 run at once"), "one past the sessions is capped: {}", printed);
     assert!(printed.contains("[1/2]") && printed.contains("[2/2]"), "a progress line for every session");
     let findings = std::fs::read_to_string(&output).unwrap();
     let results = folder.join("findings");
@@ -370,8 +371,9 @@ fn a_small_report_agrees_with_its_own_results_and_a_fresh_simulation() {
         assert!(!said.contains("ngspice session"), "{}: refused before any simulation", what);
     }
 
-    // a second run replaces the first whole, and a folder with a stranger's file is left alone
-    assert!(odrin(&["report", "--cells", "tests/cases/cells_inv.txt", "--nets", "tests/cases/net_ladder3.spef", "--corner", "tt_025C_1v80", "--kit-points", "1", "-o", output.to_str().unwrap()]).status.success());
+    // a second run replaces the first whole, from the cache and with far more workers asked for than sessions, and a folder with a stranger's file is left alone
+    let again = odrin(&["report", "--cells", "tests/cases/cells_inv.txt", "--nets", "tests/cases/net_ladder3.spef", "--corner", "tt_025C_1v80", "--kit-points", "1", "--jobs", "100000", "-o", output.to_str().unwrap()]);
+    assert!(again.status.success() && text(&again).contains("2 sessions at once"), "{}", text(&again));
     std::fs::write(results.join("notes.txt"), "mine").unwrap();
     let kept = odrin(&["report", "--cells", "tests/cases/cells_inv.txt", "--nets", "tests/cases/net_ladder3.spef", "--corner", "tt_025C_1v80", "-o", output.to_str().unwrap()]);
     assert!(!kept.status.success() && text(&kept).contains("notes.txt"), "{}", text(&kept));
@@ -388,6 +390,12 @@ fn bad_input_fails_before_any_run_and_writes_nothing() {
     let no_driver = folder.join("no_driver.spef");
     let ladder = std::fs::read_to_string("tests/cases/net_ladder3.spef").unwrap();
     std::fs::write(&no_driver, ladder.replace("*P drv I", "*P drv O")).unwrap();
+    let nets = folder.join("nets");
+    std::fs::create_dir_all(&nets).unwrap();
+    std::fs::write(nets.join("a_ladder.spef"), &ladder).unwrap();
+    let island = ladder.replace("3 net_ladder3:2 ld0 44.05122440255877", "3 net_ladder3:2 net_ladder3:3 44.05").replace("3 ld0 6.10", "3 net_ladder3:3 6.10");
+    assert_ne!(island, ladder);
+    std::fs::write(nets.join("z_island.spef"), island.replace("net_ladder3", "net_island")).unwrap();
     let output = folder.join("findings.md");
     let out = output.to_str().unwrap();
     let dot_md = folder.join(".md");
@@ -398,6 +406,7 @@ fn bad_input_fails_before_any_run_and_writes_nothing() {
         (vec!["--cells", "tests/cases/cells_inv.txt", "--nets", "tests/cases/spef/truncated.spef", "-o", out], "truncated.spef"),
         (vec!["--cells", "tests/cases/cells_inv.txt", "--nets", "tests/fixtures/gcd/6_final.spef", "-o", out], "one net a file"),
         (vec!["--cells", "tests/cases/cells_inv.txt", "--nets", "tests/cases/no_such_folder", "-o", out], "no such folder or file"),
+        (vec!["--cells", "tests/cases/cells_inv.txt", "--nets", nets.to_str().unwrap(), "-o", out], "z_island.spef: net net_island: node ld0 has no resistive path"),
         (vec!["--cells", "tests/cases/cells_inv.txt", "--nets", "tests/cases/net_ladder3.spef", "-o", folder.to_str().unwrap()], "that is a folder"),
         (vec!["--cells", "tests/cases/cells_inv.txt", "--nets", "tests/cases/net_ladder3.spef", "-o", "build/findings.txt"], "ends in .md"),
         (vec!["--cells", "tests/cases/cells_inv.txt", "--nets", "tests/cases/net_ladder3.spef", "--slew-limit=-5", "-o", out], "--slew-limit"),
@@ -415,12 +424,13 @@ fn bad_input_fails_before_any_run_and_writes_nothing() {
         println!("  {}: {}", named, said.trim().lines().last().unwrap_or(""));
         assert!(!run.status.success(), "{:?} passed", all);
         assert!(said.contains(named), "{:?}: {}", all, said);
+        assert!(!said.contains("ngspice session"), "{:?}: refused before any run: {}", all, said);
         assert!(!output.exists() && !folder.join("findings").exists());
     }
     let names: Vec<String> = std::fs::read_dir(&folder).unwrap().map(|e| e.unwrap().file_name().to_string_lossy().to_string()).collect();
     let mut names = names;
     names.sort();
-    assert_eq!(names, ["empty", "no_driver.spef"], "nothing else is left behind");
+    assert_eq!(names, ["empty", "nets", "no_driver.spef"], "nothing else is left behind");
 
     // verify of a missing file and of a file with no slew table
     assert!(!odrin(&["report", "--verify", out]).status.success());

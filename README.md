@@ -38,8 +38,8 @@ Before any playback, the model is read and checked, and a model that fails is re
 | `odrin kit-tables [--corner CORNER\|all] [--points 1,3,5,7\|all] [--cells tests/cases/cells.txt]` | the twin pairs, their netlists and Liberty tables | the median error of delay and transition against each library's own tables, per library and per cell, and every point in `build/kit_tables.CORNER.csv` |
 | `odrin measure LOG` | a playback log | one `NAME_ratio = VALUE` line for every figure, used by the sign-off benches |
 | `odrin measure --path LOG` | a path log | one `path_error_pct = VALUE` line with the worst path error, used by the path benches |
-| `odrin compare --pair HD:HDLL --net NET.spef [--net NET2.spef ...] [--net-name NAME] [--ports ...] [--corner all\|LIST] [--q auto\|N] [--no-cache] [--sta-only] [-o FOLDER]` | the net, both twins, their netlists and the shipped Liberty of every corner | `compare.csv`, and the SPEF, Verilog, SDC and Tcl for `sta` of every net, twin and corner |
-| `odrin report --cells FILE --nets DIR\|FILE [--nets ...] -o NAME.md [--corner all\|LIST] [--slew-limit PS] [--kit-points 1,3,5,7\|all] [--jobs N] [--no-cache]` | the pairs, a folder of one-net SPEF files, the kit | `NAME.md`, the findings, and beside it the folder `NAME` with the compare and kit-table CSVs and a histogram SVG per pair |
+| `odrin compare --pair HD:HDLL --net NET.spef [--net NET2.spef ...] [--net-name NAME] [--ports ...] [--corner all\|LIST] [--q auto\|N] [--no-cache] [--sta-only] [-o FOLDER]` | the net, both twins, their netlists and the shipped Liberty of every corner | a folder (by default `compare_NET_PAIR`, or `compare_PAIR` for several nets) with `compare.csv`, and the SPEF, Verilog, SDC and Tcl for `sta` of every net, twin and corner |
+| `odrin report --cells tests/cases/cells.txt --nets DIR\|FILE [--nets ...] -o NAME.md [--corner all\|LIST] [--slew-limit PS] [--kit-points 1,3,5,7\|all] [--jobs N] [--no-cache]` | the pairs, a folder of one-net SPEF files, the kit | `NAME.md`, the findings, and beside it the folder `NAME` with the compare and kit-table CSVs and a histogram SVG per pair |
 | `odrin report --verify NAME.md` | the findings and the net that its slew table names | nothing; it fails when a fresh simulation disagrees with the findings |
 | `odrin pending-check` | `signoff/pending` | nothing; it fails when the open list breaks its rules |
 
@@ -87,9 +87,11 @@ The arc of a cell runs from its first input, in Liberty's pin order, that has a 
     target/release/odrin compare --pair sky130_fd_sc_hd__buf_4:sky130_fd_sc_hdll__buf_4 \
         --net tests/cases/net_branch3.spef -o build/compare/net_branch3
 
+Without `-o` the output goes into `compare_NET_PAIR` in the current folder (`compare_net_branch3_buf_4` here), or `compare_PAIR` for several nets.
+
 The net is reduced as `odrin reduce` does it (`--q auto` unless given). One deck per net and corner holds four instances, each twin driving the full net and the reduced model, and runs the held-out grid with both output edges in one ngspice session, cached as `odrin check` caches. Then `sta` times each twin at each corner with the shipped Liberty of that corner, once with `dmp_ceff_elmore` and once with `arnoldi`, and reads the arrival and slew at every load port from the simulated input. OpenSTA's `prima` calculator needs CCS output waveforms, which the shipped NLDM files lack, so it would fall back to `dmp_ceff_elmore` and is not run. The corners are those that both libraries ship, or the list given with `--corner`. With several `--net` options the nets are compared in one run and the worst departures are taken over all of them. The nets and corners run in parallel, one ngspice session each, and `RAYON_NUM_THREADS` bounds how many run at once. With buf_4 on net_branch3 at tt, one corner took 29 s in a run of `odrin compare --no-cache` on 2026-12-20.
 
-The output folder is written under a temporary name and renamed at the end, so a failed run leaves nothing and a new run replaces an old output whole. A folder that holds anything besides `compare.csv` and `sta` is not replaced, and the run stops before it starts. It holds `compare.csv` and a folder `sta/NET/TWIN_CORNER` (for example `sta/net_branch3/hdll_ss_n40C_1v44`) for each net, twin and corner:
+The output folder is written under a temporary name and renamed at the end, so a failed run leaves nothing and a new run replaces an old output whole. An existing folder is replaced only when every entry in it, at every level, is one that a compare writes, by name and by kind (a file where a file is written, a folder where a folder is). Otherwise the run stops before it starts, with the path of the first foreign entry, and nothing is removed. It holds `compare.csv` and a folder `sta/NET/TWIN_CORNER` (for example `sta/net_branch3/hdll_ss_n40C_1v44`) for each net, twin and corner. A net's folder name keeps the letters, digits, `_` and `-` of its name, and a name longer than 64 characters is cut to 47 and followed by `_` and a 16-digit hash of the whole name, so that the names built on it fit a file system:
 
 | File | Contents |
 |---|---|
@@ -120,9 +122,9 @@ For one net the command prints the table, and for every run the worst departure 
 
     target/release/odrin report --cells tests/cases/cells.txt --nets tests/cases -o build/report/findings.md
 
-`--nets` takes a folder, whose `.spef` files are read in name order (its subfolders are not), or a SPEF file, and may be given again. Each file must hold one net, because a routed design's SPEF would mean hundreds of nets; take such a net with `odrin compare --net-name`. Every file is read and every net checked before the first run, so a garbled file stops the report with its file and line and writes nothing. The sessions run in parallel, one ngspice run of one thread each in a run folder of its own, `--jobs N` bounds how many run at once (one a core by default), and a line is printed as each one starts and ends. ngspice results are cached in `build/cache` as `odrin compare` caches them, the kit tables too, and `--no-cache` runs everything again.
+`--nets` takes a folder, whose `.spef` files are read in name order (its subfolders are not), or a SPEF file, and may be given again. Each file must hold one net, because a routed design's SPEF would mean hundreds of nets; take such a net with `odrin compare --net-name`. Every file is read and every net checked before the first run, so a garbled file stops the report with its file and line and writes nothing. The sessions run in parallel, one ngspice run of one thread each in a run folder of its own, `--jobs N` bounds how many run at once (one a core by default, and never more than the sessions, which a line says when you ask for more), and a line is printed as each one starts and ends. ngspice results are cached in `build/cache` as `odrin compare` caches them, the kit tables too, and `--no-cache` runs everything again.
 
-`-o` names the findings file, which must end in `.md`. Its results go into the folder of the same name beside it: `compare_PAIR.csv` for each pair (the columns of `odrin compare`'s CSV, every net and corner), `kit_tables.CORNER.csv` for each corner and `model_error_PAIR.svg`, the histogram of each pair. The folder is written under a temporary name and renamed, then findings.md is written, so a failed report leaves neither. A results folder that holds anything else is not replaced. The findings are read back from the CSVs, and a missing or garbled CSV fails the report.
+`-o` names the findings file, which must end in `.md`. Its results go into the folder of the same name beside it: `compare_PAIR.csv` for each pair (the columns of `odrin compare`'s CSV, every net and corner), `kit_tables.CORNER.csv` for each corner and `model_error_PAIR.svg`, the histogram of each pair. The folder is written under a temporary name and renamed, then findings.md is written, so a failed report leaves neither. A results folder that holds anything else, or a folder under one of these names, is not replaced, and the message names the first such entry. An `-o` that names the cell list, a net file or any file in a `--nets` folder is refused, and so is one whose results folder holds an input, all before the first run. The findings are read back from the CSVs, and a missing or garbled CSV fails the report.
 
 | Section | What it says |
 |---|---|
@@ -142,7 +144,7 @@ The findings of the six generated nets and the five drawn nets of tests/cases an
 
 ## Nets
 
-The ports of a net are its `*CONN` entries. An instance pin (`*I`) of direction O drives and one of direction I loads, and a design port (`*P`) is the other way round. A net with a bidirectional entry or without a single driver needs `--ports`, whose names are separated by commas (a space after a comma is dropped). Every output is written under a temporary name and renamed, so a failed command leaves no partial file, and an `-o` that names a folder is refused before any work.
+The ports of a net are its `*CONN` entries. An instance pin (`*I`) of direction O drives and one of direction I loads, and a design port (`*P`) is the other way round. A net with a bidirectional entry or without a single driver needs `--ports`, whose names are separated by commas (a space after a comma is dropped). Every output is written under a temporary name and renamed, so a failed command leaves no partial file, and an `-o` that names a folder is refused before any work. A run that is interrupted (Ctrl-C or a kill) cannot clean up, and can leave a staged folder `.NAME.partial.PID` or a file `.NAME.PID.STAMP.tmp` beside its `-o`. A stale staged folder is removed when the same `-o` is given again, and the rest stay until you remove them. `find . -name '.*.partial.*' -o -name '.*.tmp'` lists them. When the standard output is closed early (`odrin report ... | head -2`), odrin stops printing, goes on to the end of its run as if nothing had happened, and exits with status 1 and a line on the error stream.
 
 The reader refuses what it cannot take with the file and line: an element number that a `*CAP`, `*RES` or `*INDUC` section gives twice, and a value outside the range below, which holds every on-chip wire and keeps the spread of conductances within what double precision can solve. A net with no `*CAP` section, or whose capacitors are all 0, has no delay to reduce and is refused by `reduce`, `info` and `compare`, which also refuse a load with no resistive path to the driver before `sta` or ngspice is started.
 
@@ -152,9 +154,9 @@ The reader refuses what it cannot take with the file and line: an element number
 | capacitance (each entry and a net's total) | 0 | 1e-9 F |
 | inductance | 0 | 1e-6 H |
 
-Each ngspice run works in a folder of its own under `build/runs` (under `$SIGNOFF_DIR/odrin-runs` in a sign-off bench), which it removes when it succeeds. A run that fails keeps its folder, marks it with a file named `kept` and names it in its message, and you remove it when you are done. A folder without the mark whose process is gone was left by a run that was stopped, and the next odrin process to start a run removes it. When `sta` fails, its files and its output are copied into such a kept folder (`sta.log`), because the folder that `odrin compare` stages goes with the failure.
+Each ngspice run works in a folder of its own under `build/runs` (under `$SIGNOFF_DIR/odrin-runs` in a sign-off bench), which it removes when it succeeds. A run folder that cannot be made is named in the message. A run that fails keeps its folder, marks it with a file named `kept` and names it in its message, and you remove it when you are done. A folder without the mark whose process is gone was left by a run that was stopped, and the next odrin process to start a run removes it. When `sta` fails, its files and its output are copied into such a kept folder (`sta.log`), because the folder that `odrin compare` stages goes with the failure.
 
-`tests/garbled.rs` feeds 245 garbled inputs, drawn with a fixed seed from the committed nets, Magic runs and a model, to `reduce`, `import` and `check`, and prints how many crashed, how many were refused without naming the file or a reason, how many left a file behind and how many were accepted where they must be refused. A case that fails stays in and stands on `signoff/pending` as `miss:test-garbled-NAME`.
+`tests/garbled.rs` feeds 245 garbled inputs, drawn with a fixed seed from the committed nets, Magic runs and a model, to `reduce`, `import` and `check`, and prints how many crashed, how many were refused without naming the file or a reason, how many left a file behind and how many were accepted where they must be refused. A case that fails stays in and stands on `signoff/pending` as `miss:test-garbled-NAME`. `tests/outputs.rs` does the same for outputs of `report` and `compare` that would replace the user's files (an `-o` over an input, a stranger's file or folder at any level of a folder that odrin replaces), and each must be refused before any run with every file left as it was. Its misses stand as `miss:test-outputs-NAME`.
 
 A net of a file with many nets is named with `--net` (`--net-name` in `odrin compare`, where `--net` names the file), by its name with or without the file's escapes (`resp_msg[6]` or `resp_msg\[6\]`) or by its index (`*175`).
 
@@ -246,6 +248,8 @@ The project is signed off by `signoff`, the sign-off tool that this project need
     target/release/odrin signoff-benches
     signoff run signoff/odrin.toml              # the fixed sample, as CI runs it
     signoff run signoff/odrin.toml -D set=full  # every net and pair
+
+The locked limits (`signoff/odrin.limits.toml`, and `signoff/ports.limits.toml` for the port Liberty) are copies of the shared lock, and `signoff run` fails when they differ from it. When the lock changes, copy it in from the project's root with `rsync -rl --exclude pending ../shared/lock/ .`.
 
 Each playback bench has three spec rows (stage delay, wire delay and slew error ratio, at most 1), judged at the three corners on decks that `signoff` runs itself with the kit's netlists. The sample set plays net_branch3 and net_m2_400u back with all six pairs, and the full set takes every net of the two tables above. A net that stands on `signoff/pending` as `miss:NET` is left out of the full set by `odrin signoff-benches`, and a miss of a sample net is refused. The `kit_tables` bench prints the median error of delay and of transition for each library, each at most 25% on plain netlists, at index positions 1, 3, 5 and 7 of each axis in the sample set and at all 49 points in the full set. A kit-table row that stands on `signoff/pending` as `miss:ROW-CORNER` (for example `miss:kit_hdll_transition-ss_n40C_1v44`) is left out at that corner in both sets, with the row's reason in the bench file, and is judged at the other corners. `odrin pending-check` refuses a `miss:` row whose net or row is still judged by either bench file, one at a corner that the two libraries do not both ship, and one that names neither. Three planted faults must be caught: a projection with a different left basis (`tests/faults/left_basis.patch`) must be refused by the passivity check, a lumped capacitor at the driver in place of the model (`tests/faults/lumped_driver.patch`) must fail the wire-delay row of net_m2_400u with the clkbuf_8 twins, and the hd and hdll columns of the slew table swapped in findings.md (`tests/faults/column_swap.patch`) must be refused by `odrin report --verify`. What is not met or not built yet stands in `signoff/pending`, which CI prints. CI runs `.ci/run`. The figures of the last full run are in `doc/results.md`.
 
