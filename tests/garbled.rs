@@ -259,6 +259,7 @@ fn reduce_cases() -> Vec<Case> {
             let old = s.lines[line].split_whitespace().last().unwrap().to_string();
             value_at(s, line, &format!("-{old}"))
         }),
+        ("minus-zero", 4, true, |s, r| value(s, r, "-0")),
         ("tiny-value", 2, false, |s, r| value(s, r, "1e-300")),
         ("zero-resistance", 2, false, |s, r| {
             let entries = s.entries("*RES");
@@ -373,6 +374,12 @@ fn reduce_cases() -> Vec<Case> {
             cases.push(reduce_case(name, source, what, text, &[], refuse));
         }
     }
+
+    // a zero capacitance of net_m1_100u written as -0
+    let drawn = &sources[7];
+    assert_eq!(drawn.lines[45], "19 net_m1_100u:17 0", "{} line 46", drawn.file);
+    let (what, text) = value_at(drawn, 45, "-0");
+    cases.push(reduce_case("reduce-minus-zero-line46".into(), drawn, what, text, &[], true));
 
     // empty and blank files
     let ladder = &sources[0];

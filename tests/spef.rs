@@ -1,8 +1,10 @@
 // SPEF reader and writer tests
 
 use std::path::{Path, PathBuf};
+use std::process::Command;
 use std::time::Instant;
 
+use odrin::model::red::RedFile;
 use odrin::net::generate::{self, TreeShape};
 use odrin::net::spef::{self, ConnKind, Direction, Spef};
 use odrin::net::{Coupling, Inductor, Net, Role};
@@ -314,7 +316,7 @@ fn bad_number_refused_with_line() {
     let message = parse_error(&net.replace("*D_NET n 0", "*D_NET n 0.1:0.2:0.3"));
     assert_eq!(message, "unit.spef:11: min:typ:max triplet '0.1:0.2:0.3' is not supported");
     let message = parse_error(&net.replace("2 n:1 u2:A 10", "2 n:1 u2:A -10"));
-    assert_eq!(message, "unit.spef:19: negative resistance '-10'");
+    assert_eq!(message, "unit.spef:19: resistance '-10' has a minus sign, but SPEF values of R, C and L are never negative");
     let message = parse_error(&net.replace("2 n:1 u2:A 10", "2 n:1 u2:A"));
     assert!(message.starts_with("unit.spef:19: bad *RES entry"), "{message}");
 }
@@ -608,7 +610,7 @@ fn values_outside_the_stated_range_refused() {
         (resistor("0.99e-6"), "unit.spef:19: resistance '0.99e-6' is 9.9e-7 ohm, outside the range"),
         (resistor("0"), "unit.spef:19: resistance '0' is 0 ohm, outside the range"),
         (capacitor("1.001e6"), "unit.spef:16: capacitance '1.001e6' is 1.001e-9 F, outside the range of 0 to 1e-9 F that odrin reads"),
-        (capacitor("-1"), "unit.spef:16: negative capacitance '-1'"),
+        (capacitor("-1"), "unit.spef:16: capacitance '-1' has a minus sign"),
         (net.replace("*D_NET n 0", "*D_NET n 2e6"), "unit.spef:11: capacitance '2e6' is 2e-9 F, outside the range"),
     ];
     for (text, expected) in cases {
@@ -618,6 +620,35 @@ fn values_outside_the_stated_range_refused() {
     let inductor = format!("{}*INDUC\n1 n:1 u2:A 2e-6\n*END\n", net.trim_end().trim_end_matches("*END"));
     let message = parse_error(&inductor);
     assert!(message.starts_with("unit.spef:21: inductance '2e-6' is 2e-6 H, outside the range of 0 to 1e-6 H"), "{message}");
+}
+
+#[test]
+fn values_with_a_minus_sign_are_refused_with_their_line() {
+    println!("-0, -0.0, -1e-15 and -0e0 as a *CAP value, a *RES value, an *INDUC value and the *D_NET total");
+    let net = star_net("n", &["*I u1:X O", "*I u2:A I"]);
+    let inductor = format!("{}*INDUC\n1 n:1 u2:A 1e-9\n*END\n", net.trim_end().trim_end_matches("*END"));
+    for token in ["-0", "-0.0", "-1e-15", "-0e0"] {
+        let places = [
+            (net.replace("1 n:1 1.0", &format!("1 n:1 {token}")), 16, "capacitance"),
+            (net.replace("2 n:1 u2:A 10", &format!("2 n:1 u2:A {token}")), 19, "resistance"),
+            (inductor.replace("u2:A 1e-9", &format!("u2:A {token}")), 21, "inductance"),
+            (net.replace("*D_NET n 0", &format!("*D_NET n {token}")), 11, "capacitance"),
+        ];
+        for (text, line, quantity) in places {
+            let message = parse_error(&text);
+            let expected = format!("unit.spef:{line}: {quantity} '{token}' has a minus sign, but SPEF values of R, C and L are never negative");
+            assert_eq!(message, expected);
+        }
+    }
+
+    // read a plus sign and a bare zero
+    println!("+0.5 and 0 as a *CAP value, +10 as a *RES value and +0 as the *D_NET total");
+    let signed = net.replace("1 n:1 1.0", "1 n:1 +0.5").replace("2 n:1 u2:A 10", "2 n:1 u2:A +10").replace("*D_NET n 0", "*D_NET n +0");
+    let read = parse(&signed);
+    let read = read.net("n").unwrap();
+    assert_eq!((read.capacitors[0].farads, read.resistors[1].ohms, read.total_capacitance), (0.5e-15, 10.0, 0.0));
+    let zero = parse(&format!("{net}{}", star_net("m", &["*I u3:X O", "*I u4:A I"]).replace("1 m:1 1.0", "1 m:1 0")));
+    assert_eq!(zero.net("m").unwrap().capacitors[0].farads, 0.0);
 }
 
 #[test]
@@ -659,4 +690,102 @@ fn port_names_lose_the_space_after_a_comma() {
     let stderr = String::from_utf8_lossy(&unknown.stderr);
     println!("  {}", stderr.trim());
     assert!(stderr.contains(&format!("{}: net net_ladder3: no node named 'ld9'", net.display())));
+}
+
+// Escaped names
+
+/// The path of a file in a scratch folder of its own, emptied first.
+fn scratch(folder: &str, name: &str) -> PathBuf {
+    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(folder);
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    folder.join(name)
+}
+
+#[test]
+fn a_net_name_with_an_escaped_space_reads_and_writes_back() {
+    println!("escaped_space.spef: net\\ a read as the net 'net a', written and read back");
+    let spef = spef::read(&case("escaped_space.spef")).unwrap_or_else(|e| panic!("{e}"));
+    let read = spef.net("net a").expect("net a");
+    assert_eq!(read.name, "net a");
+    assert_eq!(spef.net(r"net\ a").map(|n| n.line), Some(20));
+    let net = read.to_net(None).unwrap_or_else(|e| panic!("{e}"));
+    println!("  nodes {:?}, ports {:?}", net.nodes, port_list(&net));
+    assert_eq!(net.nodes, names(&["drv", "ld0", "net a:1", "net a:2"]));
+    assert_eq!(port_list(&net), vec![("drv".into(), Role::Driver), ("ld0".into(), Role::Load)]);
+    assert_eq!((net.resistors.len(), net.capacitors.len()), (3, 3));
+
+    // write it, escaped, and read it back to the same net
+    let text = spef::write(std::slice::from_ref(&net), "escaped_space");
+    for line in ["*D_NET net\\ a ", "\n1 net\\ a:1 ", "\n1 drv net\\ a:1 44.383102359704765\n"] {
+        assert!(text.contains(line), "missing {line:?} in\n{text}");
+    }
+    let again = spef::parse(&text, "written.spef").unwrap_or_else(|e| panic!("{e}\n{text}"));
+    let back = again.net("net a").expect("net a").to_net(None).unwrap_or_else(|e| panic!("{e}"));
+    println!("  read back: nodes {:?}", back.nodes);
+    assert_eq!(back, net);
+    assert_eq!(spef::write(&[back], "escaped_space"), text);
+}
+
+#[test]
+fn a_net_name_with_an_escaped_space_reduces_and_checks() {
+    println!("odrin reduce of escaped_space.spef, then odrin check of its model against it at tt_025C_1v80");
+    let binary = env!("CARGO_BIN_EXE_odrin");
+    let model = scratch("escaped-space", "net a.red");
+    let folder = model.parent().unwrap().to_path_buf();
+    let source = case("escaped_space.spef");
+    let run = Command::new(binary).arg("reduce").arg(&source).arg("-o").arg(&model).current_dir(&folder).output().unwrap();
+    println!("  {}", String::from_utf8_lossy(&run.stdout).lines().next().unwrap_or(""));
+    assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
+    let red = RedFile::read(&model).unwrap_or_else(|e| panic!("{e}"));
+    assert_eq!(red.net, "net a");
+
+    // play the model back against the net
+    let run = Command::new(binary)
+        .arg("check")
+        .arg(&model)
+        .arg("--against")
+        .arg(&source)
+        .args(["--corner", "tt_025C_1v80"])
+        .current_dir(&folder)
+        .output()
+        .unwrap();
+    let stdout = String::from_utf8_lossy(&run.stdout);
+    let summary: Vec<&str> = stdout.lines().filter(|l| l.starts_with("net ") || l.starts_with("worst") || l.starts_with("every")).collect();
+    println!("{}", summary.join("\n"));
+    assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
+    assert!(stdout.contains("net net a: 2 ports") && stdout.contains("every figure is within"), "{stdout}");
+    std::fs::remove_dir_all(&folder).unwrap();
+}
+
+#[test]
+fn a_lone_backslash_at_the_end_of_a_line_is_refused() {
+    println!("a backslash that escapes nothing at the end of a *CAP, *RES, *D_NET and *CONN line");
+    let net = star_net("n", &["*I u1:X O", "*I u2:A I"]);
+    let places = [
+        (net.replace("1 n:1 1.0", "1 n:1 1.0\\"), 16),
+        (net.replace("2 n:1 u2:A 10", "2 n:1 u2:A 10 \\"), 19),
+        (net.replace("*D_NET n 0", "*D_NET n\\"), 11),
+        (net.replace("*I u1:X O", "*I u1:X O\\\\\\"), 13),
+    ];
+    for (text, line) in places {
+        let message = parse_error(&text);
+        assert_eq!(message, format!("unit.spef:{line}: the line ends in a backslash that escapes nothing"));
+    }
+
+    // keep an escaped backslash at the end of a name
+    let kept = parse(&net.replace("u2:A", "u2:A\\\\"));
+    println!("  escaped backslash: {:?}", kept.net("n").unwrap().connections[1].name);
+    assert_eq!(kept.net("n").unwrap().connections[1].name, "u2:A\\");
+
+    // refuse it in odrin info with the file and line
+    let lone = scratch("lone-backslash", "lone.spef");
+    let text = std::fs::read_to_string(case("escaped_space.spef")).unwrap().replace(" 5.990129116592602\n", "\\\n");
+    std::fs::write(&lone, text).unwrap();
+    let run = Command::new(env!("CARGO_BIN_EXE_odrin")).arg("info").arg(&lone).output().unwrap();
+    let stderr = String::from_utf8_lossy(&run.stderr);
+    println!("  odrin info: {}", stderr.trim());
+    assert_eq!(run.status.code(), Some(1), "{stderr}");
+    assert!(stderr.starts_with(&format!("odrin: {}:26: the line ends in a backslash", lone.display())), "{stderr}");
+    std::fs::remove_dir_all(lone.parent().unwrap()).unwrap();
 }

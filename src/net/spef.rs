@@ -236,8 +236,11 @@ pub fn parse(text: &str, origin: &str) -> Result<Spef, SpefError> {
         batch.clear();
 
         let content = strip_comment(raw);
+        if dangling_backslash(content) {
+            return Err(reader.fail(DANGLING_BACKSLASH));
+        }
         tokens.clear();
-        tokens.extend(content.split_ascii_whitespace());
+        tokens.extend(Tokens::new(content));
         if !tokens.is_empty() {
             reader.take(content, &tokens)?;
         }
@@ -470,6 +473,53 @@ fn strip_comment(line: &str) -> &str {
         from = at + 1;
     }
     line
+}
+
+/// Tokens of a line, split at ASCII white space that no backslash escapes.
+enum Tokens<'a> {
+    Plain(std::str::SplitAsciiWhitespace<'a>),
+    Escaped { text: &'a str, at: usize },
+}
+
+impl<'a> Tokens<'a> {
+    fn new(text: &'a str) -> Tokens<'a> {
+        // split plainly unless the line holds a backslash
+        if text.as_bytes().contains(&b'\\') { Tokens::Escaped { text, at: 0 } } else { Tokens::Plain(text.split_ascii_whitespace()) }
+    }
+}
+
+impl<'a> Iterator for Tokens<'a> {
+    type Item = &'a str;
+
+    // ASCII white space never occurs inside a multi-byte UTF-8 sequence, so a
+    // token cut at white space or at the end of the text lies on char boundaries.
+    fn next(&mut self) -> Option<&'a str> {
+        let (text, at) = match self {
+            Tokens::Plain(split) => return split.next(),
+            Tokens::Escaped { text, at } => (*text, at),
+        };
+        let bytes = text.as_bytes();
+        while *at < bytes.len() && bytes[*at].is_ascii_whitespace() {
+            *at += 1;
+        }
+        if *at == bytes.len() {
+            return None;
+        }
+        let start = *at;
+        while *at < bytes.len() && !bytes[*at].is_ascii_whitespace() {
+            // step over the escaped byte, which may be white space
+            let step = if bytes[*at] == b'\\' { 2 } else { 1 };
+            *at = (*at + step).min(bytes.len());
+        }
+        Some(&text[start..*at])
+    }
+}
+
+const DANGLING_BACKSLASH: &str = "the line ends in a backslash that escapes nothing";
+
+/// Whether the text ends in a backslash that no other backslash escapes.
+fn dangling_backslash(text: &str) -> bool {
+    text.bytes().rev().take_while(|&b| b == b'\\').count() % 2 == 1
 }
 
 fn unescape(text: &str) -> String {
@@ -1086,10 +1136,15 @@ impl<'a> Reader<'a> {
         let read = |lines: &[(usize, &str)]| -> Result<Elements, SpefError> {
             let mut elements = Elements::default();
             for &(line, raw) in lines {
+                let content = strip_comment(raw);
+                if dangling_backslash(content) {
+                    return Err(reader.fail_at(line, DANGLING_BACKSLASH));
+                }
+
                 // take five tokens at most, which is already one too many for any element
                 let mut tokens = [""; 5];
                 let mut count = 0;
-                for token in strip_comment(raw).split_ascii_whitespace().take(tokens.len()) {
+                for token in Tokens::new(content).take(tokens.len()) {
                     tokens[count] = token;
                     count += 1;
                 }
@@ -1177,7 +1232,12 @@ impl<'a> Reader<'a> {
         Ok((number, a, b, value_si))
     }
 
+    /// Refuses a value with a minus sign, -0 among them, and one outside the range.
     fn in_range(&self, value: f64, token: &str, range: &ValueRange) -> Result<(), SpefError> {
+        if token.starts_with('-') {
+            let message = format!("{} {} has a minus sign, but SPEF values of R, C and L are never negative", range.quantity, shown(token));
+            return Err(self.fail(message));
+        }
         range.check(value, token).map_err(|message| self.fail(message))
     }
 
@@ -1855,5 +1915,32 @@ mod tests {
         assert_eq!(unescape(r"a\[3\]\.b"), "a[3].b");
         assert_eq!(escape("a.b[3]"), r"a\.b[3]");
         assert_eq!(split_delimiter(r"a\:b:c", ':'), (r"a\:b", Some("c")));
+    }
+
+    #[test]
+    fn tokens_split_at_white_space_that_no_backslash_escapes() {
+        let split = |text: &'static str| Tokens::new(text).collect::<Vec<_>>();
+        let cases: [(&str, &[&str]); 8] = [
+            (" 1  a:1\t0.5 ", &["1", "a:1", "0.5"]),
+            (r"1 net\ a:1 0.5", &["1", r"net\ a:1", "0.5"]),
+            ("*D_NET net\\\ta 0.1", &["*D_NET", "net\\\ta", "0.1"]),
+            (r"a\\ b", &[r"a\\", "b"]),
+            (r"a\\\ b", &[r"a\\\ b"]),
+            ("\\\u{e9}x y", &["\\\u{e9}x", "y"]),
+            (r"  \  ", &[r"\ "]),
+            (r"1 a:1 0.5\", &["1", "a:1", r"0.5\"]),
+        ];
+        for (text, expected) in cases {
+            println!("{text:?} splits into {expected:?}");
+            assert_eq!(split(text), expected, "{text:?}");
+        }
+
+        // find a backslash that escapes nothing at the end
+        for (text, dangling) in [(r"0.5\", true), (r"a\\", false), (r"a\\\", true), (r"a\ ", false), ("", false)] {
+            println!("{text:?} ends in a lone backslash: {dangling}");
+            assert_eq!(dangling_backslash(text), dangling, "{text:?}");
+        }
+        assert_eq!(unescape(r"net\ a:1"), "net a:1");
+        assert_eq!(escape("net a"), r"net\ a");
     }
 }
