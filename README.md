@@ -146,7 +146,7 @@ The findings of the six generated nets and the five drawn nets of tests/cases an
 
 The ports of a net are its `*CONN` entries. An instance pin (`*I`) of direction O drives and one of direction I loads, and a design port (`*P`) is the other way round. A net with a bidirectional entry or without a single driver needs `--ports`, whose names are separated by commas (a space after a comma is dropped). Every output is written under a temporary name and renamed, so a failed command leaves no partial file, and an `-o` that names a folder is refused before any work. A run that is interrupted (Ctrl-C or a kill) cannot clean up, and can leave a staged folder `.NAME.partial.PID` or a file `.NAME.PID.STAMP.tmp` beside its `-o`. A stale staged folder is removed when the same `-o` is given again, and the rest stay until you remove them. `find . -name '.*.partial.*' -o -name '.*.tmp'` lists them. When the standard output is closed early (`odrin report ... | head -2`), odrin stops printing, goes on to the end of its run as if nothing had happened, and exits with status 1 and a line on the error stream.
 
-The reader refuses what it cannot take with the file and line: an element number that a `*CAP`, `*RES` or `*INDUC` section gives twice, and a value outside the range below, which holds every on-chip wire and keeps the spread of conductances within what double precision can solve. A net with no `*CAP` section, or whose capacitors are all 0, has no delay to reduce and is refused by `reduce`, `info` and `compare`, which also refuse a load with no resistive path to the driver before `sta` or ngspice is started.
+The reader refuses what it cannot take with the file and line: an element number that a `*CAP`, `*RES` or `*INDUC` section gives twice, a value of R, C or L with a minus sign (`-0` too, since no SPEF value of these is negative), a line that ends in a backslash that escapes nothing, and a value outside the range below, which holds every on-chip wire and keeps the spread of conductances within what double precision can solve. A net with no `*CAP` section, or whose capacitors are all 0, has no delay to reduce and is refused by `reduce`, `info` and `compare`, which also refuse a load with no resistive path to the driver before `sta` or ngspice is started.
 
 | Value | Least | Most |
 |---|---|---|
@@ -156,9 +156,9 @@ The reader refuses what it cannot take with the file and line: an element number
 
 Each ngspice run works in a folder of its own under `build/runs` (under `$SIGNOFF_DIR/odrin-runs` in a sign-off bench), which it removes when it succeeds. A run folder that cannot be made is named in the message. A run that fails keeps its folder, marks it with a file named `kept` and names it in its message, and you remove it when you are done. A folder without the mark whose process is gone was left by a run that was stopped, and the next odrin process to start a run removes it. When `sta` fails, its files and its output are copied into such a kept folder (`sta.log`), because the folder that `odrin compare` stages goes with the failure.
 
-`tests/garbled.rs` feeds 245 garbled inputs, drawn with a fixed seed from the committed nets, Magic runs and a model, to `reduce`, `import` and `check`, and prints how many crashed, how many were refused without naming the file or a reason, how many left a file behind and how many were accepted where they must be refused. A case that fails stays in and stands on `signoff/pending` as `miss:test-garbled-NAME`. `tests/outputs.rs` does the same for outputs of `report` and `compare` that would replace the user's files (an `-o` over an input, a stranger's file or folder at any level of a folder that odrin replaces), and each must be refused before any run with every file left as it was. Its misses stand as `miss:test-outputs-NAME`.
+`tests/garbled.rs` feeds 250 garbled inputs, drawn with a fixed seed from the committed nets, Magic runs and a model, to `reduce`, `import` and `check`, and prints how many crashed, how many were refused without naming the file or a reason, how many left a file behind and how many were accepted where they must be refused. A case that fails stays in and stands on `signoff/pending` as `miss:test-garbled-NAME`. `tests/outputs.rs` does the same for outputs of `report` and `compare` that would replace the user's files (an `-o` over an input, a stranger's file or folder at any level of a folder that odrin replaces), and each must be refused before any run with every file left as it was. Its misses stand as `miss:test-outputs-NAME`.
 
-A net of a file with many nets is named with `--net` (`--net-name` in `odrin compare`, where `--net` names the file), by its name with or without the file's escapes (`resp_msg[6]` or `resp_msg\[6\]`) or by its index (`*175`).
+A net of a file with many nets is named with `--net` (`--net-name` in `odrin compare`, where `--net` names the file), by its name with or without the file's escapes (`resp_msg[6]` or `resp_msg\[6\]`) or by its index (`*175`). An escaped space belongs to the name, so `net\ a` is the net `net a`, and it is written back escaped.
 
 The nets of the benches are generated by `tests/cases/generate.sh` with fixed seeds, and taken from the gcd design's routed SPEF. Each section's R and C are jittered by up to 10% around the values given, which follow sky130A's Magic rules for minimum-width met1 and met2 (0.89 ohm/um, 0.08 to 0.17 fF/um).
 
