@@ -109,6 +109,20 @@ pub fn foreign_entry(folder: &Path, ours: &dyn Fn(&[String], bool) -> bool) -> i
     walk(folder, &mut Vec::new(), ours)
 }
 
+/// Refuses to replace a folder that holds an entry which `command` did not
+/// write there, and names the first one.
+pub fn holds_only_own(folder: &Path, command: &str, ours: &dyn Fn(&[String], bool) -> bool) -> Result<(), String> {
+    match foreign_entry(folder, ours).map_err(|e| format!("{}: {}", folder.display(), e))? {
+        None => Ok(()),
+        Some(entry) => Err(format!(
+            "{} holds {}, which {} did not write, so the folder is not replaced; move it or give another -o",
+            folder.display(),
+            entry.display(),
+            command
+        )),
+    }
+}
+
 /// Puts the staged folder in place of `folder`, so that a reader never finds
 /// a half-written output. An old folder is moved aside first and put back
 /// when the staged one cannot take its place.

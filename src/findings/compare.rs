@@ -41,14 +41,7 @@ pub fn replaceable(folder: &Path) -> Result<(), String> {
         }
         _ => false,
     };
-    match crate::files::foreign_entry(folder, &ours).map_err(|e| format!("{}: {}", folder.display(), e))? {
-        None => Ok(()),
-        Some(entry) => Err(format!(
-            "{} holds {}, which odrin compare did not write, so the folder is not replaced; move it or give another -o",
-            folder.display(),
-            entry.display()
-        )),
-    }
+    crate::files::holds_only_own(folder, "odrin compare", &ours)
 }
 
 /// Stage delay, wire delay and load-pin slew of one figure set, in seconds.
