@@ -992,8 +992,7 @@ fn report_findings(args: ReportArgs) -> Result<(), String> {
 
     // workers, no more than the sessions
     let sessions = runs::sessions(&plan);
-    let cores = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1);
-    let workers = args.jobs.unwrap_or(cores).min(sessions);
+    let workers = args.jobs.unwrap_or_else(rayon::current_num_threads).min(sessions);
     if let Some(asked) = args.jobs.filter(|&asked| asked > sessions) {
         say!("report: --jobs {}: the report has {}, so {} run at once", asked, runs::count(sessions, "ngspice session"), workers);
     }
