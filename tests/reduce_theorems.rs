@@ -639,7 +639,7 @@ fn elmore_of_a_mesh_matches_the_admittance_moments() {
         &[(0, 2e-15), (1, 3e-15), (2, 4e-15), (3, 5e-15)],
         &[("drv", 0), ("ld0", 3), ("ld1", 2)],
     );
-    mesh.couplings.push(Coupling { node: 1, other: "aggressor".into(), farads: 1.5e-15 });
+    mesh.couplings.push(Coupling { node: 1, other: "aggressor".into(), far: None, farads: 1.5e-15 });
     let load = 6e-15;
     let delay = moments::elmore(&mesh, load).unwrap();
 
@@ -756,7 +756,7 @@ fn garbled_nets_are_refused() {
     n.capacitors[2].farads = -1e-15;
     cases.push((n, "must be finite and not negative"));
     let mut n = good();
-    n.couplings.push(Coupling { node: 1, other: "victim".into(), farads: f64::INFINITY });
+    n.couplings.push(Coupling { node: 1, other: "victim".into(), far: None, farads: f64::INFINITY });
     cases.push((n, "coupling capacitor 1 from n1 to net victim"));
     let mut n = good();
     n.inductors.push(Inductor { a: 1, b: 2, henries: -1e-9 });

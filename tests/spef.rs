@@ -137,7 +137,7 @@ fn coupling_capacitors_keep_the_other_net() {
     let clk = spef.net("clk").unwrap().to_net(None).unwrap();
     let node = clk.node_index("clk:2").unwrap();
     println!("clk couplings: {:?}", clk.couplings);
-    assert_eq!(clk.couplings, vec![Coupling { node, other: "ctrl.state[1]".into(), farads: 6e-16 }]);
+    assert_eq!(clk.couplings, vec![Coupling { node, other: "ctrl.state[1]".into(), far: Some("ctrl.state[1]:3".into()), farads: 6e-16 }]);
 
     // take one written with the other net's node first
     let state = spef.net("ctrl.state[1]").unwrap();
@@ -149,6 +149,7 @@ fn coupling_capacitors_keep_the_other_net() {
     assert_eq!(net.couplings.len(), 1);
     assert_eq!(net.nodes[net.couplings[0].node], "ctrl.state[1]:3");
     assert_eq!(net.couplings[0].other, "clk");
+    assert_eq!(net.couplings[0].far.as_deref(), Some("clk:2"));
     assert_eq!(net.capacitors.len(), 4);
     assert!((net.total_capacitance() - 5.1e-15).abs() < 1e-27);
 }
@@ -483,8 +484,8 @@ fn write_reads_back_to_the_same_values() {
     rename_port(&mut tree, 1, "ld0.pin[2]");
     rename_port(&mut tree, 2, "tree_ld1");
     rename_port(&mut tree, 3, "tree_ld2");
-    tree.couplings.push(Coupling { node: 2, other: "aggressor".into(), farads: 1.25e-16 });
-    tree.couplings.push(Coupling { node: 5, other: "victim_b".into(), farads: 7.1e-17 });
+    tree.couplings.push(Coupling { node: 2, other: "aggressor".into(), far: None, farads: 1.25e-16 });
+    tree.couplings.push(Coupling { node: 5, other: "victim_b".into(), far: None, farads: 7.1e-17 });
     let mut line = generate::ladder("line", 3, 80.0, 5e-15, 13).unwrap();
     rename_port(&mut line, 0, "line_in");
     rename_port(&mut line, 1, "line_out");

@@ -508,7 +508,7 @@ pub fn to_net(extraction: &Extraction, networks: &Networks, name: &str, ports: &
     let capacitors = (0..nodes.len()).map(|i| Capacitor { node: i, farads: grounded * share[i] }).collect();
     let mut couplings = Vec::new();
     for (other, farads) in &others {
-        couplings.extend((0..nodes.len()).filter(|&i| share[i] > 0.0).map(|i| Coupling { node: i, other: other.clone(), farads: farads * share[i] }));
+        couplings.extend((0..nodes.len()).filter(|&i| share[i] > 0.0).map(|i| Coupling { node: i, other: other.clone(), far: None, farads: farads * share[i] }));
     }
 
     let ports = ports

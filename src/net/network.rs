@@ -38,10 +38,13 @@ pub struct Capacitor {
     pub farads: f64,
 }
 
+/// A coupling capacitor from a node of this net to a node of the net
+/// `other`, which the source names where it can (`far`).
 #[derive(Debug, Clone, PartialEq)]
 pub struct Coupling {
     pub node: usize,
     pub other: String,
+    pub far: Option<String>,
     pub farads: f64,
 }
 

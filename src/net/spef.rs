@@ -1513,7 +1513,7 @@ impl SpefNet {
         for c in &self.capacitors {
             let node = table.intern(&c.node);
             match &c.coupled {
-                Some(other) => couplings.push(Coupling { node, other: other.net.clone(), farads: c.farads }),
+                Some(other) => couplings.push(Coupling { node, other: other.net.clone(), far: Some(other.node.clone()), farads: c.farads }),
                 None => capacitors.push(Capacitor { node, farads: c.farads }),
             }
         }
@@ -1604,11 +1604,23 @@ pub fn write(nets: &[Net], design: &str) -> String {
         }
     }
 
-    for net in nets {
-        let names = written_names(net);
+    // name the far node of a coupling as its own net is written
+    let written: Vec<Vec<String>> = nets.iter().map(written_names).collect();
+    let mut far_names: HashMap<(&str, &str), &str> = HashMap::new();
+    for (net, names) in nets.iter().zip(&written) {
+        for (node, name) in net.nodes.iter().zip(names) {
+            far_names.insert((net.name.as_str(), node.as_str()), name.as_str());
+        }
+    }
+    let far = |c: &Coupling| match &c.far {
+        Some(node) => far_names.get(&(c.other.as_str(), node.as_str())).map(|n| n.to_string()).unwrap_or_else(|| escape(node)),
+        None => escape(&c.other),
+    };
+
+    for (net, names) in nets.iter().zip(&written) {
         let connections: Vec<String> =
             net.ports.iter().map(|port| format!("*P {} {}", names[port.node], port_direction(port.role))).collect();
-        write_net(&mut out, net, &escape(&net.name), &names, &connections, false);
+        write_net(&mut out, net, &escape(&net.name), names, &connections, Some(&far));
     }
     out
 }
@@ -1668,7 +1680,7 @@ pub fn write_driven(
     }
     let mut connections = vec![format!("*I {} O", names[renamed.ports[0].node])];
     connections.extend(renamed.loads().iter().map(|port| format!("*P {} O", names[port.node])));
-    write_net(&mut out, &renamed, name, &names, &connections, true);
+    write_net(&mut out, &renamed, name, &names, &connections, None);
     Ok(out)
 }
 
@@ -1699,7 +1711,7 @@ fn write_net(
     net_name: &str,
     names: &[String],
     connections: &[String],
-    ground_couplings: bool,
+    far: Option<&dyn Fn(&Coupling) -> String>,
 ) {
     out.push_str(&format!("\n*D_NET {net_name} {}\n", decimal_text(net.total_capacitance(), FEMTO)));
 
@@ -1718,15 +1730,9 @@ fn write_net(
         }
         for c in &net.couplings {
             id += 1;
-            if ground_couplings {
-                out.push_str(&format!("{id} {} {}\n", names[c.node], decimal_text(c.farads, FEMTO)));
-            } else {
-                out.push_str(&format!(
-                    "{id} {} {} {}\n",
-                    names[c.node],
-                    escape(&c.other),
-                    decimal_text(c.farads, FEMTO)
-                ));
+            match far {
+                None => out.push_str(&format!("{id} {} {}\n", names[c.node], decimal_text(c.farads, FEMTO))),
+                Some(far) => out.push_str(&format!("{id} {} {} {}\n", names[c.node], far(c), decimal_text(c.farads, FEMTO))),
             }
         }
     }
@@ -1860,7 +1866,7 @@ mod tests {
         net.resistors =
             vec![Resistor { a: driver, b: middle, ohms: 40.0 }, Resistor { a: middle, b: load, ohms: 60.0 }];
         net.capacitors = vec![Capacitor { node: middle, farads: 2e-15 }];
-        net.couplings = vec![Coupling { node: load, other: "victim".to_string(), farads: 5e-16 }];
+        net.couplings = vec![Coupling { node: load, other: "victim".to_string(), far: None, farads: 5e-16 }];
         net.ports = vec![
             Port { name: "u1/_7_:X".to_string(), node: driver, role: Role::Driver },
             Port { name: "col\\[2\\]:A".to_string(), node: load, role: Role::Load },
