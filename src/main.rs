@@ -151,8 +151,12 @@ struct NetChoice {
 #[derive(Args)]
 struct ReduceArgs {
     spef: PathBuf,
-    #[command(flatten)]
-    choice: NetChoice,
+    /// Net of the SPEF file (needed when the file holds several); give it again to reduce a group of nets together
+    #[arg(long)]
+    net: Vec<String>,
+    /// SPEF nodes of the ports, the driver first (one net only)
+    #[arg(long, value_delimiter = ',', value_parser = port_name)]
+    ports: Option<Vec<String>>,
     /// Number of Krylov blocks, 2 to 8, or auto
     #[arg(long, default_value = "auto")]
     q: String,
@@ -398,13 +402,44 @@ fn order_request(text: &str) -> Result<OrderRequest, String> {
 fn reduce(args: ReduceArgs) -> Result<(), String> {
     odrin::files::output_file(&args.output, "NAME.red")?;
     odrin::files::not_an_input(&args.output, &[&args.spef])?;
-    let net = read_net(&args.spef, &args.choice, "--net")?;
-    let model = red::build(&net, &args.spef.display().to_string(), order_request(&args.q)?, args.s0, args.fit_slew * 1e-12)
+    let order = order_request(&args.q)?;
+    let net = match &args.net[..] {
+        [] | [_] => read_net(&args.spef, &NetChoice { net: args.net.first().cloned(), ports: args.ports.clone() }, "--net")?,
+        names => {
+            if args.ports.is_some() {
+                return Err("--ports names the ports of one net, and a group takes every net's driver and loads from the file".into());
+            }
+            read_group(&args.spef, names)?
+        }
+    };
+    let model = red::build(&net, &args.spef.display().to_string(), order, args.s0, args.fit_slew * 1e-12)
         .map_err(|e| format!("{}: {}", args.spef.display(), e))?;
     model.write(&args.output).map_err(|e| e.to_string())?;
     print_model(&model);
     say!("wrote {}", args.output.display());
     Ok(())
+}
+
+/// The named nets of a SPEF file as one group, with how much coupling it
+/// keeps and grounds printed.
+fn read_group(path: &Path, names: &[String]) -> Result<Net, String> {
+    let origin = path.display().to_string();
+    let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {}", origin, e))?;
+    let file = spef::parse(&text, &origin).map_err(|e| e.to_string())?;
+    drop(text);
+    let mut nets = Vec::with_capacity(names.len());
+    for name in names {
+        nets.push(pick_net(&file, &origin, &NetChoice { net: Some(name.clone()), ports: None }, "--net")?);
+    }
+    let group = odrin::net::group::group(&nets).map_err(|e| format!("{}: {}", origin, e))?;
+    say!(
+        "group {}: {} nets, {:.4} fF of coupling kept between them, {:.4} fF to other nets grounded",
+        group.net.name,
+        nets.len(),
+        group.kept * 1e15,
+        group.grounded * 1e15
+    );
+    Ok(group.net)
 }
 
 /// Reads and checks the net as `reduce` does, and stops there.
@@ -434,8 +469,12 @@ fn print_model(model: &RedFile) {
         say!("  {} vectors deflated", model.deflated);
     }
     say!("  total capacitance {:.3} fF", model.total_capacitance * 1e15);
+    if let Some(coupling) = model.coupling {
+        say!("  coupling {:.4} fF kept between the nets, {:.4} fF to other nets grounded", coupling.kept * 1e15, coupling.grounded * 1e15);
+    }
+    let held = if model.coupling.is_some() { ", the other drivers held" } else { "" };
     for entry in &model.elmore {
-        say!("  Elmore delay to {} {:.3} ps (no load)", entry.load, entry.seconds * 1e12);
+        say!("  Elmore delay to {} {:.3} ps (no load{})", entry.load, entry.seconds * 1e12, held);
     }
 }
 
@@ -444,6 +483,13 @@ fn check(args: CheckArgs) -> Result<(), String> {
     let (model, net, label) = match (&args.red, &args.against) {
         (Some(path), Some(spef_path)) => {
             let model = RedFile::read(path).map_err(|e| e.to_string())?;
+            if model.coupling.is_some() {
+                return Err(format!(
+                    "{}: the model is of the group {}, and odrin check plays back one net with its coupling grounded; reduce one net for it",
+                    path.display(),
+                    model.net
+                ));
+            }
             let net = read_net(spef_path, &args.choice, "--net")?;
             let pairing = |e: String| format!("{} against {}: {}", path.display(), spef_path.display(), e);
             if model.net != net.name {

@@ -43,6 +43,17 @@ pub struct RedPort {
     /// driver or load
     pub role: String,
     pub node: String,
+    /// The port's own net, in the model of a group.
+    #[serde(default, skip_serializing_if = "String::is_empty")]
+    pub net: String,
+}
+
+/// The coupling of a group's model: kept between its nets and grounded to
+/// nets outside it, in farads.
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+pub struct GroupCoupling {
+    pub kept: f64,
+    pub grounded: f64,
 }
 
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
@@ -78,6 +89,8 @@ pub struct RedFile {
     pub total_capacitance: f64,
     pub fit_slew: f64,
     pub order_frequencies: Vec<f64>,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub coupling: Option<GroupCoupling>,
 }
 
 pub fn rows(matrix: &DMatrix<f64>) -> Vec<Vec<f64>> {
@@ -160,8 +173,10 @@ impl RedFile {
         if self.format != FORMAT {
             return Err(RedError(format!("format {} is not the supported {}", self.format, FORMAT)));
         }
-        if self.ports.len() < 2 || self.ports[0].role != "driver" || self.ports[1..].iter().any(|p| p.role != "load") {
-            return Err(RedError("the ports must be one driver followed by loads".into()));
+        let nets = self.nets()?;
+        let grouped = self.ports.iter().any(|p| !p.net.is_empty());
+        if grouped != self.coupling.is_some() || (grouped && nets.len() < 2) {
+            return Err(RedError("a model of a group names the net of every port and its coupling, and a model of one net neither".into()));
         }
         for (name, rows) in [("g", &self.g), ("c", &self.c), ("b", &self.b)] {
             if rows.len() != self.order {
@@ -171,10 +186,38 @@ impl RedFile {
         self.g_matrix()?;
         self.c_matrix()?;
         self.b_matrix()?;
-        if self.elmore.len() != self.ports.len() - 1 {
+        if self.elmore.len() != self.ports.len() - nets.len() {
             return Err(RedError("the Elmore list does not match the loads".into()));
         }
         self.check_moments()
+    }
+
+    /// The ports of each net, driver first: all of them for a model of one
+    /// net, and each run of one net's ports in a model of a group.
+    pub fn nets(&self) -> Result<Vec<(String, std::ops::Range<usize>)>, RedError> {
+        let mut nets: Vec<(String, std::ops::Range<usize>)> = Vec::new();
+        for (k, port) in self.ports.iter().enumerate() {
+            match nets.last_mut() {
+                Some((name, range)) if *name == port.net => range.end = k + 1,
+                _ => {
+                    if nets.iter().any(|(name, _)| *name == port.net) {
+                        return Err(RedError(format!("the ports of net {} are not one after another", port.net)));
+                    }
+                    nets.push((port.net.clone(), k..k + 1));
+                }
+            }
+        }
+        for (name, range) in &nets {
+            let ports = &self.ports[range.clone()];
+            if ports.len() < 2 || ports[0].role != "driver" || ports[1..].iter().any(|p| p.role != "load") {
+                let which = if name.is_empty() { String::new() } else { format!(" of net {name}") };
+                return Err(RedError(format!("the ports{which} must be one driver followed by loads")));
+            }
+        }
+        if nets.is_empty() {
+            return Err(RedError("the ports must be one driver followed by loads".into()));
+        }
+        Ok(nets)
     }
 
     /// Checks the stored moments against G-hat, C-hat and B-hat and the
@@ -271,7 +314,7 @@ pub fn build(net: &Net, source: &str, order: OrderRequest, s0: f64, fit_slew: f6
             };
             Ok((q, criterion, frequencies, reduction))
         },
-        || system.elmore(0.0, "Elmore delay"),
+        || if net.is_group() { reduce::sparse::group_elmore(net, 0.0, "Elmore delay") } else { system.elmore(0.0, "Elmore delay") },
     );
     let (q, criterion, frequencies, reduction) = reduced.map_err(context)?;
     let elmore: Vec<f64> = elmore.map_err(context)?.into_iter().map(|d| d * reduce::mna::SECONDS_PER_TIME_UNIT).collect();
@@ -281,6 +324,9 @@ pub fn build(net: &Net, source: &str, order: OrderRequest, s0: f64, fit_slew: f6
     let full = moments::system_moments(&system, count).map_err(context)?;
     let model = moments::block_moments(&reduction.g, &reduction.c, &reduction.b, count).map_err(context)?;
 
+    let members = net.members();
+    let owner = |k: usize| if net.is_group() { members.iter().find(|m| m.ports.contains(&k)).map(|m| m.name.clone()).unwrap_or_default() } else { String::new() };
+    let loads: Vec<&crate::net::Port> = members.iter().flat_map(|m| &net.ports[m.ports.start + 1..m.ports.end]).collect();
     let red = RedFile {
         format: FORMAT,
         source: source.to_string(),
@@ -288,11 +334,8 @@ pub fn build(net: &Net, source: &str, order: OrderRequest, s0: f64, fit_slew: f6
         ports: net
             .ports
             .iter()
-            .map(|p| RedPort {
-                name: p.name.clone(),
-                role: p.role.name().to_string(),
-                node: net.nodes[p.node].clone(),
-            })
+            .enumerate()
+            .map(|(k, p)| RedPort { name: p.name.clone(), role: p.role.name().to_string(), node: net.nodes[p.node].clone(), net: owner(k) })
             .collect(),
         q,
         q_criterion: criterion,
@@ -305,10 +348,14 @@ pub fn build(net: &Net, source: &str, order: OrderRequest, s0: f64, fit_slew: f6
         b: rows(&reduction.b),
         moments_full: full.iter().map(rows).collect(),
         moments_model: model.iter().map(rows).collect(),
-        elmore: net.loads().iter().zip(elmore).map(|(p, seconds)| Elmore { load: p.name.clone(), seconds }).collect(),
+        elmore: loads.iter().zip(elmore).map(|(p, seconds)| Elmore { load: p.name.clone(), seconds }).collect(),
         total_capacitance: net.total_capacitance(),
         fit_slew,
         order_frequencies: frequencies,
+        coupling: net.is_group().then(|| GroupCoupling {
+            kept: net.bridges.iter().fold(0.0, |sum, b| sum + b.farads),
+            grounded: net.couplings.iter().fold(0.0, |sum, c| sum + c.farads),
+        }),
     };
 
     // refuse a model that would be refused on read

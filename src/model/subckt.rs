@@ -10,7 +10,8 @@ pub fn spice_number(value: f64) -> String {
 }
 
 /// The full net as a subcircuit whose pins are the ports in order.
-/// Coupling capacitors are grounded, as in the MNA of the net.
+/// Coupling capacitors to other nets are grounded, as in the MNA of the net,
+/// and those between the nets of a group stand between their nodes.
 pub fn full_net(net: &Net, name: &str) -> String {
     let mut text = String::new();
     let pins: Vec<String> = net.ports.iter().map(|p| format!("n{}", p.node)).collect();
@@ -30,6 +31,10 @@ pub fn full_net(net: &Net, name: &str) -> String {
     for c in &net.couplings {
         count += 1;
         text.push_str(&format!("C{} n{} 0 {}\n", count, c.node, spice_number(c.farads)));
+    }
+    for c in &net.bridges {
+        count += 1;
+        text.push_str(&format!("C{} n{} n{} {}\n", count, c.a, c.b, spice_number(c.farads)));
     }
 
     // inductors

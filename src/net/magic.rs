@@ -518,7 +518,7 @@ pub fn to_net(extraction: &Extraction, networks: &Networks, name: &str, ports: &
         .collect();
     let runs = pieces.iter().filter(|p| p.4 > 0).count();
     let sections = pieces.iter().map(|p| p.4).sum();
-    let net = Net { name: name.to_string(), nodes: std::mem::take(&mut nodes), resistors, capacitors, couplings, inductors: Vec::new(), ports };
+    let net = Net { name: name.to_string(), nodes: std::mem::take(&mut nodes), resistors, capacitors, couplings, ports, ..Net::default() };
     net.validate().map_err(|e| res_fail(None, e.to_string()))?;
     Ok((net, Spread { substrate: grounded, coupled, length: total, runs, sections }))
 }

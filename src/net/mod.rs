@@ -1,6 +1,7 @@
 pub mod generate;
+pub mod group;
 pub mod magic;
 pub mod network;
 pub mod spef;
 
-pub use network::{Capacitor, Coupling, Inductor, Net, NetError, Port, Resistor, Role};
+pub use network::{Bridge, Capacitor, Coupling, Inductor, Member, Net, NetError, Port, Resistor, Role};

@@ -1,6 +1,7 @@
 // Net type
 
 use std::fmt;
+use std::ops::Range;
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Role {
@@ -48,6 +49,22 @@ pub struct Coupling {
     pub farads: f64,
 }
 
+/// A coupling capacitor between two nodes of a group of nets.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Bridge {
+    pub a: usize,
+    pub b: usize,
+    pub farads: f64,
+}
+
+/// One net of a group: its name and the ranges of its nodes and ports.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Member {
+    pub name: String,
+    pub nodes: Range<usize>,
+    pub ports: Range<usize>,
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct Inductor {
     pub a: usize,
@@ -56,6 +73,9 @@ pub struct Inductor {
 }
 
 /// One extracted net in SI units. The first port drives, the others load.
+/// A group of nets reduced together is held the same way: its members lie
+/// one after another in the nodes and ports, each with its driver first, and
+/// the coupling capacitors between them are its bridges.
 #[derive(Debug, Clone, Default, PartialEq)]
 pub struct Net {
     pub name: String,
@@ -65,6 +85,9 @@ pub struct Net {
     pub couplings: Vec<Coupling>,
     pub inductors: Vec<Inductor>,
     pub ports: Vec<Port>,
+    pub bridges: Vec<Bridge>,
+    /// Empty for a single net.
+    pub members: Vec<Member>,
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -102,10 +125,23 @@ impl Net {
         &self.ports[1..]
     }
 
-    /// Grounded plus coupling capacitance, in farads.
+    /// Grounded plus coupling capacitance, in farads, each bridge counted once.
     pub fn total_capacitance(&self) -> f64 {
         self.capacitors.iter().map(|c| c.farads).sum::<f64>()
             + self.couplings.iter().map(|c| c.farads).sum::<f64>()
+            + self.bridges.iter().map(|c| c.farads).sum::<f64>()
+    }
+
+    /// The nets of a group, or the net itself as the one member.
+    pub fn members(&self) -> Vec<Member> {
+        if self.members.is_empty() {
+            return vec![Member { name: self.name.clone(), nodes: 0..self.nodes.len(), ports: 0..self.ports.len() }];
+        }
+        self.members.clone()
+    }
+
+    pub fn is_group(&self) -> bool {
+        !self.members.is_empty()
     }
 
     pub fn total_resistance(&self) -> f64 {
@@ -118,14 +154,36 @@ impl Net {
         if self.ports.is_empty() {
             return Err(NetError(format!("net {}: no ports", self.name)));
         }
-        if self.ports[0].role != Role::Driver {
-            return Err(NetError(format!("net {}: the first port {} does not drive", self.name, self.ports[0].name)));
+        let members = self.members();
+        let tiled = members.first().is_some_and(|m| m.ports.start == 0 && m.nodes.start == 0)
+            && members.windows(2).all(|w| w[0].ports.end == w[1].ports.start && w[0].nodes.end == w[1].nodes.start)
+            && members.last().is_some_and(|m| m.ports.end == self.ports.len() && m.nodes.end == self.nodes.len());
+        if !tiled {
+            return Err(NetError(format!("net {}: the member nets do not cover the nodes and ports in order", self.name)));
         }
-        if let Some(p) = self.ports[1..].iter().find(|p| p.role != Role::Load) {
-            return Err(NetError(format!("net {}: port {} drives too, so the net has two drivers", self.name, p.name)));
+        for member in &members {
+            let ports = &self.ports[member.ports.clone()];
+            let Some(first) = ports.first() else {
+                return Err(NetError(format!("net {}: no ports", member.name)));
+            };
+            if first.role != Role::Driver {
+                return Err(NetError(format!("net {}: the first port {} does not drive", member.name, first.name)));
+            }
+            if let Some(p) = ports[1..].iter().find(|p| p.role != Role::Load) {
+                return Err(NetError(format!("net {}: port {} drives too, so the net has two drivers", member.name, p.name)));
+            }
+            if ports.len() < 2 {
+                return Err(NetError(format!("net {}: no load port", member.name)));
+            }
+            if let Some(p) = ports.iter().find(|p| !member.nodes.contains(&p.node)) {
+                return Err(NetError(format!("net {}: port {} lies on a node of another net", member.name, p.name)));
+            }
         }
-        if self.ports.len() < 2 {
-            return Err(NetError(format!("net {}: no load port", self.name)));
+        let crossing = self.resistors.iter().map(|r| (r.a, r.b)).chain(self.inductors.iter().map(|l| (l.a, l.b)));
+        for (a, b) in crossing {
+            if members.iter().any(|m| m.nodes.contains(&a) != m.nodes.contains(&b)) {
+                return Err(NetError(format!("net {}: a branch joins {} and {} of two member nets", self.name, self.nodes[a], self.nodes[b])));
+            }
         }
 
         // list the neighbours of every node in one array, the neighbours of node i from first[i]

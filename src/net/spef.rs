@@ -1579,7 +1579,7 @@ impl SpefNet {
             chosen.into_iter().map(|(name, role)| Port { node: table.get(&name).expect("named node"), name, role }).collect();
 
         let nodes = table.order.iter().map(|name| name.to_string()).collect();
-        let net = Net { name: self.name.clone(), nodes, resistors, capacitors, couplings, inductors, ports };
+        let net = Net { name: self.name.clone(), nodes, resistors, capacitors, couplings, inductors, ports, ..Net::default() };
         net.validate()?;
         Ok(net)
     }

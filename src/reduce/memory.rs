@@ -22,7 +22,7 @@ pub struct Estimate {
 pub fn estimate(net: &Net, q: usize) -> Estimate {
     let unknowns = (net.nodes.len() + net.inductors.len() + net.ports.len()) as u64;
     let ports = net.ports.len() as u64;
-    let elements = (net.resistors.len() + net.capacitors.len() + net.couplings.len() + net.inductors.len()) as u64;
+    let elements = (net.resistors.len() + net.capacitors.len() + net.couplings.len() + 4 * net.bridges.len() + net.inductors.len()) as u64;
     let full = is_full_order(net, q);
     let states = if full { unknowns } else { (q as u64).saturating_mul(ports).min(unknowns) };
 

@@ -47,7 +47,8 @@ impl System {
 /// G = [[N, E_L, -E], [-E_L^T, 0, 0], [E^T, 0, 0]], C = diag(Q, H_L, 0), B = [0; 0; I]
 ///
 /// so B^T (G + s C)^-1 B is the port admittance Y(s). Coupling capacitors
-/// are grounded.
+/// to other nets are grounded, and those between the nets of a group stand
+/// between their nodes.
 pub fn admittance(net: &Net) -> Result<System, ReduceError> {
     check_net(net)?;
     let nodes = net.nodes.len();
@@ -71,6 +72,12 @@ pub fn admittance(net: &Net) -> Result<System, ReduceError> {
     }
     for coupling in &net.couplings {
         c[(coupling.node, coupling.node)] += coupling.farads;
+    }
+    for bridge in &net.bridges {
+        c[(bridge.a, bridge.a)] += bridge.farads;
+        c[(bridge.b, bridge.b)] += bridge.farads;
+        c[(bridge.a, bridge.b)] -= bridge.farads;
+        c[(bridge.b, bridge.a)] -= bridge.farads;
     }
 
     // stamp inductor branches, current from a to b
@@ -165,6 +172,19 @@ pub fn check_net(net: &Net) -> Result<(), ReduceError> {
             )));
         }
     }
+    for (k, bridge) in (1..).zip(&net.bridges) {
+        if bridge.a >= nodes || bridge.b >= nodes || bridge.a == bridge.b {
+            return Err(ReduceError::Net(format!("net {name}: coupling capacitor {k} between nets names nodes {} and {} of {nodes}", bridge.a, bridge.b)));
+        }
+        if !(bridge.farads.is_finite() && bridge.farads >= 0.0) {
+            return Err(ReduceError::Net(format!(
+                "net {name}: coupling capacitor {k} from {} to {} is {} F, it must be finite and not negative",
+                node_name(bridge.a),
+                node_name(bridge.b),
+                bridge.farads
+            )));
+        }
+    }
     for (k, l) in (1..).zip(&net.inductors) {
         if l.a >= nodes || l.b >= nodes {
             return Err(ReduceError::Net(format!("net {name}: inductor {k} names node {} of {nodes}", l.a.max(l.b))));
@@ -222,8 +242,10 @@ pub fn check_net(net: &Net) -> Result<(), ReduceError> {
         adjacent[next[b]] = a;
         next[b] += 1;
     }
+    // no branch joins two nets of a group, so a walk from every driver reaches each net from its own
+    let members = net.members();
     let mut seen = vec![false; nodes];
-    let mut stack = vec![net.driver().node];
+    let mut stack: Vec<usize> = members.iter().map(|m| net.ports[m.ports.start].node).collect();
     while let Some(i) = stack.pop() {
         if !seen[i] {
             seen[i] = true;
@@ -231,10 +253,12 @@ pub fn check_net(net: &Net) -> Result<(), ReduceError> {
         }
     }
     if let Some(i) = seen.iter().position(|s| !s) {
+        let member = members.iter().find(|m| m.nodes.contains(&i)).unwrap_or(&members[0]);
+        let owner = if net.is_group() { format!("net {}: ", member.name) } else { String::new() };
         return Err(ReduceError::Net(format!(
-            "net {name}: node {} has no resistive path to the driver {}",
+            "net {name}: {owner}node {} has no resistive path to the driver {}",
             node_name(i),
-            net.driver().name
+            net.ports[member.ports.start].name
         )));
     }
     Ok(())

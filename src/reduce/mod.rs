@@ -138,7 +138,8 @@ pub fn reduce_system(net: &Net, system: &SparseSystem, q: usize, s0_rad_per_s: f
 
 /// Refuses a model that fails the passivity check.
 pub fn accept(net: &Net, reduction: Reduction) -> Result<Reduction, ReduceError> {
-    passivity::check(&reduction.g, &reduction.c, &reduction.b, true)
+    let nets: Vec<std::ops::Range<usize>> = net.members().into_iter().map(|m| m.ports).collect();
+    passivity::check_nets(&reduction.g, &reduction.c, &reduction.b, &nets)
         .map_err(|error| ReduceError::NotPassive(format!("net {}: the reduced model is not passive: {error}", net.name)))?;
     Ok(reduction)
 }

@@ -74,6 +74,21 @@ pub fn check(
     b: &DMatrix<f64>,
     is_net: bool,
 ) -> Result<PassivityReport, PassivityError> {
+    let one = [0..b.ncols()];
+    check_nets(g, c, b, if is_net { &one } else { &[] })
+}
+
+/// The check of a model of several nets, given the ports of each, driver
+/// first. Each net's DC conditions hold on their own: Y-hat(0) times the
+/// net's all-ones vector is zero, and with every driver held and the loads
+/// open the DC gain from the net's driver is 1 to its own loads and 0 to
+/// every other load. With no nets the DC conditions are not checked.
+pub fn check_nets(
+    g: &DMatrix<f64>,
+    c: &DMatrix<f64>,
+    b: &DMatrix<f64>,
+    nets: &[std::ops::Range<usize>],
+) -> Result<PassivityReport, PassivityError> {
     let k = g.nrows();
     let shapes_ok = k > 0 && g.is_square() && c.shape() == (k, k) && b.nrows() == k && b.ncols() > 0;
     if !shapes_ok {
@@ -148,20 +163,34 @@ pub fn check(
     }
 
     // DC behaviour of a net
-    let (dc_common_mode, dc_gain_error) = if is_net {
-        match dc_checks(g, b) {
-            Ok((common, gain, worst_load)) => {
-                if !(common <= DC_LIMIT) {
+    let (dc_common_mode, dc_gain_error) = if !nets.is_empty() {
+        match dc_checks(g, b, nets) {
+            Ok(dc) => {
+                if !(dc.common <= DC_LIMIT) {
+                    let ones = if nets.len() == 1 {
+                        "the all-ones vector".to_string()
+                    } else {
+                        format!("the all-ones vector of the net of driver port {}", nets[dc.common_net].start)
+                    };
                     failures.push(format!(
-                        "Y-hat(0) times the all-ones vector is not zero: {common:.3e} of max |Y-hat(0)_ij|, limit {DC_LIMIT:e}"
+                        "Y-hat(0) times {ones} is not zero: {:.3e} of max |Y-hat(0)_ij|, limit {DC_LIMIT:e}",
+                        dc.common
                     ));
                 }
-                if !(gain <= DC_LIMIT) {
-                    failures.push(format!(
-                        "the DC gain from the driver to load port {worst_load} is off 1 by {gain:.3e}, limit {DC_LIMIT:e}"
-                    ));
+                if !(dc.gain <= DC_LIMIT) {
+                    if nets.len() == 1 {
+                        failures.push(format!(
+                            "the DC gain from the driver to load port {} is off 1 by {:.3e}, limit {DC_LIMIT:e}",
+                            dc.gain_load, dc.gain
+                        ));
+                    } else {
+                        failures.push(format!(
+                            "the DC gain from driver port {} to load port {} is off {} by {:.3e}, limit {DC_LIMIT:e}",
+                            dc.gain_driver, dc.gain_load, dc.gain_expected, dc.gain
+                        ));
+                    }
                 }
-                (Some(common), Some(gain))
+                (Some(dc.common), Some(dc.gain))
             }
             Err(message) => {
                 failures.push(message);
@@ -230,38 +259,59 @@ pub fn sample_points(tau: f64) -> Vec<Complex<f64>> {
 }
 
 /// Returns max |Y(0) 1| relative, the worst |gain - 1| and the port of that gain.
-fn dc_checks(g: &DMatrix<f64>, b: &DMatrix<f64>) -> Result<(f64, f64, usize), String> {
+/// The worst DC conditions of a model of one or more nets.
+struct Dc {
+    common: f64,
+    common_net: usize,
+    gain: f64,
+    gain_driver: usize,
+    gain_load: usize,
+    gain_expected: f64,
+}
+
+fn dc_checks(g: &DMatrix<f64>, b: &DMatrix<f64>, nets: &[std::ops::Range<usize>]) -> Result<Dc, String> {
     let p = b.ncols();
-    if p < 2 {
-        return Err(format!("DC gain: a net model needs a driver and a load, this one has {p} port"));
+    if let Some(net) = nets.iter().find(|r| r.len() < 2 || r.end > p) {
+        return Err(format!("DC gain: a net model needs a driver and a load, and ports {} to {} of {p} are not that", net.start, net.end));
     }
     let zero = DMatrix::zeros(g.nrows(), g.ncols());
     let y = transfer(g, &zero, b, Complex::new(0.0, 0.0))
         .map_err(|_| "G-hat is singular, so Y-hat(0) and the DC gain do not exist".to_string())?
         .map(|v| v.re);
 
-    // common mode
+    // common mode of each net
     let scale = y.amax();
-    let rows = y.column_sum();
-    let common = if scale > 0.0 { rows.amax() / scale } else { f64::INFINITY };
+    let mut dc = Dc { common: 0.0, common_net: 0, gain: 0.0, gain_driver: 0, gain_load: 0, gain_expected: 1.0 };
+    for (k, net) in nets.iter().enumerate() {
+        let rows = y.columns(net.start, net.len()).column_sum();
+        let common = if scale > 0.0 { rows.amax() / scale } else { f64::INFINITY };
+        if !(common <= dc.common) {
+            dc.common = common;
+            dc.common_net = k;
+        }
+    }
 
-    // loads open, driver at 1 V: Y_ll u_l = -Y_l0
-    let y_ll = y.view((1, 1), (p - 1, p - 1)).clone_owned();
-    let y_l0 = y.view((1, 0), (p - 1, 1)).clone_owned();
+    // loads open, every driver held and one at 1 V: Y_ll u_l = -Y_l0
+    let drivers: Vec<usize> = nets.iter().map(|r| r.start).collect();
+    let loads: Vec<usize> = (0..p).filter(|i| !drivers.contains(i)).collect();
+    let y_ll = y.select_rows(&loads).select_columns(&loads);
     let lu = y_ll.clone().lu();
     let pivots = lu.lu_internal().diagonal().abs();
     if !(pivots.min() > super::mna::PIVOT_LIMIT * pivots.max()) {
-        return Err(
-            "DC gain: the load block of Y-hat(0) is singular, so a load has no DC path to the driver".to_string()
-        );
+        return Err("DC gain: the load block of Y-hat(0) is singular, so a load has no DC path to the driver".to_string());
     }
-    let gains = lu.solve(&(-y_l0)).ok_or_else(|| "DC gain: the load block of Y-hat(0) is singular".to_string())?;
-    let (worst_load, worst) = gains
-        .iter()
-        .enumerate()
-        .map(|(i, u)| (i + 1, (u - 1.0).abs()))
-        .fold((0, 0.0), |best, item| if !(item.1 <= best.1) { item } else { best });
-    Ok((common, worst, worst_load))
+    for net in nets {
+        let y_l0 = y.select_rows(&loads).column(net.start).clone_owned();
+        let gains = lu.solve(&(-y_l0)).ok_or_else(|| "DC gain: the load block of Y-hat(0) is singular".to_string())?;
+        for (&load, u) in loads.iter().zip(gains.iter()) {
+            let expected = if net.contains(&load) { 1.0 } else { 0.0 };
+            let error = (u - expected).abs();
+            if !(error <= dc.gain) {
+                dc = Dc { gain: error, gain_driver: net.start, gain_load: load, gain_expected: expected, ..dc };
+            }
+        }
+    }
+    Ok(dc)
 }
 
 #[cfg(test)]

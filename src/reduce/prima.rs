@@ -61,10 +61,11 @@ pub trait Operator {
         (self.g_congruence(x), x.transpose() * self.c_times(x))
     }
 
-    /// The state with every node at 1 and no current, which a net with no
-    /// path to ground maps onto B 1, so it is the sum of the columns of G^-1 B.
-    fn common_mode(&self) -> Option<DVector<f64>> {
-        None
+    /// For each net, the column of its driver and the state with that net's
+    /// nodes at 1 and no current. A net with no path to ground maps it onto
+    /// the sum of its own columns of B, so it is the sum of its columns of G^-1 B.
+    fn common_modes(&self) -> Vec<(usize, DVector<f64>)> {
+        Vec::new()
     }
 }
 
@@ -126,8 +127,8 @@ impl Operator for SparseSystem {
         SparseSystem::project(self, x, from, g, c)
     }
 
-    fn common_mode(&self) -> Option<DVector<f64>> {
-        SparseSystem::common_mode(self)
+    fn common_modes(&self) -> Vec<(usize, DVector<f64>)> {
+        SparseSystem::common_modes(self)
     }
 }
 
@@ -177,12 +178,12 @@ impl<'a> Arnoldi<'a> {
         let solve = system.solver(0.0, "G")?;
         let mut r = solve(system.input())?;
 
-        // put the common mode in place of the driver's column
-        // The columns of R sum to it, so the span is the same, and holding it
-        // exactly keeps Y-hat(0) 1 = 0 on nets whose DC admittance is far below
+        // put each net's common mode in place of its driver's column
+        // The net's columns of R sum to it, so the span is the same, and holding
+        // it exactly keeps Y-hat(0) 1 = 0 on nets whose DC admittance is far below
         // their section conductances (a 1M-section ladder misses it by 1e-9 otherwise).
-        if let Some(common) = system.common_mode() {
-            r.set_column(0, &common);
+        for (column, common) in system.common_modes() {
+            r.set_column(column, &common);
         }
 
         let mut basis: Vec<DVector<f64>> = Vec::new();

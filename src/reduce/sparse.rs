@@ -138,6 +138,8 @@ pub struct SparseSystem {
     nodal: Option<Nodal>,
     /// The factorization at s = 0, once made.
     dc: std::sync::OnceLock<Arc<Ldl<f64>>>,
+    /// Each member net's nodes and the column of its driver.
+    members: Vec<(std::ops::Range<usize>, usize)>,
 }
 
 #[derive(Debug, Clone)]
@@ -177,6 +179,10 @@ impl SparseSystem {
         for (node, farads) in grounded {
             c.push((node, node, farads * capacitance_scale));
         }
+        for bridge in &net.bridges {
+            let farads = bridge.farads * capacitance_scale;
+            c.extend([(bridge.a, bridge.a, farads), (bridge.b, bridge.b, farads), (bridge.a, bridge.b, -farads), (bridge.b, bridge.a, -farads)]);
+        }
 
         // stamp inductor branches and ports
         for (k, l) in net.inductors.iter().enumerate() {
@@ -191,8 +197,8 @@ impl SparseSystem {
             b[(row, k)] = 1.0;
         }
 
-        // keep G whole only for the general LU
-        let nodal = if inductors == 0 { Some(Nodal::new(net)?) } else { None };
+        // keep G whole only for the general LU, which a group takes because its C is not diagonal
+        let nodal = if inductors == 0 && !net.is_group() { Some(Nodal::new(net)?) } else { None };
         let g = nodal.is_none().then(|| {
             let mut g = Vec::with_capacity(4 * branches.len() + rest.len());
             for &(a, b, conductance) in &branches {
@@ -210,6 +216,7 @@ impl SparseSystem {
             rest: Csr::from_triplets(n, n, rest),
             nodal,
             dc: std::sync::OnceLock::new(),
+            members: net.members().into_iter().map(|m| (m.nodes, m.ports.start)).collect(),
         })
     }
 
@@ -243,6 +250,7 @@ impl SparseSystem {
             dc: std::sync::OnceLock::new(),
             branches: Vec::new(),
             nodal: None,
+            members: Vec::new(),
         }
     }
 
@@ -369,10 +377,14 @@ impl SparseSystem {
         self.nodes
     }
 
-    /// Every node at 1 and every current at 0, for a system built from a net.
-    pub fn common_mode(&self) -> Option<nalgebra::DVector<f64>> {
-        let nodes = self.nodes?;
-        Some(nalgebra::DVector::from_fn(self.unknowns(), |i, _| if i < nodes { 1.0 } else { 0.0 }))
+    /// For each member net of a system built from a net or group, the
+    /// column of its driver and the state with that net's nodes at 1 and
+    /// every other node and current at 0.
+    pub fn common_modes(&self) -> Vec<(usize, nalgebra::DVector<f64>)> {
+        self.members
+            .iter()
+            .map(|(nodes, driver)| (*driver, nalgebra::DVector::from_fn(self.unknowns(), |i, _| if nodes.contains(&i) { 1.0 } else { 0.0 })))
+            .collect()
     }
 
     /// G x.
@@ -723,6 +735,83 @@ fn ldl_solve<T: Scalar>(ldl: &Ldl<T>, rhs: &DMatrix<T>) -> DMatrix<T> {
     let mut out = rhs.clone();
     ldl.solve_columns(&mut out);
     out
+}
+
+/// Elmore delay in picoseconds at every load of a group, net by net, with
+/// every driver held and `load_cap` femtofarads at every load pin: the
+/// loads' entries of d in N d = C 1_k with the drivers' rows and columns
+/// removed, where 1_k is 1 on the nodes of the load's own net. A coupling
+/// capacitor to a neighbouring net, whose nodes stay at 0, counts whole.
+pub fn group_elmore(net: &Net, load_cap: f64, what: &str) -> Result<Vec<f64>, ReduceError> {
+    mna::check_net(net)?;
+    if !net.inductors.is_empty() {
+        return Err(ReduceError::Net(format!("{what}: the group has inductors, and the delay is an RC figure")));
+    }
+    let nodes = net.nodes.len();
+    let members = net.members();
+    let conductance_scale = 1.0 / SIEMENS_PER_CONDUCTANCE_UNIT;
+    let capacitance_scale = 1.0 / FARADS_PER_CAPACITANCE_UNIT;
+
+    // number the nodes that the drivers leave free
+    let mut free = vec![usize::MAX; nodes];
+    let drivers: Vec<usize> = members.iter().map(|m| net.ports[m.ports.start].node).collect();
+    let mut count = 0;
+    for (i, slot) in free.iter_mut().enumerate() {
+        if !drivers.contains(&i) {
+            *slot = count;
+            count += 1;
+        }
+    }
+
+    // N of the free nodes, and C with the load at every load pin
+    let mut triplets = Vec::with_capacity(4 * net.resistors.len());
+    for r in &net.resistors {
+        let g = conductance_scale / r.ohms;
+        for (i, j, v) in [(r.a, r.a, g), (r.b, r.b, g), (r.a, r.b, -g), (r.b, r.a, -g)] {
+            if free[i] != usize::MAX && free[j] != usize::MAX {
+                triplets.push(Triplet::new(free[i], free[j], v));
+            }
+        }
+    }
+    let matrix = SparseColMat::try_new_from_triplets(count, count, &triplets).map_err(|error| ReduceError::Input(format!("{what}: {error:?}")))?;
+    let lu = matrix.sp_lu().map_err(|error| ReduceError::Singular(format!("{what}: N is singular ({error})")))?;
+    let mut grounded = vec![0.0; nodes];
+    for (node, farads) in net.capacitors.iter().map(|c| (c.node, c.farads)).chain(net.couplings.iter().map(|c| (c.node, c.farads))) {
+        grounded[node] += farads * capacitance_scale;
+    }
+    for member in &members {
+        for port in &net.ports[member.ports.start + 1..member.ports.end] {
+            grounded[port.node] += load_cap;
+        }
+    }
+
+    // one right-hand side a net
+    let mut rhs = DMatrix::zeros(count, members.len());
+    for (k, member) in members.iter().enumerate() {
+        for i in member.nodes.clone() {
+            if free[i] != usize::MAX {
+                rhs[(free[i], k)] += grounded[i];
+            }
+        }
+        for bridge in &net.bridges {
+            let farads = bridge.farads * capacitance_scale;
+            for (own, other) in [(bridge.a, bridge.b), (bridge.b, bridge.a)] {
+                if member.nodes.contains(&own) && !member.nodes.contains(&other) {
+                    if free[own] != usize::MAX {
+                        rhs[(free[own], k)] += farads;
+                    }
+                    if free[other] != usize::MAX {
+                        rhs[(free[other], k)] -= farads;
+                    }
+                }
+            }
+        }
+    }
+    let delay = general_solve(&lu, &rhs);
+    if delay.iter().any(|v| !v.is_finite()) {
+        return Err(ReduceError::Singular(format!("{what}: N is singular")));
+    }
+    Ok(members.iter().enumerate().flat_map(|(k, m)| net.ports[m.ports.start + 1..m.ports.end].iter().map(move |p| (k, p.node))).map(|(k, node)| delay[(free[node], k)]).collect())
 }
 
 fn general_solve<T: faer::traits::ComplexField + Copy + nalgebra::Scalar>(
