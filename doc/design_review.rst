@@ -168,7 +168,7 @@ Rows R1 to R10 come from the first review. Rows S1 and S2 come from the second, 
      - The coupled sample and its fault would take the CI margin. A grid point costs about ten transients with two drivers a copy, so a session takes 4 to 8 min, and nine sessions with the fault take 19 to 38 min on two cores against a margin of 17 min.
      - high
      - The glitch is a bench of its own, which is all that the fault re-runs. The model is run at the full net's worst offset only, and the sample is cut to inv_1 on the four corner points of the held-out grid. One session at ss_n40C_1v44 is timed before the sample is fixed.
-     - The runs table of ``doc/results.md``, with a measured line for every new CI step. Waits for ``unbuilt:xt-coupled-playback`` and ``unbuilt:xt-glitch``.
+     - One coupled session of ``bus2`` with inv_1 on the four corner points took 97 s at ss_n40C_1v44 and its glitch session 15 s (``signoff sim``, 2026-12-21), so the sample was fixed as planned. The runs table of ``doc/results.md`` gives the sign-off step of every CI run, which holds the coupled sample and the fault ``coupling_grounded``.
    * - X4
      - Yosys cannot map with a port library alone. ``abc -liberty`` on a library of buf_4 and ebufn_2 ports stops with "Library with only 1 cell classes cannot be used", and with inv_1 added (2 classes) abc never picks a buffer for logic.
      - medium
@@ -178,4 +178,4 @@ Rows R1 to R10 come from the first review. Rows S1 and S2 come from the second, 
      - A push-out flag taken from ``sta`` measures the kit tables' error. ``sta``'s push-out is the table's load slope times Cc, so at ff, where ``sta``'s delay is 58% below ngspice's, an exact factor-2 push-out of 20 ps is flagged, and at ss an effective factor of 2.6 passes.
      - medium
      - A full-net ngspice case with the coupling grounded at 2 Cc. The flag compares the worst opposite-way stage delay with that case, and ``sta``'s three runs are shown beside it as the tables' view.
-     - A coupled bench row, and a test of the flag with a pair of unequal values in both orders and a case just past its bound on each side. Waits for ``unbuilt:xt-coupled-playback`` and ``unbuilt:xt-findings``.
+     - The coupled benches ``xt_GROUP_PAIR`` run the Miller-2 case on the full nets beside the opposite-way cases, and ``tests/xt.rs`` (``a_coupled_log_is_compared_at_the_full_nets_worst_offset``) checks the Miller-2 push-out read from a log. The flag itself and its test with unequal values in both orders and a case just past its bound on each side wait for ``unbuilt:xt-findings``.

@@ -14,3 +14,4 @@ pub mod seeded;
 pub mod sim;
 pub mod sta;
 pub mod stage;
+pub mod xt_benches;

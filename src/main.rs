@@ -19,7 +19,7 @@ use odrin::pending;
 use odrin::say;
 use odrin::playback;
 use odrin::sim::deck::Figure;
-use odrin::sim::measure;
+use odrin::sim::{crosstalk, measure};
 
 /// The net that `odrin check` plays back when it is given no model.
 const DEFAULT_NET: &str = include_str!("../tests/cases/net_branch3.spef");
@@ -303,6 +303,12 @@ struct MeasureArgs {
     /// The log is of a path deck: print its worst path error in percent
     #[arg(long)]
     path: bool,
+    /// The log is of a coupled deck: print the victim's worst stage, wire and slew ratios
+    #[arg(long, conflicts_with_all = ["path", "glitch"])]
+    coupled: bool,
+    /// The log is of a glitch deck: print the worst glitch ratio
+    #[arg(long, conflicts_with_all = ["path", "coupled"])]
+    glitch: bool,
 }
 
 #[derive(Args)]
@@ -771,6 +777,41 @@ fn measure_log(args: MeasureArgs) -> Result<(), String> {
             worst.reduced * 1e12
         );
         say!("path_error_pct = {:.4}", worst.error_pct);
+        return Ok(());
+    }
+    if args.coupled {
+        let points = crosstalk::coupled_log(&text).map_err(|e| format!("{}: {}", path.display(), e))?;
+        for (f, figure) in Figure::ALL.into_iter().enumerate() {
+            let worst = points.iter().max_by(|a, b| a.ratios[f].total_cmp(&b.ratios[f])).ok_or_else(|| format!("{}: no figure", path.display()))?;
+            eprintln!(
+                "worst {} ratio at {} l{} {}, slew {:.0} ps, load {:.0} fF (worst offset {} thirds)",
+                figure.name(),
+                worst.driver,
+                worst.load,
+                worst.edge.name(),
+                worst.slew * 1e12,
+                worst.cload * 1e15,
+                odrin::sim::coupled::OFFSET_THIRDS[worst.worst]
+            );
+            say!("{}_ratio = {:.6}", figure.name(), worst.ratios[f]);
+        }
+        return Ok(());
+    }
+    if args.glitch {
+        let points = crosstalk::glitch_log(&text).map_err(|e| format!("{}: {}", path.display(), e))?;
+        let worst = points.iter().max_by(|a, b| a.ratio.total_cmp(&b.ratio)).ok_or_else(|| format!("{}: no glitch", path.display()))?;
+        eprintln!(
+            "worst glitch ratio at {} held {} l{} {}, slew {:.0} ps, load {:.0} fF: full {:.2} mV, reduced {:.2} mV",
+            worst.driver,
+            worst.held.name(),
+            worst.load,
+            worst.edge.name(),
+            worst.slew * 1e12,
+            worst.cload * 1e15,
+            worst.full * 1e3,
+            worst.reduced * 1e3
+        );
+        say!("glitch_ratio = {:.6}", worst.ratio);
         return Ok(());
     }
     let comparisons = measure::compare_log(&text).map_err(|e| format!("{}: {}", path.display(), e))?;

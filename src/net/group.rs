@@ -113,3 +113,16 @@ pub fn group(nets: &[Net]) -> Result<Group, NetError> {
     out.validate().map_err(|e| fail(e.to_string()))?;
     Ok(Group { net: out, kept, grounded })
 }
+
+/// The group with each coupling capacitor between its nets grounded at
+/// twice its value at both ends, as a timer with a Miller factor of 2 takes
+/// it. The coupling to nets outside the group stays grounded once.
+pub fn miller(net: &Net) -> Net {
+    let mut out = net.clone();
+    out.bridges.clear();
+    for bridge in &net.bridges {
+        out.capacitors.push(Capacitor { node: bridge.a, farads: 2.0 * bridge.farads });
+        out.capacitors.push(Capacitor { node: bridge.b, farads: 2.0 * bridge.farads });
+    }
+    out
+}

@@ -199,7 +199,7 @@ pub fn compare_log(log: &str) -> Result<Vec<Comparison>, MeasureError> {
 
 /// Fails when any measure found no crossing, printed no number or is missing,
 /// naming the first few.
-fn failed_measures(failed: &[String]) -> Result<(), MeasureError> {
+pub fn failed_measures(failed: &[String]) -> Result<(), MeasureError> {
     if failed.is_empty() {
         return Ok(());
     }
@@ -213,7 +213,7 @@ fn failed_measures(failed: &[String]) -> Result<(), MeasureError> {
 }
 
 /// The grid of a log: one slew and one load for each point, numbered from 0.
-fn read_grid(values: &BTreeMap<String, Option<f64>>) -> Result<Vec<(f64, f64)>, MeasureError> {
+pub fn read_grid(values: &BTreeMap<String, Option<f64>>) -> Result<Vec<(f64, f64)>, MeasureError> {
     let mut slews = BTreeMap::new();
     let mut loads = BTreeMap::new();
     for (name, value) in values {

@@ -1,3 +1,5 @@
+pub mod coupled;
+pub mod crosstalk;
 pub mod deck;
 pub mod measure;
 pub mod ngspice;

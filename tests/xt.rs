@@ -1,0 +1,412 @@
+// Crosstalk decks and their figures
+
+use std::collections::BTreeMap;
+use std::path::Path;
+use std::process::Command;
+
+use odrin::net::spef;
+use odrin::sim::coupled::{Case, Held, Kind, OFFSET_THIRDS, coupled_name, extreme_measures, glitch_name, peak};
+use odrin::sim::crosstalk::{GlitchPoint, XtPoint, coupled_log, glitch_log, glitch_ratio, worst_offset};
+use odrin::sim::deck::{Edge, Figure};
+use odrin::sim::measure::printed_values;
+use odrin::xt_benches::GROUPS;
+
+fn near(a: f64, b: f64) -> bool {
+    (a - b).abs() <= 1e-9 * a.abs().max(b.abs()).max(1e-18)
+}
+
+/// A log with every line that starts with `name =` left out, or given `value` instead.
+fn with_line(log: &str, name: &str, value: Option<&str>) -> String {
+    let mut text = String::new();
+    for line in log.lines() {
+        if line.starts_with(&format!("{} =", name)) {
+            if let Some(value) = value {
+                text.push_str(&format!("{} = {}\n", name, value));
+            }
+        } else {
+            text.push_str(line);
+            text.push('\n');
+        }
+    }
+    assert_ne!(text, log, "{} is not in the log", name);
+    text
+}
+
+#[test]
+fn the_offsets_are_fixed() {
+    println!("seven offsets from -3 to +3 thirds, and case names that round-trip");
+    assert_eq!(OFFSET_THIRDS, [-3, -2, -1, 0, 1, 2, 3]);
+
+    // round-trip every case of the full nets
+    let full = Case::of_full();
+    assert_eq!(full.len(), 10);
+    for &case in &full {
+        let name = case.name();
+        println!("  {}", name);
+        assert_eq!(Case::parse(&name), Some(case), "{}", name);
+    }
+
+    // refuse names outside the cases
+    for text in ["opp7", "opp", "loud", "opp+1", "opp01"] {
+        println!("  {} does not parse", text);
+        assert_eq!(Case::parse(text), None, "{}", text);
+    }
+
+    // drop Miller-2 from the model
+    let reduced = Case::of_reduced();
+    assert!(!reduced.contains(&Case::Miller));
+    assert_eq!(reduced, full.iter().copied().filter(|&c| c != Case::Miller).collect::<Vec<_>>());
+}
+
+#[test]
+fn the_worst_offset_is_the_largest_delay_in_either_order() {
+    println!("worst opposite-way offset of seven stage delays");
+    let early = [100e-12, 105e-12, 101e-12, 102e-12, 99e-12, 103e-12, 100e-12];
+    let late: Vec<f64> = early.iter().rev().copied().collect();
+    assert_eq!(worst_offset(&early), Ok(1));
+    assert_eq!(worst_offset(&late), Ok(5));
+    println!("  largest early at 1, reversed at 5");
+
+    // take the first of equal largest delays
+    let equal = [100e-12, 105e-12, 101e-12, 105e-12, 99e-12, 105e-12, 100e-12];
+    assert_eq!(worst_offset(&equal), Ok(1));
+    println!("  three equal largest: 1");
+
+    // refuse a delay that is not a number
+    for bad in [f64::NAN, f64::INFINITY, f64::NEG_INFINITY] {
+        let mut delays = early;
+        delays[3] = bad;
+        let error = worst_offset(&delays).unwrap_err().0;
+        println!("  {}: {}", bad, error);
+    }
+
+    // refuse any count but seven
+    for count in [6, 8, 0] {
+        let delays = vec![100e-12; count];
+        let error = worst_offset(&delays).unwrap_err().0;
+        println!("  {} delays: {}", count, error);
+    }
+}
+
+#[test]
+fn glitch_ratio_floors() {
+    println!("glitch ratio just inside and just past 1, at each floor, with vdd 1.8 V");
+    for (full, inside, past) in [(0.200, 0.2179, 0.2181), (0.500, 0.5249, 0.5251)] {
+        for sign in [1.0, -1.0] {
+            let inside = full + sign * (inside - full);
+            let past = full + sign * (past - full);
+            let (a, b) = (glitch_ratio(full, inside, 1.8), glitch_ratio(full, past, 1.8));
+            println!("  full {:.1} mV: reduced {:.1} mV gives {:.4}, {:.1} mV gives {:.4}", full * 1e3, inside * 1e3, a, past * 1e3, b);
+            assert!(a < 1.0, "{}", a);
+            assert!(b > 1.0, "{}", b);
+        }
+    }
+
+    // check one ratio on each floor by hand
+    assert!(near(glitch_ratio(0.200, 0.209, 1.8), 0.5));
+    assert!(near(glitch_ratio(0.500, 0.4875, 1.8), 0.5));
+
+    println!("peak from a held level of 0 and of 1.8 V, the larger departure either side");
+    for (highest, lowest, level, expected) in
+        [(0.30, -0.10, 0.0, 0.30), (0.10, -0.30, 0.0, 0.30), (1.90, 1.50, 1.8, 0.30), (2.10, 1.70, 1.8, 0.30), (1.80, 1.80, 1.8, 0.0)]
+    {
+        let value = peak(highest, lowest, level);
+        println!("  highest {} V, lowest {} V, level {} V: {:.3} V", highest, lowest, level, value);
+        assert!((value - expected).abs() < 1e-12, "{} against {}", value, expected);
+    }
+}
+
+/// Figures of one output edge, stage, wire and slew of each case. The full
+/// nets' opposite-way stage delay is largest at offset `worst`, and the model
+/// is 1 ps, 0.5 ps and 1 ps off everywhere but at offset `wild`.
+fn coupled_figures(worst: usize, wild: usize, edge: Edge) -> (BTreeMap<Case, [f64; 3]>, BTreeMap<Case, [f64; 3]>) {
+    let shift = if edge == Edge::Fall { 20e-12 } else { 0.0 };
+    let mut full = BTreeMap::new();
+    full.insert(Case::Quiet, [100e-12 + shift, 10e-12, 50e-12]);
+    full.insert(Case::Same, [80e-12 + shift, 8e-12, 45e-12]);
+    full.insert(Case::Miller, [140e-12 + shift, 14e-12, 60e-12]);
+    for k in 0..OFFSET_THIRDS.len() {
+        let stage = if k == worst { 130e-12 } else { 110e-12 + 3e-12 * k as f64 };
+        full.insert(Case::Opposite(k), [stage + shift, 12e-12 + 0.5e-12 * k as f64, 55e-12 + 1e-12 * k as f64]);
+    }
+
+    let mut reduced = BTreeMap::new();
+    for case in Case::of_reduced() {
+        let [stage, wire, slew] = full[&case];
+        let off = if case == Case::Opposite(wild) { [60e-12, 20e-12, 40e-12] } else { [1e-12, 0.5e-12, 1e-12] };
+        reduced.insert(case, [stage + off[0], wire + off[1], slew + off[2]]);
+    }
+    (full, reduced)
+}
+
+/// A coupled log of driver hd at one load and grid point, both edges.
+fn coupled_text(worst: usize, wild: usize) -> String {
+    let mut text = String::from("derate_hd = 1\ngrid_slew_p0 = 6e-11\ngrid_load_p0 = 7e-15\n");
+    for edge in [Edge::Rise, Edge::Fall] {
+        let (full, reduced) = coupled_figures(worst, wild, edge);
+        for (kind, figures) in [(Kind::Full, &full), (Kind::Reduced, &reduced)] {
+            for (&case, values) in figures {
+                for (figure, value) in Figure::ALL.into_iter().zip(values) {
+                    text.push_str(&format!("{} = {:e}\n", coupled_name("hd", kind, case, 0, edge, figure, 0), value));
+                }
+            }
+        }
+    }
+    text
+}
+
+fn point_of(points: &[XtPoint], edge: Edge) -> &XtPoint {
+    points.iter().find(|p| p.edge == edge).unwrap_or_else(|| panic!("no {} point", edge.name()))
+}
+
+#[test]
+fn a_coupled_log_is_compared_at_the_full_nets_worst_offset() {
+    println!("coupled log of hd, the model judged only at the full nets' worst offset");
+    for (worst, wild) in [(5, 1), (1, 5), (1, 1), (5, 5)] {
+        let points = coupled_log(&coupled_text(worst, wild)).unwrap();
+        assert_eq!(points.len(), 2);
+        for edge in [Edge::Rise, Edge::Fall] {
+            let point = point_of(&points, edge);
+            println!(
+                "  worst {}, model off at {}, {}: ratios stage {:.4}, wire {:.4}, slew {:.4}",
+                worst,
+                wild,
+                edge.name(),
+                point.ratios[0],
+                point.ratios[1],
+                point.ratios[2]
+            );
+            assert_eq!(point.worst, worst);
+            assert_eq!(point.compared(), [Case::Quiet, Case::Same, Case::Opposite(worst)]);
+            assert_eq!((point.driver.as_str(), point.load, point.point), ("hd", 0, 0));
+            assert!(near(point.slew, 60e-12) && near(point.cload, 7e-15));
+            assert_eq!(point.full.len(), Case::of_full().len());
+            assert_eq!(point.reduced.len(), Case::of_reduced().len());
+            let (full, reduced) = coupled_figures(worst, wild, edge);
+            for (case, figures) in &full {
+                assert!(figures.iter().zip(&point.full[case]).all(|(a, b)| near(*a, *b)), "{:?}", case);
+            }
+            for (case, figures) in &reduced {
+                assert!(figures.iter().zip(&point.reduced[case]).all(|(a, b)| near(*a, *b)), "{:?}", case);
+            }
+
+            // check the ratios by hand
+            if wild == worst {
+                // 60 ps off a 130 ps delay (150 ps falling): 60 / 6.5 and 60 / 7.5
+                let stage = if edge == Edge::Rise { 60.0 / 6.5 } else { 8.0 };
+                assert!(near(point.ratios[0], stage), "{}", point.ratios[0]);
+                assert!(point.ratios.iter().all(|&r| r > 1.0));
+            } else {
+                // 1 ps off the same-way 80 ps (100 ps falling) governs the stage
+                let stage = if edge == Edge::Rise { 0.25 } else { 0.2 };
+                assert!(near(point.ratios[0], stage), "{}", point.ratios[0]);
+                assert!(near(point.ratios[1], 0.25), "{}", point.ratios[1]);
+                assert!(near(point.ratios[2], 1.0 / 2.25), "{}", point.ratios[2]);
+            }
+
+            // check the crosstalk figures of the full nets
+            assert!(near(point.push_out(), 30e-12), "{}", point.push_out());
+            assert!(near(point.pull_in(), 20e-12), "{}", point.pull_in());
+            assert!(near(point.miller_push(), 40e-12), "{}", point.miller_push());
+        }
+    }
+
+    // fail on a missing figure and on one with no number
+    let good = coupled_text(5, 1);
+    for (name, value) in [
+        (coupled_name("hd", Kind::Reduced, Case::Opposite(3), 0, Edge::Fall, Figure::Wire, 0), None),
+        (coupled_name("hd", Kind::Full, Case::Quiet, 0, Edge::Rise, Figure::Stage, 0), Some("failed")),
+        (coupled_name("hd", Kind::Full, Case::Miller, 0, Edge::Rise, Figure::Slew, 0), Some("")),
+    ] {
+        let error = coupled_log(&with_line(&good, &name, value)).unwrap_err().0;
+        println!("  {} {}: {}", name, if value.is_none() { "left out" } else { "with no number" }, error);
+        assert!(error.contains(&name), "{}", error);
+    }
+}
+
+/// The highest and lowest voltage of the full nets and of the model at
+/// each held level and aggressor edge, with the peaks worked by hand for
+/// an inverting driver at 1.8 V.
+const EXTREMES: [(Held, Edge, [f64; 4], [f64; 2]); 4] = [
+    (Held::Low, Edge::Rise, [1.95, 1.79, 1.94, 1.795], [0.15, 0.14]),
+    (Held::Low, Edge::Fall, [1.81, 1.45, 1.805, 1.47], [0.35, 0.33]),
+    (Held::High, Edge::Rise, [0.42, -0.02, 0.40, -0.01], [0.42, 0.40]),
+    (Held::High, Edge::Fall, [0.03, -0.25, 0.02, -0.31], [0.25, 0.31]),
+];
+
+fn glitch_text(inverting: bool) -> String {
+    let mut text = format!("inverting_hd = {}\nsupply_p0 = 1.8\ngrid_slew_p0 = 6e-11\ngrid_load_p0 = 7e-15\n", u8::from(inverting));
+    for (held, edge, values, _) in EXTREMES {
+        for (index, kind) in [Kind::Full, Kind::Reduced].into_iter().enumerate() {
+            for (extreme, value) in [("max", values[2 * index]), ("min", values[2 * index + 1])] {
+                text.push_str(&format!("{} = {}\n", glitch_name("hd", kind, held, 0, edge, extreme, 0), value));
+            }
+        }
+    }
+    text
+}
+
+fn glitch_of(points: &[GlitchPoint], held: Held, edge: Edge) -> &GlitchPoint {
+    points.iter().find(|p| p.held == held && p.edge == edge).unwrap_or_else(|| panic!("no {} {} glitch", held.name(), edge.name()))
+}
+
+#[test]
+fn a_glitch_log_takes_the_peak_from_the_held_level() {
+    println!("glitch log of an inverting hd: input held low keeps the victim at 1.8 V");
+    let good = glitch_text(true);
+    let points = glitch_log(&good).unwrap();
+    assert_eq!(points.len(), 4);
+    for (held, edge, _, [full, reduced]) in EXTREMES {
+        let point = glitch_of(&points, held, edge);
+        let ratio = (reduced - full).abs() / (0.05 * full).max(0.018);
+        println!(
+            "  held {}, {}: full {:.0} mV, model {:.0} mV, ratio {:.4}",
+            held.name(),
+            edge.name(),
+            point.full * 1e3,
+            point.reduced * 1e3,
+            point.ratio
+        );
+        assert!((point.full - full).abs() < 1e-12, "{}", point.full);
+        assert!((point.reduced - reduced).abs() < 1e-12, "{}", point.reduced);
+        assert!((point.ratio - ratio).abs() < 1e-9, "{} against {}", point.ratio, ratio);
+        assert!(near(point.supply, 1.8) && near(point.slew, 60e-12) && near(point.cload, 7e-15));
+        assert_eq!((point.driver.as_str(), point.load, point.point), ("hd", 0, 0));
+    }
+
+    // move the held level with a buffer
+    let buffer = glitch_log(&glitch_text(false)).unwrap();
+    let point = glitch_of(&buffer, Held::Low, Edge::Rise);
+    println!("  a buffer held low: full {:.0} mV from 0 V", point.full * 1e3);
+    assert!((point.full - 1.95).abs() < 1e-12, "{}", point.full);
+
+    // fail without a supply or a min line
+    let error = glitch_log(&with_line(&good, "supply_p0", None)).unwrap_err().0;
+    println!("  no supply line: {}", error);
+    assert!(error.contains("supply_p0"), "{}", error);
+    let name = glitch_name("hd", Kind::Reduced, Held::High, 0, Edge::Fall, "min", 0);
+    let error = glitch_log(&with_line(&good, &name, None)).unwrap_err().0;
+    println!("  no {}: {}", name, error);
+    assert!(error.contains(&name), "{}", error);
+
+    // refuse a sense that is neither 0 nor 1
+    let error = glitch_log(&good.replace("inverting_hd = 1", "inverting_hd = 0.5")).unwrap_err().0;
+    println!("  inverting 0.5: {}", error);
+    assert!(error.contains("neither 0 nor 1"), "{}", error);
+}
+
+/// A victim coupled to an ideal ramp, with its own measure of the extremes.
+#[derive(Clone, Copy)]
+struct Ramp {
+    name: &'static str,
+    vdd: f64,
+    rise: f64,
+    ohms: f64,
+    coupling: f64,
+    ground: f64,
+    /// Victim held at vdd and the aggressor falling, instead of held at 0 with a rising aggressor.
+    high: bool,
+}
+
+impl Ramp {
+    fn closed_form(&self) -> f64 {
+        let tau = self.ohms * (self.coupling + self.ground);
+        self.vdd * self.ohms * self.coupling / self.rise * (1.0 - (-self.rise / tau).exp())
+    }
+
+    fn simulate(&self) -> f64 {
+        let start = 100e-12;
+        let end = start + self.rise;
+        let to = end + 5.0 * self.ohms * (self.coupling + self.ground);
+        let (from_level, to_level, held) = if self.high { (self.vdd, 0.0, "hold") } else { (0.0, self.vdd, "0") };
+
+        // write the deck
+        let mut deck = format!("* victim {} of an ideal ramp through a coupling capacitor\n", self.name);
+        deck.push_str(&format!("Va agg 0 pwl(0 {from_level} {start:e} {from_level} {end:e} {to_level})\n"));
+        deck.push_str(&format!("Vh hold 0 {}\n", self.vdd));
+        deck.push_str(&format!("Cc agg v {:e}\nCv v 0 {:e}\nR v {} {:e}\n", self.coupling, self.ground, held, self.ohms));
+        deck.push_str(".control\nset num_threads=1\n");
+        deck.push_str(&format!("tran 0.1p {:e} 0 0.1p\n", to + 50e-12));
+        extreme_measures(&mut deck, "v", start, to, "victim_max", "victim_min");
+        deck.push_str(".endc\n.end\n");
+
+        // run it in a scratch folder
+        let folder = std::env::temp_dir().join(format!("odrin-xt-{}-{}", std::process::id(), self.name));
+        std::fs::create_dir_all(&folder).unwrap();
+        std::fs::write(folder.join("deck.sp"), &deck).unwrap();
+        let output = Command::new("ngspice").args(["-b", "deck.sp"]).current_dir(&folder).output().expect("ngspice runs");
+        let log = String::from_utf8_lossy(&output.stdout).into_owned();
+        let _ = std::fs::remove_dir_all(&folder);
+        assert!(output.status.success(), "{}\n{}", log, String::from_utf8_lossy(&output.stderr));
+
+        // read the extremes back
+        let values = printed_values(&log);
+        let value = |name: &str| values.get(name).copied().flatten().unwrap_or_else(|| panic!("{} not measured:\n{}", name, log));
+        let (highest, lowest) = (value("victim_max"), value("victim_min"));
+        let level = if self.high { self.vdd } else { 0.0 };
+        println!("  {}: highest {:.4} V, lowest {:.4} V, held at {} V", self.name, highest, lowest, level);
+        peak(highest, lowest, level)
+    }
+}
+
+#[test]
+fn the_glitch_measure_agrees_with_the_closed_form() {
+    println!("glitch of an RC victim under an ideal ramp, ngspice against the closed form");
+    let base = Ramp { name: "fast", vdd: 1.8, rise: 100e-12, ohms: 2e3, coupling: 40e-15, ground: 20e-15, high: false };
+    for ramp in [base, Ramp { name: "slow", rise: 900e-12, ..base }, Ramp { name: "falling", high: true, ..base }] {
+        let simulated = ramp.simulate();
+        let closed = ramp.closed_form();
+        let error = 100.0 * (simulated - closed) / closed;
+        println!("  {}: ngspice {:.2} mV, closed form {:.2} mV, {:+.3}%", ramp.name, simulated * 1e3, closed * 1e3, error);
+        assert!(error.abs() < 2.0, "{}: {} against {}", ramp.name, simulated, closed);
+    }
+}
+
+#[test]
+fn the_gcd_pair_is_the_most_strongly_coupled_pair() {
+    println!("coupling between every pair of nets of the gcd SPEF");
+    let file = spef::read(Path::new("tests/fixtures/gcd/6_final.spef")).unwrap_or_else(|e| panic!("{e}"));
+
+    // sum each pair's coupling as each of its nets lists it
+    let mut listed: BTreeMap<(String, String), [f64; 2]> = BTreeMap::new();
+    let mut refused = 0;
+    let mut own = 0;
+    for entry in &file.nets {
+        let net = match entry.to_net(None) {
+            Ok(net) => net,
+            Err(_) => {
+                refused += 1;
+                continue;
+            }
+        };
+        for coupling in &net.couplings {
+            if coupling.other == net.name {
+                own += 1;
+                continue;
+            }
+            let (key, side) = if net.name < coupling.other {
+                ((net.name.clone(), coupling.other.clone()), 0)
+            } else {
+                ((coupling.other.clone(), net.name.clone()), 1)
+            };
+            listed.entry(key).or_insert([0.0; 2])[side] += coupling.farads;
+        }
+    }
+    println!("  {} nets, {} refused by to_net, {} couplings to the own net, {} pairs", file.nets.len(), refused, own, listed.len());
+
+    // rank the pairs by the larger listing
+    let mut pairs: Vec<((String, String), f64)> = listed.into_iter().map(|(key, sums)| (key, sums[0].max(sums[1]))).collect();
+    pairs.sort_by(|a, b| b.1.total_cmp(&a.1));
+    for ((a, b), farads) in pairs.iter().take(3) {
+        println!("  {} and {}: {:.4} fF", a, b, farads * 1e15);
+    }
+
+    // compare with the group of the benches
+    let group = GROUPS.iter().find(|g| g.name == "gcd_pair").expect("gcd_pair group");
+    let mut expected = [group.nets[0].to_string(), group.nets[1].to_string()];
+    expected.sort();
+    let ((a, b), farads) = &pairs[0];
+    assert_eq!([a.clone(), b.clone()], expected);
+    assert_eq!(expected, ["_034_".to_string(), "net314".to_string()]);
+    assert!((farads - 2.71e-15).abs() < 0.005e-15, "{} fF", farads * 1e15);
+}

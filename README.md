@@ -185,6 +185,23 @@ The group is one admittance form over the nodes of all its nets. Each coupling c
 
 The passivity check holds net by net. Y-hat(0) times each net's all-ones vector must be zero to 1e-9, and with every driver held and the loads open, the DC gain from a net's driver must be 1 to its own loads and 0 to every other load, to 1e-9. The Elmore delay of a load is taken from its own driver with the other drivers held, so a coupling capacitor to a neighbour counts whole. `odrin check` plays back one net and refuses a group's model. `tests/group.rs` checks a group's moments against those of its dense admittance form, a group without coupling against its nets reduced alone, each net's DC conditions, and the Elmore delay of a two-net group by hand.
 
+### Coupled playback
+
+A coupled deck drives every net of a group from the same twin, because a macro's boundary is built from one library, and loads every load pin with the grid load. One net is the victim (the first of `bus2` and of the gcd pair, the middle line of `bus3`). For each grid point and victim input edge, one transient holds a copy of the group for every case and twin:
+
+| Case | Aggressors | Nets |
+|---|---|---|
+| quiet | input held low | full nets and model |
+| same | switching with the victim | full nets and model |
+| opposite, 7 offsets | switching the other way, their input edge moved by -3 to +3 thirds of the victim's quiet crossing | full nets and model |
+| Miller-2 | input held low, every coupling capacitor between the group's nets grounded at twice its value at both ends | full nets only |
+
+The victim's quiet crossing is its driver's table delay at the point's slew and the victim's whole capacitance with the point's load at every load pin, the largest over the three corners, because one deck serves all of them. The offsets are fixed in `OFFSET_THIRDS` of `src/sim/coupled.rs`. The figures are those of playback (stage delay, wire delay and slew at every load pin of the victim), taken at the last crossing of each threshold, because a neighbour's edge can push a load pin across a threshold and back. The worst offset is the one with the largest full-net stage delay, and the model is compared with the full nets there, and in the quiet and same-way cases, with the playback's error ratio. The model runs at all seven offsets in the same transient, which costs little beside the drivers.
+
+A glitch deck holds the victim still by its driver, with the driver's input held low in one copy and high in the other, while the aggressors' input rises and then falls. The figure is the largest departure from the held level at every victim load pin while each aggressor edge settles. Its error ratio is |reduced - full| / max(5% of the full net's peak, 1% of vdd), so a peak of a few millivolts is not judged on noise. `tests/xt.rs` checks this measure against the closed form of a ramp of time t into a capacitive divider held by a resistor, V(t) = vdd (R Cc / t)(1 - exp(-t / (R (Cc + Cv)))), within 2%.
+
+One coupled session of the two-line bus with the inv_1 twins on the four corner points of the held-out grid took 97 s at ss_n40C_1v44, and its glitch session 15 s, in runs of `signoff sim` on 2026-12-21.
+
 ## Large nets
 
 Every step that touches the full net works on a sparse form of it, so a net's size is limited by memory and not by a count of unknowns. The port rows of the admittance form are eliminated, and the interior block N_II + s C_II of the nodal matrix is factored as L D L^T with the rows in faer's approximate minimum degree order. One factorization at s = 0 serves PRIMA's block solves, the net's moments and the Elmore delays with and without load, where the load pins are solved through their small Schur complement. The order choice factors N_II + jw C_II at its seven frequencies, two at a time, with the same order and elimination tree. It grows one basis a block at a time, because the model of q blocks is the leading part of the model of more, plans the memory of each order before its block is built, and hands the chosen model on to the .red file. A net with inductors, and a matrix handed in directly, goes through faer's sparse LU of the whole admittance form instead.
@@ -262,7 +279,9 @@ The project is signed off by `signoff`, the sign-off tool that this project need
 
 The locked limits (`signoff/odrin.limits.toml`, and `signoff/ports.limits.toml` for the port Liberty) are copies of the shared lock, and `signoff run` fails when they differ from it. When the lock changes, copy it in from the project's root with `rsync -rl --exclude pending ../shared/lock/ .`.
 
-Each playback bench has three spec rows (stage delay, wire delay and slew error ratio, at most 1), judged at the three corners on decks that `signoff` runs itself with the kit's netlists. The sample set plays net_branch3 and net_m2_400u back with all six pairs, and the full set takes every net of the two tables above. A net that stands on `signoff/pending` as `miss:NET` is left out of the full set by `odrin signoff-benches`, and a miss of a sample net is refused. The `kit_tables` bench prints the median error of delay and of transition for each library, each at most 25% on plain netlists, at index positions 1, 3, 5 and 7 of each axis in the sample set and at all 49 points in the full set. A kit-table row that stands on `signoff/pending` as `miss:ROW-CORNER` (for example `miss:kit_hdll_transition-ss_n40C_1v44`) is left out at that corner in both sets, with the row's reason in the bench file, and is judged at the other corners. `odrin pending-check` refuses a `miss:` row whose net or row is still judged by either bench file, one at a corner that the two libraries do not both ship, and one that names neither. Three planted faults must be caught: a projection with a different left basis (`tests/faults/left_basis.patch`) must be refused by the passivity check, a lumped capacitor at the driver in place of the model (`tests/faults/lumped_driver.patch`) must fail the wire-delay row of net_m2_400u with the clkbuf_8 twins, and the hd and hdll columns of the slew table swapped in findings.md (`tests/faults/column_swap.patch`) must be refused by `odrin report --verify`. What is not met or not built yet stands in `signoff/pending`, which CI prints. CI runs `.ci/run`. The figures of the last full run are in `doc/results.md`.
+Each playback bench has three spec rows (stage delay, wire delay and slew error ratio, at most 1), judged at the three corners on decks that `signoff` runs itself with the kit's netlists. The sample set plays net_branch3 and net_m2_400u back with all six pairs, and the full set takes every net of the two tables above. A net that stands on `signoff/pending` as `miss:NET` is left out of the full set by `odrin signoff-benches`, and a miss of a sample net is refused. The `kit_tables` bench prints the median error of delay and of transition for each library, each at most 25% on plain netlists, at index positions 1, 3, 5 and 7 of each axis in the sample set and at all 49 points in the full set. A kit-table row that stands on `signoff/pending` as `miss:ROW-CORNER` (for example `miss:kit_hdll_transition-ss_n40C_1v44`) is left out at that corner in both sets, with the row's reason in the bench file, and is judged at the other corners. `odrin pending-check` refuses a `miss:` row whose net or row is still judged by either bench file, one at a corner that the two libraries do not both ship, and one that names neither. Four planted faults must be caught, the fourth described below: a projection with a different left basis (`tests/faults/left_basis.patch`) must be refused by the passivity check, a lumped capacitor at the driver in place of the model (`tests/faults/lumped_driver.patch`) must fail the wire-delay row of net_m2_400u with the clkbuf_8 twins, and the hd and hdll columns of the slew table swapped in findings.md (`tests/faults/column_swap.patch`) must be refused by `odrin report --verify`. What is not met or not built yet stands in `signoff/pending`, which CI prints. CI runs `.ci/run`. The figures of the last full run are in `doc/results.md`.
+
+The crosstalk benches take the groups of `GROUPS` in `src/xt_benches.rs`: the two-line and three-line buses of `tests/cases/bus` and the pair of gcd's routed nets with the most coupling between them (`_034_` and `net314`, 2.71 fF, which `tests/xt.rs` finds again). The sample set holds `xt_bus2_inv_1` and `glitch_bus2_inv_1` on the four corner points of the held-out grid (15 and 900 ps, 1 and 33 fF), and the full set every group with all six pairs on all 12 points. A fourth planted fault reduces each net of a group alone with its coupling grounded (`tests/faults/coupling_grounded.patch`), and the glitch row of `bus2` with inv_1 must catch it.
 
 Each path bench (`path_A_B_PAIR`) drives net A from both twins of a pair, places sky130_fd_sc_hd__inv_1 at net A's first load pin as the receiver, and lets the receiver drive net B. The chain runs once with both full nets and once with both reduced models, on the held-out grid. The path delay runs from the input pin's crossing of the driver's input threshold to the crossing of the receiver's output threshold at net B's first load pin. The spec row bounds the worst |reduced - full| / |full| over both twins, both edges and the 12 points at 10%. The sample set holds net_branch3 then net_tree2 with all six pairs, and the full set adds net_tree3 then net_ladder10 and net_ladder100 then net_branch3, from the lists `SAMPLE_PATHS` and `FULL_PATHS` in `src/benches.rs`.
 
@@ -271,6 +290,8 @@ One deck serves all three corners, so its settle time must cover the slowest dri
 | Bench | Figure | Bound |
 |---|---|---|
 | `pb_NET_PAIR` | worst error ratio of stage delay, wire delay and slew | 1 |
+| `xt_GROUP_PAIR` | worst error ratio of the victim's stage delay, wire delay and slew, quiet, same way and at the worst opposite-way offset | 1 |
+| `glitch_GROUP_PAIR` | worst glitch ratio at the held victim's load pins | 1 |
 | `path_A_B_PAIR` | worst path error | 10% |
 | `kit_tables` | median error of delay and of transition for each library | 25% |
 
