@@ -221,6 +221,27 @@ enum GenCommand {
     RoutedTree(SizedArgs),
     /// A clock mesh of a given node count: straps crossing on a grid of junctions, so the net has loops
     Mesh(SizedArgs),
+    /// Parallel met2 lines at minimum spacing, each its own net, coupled section by section
+    Bus(BusArgs),
+}
+
+#[derive(Args)]
+struct BusArgs {
+    #[arg(long)]
+    name: String,
+    /// Lines side by side, 2 or 3, named NAME_0 and up
+    #[arg(long, default_value_t = 2)]
+    lines: usize,
+    /// Length of every line, in um
+    #[arg(long, default_value_t = 400.0)]
+    length: f64,
+    /// Sections of every line
+    #[arg(long, default_value_t = 40)]
+    sections: usize,
+    #[arg(long, default_value_t = 1)]
+    seed: u64,
+    #[arg(short, long)]
+    output: PathBuf,
 }
 
 #[derive(Args)]
@@ -612,6 +633,7 @@ fn gen_net(command: GenCommand) -> Result<(), String> {
     let nodes = match &command {
         GenCommand::RoutedTree(a) | GenCommand::Mesh(a) => a.nodes,
         GenCommand::Ladder(a) => a.sections.saturating_add(1),
+        GenCommand::Bus(a) => a.sections.saturating_add(1).saturating_mul(a.lines),
         GenCommand::Tree(a) => {
             let branches = match a.branch_sections.as_slice() {
                 [every] => every.saturating_mul(a.loads),
@@ -624,6 +646,7 @@ fn gen_net(command: GenCommand) -> Result<(), String> {
         GenCommand::RoutedTree(a) | GenCommand::Mesh(a) => &a.output,
         GenCommand::Ladder(a) => &a.common.output,
         GenCommand::Tree(a) => &a.common.output,
+        GenCommand::Bus(a) => &a.output,
     };
     odrin::files::output_file(output, "NAME.spef")?;
     gen_fits(nodes)?;
@@ -636,6 +659,10 @@ fn gen_net(command: GenCommand) -> Result<(), String> {
             let side = generate::mesh_side(&a.name, a.nodes, a.ports).map_err(|e| e.to_string())?;
             let net = generate::mesh(&a.name, a.nodes, a.ports, a.ohms, a.ff * 1e-15, a.seed).map_err(|e| e.to_string())?;
             return write_sized(&net, &a.output, &format!("mesh of {side} by {side} junctions"));
+        }
+        GenCommand::Bus(a) => {
+            let nets = generate::bus(&a.name, a.lines, a.length, a.sections, a.seed).map_err(|e| e.to_string())?;
+            return write_bus(&nets, &a);
         }
         GenCommand::Ladder(a) => {
             let c = a.common;
@@ -677,6 +704,24 @@ fn write_sized(net: &Net, output: &Path, shape: &str) -> Result<(), String> {
         net.total_resistance(),
         net.total_capacitance() * 1e15
     );
+    Ok(())
+}
+
+fn write_bus(nets: &[Net], args: &BusArgs) -> Result<(), String> {
+    let text = spef::write(nets, &args.name);
+    write_atomic(&args.output, &text).map_err(|e| format!("{}: {}", args.output.display(), e))?;
+    let sections = if args.sections == 1 { "section" } else { "sections" };
+    say!("wrote {} ({} met2 lines of {} um, {} {sections} each)", args.output.display(), nets.len(), args.length, args.sections);
+    for net in nets {
+        say!(
+            "  {}: {} nodes, {:.1} ohm, {:.2} fF to ground, {:.2} fF coupled",
+            net.name,
+            net.nodes.len(),
+            net.total_resistance(),
+            net.capacitors.iter().map(|c| c.farads).sum::<f64>() * 1e15,
+            net.couplings.iter().map(|c| c.farads).sum::<f64>() * 1e15
+        );
+    }
     Ok(())
 }
 

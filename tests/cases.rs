@@ -22,6 +22,8 @@ fn generated_nets_are_what_their_generator_writes() {
         "net_ladder100.spef",
         "net_tree2.spef",
         "net_tree3.spef",
+        "bus/bus2.spef",
+        "bus/bus3.spef",
     ] {
         let fresh = std::fs::read(folder.join(name)).unwrap();
         let committed = std::fs::read(format!("tests/cases/{}", name)).unwrap();

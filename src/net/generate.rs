@@ -1,6 +1,7 @@
-// Generated RC ladders, trees and meshes
+// Generated RC ladders, trees, meshes and buses
 
-use super::network::{Capacitor, Net, NetError, Port, Resistor, Role};
+use super::network::{Capacitor, Coupling, Net, NetError, Port, Resistor, Role};
+use super::spef::{FARADS, OHMS};
 use crate::seeded::SplitMix64;
 
 /// Sections, trunk first, for `tree`. Branch i ends at load `ld<i>`.
@@ -16,6 +17,7 @@ struct Builder {
     ohms: f64,
     farads: f64,
     internal: usize,
+    prefix: String,
 }
 
 impl Builder {
@@ -27,7 +29,7 @@ impl Builder {
             return Err(NetError(format!("net {name}: farads per section must be positive, not {farads}")));
         }
         let net = Net { name: name.to_string(), ..Net::default() };
-        Ok(Builder { net, random: SplitMix64::new(seed), ohms, farads, internal: 0 })
+        Ok(Builder { net, random: SplitMix64::new(seed), ohms, farads, internal: 0, prefix: "n".to_string() })
     }
 
     fn port(&mut self, name: &str, role: Role) -> usize {
@@ -39,13 +41,12 @@ impl Builder {
 
     fn internal(&mut self) -> usize {
         self.internal += 1;
-        self.net.nodes.push(format!("n{}", self.internal));
+        self.net.nodes.push(format!("{}{}", self.prefix, self.internal));
         self.net.nodes.len() - 1
     }
 
-    /// A factor between 0.9 and 1.1.
     fn jitter(&mut self) -> f64 {
-        0.9 + 0.2 * self.random.unit()
+        jitter(&mut self.random)
     }
 
     /// One resistor from `from` to `to` and a capacitor at `to`.
@@ -301,6 +302,115 @@ pub fn mesh(name: &str, nodes: usize, ports: usize, ohms: f64, farads: f64, seed
         }
     }
     builder.finish()
+}
+
+// met2 at minimum width and spacing, from $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech
+
+/// Minimum width of met2, 140 nm (drc section, `width allm2,m2fill 140`, rule met2.1).
+pub const MET2_WIDTH_UM: f64 = 0.14;
+
+/// Minimum spacing of met2, 140 nm (drc section, `spacing allm2 allm2,obsm2,m2fill 140`, rule met2.2).
+pub const MET2_SPACING_UM: f64 = 0.14;
+
+/// 125 milliohm per square (extract section, `resist (allm2)/metal2 125`) over the width.
+pub const MET2_OHMS_PER_UM: f64 = 0.125 / MET2_WIDTH_UM;
+
+/// 17.5 aF/um^2 to the substrate (extract section, `defaultareacap allm2 metal2 17.5`) over the width.
+pub const MET2_AREA_FARADS_PER_UM: f64 = 17.5e-18 * MET2_WIDTH_UM;
+
+/// Fringe of a free edge to the substrate (extract section, `defaultperimeter allm2 metal2 37.76`).
+pub const MET2_EDGE_FARADS_PER_UM: f64 = 37.76e-18;
+
+/// Share of an edge's fringe to the substrate that gets past a neighbour at
+/// minimum spacing. Magic's extractor keeps (2/pi) atan(0.02 x 17.5 x 0.14)
+/// of it (`extRemoveSubcap`), where 17.5 is the `defaultareacap allm2 metal2`
+/// of the extract section, and drops the rest.
+pub const MET2_FACING_SHARE: f64 = 0.031_169_44;
+
+/// Coupling of two neighbours at minimum spacing (extract section,
+/// `defaultsidewall allm2 metal2 50 0.3`: 50 aF/um over the spacing plus 0.3 um).
+pub const MET2_COUPLING_FARADS_PER_UM: f64 = 50e-18 / (MET2_SPACING_UM + 0.3);
+
+/// Capacitance to the substrate of one um of a met2 line with one or two
+/// neighbours: the area, the fringe of a free edge and the share of each
+/// facing edge's fringe.
+fn met2_ground_farads_per_um(neighbours: usize) -> f64 {
+    let facing = neighbours as f64;
+    MET2_AREA_FARADS_PER_UM + (2.0 - facing) * MET2_EDGE_FARADS_PER_UM + facing * MET2_FACING_SHARE * MET2_EDGE_FARADS_PER_UM
+}
+
+/// Parallel met2 lines at minimum width and spacing, each its own net
+/// `NAME_k` for k from 0, so that line 1 of three is the middle one. A line
+/// runs from `NAME_k_drv` to `NAME_k_ld0` in equal sections jittered like
+/// `ladder`, and the far ends of matching sections of neighbouring lines are
+/// coupled. Both nets list a coupling, with one value.
+pub fn bus(name: &str, lines: usize, length_um: f64, sections: usize, seed: u64) -> Result<Vec<Net>, NetError> {
+    if !(2..=3).contains(&lines) {
+        return Err(NetError(format!("bus {name}: a bus has 2 or 3 lines, not {lines}")));
+    }
+    if !(length_um.is_finite() && length_um > 0.0) {
+        return Err(NetError(format!("bus {name}: the length must be a positive number of um, not {length_um}")));
+    }
+    if sections == 0 {
+        return Err(NetError(format!("bus {name}: a line needs at least one section")));
+    }
+    let section_um = length_um / sections as f64;
+
+    // keep every jittered value within what the SPEF reader takes
+    let section_ohms = MET2_OHMS_PER_UM * section_um;
+    if 0.9 * section_ohms < OHMS.least {
+        return Err(NetError(format!(
+            "bus {name}: sections of {section_um:.3e} um would have {:.3e} ohm or less, under the {:e} ohm that the SPEF reader takes; give fewer sections",
+            0.9 * section_ohms,
+            OHMS.least
+        )));
+    }
+    let heaviest = match lines {
+        2 => met2_ground_farads_per_um(1) + MET2_COUPLING_FARADS_PER_UM,
+        _ => met2_ground_farads_per_um(2) + 2.0 * MET2_COUPLING_FARADS_PER_UM,
+    };
+    let longest = FARADS.most / (1.1 * heaviest);
+    if length_um > longest {
+        return Err(NetError(format!(
+            "bus {name}: a line of {length_um} um could hold more than the {:e} F a net that the SPEF reader takes; give at most {} um",
+            FARADS.most,
+            longest.floor()
+        )));
+    }
+    let mut seeds = SplitMix64::new(seed);
+
+    // lay every line as a ladder with canonical internal names
+    let mut nets: Vec<Net> = Vec::with_capacity(lines);
+    for k in 0..lines {
+        let line = format!("{name}_{k}");
+        let neighbours = if k == 0 || k == lines - 1 { 1 } else { 2 };
+        let farads = met2_ground_farads_per_um(neighbours) * section_um;
+        let mut builder = Builder::new(&line, MET2_OHMS_PER_UM * section_um, farads, seeds.next())?;
+        builder.prefix = format!("{line}:");
+        let driver = builder.port(&format!("{line}_drv"), Role::Driver);
+        builder.chain(driver, sections, &format!("{line}_ld0"));
+        nets.push(builder.finish()?);
+    }
+
+    // couple the far ends of matching sections
+    let mut random = SplitMix64::new(seeds.next());
+    let farads = MET2_COUPLING_FARADS_PER_UM * section_um;
+    for k in 1..lines {
+        let (before, after) = nets.split_at_mut(k);
+        let (near, far) = (&mut before[k - 1], &mut after[0]);
+        for section in 0..sections {
+            let value = farads * jitter(&mut random);
+            let (a, b) = (near.capacitors[section].node, far.capacitors[section].node);
+            near.couplings.push(Coupling { node: a, other: far.name.clone(), far: Some(far.nodes[b].clone()), farads: value });
+            far.couplings.push(Coupling { node: b, other: near.name.clone(), far: Some(near.nodes[a].clone()), farads: value });
+        }
+    }
+    Ok(nets)
+}
+
+/// A factor between 0.9 and 1.1.
+fn jitter(random: &mut SplitMix64) -> f64 {
+    0.9 + 0.2 * random.unit()
 }
 
 /// `total` shared out in proportion to `weights`, exactly.

@@ -26,3 +26,8 @@ folder=$2
 
 # a 150 um met1 trunk, then branches of 200, 100 and 50 um between neighbours
 "$odrin" gen tree --name net_tree3 --loads 3 --trunk-sections 15 --branch-sections 20,10,5 --ohms 8.9 --ff 1.7 --seed 30 -o "$folder/net_tree3.spef"
+
+# two and three coupled met2 lines of 400 um in 10 um sections, in a folder of
+# their own because other tools take one net a file
+"$odrin" gen bus --name bus2 --lines 2 --length 400 --sections 40 --seed 2 -o "$folder/bus/bus2.spef"
+"$odrin" gen bus --name bus3 --lines 3 --length 400 --sections 40 --seed 3 -o "$folder/bus/bus3.spef"
