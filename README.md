@@ -191,7 +191,7 @@ The values per um come from `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech`, as
 | fringe of an edge that faces a neighbour | 1.18 aF | the free edge's fringe times (2/π) atan(0.02 × 17.5 × 0.14), with 17.5 from `defaultareacap` |
 | coupling Cc of two neighbours | 113.6 aF | extract, `defaultsidewall allm2 metal2 50 0.3`, as 50 / (0.14 + 0.3) |
 
-The capacitance to ground Cg of a line is its area plus its two edges, 41.39 aF/um for an outer line (one free edge and one facing) and 4.80 aF/um for the middle line of three. A line alone would have 77.97 aF/um, which is the 0.08 fF/um of the met2 ladders above. The neighbour takes all but 3% of a facing edge's fringe off the ground capacitance, and the lines are coupled by the sidewall rule instead, so an outer line holds 155 aF/um in all and the middle line 232 aF/um. Magic 8.3.629 gives the same Cg and Cc within 0.01% for three lines of 100 um drawn this way, once the 0.14 um line ends are taken off. Its DRC passes the lines and fails a spacing of 0.135 um.
+The capacitance to ground Cg of a line is its area plus its two edges, 41.39 aF/um for an outer line (one free edge and one facing) and 4.80 aF/um for the middle line of three. A line alone would have 77.97 aF/um, which is the 0.08 fF/um of the met2 ladders above. The neighbour takes all but 3% of a facing edge's fringe off the ground capacitance, and the lines are coupled by the sidewall rule instead, so an outer line holds 155 aF/um in all and the middle line 232 aF/um. An extraction of three 100 um lines drawn this way in Magic 8.3.629, run once on 2026-12-21 with a script that is not in the repository, gave the same Cg and Cc within 0.01%, once the 0.14 um line ends were taken off, and its DRC passed the lines and failed a spacing of 0.135 um.
 
 `tests/cases/bus/bus2.spef` and `tests/cases/bus/bus3.spef` hold 400 um in 10 um sections. They are kept in a folder of their own, because `odrin report --nets` and the bench lists take one net a file. `odrin info` and `odrin reduce` read one line of a bus with `--net` (for example `odrin info tests/cases/bus/bus2.spef --net bus2_0`), and the reduction takes its couplings to ground.
 
