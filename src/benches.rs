@@ -73,7 +73,7 @@ pub const SAMPLE_POSITIONS: &str = "1,3,5,7";
 
 pub const FIT_SLEW: f64 = 20e-12;
 
-pub const ODRIN: &str = "target/release/odrin";
+const ODRIN: &str = "target/release/odrin";
 
 /// Short name of a pair, from its hd cell (`buf_4`).
 pub fn pair_name(hd: &str) -> &str {
@@ -298,7 +298,7 @@ fn bench_file(set: &str, nets: &[&str], paths: &[(&str, &str)], pairs: &[Pair], 
     }
     for group in &groups {
         for pair in pairs.iter().filter(|p| !sample || p.name() == crate::xt_benches::SAMPLE_PAIR) {
-            crate::xt_benches::rows(&mut text, group, &pair.hd, sample);
+            crate::xt_benches::rows(&mut text, group, &pair.hd, sample, ODRIN);
         }
     }
     kit_rows(&mut text, pairs, kit.positions, kit.corners, kit.misses)?;

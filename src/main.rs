@@ -58,6 +58,14 @@ enum Command {
     Compare(CompareArgs),
     /// Findings for every net of a folder and every pair of a list, at every shipped corner
     Report(ReportArgs),
+    /// The crosstalk of every group, pair and corner of a sign-off run's folder, as a Markdown table
+    XtTable(XtTableArgs),
+}
+
+#[derive(Args)]
+struct XtTableArgs {
+    /// The folder of a `signoff run`, such as build/signoff/odrin-full
+    folder: PathBuf,
 }
 
 #[derive(Args)]
@@ -362,6 +370,7 @@ fn main() -> ExitCode {
         Command::KitTables(args) => kit_tables(args),
         Command::Compare(args) => compare(args),
         Command::Report(args) => report_findings(args),
+        Command::XtTable(args) => xt_table(&args.folder),
     };
     if let Err(message) = &result {
         eprintln!("odrin: {}", message);
@@ -1153,4 +1162,55 @@ fn report_findings(args: ReportArgs) -> Result<(), String> {
     } else {
         Err(format!("{}: {}; the section 'Not run, and left out' says which and why", output.display(), open.join(", and ")))
     }
+}
+
+/// One row a group, pair and corner from the logs of a sign-off run: the
+/// worst ratios, and each twin's push-out, pull-in, Miller-2 push and glitch.
+fn xt_table(folder: &Path) -> Result<(), String> {
+    let spec = folder.join("spec");
+    let log = |bench: &str, corner: &str| -> Result<String, String> {
+        let path = spec.join(bench).join(corner).join("run.log");
+        std::fs::read_to_string(&path).map_err(|e| format!("{}: {}", path.display(), e))
+    };
+    let pairs = kit::pairs::read(Path::new(benches::CELLS)).map_err(|e| e.to_string())?;
+    let corners = kit::shipped().map_err(|e| e.to_string())?;
+    say!("| Group | Pair | Corner | Worst ratio: stage, wire, slew, glitch | Push-out hd, hdll (ps) | Pull-in hd, hdll (ps) | Miller-2 push at the worst push-out, hd, hdll (ps) | Glitch hd, hdll (mV, share of vdd) |");
+    say!("|---|---|---|---|---|---|---|---|");
+    let mut missing = Vec::new();
+    for group in &odrin::xt_benches::GROUPS {
+        for pair in &pairs {
+            let (xt, glitch) = (odrin::xt_benches::xt_name(group.name, &pair.hd), odrin::xt_benches::glitch_bench_name(group.name, &pair.hd));
+            for corner in &corners {
+                let (Ok(coupled), Ok(glitches)) = (log(&xt, &corner.name), log(&glitch, &corner.name)) else {
+                    missing.push(format!("{} at {}", pair.name(), corner.name));
+                    continue;
+                };
+                let context = |e: measure::MeasureError| format!("{} or {} at {}: {}", xt, glitch, corner.name, e);
+                let points = crosstalk::coupled_log(&coupled).map_err(context)?;
+                let peaks = crosstalk::glitch_log(&glitches).map_err(context)?;
+                let twins = crosstalk::summarize(&points, &peaks).map_err(context)?;
+                let worst = |f: usize| points.iter().map(|p| p.ratios[f]).fold(0.0, f64::max);
+                let glitch_ratio = peaks.iter().map(|g| g.ratio).fold(0.0, f64::max);
+                let both = |value: &dyn Fn(&crosstalk::TwinSummary) -> String| twins.iter().map(value).collect::<Vec<_>>().join(", ");
+                say!(
+                    "| {} | {} | {} | {:.3}, {:.3}, {:.3}, {:.3} | {} | {} | {} | {} |",
+                    group.name,
+                    pair.name(),
+                    corner.name,
+                    worst(0),
+                    worst(1),
+                    worst(2),
+                    glitch_ratio,
+                    both(&|t| format!("{:.1}", t.push_out * 1e12)),
+                    both(&|t| format!("{:.1}", t.pull_in * 1e12)),
+                    both(&|t| format!("{:.1}", t.miller_at_push * 1e12)),
+                    both(&|t| format!("{:.0} ({:.1}%)", t.glitch * 1e3, 100.0 * t.glitch / t.supply))
+                );
+            }
+        }
+    }
+    if !missing.is_empty() {
+        return Err(format!("{} holds no logs of {}", folder.display(), missing.join(", ")));
+    }
+    Ok(())
 }

@@ -3,9 +3,8 @@
 use std::fmt::Write;
 use std::path::Path;
 
-use crate::benches::{ODRIN, pair_name};
 use crate::files::write_atomic;
-use crate::kit::Corner;
+use crate::kit::{self, Corner};
 use crate::kit::pairs::Pair;
 use crate::model::red::{self, OrderRequest, RedFile};
 use crate::model::subckt;
@@ -45,11 +44,11 @@ pub const SAMPLE_POINTS: [(f64, f64); 4] = [(15e-12, 1e-15), (15e-12, 33e-15), (
 pub const MINUTES: u32 = 60;
 
 pub fn xt_name(group: &str, hd: &str) -> String {
-    format!("xt_{}_{}", group, pair_name(hd))
+    format!("xt_{}_{}", group, kit::short_name(hd))
 }
 
 pub fn glitch_bench_name(group: &str, hd: &str) -> String {
-    format!("glitch_{}_{}", group, pair_name(hd))
+    format!("glitch_{}_{}", group, kit::short_name(hd))
 }
 
 pub fn find_group(name: &str) -> Result<&'static GroupCase, String> {
@@ -170,7 +169,7 @@ pub fn decks(
 
 /// A group's model, as `odrin reduce` builds it.
 pub fn model(case: &GroupCase, group: &Group) -> Result<RedFile, String> {
-    red::build(&group.net, case.file, OrderRequest::Auto, 0.0, crate::benches::FIT_SLEW).map_err(|e| e.to_string())
+    red::build(&group.net, case.file, OrderRequest::Auto, 0.0, crate::reduce::DEFAULT_FIT_SLEW_S).map_err(|e| e.to_string())
 }
 
 /// Writes the decks of the sample (deck names with `sample_`) and of the
@@ -209,14 +208,14 @@ pub fn write_decks(folder: &Path, drivers: &[(&Pair, Driver, Driver)], corners: 
     Ok(())
 }
 
-/// The bench and spec rows of one group and pair.
-pub fn rows(text: &mut String, group: &str, hd: &str, sample: bool) {
+/// The bench and spec rows of one group and pair, whose post steps run `odrin`.
+pub fn rows(text: &mut String, group: &str, hd: &str, sample: bool, odrin: &str) {
     let prefix = if sample { "sample_" } else { "" };
-    let pair = pair_name(hd);
+    let pair = kit::short_name(hd);
     let xt = xt_name(group, hd);
     let _ = writeln!(
         text,
-        "[[bench]]\nname = \"{xt}\"\ndeck = \"build/benches/{prefix}{xt}.sp\"\npost = \"{ODRIN} measure --coupled --signoff\"\nminutes = {MINUTES}\n"
+        "[[bench]]\nname = \"{xt}\"\ndeck = \"build/benches/{prefix}{xt}.sp\"\npost = \"{odrin} measure --coupled --signoff\"\nminutes = {MINUTES}\n"
     );
     for (figure, about) in [
         ("stage", "victim stage delay, input pin to load pin"),
@@ -231,7 +230,7 @@ pub fn rows(text: &mut String, group: &str, hd: &str, sample: bool) {
     let glitch = glitch_bench_name(group, hd);
     let _ = writeln!(
         text,
-        "[[bench]]\nname = \"{glitch}\"\ndeck = \"build/benches/{prefix}{glitch}.sp\"\npost = \"{ODRIN} measure --glitch --signoff\"\nminutes = {MINUTES}\n"
+        "[[bench]]\nname = \"{glitch}\"\ndeck = \"build/benches/{prefix}{glitch}.sp\"\npost = \"{odrin} measure --glitch --signoff\"\nminutes = {MINUTES}\n"
     );
     let _ = writeln!(
         text,

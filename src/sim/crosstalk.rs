@@ -282,3 +282,43 @@ pub fn glitch_log(log: &str) -> Result<Vec<GlitchPoint>, MeasureError> {
     failed_measures(&failed)?;
     Ok(out)
 }
+
+/// The crosstalk of one twin over every load pin, edge and grid point of a
+/// run: the largest push-out and pull-in of the full nets' stage delay, the
+/// Miller-2 push at the point of the largest push-out, and the largest glitch.
+#[derive(Debug, Clone, PartialEq)]
+pub struct TwinSummary {
+    pub driver: String,
+    pub push_out: f64,
+    pub pull_in: f64,
+    pub miller_at_push: f64,
+    /// The largest glitch of the full nets in volts, and the supply it was seen at.
+    pub glitch: f64,
+    pub supply: f64,
+}
+
+/// The twins' summaries of a coupled log's points and a glitch log's points.
+/// A twin that one log names and the other does not fails.
+pub fn summarize(points: &[XtPoint], glitches: &[GlitchPoint]) -> Result<Vec<TwinSummary>, MeasureError> {
+    let coupled: BTreeSet<&str> = points.iter().map(|p| p.driver.as_str()).collect();
+    let held: BTreeSet<&str> = glitches.iter().map(|g| g.driver.as_str()).collect();
+    if coupled != held || coupled.is_empty() {
+        return Err(MeasureError(format!("the coupled log names the twins {:?} and the glitch log {:?}", coupled, held)));
+    }
+    let mut out = Vec::new();
+    for driver in coupled {
+        let own: Vec<&XtPoint> = points.iter().filter(|p| p.driver == driver).collect();
+        let pushed = own.iter().copied().max_by(|a, b| a.push_out().total_cmp(&b.push_out())).expect("a point of the twin");
+        let pull_in = own.iter().map(|p| p.pull_in()).fold(f64::NEG_INFINITY, f64::max);
+        let worst = glitches.iter().filter(|g| g.driver == driver).max_by(|a, b| a.full.total_cmp(&b.full)).expect("a glitch of the twin");
+        out.push(TwinSummary {
+            driver: driver.to_string(),
+            push_out: pushed.push_out(),
+            pull_in,
+            miller_at_push: pushed.miller_push(),
+            glitch: worst.full,
+            supply: worst.supply,
+        });
+    }
+    Ok(out)
+}
