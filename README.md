@@ -40,6 +40,8 @@ Before any playback, the model is read and checked, and a model that fails is re
 | `odrin kit-tables [--corner CORNER\|all] [--points 1,3,5,7\|all] [--cells tests/cases/cells.txt]` | the twin pairs, their netlists and Liberty tables | the median error of delay and transition against each library's own tables, per library and per cell, and every point in `build/kit_tables.CORNER.csv` |
 | `odrin measure LOG` | a playback log | one `NAME_ratio = VALUE` line for every figure, used by the sign-off benches |
 | `odrin measure --path LOG` | a path log | one `path_error_pct = VALUE` line with the worst path error, used by the path benches |
+| `odrin measure --coupled LOG` and `odrin measure --glitch LOG` | a coupled or glitch log | the victim's worst `stage_ratio`, `wire_ratio` and `slew_ratio`, or the worst `glitch_ratio`, used by the crosstalk benches |
+| `odrin xt-table FOLDER` | the folder of a `signoff run` with the crosstalk benches | a Markdown table of every group, pair and corner: the worst ratios, and each twin's push-out, pull-in, Miller-2 push and glitch |
 | `odrin compare --pair HD:HDLL --net NET.spef [--net NET2.spef ...] [--net-name NAME] [--ports ...] [--corner all\|LIST] [--q auto\|N] [--no-cache] [--sta-only] [-o FOLDER]` | the net, both twins, their netlists and the shipped Liberty of every corner | a folder (by default `compare_NET_PAIR`, or `compare_PAIR` for several nets) with `compare.csv`, and the SPEF, Verilog, SDC and Tcl for `sta` of every net, twin and corner |
 | `odrin report --cells tests/cases/cells.txt --nets DIR\|FILE [--nets ...] -o NAME.md [--corner all\|LIST] [--slew-limit PS] [--kit-points 1,3,5,7\|all] [--jobs N] [--no-cache]` | the pairs, a folder of one-net SPEF files, the kit | `NAME.md`, the findings, and beside it the folder `NAME` with the compare and kit-table CSVs and a histogram SVG per pair |
 | `odrin report --verify NAME.md` | the findings and the net that its slew table names | nothing; it fails when a fresh simulation disagrees with the findings |
