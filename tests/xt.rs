@@ -410,3 +410,69 @@ fn the_gcd_pair_is_the_most_strongly_coupled_pair() {
     assert_eq!(expected, ["_034_".to_string(), "net314".to_string()]);
     assert!((farads - 2.71e-15).abs() < 0.005e-15, "{} fF", farads * 1e15);
 }
+
+/// A point of driver `driver` whose full nets push out by `push` and whose
+/// Miller-2 case pushes by `miller`.
+fn pushed(driver: &str, push: f64, miller: f64) -> XtPoint {
+    let mut full = BTreeMap::new();
+    full.insert(Case::Quiet, [100e-12, 10e-12, 50e-12]);
+    full.insert(Case::Same, [90e-12, 9e-12, 48e-12]);
+    full.insert(Case::Miller, [100e-12 + miller, 10e-12, 50e-12]);
+    for k in 0..OFFSET_THIRDS.len() {
+        full.insert(Case::Opposite(k), [if k == 2 { 100e-12 + push } else { 100e-12 }, 10e-12, 50e-12]);
+    }
+    XtPoint {
+        driver: driver.into(),
+        load: 0,
+        edge: Edge::Rise,
+        point: 0,
+        slew: 15e-12,
+        cload: 1e-15,
+        worst: 2,
+        reduced: full.clone(),
+        full,
+        ratios: [0.0; 3],
+    }
+}
+
+fn glitch_at(driver: &str, full: f64) -> odrin::sim::crosstalk::GlitchPoint {
+    odrin::sim::crosstalk::GlitchPoint {
+        driver: driver.into(),
+        held: Held::Low,
+        load: 0,
+        edge: Edge::Rise,
+        point: 0,
+        slew: 15e-12,
+        cload: 1e-15,
+        supply: 1.8,
+        full,
+        reduced: full,
+        ratio: 0.0,
+    }
+}
+
+#[test]
+fn the_summary_takes_each_twins_largest_push_out_and_glitch_in_either_order() {
+    println!("push-outs of 10 and 30 ps and glitches of 0.2 and 0.5 V, in both orders, and twins that the logs do not share");
+    let low = pushed("hd", 10e-12, 50e-12);
+    let high = pushed("hd", 30e-12, 20e-12);
+    for (points, glitches) in [
+        (vec![low.clone(), high.clone()], vec![glitch_at("hd", 0.2), glitch_at("hd", 0.5)]),
+        (vec![high.clone(), low.clone()], vec![glitch_at("hd", 0.5), glitch_at("hd", 0.2)]),
+    ] {
+        let summary = odrin::sim::crosstalk::summarize(&points, &glitches).unwrap();
+        let twin = &summary[0];
+        println!(
+            "  push-out {:.1} ps, Miller-2 there {:.1} ps, pull-in {:.1} ps, glitch {:.0} mV",
+            twin.push_out * 1e12,
+            twin.miller_at_push * 1e12,
+            twin.pull_in * 1e12,
+            twin.glitch * 1e3
+        );
+        assert!(near(twin.push_out, 30e-12) && near(twin.miller_at_push, 20e-12) && near(twin.pull_in, 10e-12));
+        assert!(near(twin.glitch, 0.5) && near(twin.supply, 1.8));
+    }
+    let error = odrin::sim::crosstalk::summarize(&[low], &[glitch_at("hdll", 0.2)]).unwrap_err().0;
+    println!("  {}", error);
+    assert!(error.contains("hdll"), "{}", error);
+}
