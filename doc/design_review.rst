@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before the design work, and again by reading it against the specification. Each row gives the failing case, its severity, the fix and the test or run that covers it. A row whose covering part is not built yet says so, and the part stands on ``signoff/pending`` under the key given.
 
-Rows R1 to R10 come from the first review. Rows S1 and S2 come from the second, which read the plan and simulated nothing. Rows N1 to N16 were found while the parts were built. Rows X1 to X5 come from a later round that read the sections Nets, Crosstalk and Port Liberty of the plan and measured OpenSTA 3.1.0 and Yosys 0.69 on small files. The parts that they guard are not built yet, so each names the test or run that will cover it and the ``unbuilt:`` row of ``signoff/pending`` that it waits for.
+Rows R1 to R10 come from the first review. Rows S1 and S2 come from the second, which read the plan and simulated nothing. Rows N1 to N17 were found while the parts were built. Rows X1 to X5 come from a later round that read the sections Nets, Crosstalk and Port Liberty of the plan and measured OpenSTA 3.1.0 and Yosys 0.69 on small files. The parts that they guard are not built yet, so each names the test or run that will cover it and the ``unbuilt:`` row of ``signoff/pending`` that it waits for.
 
 .. list-table::
    :header-rows: 1
@@ -154,6 +154,11 @@ Rows R1 to R10 come from the first review. Rows S1 and S2 come from the second, 
      - low
      - The bound stays at 1e-12. The four nets past it stand on the open list with their figures, and a test holds each path against exact rational moments. With the drawn nets as imported on 8d5bb2a, the sparse path is the closer on none of the four: it is within 1e-12 of exact on net_m2_100u and net_route_branch, and 2.6e-12 and 2.5e-12 from exact on the two 400 um lines, which stand on the list too. On the earlier imports, which carried 1.2 fF, it was the closer on all four.
      - ``tests/sparse.rs``: ``sparse_path_agrees_with_the_dense_one_on_every_case_net`` and ``listed_misses_against_exact_moments``. ``miss:test-sparse-net_m1_400u``, ``miss:test-sparse-net_m2_100u``, ``miss:test-sparse-net_m2_400u``, ``miss:test-sparse-net_route_branch``, ``miss:test-sparse-exact-net_m1_400u`` and ``miss:test-sparse-exact-net_m2_400u``.
+   * - N17
+     - The seven offsets of the plan do not always reach the worst one. In ``tests/xt_hand.rs`` (``bus2``, hd inv_1, tt, 60 ps, 7 fF) the worst offset of both edges lies at an end of the range. A wider sweep of the test's own deck put the falling push-out's peak at -4/3 (93.553 ps against 92.337 ps at -3/3), and the rising push-out grew past +3/3 (769.6 ps) to 975.1 ps at +7/3 before it dropped to 0. The rising push-out is a re-crossing: a late aggressor edge pulls the settled victim back below 50%, and the last crossing is its recovery, so it exceeds the Miller-2 push there (449 ps).
+     - medium
+     - The offsets stay those of the plan, from -1 to +1 times the victim's quiet crossing, and the decks take that crossing as the largest over the three corners, so the range at tt and ff is wider than their own crossing. A push-out is therefore a lower bound of the worst, and ``odrin xt-table`` prints the offset of each twin's largest push-out beside it, so that one at -3/3 or +3/3 is seen as such. The model is still judged at the full nets' worst offset of the seven.
+     - ``tests/xt_hand.rs`` (``one_push_out_agrees_with_an_independent_deck``), and the push-out column of the full run in ``doc/results.md``.
    * - X1
      - ``sta`` counts a three-state port's net twice. The tables of ebufn_2 are indexed by the load at the pin, which already holds the net, and OpenSTA adds the pin's own off-state capacitance to that load. The ebufn_2 port on net_m2_400u (31.4 fF) into a 2 fF input was looked up at about 36 fF, and its rise read 672 ps against 380 ps, with the kit table standing in for the port's own.
      - high

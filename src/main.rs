@@ -1174,7 +1174,7 @@ fn xt_table(folder: &Path) -> Result<(), String> {
     };
     let pairs = kit::pairs::read(Path::new(benches::CELLS)).map_err(|e| e.to_string())?;
     let corners = kit::shipped().map_err(|e| e.to_string())?;
-    say!("| Group | Pair | Corner | Worst ratio: stage, wire, slew, glitch | Push-out hd, hdll (ps) | Pull-in hd, hdll (ps) | Miller-2 push at the worst push-out, hd, hdll (ps) | Glitch hd, hdll (mV, share of vdd) |");
+    say!("| Group | Pair | Corner | Worst ratio: stage, wire, slew, glitch | Push-out hd, hdll (ps, at the offset in thirds) | Pull-in hd, hdll (ps) | Miller-2 push at the worst push-out, hd, hdll (ps) | Glitch hd, hdll (mV, share of vdd) |");
     say!("|---|---|---|---|---|---|---|---|");
     let mut missing = Vec::new();
     for group in &odrin::xt_benches::GROUPS {
@@ -1201,7 +1201,7 @@ fn xt_table(folder: &Path) -> Result<(), String> {
                     worst(1),
                     worst(2),
                     glitch_ratio,
-                    both(&|t| format!("{:.1}", t.push_out * 1e12)),
+                    both(&|t| format!("{:.1} ({:+}/3)", t.push_out * 1e12, t.push_offset)),
                     both(&|t| format!("{:.1}", t.pull_in * 1e12)),
                     both(&|t| format!("{:.1}", t.miller_at_push * 1e12)),
                     both(&|t| format!("{:.0} ({:.1}%)", t.glitch * 1e3, 100.0 * t.glitch / t.supply))

@@ -471,6 +471,7 @@ fn the_summary_takes_each_twins_largest_push_out_and_glitch_in_either_order() {
         );
         assert!(near(twin.push_out, 30e-12) && near(twin.miller_at_push, 20e-12) && near(twin.pull_in, 10e-12));
         assert!(near(twin.glitch, 0.5) && near(twin.supply, 1.8));
+        assert_eq!(twin.push_offset, OFFSET_THIRDS[2]);
     }
     let error = odrin::sim::crosstalk::summarize(&[low], &[glitch_at("hdll", 0.2)]).unwrap_err().0;
     println!("  {}", error);

@@ -290,6 +290,8 @@ pub fn glitch_log(log: &str) -> Result<Vec<GlitchPoint>, MeasureError> {
 pub struct TwinSummary {
     pub driver: String,
     pub push_out: f64,
+    /// The offset of the largest push-out, in thirds of the victim's quiet crossing.
+    pub push_offset: i32,
     pub pull_in: f64,
     pub miller_at_push: f64,
     /// The largest glitch of the full nets in volts, and the supply it was seen at.
@@ -314,6 +316,7 @@ pub fn summarize(points: &[XtPoint], glitches: &[GlitchPoint]) -> Result<Vec<Twi
         out.push(TwinSummary {
             driver: driver.to_string(),
             push_out: pushed.push_out(),
+            push_offset: OFFSET_THIRDS[pushed.worst],
             pull_in,
             miller_at_push: pushed.miller_push(),
             glitch: worst.full,
