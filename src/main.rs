@@ -1174,8 +1174,8 @@ fn xt_table(folder: &Path) -> Result<(), String> {
     };
     let pairs = kit::pairs::read(Path::new(benches::CELLS)).map_err(|e| e.to_string())?;
     let corners = kit::shipped().map_err(|e| e.to_string())?;
-    say!("| Group | Pair | Corner | Worst ratio: stage, wire, slew, glitch | Push-out hd, hdll (ps, at the offset in thirds) | Pull-in hd, hdll (ps) | Miller-2 push at the worst push-out, hd, hdll (ps) | Glitch hd, hdll (mV, share of vdd) |");
-    say!("|---|---|---|---|---|---|---|---|");
+    say!("| Group | Pair | Corner | Worst ratio: stage, wire, slew, glitch | Push-out hd, hdll (ps, at the offset in thirds) | Pull-in hd, hdll (ps) | Miller-2 push at the worst push-out, hd, hdll (ps) | Points where Miller-2 falls short, hd, hdll | Glitch hd, hdll (mV, share of vdd) |");
+    say!("|---|---|---|---|---|---|---|---|---|");
     let mut missing = Vec::new();
     for group in &odrin::xt_benches::GROUPS {
         for pair in &pairs {
@@ -1193,7 +1193,7 @@ fn xt_table(folder: &Path) -> Result<(), String> {
                 let glitch_ratio = peaks.iter().map(|g| g.ratio).fold(0.0, f64::max);
                 let both = |value: &dyn Fn(&crosstalk::TwinSummary) -> String| twins.iter().map(value).collect::<Vec<_>>().join(", ");
                 say!(
-                    "| {} | {} | {} | {:.3}, {:.3}, {:.3}, {:.3} | {} | {} | {} | {} |",
+                    "| {} | {} | {} | {:.3}, {:.3}, {:.3}, {:.3} | {} | {} | {} | {} | {} |",
                     group.name,
                     pair.name(),
                     corner.name,
@@ -1204,6 +1204,7 @@ fn xt_table(folder: &Path) -> Result<(), String> {
                     both(&|t| format!("{:.1} ({:+}/3)", t.push_out * 1e12, t.push_offset)),
                     both(&|t| format!("{:.1}", t.pull_in * 1e12)),
                     both(&|t| format!("{:.1}", t.miller_at_push * 1e12)),
+                    both(&|t| format!("{} of {}", t.miller_short, t.points)),
                     both(&|t| format!("{:.0} ({:.1}%)", t.glitch * 1e3, 100.0 * t.glitch / t.supply))
                 );
             }

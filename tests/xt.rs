@@ -477,3 +477,33 @@ fn the_summary_takes_each_twins_largest_push_out_and_glitch_in_either_order() {
     println!("  {}", error);
     assert!(error.contains("hdll"), "{}", error);
 }
+
+#[test]
+fn miller_2_falls_short_just_past_its_bound_on_each_side() {
+    println!("worst opposite-way delay against Miller-2: 2 ps floor at a 30 ps quiet delay, 5% at 100 ps, in both orders");
+    use odrin::sim::crosstalk::miller_short;
+    for (worst, miller, quiet, expected) in [
+        (52.1e-12, 50e-12, 30e-12, true),
+        (51.9e-12, 50e-12, 30e-12, false),
+        (155.1e-12, 150e-12, 100e-12, true),
+        (154.9e-12, 150e-12, 100e-12, false),
+        (150e-12, 155.1e-12, 100e-12, false),
+        (50e-12, 52.1e-12, 30e-12, false),
+    ] {
+        let flagged = miller_short(worst, miller, quiet);
+        println!(
+            "  worst {:.1} ps, Miller-2 {:.1} ps, quiet {:.0} ps: {}",
+            worst * 1e12,
+            miller * 1e12,
+            quiet * 1e12,
+            if flagged { "short" } else { "covers" }
+        );
+        assert_eq!(flagged, expected);
+    }
+
+    // count the flagged points of a twin
+    let covered = pushed("hd", 30e-12, 40e-12);
+    let short = pushed("hd", 30e-12, 20e-12);
+    let summary = odrin::sim::crosstalk::summarize(&[covered, short], &[glitch_at("hd", 0.2)]).unwrap();
+    assert_eq!((summary[0].miller_short, summary[0].points), (1, 2));
+}

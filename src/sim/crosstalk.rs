@@ -283,6 +283,13 @@ pub fn glitch_log(log: &str) -> Result<Vec<GlitchPoint>, MeasureError> {
     Ok(out)
 }
 
+/// Whether a timer that grounds the coupling at twice its value falls short
+/// of the transistors: the worst opposite-way stage delay exceeds the full
+/// nets' Miller-2 case by more than max(2 ps, 5% of the quiet delay).
+pub fn miller_short(worst_opposite: f64, miller: f64, quiet: f64) -> bool {
+    worst_opposite - miller > super::measure::FLOOR_SECONDS.max(super::measure::FLOOR_SHARE * quiet.abs())
+}
+
 /// The crosstalk of one twin over every load pin, edge and grid point of a
 /// run: the largest push-out and pull-in of the full nets' stage delay, the
 /// Miller-2 push at the point of the largest push-out, and the largest glitch.
@@ -294,6 +301,9 @@ pub struct TwinSummary {
     pub push_offset: i32,
     pub pull_in: f64,
     pub miller_at_push: f64,
+    /// The points where Miller-2 falls short, and all the twin's points.
+    pub miller_short: usize,
+    pub points: usize,
     /// The largest glitch of the full nets in volts, and the supply it was seen at.
     pub glitch: f64,
     pub supply: f64,
@@ -319,6 +329,8 @@ pub fn summarize(points: &[XtPoint], glitches: &[GlitchPoint]) -> Result<Vec<Twi
             push_offset: OFFSET_THIRDS[pushed.worst],
             pull_in,
             miller_at_push: pushed.miller_push(),
+            miller_short: own.iter().filter(|p| miller_short(p.full[&Case::Opposite(p.worst)][0], p.full[&Case::Miller][0], p.full[&Case::Quiet][0])).count(),
+            points: own.len(),
             glitch: worst.full,
             supply: worst.supply,
         });
