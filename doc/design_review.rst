@@ -168,7 +168,7 @@ Rows R1 to R10 come from the first review. Rows S1 and S2 come from the second, 
      - ``read_spef -coupling_reduction_factor 2`` acts as 1. Two nets of 5 fF each with 10 fF of coupling gave 22 fF (0.311 ns) at every factor above 0 without ``-keep_capacitive_coupling``, and 12, 22 and 32 fF at 0, 1 and 2 with it. A coupling to a net that the Verilog lacks gives Warning 1650.
      - high
      - Coupled SPEF is read with ``-keep_capacitive_coupling``, and every coupling to a net outside the group is written as a grounded capacitor.
-     - A test that factors 0, 1 and 2 load the driver with Cg, Cg + Cc and Cg + 2 Cc on a two-net SPEF, and ``sta`` reading every coupled SPEF in CI with no warning. Waits for ``unbuilt:xt-compare``.
+     - ``tests/sta_coupling.rs`` (``sta`` of two nets of 5 fF with 10 fF of coupling, as ``spef::write`` writes them): with ``-keep_capacitive_coupling`` the driver is loaded with 5, 15 and 25 fF at factors 0, 1 and 2, and without it with 5, 15 and 15 fF, under both calculators and with no warning. ``sta`` reading every coupled SPEF of ``odrin compare`` in CI waits for ``unbuilt:xt-compare``.
    * - X3
      - The coupled sample and its fault would take the CI margin. A grid point costs about ten transients with two drivers a copy, so a session takes 4 to 8 min, and nine sessions with the fault take 19 to 38 min on two cores against a margin of 17 min.
      - high
