@@ -40,8 +40,11 @@ pub const SAMPLE_GROUP: &str = "bus2";
 pub const SAMPLE_PAIR: &str = "inv_1";
 pub const SAMPLE_POINTS: [(f64, f64); 4] = [(15e-12, 1e-15), (15e-12, 33e-15), (900e-12, 1e-15), (900e-12, 33e-15)];
 
-/// The minutes that `signoff` gives one run of a crosstalk deck.
-pub const MINUTES: u32 = 60;
+/// The minutes that `signoff` gives one run of a crosstalk deck: an hour in
+/// the sample, and four in the full set, where the three-line bus with the
+/// ebufn_2 twins holds 38 copies of three drivers for up to 35 ns a transient.
+pub const SAMPLE_MINUTES: u32 = 60;
+pub const FULL_MINUTES: u32 = 240;
 
 pub fn xt_name(group: &str, hd: &str) -> String {
     format!("xt_{}_{}", group, kit::short_name(hd))
@@ -211,11 +214,12 @@ pub fn write_decks(folder: &Path, drivers: &[(&Pair, Driver, Driver)], corners: 
 /// The bench and spec rows of one group and pair, whose post steps run `odrin`.
 pub fn rows(text: &mut String, group: &str, hd: &str, sample: bool, odrin: &str) {
     let prefix = if sample { "sample_" } else { "" };
+    let minutes = if sample { SAMPLE_MINUTES } else { FULL_MINUTES };
     let pair = kit::short_name(hd);
     let xt = xt_name(group, hd);
     let _ = writeln!(
         text,
-        "[[bench]]\nname = \"{xt}\"\ndeck = \"build/benches/{prefix}{xt}.sp\"\npost = \"{odrin} measure --coupled --signoff\"\nminutes = {MINUTES}\n"
+        "[[bench]]\nname = \"{xt}\"\ndeck = \"build/benches/{prefix}{xt}.sp\"\npost = \"{odrin} measure --coupled --signoff\"\nminutes = {minutes}\n"
     );
     for (figure, about) in [
         ("stage", "victim stage delay, input pin to load pin"),
@@ -230,7 +234,7 @@ pub fn rows(text: &mut String, group: &str, hd: &str, sample: bool, odrin: &str)
     let glitch = glitch_bench_name(group, hd);
     let _ = writeln!(
         text,
-        "[[bench]]\nname = \"{glitch}\"\ndeck = \"build/benches/{prefix}{glitch}.sp\"\npost = \"{odrin} measure --glitch --signoff\"\nminutes = {MINUTES}\n"
+        "[[bench]]\nname = \"{glitch}\"\ndeck = \"build/benches/{prefix}{glitch}.sp\"\npost = \"{odrin} measure --glitch --signoff\"\nminutes = {minutes}\n"
     );
     let _ = writeln!(
         text,
