@@ -222,6 +222,9 @@ faer's LU includes its own column ordering, which the project pays once in its f
 | `.ci/run` on a clean clone, empty HOME | 9812783 | 2 cores (taskset) | 2,974 s: build 260 s, tests 455 s, report 543 s, report verify 30 s, sta reads 71 s, sign-off 1,610 s (spec rows 1,338 s, faults 270 s) | SIGNOFF PASS on the sample set (46 rows, three faults) |
 | `.ci/run` on a clean clone, empty HOME | c82a1ce | 2 cores (taskset) | 3,162 s: build 270 s, tests 411 s, report 639 s, report verify 38 s, sta reads 69 s, sign-off 1,732 s (spec rows 1,464 s, faults 265 s) | SIGNOFF PASS on the sample set (46 rows, three faults) |
 | `.ci/run` on a clean clone, under `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=$(mktemp -d)` | daaf92b | 2 cores (taskset), builds on the other cores | 2,443 s: build 230 s, tests 413 s, benches 4 s, report 500 s, report verify 23 s, sta reads 56 s, sign-off 1,216 s (spec rows 1,004 s, faults 211 s) | SIGNOFF PASS on the sample set (46 rows, three faults) |
+| `.ci/run` on a clean clone, under `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=$(mktemp -d)` | 4b23105 | 2 cores (taskset), builds on the other cores | 2,120 s: build 185 s, tests 408 s, benches 3 s, report 443 s, report verify 19 s, sta reads 46 s, sign-off 1,015 s | SIGNOFF PASS on the sample set (46 rows, three faults) |
+| `.ci/run` on a clean clone, under `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=$(mktemp -d)` | 1d40efc, the first with the crosstalk sample | 2 cores (taskset), the full sign-off on the other six | 2,806 s: build 231 s, tests 482 s, benches 3 s, report 503 s, report verify 30 s, sta reads 48 s, sign-off 1,508 s (spec rows 1,195 s, faults 312 s). The new rows: `xt_bus2_inv_1` 117 to 119 s and `glitch_bus2_inv_1` 13 s at each corner, and the fault `coupling_grounded` 108 s | SIGNOFF PASS on the sample set (50 rows, four faults) |
+| `.ci/run` on a clean clone, under `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=$(mktemp -d)` | 8aa70fc | 2 cores (taskset), the full sign-off on the other six | 2,585 s: build 225 s, tests 415 s, benches 3 s, report 438 s, report verify 26 s, sta reads 46 s, sign-off 1,431 s | SIGNOFF PASS on the sample set (50 rows, four faults) |
 
 The playback and path figures above come from the full run on 8d5bb2a. On the seven older nets they differ from those of the full run on d521208 by at most 0.0001 in a ratio (net_tree2's stage delay, 0.0003 then and 0.0002 now), and where the worst ratio prints the same, the pair or corner named may differ between the runs. The full run on 5e76bb0 had repeated d521208's figures and its plain kit-table medians. The `lumped_driver` fault moved from net_branch3 with buf_4 to net_m2_400u with clkbuf_8 on 8d5bb2a, and the full run caught it there.
 
