@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before the design work, and again by reading it against the specification. Each row gives the failing case, its severity, the fix and the test or run that covers it. A row whose covering part is not built yet says so, and the part stands on ``signoff/pending`` under the key given.
 
-Rows R1 to R10 come from the first review. Rows S1 and S2 come from the second, which read the plan and simulated nothing. Rows N1 to N17 were found while the parts were built. Rows X1 to X5 come from a later round that read the sections Nets, Crosstalk and Port Liberty of the plan and measured OpenSTA 3.1.0 and Yosys 0.69 on small files. The parts that they guard are not built yet, so each names the test or run that will cover it and the ``unbuilt:`` row of ``signoff/pending`` that it waits for.
+Rows R1 to R10 come from the first review. Rows S1 and S2 come from the second, which read the plan and simulated nothing. Rows N1 to N18 were found while the parts were built. Rows X1 to X5 come from a later round that read the sections Nets, Crosstalk and Port Liberty of the plan and measured OpenSTA 3.1.0 and Yosys 0.69 on small files. The parts that they guard are not built yet, so each names the test or run that will cover it and the ``unbuilt:`` row of ``signoff/pending`` that it waits for.
 
 .. list-table::
    :header-rows: 1
@@ -159,6 +159,11 @@ Rows R1 to R10 come from the first review. Rows S1 and S2 come from the second, 
      - medium
      - The offsets stay those of the plan, from -1 to +1 times the victim's quiet crossing, and the decks take that crossing as the largest over the three corners, so the range at tt and ff is wider than their own crossing. A push-out is therefore a lower bound of the worst, and ``odrin xt-table`` prints the offset of each twin's largest push-out beside it, so that one at -3/3 or +3/3 is seen as such. The model is still judged at the full nets' worst offset of the seven.
      - ``tests/xt_hand.rs`` (``one_push_out_agrees_with_an_independent_deck``), and the push-out column of the full run in ``doc/results.md``.
+   * - N18
+     - The full set's crosstalk benches did not fit a session. The coupled decks ran the model at all seven offsets, although the plan and row X3 run it at the full nets' worst only, and every corner ran for the settle time of the slowest corner. A run of the full set on 977d86f took 6 to 41 min a corner for each pair of ``bus2`` and 22 to more than 47 min for ``bus3``, about 25 CPU hours in all, and was stopped unfinished. A transient's cost grows faster than its copies: the first transient of ``bus2`` with the a21oi_2 twins at tt took 64 s with 76 drivers, and 29 s with the model's seven opposite-way copies left out (48 drivers), at the same 9,162 time points, in two ngspice runs side by side on 2026-12-21.
+     - high
+     - The model runs one step behind the full nets, at the worst offset that the deck picks in ngspice's control language from the full nets' measures and prints, and ``odrin measure --coupled`` fails a log whose choice is not the worst of its full-net delays. The deck knows its corner by the supply and ends each transient after that corner's own settle time, by the playback's rule. The offsets still span the largest crossing over the corners (row N17). No bound, offset, step or case changed.
+     - ``tests/xt.rs``: ``the_decks_choice_of_the_worst_offset_agrees_with_worst_offset_in_either_order`` (ngspice on seven delays in both orders, with equal largest ones and one larger by 0.001 ps at the end) and ``a_coupled_log_is_compared_at_the_full_nets_worst_offset`` (a choice that is not the worst fails, in both orders). ``tests/xt_hand.rs``: ``a_coupled_deck_knows_its_corner_by_the_supply`` (11.133 ns at ss against 5.811 ns at ff for one point; a run at tt fails and says so; two corners of one supply are refused) and ``one_push_out_agrees_with_an_independent_deck``, whose figures did not move.
    * - X1
      - ``sta`` counts a three-state port's net twice. The tables of ebufn_2 are indexed by the load at the pin, which already holds the net, and OpenSTA adds the pin's own off-state capacitance to that load. The ebufn_2 port on net_m2_400u (31.4 fF) into a 2 fF input was looked up at about 36 fF, and its rise read 672 ps against 380 ps, with the kit table standing in for the port's own.
      - high

@@ -4,14 +4,14 @@ use std::fmt::Write;
 use std::path::Path;
 
 use crate::files::write_atomic;
-use crate::kit::{self, Corner};
 use crate::kit::pairs::Pair;
+use crate::kit::{self, Corner};
 use crate::model::red::{self, OrderRequest, RedFile};
 use crate::model::subckt;
 use crate::net::group::{self, Group};
 use crate::net::{Net, spef};
 use crate::playback;
-use crate::sim::coupled::{Coupled, Glitch};
+use crate::sim::coupled::{CornerSettle, Coupled, Glitch, SUPPLY_MATCH};
 use crate::sim::deck::{Driver, Edge, HELD_OUT_LOADS, HELD_OUT_SLEWS, MAX_STEP, grid_points, output_edges};
 use crate::stage;
 
@@ -42,7 +42,7 @@ pub const SAMPLE_POINTS: [(f64, f64); 4] = [(15e-12, 1e-15), (15e-12, 33e-15), (
 
 /// The minutes that `signoff` gives one run of a crosstalk deck: an hour in
 /// the sample, and four in the full set, where the three-line bus with the
-/// ebufn_2 twins holds 38 copies of three drivers for up to 35 ns a transient.
+/// ebufn_2 twins holds 26 copies of three drivers for up to 35 ns a transient.
 pub const SAMPLE_MINUTES: u32 = 60;
 pub const FULL_MINUTES: u32 = 240;
 
@@ -138,6 +138,20 @@ pub fn decks(
     let reduced_subckt = subckt::reduced(&g, &c, &b, "reduced");
     let cells = [pair.hd.as_str(), pair.hdll.as_str()];
     let settle = settle(&cells, corners, members, points)?;
+    // the deck knows its corner by the supply, so no two may share one
+    for (i, a) in corners.iter().enumerate() {
+        if let Some(b) = corners[i + 1..].iter().find(|b| (a.vdd - b.vdd).abs() < SUPPLY_MATCH) {
+            return Err(format!(
+                "the corners {} and {} have the same supply ({} V), by which a coupled deck knows its corner",
+                a.name, b.name, a.vdd
+            ));
+        }
+    }
+    let mut served = Vec::new();
+    for corner in corners {
+        let own = self::settle(&cells, std::slice::from_ref(corner), members, points)?;
+        served.push(CornerSettle { name: corner.name.clone(), vdd: corner.vdd, settle: own });
+    }
     let victim = &members[case.victim];
     let mut crossing = Vec::new();
     for driver in drivers {
@@ -153,7 +167,7 @@ pub fn decks(
         drivers: drivers.to_vec(),
         points: points.to_vec(),
         crossing,
-        settle: settle.clone(),
+        corners: served,
         max_step: MAX_STEP,
     };
     let glitch = Glitch {

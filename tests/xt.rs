@@ -5,7 +5,9 @@ use std::path::Path;
 use std::process::Command;
 
 use odrin::net::spef;
-use odrin::sim::coupled::{Case, Held, Kind, OFFSET_THIRDS, coupled_name, extreme_measures, glitch_name, peak};
+use odrin::sim::coupled::{
+    Case, Held, Kind, OFFSET_THIRDS, chosen_name, coupled_name, extreme_measures, glitch_name, peak, worst_choice, worst_name,
+};
 use odrin::sim::crosstalk::{GlitchPoint, XtPoint, coupled_log, glitch_log, glitch_ratio, worst_offset};
 use odrin::sim::deck::{Edge, Figure};
 use odrin::sim::measure::printed_values;
@@ -52,10 +54,10 @@ fn the_offsets_are_fixed() {
         assert_eq!(Case::parse(text), None, "{}", text);
     }
 
-    // drop Miller-2 from the model
-    let reduced = Case::of_reduced();
-    assert!(!reduced.contains(&Case::Miller));
-    assert_eq!(reduced, full.iter().copied().filter(|&c| c != Case::Miller).collect::<Vec<_>>());
+    // name only quiet and same-way in the model, whose opposite-way copy runs at the full nets' worst offset
+    assert_eq!(Case::of_reduced(), [Case::Quiet, Case::Same]);
+    assert_eq!(worst_name("hd", 0, Edge::Fall, Figure::Wire, 2), "hd_red_worst_l0_fall_wire_p2");
+    assert_eq!(chosen_name("hd", 0, Edge::Fall, 2), "hd_worst_l0_fall_p2");
 }
 
 #[test]
@@ -117,9 +119,10 @@ fn glitch_ratio_floors() {
 }
 
 /// Figures of one output edge, stage, wire and slew of each case. The full
-/// nets' opposite-way stage delay is largest at offset `worst`, and the model
-/// is 1 ps, 0.5 ps and 1 ps off everywhere but at offset `wild`.
-fn coupled_figures(worst: usize, wild: usize, edge: Edge) -> (BTreeMap<Case, [f64; 3]>, BTreeMap<Case, [f64; 3]>) {
+/// nets' opposite-way stage delay is largest at offset `worst`. The model is
+/// 1 ps, 0.5 ps and 1 ps off at quiet and same-way, and at the worst offset
+/// too, unless `wild`, where it is 60, 20 and 40 ps off.
+fn coupled_figures(worst: usize, wild: bool, edge: Edge) -> (BTreeMap<Case, [f64; 3]>, BTreeMap<Case, [f64; 3]>) {
     let shift = if edge == Edge::Fall { 20e-12 } else { 0.0 };
     let mut full = BTreeMap::new();
     full.insert(Case::Quiet, [100e-12 + shift, 10e-12, 50e-12]);
@@ -131,24 +134,33 @@ fn coupled_figures(worst: usize, wild: usize, edge: Edge) -> (BTreeMap<Case, [f6
     }
 
     let mut reduced = BTreeMap::new();
-    for case in Case::of_reduced() {
+    for case in [Case::Quiet, Case::Same, Case::Opposite(worst)] {
         let [stage, wire, slew] = full[&case];
-        let off = if case == Case::Opposite(wild) { [60e-12, 20e-12, 40e-12] } else { [1e-12, 0.5e-12, 1e-12] };
+        let off = if wild && case == Case::Opposite(worst) { [60e-12, 20e-12, 40e-12] } else { [1e-12, 0.5e-12, 1e-12] };
         reduced.insert(case, [stage + off[0], wire + off[1], slew + off[2]]);
     }
     (full, reduced)
 }
 
-/// A coupled log of driver hd at one load and grid point, both edges.
-fn coupled_text(worst: usize, wild: usize) -> String {
+/// A coupled log of driver hd at one load and grid point, both edges, whose
+/// deck says that it ran the model at offset `chosen`.
+fn coupled_text(worst: usize, wild: bool, chosen: usize) -> String {
     let mut text = String::from("derate_hd = 1\ngrid_slew_p0 = 6e-11\ngrid_load_p0 = 7e-15\n");
     for edge in [Edge::Rise, Edge::Fall] {
         let (full, reduced) = coupled_figures(worst, wild, edge);
-        for (kind, figures) in [(Kind::Full, &full), (Kind::Reduced, &reduced)] {
-            for (&case, values) in figures {
-                for (figure, value) in Figure::ALL.into_iter().zip(values) {
-                    text.push_str(&format!("{} = {:e}\n", coupled_name("hd", kind, case, 0, edge, figure, 0), value));
-                }
+        for (&case, values) in &full {
+            for (figure, value) in Figure::ALL.into_iter().zip(values) {
+                text.push_str(&format!("{} = {:e}\n", coupled_name("hd", Kind::Full, case, 0, edge, figure, 0), value));
+            }
+        }
+        text.push_str(&format!("{} = {}\n", chosen_name("hd", 0, edge, 0), chosen));
+        for (&case, values) in &reduced {
+            for (figure, value) in Figure::ALL.into_iter().zip(values) {
+                let name = match case {
+                    Case::Opposite(_) => worst_name("hd", 0, edge, figure, 0),
+                    _ => coupled_name("hd", Kind::Reduced, case, 0, edge, figure, 0),
+                };
+                text.push_str(&format!("{} = {:e}\n", name, value));
             }
         }
     }
@@ -162,15 +174,15 @@ fn point_of(points: &[XtPoint], edge: Edge) -> &XtPoint {
 #[test]
 fn a_coupled_log_is_compared_at_the_full_nets_worst_offset() {
     println!("coupled log of hd, the model judged only at the full nets' worst offset");
-    for (worst, wild) in [(5, 1), (1, 5), (1, 1), (5, 5)] {
-        let points = coupled_log(&coupled_text(worst, wild)).unwrap();
+    for (worst, wild) in [(5, false), (1, false), (1, true), (5, true)] {
+        let points = coupled_log(&coupled_text(worst, wild, worst)).unwrap();
         assert_eq!(points.len(), 2);
         for edge in [Edge::Rise, Edge::Fall] {
             let point = point_of(&points, edge);
             println!(
-                "  worst {}, model off at {}, {}: ratios stage {:.4}, wire {:.4}, slew {:.4}",
+                "  worst {}, model {} there, {}: ratios stage {:.4}, wire {:.4}, slew {:.4}",
                 worst,
-                wild,
+                if wild { "far off" } else { "close" },
                 edge.name(),
                 point.ratios[0],
                 point.ratios[1],
@@ -181,7 +193,7 @@ fn a_coupled_log_is_compared_at_the_full_nets_worst_offset() {
             assert_eq!((point.driver.as_str(), point.load, point.point), ("hd", 0, 0));
             assert!(near(point.slew, 60e-12) && near(point.cload, 7e-15));
             assert_eq!(point.full.len(), Case::of_full().len());
-            assert_eq!(point.reduced.len(), Case::of_reduced().len());
+            assert_eq!(point.reduced.len(), 3);
             let (full, reduced) = coupled_figures(worst, wild, edge);
             for (case, figures) in &full {
                 assert!(figures.iter().zip(&point.full[case]).all(|(a, b)| near(*a, *b)), "{:?}", case);
@@ -191,7 +203,7 @@ fn a_coupled_log_is_compared_at_the_full_nets_worst_offset() {
             }
 
             // check the ratios by hand
-            if wild == worst {
+            if wild {
                 // 60 ps off a 130 ps delay (150 ps falling): 60 / 6.5 and 60 / 7.5
                 let stage = if edge == Edge::Rise { 60.0 / 6.5 } else { 8.0 };
                 assert!(near(point.ratios[0], stage), "{}", point.ratios[0]);
@@ -211,10 +223,21 @@ fn a_coupled_log_is_compared_at_the_full_nets_worst_offset() {
         }
     }
 
+    // fail where the deck ran the model at another offset than the worst, in both orders
+    for (worst, chosen) in [(5, 1), (1, 5)] {
+        let error = coupled_log(&coupled_text(worst, false, chosen)).unwrap_err().0;
+        println!("  worst {}, model run at {}: {}", worst, chosen, error);
+        assert!(error.contains(&chosen_name("hd", 0, Edge::Rise, 0)) && error.contains(&format!("offset {}", worst)), "{}", error);
+    }
+
     // fail on a missing figure and on one with no number
-    let good = coupled_text(5, 1);
+    let good = coupled_text(5, false, 5);
     for (name, value) in [
-        (coupled_name("hd", Kind::Reduced, Case::Opposite(3), 0, Edge::Fall, Figure::Wire, 0), None),
+        (coupled_name("hd", Kind::Reduced, Case::Same, 0, Edge::Fall, Figure::Wire, 0), None),
+        (worst_name("hd", 0, Edge::Fall, Figure::Slew, 0), None),
+        (worst_name("hd", 0, Edge::Rise, Figure::Stage, 0), Some("failed")),
+        (chosen_name("hd", 0, Edge::Fall, 0), None),
+        (chosen_name("hd", 0, Edge::Rise, 0), Some("")),
         (coupled_name("hd", Kind::Full, Case::Quiet, 0, Edge::Rise, Figure::Stage, 0), Some("failed")),
         (coupled_name("hd", Kind::Full, Case::Miller, 0, Edge::Rise, Figure::Slew, 0), Some("")),
     ] {
@@ -506,4 +529,45 @@ fn miller_2_falls_short_just_past_its_bound_on_each_side() {
     let short = pushed("hd", 30e-12, 20e-12);
     let summary = odrin::sim::crosstalk::summarize(&[covered, short], &[glitch_at("hd", 0.2)]).unwrap();
     assert_eq!((summary[0].miller_short, summary[0].points), (1, 2));
+}
+
+/// Runs the deck's choice of the worst offset in ngspice on given stage
+/// delays, and returns the index that it printed and the offset that it set.
+fn deck_choice(name: &str, delays: &[f64; 7]) -> (f64, f64) {
+    let stages: Vec<String> = (0..7).map(|k| format!("stage_{}", k)).collect();
+    let offsets: Vec<f64> = (0..7).map(|k| (k as f64 - 3.0) * 10e-12).collect();
+    let mut deck = String::from("* the deck's choice of the worst offset\n.param offw_hd_0=1\nVo o 0 {offw_hd_0}\nR o 0 1k\n.control\n");
+    for (stage, delay) in stages.iter().zip(delays) {
+        deck.push_str(&format!("let {} = {:e}\n", stage, delay));
+    }
+    worst_choice(&mut deck, "hd", 0, &stages, &offsets, "chosen");
+    deck.push_str("reset\nop\nlet applied = @vo[dc]\necho \"applied = $&applied\"\n.endc\n.end\n");
+
+    let folder = std::env::temp_dir().join(format!("odrin-xt-{}-{}", std::process::id(), name));
+    std::fs::create_dir_all(&folder).unwrap();
+    std::fs::write(folder.join("deck.sp"), &deck).unwrap();
+    let output = Command::new("ngspice").args(["-b", "deck.sp"]).current_dir(&folder).output().expect("ngspice runs");
+    let log = String::from_utf8_lossy(&output.stdout).into_owned();
+    let _ = std::fs::remove_dir_all(&folder);
+    assert!(output.status.success(), "{}\n{}", log, String::from_utf8_lossy(&output.stderr));
+    let values = printed_values(&log);
+    let value = |key: &str| values.get(key).copied().flatten().unwrap_or_else(|| panic!("{} not printed:\n{}", key, log));
+    (value("chosen"), value("applied"))
+}
+
+#[test]
+fn the_decks_choice_of_the_worst_offset_agrees_with_worst_offset_in_either_order() {
+    println!("the coupled deck's choice in ngspice against worst_offset, offsets of (k - 3) x 10 ps");
+    let early = [100e-12, 105e-12, 101e-12, 102e-12, 99e-12, 103e-12, 100e-12];
+    let mut late = early;
+    late.reverse();
+    let equal = [100e-12, 105e-12, 101e-12, 105e-12, 99e-12, 105e-12, 100e-12];
+    let last = [100e-12, 100e-12, 100e-12, 100e-12, 100e-12, 100e-12, 100.001e-12];
+    for (name, delays) in [("early", early), ("late", late), ("equal", equal), ("last", last)] {
+        let expected = worst_offset(&delays).unwrap();
+        let (chosen, applied) = deck_choice(name, &delays);
+        println!("  {}: worst_offset {}, deck {} with offset {:.1} ps", name, expected, chosen, applied * 1e12);
+        assert_eq!(chosen, expected as f64, "{}", name);
+        assert!(near(applied, (expected as f64 - 3.0) * 10e-12), "{}: {}", name, applied);
+    }
 }

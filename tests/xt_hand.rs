@@ -66,7 +66,7 @@ fn one_push_out_agrees_with_an_independent_deck() {
     let figures = coupled_log(&outcome.log).unwrap();
     println!(
         "  generated deck: settle {:.3} ns, quiet crossings {:.3} ps (fall) and {:.3} ps (rise) from the tables",
-        coupled.settle[0] * 1e9,
+        coupled.corners[0].settle[0] * 1e9,
         ps(coupled.crossing[0][0][0]),
         ps(coupled.crossing[0][0][1])
     );
@@ -127,4 +127,45 @@ fn one_push_out_agrees_with_an_independent_deck() {
         }
     }
     assert!(misses.is_empty(), "{}", misses.join("; "));
+}
+
+#[test]
+fn a_coupled_deck_knows_its_corner_by_the_supply() {
+    println!("coupled deck of bus2 for ss and ff, hd inv_1 at 60 ps and 7 fF");
+    let tt = kit::corner("tt_025C_1v80").unwrap();
+    let corners = [kit::corner("ss_n40C_1v44").unwrap(), kit::corner("ff_100C_1v95").unwrap()];
+    let (driver, cell) = odrin::stage::driver(HD, &tt).unwrap();
+    let case = find_group("bus2").unwrap();
+    let (members, group) = xt_benches::read_group(case).unwrap();
+    let model = xt_benches::model(case, &group).unwrap();
+    let pair = Pair { hd: HD.into(), hdll: HDLL.into() };
+    let points = [(SLEW, LOAD)];
+    let drivers = std::slice::from_ref(&driver);
+    let (coupled, _) = xt_benches::decks(case, &members, &group, &model, &pair, drivers, &corners, &points).unwrap();
+
+    // each corner ends its transients after its own settle time
+    let (ss, ff) = (coupled.stop(0, 0), coupled.stop(1, 0));
+    println!("  end of the transient: {:.3} ns at ss, {:.3} ns at ff", ss * 1e9, ff * 1e9);
+    assert_eq!(coupled.corners.iter().map(|c| c.name.as_str()).collect::<Vec<_>>(), ["ss_n40C_1v44", "ff_100C_1v95"]);
+    assert!(ss > ff, "{} against {}", ss, ff);
+    let text = coupled.render();
+    for stop in [ss, ff] {
+        assert!(text.contains(&format!("set stop = {}", spice_number(stop))), "{}", stop);
+    }
+
+    // at a supply of neither corner the run fails and says why
+    let simulator = playback::simulator(&tt, cell, None);
+    let folder = RunFolder::new().unwrap();
+    let error = simulator.run(&folder, &text).unwrap_err().to_string();
+    let log = std::fs::read_to_string(folder.worker().unwrap().join("run.log")).unwrap();
+    let _ = std::fs::remove_dir_all(&folder.root);
+    let said = log.lines().find(|l| l.contains("none of the deck's corners")).unwrap_or_else(|| panic!("no corner line:\n{}", log));
+    println!("  at tt: {}\n  the run: {}", said.trim(), error);
+
+    // two corners of one supply are refused
+    let mut twin = corners[0].clone();
+    twin.name = "nokit_ss".into();
+    let error = xt_benches::decks(case, &members, &group, &model, &pair, drivers, &[corners[0].clone(), twin], &points).unwrap_err();
+    println!("  ss twice: {}", error);
+    assert!(error.contains("same supply"), "{}", error);
 }

@@ -58,12 +58,11 @@ impl Case {
         cases
     }
 
-    /// Every case of the model. It runs at all seven offsets in the same
-    /// transient, and is compared at the full nets' worst one.
+    /// The cases of the model that carry their own names: quiet and same-way.
+    /// The model's opposite-way copy runs at the full nets' worst offset only,
+    /// and prints its figures under `worst_name`.
     pub fn of_reduced() -> Vec<Case> {
-        let mut cases = vec![Case::Quiet, Case::Same];
-        cases.extend((0..OFFSET_THIRDS.len()).map(Case::Opposite));
-        cases
+        vec![Case::Quiet, Case::Same]
     }
 }
 
@@ -148,16 +147,50 @@ fn net_pins(nets: &NetPorts, suffix: &str) -> (Vec<String>, Vec<String>) {
 }
 
 /// One copy of the group: a driver on each net, fed from `inputs`, the nets
-/// as the subcircuit `subckt` and the grid load at every load pin.
-fn group_copy(text: &mut String, driver: &Driver, nets: &NetPorts, suffix: &str, inputs: &[String], subckt: &str) {
+/// as the subcircuit `subckt` and the grid load, the parameter `load`, at
+/// every load pin.
+fn group_copy(text: &mut String, driver: &Driver, nets: &NetPorts, suffix: &str, inputs: &[String], subckt: &str, load: &str) {
     let (outputs, pins) = net_pins(nets, suffix);
     for (j, input) in inputs.iter().enumerate() {
         let _ = writeln!(text, "Xd_{}_{} {} {}", suffix, j, driver.pin_nodes(input, &outputs[j]).join(" "), driver.cell);
     }
     let _ = writeln!(text, "Xn_{} {} {}", suffix, pins.join(" "), subckt);
     for pin in pins.iter().filter(|p| p.starts_with("l_")) {
-        let _ = writeln!(text, "Cl{} {} 0 {{cload}}", &pin[1..], pin);
+        let _ = writeln!(text, "Cl{} {} 0 {{{}}}", &pin[1..], pin, load);
     }
+}
+
+/// A corner that a coupled deck serves: its name, the supply by which the
+/// deck knows it, and the settle time of each grid point there.
+#[derive(Debug, Clone)]
+pub struct CornerSettle {
+    pub name: String,
+    pub vdd: f64,
+    pub settle: Vec<f64>,
+}
+
+/// Two supplies closer than this are the same corner's.
+pub const SUPPLY_MATCH: f64 = 1e-3;
+
+/// Name under which a coupled deck prints the offset index at which it ran
+/// the model, for one driver, victim load pin, output edge and point.
+pub fn chosen_name(driver: &str, load: usize, edge: Edge, point: usize) -> String {
+    format!("{}_worst_l{}_{}_p{}", driver, load, edge.name(), point)
+}
+
+/// Name under which a coupled deck prints one figure of the model at the
+/// full nets' worst offset.
+pub fn worst_name(driver: &str, load: usize, edge: Edge, figure: Figure, point: usize) -> String {
+    format!("{}_red_worst_l{}_{}_{}_p{}", driver, load, edge.name(), figure.name(), point)
+}
+
+/// A copy of the model: aggressors quiet, switching the same way, or the
+/// other way at the full nets' worst offset for one victim load pin.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+enum ModelCopy {
+    Quiet,
+    Same,
+    Worst(usize),
 }
 
 /// Everything a coupled deck is filled from.
@@ -175,19 +208,32 @@ pub struct Coupled {
     /// The victim's quiet crossing from its driver's input to its output, for
     /// each driver, grid point and output edge in the order the deck makes them.
     pub crossing: Vec<Vec<[f64; 2]>>,
-    pub settle: Vec<f64>,
+    /// The corners the deck serves, each with its own settle times.
+    pub corners: Vec<CornerSettle>,
     pub max_step: f64,
 }
 
 impl Coupled {
-    fn copies(&self) -> Vec<(Kind, Case)> {
-        let mut copies: Vec<(Kind, Case)> = Case::of_full().into_iter().map(|c| (Kind::Full, c)).collect();
-        copies.extend(Case::of_reduced().into_iter().map(|c| (Kind::Reduced, c)));
-        copies
-    }
-
     fn suffix(driver: &Driver, copy: Kind, case: Case) -> String {
         format!("{}_{}_{}", driver.label, copy.name(), case.name())
+    }
+
+    fn model_suffix(driver: &Driver, copy: ModelCopy) -> String {
+        match copy {
+            ModelCopy::Quiet => Self::suffix(driver, Kind::Reduced, Case::Quiet),
+            ModelCopy::Same => Self::suffix(driver, Kind::Reduced, Case::Same),
+            ModelCopy::Worst(m) => format!("{}_red_worst{}", driver.label, m),
+        }
+    }
+
+    fn victim_loads(&self) -> usize {
+        self.nets[self.victim].1.len() - 1
+    }
+
+    fn model_copies(&self) -> Vec<ModelCopy> {
+        let mut copies = vec![ModelCopy::Quiet, ModelCopy::Same];
+        copies.extend((0..self.victim_loads()).map(ModelCopy::Worst));
+        copies
     }
 
     /// The offset of each opposite-way copy of a driver at a point and edge.
@@ -200,10 +246,68 @@ impl Coupled {
         self.crossing.iter().flat_map(|d| d[point]).fold(0.0, f64::max)
     }
 
+    /// The victim's input edge time at a point: after the lead and the earliest aggressor edge.
+    fn start(&self, point: usize) -> f64 {
+        LEAD + self.reach(point)
+    }
+
+    /// The end of the transient of a point at a corner: the latest aggressor
+    /// edge, its ramp, and the corner's settle time.
+    pub fn stop(&self, corner: usize, point: usize) -> f64 {
+        let (slew, _) = self.points[point];
+        self.start(point) + self.reach(point) + slew / 0.6 + self.corners[corner].settle[point]
+    }
+
+    /// The grid point and victim edge of each step, in the deck's order.
+    fn steps(&self) -> Vec<(usize, usize)> {
+        (0..self.points.len()).flat_map(|point| [(point, 0), (point, 1)]).collect()
+    }
+
+    /// The full nets' side of a step: the grid point's parameters and every offset.
+    fn full_parameters(&self, text: &mut String, (point, edge): (usize, usize)) {
+        let (slew, cload) = self.points[point];
+        let up = if edge == 0 { 1.0 } else { 0.0 };
+        for (name, value) in [("slew", slew), ("cload", cload), ("t0", self.start(point)), ("up", up)] {
+            let _ = writeln!(text, "alterparam {}={}", name, spice_number(value));
+        }
+        for (d, driver) in self.drivers.iter().enumerate() {
+            for k in 0..OFFSET_THIRDS.len() {
+                let _ = writeln!(text, "alterparam off_{}_{}={}", driver.label, k, spice_number(self.offset(d, point, edge, k)));
+            }
+        }
+    }
+
+    /// The model's side of a step; its offsets were set when the full nets' step ran.
+    fn model_parameters(&self, text: &mut String, (point, edge): (usize, usize)) {
+        let (slew, cload) = self.points[point];
+        let up = if edge == 0 { 1.0 } else { 0.0 };
+        for (name, value) in [("slewm", slew), ("cloadm", cload), ("t0m", self.start(point)), ("upm", up)] {
+            let _ = writeln!(text, "alterparam {}={}", name, spice_number(value));
+        }
+    }
+
+    fn choose_worst(&self, text: &mut String, d: usize, load: usize, (point, edge): (usize, usize)) {
+        let driver = &self.drivers[d];
+        let out = output_edges(driver.inverting)[edge];
+        let stages: Vec<String> =
+            (0..OFFSET_THIRDS.len()).map(|k| coupled_name(&driver.label, Kind::Full, Case::Opposite(k), load, out, Figure::Stage, point)).collect();
+        let offsets: Vec<f64> = (0..OFFSET_THIRDS.len()).map(|k| self.offset(d, point, edge, k)).collect();
+        worst_choice(text, &driver.label, load, &stages, &offsets, &chosen_name(&driver.label, load, out, point));
+    }
+
+    /// Sets the shell variable `stop` to the longer of the two steps' ends at the deck's corner.
+    fn stop_time(&self, text: &mut String, steps: &[(usize, usize)]) {
+        let _ = writeln!(text, "set stop = 0");
+        for c in 0..self.corners.len() {
+            let stop = steps.iter().map(|&(point, _)| self.stop(c, point)).fold(0.0, f64::max);
+            let _ = writeln!(text, "if $corner = {}\n  set stop = {}\nend", c, spice_number(stop));
+        }
+    }
+
     pub fn render(&self) -> String {
         let victim = &self.nets[self.victim];
         let cells: Vec<&str> = self.drivers.iter().map(|d| d.cell.as_str()).collect();
-        let victim_loads = victim.1.len() - 1;
+        let loads = self.victim_loads();
 
         // offsets and the aggressors' opposite-way inputs
         let mut offsets = String::new();
@@ -218,14 +322,23 @@ impl Coupled {
                     driver.label, k, driver.label, k, name, name
                 );
             }
+            for m in 0..loads {
+                let name = format!("offw_{}_{}", driver.label, m);
+                let _ = writeln!(offsets, ".param {}=0", name);
+                let _ = writeln!(
+                    sources,
+                    "Vw_{}_{} w_{}_{} 0 pwl(0 {{vdd*upm}} {{t0m+{}}} {{vdd*upm}} {{t0m+{}+rampm}} {{vdd*(1-upm)}})",
+                    driver.label, m, driver.label, m, name, name
+                );
+            }
         }
 
-        // copies of the group, each driver and case
+        // copies of the group: the full nets at every case, the model at quiet, same-way and the worst offsets
         let mut instances = String::new();
-        let mut kept = Vec::new();
+        let mut kept = vec!["inm".to_string()];
         for driver in &self.drivers {
-            for (copy, case) in self.copies() {
-                let suffix = Self::suffix(driver, copy, case);
+            for case in Case::of_full() {
+                let suffix = Self::suffix(driver, Kind::Full, case);
                 let inputs: Vec<String> = (0..self.nets.len())
                     .map(|j| match case {
                         _ if j == self.victim => "in".to_string(),
@@ -234,14 +347,27 @@ impl Coupled {
                         Case::Opposite(k) => format!("a_{}_{}", driver.label, k),
                     })
                     .collect();
-                let subckt = match (copy, case) {
-                    (Kind::Reduced, _) => "reduced",
-                    (Kind::Full, Case::Miller) => "miller",
-                    (Kind::Full, _) => "full",
-                };
-                group_copy(&mut instances, driver, &self.nets, &suffix, &inputs, subckt);
+                let subckt = if case == Case::Miller { "miller" } else { "full" };
+                group_copy(&mut instances, driver, &self.nets, &suffix, &inputs, subckt, "cload");
                 kept.push(format!("o_{}_{}", suffix, self.victim));
-                kept.extend((0..victim_loads).map(|m| format!("l_{}_{}_{}", suffix, self.victim, m)));
+                kept.extend((0..loads).map(|m| format!("l_{}_{}_{}", suffix, self.victim, m)));
+            }
+            for copy in self.model_copies() {
+                let suffix = Self::model_suffix(driver, copy);
+                let inputs: Vec<String> = (0..self.nets.len())
+                    .map(|j| match copy {
+                        _ if j == self.victim => "inm".to_string(),
+                        ModelCopy::Quiet => "0".to_string(),
+                        ModelCopy::Same => "inm".to_string(),
+                        ModelCopy::Worst(m) => format!("w_{}_{}", driver.label, m),
+                    })
+                    .collect();
+                group_copy(&mut instances, driver, &self.nets, &suffix, &inputs, "reduced", "cloadm");
+                kept.push(format!("o_{}_{}", suffix, self.victim));
+                match copy {
+                    ModelCopy::Worst(m) => kept.push(format!("l_{}_{}_{}", suffix, self.victim, m)),
+                    _ => kept.extend((0..loads).map(|m| format!("l_{}_{}_{}", suffix, self.victim, m))),
+                }
             }
         }
 
@@ -252,39 +378,57 @@ impl Coupled {
         }
         grid_constants(&mut constants, &self.points);
 
-        // two transients a point, one for each victim input edge
+        // the corner, known by its supply
         let mut text = String::new();
         save(&mut text, &kept);
-        for (point, &(slew, cload)) in self.points.iter().enumerate() {
-            let reach = self.reach(point);
-            let t0 = LEAD + reach;
-            let settle = self.settle[point];
-            for edge in 0..2 {
-                if point > 0 || edge > 0 {
-                    let _ = writeln!(text, "destroy all");
-                }
-                let _ = writeln!(
-                    text,
-                    "* point {}: slew {} ps, load {} fF, input {}",
-                    point,
-                    slew * 1e12,
-                    cload * 1e15,
-                    if edge == 0 { "rising" } else { "falling" }
-                );
-                for (name, value) in [("slew", slew), ("cload", cload), ("settle", settle), ("t0", t0), ("up", if edge == 0 { 1.0 } else { 0.0 })] {
-                    let _ = writeln!(text, "alterparam {}={}", name, spice_number(value));
-                }
-                for (d, driver) in self.drivers.iter().enumerate() {
-                    for k in 0..OFFSET_THIRDS.len() {
-                        let _ = writeln!(text, "alterparam off_{}_{}={}", driver.label, k, spice_number(self.offset(d, point, edge, k)));
+        let supplies: Vec<String> = self.corners.iter().map(|c| format!("{} V at {}", c.vdd, c.name)).collect();
+        let _ = writeln!(text, "* the corner, known by its supply: {}", supplies.join(", "));
+        let _ = writeln!(text, "let supply = @vdd[dc]\nset corner = -1");
+        for (c, corner) in self.corners.iter().enumerate() {
+            let _ = writeln!(text, "if abs(supply - {}) < {}\n  set corner = {}\nend", spice_number(corner.vdd), spice_number(SUPPLY_MATCH), c);
+        }
+        let _ =
+            writeln!(text, "if $corner < 0\n  echo \"odrin: the supply $&supply V is none of the deck's corners ({})\"\nend", supplies.join(", "));
+
+        // one transient a step: the full nets at step j and the model at step j - 1
+        let steps = self.steps();
+        for j in 0..=steps.len() {
+            let full = steps.get(j).copied();
+            let model = j.checked_sub(1).map(|i| steps[i]);
+            if j > 0 {
+                let _ = writeln!(text, "destroy all");
+            }
+            let describe = |(point, edge): (usize, usize)| {
+                let (slew, cload) = self.points[point];
+                format!("point {} ({} ps, {} fF), input {}", point, slew * 1e12, cload * 1e15, if edge == 0 { "rising" } else { "falling" })
+            };
+            let _ = writeln!(
+                text,
+                "* transient {}: full nets at {}; model at {}",
+                j,
+                full.map_or("the step before, not measured".to_string(), describe),
+                model.map_or("its defaults, not measured".to_string(), describe)
+            );
+            if let Some(step) = full {
+                self.full_parameters(&mut text, step);
+            }
+            if let Some(step) = model {
+                self.model_parameters(&mut text, step);
+            }
+            let ends: Vec<(usize, usize)> = full.into_iter().chain(model).collect();
+            self.stop_time(&mut text, &ends);
+            let _ = writeln!(text, "reset");
+            let _ = writeln!(text, "tran {} $stop 0 {}", spice_number(self.max_step), spice_number(self.max_step));
+            let _ = writeln!(text, "let supply = v(vdd)[0]");
+            for (d, driver) in self.drivers.iter().enumerate() {
+                if let Some(step) = full {
+                    self.measures(&mut text, driver, step, Side::Full);
+                    for m in 0..loads {
+                        self.choose_worst(&mut text, d, m, step);
                     }
                 }
-                let stop = t0 + reach + slew / 0.6 + settle;
-                let _ = writeln!(text, "reset");
-                let _ = writeln!(text, "tran {} {} 0 {}", spice_number(self.max_step), spice_number(stop), spice_number(self.max_step));
-                let _ = writeln!(text, "let supply = v(vdd)[0]");
-                for driver in &self.drivers {
-                    self.measures(&mut text, driver, point, edge, victim_loads);
+                if let Some(step) = model {
+                    self.measures(&mut text, driver, step, Side::Model);
                 }
             }
         }
@@ -294,9 +438,8 @@ impl Coupled {
             &[
                 ("GROUP", &self.group),
                 ("VICTIM", &victim.0),
-                ("CONTENTS", "full nets at every case and the model at every case but Miller-2"),
+                ("CONTENTS", "full nets at every case, and the model quiet, same-way and at the full nets' worst offset"),
                 ("CELLS", &cells.join(" and ")),
-                ("SETTLE", &spice_number(self.settle.first().copied().unwrap_or(0.0))),
                 ("OFFSETS", offsets.trim_end()),
                 ("SOURCES", sources.trim_end()),
                 ("NETS", &format!("{}{}{}", self.full_subckt, self.miller_subckt, self.reduced_subckt).trim_end()),
@@ -307,10 +450,11 @@ impl Coupled {
         )
     }
 
-    /// The victim's stage delay, wire delay and slew at every load pin. The
-    /// output crossings are the last ones, because a neighbour's edge can
-    /// push a load pin across a threshold and back before it settles.
-    fn measures(&self, text: &mut String, driver: &Driver, point: usize, index: usize, loads: usize) {
+    /// The victim's stage delay, wire delay and slew at every load pin of
+    /// one side's copies. The output crossings are the last ones, because a
+    /// neighbour's edge can push a load pin across a threshold and back
+    /// before it settles.
+    fn measures(&self, text: &mut String, driver: &Driver, (point, index): (usize, usize), side: Side) {
         let t = &driver.thresholds;
         let edge = output_edges(driver.inverting)[index];
         let (input_sense, input_pct) = input_edge(t, index);
@@ -327,21 +471,71 @@ impl Coupled {
         let _ = writeln!(text, "let vout = supply*{}", output_pct / 100.0);
         let _ = writeln!(text, "let vfrom = supply*{}", from / 100.0);
         let _ = writeln!(text, "let vto = supply*{}", to / 100.0);
-        for (copy, case) in self.copies() {
-            let suffix = Self::suffix(driver, copy, case);
-            let out = format!("o_{}_{}", suffix, self.victim);
-            for m in 0..loads {
-                let pin = format!("l_{}_{}_{}", suffix, self.victim, m);
-                let names: Vec<String> = Figure::ALL.iter().map(|&f| coupled_name(&driver.label, copy, case, m, edge, f, point)).collect();
-                let _ = writeln!(text, "meas tran {} trig v(in) val=$&vin {}=1 targ v({}) val=$&vout {}=last", names[0], input_sense, pin, sense);
-                let _ = writeln!(text, "meas tran {} trig v({}) val=$&vout {}=last targ v({}) val=$&vout {}=last", names[1], out, sense, pin, sense);
-                let _ = writeln!(text, "meas tran {} trig v({}) val=$&vfrom {}=last targ v({}) val=$&vto {}=last", names[2], pin, sense, pin, sense);
-                for name in &names {
-                    let _ = writeln!(text, "echo \"{} = $&{}\"", name, name);
+        // each copy of the side, its load pins and the names of their figures
+        let mut measured: Vec<(String, usize, [String; 3])> = Vec::new();
+        match side {
+            Side::Full => {
+                for case in Case::of_full() {
+                    let suffix = Self::suffix(driver, Kind::Full, case);
+                    for m in 0..self.victim_loads() {
+                        let names = Figure::ALL.map(|f| coupled_name(&driver.label, Kind::Full, case, m, edge, f, point));
+                        measured.push((suffix.clone(), m, names));
+                    }
+                }
+            }
+            Side::Model => {
+                for copy in self.model_copies() {
+                    let suffix = Self::model_suffix(driver, copy);
+                    match copy {
+                        ModelCopy::Worst(m) => measured.push((suffix, m, Figure::ALL.map(|f| worst_name(&driver.label, m, edge, f, point)))),
+                        ModelCopy::Quiet | ModelCopy::Same => {
+                            let case = if copy == ModelCopy::Quiet { Case::Quiet } else { Case::Same };
+                            for m in 0..self.victim_loads() {
+                                let names = Figure::ALL.map(|f| coupled_name(&driver.label, Kind::Reduced, case, m, edge, f, point));
+                                measured.push((suffix.clone(), m, names));
+                            }
+                        }
+                    }
                 }
             }
         }
+        let input = if side == Side::Full { "in" } else { "inm" };
+        for (suffix, m, names) in measured {
+            let out = format!("o_{}_{}", suffix, self.victim);
+            let pin = format!("l_{}_{}_{}", suffix, self.victim, m);
+            let _ = writeln!(text, "meas tran {} trig v({}) val=$&vin {}=1 targ v({}) val=$&vout {}=last", names[0], input, input_sense, pin, sense);
+            let _ = writeln!(text, "meas tran {} trig v({}) val=$&vout {}=last targ v({}) val=$&vout {}=last", names[1], out, sense, pin, sense);
+            let _ = writeln!(text, "meas tran {} trig v({}) val=$&vfrom {}=last targ v({}) val=$&vto {}=last", names[2], pin, sense, pin, sense);
+            for name in &names {
+                let _ = writeln!(text, "echo \"{} = $&{}\"", name, name);
+            }
+        }
     }
+}
+
+/// Control lines that pick the opposite-way offset of the largest stage
+/// delay among the measures `stages`, the first of equal ones as
+/// `worst_offset` does, print its index under `chosen` and set the model's
+/// aggressor offset `offw_LABEL_LOAD` to the matching entry of `offsets`
+/// for the next transient.
+pub fn worst_choice(text: &mut String, label: &str, load: usize, stages: &[String], offsets: &[f64], chosen: &str) {
+    let (k_var, d_var) = (format!("wk_{}_{}", label, load), format!("wd_{}_{}", label, load));
+    let _ = writeln!(text, "let {} = 0", k_var);
+    let _ = writeln!(text, "let {} = {}", d_var, stages[0]);
+    for (k, stage) in stages.iter().enumerate().skip(1) {
+        let _ = writeln!(text, "if {} > {}\n  let {} = {}\n  let {} = {}\nend", stage, d_var, d_var, stage, k_var, k);
+    }
+    let _ = writeln!(text, "echo \"{} = $&{}\"", chosen, k_var);
+    for (k, offset) in offsets.iter().enumerate() {
+        let _ = writeln!(text, "if {} = {}\n  alterparam offw_{}_{}={}\nend", k_var, k, label, load, spice_number(*offset));
+    }
+}
+
+/// The copies that a coupled deck measures after a transient.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+enum Side {
+    Full,
+    Model,
 }
 
 /// Everything a glitch deck is filled from.
@@ -376,7 +570,7 @@ impl Glitch {
                     let inputs: Vec<String> =
                         (0..self.nets.len()).map(|j| if j == self.victim { level.to_string() } else { "in".to_string() }).collect();
                     let subckt = if copy == Kind::Full { "full" } else { "reduced" };
-                    group_copy(&mut instances, driver, &self.nets, &suffix, &inputs, subckt);
+                    group_copy(&mut instances, driver, &self.nets, &suffix, &inputs, subckt, "cload");
                     kept.extend((0..loads).map(|m| format!("l_{}_{}_{}", suffix, self.victim, m)));
                 }
             }

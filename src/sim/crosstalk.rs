@@ -2,7 +2,7 @@
 
 use std::collections::{BTreeMap, BTreeSet};
 
-use super::coupled::{Case, Held, Kind, OFFSET_THIRDS, coupled_name, glitch_name, peak};
+use super::coupled::{Case, Held, Kind, OFFSET_THIRDS, chosen_name, coupled_name, glitch_name, peak, worst_name};
 use super::deck::{Edge, Figure};
 use super::measure::{MeasureError, error_ratio, failed_measures, library_transition, printed_values, read_grid};
 
@@ -115,7 +115,9 @@ fn labels(values: &BTreeMap<String, Option<f64>>, prefix: &str) -> Result<BTreeM
 }
 
 /// Every victim figure of a coupled log, with the model compared at the full
-/// nets' worst offset. A figure that is missing or has no number fails the log.
+/// nets' worst offset. The deck prints the offset at which it ran the model,
+/// and one that is not the worst of the printed full-net delays fails the
+/// log, as does a figure that is missing or has no number.
 pub fn coupled_log(log: &str) -> Result<Vec<XtPoint>, MeasureError> {
     let values = printed_values(log);
     let grid = read_grid(&values)?;
@@ -147,32 +149,50 @@ pub fn coupled_log(log: &str) -> Result<Vec<XtPoint>, MeasureError> {
                     // gather every case's three figures
                     let mut full = BTreeMap::new();
                     let mut reduced = BTreeMap::new();
-                    for (kind, cases, into) in [(Kind::Full, Case::of_full(), &mut full), (Kind::Reduced, Case::of_reduced(), &mut reduced)] {
-                        for case in cases {
-                            let mut figures = [0.0; 3];
-                            let mut whole = true;
-                            for (f, figure) in Figure::ALL.into_iter().enumerate() {
-                                let name = coupled_name(driver, kind, case, load, edge, figure, point);
-                                match values.get(&name).copied().flatten() {
-                                    Some(v) => figures[f] = if figure == Figure::Slew { library_transition(v, derates[driver]) } else { v },
-                                    None => {
-                                        failed.push(name);
-                                        whole = false;
-                                    }
+                    let read = |names: [String; 3], failed: &mut Vec<String>| -> Option<[f64; 3]> {
+                        let mut figures = [0.0; 3];
+                        let mut whole = true;
+                        for ((slot, figure), name) in figures.iter_mut().zip(Figure::ALL).zip(names) {
+                            match values.get(&name).copied().flatten() {
+                                Some(v) => *slot = if figure == Figure::Slew { library_transition(v, derates[driver]) } else { v },
+                                None => {
+                                    failed.push(name);
+                                    whole = false;
                                 }
                             }
-                            if whole {
+                        }
+                        whole.then_some(figures)
+                    };
+                    for (kind, cases, into) in [(Kind::Full, Case::of_full(), &mut full), (Kind::Reduced, Case::of_reduced(), &mut reduced)] {
+                        for case in cases {
+                            if let Some(figures) = read(Figure::ALL.map(|f| coupled_name(driver, kind, case, load, edge, f, point)), &mut failed) {
                                 into.insert(case, figures);
                             }
                         }
                     }
+                    let at_worst = read(Figure::ALL.map(|f| worst_name(driver, load, edge, f, point)), &mut failed);
+                    let chosen_key = chosen_name(driver, load, edge, point);
+                    let chosen = values.get(&chosen_key).copied().flatten();
+                    if chosen.is_none() {
+                        failed.push(chosen_key.clone());
+                    }
+                    let (Some(at_worst), Some(chosen)) = (at_worst, chosen) else {
+                        continue;
+                    };
                     if full.len() != Case::of_full().len() || reduced.len() != Case::of_reduced().len() {
                         continue;
                     }
 
-                    // compare at quiet, same-way and the worst offset
+                    // the model ran at the deck's choice, which must be the full nets' worst offset
                     let delays: Vec<f64> = (0..OFFSET_THIRDS.len()).map(|k| full[&Case::Opposite(k)][0]).collect();
                     let worst = worst_offset(&delays)?;
+                    if chosen != worst as f64 {
+                        return Err(MeasureError(format!(
+                            "{} = {}: the deck ran the model at that offset, but the full nets' stage delay is largest at offset {}",
+                            chosen_key, chosen, worst
+                        )));
+                    }
+                    reduced.insert(Case::Opposite(worst), at_worst);
                     let mut ratios = [0.0f64; 3];
                     for case in [Case::Quiet, Case::Same, Case::Opposite(worst)] {
                         for f in 0..3 {
@@ -329,7 +349,10 @@ pub fn summarize(points: &[XtPoint], glitches: &[GlitchPoint]) -> Result<Vec<Twi
             push_offset: OFFSET_THIRDS[pushed.worst],
             pull_in,
             miller_at_push: pushed.miller_push(),
-            miller_short: own.iter().filter(|p| miller_short(p.full[&Case::Opposite(p.worst)][0], p.full[&Case::Miller][0], p.full[&Case::Quiet][0])).count(),
+            miller_short: own
+                .iter()
+                .filter(|p| miller_short(p.full[&Case::Opposite(p.worst)][0], p.full[&Case::Miller][0], p.full[&Case::Quiet][0]))
+                .count(),
             points: own.len(),
             glitch: worst.full,
             supply: worst.supply,
