@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before the design work, and again by reading it against the specification. Each row gives the failing case, its severity, the fix and the test or run that covers it. A row whose covering part is not built yet says so, and the part stands on ``signoff/pending`` under the key given.
 
-Rows R1 to R10 come from the first review. Rows S1 and S2 come from the second, which read the plan and simulated nothing. Rows N1 to N18 were found while the parts were built. Rows X1 to X5 come from a later round that read the sections Nets, Crosstalk and Port Liberty of the plan and measured OpenSTA 3.1.0 and Yosys 0.69 on small files. The parts that they guard are not built yet, so each names the test or run that will cover it and the ``unbuilt:`` row of ``signoff/pending`` that it waits for.
+Rows R1 to R10 come from the first review. Rows S1 and S2 come from the second, which read the plan and simulated nothing. Rows N1 to N19 were found while the parts were built. Rows X1 to X5 come from a later round that read the sections Nets, Crosstalk and Port Liberty of the plan and measured OpenSTA 3.1.0 and Yosys 0.69 on small files. The parts that they guard are not built yet, so each names the test or run that will cover it and the ``unbuilt:`` row of ``signoff/pending`` that it waits for.
 
 .. list-table::
    :header-rows: 1
@@ -164,6 +164,11 @@ Rows R1 to R10 come from the first review. Rows S1 and S2 come from the second, 
      - high
      - The model runs one step behind the full nets, at the worst offset that the deck picks in ngspice's control language from the full nets' measures and prints, and ``odrin measure --coupled`` fails a log whose choice is not the worst of its full-net delays. The deck knows its corner by the supply and ends each transient after that corner's own settle time, by the playback's rule. The offsets still span the largest crossing over the corners (row N17). No bound, offset, step or case changed.
      - ``tests/xt.rs``: ``the_decks_choice_of_the_worst_offset_agrees_with_worst_offset_in_either_order`` (ngspice on seven delays in both orders, with equal largest ones and one larger by 0.001 ps at the end) and ``a_coupled_log_is_compared_at_the_full_nets_worst_offset`` (a choice that is not the worst fails, in both orders). ``tests/xt_hand.rs``: ``a_coupled_deck_knows_its_corner_by_the_supply`` (11.133 ns at ss against 5.811 ns at ff for one point; a run at tt fails and says so; two corners of one supply are refused) and ``one_push_out_agrees_with_an_independent_deck``, whose figures did not move.
+   * - N19
+     - A long bus could not be reduced as a group. ``odrin reduce`` of three 4,000 um met2 lines of ``odrin gen bus`` stopped with "G is singular" at 5,000 sections a line and more (a residual of 1.719e-11 against 4.952e-3, where the limit is 1e-9 of it), and so did two lines of 20,000 sections, although each line alone reduced. A group went through faer's sparse LU of the saddle-point admittance form, because its C is not diagonal, and three steps of iterative refinement lowered the residual only to 7.2e-12.
+     - medium
+     - A group is factored through its nodes as one net is. The coupling capacitors between interior nodes join the pattern of N_II + s C_II, those between an interior node and a port node, or two port nodes, join the eliminated blocks, and the LDL^T takes the whole. The residual limit stays at 1e-9; only nets with inductors still go through the general LU.
+     - ``tests/group.rs``: ``a_long_three_line_bus_reduces_as_a_group`` (15,003 nodes, q = 5, the first five block moments within 3.0e-11 of the net's, the DC conditions of each net), and the group tests before it, whose figures hold.
    * - X1
      - ``sta`` counts a three-state port's net twice. The tables of ebufn_2 are indexed by the load at the pin, which already holds the net, and OpenSTA adds the pin's own off-state capacitance to that load. The ebufn_2 port on net_m2_400u (31.4 fF) into a 2 fF input was looked up at about 36 fF, and its rise read 672 ps against 380 ps, with the kit table standing in for the port's own.
      - high

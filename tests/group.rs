@@ -290,3 +290,33 @@ fn odrin_reduce_takes_a_group_from_the_command_line() {
     }
     let _ = std::fs::remove_dir_all(&folder);
 }
+
+#[test]
+fn a_long_three_line_bus_reduces_as_a_group() {
+    println!("three met2 lines of 4,000 um in 5,000 sections each (odrin gen bus), reduced together with --q auto");
+    let nets = odrin::net::generate::bus("long", 3, 4000.0, 5000, 1).unwrap();
+    let group = group::group(&nets).unwrap();
+    println!("  {} nodes, {:.3} fF of coupling kept", group.net.nodes.len(), group.kept * 1e15);
+    assert_eq!(group.net.nodes.len(), 3 * 5001);
+
+    // faer's general LU of the admittance form refused this group on 702da2a (G is singular: residual 1.719e-11 against 4.952e-3)
+    let model = red::build(&group.net, "test", OrderRequest::Auto, 0.0, 20e-12).unwrap();
+    println!("  q = {}, order {}", model.q, model.order);
+    let (g, c, b) = (model.g_matrix().unwrap(), model.c_matrix().unwrap(), model.b_matrix().unwrap());
+    let report = passivity::check_nets(&g, &c, &b, &[0..2, 2..4, 4..6]).unwrap();
+    println!(
+        "  common mode {:.1e}, gain {:.1e}, Hermitian margin {:.1e}",
+        report.dc_common_mode.unwrap(),
+        report.dc_gain_error.unwrap(),
+        report.h_margin
+    );
+
+    // the model matches the group's first q block moments
+    for k in 0..model.q {
+        let full = DMatrix::from_row_iterator(6, 6, model.moments_full[k].iter().flatten().copied());
+        let reduced = DMatrix::from_row_iterator(6, 6, model.moments_model[k].iter().flatten().copied());
+        let departure = largest(&(&reduced - &full)) / largest(&full);
+        println!("  M_{k}: the model's moment is {departure:.1e} from the net's");
+        assert!(departure < 1e-8, "M_{k}: {departure:e}");
+    }
+}

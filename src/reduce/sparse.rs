@@ -154,8 +154,12 @@ struct Nodal {
     capacitance: Vec<f64>,
     /// N_IP column by column, as (interior position, value).
     coupling: Vec<Vec<(usize, f64)>>,
+    /// C_IP column by column, from coupling capacitors between an interior
+    /// node and a port node of a group.
+    capacitive: Vec<Vec<(usize, f64)>>,
     port_block: DMatrix<f64>,
-    port_capacitance: Vec<f64>,
+    /// C_PP, diagonal but for coupling capacitors between two port nodes.
+    port_capacitance: DMatrix<f64>,
 }
 
 impl SparseSystem {
@@ -197,8 +201,8 @@ impl SparseSystem {
             b[(row, k)] = 1.0;
         }
 
-        // keep G whole only for the general LU, which a group takes because its C is not diagonal
-        let nodal = if inductors == 0 && !net.is_group() { Some(Nodal::new(net)?) } else { None };
+        // keep G whole only for the general LU, which a net with inductors takes
+        let nodal = if inductors == 0 { Some(Nodal::new(net)?) } else { None };
         let g = nodal.is_none().then(|| {
             let mut g = Vec::with_capacity(4 * branches.len() + rest.len());
             for &(a, b, conductance) in &branches {
@@ -473,7 +477,7 @@ impl SparseSystem {
 
         // S d_L = q_L - N_LI t, with S = N_LL - N_LI W
         let mut schur = nodal.port_block.view((1, 1), (loads, loads)).clone_owned();
-        let mut rhs = nalgebra::DVector::from_fn(loads, |k, _| nodal.port_capacitance[k + 1] + load_cap);
+        let mut rhs = nalgebra::DVector::from_fn(loads, |k, _| nodal.port_capacitance[(k + 1, k + 1)] + load_cap);
         for k in 0..loads {
             for &(i, v) in &nodal.coupling[k + 1] {
                 for m in 0..loads {
@@ -544,12 +548,15 @@ impl Nodal {
         let ports = port_nodes.len();
         let interior = interior_nodes.len();
 
-        // pattern of N_II
+        // pattern of N_II and C_II: the resistors, then the coupling capacitors of a group
+        let inner = |a: usize, b: usize| interior_of[a] != NONE && interior_of[b] != NONE;
         let pairs: Vec<(usize, usize)> = net
             .resistors
             .iter()
-            .filter(|r| interior_of[r.a] != NONE && interior_of[r.b] != NONE)
-            .map(|r| (interior_of[r.a], interior_of[r.b]))
+            .map(|r| (r.a, r.b))
+            .chain(net.bridges.iter().map(|k| (k.a, k.b)))
+            .filter(|&(a, b)| inner(a, b))
+            .map(|(a, b)| (interior_of[a], interior_of[b]))
             .collect();
         let (pattern, slots) = Pattern::from_pairs(interior, &pairs);
         let symbolic = Arc::new(Symbolic::analyse(&pattern)?);
@@ -561,7 +568,8 @@ impl Nodal {
         let mut capacitance = vec![0.0; pattern.entries()];
         let mut coupling: Vec<Vec<(usize, f64)>> = vec![Vec::new(); ports];
         let mut port_block = DMatrix::zeros(ports, ports);
-        let mut port_capacitance = vec![0.0; ports];
+        let mut port_capacitance = DMatrix::zeros(ports, ports);
+        let mut capacitive: Vec<Vec<(usize, f64)>> = vec![Vec::new(); ports];
         let mut link = 0;
         for r in &net.resistors {
             let value = conductance_scale / r.ohms;
@@ -591,10 +599,34 @@ impl Nodal {
         for (node, farads) in grounded {
             match interior_of[node] {
                 i if i != NONE => capacitance[pattern.slot(i, i)] += farads * capacitance_scale,
-                _ => port_capacitance[port_of[node]] += farads * capacitance_scale,
+                _ => port_capacitance[(port_of[node], port_of[node])] += farads * capacitance_scale,
             }
         }
-        for column in &mut coupling {
+        for bridge in &net.bridges {
+            let farads = bridge.farads * capacitance_scale;
+            for node in [bridge.a, bridge.b] {
+                match interior_of[node] {
+                    NONE => port_capacitance[(port_of[node], port_of[node])] += farads,
+                    i => capacitance[pattern.slot(i, i)] += farads,
+                }
+            }
+            match (interior_of[bridge.a], interior_of[bridge.b]) {
+                (NONE, NONE) => {
+                    let (k, m) = (port_of[bridge.a], port_of[bridge.b]);
+                    port_capacitance[(k, m)] -= farads;
+                    port_capacitance[(m, k)] -= farads;
+                }
+                (NONE, j) => capacitive[port_of[bridge.a]].push((j, -farads)),
+                (i, NONE) => capacitive[port_of[bridge.b]].push((i, -farads)),
+                _ => {
+                    let (upper, lower) = slots[link];
+                    capacitance[upper] -= farads;
+                    capacitance[lower] -= farads;
+                    link += 1;
+                }
+            }
+        }
+        for column in coupling.iter_mut().chain(capacitive.iter_mut()) {
             column.sort_unstable_by_key(|&(i, _)| i);
             column.dedup_by(|later, earlier| {
                 if later.0 == earlier.0 {
@@ -606,7 +638,20 @@ impl Nodal {
             });
         }
         let names = interior_nodes.iter().map(|&node| net.nodes[node].clone()).collect();
-        Ok(Nodal { nodes, port_nodes, interior_nodes, names, pattern, symbolic, conductance, capacitance, coupling, port_block, port_capacitance })
+        Ok(Nodal {
+            nodes,
+            port_nodes,
+            interior_nodes,
+            names,
+            pattern,
+            symbolic,
+            conductance,
+            capacitance,
+            coupling,
+            capacitive,
+            port_block,
+            port_capacitance,
+        })
     }
 
     fn factor<T: Scalar>(&self, sigma: T, what: &str) -> Result<Ldl<T>, ReduceError> {
@@ -632,6 +677,9 @@ impl Nodal {
                 for &(i, v) in &self.coupling[k] {
                     interior_rhs[(i, column)] -= T::from_real(v) * voltage;
                 }
+                for &(i, v) in &self.capacitive[k] {
+                    interior_rhs[(i, column)] -= sigma * T::from_real(v) * voltage;
+                }
             }
         }
         let interior = ldl_solve(ldl, &interior_rhs);
@@ -644,10 +692,13 @@ impl Nodal {
                 for &(i, v) in &self.coupling[k] {
                     current += T::from_real(v) * interior[(i, column)];
                 }
-                for m in 0..ports {
-                    current += T::from_real(self.port_block[(k, m)]) * x[(self.port_nodes[m], column)];
+                for &(i, v) in &self.capacitive[k] {
+                    current += sigma * T::from_real(v) * interior[(i, column)];
                 }
-                current += sigma * T::from_real(self.port_capacitance[k]) * x[(self.port_nodes[k], column)];
+                for m in 0..ports {
+                    let admittance = T::from_real(self.port_block[(k, m)]) + sigma * T::from_real(self.port_capacitance[(k, m)]);
+                    current += admittance * x[(self.port_nodes[m], column)];
+                }
                 x[(self.nodes + k, column)] = current;
             }
         }
@@ -811,7 +862,12 @@ pub fn group_elmore(net: &Net, load_cap: f64, what: &str) -> Result<Vec<f64>, Re
     if delay.iter().any(|v| !v.is_finite()) {
         return Err(ReduceError::Singular(format!("{what}: N is singular")));
     }
-    Ok(members.iter().enumerate().flat_map(|(k, m)| net.ports[m.ports.start + 1..m.ports.end].iter().map(move |p| (k, p.node))).map(|(k, node)| delay[(free[node], k)]).collect())
+    Ok(members
+        .iter()
+        .enumerate()
+        .flat_map(|(k, m)| net.ports[m.ports.start + 1..m.ports.end].iter().map(move |p| (k, p.node)))
+        .map(|(k, node)| delay[(free[node], k)])
+        .collect())
 }
 
 fn general_solve<T: faer::traits::ComplexField + Copy + nalgebra::Scalar>(

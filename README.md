@@ -203,7 +203,7 @@ The output ports of a macro run side by side, so a port's delay and the glitch o
 
     target/release/odrin reduce tests/cases/group/coupled_pair.spef --net a --net b -o build/pair.red
 
-The group is one admittance form over the nodes of all its nets. Each coupling capacitor between two nets of the group stands between their nodes, and each coupling to a net outside the group is grounded, as it is when a net is reduced alone. The command prints how much coupling it kept and how much it grounded. A coupling that both nets list, as OpenROAD writes it, is kept once, and the two listings must agree to 1e-6 of the larger. The ports are every net's driver and loads, net by net in the order of the `--net` options, and the `.red` file names each port's net. The order choice, the `.red` file and the subcircuit are those of one net with more ports. A group's C is not diagonal, so it is factored by faer's sparse LU of the whole admittance form, and the first block of the Krylov basis holds each net's common mode in place of its driver's column.
+The group is one admittance form over the nodes of all its nets. Each coupling capacitor between two nets of the group stands between their nodes, and each coupling to a net outside the group is grounded, as it is when a net is reduced alone. The command prints how much coupling it kept and how much it grounded. A coupling that both nets list, as OpenROAD writes it, is kept once, and the two listings must agree to 1e-6 of the larger. The ports are every net's driver and loads, net by net in the order of the `--net` options, and the `.red` file names each port's net. The order choice, the `.red` file and the subcircuit are those of one net with more ports. A group is factored through its nodes as one net is: the port rows are eliminated, and the interior block N_II + s C_II, whose C now holds the coupling capacitors between the nets, goes through one LDL^T. The first block of the Krylov basis holds each net's common mode in place of its driver's column. Until 702da2a a group went through faer's sparse LU of the whole admittance form, which refused three 4,000 um lines of `odrin gen bus` at 5,000 sections each and more ("G is singular", a residual of 1.7e-11 against 5.0e-3 where 1e-9 of it is allowed); `tests/group.rs` reduces that bus.
 
 The passivity check holds net by net. Y-hat(0) times each net's all-ones vector must be zero to 1e-9, and with every driver held and the loads open, the DC gain from a net's driver must be 1 to its own loads and 0 to every other load, to 1e-9. The Elmore delay of a load is taken from its own driver with the other drivers held, so a coupling capacitor to a neighbour counts whole. `odrin check` plays back one net and refuses a group's model. `tests/group.rs` checks a group's moments against those of its dense admittance form, a group without coupling against its nets reduced alone, each net's DC conditions, and the Elmore delay of a two-net group by hand.
 
