@@ -354,13 +354,7 @@ impl Ramp {
         deck.push_str(".endc\n.end\n");
 
         // run it in a scratch folder
-        let folder = std::env::temp_dir().join(format!("odrin-xt-{}-{}", std::process::id(), self.name));
-        std::fs::create_dir_all(&folder).unwrap();
-        std::fs::write(folder.join("deck.sp"), &deck).unwrap();
-        let output = Command::new("ngspice").args(["-b", "deck.sp"]).current_dir(&folder).output().expect("ngspice runs");
-        let log = String::from_utf8_lossy(&output.stdout).into_owned();
-        let _ = std::fs::remove_dir_all(&folder);
-        assert!(output.status.success(), "{}\n{}", log, String::from_utf8_lossy(&output.stderr));
+        let log = run_ngspice(self.name, &deck);
 
         // read the extremes back
         let values = printed_values(&log);
@@ -543,13 +537,7 @@ fn deck_choice(name: &str, delays: &[f64; 7]) -> (f64, f64) {
     worst_choice(&mut deck, "hd", 0, &stages, &offsets, "chosen");
     deck.push_str("reset\nop\nlet applied = @vo[dc]\necho \"applied = $&applied\"\n.endc\n.end\n");
 
-    let folder = std::env::temp_dir().join(format!("odrin-xt-{}-{}", std::process::id(), name));
-    std::fs::create_dir_all(&folder).unwrap();
-    std::fs::write(folder.join("deck.sp"), &deck).unwrap();
-    let output = Command::new("ngspice").args(["-b", "deck.sp"]).current_dir(&folder).output().expect("ngspice runs");
-    let log = String::from_utf8_lossy(&output.stdout).into_owned();
-    let _ = std::fs::remove_dir_all(&folder);
-    assert!(output.status.success(), "{}\n{}", log, String::from_utf8_lossy(&output.stderr));
+    let log = run_ngspice(name, &deck);
     let values = printed_values(&log);
     let value = |key: &str| values.get(key).copied().flatten().unwrap_or_else(|| panic!("{} not printed:\n{}", key, log));
     (value("chosen"), value("applied"))
@@ -570,4 +558,16 @@ fn the_decks_choice_of_the_worst_offset_agrees_with_worst_offset_in_either_order
         assert_eq!(chosen, expected as f64, "{}", name);
         assert!(near(applied, (expected as f64 - 3.0) * 10e-12), "{}: {}", name, applied);
     }
+}
+
+/// Runs a deck in ngspice in a scratch folder of its own and returns the log.
+fn run_ngspice(name: &str, deck: &str) -> String {
+    let folder = std::env::temp_dir().join(format!("odrin-xt-{}-{}", std::process::id(), name));
+    std::fs::create_dir_all(&folder).unwrap();
+    std::fs::write(folder.join("deck.sp"), deck).unwrap();
+    let output = Command::new("ngspice").args(["-b", "deck.sp"]).current_dir(&folder).output().expect("ngspice runs");
+    let log = String::from_utf8_lossy(&output.stdout).into_owned();
+    let _ = std::fs::remove_dir_all(&folder);
+    assert!(output.status.success(), "{}\n{}", log, String::from_utf8_lossy(&output.stderr));
+    log
 }

@@ -529,6 +529,56 @@ impl Factor<'_> {
     }
 }
 
+/// Where a node of a net lies in the nodal form: the slots of N_II's
+/// pattern, the pattern's off-diagonal slots of each interior pair in order,
+/// and each node's interior or port index.
+struct Places<'a> {
+    pattern: &'a Pattern,
+    slots: &'a [(usize, usize)],
+    interior_of: &'a [usize],
+    port_of: &'a [usize],
+}
+
+/// One matrix of the nodal form by blocks: its interior block on the
+/// pattern, its interior-to-port columns, and its port block.
+struct Blocks {
+    values: Vec<f64>,
+    columns: Vec<Vec<(usize, f64)>>,
+    ports: DMatrix<f64>,
+}
+
+impl Blocks {
+    fn new(entries: usize, ports: usize) -> Blocks {
+        Blocks { values: vec![0.0; entries], columns: vec![Vec::new(); ports], ports: DMatrix::zeros(ports, ports) }
+    }
+
+    /// Stamps a two-terminal element of this value between nodes a and b.
+    /// An element between two interior nodes takes the next pair's slots.
+    fn stamp(&mut self, at: &Places, link: &mut usize, a: usize, b: usize, value: f64) {
+        for node in [a, b] {
+            match at.interior_of[node] {
+                NONE => self.ports[(at.port_of[node], at.port_of[node])] += value,
+                i => self.values[at.pattern.slot(i, i)] += value,
+            }
+        }
+        match (at.interior_of[a], at.interior_of[b]) {
+            (NONE, NONE) => {
+                let (k, m) = (at.port_of[a], at.port_of[b]);
+                self.ports[(k, m)] -= value;
+                self.ports[(m, k)] -= value;
+            }
+            (NONE, j) => self.columns[at.port_of[a]].push((j, -value)),
+            (i, NONE) => self.columns[at.port_of[b]].push((i, -value)),
+            _ => {
+                let (upper, lower) = at.slots[*link];
+                self.values[upper] -= value;
+                self.values[lower] -= value;
+                *link += 1;
+            }
+        }
+    }
+}
+
 impl Nodal {
     fn new(net: &Net) -> Result<Nodal, ReduceError> {
         let nodes = net.nodes.len();
@@ -564,68 +614,25 @@ impl Nodal {
         // values of N and C by block
         let conductance_scale = 1.0 / SIEMENS_PER_CONDUCTANCE_UNIT;
         let capacitance_scale = 1.0 / FARADS_PER_CAPACITANCE_UNIT;
-        let mut conductance = vec![0.0; pattern.entries()];
-        let mut capacitance = vec![0.0; pattern.entries()];
-        let mut coupling: Vec<Vec<(usize, f64)>> = vec![Vec::new(); ports];
-        let mut port_block = DMatrix::zeros(ports, ports);
-        let mut port_capacitance = DMatrix::zeros(ports, ports);
-        let mut capacitive: Vec<Vec<(usize, f64)>> = vec![Vec::new(); ports];
+        let mut n = Blocks::new(pattern.entries(), ports);
+        let mut c = Blocks::new(pattern.entries(), ports);
         let mut link = 0;
+        let places = Places { pattern: &pattern, slots: &slots, interior_of: &interior_of, port_of: &port_of };
         for r in &net.resistors {
-            let value = conductance_scale / r.ohms;
-            for node in [r.a, r.b] {
-                match interior_of[node] {
-                    NONE => port_block[(port_of[node], port_of[node])] += value,
-                    i => conductance[pattern.slot(i, i)] += value,
-                }
-            }
-            match (interior_of[r.a], interior_of[r.b]) {
-                (NONE, NONE) => {
-                    let (k, m) = (port_of[r.a], port_of[r.b]);
-                    port_block[(k, m)] -= value;
-                    port_block[(m, k)] -= value;
-                }
-                (NONE, j) => coupling[port_of[r.a]].push((j, -value)),
-                (i, NONE) => coupling[port_of[r.b]].push((i, -value)),
-                _ => {
-                    let (upper, lower) = slots[link];
-                    conductance[upper] -= value;
-                    conductance[lower] -= value;
-                    link += 1;
-                }
-            }
+            n.stamp(&places, &mut link, r.a, r.b, conductance_scale / r.ohms);
         }
         let grounded = net.capacitors.iter().map(|cap| (cap.node, cap.farads)).chain(net.couplings.iter().map(|k| (k.node, k.farads)));
         for (node, farads) in grounded {
             match interior_of[node] {
-                i if i != NONE => capacitance[pattern.slot(i, i)] += farads * capacitance_scale,
-                _ => port_capacitance[(port_of[node], port_of[node])] += farads * capacitance_scale,
+                i if i != NONE => c.values[pattern.slot(i, i)] += farads * capacitance_scale,
+                _ => c.ports[(port_of[node], port_of[node])] += farads * capacitance_scale,
             }
         }
         for bridge in &net.bridges {
-            let farads = bridge.farads * capacitance_scale;
-            for node in [bridge.a, bridge.b] {
-                match interior_of[node] {
-                    NONE => port_capacitance[(port_of[node], port_of[node])] += farads,
-                    i => capacitance[pattern.slot(i, i)] += farads,
-                }
-            }
-            match (interior_of[bridge.a], interior_of[bridge.b]) {
-                (NONE, NONE) => {
-                    let (k, m) = (port_of[bridge.a], port_of[bridge.b]);
-                    port_capacitance[(k, m)] -= farads;
-                    port_capacitance[(m, k)] -= farads;
-                }
-                (NONE, j) => capacitive[port_of[bridge.a]].push((j, -farads)),
-                (i, NONE) => capacitive[port_of[bridge.b]].push((i, -farads)),
-                _ => {
-                    let (upper, lower) = slots[link];
-                    capacitance[upper] -= farads;
-                    capacitance[lower] -= farads;
-                    link += 1;
-                }
-            }
+            c.stamp(&places, &mut link, bridge.a, bridge.b, bridge.farads * capacitance_scale);
         }
+        let (conductance, mut coupling, port_block) = (n.values, n.columns, n.ports);
+        let (capacitance, mut capacitive, port_capacitance) = (c.values, c.columns, c.ports);
         for column in coupling.iter_mut().chain(capacitive.iter_mut()) {
             column.sort_unstable_by_key(|&(i, _)| i);
             column.dedup_by(|later, earlier| {

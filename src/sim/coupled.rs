@@ -314,22 +314,10 @@ impl Coupled {
         let mut sources = String::new();
         for driver in &self.drivers {
             for k in 0..OFFSET_THIRDS.len() {
-                let name = format!("off_{}_{}", driver.label, k);
-                let _ = writeln!(offsets, ".param {}=0", name);
-                let _ = writeln!(
-                    sources,
-                    "Va_{}_{} a_{}_{} 0 pwl(0 {{vdd*up}} {{t0+{}}} {{vdd*up}} {{t0+{}+ramp}} {{vdd*(1-up)}})",
-                    driver.label, k, driver.label, k, name, name
-                );
+                aggressor(&mut offsets, &mut sources, &format!("a_{}_{}", driver.label, k), &format!("off_{}_{}", driver.label, k), "");
             }
             for m in 0..loads {
-                let name = format!("offw_{}_{}", driver.label, m);
-                let _ = writeln!(offsets, ".param {}=0", name);
-                let _ = writeln!(
-                    sources,
-                    "Vw_{}_{} w_{}_{} 0 pwl(0 {{vdd*upm}} {{t0m+{}}} {{vdd*upm}} {{t0m+{}+rampm}} {{vdd*(1-upm)}})",
-                    driver.label, m, driver.label, m, name, name
-                );
+                aggressor(&mut offsets, &mut sources, &format!("w_{}_{}", driver.label, m), &format!("offw_{}_{}", driver.label, m), "m");
             }
         }
 
@@ -536,6 +524,15 @@ pub fn worst_choice(text: &mut String, label: &str, load: usize, stages: &[Strin
 enum Side {
     Full,
     Model,
+}
+
+/// An aggressor input that switches the other way from the victim's input,
+/// `offset` after it: node `node`, driven by a source named after it, with
+/// the parameters of the full nets' side (`side` "") or the model's ("m").
+fn aggressor(offsets: &mut String, sources: &mut String, node: &str, offset: &str, side: &str) {
+    let _ = writeln!(offsets, ".param {}=0", offset);
+    let (up, t0, ramp) = (format!("up{side}"), format!("t0{side}"), format!("ramp{side}"));
+    let _ = writeln!(sources, "V{node} {node} 0 pwl(0 {{vdd*{up}}} {{{t0}+{offset}}} {{vdd*{up}}} {{{t0}+{offset}+{ramp}}} {{vdd*(1-{up})}})");
 }
 
 /// Everything a glitch deck is filled from.
