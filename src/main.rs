@@ -16,8 +16,8 @@ use odrin::kit_tables;
 use odrin::model::red::{self, OrderRequest, RedFile};
 use odrin::net::{Net, generate, magic, spef};
 use odrin::pending;
-use odrin::say;
 use odrin::playback;
+use odrin::say;
 use odrin::sim::deck::Figure;
 use odrin::sim::{crosstalk, measure};
 
@@ -376,7 +376,10 @@ fn main() -> ExitCode {
         eprintln!("odrin: {}", message);
     }
     if let Some(error) = say::failure() {
-        eprintln!("odrin: the standard output could not be written ({}), so odrin went on without it to its end; what it would have printed there is lost", error);
+        eprintln!(
+            "odrin: the standard output could not be written ({}), so odrin went on without it to its end; what it would have printed there is lost",
+            error
+        );
         return ExitCode::FAILURE;
     }
     if result.is_ok() { ExitCode::SUCCESS } else { ExitCode::FAILURE }
@@ -618,11 +621,31 @@ fn report(comparisons: &[measure::Comparison], net: &Net) -> Result<usize, Strin
     let width = net.loads().iter().map(|p| p.name.len()).max().unwrap_or(4).max(6);
     say!(
         "\n{:<width$} {:<5} {:>6} {:>6}  {:>10} {:>10} {:>10} {:>10} {:>10} {:>10} {:>10}",
-        "load", "edge", "slew", "load", "stage", "ratio", "wire", "ratio", "Elmore", "slew", "ratio"
+        "load",
+        "edge",
+        "slew",
+        "load",
+        "stage",
+        "ratio",
+        "wire",
+        "ratio",
+        "Elmore",
+        "slew",
+        "ratio"
     );
     say!(
         "{:<width$} {:<5} {:>6} {:>6}  {:>10} {:>10} {:>10} {:>10} {:>10} {:>10} {:>10}",
-        "", "", "ps", "fF", "full ps", "", "full ps", "", "ps", "full ps", ""
+        "",
+        "",
+        "ps",
+        "fF",
+        "full ps",
+        "",
+        "full ps",
+        "",
+        "ps",
+        "full ps",
+        ""
     );
     let rows: Vec<&measure::Comparison> = comparisons.iter().filter(|c| c.figure == Figure::Stage).collect();
     for row in rows {
@@ -1008,7 +1031,8 @@ fn compare_all(args: &CompareArgs, pair: &kit::pairs::Pair, nets: &[(Net, PathBu
     // models
     let mut models = Vec::new();
     for (net, path) in nets {
-        let model = red::build(net, &path.display().to_string(), order_request(&args.q)?, 0.0, 20e-12).map_err(|e| format!("{}: {}", path.display(), e))?;
+        let model =
+            red::build(net, &path.display().to_string(), order_request(&args.q)?, 0.0, 20e-12).map_err(|e| format!("{}: {}", path.display(), e))?;
         print_model(&model);
         models.push((net.clone(), model));
     }
@@ -1168,13 +1192,19 @@ fn report_findings(args: ReportArgs) -> Result<(), String> {
 /// worst ratios, and each twin's push-out, pull-in, Miller-2 push and glitch.
 fn xt_table(folder: &Path) -> Result<(), String> {
     let spec = folder.join("spec");
+    if !spec.is_dir() {
+        return Err(format!("{}: no spec folder in it; give the folder of a `signoff run`, such as build/signoff/odrin-full", folder.display()));
+    }
     let log = |bench: &str, corner: &str| -> Result<String, String> {
         let path = spec.join(bench).join(corner).join("run.log");
         std::fs::read_to_string(&path).map_err(|e| format!("{}: {}", path.display(), e))
     };
-    let pairs = kit::pairs::read(Path::new(benches::CELLS)).map_err(|e| e.to_string())?;
+    let pairs = kit::pairs::read(Path::new(benches::CELLS))
+        .map_err(|e| format!("{} (the pairs of the benches; run odrin xt-table from the project's root)", e))?;
     let corners = kit::shipped().map_err(|e| e.to_string())?;
-    say!("| Group | Pair | Corner | Worst ratio: stage, wire, slew, glitch | Push-out hd, hdll (ps, at the offset in thirds) | Pull-in hd, hdll (ps) | Miller-2 push at the worst push-out, hd, hdll (ps) | Points where Miller-2 falls short, hd, hdll | Glitch hd, hdll (mV, share of vdd) |");
+    say!(
+        "| Group | Pair | Corner | Worst ratio: stage, wire, slew, glitch | Push-out hd, hdll (ps, at the offset in thirds) | Pull-in hd, hdll (ps) | Miller-2 push at the worst push-out, hd, hdll (ps) | Points where Miller-2 falls short, hd, hdll | Glitch hd, hdll (mV, share of vdd) |"
+    );
     say!("|---|---|---|---|---|---|---|---|---|");
     let mut missing = Vec::new();
     for group in &odrin::xt_benches::GROUPS {
@@ -1182,7 +1212,7 @@ fn xt_table(folder: &Path) -> Result<(), String> {
             let (xt, glitch) = (odrin::xt_benches::xt_name(group.name, &pair.hd), odrin::xt_benches::glitch_bench_name(group.name, &pair.hd));
             for corner in &corners {
                 let (Ok(coupled), Ok(glitches)) = (log(&xt, &corner.name), log(&glitch, &corner.name)) else {
-                    missing.push(format!("{} at {}", pair.name(), corner.name));
+                    missing.push(format!("{} {} at {}", group.name, pair.name(), corner.name));
                     continue;
                 };
                 let context = |e: measure::MeasureError| format!("{} or {} at {}: {}", xt, glitch, corner.name, e);

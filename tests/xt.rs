@@ -571,3 +571,62 @@ fn run_ngspice(name: &str, deck: &str) -> String {
     assert!(output.status.success(), "{}\n{}", log, String::from_utf8_lossy(&output.stderr));
     log
 }
+
+#[test]
+fn xt_table_reads_every_group_pair_and_corner_and_refuses_a_gap() {
+    println!("odrin xt-table on a run folder written here, with one coupled and one glitch log a group, pair and corner");
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let folder = std::env::temp_dir().join(format!("odrin-xt-table-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    let table = |folder: &Path| Command::new(env!("CARGO_BIN_EXE_odrin")).arg("xt-table").arg(folder).current_dir(root).output().unwrap();
+
+    // a folder with no spec folder
+    let output = table(&folder);
+    let error = String::from_utf8_lossy(&output.stderr).into_owned();
+    println!("  empty folder: {}", error.trim());
+    assert!(!output.status.success() && error.contains("no spec folder"), "{}", error);
+
+    // every log
+    let pairs = odrin::kit::pairs::read(Path::new(&root.join(odrin::benches::CELLS))).unwrap();
+    let corners = odrin::kit::shipped().unwrap();
+    let mut written = Vec::new();
+    for group in &GROUPS {
+        for pair in &pairs {
+            for corner in &corners {
+                for (bench, text) in [
+                    (odrin::xt_benches::xt_name(group.name, &pair.hd), coupled_text(5, false, 5)),
+                    (odrin::xt_benches::glitch_bench_name(group.name, &pair.hd), glitch_text(true)),
+                ] {
+                    let path = folder.join("spec").join(&bench).join(&corner.name).join("run.log");
+                    std::fs::create_dir_all(path.parent().unwrap()).unwrap();
+                    std::fs::write(&path, text).unwrap();
+                    written.push(path);
+                }
+            }
+        }
+    }
+    let output = table(&folder);
+    let text = String::from_utf8_lossy(&output.stdout).into_owned();
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let rows: Vec<&str> = text.lines().filter(|l| l.starts_with("| ")).collect();
+    assert_eq!(rows.len(), 1 + GROUPS.len() * pairs.len() * corners.len(), "{}", text);
+    let row = rows.iter().find(|r| r.starts_with("| bus2 | inv_1 | tt_025C_1v80 |")).expect("a row of bus2, inv_1 and tt");
+    println!("  {}", row);
+    // push-out 130 - 100 ps at +2/3, pull-in 100 - 80 ps, Miller-2 140 - 100 ps, never short; the largest glitch 0.42 V of 1.8 V
+    assert!(row.contains("| 30.0 (+2/3) | 20.0 | 40.0 | 0 of 2 | 420 (23.3%) |"), "{}", row);
+
+    // a garbled log, then a missing one
+    let garbled = &written[0];
+    std::fs::write(garbled, coupled_text(5, false, 1)).unwrap();
+    let output = table(&folder);
+    let error = String::from_utf8_lossy(&output.stderr).into_owned();
+    println!("  a log whose model ran at another offset: {}", error.trim());
+    assert!(!output.status.success() && error.contains("xt_bus2_"), "{}", error);
+    std::fs::remove_file(garbled).unwrap();
+    let output = table(&folder);
+    let error = String::from_utf8_lossy(&output.stderr).into_owned();
+    println!("  a log left out: {}", error.trim());
+    assert!(!output.status.success() && error.contains("holds no logs of bus2 inv_1 at ff_100C_1v95"), "{}", error);
+    let _ = std::fs::remove_dir_all(&folder);
+}
