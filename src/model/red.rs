@@ -325,7 +325,9 @@ pub fn build(net: &Net, source: &str, order: OrderRequest, s0: f64, fit_slew: f6
     let model = moments::block_moments(&reduction.g, &reduction.c, &reduction.b, count).map_err(context)?;
 
     let members = net.members();
-    let owner = |k: usize| if net.is_group() { members.iter().find(|m| m.ports.contains(&k)).map(|m| m.name.clone()).unwrap_or_default() } else { String::new() };
+    let owner = |k: usize| {
+        if net.is_group() { members.iter().find(|m| m.ports.contains(&k)).map(|m| m.name.clone()).unwrap_or_default() } else { String::new() }
+    };
     let loads: Vec<&crate::net::Port> = members.iter().flat_map(|m| &net.ports[m.ports.start + 1..m.ports.end]).collect();
     let red = RedFile {
         format: FORMAT,
@@ -352,10 +354,7 @@ pub fn build(net: &Net, source: &str, order: OrderRequest, s0: f64, fit_slew: f6
         total_capacitance: net.total_capacitance(),
         fit_slew,
         order_frequencies: frequencies,
-        coupling: net.is_group().then(|| GroupCoupling {
-            kept: net.bridges.iter().fold(0.0, |sum, b| sum + b.farads),
-            grounded: net.couplings.iter().fold(0.0, |sum, c| sum + c.farads),
-        }),
+        coupling: net.is_group().then(|| GroupCoupling { kept: net.kept_coupling(), grounded: net.grounded_coupling() }),
     };
 
     // refuse a model that would be refused on read

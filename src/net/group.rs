@@ -51,7 +51,6 @@ pub fn group(nets: &[Net]) -> Result<Group, NetError> {
     // take the members whole, couplings aside
     let mut out = Net { name: name.clone(), ..Net::default() };
     let mut listings: BTreeMap<(usize, usize), Vec<(usize, f64)>> = BTreeMap::new();
-    let mut grounded = 0.0;
     for (k, net) in nets.iter().enumerate() {
         let offset = offsets[k];
         let first_port = out.ports.len();
@@ -67,7 +66,6 @@ pub fn group(nets: &[Net]) -> Result<Group, NetError> {
                 let mut kept = coupling.clone();
                 kept.node += offset;
                 out.couplings.push(kept);
-                grounded += coupling.farads;
                 continue;
             };
             let far = coupling.far.as_deref().and_then(|node| lookup[other].get(node)).ok_or_else(|| {
@@ -89,7 +87,6 @@ pub fn group(nets: &[Net]) -> Result<Group, NetError> {
     }
 
     // keep each coupling between the nets once
-    let mut kept = 0.0;
     for ((a, b), listing) in listings {
         let farads = match listing[..] {
             [(_, farads)] => farads,
@@ -108,10 +105,9 @@ pub fn group(nets: &[Net]) -> Result<Group, NetError> {
             _ => unreachable!("a pair of nodes lies in two nets"),
         };
         out.bridges.push(Bridge { a, b, farads });
-        kept += farads;
     }
     out.validate().map_err(|e| fail(e.to_string()))?;
-    Ok(Group { net: out, kept, grounded })
+    Ok(Group { kept: out.kept_coupling(), grounded: out.grounded_coupling(), net: out })
 }
 
 /// The group with each coupling capacitor between its nets grounded at

@@ -127,9 +127,17 @@ impl Net {
 
     /// Grounded plus coupling capacitance, in farads, each bridge counted once.
     pub fn total_capacitance(&self) -> f64 {
-        self.capacitors.iter().map(|c| c.farads).sum::<f64>()
-            + self.couplings.iter().map(|c| c.farads).sum::<f64>()
-            + self.bridges.iter().map(|c| c.farads).sum::<f64>()
+        self.capacitors.iter().map(|c| c.farads).sum::<f64>() + self.grounded_coupling() + self.kept_coupling()
+    }
+
+    /// Coupling capacitance to nets outside the net or group, grounded.
+    pub fn grounded_coupling(&self) -> f64 {
+        self.couplings.iter().map(|c| c.farads).sum()
+    }
+
+    /// Coupling capacitance kept between the nets of a group.
+    pub fn kept_coupling(&self) -> f64 {
+        self.bridges.iter().map(|b| b.farads).sum()
     }
 
     /// The nets of a group, or the net itself as the one member.
@@ -216,10 +224,7 @@ impl Net {
             }
         }
         if let Some(i) = seen.iter().position(|s| !s) {
-            return Err(NetError(format!(
-                "net {}: node {} has no resistive path to a port",
-                self.name, self.nodes[i]
-            )));
+            return Err(NetError(format!("net {}: node {} has no resistive path to a port", self.name, self.nodes[i])));
         }
         Ok(())
     }
