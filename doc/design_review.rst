@@ -163,7 +163,7 @@ Rows R1 to R10 come from the first review. Rows S1 and S2 come from the second, 
      - The full set's crosstalk benches did not fit a session. The coupled decks ran the model at all seven offsets, although the plan and row X3 run it at the full nets' worst only, and every corner ran for the settle time of the slowest corner. A run of the full set on 977d86f took 6 to 41 min a corner for each pair of ``bus2`` and 22 to more than 47 min for ``bus3``, about 25 CPU hours in all, and was stopped unfinished. A transient's cost grows faster than its copies: the first transient of ``bus2`` with the a21oi_2 twins at tt took 64 s with 76 drivers, and 29 s with the model's seven opposite-way copies left out (48 drivers), at the same 9,162 time points, in two ngspice runs side by side on 2026-12-21.
      - high
      - The model runs one step behind the full nets, at the worst offset that the deck picks in ngspice's control language from the full nets' measures and prints, and ``odrin measure --coupled`` fails a log whose choice is not the worst of its full-net delays. The deck knows its corner by the supply and ends each transient after that corner's own settle time, by the playback's rule. The offsets still span the largest crossing over the corners (row N17). No bound, offset, step or case changed.
-     - ``tests/xt.rs``: ``the_decks_choice_of_the_worst_offset_agrees_with_worst_offset_in_either_order`` (ngspice on seven delays in both orders, with equal largest ones and one larger by 0.001 ps at the end) and ``a_coupled_log_is_compared_at_the_full_nets_worst_offset`` (a choice that is not the worst fails, in both orders). ``tests/xt_hand.rs``: ``a_coupled_deck_knows_its_corner_by_the_supply`` (11.133 ns at ss against 5.811 ns at ff for one point; a run at tt fails and says so; two corners of one supply are refused) and ``one_push_out_agrees_with_an_independent_deck``, whose figures did not move. ``signoff sim`` on 702da2a took 10.4 min for ``xt_bus2_a21oi_2`` at tt, 37 min before, and 78 s for the sample's ``xt_bus2_inv_1`` at ss, 97 s before (row X3).
+     - ``tests/xt.rs``: ``the_decks_choice_of_the_worst_offset_agrees_with_worst_offset_in_either_order`` (ngspice on seven delays in both orders, with equal largest ones and one larger by 0.001 ps at the end) and ``a_coupled_log_is_compared_at_the_full_nets_worst_offset`` (a choice that is not the worst fails, in both orders) and ``the_decks_choice_stands_among_equal_printed_delays_and_fails_below_them``. The full run on 702da2a failed the three rows of ``xt_gcd_pair_buf_4`` at ff: its post took the first of two offsets whose delays printed alike (136.2836 and 136.2841 ps, both 1.36284E-10), and refused the deck's choice of the second. The post now takes the deck's choice where its printed delay equals the largest printed one, and that run's log then gives ratios of 0.0024, 0.0044 and 0.0246. ``tests/xt_hand.rs``: ``a_coupled_deck_knows_its_corner_by_the_supply`` (11.133 ns at ss against 5.811 ns at ff for one point; a run at tt fails and says so; two corners of one supply are refused) and ``one_push_out_agrees_with_an_independent_deck``, whose figures did not move. ``signoff sim`` on 702da2a took 10.4 min for ``xt_bus2_a21oi_2`` at tt, 37 min before, and 78 s for the sample's ``xt_bus2_inv_1`` at ss, 97 s before (row X3).
    * - N19
      - A long bus could not be reduced as a group. ``odrin reduce`` of three 4,000 um met2 lines of ``odrin gen bus`` stopped with "G is singular" at 5,000 sections a line and more (a residual of 1.719e-11 against 4.952e-3, where the limit is 1e-9 of it), and so did two lines of 20,000 sections, although each line alone reduced. A group went through faer's sparse LU of the saddle-point admittance form, because its C is not diagonal, and three steps of iterative refinement lowered the residual only to 7.2e-12.
      - medium

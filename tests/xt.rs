@@ -8,7 +8,7 @@ use odrin::net::spef;
 use odrin::sim::coupled::{
     Case, Held, Kind, OFFSET_THIRDS, chosen_name, coupled_name, extreme_measures, glitch_name, peak, worst_choice, worst_name,
 };
-use odrin::sim::crosstalk::{GlitchPoint, XtPoint, coupled_log, glitch_log, glitch_ratio, worst_offset};
+use odrin::sim::crosstalk::{GlitchPoint, XtPoint, chosen_offset, coupled_log, glitch_log, glitch_ratio, worst_offset};
 use odrin::sim::deck::{Edge, Figure};
 use odrin::sim::measure::printed_values;
 use odrin::xt_benches::GROUPS;
@@ -87,6 +87,35 @@ fn the_worst_offset_is_the_largest_delay_in_either_order() {
         let delays = vec![100e-12; count];
         let error = worst_offset(&delays).unwrap_err().0;
         println!("  {} delays: {}", count, error);
+    }
+}
+
+#[test]
+fn the_decks_choice_stands_among_equal_printed_delays_and_fails_below_them() {
+    println!("the deck's choice against printed opposite-way delays");
+    // xt_gcd_pair_buf_4 at ff on 702da2a: offsets 2 and 3 at 136.2836 and 136.2841 ps, both printed as 1.36284E-10
+    let printed = [1.35614e-10, 1.35655e-10, 1.36284e-10, 1.36284e-10, 1.35488e-10, 1.35502e-10, 1.35502e-10];
+    for chosen in [2.0, 3.0] {
+        assert_eq!(chosen_offset(&printed, chosen), Ok(chosen as usize));
+        println!("  printed alike at 2 and 3: the deck's {} stands", chosen);
+    }
+
+    // a choice one printed digit below the largest fails, with the larger one first and last
+    let mut below = printed;
+    below[3] = 1.36283e-10;
+    let mut above = printed;
+    above[2] = 1.36283e-10;
+    for (delays, chosen, worst) in [(below, 3.0, 2), (above, 2.0, 3)] {
+        let error = chosen_offset(&delays, chosen).unwrap_err().0;
+        println!("  {}: {}", chosen, error);
+        assert!(error.contains(&format!("at offset {}", worst)), "{}", error);
+    }
+
+    // refuse a choice that is no offset's index
+    for chosen in [-1.0, 7.0, 2.5, f64::NAN] {
+        let error = chosen_offset(&printed, chosen).unwrap_err().0;
+        println!("  {}: {}", chosen, error);
+        assert!(error.contains("not the index"), "{}", error);
     }
 }
 

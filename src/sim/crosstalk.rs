@@ -35,6 +35,27 @@ pub fn worst_offset(delays: &[f64]) -> Result<usize, MeasureError> {
     Ok(worst)
 }
 
+/// The offset at which a coupled deck ran the model, checked against the
+/// full nets' printed opposite-way stage delays. The deck picks the largest
+/// delay at full precision, and the log prints six digits, so two delays
+/// that print alike can be told apart only by the deck: its choice stands
+/// where its printed delay equals the largest printed one, and fails where
+/// it is smaller, or is not an offset's index.
+pub fn chosen_offset(delays: &[f64], chosen: f64) -> Result<usize, MeasureError> {
+    let worst = worst_offset(delays)?;
+    if !(chosen >= 0.0 && chosen.fract() == 0.0 && chosen < OFFSET_THIRDS.len() as f64) {
+        return Err(MeasureError(format!("the deck's choice is not the index of one of the {} offsets", OFFSET_THIRDS.len())));
+    }
+    let k = chosen as usize;
+    if delays[k] != delays[worst] {
+        return Err(MeasureError(format!(
+            "the deck ran the model at that offset, whose stage delay of {:e} s is below the largest, {:e} s at offset {}",
+            delays[k], delays[worst], worst
+        )));
+    }
+    Ok(k)
+}
+
 /// One victim load pin, output edge and grid point of one driver: the
 /// figures of every case in seconds (slews in library units), the worst
 /// offset of the full nets and the error ratios of the model.
@@ -46,6 +67,7 @@ pub struct XtPoint {
     pub point: usize,
     pub slew: f64,
     pub cload: f64,
+    /// The offset at which the deck ran the model: the largest printed full-net stage delay.
     pub worst: usize,
     /// Stage delay, wire delay and slew of each case.
     pub full: BTreeMap<Case, [f64; 3]>,
@@ -116,8 +138,8 @@ fn labels(values: &BTreeMap<String, Option<f64>>, prefix: &str) -> Result<BTreeM
 
 /// Every victim figure of a coupled log, with the model compared at the full
 /// nets' worst offset. The deck prints the offset at which it ran the model,
-/// and one that is not the worst of the printed full-net delays fails the
-/// log, as does a figure that is missing or has no number.
+/// and `chosen_offset` holds it to the printed full-net delays. A figure that
+/// is missing or has no number fails the log.
 pub fn coupled_log(log: &str) -> Result<Vec<XtPoint>, MeasureError> {
     let values = printed_values(log);
     let grid = read_grid(&values)?;
@@ -183,15 +205,9 @@ pub fn coupled_log(log: &str) -> Result<Vec<XtPoint>, MeasureError> {
                         continue;
                     }
 
-                    // the model ran at the deck's choice, which must be the full nets' worst offset
+                    // the model ran at the deck's choice, which must be among the full nets' largest printed delays
                     let delays: Vec<f64> = (0..OFFSET_THIRDS.len()).map(|k| full[&Case::Opposite(k)][0]).collect();
-                    let worst = worst_offset(&delays)?;
-                    if chosen != worst as f64 {
-                        return Err(MeasureError(format!(
-                            "{} = {}: the deck ran the model at that offset, but the full nets' stage delay is largest at offset {}",
-                            chosen_key, chosen, worst
-                        )));
-                    }
+                    let worst = chosen_offset(&delays, chosen).map_err(|e| MeasureError(format!("{} = {}: {}", chosen_key, chosen, e.0)))?;
                     reduced.insert(Case::Opposite(worst), at_worst);
                     let mut ratios = [0.0f64; 3];
                     for case in [Case::Quiet, Case::Same, Case::Opposite(worst)] {

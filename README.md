@@ -218,7 +218,7 @@ A coupled deck drives every net of a group from the same twin, because a macro's
 | opposite, 7 offsets | switching the other way, their input edge moved by -3 to +3 thirds of the victim's quiet crossing | full nets at all seven, model at the full nets' worst for each victim load pin |
 | Miller-2 | input held low, every coupling capacitor between the group's nets grounded at twice its value at both ends | full nets only |
 
-The victim's quiet crossing is its driver's table delay at the point's slew and the victim's whole capacitance with the point's load at every load pin, the largest over the three corners, because one deck serves all of them. The offsets are fixed in `OFFSET_THIRDS` of `src/sim/coupled.rs`. The figures are those of playback (stage delay, wire delay and slew at every load pin of the victim), taken at the last crossing of each threshold, because a neighbour's edge can push a load pin across a threshold and back. The worst offset is the one with the largest full-net stage delay, and the model is compared with the full nets there, and in the quiet and same-way cases, with the playback's error ratio. The model runs one step behind the full nets: each transient holds the full nets at one grid point and edge and the model at the one before, because the worst offset is known only when the full nets' transient has been measured. The deck picks it in ngspice's control language, prints its index (`hd_worst_l0_fall_p3 = 0`), and sets the model's aggressor edge to it for the next transient; `odrin measure --coupled` fails a log whose printed choice is not the worst of its printed full-net delays. A transient's cost grows faster than its copies: the first transient of `bus2` with the a21oi_2 twins at tt took 53 s with the model at all seven offsets (76 drivers), and the first two transients took 34 s this way (52 drivers), in ngspice runs on 2026-12-21 (design review N18). One deck serves the three corners and knows its corner by the supply (`@vdd[dc]`), so each corner ends its transients after its own settle time. A supply of none of its corners fails the run with a line that says so, and `odrin signoff-benches` refuses two corners of one supply. Note that the worst offset can lie at an end of the range, so a push-out is a lower bound of the worst, and a late aggressor edge can pull a settled victim back across its threshold, so the last crossing can come later than the Miller-2 case would have it (design review N17). `odrin xt-table` prints the offset of each largest push-out, and counts the points where the worst opposite-way stage delay exceeds the Miller-2 case by more than max(2 ps, 5% of the quiet delay), so that a timer which grounds the coupling at twice its value would fall short there. `tests/sta_coupling.rs` pins what OpenSTA 3.1.0 makes of the coupling that `spef::write` writes for two nets: with `read_spef -keep_capacitive_coupling` a driver is loaded with Cg, Cg + Cc and Cg + 2 Cc at `-coupling_reduction_factor` 0, 1 and 2, and without it every factor above 0 acts as 1. `tests/xt_hand.rs` builds the coupled deck of `bus2` at tt alone with the hd inv_1 at 60 ps and 7 fF, and runs an independent deck (`tests/cases/decks/hand_xt_point.sp`) of the rising input beside it. Their quiet, same-way and worst opposite-way stage delays must agree within 0.1 ps, and their push-outs within 0.2 ps.
+The victim's quiet crossing is its driver's table delay at the point's slew and the victim's whole capacitance with the point's load at every load pin, the largest over the three corners, because one deck serves all of them. The offsets are fixed in `OFFSET_THIRDS` of `src/sim/coupled.rs`. The figures are those of playback (stage delay, wire delay and slew at every load pin of the victim), taken at the last crossing of each threshold, because a neighbour's edge can push a load pin across a threshold and back. The worst offset is the one with the largest full-net stage delay, and the model is compared with the full nets there, and in the quiet and same-way cases, with the playback's error ratio. The model runs one step behind the full nets: each transient holds the full nets at one grid point and edge and the model at the one before, because the worst offset is known only when the full nets' transient has been measured. The deck picks it in ngspice's control language, prints its index (`hd_worst_l0_fall_p3 = 0`), and sets the model's aggressor edge to it for the next transient; `odrin measure --coupled` fails a log whose choice printed a smaller full-net delay than the largest. The log prints six digits, so where two offsets print alike the deck's choice stands: in the full run on 702da2a, `xt_gcd_pair_buf_4` at ff had 136.2836 and 136.2841 ps at offsets 2 and 3, both printed as 1.36284E-10, and the post of that commit refused the deck's 3. A transient's cost grows faster than its copies: the first transient of `bus2` with the a21oi_2 twins at tt took 53 s with the model at all seven offsets (76 drivers), and the first two transients took 34 s this way (52 drivers), in ngspice runs on 2026-12-21 (design review N18). One deck serves the three corners and knows its corner by the supply (`@vdd[dc]`), so each corner ends its transients after its own settle time. A supply of none of its corners fails the run with a line that says so, and `odrin signoff-benches` refuses two corners of one supply. Note that the worst offset can lie at an end of the range, so a push-out is a lower bound of the worst, and a late aggressor edge can pull a settled victim back across its threshold, so the last crossing can come later than the Miller-2 case would have it (design review N17). `odrin xt-table` prints the offset of each largest push-out, and counts the points where the worst opposite-way stage delay exceeds the Miller-2 case by more than max(2 ps, 5% of the quiet delay), so that a timer which grounds the coupling at twice its value would fall short there. `tests/sta_coupling.rs` pins what OpenSTA 3.1.0 makes of the coupling that `spef::write` writes for two nets: with `read_spef -keep_capacitive_coupling` a driver is loaded with Cg, Cg + Cc and Cg + 2 Cc at `-coupling_reduction_factor` 0, 1 and 2, and without it every factor above 0 acts as 1. `tests/xt_hand.rs` builds the coupled deck of `bus2` at tt alone with the hd inv_1 at 60 ps and 7 fF, and runs an independent deck (`tests/cases/decks/hand_xt_point.sp`) of the rising input beside it. Their quiet, same-way and worst opposite-way stage delays must agree within 0.1 ps, and their push-outs within 0.2 ps.
 
 A glitch deck holds the victim still by its driver, with the driver's input held low in one copy and high in the other, while the aggressors' input rises and then falls. The figure is the largest departure from the held level at every victim load pin while each aggressor edge settles. Its error ratio is |reduced - full| / max(5% of the full net's peak, 1% of vdd), so a peak of a few millivolts is not judged on noise. `tests/xt.rs` checks this measure against the closed form of a ramp of time t into a capacitive divider held by a resistor, V(t) = vdd (R Cc / t)(1 - exp(-t / (R (Cc + Cv)))), within 2%.
 
