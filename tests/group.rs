@@ -85,7 +85,9 @@ fn the_group_model_matches_the_moments_of_the_groups_own_admittance() {
 fn with_no_coupling_the_group_model_is_its_nets_side_by_side() {
     println!("two ladders with no coupling, reduced as a group and alone at q = 3, Y-hat(s) at five points");
     let group = pair(0.0);
-    assert_eq!(group.kept, 0.0);
+    // no coupling at all is +0, which prints as 0.000 and not -0.000
+    assert!(group.kept == 0.0 && group.kept.is_sign_positive(), "{}", group.kept);
+    assert!(group.grounded == 0.0 && group.grounded.is_sign_positive(), "{}", group.grounded);
     let together = red::build(&group.net, "test", OrderRequest::Given(3), 0.0, 20e-12).unwrap();
     let a = red::build(&ladder("a", 30, 9.0, 0.4e-15, &[], 0.0), "test", OrderRequest::Given(3), 0.0, 20e-12).unwrap();
     let b = red::build(&ladder("b", 30, 11.0, 0.3e-15, &[], 0.0), "test", OrderRequest::Given(3), 0.0, 20e-12).unwrap();

@@ -130,14 +130,15 @@ impl Net {
         self.capacitors.iter().map(|c| c.farads).sum::<f64>() + self.grounded_coupling() + self.kept_coupling()
     }
 
-    /// Coupling capacitance to nets outside the net or group, grounded.
+    /// Coupling capacitance to nets outside the net or group, grounded. The
+    /// sums start from 0, because `Iterator::sum` of no f64 is -0.
     pub fn grounded_coupling(&self) -> f64 {
-        self.couplings.iter().map(|c| c.farads).sum()
+        self.couplings.iter().fold(0.0, |sum, c| sum + c.farads)
     }
 
     /// Coupling capacitance kept between the nets of a group.
     pub fn kept_coupling(&self) -> f64 {
-        self.bridges.iter().map(|b| b.farads).sum()
+        self.bridges.iter().fold(0.0, |sum, b| sum + b.farads)
     }
 
     /// The nets of a group, or the net itself as the one member.
