@@ -38,6 +38,81 @@ Worst path error of each path over the six pairs and the three corners, with sky
 
 A path error this small is at the resolution of the six digits that the deck prints. A path gate of 10% does not catch a net lumped into its total capacitance (2.1% on net_branch3 then net_ladder10 in `tests/path.rs`), which is why the wire-delay rows gate the wire itself.
 
+## Crosstalk
+
+The coupled and glitch benches of the full set: `bus2` and `bus3` from `odrin gen bus` and the gcd pair (`_034_` and `net314`), each with all six pairs on all 12 points of the held-out grid at the three corners. The victim's stage delay, wire delay and slew take the playback's error ratio in the quiet, same-way and worst opposite-way cases, and the glitch peak takes |reduced - full| / max(5% of the full net's peak, 1% of vdd).
+
+The full sign-off on 702da2a (`signoff run signoff/odrin.toml -D set=full -j 7`) ended SIGNOFF FAIL: 307 of 310 spec rows passed, with the four faults caught. The three rows that failed are those of `xt_gcd_pair_buf_4` at ff_100C_1v95, which gave no value: the post step of that commit refused the deck's choice of offset 3, whose delay printed alike with offset 2's (136.2841 and 136.2836 ps, both 1.36284E-10), and took the first of the two (design review N18). With the post of e1df9b6, that run's own log gives stage, wire and slew ratios of 0.0024, 0.0044 and 0.0246, and `signoff sim signoff/odrin.toml xt_gcd_pair_buf_4 -D set=full --corner ff_100C_1v95` on e1df9b6 gave the same 0.002367, 0.004405 and 0.0246, with the deck again choosing offset 3 there (a bench run, not a sign-off). No full set has run on e1df9b6, whose group models come from the nodal factorization (design review N19); its sample is judged by `.ci/run`.
+
+Worst ratio of each group over the six pairs and three corners, in the run on 702da2a (the post of e1df9b6 for the three figures above), with the pair and corner:
+
+| Group | Model | Stage delay | Wire delay | Slew | Glitch |
+|---|---|---|---|---|---|
+| bus2 | q = 2, order 8 | 0.0145 (clkbuf_8, ff) | 0.0544 (mux2_4, tt) | 0.0317 (clkbuf_8, ff) | 0.0219 (clkbuf_8, ff) |
+| bus3 | q = 3, order 18 | 0.0055 (a21oi_2, ss) | 0.0084 (clkbuf_8, tt) | 0.0145 (clkbuf_8, tt) | 0.0010 (buf_4, tt) |
+| gcd_pair | full order (15 states, 5 pins) | 0.0024 (buf_4, ff) | 0.0051 (clkbuf_8, ff) | 0.0280 (clkbuf_8, tt) | 0.0000 |
+
+The gcd pair's model is the nets themselves, because q times its five ports reaches their nodes, so its ratios measure only the deck and the solver. Every other figure below is of the full nets. The table is printed by `odrin xt-table` on the run's folder, with the log of `xt_gcd_pair_buf_4` at ff read by the post of e1df9b6. A push-out is the worst opposite-way stage delay less the quiet one, at the offset given in thirds of the victim's quiet crossing; a pull-in is the quiet delay less the same-way one; the Miller-2 push is the quiet delay with every coupling capacitor grounded at twice its value, less the quiet one, at the point of the largest push-out; Miller-2 falls short where the worst opposite-way delay exceeds it by more than max(2 ps, 5% of the quiet delay). A glitch is the largest of the full nets, in millivolts and as a share of the supply.
+
+| Group | Pair | Corner | Worst ratio: stage, wire, slew, glitch | Push-out hd, hdll (ps, at the offset in thirds) | Pull-in hd, hdll (ps) | Miller-2 push at the worst push-out, hd, hdll (ps) | Points where Miller-2 falls short, hd, hdll | Glitch hd, hdll (mV, share of vdd) |
+|---|---|---|---|---|---|---|---|---|
+| bus2 | inv_1 | ff_100C_1v95 | 0.002, 0.003, 0.002, 0.001 | 875.3 (+2/3), 626.0 (+1/3) | 287.4, 250.7 | 403.2, 345.1 | 12 of 24, 12 of 24 | 835 (42.8%), 778 (39.9%) |
+| bus2 | inv_1 | ss_n40C_1v44 | 0.001, 0.003, 0.002, 0.001 | 2286.9 (+3/3), 2037.1 (+3/3) | 893.3, 727.9 | 1223.1, 1039.7 | 12 of 24, 12 of 24 | 810 (56.2%), 742 (51.6%) |
+| bus2 | inv_1 | tt_025C_1v80 | 0.001, 0.007, 0.002, 0.001 | 1212.7 (+3/3), 935.0 (+2/3) | 277.8, 267.9 | 460.2, 431.1 | 12 of 24, 12 of 24 | 797 (44.3%), 743 (41.3%) |
+| bus2 | clkbuf_8 | ff_100C_1v95 | 0.015, 0.046, 0.032, 0.022 | 76.3 (+0/3), 54.2 (+0/3) | 45.5, 41.5 | 52.5, 46.1 | 7 of 24, 2 of 24 | 529 (27.1%), 522 (26.8%) |
+| bus2 | clkbuf_8 | ss_n40C_1v44 | 0.003, 0.046, 0.008, 0.006 | 316.8 (+1/3), 226.8 (+0/3) | 124.0, 101.4 | 147.0, 126.6 | 12 of 24, 11 of 24 | 475 (33.0%), 391 (27.2%) |
+| bus2 | clkbuf_8 | tt_025C_1v80 | 0.004, 0.017, 0.027, 0.016 | 87.0 (+0/3), 69.5 (+0/3) | 48.1, 47.4 | 58.4, 55.8 | 6 of 24, 3 of 24 | 503 (27.9%), 474 (26.3%) |
+| bus2 | mux2_4 | ff_100C_1v95 | 0.001, 0.007, 0.013, 0.008 | 158.4 (+0/3), 60.5 (+0/3) | 74.6, 64.6 | 91.5, 74.2 | 9 of 24, 0 of 24 | 554 (28.4%), 525 (26.9%) |
+| bus2 | mux2_4 | ss_n40C_1v44 | 0.001, 0.052, 0.002, 0.002 | 719.2 (+1/3), 508.9 (+0/3) | 251.9, 207.4 | 277.2, 234.8 | 12 of 24, 12 of 24 | 528 (36.7%), 449 (31.2%) |
+| bus2 | mux2_4 | tt_025C_1v80 | 0.002, 0.054, 0.009, 0.006 | 191.1 (+0/3), 86.3 (-1/3) | 82.8, 78.6 | 102.7, 92.6 | 9 of 24, 0 of 24 | 534 (29.6%), 493 (27.4%) |
+| bus2 | a21oi_2 | ff_100C_1v95 | 0.001, 0.022, 0.002, 0.002 | 759.7 (+1/3), 773.2 (+1/3) | 226.2, 220.4 | 356.6, 358.1 | 12 of 24, 12 of 24 | 775 (39.8%), 769 (39.4%) |
+| bus2 | a21oi_2 | ss_n40C_1v44 | 0.003, 0.001, 0.002, 0.001 | 2752.2 (+3/3), 2544.6 (+3/3) | 1063.2, 844.7 | 1413.0, 1171.7 | 12 of 24, 12 of 24 | 808 (56.1%), 742 (51.5%) |
+| bus2 | a21oi_2 | tt_025C_1v80 | 0.002, 0.015, 0.002, 0.001 | 901.9 (+1/3), 877.1 (+1/3) | 280.1, 274.3 | 462.5, 455.8 | 12 of 24, 12 of 24 | 782 (43.4%), 743 (41.3%) |
+| bus2 | ebufn_2 | ff_100C_1v95 | 0.001, 0.010, 0.003, 0.002 | 788.8 (+1/3), 801.3 (+1/3) | 237.0, 237.4 | 314.3, 318.5 | 12 of 24, 12 of 24 | 798 (40.9%), 795 (40.8%) |
+| bus2 | ebufn_2 | ss_n40C_1v44 | 0.001, 0.012, 0.001, 0.000 | 2756.8 (+3/3), 2523.9 (+3/3) | 1215.3, 988.1 | 1314.3, 1094.9 | 12 of 24, 12 of 24 | 815 (56.6%), 755 (52.4%) |
+| bus2 | ebufn_2 | tt_025C_1v80 | 0.000, 0.005, 0.002, 0.001 | 1043.3 (+1/3), 1014.1 (+1/3) | 333.7, 321.8 | 412.6, 406.2 | 12 of 24, 12 of 24 | 800 (44.5%), 764 (42.5%) |
+| bus2 | buf_4 | ff_100C_1v95 | 0.002, 0.016, 0.023, 0.013 | 153.3 (+0/3), 131.3 (+0/3) | 71.1, 59.8 | 91.7, 78.7 | 9 of 24, 9 of 24 | 688 (35.3%), 663 (34.0%) |
+| bus2 | buf_4 | ss_n40C_1v44 | 0.001, 0.041, 0.007, 0.004 | 927.4 (+2/3), 616.1 (+2/3) | 251.2, 206.5 | 276.2, 234.8 | 12 of 24, 12 of 24 | 673 (46.7%), 607 (42.2%) |
+| bus2 | buf_4 | tt_025C_1v80 | 0.001, 0.003, 0.019, 0.010 | 177.4 (+0/3), 165.7 (+0/3) | 80.7, 74.2 | 102.6, 97.5 | 9 of 24, 9 of 24 | 671 (37.3%), 630 (35.0%) |
+| bus3 | inv_1 | ff_100C_1v95 | 0.001, 0.005, 0.001, 0.000 | 2169.2 (+3/3), 2214.7 (+3/3) | 509.4, 440.2 | 713.3, 612.1 | 12 of 24, 12 of 24 | 1488 (76.3%), 1403 (71.9%) |
+| bus3 | inv_1 | ss_n40C_1v44 | 0.001, 0.001, 0.000, 0.000 | 4168.6 (+3/3), 3631.7 (+3/3) | 1681.8, 1372.6 | 2244.6, 1891.0 | 12 of 24, 12 of 24 | 1251 (86.9%), 1213 (84.2%) |
+| bus3 | inv_1 | tt_025C_1v80 | 0.000, 0.001, 0.001, 0.000 | 2256.7 (+3/3), 2299.8 (+3/3) | 535.0, 506.4 | 828.7, 778.7 | 12 of 24, 12 of 24 | 1394 (77.4%), 1352 (75.1%) |
+| bus3 | clkbuf_8 | ff_100C_1v95 | 0.002, 0.004, 0.012, 0.001 | 640.1 (+3/3), 433.0 (+2/3) | 81.0, 73.6 | 96.6, 83.5 | 14 of 24, 16 of 24 | 1031 (52.9%), 967 (49.6%) |
+| bus3 | clkbuf_8 | ss_n40C_1v44 | 0.001, 0.008, 0.004, 0.001 | 1307.7 (+3/3), 1254.4 (+3/3) | 230.9, 189.5 | 280.6, 237.9 | 12 of 24, 12 of 24 | 949 (65.9%), 867 (60.2%) |
+| bus3 | clkbuf_8 | tt_025C_1v80 | 0.002, 0.008, 0.014, 0.001 | 777.0 (+3/3), 777.9 (+3/3) | 88.1, 86.0 | 107.2, 102.0 | 16 of 24, 18 of 24 | 985 (54.7%), 917 (51.0%) |
+| bus3 | mux2_4 | ff_100C_1v95 | 0.000, 0.002, 0.008, 0.000 | 1144.8 (+3/3), 1148.6 (+3/3) | 138.4, 119.7 | 171.4, 146.3 | 12 of 24, 12 of 24 | 1104 (56.6%), 985 (50.5%) |
+| bus3 | mux2_4 | ss_n40C_1v44 | 0.000, 0.002, 0.001, 0.000 | 1938.0 (+3/3), 1845.0 (+3/3) | 465.7, 384.2 | 537.5, 451.7 | 12 of 24, 12 of 24 | 990 (68.7%), 922 (64.0%) |
+| bus3 | mux2_4 | tt_025C_1v80 | 0.001, 0.008, 0.005, 0.000 | 1614.3 (+3/3), 1182.9 (+3/3) | 155.2, 146.7 | 193.4, 182.8 | 12 of 24, 12 of 24 | 1039 (57.7%), 960 (53.3%) |
+| bus3 | a21oi_2 | ff_100C_1v95 | 0.001, 0.001, 0.002, 0.000 | 3763.1 (+3/3), 3828.4 (+3/3) | 417.0, 406.7 | 626.8, 635.0 | 12 of 24, 12 of 24 | 1397 (71.6%), 1372 (70.4%) |
+| bus3 | a21oi_2 | ss_n40C_1v44 | 0.005, 0.001, 0.005, 0.000 | 5101.7 (+3/3), 4453.1 (+3/3) | 1992.8, 1587.1 | 2609.0, 2204.4 | 12 of 24, 12 of 24 | 1243 (86.3%), 1203 (83.5%) |
+| bus3 | a21oi_2 | tt_025C_1v80 | 0.001, 0.003, 0.001, 0.000 | 3753.6 (+3/3), 3822.0 (+3/3) | 529.5, 514.5 | 851.7, 828.1 | 12 of 24, 12 of 24 | 1367 (75.9%), 1335 (74.2%) |
+| bus3 | ebufn_2 | ff_100C_1v95 | 0.000, 0.001, 0.002, 0.000 | 3975.6 (+3/3), 3903.2 (+3/3) | 445.6, 446.7 | 583.9, 590.7 | 12 of 24, 12 of 24 | 1422 (72.9%), 1403 (72.0%) |
+| bus3 | ebufn_2 | ss_n40C_1v44 | 0.001, 0.004, 0.001, 0.000 | 5164.8 (+3/3), 4436.9 (+3/3) | 2240.0, 1824.7 | 2540.5, 2101.5 | 12 of 24, 12 of 24 | 1250 (86.8%), 1215 (84.4%) |
+| bus3 | ebufn_2 | tt_025C_1v80 | 0.000, 0.001, 0.003, 0.000 | 3983.9 (+3/3), 3897.8 (+3/3) | 623.0, 601.5 | 779.6, 764.2 | 12 of 24, 12 of 24 | 1386 (77.0%), 1359 (75.5%) |
+| bus3 | buf_4 | ff_100C_1v95 | 0.001, 0.003, 0.008, 0.001 | 1409.6 (+3/3), 1414.0 (+3/3) | 134.1, 113.0 | 170.4, 145.3 | 12 of 24, 12 of 24 | 1285 (65.9%), 1198 (61.4%) |
+| bus3 | buf_4 | ss_n40C_1v44 | 0.000, 0.001, 0.002, 0.000 | 1625.0 (+3/3), 1551.0 (+3/3) | 464.3, 382.6 | 536.9, 452.4 | 12 of 24, 12 of 24 | 1122 (78.0%), 1079 (75.0%) |
+| bus3 | buf_4 | tt_025C_1v80 | 0.001, 0.003, 0.008, 0.001 | 1485.8 (+3/3), 1474.0 (+3/3) | 151.2, 139.2 | 191.9, 181.1 | 12 of 24, 12 of 24 | 1223 (67.9%), 1170 (65.0%) |
+| gcd_pair | inv_1 | ff_100C_1v95 | 0.002, 0.003, 0.016, 0.000 | 40.1 (+0/3), 43.2 (+0/3) | 44.3, 47.5 | 26.7, 35.2 | 12 of 48, 14 of 48 | 257 (13.2%), 258 (13.3%) |
+| gcd_pair | inv_1 | ss_n40C_1v44 | 0.001, 0.001, 0.004, 0.000 | 133.9 (+3/3), 108.0 (+2/3) | 101.1, 84.5 | 65.4, 54.8 | 14 of 48, 14 of 48 | 228 (15.9%), 209 (14.5%) |
+| gcd_pair | inv_1 | tt_025C_1v80 | 0.001, 0.002, 0.008, 0.000 | 71.5 (+1/3), 64.2 (+0/3) | 60.6, 62.3 | 42.4, 42.8 | 16 of 48, 14 of 48 | 247 (13.7%), 238 (13.2%) |
+| gcd_pair | clkbuf_8 | ff_100C_1v95 | 0.001, 0.005, 0.026, 0.000 | 3.6 (+0/3), 3.8 (+0/3) | 5.4, 5.8 | 2.3, 3.1 | 0 of 48, 0 of 48 | 82 (4.2%), 89 (4.6%) |
+| gcd_pair | clkbuf_8 | ss_n40C_1v44 | 0.000, 0.002, 0.006, 0.000 | 15.7 (-1/3), 13.8 (-1/3) | 12.5, 10.6 | 8.1, 7.7 | 0 of 48, 0 of 48 | 55 (3.8%), 55 (3.8%) |
+| gcd_pair | clkbuf_8 | tt_025C_1v80 | 0.002, 0.005, 0.028, 0.000 | 4.2 (+0/3), 4.2 (+0/3) | 7.5, 8.0 | 2.7, 3.5 | 0 of 48, 0 of 48 | 82 (4.6%), 80 (4.4%) |
+| gcd_pair | mux2_4 | ff_100C_1v95 | 0.001, 0.002, 0.011, 0.000 | 6.4 (+0/3), 4.5 (+0/3) | 9.1, 9.5 | 4.6, 4.6 | 0 of 48, 0 of 48 | 90 (4.6%), 99 (5.1%) |
+| gcd_pair | mux2_4 | ss_n40C_1v44 | 0.001, 0.001, 0.002, 0.000 | 31.0 (-1/3), 25.4 (-1/3) | 25.1, 21.0 | 15.3, 12.8 | 0 of 48, 0 of 48 | 52 (3.6%), 55 (3.8%) |
+| gcd_pair | mux2_4 | tt_025C_1v80 | 0.000, 0.003, 0.012, 0.000 | 11.2 (-1/3), 9.2 (-1/3) | 10.7, 11.0 | 7.8, 7.9 | 0 of 48, 0 of 48 | 88 (4.9%), 87 (4.8%) |
+| gcd_pair | a21oi_2 | ff_100C_1v95 | 0.001, 0.002, 0.010, 0.000 | 33.1 (+0/3), 37.1 (+0/3) | 31.3, 31.9 | 25.8, 26.4 | 14 of 48, 14 of 48 | 194 (10.0%), 193 (9.9%) |
+| gcd_pair | a21oi_2 | ss_n40C_1v44 | 0.002, 0.001, 0.004, 0.000 | 150.8 (+2/3), 118.5 (+1/3) | 121.3, 97.9 | 76.7, 62.3 | 16 of 48, 16 of 48 | 179 (12.4%), 162 (11.2%) |
+| gcd_pair | a21oi_2 | tt_025C_1v80 | 0.001, 0.004, 0.007, 0.000 | 41.9 (+0/3), 51.7 (+0/3) | 46.5, 45.2 | 26.7, 34.6 | 14 of 48, 12 of 48 | 192 (10.7%), 182 (10.1%) |
+| gcd_pair | ebufn_2 | ff_100C_1v95 | 0.001, 0.004, 0.013, 0.000 | 30.7 (+0/3), 30.8 (+0/3) | 25.0, 24.8 | 17.0, 17.3 | 10 of 48, 10 of 48 | 208 (10.7%), 208 (10.7%) |
+| gcd_pair | ebufn_2 | ss_n40C_1v44 | 0.000, 0.001, 0.002, 0.000 | 153.2 (+0/3), 124.2 (-1/3) | 127.1, 104.1 | 76.1, 63.1 | 16 of 48, 16 of 48 | 175 (12.1%), 161 (11.2%) |
+| gcd_pair | ebufn_2 | tt_025C_1v80 | 0.001, 0.004, 0.006, 0.000 | 42.4 (+0/3), 41.2 (+0/3) | 34.8, 33.8 | 22.1, 22.5 | 12 of 48, 10 of 48 | 201 (11.2%), 193 (10.7%) |
+| gcd_pair | buf_4 | ff_100C_1v95 | 0.002, 0.004, 0.025, 0.000 | 8.6 (+0/3), 6.6 (+0/3) | 8.8, 8.9 | 4.5, 3.7 | 0 of 48, 0 of 48 | 116 (6.0%), 126 (6.4%) |
+| gcd_pair | buf_4 | ss_n40C_1v44 | 0.002, 0.001, 0.004, 0.000 | 31.5 (-1/3), 26.0 (-1/3) | 25.2, 21.0 | 15.6, 13.0 | 8 of 48, 8 of 48 | 88 (6.1%), 88 (6.1%) |
+| gcd_pair | buf_4 | tt_025C_1v80 | 0.002, 0.003, 0.014, 0.000 | 11.4 (-1/3), 9.3 (-1/3) | 9.9, 10.2 | 7.2, 7.3 | 0 of 48, 0 of 48 | 119 (6.6%), 116 (6.4%) |
+
+On the buses the largest push-out of every pair sits at +3/3 or close to it, and runs to several nanoseconds at ss: a late aggressor edge pulls the settled victim back across its threshold, and the last crossing is its recovery (design review N17). The offsets stop at +3/3, so these push-outs are lower bounds of the worst. Miller-2 falls short at 12 of the 24 points with the inv_1, a21oi_2 and ebufn_2 twins on `bus2` at every corner, at 12 to 18 with every pair on `bus3`, and at 0 to 12 with the clkbuf_8, buf_4 and mux2_4 twins on `bus2`. The middle line of `bus3`, with an aggressor on each side, sees glitches of 49.6% to 86.9% of vdd, and `bus2` of 26.3% to 56.6%. The gcd pair, with 2.7 fF of coupling between the nets, sees push-outs of 3.6 to 153.2 ps, Miller-2 short at 0 to 16 of its 48 points, and glitches of 3.6% to 15.9% of vdd.
+
 ## Kit tables against ngspice
 
 Median of |ngspice - table| / table over the twelve cells, both edges and all 49 index points. The plain rows come from the full sign-off on 5e76bb0, which simulates the kit's plain netlists, and the bound there is 25%. The full sign-off on 8d5bb2a printed the same judged medians (21.4818% for hd delay at ss, the largest). The extracted rows come from `signoff sim signoff/kit_extracted.toml kit_tables -j 3` on 4f1662a with the configuration of 5e76bb0, which simulates the kit's layouts as `signoff` extracts them (`parasitics = "c"`). The bound that goes with those is 10%, and no gate judges them.
@@ -225,6 +300,8 @@ faer's LU includes its own column ordering, which the project pays once in its f
 | `.ci/run` on a clean clone, under `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=$(mktemp -d)` | 4b23105 | 2 cores (taskset), builds on the other cores | 2,120 s: build 185 s, tests 408 s, benches 3 s, report 443 s, report verify 19 s, sta reads 46 s, sign-off 1,015 s | SIGNOFF PASS on the sample set (46 rows, three faults) |
 | `.ci/run` on a clean clone, under `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=$(mktemp -d)` | 1d40efc, the first with the crosstalk sample | 2 cores (taskset), the full sign-off on the other six | 2,806 s: build 231 s, tests 482 s, benches 3 s, report 503 s, report verify 30 s, sta reads 48 s, sign-off 1,508 s (spec rows 1,195 s, faults 312 s). The new rows: `xt_bus2_inv_1` 117 to 119 s and `glitch_bus2_inv_1` 13 s at each corner, and the fault `coupling_grounded` 108 s | SIGNOFF PASS on the sample set (50 rows, four faults) |
 | `.ci/run` on a clean clone, under `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=$(mktemp -d)` | 8aa70fc | 2 cores (taskset), the full sign-off on the other six | 2,585 s: build 225 s, tests 415 s, benches 3 s, report 438 s, report verify 26 s, sta reads 46 s, sign-off 1,431 s | SIGNOFF PASS on the sample set (50 rows, four faults) |
+| `signoff run signoff/odrin.toml -D set=full -j 7` | 702da2a, the first full set with the crosstalk benches | 8 cores, shared with test runs and builds of a worktree | 144.9 min: spec rows 8,575 s, faults 117 s | SIGNOFF FAIL: 307 of 310 spec rows pass, and the four faults; the three rows of `xt_gcd_pair_buf_4` at ff_100C_1v95 gave no value, because the post refused a tie at six digits (design review N18) |
+| `signoff sim signoff/odrin.toml xt_gcd_pair_buf_4 -D set=full --corner ff_100C_1v95` | e1df9b6 | 8 cores, shared | 3.1 min | not a sign-off; the three rows met (0.002367, 0.004405, 0.0246) |
 
 The playback and path figures above come from the full run on 8d5bb2a. On the seven older nets they differ from those of the full run on d521208 by at most 0.0001 in a ratio (net_tree2's stage delay, 0.0003 then and 0.0002 now), and where the worst ratio prints the same, the pair or corner named may differ between the runs. The full run on 5e76bb0 had repeated d521208's figures and its plain kit-table medians. The `lumped_driver` fault moved from net_branch3 with buf_4 to net_m2_400u with clkbuf_8 on 8d5bb2a, and the full run caught it there.
 
