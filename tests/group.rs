@@ -175,6 +175,17 @@ fn the_elmore_delay_of_a_group_by_hand() {
     for (found, expected) in delays.iter().zip(by_hand) {
         assert!((found - expected).abs() < 1e-9 * expected, "{found} against {expected}");
     }
+
+    // moments::elmore takes a group through the same delays, and the single-net solver refuses it
+    let seconds = moments::elmore(&group.net, 1e-15).unwrap();
+    println!("  moments::elmore: {:?} s", seconds);
+    for (found, expected) in seconds.iter().zip(by_hand) {
+        assert!((found * 1e12 - expected).abs() < 1e-9 * expected, "{found} against {expected} ps");
+    }
+    let system = odrin::reduce::sparse::SparseSystem::from_net(&group.net).unwrap();
+    let refused = system.elmore(1.0, "test").unwrap_err().to_string();
+    println!("  SparseSystem::elmore: {refused}");
+    assert!(refused.contains("group_elmore"), "{refused}");
 }
 
 #[test]

@@ -12,12 +12,7 @@ use crate::net::Net;
 pub const ZERO_EIGENVALUE: f64 = 1e-12;
 
 /// Block moments M_k = B^T (-G^-1 C)^k G^-1 B for k = 0 .. count - 1.
-pub fn block_moments(
-    g: &DMatrix<f64>,
-    c: &DMatrix<f64>,
-    b: &DMatrix<f64>,
-    count: usize,
-) -> Result<Vec<DMatrix<f64>>, ReduceError> {
+pub fn block_moments(g: &DMatrix<f64>, c: &DMatrix<f64>, b: &DMatrix<f64>, count: usize) -> Result<Vec<DMatrix<f64>>, ReduceError> {
     check_shapes(g, c, b)?;
     let lu = factor(g, "G")?;
     let mut x = lu.solve(b).ok_or_else(|| ReduceError::Singular("G is singular".to_string()))?;
@@ -98,20 +93,11 @@ pub fn system_moments(system: &SparseSystem, count: usize) -> Result<Vec<DMatrix
         Some(nodes) => paired_moments(system, nodes, count)?,
         None => operator_moments(system, count)?,
     };
-    Ok(moments
-        .into_iter()
-        .enumerate()
-        .map(|(k, m)| m * (mna::SIEMENS_PER_CONDUCTANCE_UNIT * mna::SECONDS_PER_TIME_UNIT.powi(k as i32)))
-        .collect())
+    Ok(moments.into_iter().enumerate().map(|(k, m)| m * (mna::SIEMENS_PER_CONDUCTANCE_UNIT * mna::SECONDS_PER_TIME_UNIT.powi(k as i32))).collect())
 }
 
 /// H(s) = B^T (G + s C)^-1 B.
-pub fn transfer(
-    g: &DMatrix<f64>,
-    c: &DMatrix<f64>,
-    b: &DMatrix<f64>,
-    s: Complex<f64>,
-) -> Result<DMatrix<Complex<f64>>, ReduceError> {
+pub fn transfer(g: &DMatrix<f64>, c: &DMatrix<f64>, b: &DMatrix<f64>, s: Complex<f64>) -> Result<DMatrix<Complex<f64>>, ReduceError> {
     check_shapes(g, c, b)?;
     if !(s.re.is_finite() && s.im.is_finite()) {
         return Err(ReduceError::Input(format!("transfer function at s = {s}, which is not finite")));
@@ -147,8 +133,7 @@ pub fn poles(g: &DMatrix<f64>, c: &DMatrix<f64>) -> Result<Vec<Complex<f64>>, Re
         .ok_or_else(|| ReduceError::Singular("poles: the Schur iteration of G^-1 C did not converge".to_string()))?;
     let mu = schur.complex_eigenvalues();
     let largest = mu.iter().map(|v| v.norm()).fold(0.0, f64::max);
-    let mut out: Vec<Complex<f64>> =
-        mu.iter().filter(|v| v.norm() > ZERO_EIGENVALUE * largest).map(|v| -v.inv()).collect();
+    let mut out: Vec<Complex<f64>> = mu.iter().filter(|v| v.norm() > ZERO_EIGENVALUE * largest).map(|v| -v.inv()).collect();
     out.sort_by(|a, b| b.re.total_cmp(&a.re).then(a.im.total_cmp(&b.im)));
     Ok(out)
 }
@@ -173,13 +158,19 @@ pub fn elmore_loads(net: &Net, load_caps_f: &[f64]) -> Result<Vec<Vec<f64>>, Red
         )));
     }
     if !net.inductors.is_empty() {
-        return Err(ReduceError::Net(format!(
-            "Elmore delay of net {}: the net has inductors, and the delay is an RC figure",
-            net.name
-        )));
+        return Err(ReduceError::Net(format!("Elmore delay of net {}: the net has inductors, and the delay is an RC figure", net.name)));
+    }
+    let what = format!("Elmore delay of net {}", net.name);
+    if net.is_group() {
+        return load_caps_f
+            .iter()
+            .map(|&load_cap_f| {
+                let delays = super::sparse::group_elmore(net, load_cap_f / mna::FARADS_PER_CAPACITANCE_UNIT, &what)?;
+                Ok(delays.into_iter().map(|d| d * mna::SECONDS_PER_TIME_UNIT).collect())
+            })
+            .collect();
     }
     let system = SparseSystem::from_net(net)?;
-    let what = format!("Elmore delay of net {}", net.name);
     load_caps_f
         .iter()
         .map(|&load_cap_f| {

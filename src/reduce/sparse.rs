@@ -456,8 +456,15 @@ impl SparseSystem {
     /// `load_cap` femtofarads at every load pin: the loads' entries of d in
     /// N d = C 1 with the driver's row and column removed. The loads are
     /// kept out of the factorization and solved through their small Schur
-    /// complement.
+    /// complement. A group has a driver a net and coupling between them, so
+    /// its delays come from `group_elmore`, and it is refused here.
     pub fn elmore(&self, load_cap: f64, what: &str) -> Result<Vec<f64>, ReduceError> {
+        if self.members.len() > 1 {
+            return Err(ReduceError::Net(format!(
+                "{what}: a group of {} nets has a driver a net; its delays come from group_elmore",
+                self.members.len()
+            )));
+        }
         let nodal = self.nodal.as_ref().ok_or_else(|| ReduceError::Net(format!("{what}: the net has inductors, and the delay is an RC figure")))?;
         let ldl = self.dc_factor(nodal, what)?;
         let loads = nodal.port_nodes.len() - 1;
