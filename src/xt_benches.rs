@@ -137,7 +137,6 @@ pub fn decks(
     let miller_subckt = subckt::full_net(&group::miller(&group.net), "miller");
     let reduced_subckt = subckt::reduced(&g, &c, &b, "reduced");
     let cells = [pair.hd.as_str(), pair.hdll.as_str()];
-    let settle = settle(&cells, corners, members, points)?;
     // the deck knows its corner by the supply, so no two may share one
     for (i, a) in corners.iter().enumerate() {
         if let Some(b) = corners[i + 1..].iter().find(|b| (a.vdd - b.vdd).abs() < SUPPLY_MATCH) {
@@ -149,9 +148,11 @@ pub fn decks(
     }
     let mut served = Vec::new();
     for corner in corners {
-        let own = self::settle(&cells, std::slice::from_ref(corner), members, points)?;
+        let own = settle(&cells, std::slice::from_ref(corner), members, points)?;
         served.push(CornerSettle { name: corner.name.clone(), vdd: corner.vdd, settle: own });
     }
+    // the glitch deck serves every corner with the longest settle time of each point
+    let settle: Vec<f64> = (0..points.len()).map(|p| served.iter().map(|c| c.settle[p]).fold(0.0, f64::max)).collect();
     let victim = &members[case.victim];
     let mut crossing = Vec::new();
     for driver in drivers {
