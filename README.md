@@ -222,7 +222,7 @@ The victim's quiet crossing is its driver's table delay at the point's slew and 
 
 A glitch deck holds the victim still by its driver, with the driver's input held low in one copy and high in the other, while the aggressors' input rises and then falls. The figure is the largest departure from the held level at every victim load pin while each aggressor edge settles. Its error ratio is |reduced - full| / max(5% of the full net's peak, 1% of vdd), so a peak of a few millivolts is not judged on noise. `tests/xt.rs` checks this measure against the closed form of a ramp of time t into a capacitive divider held by a resistor, V(t) = vdd (R Cc / t)(1 - exp(-t / (R (Cc + Cv)))), within 2%.
 
-One coupled session of the two-line bus with the inv_1 twins on the four corner points of the held-out grid took 97 s at ss_n40C_1v44, and its glitch session 15 s, in runs of `signoff sim` on 2026-12-21.
+One coupled session of the two-line bus with the inv_1 twins on the four corner points of the held-out grid took 97 s at ss_n40C_1v44, and its glitch session 15 s, in runs of `signoff sim` on 2026-12-21. With the decks of 702da2a, which run the model only at the full nets' worst offset and end each corner after its own settle time (design review N18), the same coupled session took 78 s in a run of `signoff sim`.
 
 ## Large nets
 

@@ -42,9 +42,11 @@ A path error this small is at the resolution of the six digits that the deck pri
 
 The coupled and glitch benches of the full set: `bus2` and `bus3` from `odrin gen bus` and the gcd pair (`_034_` and `net314`), each with all six pairs on all 12 points of the held-out grid at the three corners. The victim's stage delay, wire delay and slew take the playback's error ratio in the quiet, same-way and worst opposite-way cases, and the glitch peak takes |reduced - full| / max(5% of the full net's peak, 1% of vdd).
 
-The full sign-off on 702da2a (`signoff run signoff/odrin.toml -D set=full -j 7`) ended SIGNOFF FAIL: 307 of 310 spec rows passed, with the four faults caught. The three rows that failed are those of `xt_gcd_pair_buf_4` at ff_100C_1v95, which gave no value: the post step of that commit refused the deck's choice of offset 3, whose delay printed alike with offset 2's (136.2841 and 136.2836 ps, both 1.36284E-10), and took the first of the two (design review N18). With the post of e1df9b6, that run's own log gives stage, wire and slew ratios of 0.0024, 0.0044 and 0.0246, and `signoff sim signoff/odrin.toml xt_gcd_pair_buf_4 -D set=full --corner ff_100C_1v95` on e1df9b6 gave the same 0.002367, 0.004405 and 0.0246, with the deck again choosing offset 3 there (a bench run, not a sign-off). No full set has run on e1df9b6, whose group models come from the nodal factorization (design review N19); its sample is judged by `.ci/run`.
+The full sign-off on 004e6a0 (`signoff run signoff/odrin.toml -D set=full -j 7`, 100.2 min on 8 cores with nothing else running) ended SIGNOFF PASS: 310 of 310 spec rows, with the four faults caught. Its group models come from the nodal factorization (design review N19), and every figure in the two tables below prints the same as in the run on 702da2a, whose log of `xt_gcd_pair_buf_4` at ff was read there by the post of e1df9b6; the longest session was `xt_bus3_ebufn_2` at ss_n40C_1v44, 2,276 s between the times of its deck file and its log file.
 
-Worst ratio of each group over the six pairs and three corners, in the run on 702da2a (the post of e1df9b6 for the three figures above), with the pair and corner:
+The run before it, on 702da2a, ended SIGNOFF FAIL: 307 of 310 spec rows passed, with the four faults caught. The three rows that failed are those of `xt_gcd_pair_buf_4` at ff_100C_1v95, which gave no value: the post step of that commit refused the deck's choice of offset 3, whose delay printed alike with offset 2's (136.2841 and 136.2836 ps, both 1.36284E-10), and took the first of the two (design review N18). The post of e1df9b6 accepts the deck's choice where its printed delay equals the largest printed one, and on 004e6a0 these rows gave 0.002367, 0.004405 and 0.0246.
+
+Worst ratio of each group over the six pairs and three corners, in the run on 004e6a0, with the pair and corner:
 
 | Group | Model | Stage delay | Wire delay | Slew | Glitch |
 |---|---|---|---|---|---|
@@ -52,7 +54,7 @@ Worst ratio of each group over the six pairs and three corners, in the run on 70
 | bus3 | q = 3, order 18 | 0.0055 (a21oi_2, ss) | 0.0084 (clkbuf_8, tt) | 0.0145 (clkbuf_8, tt) | 0.0010 (buf_4, tt) |
 | gcd_pair | full order (15 states, 5 pins) | 0.0024 (buf_4, ff) | 0.0051 (clkbuf_8, ff) | 0.0280 (clkbuf_8, tt) | 0.0000 |
 
-The gcd pair's model is the nets themselves, because q times its five ports reaches their nodes, so its ratios measure only the deck and the solver. Every other figure below is of the full nets. The table is printed by `odrin xt-table` on the run's folder, with the log of `xt_gcd_pair_buf_4` at ff read by the post of e1df9b6. A push-out is the worst opposite-way stage delay less the quiet one, at the offset given in thirds of the victim's quiet crossing; a pull-in is the quiet delay less the same-way one; the Miller-2 push is the quiet delay with every coupling capacitor grounded at twice its value, less the quiet one, at the point of the largest push-out; Miller-2 falls short where the worst opposite-way delay exceeds it by more than max(2 ps, 5% of the quiet delay). A glitch is the largest of the full nets, in millivolts and as a share of the supply.
+The gcd pair's model is the nets themselves, because q times its five ports reaches their nodes, so its ratios measure only the deck and the solver. Every other figure below is of the full nets. The table is printed by `odrin xt-table build/signoff/odrin-full` after the run on 004e6a0. A push-out is the worst opposite-way stage delay less the quiet one, at the offset given in thirds of the victim's quiet crossing; a pull-in is the quiet delay less the same-way one; the Miller-2 push is the quiet delay with every coupling capacitor grounded at twice its value, less the quiet one, at the point of the largest push-out; Miller-2 falls short where the worst opposite-way delay exceeds it by more than max(2 ps, 5% of the quiet delay). A glitch is the largest of the full nets, in millivolts and as a share of the supply.
 
 | Group | Pair | Corner | Worst ratio: stage, wire, slew, glitch | Push-out hd, hdll (ps, at the offset in thirds) | Pull-in hd, hdll (ps) | Miller-2 push at the worst push-out, hd, hdll (ps) | Points where Miller-2 falls short, hd, hdll | Glitch hd, hdll (mV, share of vdd) |
 |---|---|---|---|---|---|---|---|---|
@@ -302,6 +304,7 @@ faer's LU includes its own column ordering, which the project pays once in its f
 | `.ci/run` on a clean clone, under `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=$(mktemp -d)` | 8aa70fc | 2 cores (taskset), the full sign-off on the other six | 2,585 s: build 225 s, tests 415 s, benches 3 s, report 438 s, report verify 26 s, sta reads 46 s, sign-off 1,431 s | SIGNOFF PASS on the sample set (50 rows, four faults) |
 | `signoff run signoff/odrin.toml -D set=full -j 7` | 702da2a, the first full set with the crosstalk benches | 8 cores, shared with test runs and builds of a worktree | 144.9 min: spec rows 8,575 s, faults 117 s | SIGNOFF FAIL: 307 of 310 spec rows pass, and the four faults; the three rows of `xt_gcd_pair_buf_4` at ff_100C_1v95 gave no value, because the post refused a tie at six digits (design review N18) |
 | `signoff sim signoff/odrin.toml xt_gcd_pair_buf_4 -D set=full --corner ff_100C_1v95` | e1df9b6 | 8 cores, shared | 3.1 min | not a sign-off; the three rows met (0.002367, 0.004405, 0.0246) |
+| `signoff run signoff/odrin.toml -D set=full -j 7` | 004e6a0 | 8 cores, nothing else running | 100.2 min: spec rows 5,890 s, faults 119 s | SIGNOFF PASS: 310 of 310 spec rows, with `kit_hdll_transition` left out at ss_n40C_1v44, and the four faults |
 
 The playback and path figures above come from the full run on 8d5bb2a. On the seven older nets they differ from those of the full run on d521208 by at most 0.0001 in a ratio (net_tree2's stage delay, 0.0003 then and 0.0002 now), and where the worst ratio prints the same, the pair or corner named may differ between the runs. The full run on 5e76bb0 had repeated d521208's figures and its plain kit-table medians. The `lumped_driver` fault moved from net_branch3 with buf_4 to net_m2_400u with clkbuf_8 on 8d5bb2a, and the full run caught it there.
 
